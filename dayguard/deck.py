@@ -1,0 +1,87 @@
+from pathlib import Path
+
+from dayguard import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+EDGE = 30e-12
+MODES = {"hardened": (1, 1), "fallback": (0, 0)}
+PLL_PORTS = ("vdda vddd 0 ref iref_vco iref_cp band0 band1 band2 band3 hard filt vco_en s_sel div_rst cp_en preset "
+             "clk_out clk_out_b outp outn vtune fb")
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def step_points(at, start, end, vdd):
+    if at is None:
+        return [(0.0, start * vdd)]
+    return [(0.0, start * vdd), (at, start * vdd), (at + 50e-12, end * vdd)]
+
+
+def clock_points(edges, period, vdd):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        for t, v in ((edge - EDGE / 2, 0), (edge + EDGE / 2, vdd), (edge + period / 2 - EDGE / 2, vdd),
+                     (edge + period / 2 + EDGE / 2, 0)):
+            if t > points[-1][0]:
+                points.append((t, v))
+    return points
+
+
+def includes(corner, levels=("vco.inc", "divider.inc", "pll.inc")):
+    return [f".include {corner.header}", f".include {corner.netlist}", f".include {ngspice.stdcell_netlist()}",
+            *(f".include {ROOT / 'blocks' / level}" for level in levels)]
+
+
+def supplies(vdd):
+    return [
+        "* SUPPLIES AND REFERENCE CURRENTS",
+        f"vsupa vdda 0 {vdd}",
+        f"vsupd vddd 0 {vdd}",
+        f"vbench vbench 0 {vdd}",
+        "ivco vdda iref_vco 50u",
+        "icp vdda iref_cp 50u",
+        "",
+    ]
+
+
+def controls(levels, vdd, steps=None):
+    """Control inputs through 1 kohm: levels maps a node to 0 or 1, steps maps a node to (time, start, end)."""
+    lines = ["* CONTROLS THROUGH 1 KOHM"]
+    for signal, level in levels.items():
+        lines += [f"v{signal} {signal}_drive 0 {level * vdd}", f"r{signal} {signal}_drive {signal} 1k"]
+    for signal, (at, start, end) in (steps or {}).items():
+        lines += [f"v{signal} {signal}_drive 0 {pwl(step_points(at, start, end, vdd))}",
+                  f"r{signal} {signal}_drive {signal} 1k"]
+    return lines + [""]
+
+
+def band_levels(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+
+
+def tank_start_and_loads():
+    return [
+        "* START KICK",
+        # A noiseless simulator never leaves the balanced point of the tank, so 2 fC starts it.
+        "ikick 0 outp pulse(0 100u 0 10p 10p 10p 1)",
+        "",
+        "* OUTPUT LOADS",
+        "cload clk_out 0 50f",
+        "cload_b clk_out_b 0 50f",
+        "",
+    ]
+
+
+def transient(name, stop, max_step, saved, options="method=trap"):
+    return [
+        f".options {options}",
+        ".control",
+        "set filetype=binary",
+        f"tran 1p {stop:.6e} 0 {max_step:.3e}",
+        f"write {name}.raw {saved}",
+        ".endc",
+        ".end",
+        "",
+    ]

@@ -1,0 +1,149 @@
+import numpy as np
+
+
+class WaveformError(ValueError):
+    """A waveform that is too short, garbled or missing edges to be measured."""
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise WaveformError(f"time and value differ in shape: {t.shape} and {v.shape}")
+    if t.size < 3:
+        raise WaveformError(f"only {t.size} samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise WaveformError("samples that are not finite")
+    if np.any(np.diff(t) <= 0):
+        raise WaveformError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated between samples."""
+    t, v = _checked(t, v)
+    above = v > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) * (t[index + 1] - t[index]) / (v1 - v0)
+
+
+def require_span(t, start, stop, what):
+    """Fail unless the waveform covers start to stop."""
+    t = np.asarray(t, dtype=float)
+    if t.size == 0 or t[0] > start or t[-1] < stop:
+        span = "nothing" if t.size == 0 else f"{t[0]:.4g} to {t[-1]:.4g} s"
+        raise WaveformError(f"{what} covers {span}, not {start:.4g} to {stop:.4g} s")
+
+
+# PHASE ERROR AT THE DETECTOR
+
+def phase_errors(ref_edges, fb_edges, period):
+    """Feedback edge minus reference edge for each reference edge, positive when feedback lags.
+
+    Each reference edge is paired with the feedback edge nearest to it. A reference edge with no feedback edge
+    within half a period, or two reference edges sharing one feedback edge, is a slipped cycle and fails.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if ref.size == 0 or fb.size == 0:
+        raise WaveformError("no reference or no feedback edges")
+    position = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1) if fb.size > 1 else np.zeros(ref.size, int)
+    if fb.size > 1:
+        earlier, later = fb[position - 1], fb[position]
+        nearest = np.where(np.abs(earlier - ref) <= np.abs(later - ref), position - 1, position)
+    else:
+        nearest = position
+    error = fb[nearest] - ref
+    far = np.nonzero(np.abs(error) >= period / 2)[0]
+    if far.size:
+        raise WaveformError(f"reference edge {far[0]} at {ref[far[0]]:.4g} s has no feedback edge within half a period")
+    if np.any(np.diff(nearest) == 0):
+        raise WaveformError("two reference edges share one feedback edge")
+    return error
+
+
+def step_residual(errors, step_index, step, hold=8, after=40):
+    """Phase error left `after` cycles past a phase step, from the static error of the `hold` cycles before it.
+
+    Returns the static error and the residual as a share of the step (signed: a residual of the step's own sign is
+    positive, an overshoot past the static error is negative).
+    """
+    errors = np.asarray(errors, dtype=float)
+    if step == 0:
+        raise ValueError("the step must not be zero")
+    if step_index < hold:
+        raise WaveformError(f"only {step_index} cycles before the step, {hold} wanted")
+    if step_index + after >= errors.size:
+        raise WaveformError(f"only {errors.size - step_index - 1} cycles after the step, {after} wanted")
+    static = float(np.mean(errors[step_index - hold:step_index]))
+    return static, float((errors[step_index + after] - static) / step)
+
+
+# COUNTS, DUTY CYCLE AND POWER
+
+def cycle_counts(osc_edges, fb_edges):
+    """Oscillator edges in each feedback period (from one feedback edge up to the next)."""
+    osc = np.asarray(osc_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if fb.size < 2:
+        raise WaveformError(f"{fb.size} feedback edges, at least 2 wanted")
+    if osc.size == 0 or osc[0] > fb[0] or osc[-1] < fb[-1]:
+        raise WaveformError("oscillator edges do not cover the feedback periods")
+    return np.diff(np.searchsorted(osc, fb))
+
+
+def count_errors(counts, modulus):
+    """Feedback periods whose count is not the modulus."""
+    return int(np.count_nonzero(np.asarray(counts) != modulus))
+
+
+def duty_cycles(t, v, level):
+    """High time over period for each whole cycle, from rising edge to rising edge."""
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+    if rise.size < 2:
+        raise WaveformError(f"{rise.size} rising edges, at least 2 wanted")
+    periods = np.diff(rise)
+    uneven = np.nonzero(np.abs(periods / np.median(periods) - 1) > 0.2)[0]
+    if uneven.size:
+        raise WaveformError(f"the cycle starting at {rise[uneven[0]]:.4g} s is more than 20% off the median period")
+    duty = []
+    for start, stop in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < stop)]
+        if inside.size != 1:
+            raise WaveformError(f"{inside.size} falling edges in the cycle starting at {start:.4g} s")
+        duty.append((inside[0] - start) / (stop - start))
+    return np.array(duty)
+
+
+def worst_from_half(values):
+    """The value farthest from one half, with its sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise WaveformError("no values")
+    return float(values[np.argmax(np.abs(values - 0.5))])
+
+
+def mean_power(t, current, voltage, start, stop):
+    """Mean of voltage times current drawn, over start to stop, for a non-uniform time grid."""
+    t, current = _checked(t, current)
+    require_span(t, start, stop, "supply current")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise WaveformError("fewer than 3 samples in the power window")
+    return float(np.trapezoid(current[inside], t[inside]) * voltage / (t[inside][-1] - t[inside][0]))
+
+
+def frequency(t, v, level, start):
+    """Mean frequency from rising crossings after start."""
+    rise = crossings(t, v, level, "rise")
+    rise = rise[rise >= start]
+    if rise.size < 3:
+        raise WaveformError(f"{rise.size} rising edges after {start:.4g} s, at least 3 wanted")
+    return float((rise.size - 1) / (rise[-1] - rise[0]))
