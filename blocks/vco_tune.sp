@@ -1,0 +1,72 @@
+.subckt vco_tune vdda vss outp outn vtune band0 band1 band2 band3 hard filt
+
+* FIXED CAPACITANCE
+xc0 outp outn cap_cmim w=18.3u l=18.3u  $ sets the top band near 6.9 GHz
+
+* SWITCHED BANK
+xc0p outp bp0 cap_cmim w=5.8u l=5.8u  $ weight 1, about 50 fF
+xc0n outn bn0 cap_cmim w=5.8u l=5.8u  $ weight 1, about 50 fF
+xm0s bp0 band0 bn0 vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=4.8p as=5.4p pd=36.8u ps=41.4u  $ on-resistance scaled with weight 1
+xm0p bias0 band0 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ switch-node bias driver
+xm0n bias0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ switch-node bias driver
+xr0p bp0 bias0 vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, light tank load
+xr0n bn0 bias0 vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, light tank load
+
+xc1p outp bp1 cap_cmim w=8.2u l=8.2u  $ weight 2, about 100 fF
+xc1n outn bn1 cap_cmim w=8.2u l=8.2u  $ weight 2, about 100 fF
+xm1s bp1 band1 bn1 vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=9.6p as=10.2p pd=73.6u ps=78.2u  $ on-resistance scaled with weight 2
+xm1p bias1 band1 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ switch-node bias driver
+xm1n bias1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ switch-node bias driver
+xr1p bp1 bias1 vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, light tank load
+xr1n bn1 bias1 vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, light tank load
+
+xc2p outp bp2 cap_cmim w=11.6u l=11.6u  $ weight 4, about 200 fF
+xc2n outn bn2 cap_cmim w=11.6u l=11.6u  $ weight 4, about 200 fF
+xm2s bp2 band2 bn2 vss sg13_lv_nmos w=128u l=0.13u ng=64 ad=19.2p as=19.8p pd=147.2u ps=151.8u  $ on-resistance scaled with weight 4
+xm2p bias2 band2 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ switch-node bias driver
+xm2n bias2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ switch-node bias driver
+xr2p bp2 bias2 vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, light tank load
+xr2n bn2 bias2 vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, light tank load
+
+xc3p outp bp3 cap_cmim w=16.4u l=16.4u  $ weight 8, about 400 fF
+xc3n outn bn3 cap_cmim w=16.4u l=16.4u  $ weight 8, about 400 fF
+xm3s bp3 band3 bn3 vss sg13_lv_nmos w=256u l=0.13u ng=128 ad=38.4p as=39p pd=294.4u ps=299u  $ on-resistance scaled with weight 8
+xm3p bias3 band3 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ switch-node bias driver
+xm3n bias3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ switch-node bias driver
+xr3p bp3 bias3 vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, light tank load
+xr3n bn3 bias3 vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, light tank load
+
+* VARACTORS
+xc4p outp gp cap_cmim w=24u l=24u  $ coupling, about 0.86 pF
+xc4n outn gn cap_cmim w=24u l=24u  $ coupling, about 0.86 pF
+xr4p gp gbias vss rhigh w=0.5u l=0.8u b=0  $ about 2.7 kohm, gate RC near 3 ns
+xr4n gn gbias vss rhigh w=0.5u l=0.8u b=0  $ about 2.7 kohm, gate RC near 3 ns
+xm4p vtune gp vtune well sg13_lv_pmos w=40u l=0.5u ng=20 ad=6p as=6.6p pd=46u ps=50.6u  $ average gain near 270 MHz/V at ss
+xm4n vtune gn vtune well sg13_lv_pmos w=40u l=0.5u ng=20 ad=6p as=6.6p pd=46u ps=50.6u  $ average gain near 270 MHz/V at ss
+
+* GATE BIAS
+xr10 vdda gbias vss rhigh w=0.5u l=10.1u b=0  $ 30 uA divider to 0.3 V, 75 ns with c6
+xr11 gbias vss vss rhigh w=0.5u l=3.4u b=0  $ 30 uA divider to 0.3 V, 75 ns with c6
+xc6 gbias vss cap_cmim w=82u l=82u  $ 10 pF, so vtune steps barely move gbias
+
+* MODE CONTROL
+xm5p hard_b hard vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ complement for the switches
+xm5n hard_b hard vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ complement for the switches
+xm6p filt_b filt vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ complement for the switches
+xm6n filt_b filt vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ complement for the switches
+
+* WELL NETWORK
+xr5 vdda wdiv vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, 30 uA divider
+xr6 wdiv vss vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, 30 uA divider
+xr7 wdiv wfilt vss rhigh w=0.5u l=68u b=0  $ about 200 kohm, 0.4 us with c5
+xc5 wfilt vss cap_cmim w=36.5u l=36.5u  $ 2 pF reservoir for well charge
+xm7n wdiv filt_b wfilt vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ bypass while filt is low
+xm7p wdiv filt wfilt vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ bypass while filt is low
+xm8n wfilt hard well vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ hardened well return
+xm8p wfilt hard_b well vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ hardened well return
+xm9n vtune hard_b well vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ fallback well tie
+xm9p vtune hard well vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ fallback well tie
+cw1 outp vss 15f  $ wire estimate
+cw2 outn vss 15f  $ wire estimate
+
+.ends vco_tune

@@ -1,0 +1,11 @@
+# No feedback edges at ss with the smallest oscillator swing
+
+Seen in a schematic run of the divider bench at ss (125 C, 1.14 V), 7.2 GHz, s_sel = 1, with 0.35 V single-ended input amplitude at a 0.45 V common mode: `fb` never rose. The same corner with 0.35 V at 6.2 GHz (s_sel = 0) counts correctly. This is not fixed.
+
+## Cause
+
+A follow-up schematic run of the same case shows the prescaler dividing by 2 cleanly (278 ps periods) and the converter clock swinging rail to rail. The fast divide-by-3 TSPC stage does not run: `q2` stays below 0.1 V and `q1` peaks at 0.84 V. The smaller prescaler swing shifts the converter edges enough that the stage, already at its limit at ss and 3.6 GHz, stops.
+
+## Fix
+
+None yet. The fast stage needs more speed margin at ss, for example a clock driver with sharper edges or a lower fan-out on `q1` and `q2`.

@@ -1,0 +1,7 @@
+# out_buffer: supply pushing above the 0.05 ps/mV budget
+
+## Cause
+Seen in the schematic run of the pushing bench at tt, with a 10 mV, 20 MHz tone on vdda, a 0.5 V input at 6.4 GHz and edges read at vdda/2 against a run without the tone. The rising edge of clk_out moves by -85 fs/mV and the falling edge by -80 fs/mV, which is 1.75 ps peak to peak for the 10 mV tone. The input reaches the outputs through three CMOS stages with 87 ps of delay, and every stage gets faster as vdda rises. A static run with vdda raised by 10 mV attributes -17 fs/mV to the first stage, -16 fs/mV to the second and about -50 fs/mV to the output stage, so the output inverter alone uses the whole budget.
+
+## Fix
+No fix was found inside the block. A CML front end and a current-starved middle stage were tried and both failed, as their own notes describe. Sizing changes between 3.6 and 4.8 mW at tt kept the delay near 85 ps and the pushing near -83 fs/mV. Meeting 0.05 ps/mV needs either a budget change at loop level or a quieter supply for this block.
