@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := vco_bias vco_core vco_tune coil prescaler counter pfd cp loop_filter out_buffer
 LEVELS := vco divider pll
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-.PHONY: check netlist test signoff loop dev-loop pending clean
+.PHONY: check netlist test signoff loop dev-loop temperature-drift plot-loop pending clean
 
 # BUILD
 netlist: build/pll.spice
@@ -27,11 +28,19 @@ check: netlist test signoff pending
 loop:
 	signoff sim signoff/pll.toml loop --corner tt
 
-dev-loop: build/pll.spice
+dev-loop: blocks/pfd.sp blocks/cp.sp blocks/loop_filter.sp
 	mkdir -p build/dev
-	printf '* tt\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n' > build/dev/header.spice
-	SIGNOFF_HEADER=build/dev/header.spice SIGNOFF_NETLIST=build/pll.spice SIGNOFF_DIR=$(CURDIR)/build/dev \
-	SIGNOFF_VDD=1.2 SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural
+	cat $^ > build/dev/leaves.spice
+	printf '* tt\n.lib $(MODELS)/cornerMOSlv.lib mos_tt\n.lib $(MODELS)/cornerRES.lib res_typ\n.lib $(MODELS)/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n' > build/dev/header.spice
+	SIGNOFF_HEADER=$(CURDIR)/build/dev/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/dev/leaves.spice \
+	SIGNOFF_DIR=$(CURDIR)/build/dev SIGNOFF_VDD=1.2 SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural
 
 clean:
 	rm -rf build
+
+temperature-drift: build/pll.spice
+	$(PYTHON) benches/temperature_drift.py build/pll.spice --band 7
+
+plot-loop:
+	$(PYTHON) benches/plot_loop.py build/signoff/pll.sim.loop/spec/loop/tt/phase_error_ps.txt doc/plots/loop_step_tt.png \
+		--label "signoff sim signoff/pll.toml loop --corner tt, hardened mode, schematic"

@@ -22,6 +22,10 @@ AFTER = 40
 SETTLE = 4                  # reference cycles from pump enable to the hold window
 FALLBACK_CYCLES = 10
 MAX_STEP = 3e-12            # about 50 steps a cycle at 6.4 GHz, in the search and the closed loop alike
+BEHAVIOURAL_STEP = 10e-12
+WARM_STOP = 400e-9          # five time constants of the varactor gate-bias node
+WARM_STEP = 5e-12
+WARM_WINDOW = 20e-9
 RELEASE = 1e-9
 SEARCH_STOP = 14e-9
 SETTLED = 6e-9              # oscillator amplitude and divider settled
@@ -60,12 +64,12 @@ def behavioural_stage(modulus, behaviour):
     ]
 
 
-def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, stop, behaviour=None):
+def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, stop, behaviour=None, ics=()):
     hard, filt = deck.MODES[mode]
     vdd = corner.vdd
     levels = dict(deck.band_levels(band), hard=hard, filt=filt, vco_en=1, s_sel=int(modulus == 32), preset=0)
     lines = [f"closed loop {name}", *deck.includes(corner, () if behaviour else ("vco.inc", "divider.inc", "pll.inc")),
-             "", *deck.supplies(vdd),
+             "", *deck.supplies(vdd, ("iref_cp",) if behaviour else ("iref_vco", "iref_cp")),
              *deck.controls(levels, vdd, {"div_rst": (RELEASE, 1, 0), "cp_en": (enable_at, 0, 1)}),
              "* REFERENCE THROUGH 50 OHM AND A KIT BUFFER",
              f"vref ref_drive 0 {deck.pwl(deck.clock_points(ref_edges, PERIOD, vdd))}",
@@ -78,7 +82,10 @@ def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, sto
     else:
         lines += behavioural_stage(modulus, behaviour)
         saved = "v(ref) v(fb) v(vtune) v(excess) i(vsupa) i(vsupd)"
-    lines += [f".ic v(vtune)={vtune:.6f}", *deck.transient(name, stop, MAX_STEP, saved)]
+        lines.append(".ic v(excess)=0")
+    step = MAX_STEP if behaviour is None else BEHAVIOURAL_STEP
+    lines += [f".ic v(vtune)={vtune:.6f}", *(f".ic v(xpll.xvco.{node})={value:.6f}" for node, value in ics),
+              *deck.transient(name, stop, step, saved)]
     return "\n".join(lines)
 
 
@@ -128,12 +135,14 @@ class Preset:
         self.target = modulus * REFERENCE
         self.runs = 0
         self.nominal = np.arange(1, int(SEARCH_STOP / PERIOD) + 1) * PERIOD
+        self.ics = ()
 
     def measure(self, band, vtune):
         name = f"open_{self.mode}_{band}_{self.runs}"
         self.runs += 1
         vectors = ngspice.run(self.folder, name, pll_deck(name, self.corner, self.mode, self.modulus, band, vtune,
-                                                          self.nominal, None, SEARCH_STOP, self.behaviour))
+                                                          self.nominal, None, SEARCH_STOP, self.behaviour,
+                                                          self.ics))
         vectors["fb_edges"] = rising(vectors, "fb", self.corner.vdd)
         return open_frequency(vectors, self.modulus, self.behaviour), vectors
 
@@ -154,6 +163,26 @@ class Preset:
                 seen[candidate] = self.measure(candidate, middle)[0]
         choices = [c for c in (code, code + 1) if c in seen]
         return min(choices, key=lambda c: abs(seen[c] - self.target)), seen
+
+    def warm(self, band):
+        """Slow bias nodes of the running oscillator, for every later run to start from.
+
+        The loop closes after the oscillator has run through start-up and the band search, so the varactor gate
+        bias, the well network and the filtered tail bias have long settled to their values under oscillation. A
+        run that starts from the operating point of a still tank would spend its first 0.3 us drifting by several
+        MHz instead.
+        """
+        if self.behaviour is not None:
+            return
+        name = f"warm_{self.mode}_{band}"
+        saved = " ".join(f"v(xvco.{node})" for node in deck.SLOW_NODES)
+        vectors = ngspice.run(self.folder, name, deck.oscillator(name, self.corner, self.mode, band,
+                                                                 [(0, self.corner.vdd / 2)], WARM_STOP, WARM_STEP,
+                                                                 saved))
+        t = vectors["time"]
+        inside = t >= WARM_STOP - WARM_WINDOW
+        self.ics = tuple((node, float(np.mean(vectors[f"v(xvco.{node})"][inside]))) for node in deck.SLOW_NODES)
+        self.runs += 1
 
     def vtune(self, band):
         """Secant search of vtune for the target frequency within the band."""
@@ -184,8 +213,8 @@ class Preset:
 def alignment(vectors, vdd, nominal):
     """Reference edges that meet the feedback edges of the open-loop run, and the first of them."""
     fb = rising_after(vectors["fb_edges"], SETTLED)
-    if fb.size < 2:
-        raise waveform.WaveformError("fewer than two feedback edges in the open-loop run")
+    if fb.size == 0:
+        raise waveform.WaveformError(f"no feedback edge after {SETTLED * 1e9:.0f} ns in the open-loop run")
     ref = rising(vectors, "ref", vdd)
     paired = waveform.phase_errors(nominal[(nominal > ref[0] - PERIOD / 2) & (nominal < ref[-1] + PERIOD / 2)],
                                    ref, PERIOD)
@@ -193,7 +222,7 @@ def alignment(vectors, vdd, nominal):
     return fb[0] - delay, fb[0]
 
 
-def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles_after, step, behaviour=None):
+def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles_after, step, behaviour=None, ics=()):
     vdd = corner.vdd
     nominal = np.arange(1, int(SEARCH_STOP / PERIOD) + 1) * PERIOD
     first, anchor = alignment(open_vectors, vdd, nominal)
@@ -207,7 +236,7 @@ def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles
     stop = edges[-1] + PERIOD / 2
     name = f"closed_{mode}"
     vectors = ngspice.run(folder, name, pll_deck(name, corner, mode, modulus, band, vtune, edges, enable_at, stop,
-                                                 behaviour))
+                                                 behaviour, ics))
     ref = rising(vectors, "ref", vdd)
     fb = rising(vectors, "fb", vdd)
     ref = ref[ref >= anchor - PERIOD / 2]
@@ -215,61 +244,82 @@ def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles
     expected = count - before
     if ref.size < expected:
         raise waveform.WaveformError(f"{ref.size} reference edges after the anchor, {expected} expected")
-    errors = waveform.phase_errors(ref, fb, PERIOD)
-    return vectors, errors, step_index - before, anchor, stop
+    return vectors, ref, fb, step_index - before, anchor, stop
 
 
 def run_mode(corner, mode, modulus, cycles_after, step, behaviour):
     folder = ngspice.prepare(corner.folder / mode)
     preset = Preset(corner, mode, modulus, folder, behaviour)
     band, table = preset.band()
+    preset.warm(band)
     (vtune, frequency, open_vectors), gain = preset.vtune(band)
-    vectors, errors, step_index, anchor, stop = closed_loop(corner, mode, modulus, band, vtune, open_vectors,
-                                                            folder, cycles_after, step, behaviour)
+    vectors, ref, fb, step_index, anchor, stop = closed_loop(corner, mode, modulus, band, vtune, open_vectors,
+                                                             folder, cycles_after, step, behaviour, preset.ics)
     return dict(band=band, table=table, vtune=vtune, offset=frequency - preset.target, gain=gain,
-                runs=preset.runs + 1, vectors=vectors, errors=errors, step_index=step_index, anchor=anchor,
+                runs=preset.runs + 1, vectors=vectors, ref=ref, fb=fb, step_index=step_index, anchor=anchor,
                 stop=stop)
 
 
 def report(corner, modulus, hardened, fallback, behaviour, started):
+    """Figures of both runs, each group measured on its own so that one failure leaves the others readable."""
     vdd = corner.vdd
-    figures = {}
+    figures, failures = {}, []
+    errors = None
+
+    def measure(what, action):
+        try:
+            action()
+        except waveform.WaveformError as error:
+            failures.append(f"{what}: {error}")
+
     for tag, result in (("", hardened), ("fallback_", fallback)):
         figures[f"{tag}band_code"] = result["band"]
         figures[f"{tag}preset_vtune_v"] = result["vtune"]
         figures[f"{tag}preset_offset_mhz"] = result["offset"] / 1e6
-        figures[f"{tag}kvco_mhz_per_v"] = result["gain"] / 1e6
+        if np.isfinite(result["gain"]):
+            figures[f"{tag}kvco_mhz_per_v"] = result["gain"] / 1e6
         figures[f"{tag}open_loop_runs"] = result["runs"]
 
-    errors, index = hardened["errors"], hardened["step_index"]
-    static, residual = waveform.step_residual(errors, index, -STEP, HOLD, AFTER)
-    figures["static_error_ps"] = static * 1e12
-    figures["residual_signed_pct"] = residual * 100
-    figures["residual_pct"] = abs(residual) * 100
-    figures["peak_error_ps"] = float(np.max(np.abs(errors[index:] - static))) * 1e12
-
     vectors = hardened["vectors"]
-    window = (hardened["anchor"] + PERIOD, hardened["stop"])
-    figures["power_hardened_mw"] = supply_power(vectors, vdd, *window) * 1e3
-    fallback_window = (fallback["anchor"] + PERIOD * (1 + SETTLE), fallback["stop"])
-    figures["power_fallback_mw"] = supply_power(fallback["vectors"], vdd, *fallback_window) * 1e3
+    window = (hardened["anchor"] + PERIOD, hardened["stop"] - PERIOD / 4)
 
-    if behaviour is None:
-        fb = rising(vectors, "fb", vdd)
-        fb = fb[fb >= SETTLED]
-        counts = waveform.cycle_counts(oscillator_edges(vectors), fb)
-        figures["count_errors"] = waveform.count_errors(counts, modulus)
-        figures["counted_periods"] = counts.size
+    def phase():
+        nonlocal errors
+        errors = waveform.phase_errors(hardened["ref"], hardened["fb"], PERIOD)
+        index = hardened["step_index"]
+        static, residual = waveform.step_residual(errors, index, -STEP, HOLD, AFTER)
+        figures["static_error_ps"] = static * 1e12
+        figures["residual_signed_pct"] = residual * 100
+        figures["residual_pct"] = abs(residual) * 100
+        figures["peak_error_ps"] = float(np.max(np.abs(errors[index:] - static))) * 1e12
+
+    def power():
+        figures["power_hardened_mw"] = supply_power(vectors, vdd, *window) * 1e3
+        fallback_window = (fallback["anchor"] + PERIOD * (1 + SETTLE), fallback["stop"] - PERIOD / 4)
+        figures["power_fallback_mw"] = supply_power(fallback["vectors"], vdd, *fallback_window) * 1e3
+
+    def counts():
+        fb = rising_after(rising(vectors, "fb", vdd), SETTLED)
+        counted = waveform.cycle_counts(oscillator_edges(vectors), fb)
+        figures["count_errors"] = waveform.count_errors(counted, modulus)
+        figures["counted_periods"] = counted.size
         fallback_fb = rising_after(rising(fallback["vectors"], "fb", vdd), SETTLED)
         fallback_counts = waveform.cycle_counts(oscillator_edges(fallback["vectors"]), fallback_fb)
         figures["fallback_count_errors"] = waveform.count_errors(fallback_counts, modulus)
+
+    def duty():
         t = vectors["time"]
         inside = (t >= window[0]) & (t <= window[1])
-        duty = waveform.duty_cycles(t[inside], vector(vectors, "v(clk_out)")[inside], vdd / 2)
-        figures["out_duty_pct"] = waveform.worst_from_half(duty) * 100
+        cycles = waveform.duty_cycles(t[inside], vector(vectors, "v(clk_out)")[inside], vdd / 2)
+        figures["out_duty_pct"] = waveform.worst_from_half(cycles) * 100
 
+    measure("phase error", phase)
+    measure("power", power)
+    if behaviour is None:
+        measure("divider counts", counts)
+        measure("output duty cycle", duty)
     figures["loop_wall_s"] = time.time() - started
-    return figures, errors
+    return figures, errors, failures
 
 
 def main():
@@ -287,12 +337,16 @@ def main():
         hardened = pool.submit(run_mode, corner, "hardened", arguments.modulus, AFTER, True, behaviour)
         fallback = pool.submit(run_mode, corner, "fallback", arguments.modulus, FALLBACK_CYCLES, False, behaviour)
         hardened, fallback = hardened.result(), fallback.result()
-    figures, errors = report(corner, arguments.modulus, hardened, fallback, behaviour, started)
+    figures, errors, failures = report(corner, arguments.modulus, hardened, fallback, behaviour, started)
 
-    np.savetxt(corner.folder / "phase_error_ps.txt", errors * 1e12, fmt="%.3f",
-               header="feedback minus reference edge at the PFD, ps, one line a reference cycle")
+    if errors is not None:
+        np.savetxt(corner.folder / "phase_error_ps.txt", errors * 1e12, fmt="%.3f",
+                   header="feedback minus reference edge at the PFD, ps, one line a reference cycle")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failures:
+        print("\n".join(f"not measured, {failure}" for failure in failures), file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -24,36 +24,13 @@ SHORT_STOP = 15e-9
 STARTUP_FILTER = 0.3e-6
 STARTUP_STOP = 0.6e-6
 STARTUP_WINDOW = 20e-9
-PRESCALER_LOAD = "10f"      # counter's CML-to-CMOS input
 WELL_NODE = "xvco.xtune.well"
 
 
 def oscillator_deck(name, corner, mode, vtune_points, stop, steps_per_cycle, well_ic=None, filt_at=None):
-    """Oscillator with its loads (prescaler at /2 and output buffer) and vtune from a 10 ohm source."""
-    vdd = corner.vdd
-    hard, filt = deck.MODES[mode]
-    levels = dict(deck.band_levels(BAND), hard=hard, vco_en=1, mc=0)
-    steps = {}
-    if filt_at is None:
-        levels["filt"] = filt
-    else:
-        steps["filt"] = (filt_at, 0, 1)
-    lines = [f"oscillator {name}", *deck.includes(corner, ("vco.inc",)), "", *deck.supplies(vdd),
-             *deck.controls(levels, vdd, steps),
-             "* TUNING VOLTAGE",
-             f"vtune tune_drive 0 {deck.pwl(vtune_points)}",
-             "rtune tune_drive vtune 10",
-             "",
-             *deck.tank_start_and_loads(),
-             "xvco vdda 0 iref_vco filt vco_en vtune band0 band1 band2 band3 hard outp outn vco",
-             "xpre vdda 0 outp outn mc pre_p pre_n prescaler",
-             "xbuf vdda 0 outp outn clk_out clk_out_b out_buffer",
-             f"cpre_p pre_p 0 {PRESCALER_LOAD}",
-             f"cpre_n pre_n 0 {PRESCALER_LOAD}"]
-    if well_ic is not None:
-        lines.append(f".ic v({WELL_NODE})={well_ic}")
-    lines += deck.transient(name, stop, 1 / TARGET / steps_per_cycle, "v(outp) v(outn)")
-    return "\n".join(lines)
+    ics = () if well_ic is None else ((WELL_NODE, well_ic),)
+    return deck.oscillator(name, corner, mode, BAND, vtune_points, stop, 1 / TARGET / steps_per_cycle, ics=ics,
+                           filt_at=filt_at)
 
 
 def frequencies(vectors, windows):

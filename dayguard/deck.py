@@ -14,8 +14,6 @@ def pwl(points):
 
 
 def step_points(at, start, end, vdd):
-    if at is None:
-        return [(0.0, start * vdd)]
     return [(0.0, start * vdd), (at, start * vdd), (at + 50e-12, end * vdd)]
 
 
@@ -34,16 +32,11 @@ def includes(corner, levels=("vco.inc", "divider.inc", "pll.inc")):
             *(f".include {ROOT / 'blocks' / level}" for level in levels)]
 
 
-def supplies(vdd):
-    return [
-        "* SUPPLIES AND REFERENCE CURRENTS",
-        f"vsupa vdda 0 {vdd}",
-        f"vsupd vddd 0 {vdd}",
-        f"vbench vbench 0 {vdd}",
-        "ivco vdda iref_vco 50u",
-        "icp vdda iref_cp 50u",
-        "",
-    ]
+def supplies(vdd, references=("iref_vco", "iref_cp")):
+    # ngspice crashes while reading a deck whose current source drives a node with nothing else on it, so a
+    # reference current is only placed where its block is.
+    return ["* SUPPLIES AND REFERENCE CURRENTS", f"vsupa vdda 0 {vdd}", f"vsupd vddd 0 {vdd}", f"vbench vbench 0 {vdd}",
+            *(f"i{node} vdda {node} 50u" for node in references), ""]
 
 
 def controls(levels, vdd, steps=None):
@@ -52,8 +45,8 @@ def controls(levels, vdd, steps=None):
     for signal, level in levels.items():
         lines += [f"v{signal} {signal}_drive 0 {level * vdd}", f"r{signal} {signal}_drive {signal} 1k"]
     for signal, (at, start, end) in (steps or {}).items():
-        lines += [f"v{signal} {signal}_drive 0 {pwl(step_points(at, start, end, vdd))}",
-                  f"r{signal} {signal}_drive {signal} 1k"]
+        source = start * vdd if at is None else pwl(step_points(at, start, end, vdd))
+        lines += [f"v{signal} {signal}_drive 0 {source}", f"r{signal} {signal}_drive {signal} 1k"]
     return lines + [""]
 
 
@@ -85,3 +78,36 @@ def transient(name, stop, max_step, saved, options="method=trap"):
         ".end",
         "",
     ]
+
+
+# OSCILLATOR WITH ITS LOADS
+
+PRESCALER_LOAD = "10f"      # counter's CML-to-CMOS input
+SLOW_NODES = ("xtune.gbias", "xtune.wfilt", "xtune.well", "vbp")
+
+
+def oscillator(name, corner, mode, band, vtune_points, stop, max_step, saved="v(outp) v(outn)", ics=(),
+               filt_at=None):
+    """Oscillator with its loads (prescaler held at /2 and output buffer) and vtune from a 10 ohm source."""
+    vdd = corner.vdd
+    hard, filt = MODES[mode]
+    levels = dict(band_levels(band), hard=hard, vco_en=1, mc=0)
+    steps = {}
+    if filt_at is None:
+        levels["filt"] = filt
+    else:
+        steps["filt"] = (filt_at, 0, 1)
+    lines = [f"oscillator {name}", *includes(corner, ("vco.inc",)), "", *supplies(vdd, ("iref_vco",)),
+             *controls(levels, vdd, steps),
+             "* TUNING VOLTAGE",
+             f"vtune tune_drive 0 {pwl(vtune_points)}",
+             "rtune tune_drive vtune 10",
+             "",
+             *tank_start_and_loads(),
+             "xvco vdda 0 iref_vco filt vco_en vtune band0 band1 band2 band3 hard outp outn vco",
+             "xpre vdda 0 outp outn mc pre_p pre_n prescaler",
+             "xbuf vdda 0 outp outn clk_out clk_out_b out_buffer",
+             f"cpre_p pre_p 0 {PRESCALER_LOAD}",
+             f"cpre_n pre_n 0 {PRESCALER_LOAD}",
+             *(f".ic v({node})={value:.6f}" for node, value in ics)]
+    return "\n".join(lines + transient(name, stop, max_step, saved))

@@ -28,11 +28,17 @@ a cap_cmim holds the filtered gate node to vdda. The gate then follows the suppl
 reference noise above its corner of about 0.2 MHz.
 
 The varactors are sg13_lv_pmos devices in their own n-well. Their gates are AC-coupled to the tank by cap_cmim and
-biased to vss through rhigh, and their sources and drains sit on vtune. The gate bias must settle within 4 ns, because
-a slower gate follows a fast vtune step and puts a pole-zero doublet into the loop gain. In hardened mode the n-well is
+biased through rhigh to a quiet 0.3 V node, an rhigh divider of vdda held to vss by a 10 pF cap_cmim. Their sources
+and drains sit on vtune. With the gates on vss the varactor inverted near vtune = 0.4 V, and K_vco fell from
+-600 MHz/V at 0.3 V to -25 MHz/V at 0.9 V. The 0.3 V gate bias puts the steep part of the curve in the middle of the
+tuning range. The gate's own bias RC must settle within 4 ns, because a slower gate follows a fast vtune step and puts
+a pole-zero doublet into the loop gain. The shared 0.3 V node is slow (75 ns), but a vtune step moves it very little
+behind its 10 pF. The gate resistors are never switched. The node is a sensitive node in both modes, because ``hard``
+does not touch it, so it is struck as a fifth node and its supply path enters the pushing budget. Both would shrink
+with a larger capacitor on the node. In hardened mode the n-well is
 returned to a quiet bias near the middle of the tuning range through its own rhigh and cap_cmim network, so charge
 collected by the well junction comes from that network and never from the loop filter. In fallback mode sg13_lv
-switches short the bias resistor and tie the n-well to vtune. A series switch on the well side of the network opens
+switches short the bias mirror's filter resistor and tie the n-well to vtune. A series switch on the well side of the network opens
 before the vtune switch closes, so the well never sees both at once. The network's resistor would otherwise load vtune,
 and each microampere on vtune costs 12.5 ps of static phase error.
 
@@ -53,29 +59,45 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
 ``pll``) are include files that only wire leaf blocks and add estimated wire loads. Logic levels are 0 and vdd.
 ``vdda`` feeds the oscillator, bias, pump, prescaler and output buffer, and ``vddd`` the PFD, counter and controller.
 
-========== ===================================================== =====================================================
-Block      Ports                                                 Function
-========== ===================================================== =====================================================
-vco_bias   vdda vss iref filt vbp                                0.5 mA reference from 50 uA into ``iref``, RC filter
-                                                                 bypassed while ``filt`` is low
-vco_core   vdda vss vbp ct outp outn en                          PMOS source (x8) into the centre tap, NMOS pair
-vco_tune   vdda vss outp outn vtune band0..band3 hard filt       4-bit cap_cmim bank (a set bit adds capacitance),
-                                                                 PMOS varactors, well network and mode switches
-coil       outp outn ct                                          pi model, 0.6 nH differential, Q = 11 at 6.3 GHz
-prescaler  vdda vss inp inn mc outp outn                         CML 2/3, divides by 3 while ``mc`` is high
-counter    vddd vss inp inn s_sel rst mc fb                      CML-to-CMOS, 4-bit program and 2-bit swallow TSPC
-                                                                 counters; later also cal_gate, cnt[10:0] and the
-                                                                 watchdog's free-running bit
-pfd        vddd vss ref fb up upb dn dnb                         kit flip-flops with a 150 ps reset delay; later also
-                                                                 ``late``
-cp         vdda vss iref up upb dn dnb en preset vtune           400 uA pump sinking on ``up``, OTA-driven dummy
-                                                                 branch, preset of vtune while ``preset`` is high
-loop_filter vtune vss                                            series R with C1, ripple C2, kit passives
-out_buffer vdda vss inp inn clk_out clk_out_b                    CML-to-CMOS into 50 fF on each output
-pll_ctrl   clk_ref rst_n fb late cnt[10:0] vtune_low vtune_high  controller and registers
-           reg_* band[3:0] hard filt s_sel cp_en preset
-           cal_gate div_rst vco_en locked ref_lost
-========== ===================================================== =====================================================
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Function
+   * - vco_bias
+     - vdda vss iref filt vbp
+     - 0.5 mA reference from 50 uA into ``iref``, RC filter bypassed while ``filt`` is low
+   * - vco_core
+     - vdda vss vbp ct outp outn en
+     - PMOS source (x8) into the centre tap, NMOS pair
+   * - vco_tune
+     - vdda vss outp outn vtune band0..band3 hard filt
+     - 4-bit cap_cmim bank (a set bit adds capacitance), PMOS varactors, well network and mode switches
+   * - coil
+     - outp outn ct
+     - pi model, 0.6 nH differential, Q = 11 at 6.3 GHz
+   * - prescaler
+     - vdda vss inp inn mc outp outn
+     - CML 2/3, divides by 3 while ``mc`` is high
+   * - counter
+     - vddd vss inp inn s_sel rst mc fb
+     - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters; later also cal_gate, cnt[10:0] and the watchdog's free-running bit
+   * - pfd
+     - vddd vss ref fb up upb dn dnb
+     - kit flip-flops with a 150 ps reset delay; later also ``late``
+   * - cp
+     - vdda vss iref up upb dn dnb en preset vtune
+     - 400 uA pump sinking on ``up``, OTA-driven dummy branch, preset of vtune while ``preset`` is high
+   * - loop_filter
+     - vtune vss
+     - series R with C1, ripple C2, kit passives
+   * - out_buffer
+     - vdda vss inp inn clk_out clk_out_b
+     - CML-to-CMOS into 50 fF on each output
+   * - pll_ctrl
+     - clk_ref rst_n fb late cnt[10:0] vtune_low vtune_high reg_* band[3:0] hard filt s_sel cp_en preset cal_gate div_rst vco_en locked ref_lost
+     - controller and registers
 
 The first loop is built without the counter's calibration count and the PFD's ``late`` output. Both come with the
 band search, together with ``pll_ctrl`` and the two vtune comparators.
@@ -83,19 +105,27 @@ band search, together with ``pll_ctrl`` and the two vtune comparators.
 Loop
 ----
 
-========================= ================================ ===========================================================
-Parameter                 Value                            Basis
-========================= ================================ ===========================================================
-K_vco                     250 to 350 MHz/V at the two      band span of at least 2.2 band steps, and the temperature
-                          targets, 200 MHz/V at band ends  margin below
-I_cp                      400 uA
-R, C1, C2                 7.1 kohm (rppd), 40 pF, 1.4 pF   crossover 4 MHz at 300 MHz/V, 59 degrees or more with the
-                                                           sampling delay over 200 to 350 MHz/V
-C2                        1.4 pF in total                  the filter's own capacitor plus the varactor and, in
-                                                           fallback, the well
-Step response             15% of a phase step or less      after 40 reference cycles
-                          left
-========================= ================================ ===========================================================
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Basis
+   * - K_vco
+     - 250 to 350 MHz/V at the two targets, 200 MHz/V at band ends
+     - band span of at least 2.2 band steps, and the temperature margin below. The first-cut oscillator gives 260 to 410 MHz/V where the targets lock and up to 480 MHz/V in the range. The model holds phase margin over the measured gains, and a varactor split into two halves with gate biases 0.15 V apart flattens the curve if it must
+   * - I_cp
+     - 400 uA
+     - 
+   * - R, C1, C2
+     - 7.1 kohm (rppd), 40 pF, 1.4 pF
+     - crossover 4 MHz at 300 MHz/V, 59 degrees or more with the sampling delay over 200 to 350 MHz/V
+   * - C2
+     - 1.4 pF in total
+     - the filter's own capacitor plus the varactor and, in fallback, the well
+   * - Step response
+     - 15% of a phase step or less left
+     - after 40 reference cycles
 
 The model works in the z-domain. The pump and filter are sampled with a zero-order hold at 200 MHz, and the loop gain
 is taken with ``control``. K_vco, pump current and pushing come from block benches at the same corner in both modes.
@@ -116,8 +146,9 @@ and swallow counters in reset, which keeps ``mc`` low and the prescaler at /2. F
 Temperature margin. A band chosen at one end of the temperature range must still hold lock at the other. The PMOS
 varactor's threshold alone moves by about 1 mV/K, which over 165 K is 0.165 V of vtune, or about 45 MHz. The preset
 voltage is therefore not vdda/2 but a voltage that follows the drift of the tuning curve with temperature, generated
-inside ``cp`` from a replica of the varactor's threshold, with its slope selected by ``hard`` because the fixed well
-bias of hardened mode drifts about 0.03 V differently from fallback. The band search then picks the band in which the
+inside ``cp`` from a replica of the varactor biased like the real one (its own 0.25 vdda gate divider, matched in
+ratio), with its slope selected by ``hard`` because the fixed well bias of hardened mode drifts about 0.03 V
+differently from fallback. ``cp`` gains a ``hard`` input with it. The band search then picks the band in which the
 target lies at the preset voltage of the present temperature, and the locked vtune later moves along the same line.
 
 The preset still travels 0.165 V, or plus and minus 0.083 V about its centre. A code found at one end locks at the
@@ -157,46 +188,73 @@ search and lock again), and ``ref_lost`` stays set until it is written with 1.
 
 A search whose closed loop does not lock within 2 us sets ``cal_fail`` and stops with the pump off.
 
-============ ==========================================================================================================
-Register     Bits
-============ ==========================================================================================================
-0 CTRL       0 enable (reset 1), 1 hard (reset 1), 2 n32 (reset 1), 3 recal, 4 band_manual
-1 BAND       3:0 manual code on write, current code on read
-2 STATUS     0 locked, 1 lost, 2 cal_done, 3 cal_fail, 4 ref_lost (1 and 4 clear on a write of 1)
-============ ==========================================================================================================
+.. list-table::
+   :header-rows: 1
 
-================================================= ===========
-Step                                              Budget
-================================================= ===========
-Bias and oscillator start, filter bypassed        0.3 us
-Band search, 5 x (64 ns settle + 0.32 us window)  2.2 us
-Loop closes from the preset and settles           1.3 us
-Lock detector, 64 clean reference cycles          0.32 us
-Total from reset (limit 8 us)                     4.1 us
-Relock after a mode change (limit 2 us)           0.5 us
-================================================= ===========
+   * - Register
+     - Bits
+   * - 0 CTRL
+     - 0 enable (reset 1), 1 hard (reset 1), 2 n32 (reset 1), 3 recal, 4 band_manual
+   * - 1 BAND
+     - 3:0 manual code on write, current code on read
+   * - 2 STATUS
+     - 0 locked, 1 lost, 2 cal_done, 3 cal_fail, 4 ref_lost (1 and 4 clear on a write of 1)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Budget
+   * - Bias and oscillator start, filter bypassed
+     - 0.3 us
+   * - Band search, 5 x (64 ns settle + 0.32 us window)
+     - 2.2 us
+   * - Loop closes from the preset and settles
+     - 1.3 us
+   * - Lock detector, 64 clean reference cycles
+     - 0.32 us
+   * - Total from reset (limit 8 us)
+     - 4.1 us
+   * - Relock after a mode change (limit 2 us)
+     - 0.5 us
 
 Budgets
 -------
 
-===================== ============= ===================================================================
-Block                 Typical power Budget at every corner
-===================== ============= ===================================================================
-vco_core and vco_bias 6 mW          tail 4 mA, differential swing 1 V or more, start-up gm 2.5 x loss
-prescaler             8 mW          divides correctly up to 7.2 GHz
-counter               2.5 mW        modulus control settles within one /2 cycle at 3.6 GHz
-out_buffer            5 mW          duty cycle 45 to 55% at 6.4 GHz
-cp and pfd            1.5 mW        up/down mismatch under 2% over 0.3 V to vdd - 0.3 V
-Total (limit 36 mW)   23 mW
-===================== ============= ===================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Typical power
+     - Budget at every corner
+   * - vco_core and vco_bias
+     - 6 mW
+     - tail 4 mA, differential swing 1 V or more, start-up gm 2.5 x loss
+   * - prescaler
+     - 8 mW
+     - divides correctly up to 7.2 GHz
+   * - counter
+     - 2.5 mW
+     - modulus control settles within one /2 cycle at 3.6 GHz
+   * - out_buffer
+     - 5 mW
+     - duty cycle 45 to 55% at 6.4 GHz
+   * - cp and pfd
+     - 1.5 mW
+     - up/down mismatch under 2% over 0.3 V to vdd - 0.3 V
+   * - Total (limit 36 mW)
+     - 23 mW
+     - 
 
 Random jitter is budgeted at 0.8 ps (pump and PFD 0.6 ps, oscillator 0.3 ps, filter and bias 0.4 ps). Supply pushing
 in hardened mode is budgeted at 40 MHz/V for the oscillator and 0.05 ps/mV for the output buffer, which with the
-loop's peaking of about 1.2 at 20 MHz gives 2 ps peak to peak for 10 mV. The static phase error is budgeted at 10 ps
+loop's peaking of about 1.2 at 20 MHz gives 2 ps peak to peak for 10 mV. The varactor gate divider passes 2.6% of a
+20 MHz ripple behind its 10 pF, which adds 0.5 to 0.7 ps at 600 to 750 MHz/V. The first-cut blocks measure 27 to
+53 MHz/V for the oscillator and 0.085 ps/mV for the buffer, so this budget is not yet met. The static phase error is budgeted at 10 ps
 and the reference spur at slow at -55 dBc.
 
 The strike is a double-exponential current of 0.5 pC with 20 ps rise and 200 ps fall time constants, on the bias
-reference node, the filtered bias node, the tail node and the varactor well in each mode. The strike bench strikes the
+reference node, the filtered bias node, the tail node, the varactor well and the varactor gate-bias node in each mode. The strike bench strikes the
 bias and well networks on transistors, takes the oscillator's sensitivity to tail current and well voltage from short
 runs, and lets the closed-loop model give the output phase error.
 
@@ -206,17 +264,27 @@ Simulation plan
 Benches are plain ngspice decks driven by Python command benches that read ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``. Every run uses trap, one thread, fixed seeds and one run folder a worker.
 
-========= ======================================================================================= ===============
-Bench     Runs                                                                                    Wall time
-========= ======================================================================================= ===============
-loop      open-loop preset within 1 MHz on the whole transistor deck, 4 cycles to settle, 8 in     25 min a corner
-          lock for the static error, a 250 ps reference step and 40 cycles in hardened mode;
-          10 cycles in fallback mode for its power. The step has not settled after 40 cycles
-          (about 120 cycles to 2%), so settling itself is shown by a behavioural run fitted to
-          the block benches at each corner, with the model
-vco       16 bands x 5 vtune points x 2 modes, a 10 mV vtune step, one band at 50 and 200 steps   6 min
-pump      PFD, pump and filter near lock, 20 mismatch samples at typical                          2 min
-model     block measurements, ``.noise``, impulse sensitivity, then the model                     8 min
-strike    4 nodes x 2 modes on the bias and well networks, oscillator sensitivities, model         5 min
-logic     cocotb on Icarus, and the stock OpenROAD flow for ihp-sg13g2                            10 min
-========= ======================================================================================= ===============
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time
+   * - loop
+     - open-loop preset within 1 MHz on the whole transistor deck, 4 cycles to settle, 8 in lock for the static error, a 250 ps reference step and 40 cycles in hardened mode; 10 cycles in fallback mode for its power. The step has not settled after 40 cycles (about 120 cycles to 2%), so settling itself is shown by a behavioural run fitted to the block benches at each corner, with the model
+     - 25 min a corner
+   * - vco
+     - 16 bands x 5 vtune points x 2 modes, a 10 mV vtune step, one band at 50 and 200 steps
+     - 6 min
+   * - pump
+     - PFD, pump and filter near lock, 20 mismatch samples at typical
+     - 2 min
+   * - model
+     - block measurements, ``.noise``, impulse sensitivity, then the model
+     - 8 min
+   * - strike
+     - 5 nodes x 2 modes on the bias, well and gate networks, oscillator sensitivities, model
+     - 6 min
+   * - logic
+     - cocotb on Icarus, and the stock OpenROAD flow for ihp-sg13g2
+     - 10 min

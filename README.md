@@ -17,9 +17,29 @@ a plain fallback mode.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistor runs of the schematic (no layout is drawn yet) in ngspice with the IHP
+SG13G2 models. The closed loop runs every block as transistors and kit passives. It presets the band and vtune from
+an open-loop search, holds lock for 8 reference cycles, steps the reference by 250 ps and runs 40 more cycles.
 
-Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`, which CI prints.
+| Figure | Limit | tt | ff | ss | Run |
+|---|---|---|---|---|---|
+| Step left after 40 cycles, hardened | 20% at most | 0.88% | 2.2% | not locked | loop |
+| Divider periods not counting N = 32 | 0 | 0 of 53 | 0 of 53 | 54 of 54 | loop |
+| Output duty cycle into 50 fF | 40 to 60% | 51.3% | 50.3% | 61.3% | loop |
+| Power in lock, hardened / fallback | 36 mW at most (tt) | 15.0 / 14.8 mW | 18.4 / 18.1 mW | 11.7 / 11.6 mW | loop |
+| K_vco at the lock point, hardened / fallback | | -399 / -329 MHz/V | -433 / -364 MHz/V | -401 / -321 MHz/V | loop |
+| Mean error over the hold window before the step | | -26.6 ps | -13.0 ps | | loop |
+| Frequency 20 ns after a 10 mV vtune step, share of static gain | 95% at least (plan) | 98.8% | | | vco |
+| Start-up drift from a discharged well, from 0.3 us on | 3 MHz at most (plan) | 0.13 MHz | | | vco |
+
+The runs are `signoff sim signoff/pll.toml loop --corner CORNER` and `signoff sim signoff/pll.toml vco --corner tt`.
+At ss the counter counts 31 cycles for N = 32, so the loop can't lock there yet. The hold-window error is not yet a
+static error, because the transistor loop is still drifting after the pump is enabled (see
+`doc/notes/loop-vtune-ripple.md`). The model, the pump bench, the band sweep, the logic and the layout are not built
+yet, so jitter, phase margin, lock time, spur and static error are not reported. Rows not yet met, and parts not yet
+built, are listed with their reasons in `signoff/pending`, which CI prints.
+
+![Phase error of the closed loop at tt through the 250 ps reference step](doc/plots/loop_step_tt.png)
 
 ## Running
 
