@@ -31,6 +31,7 @@ SEARCH_STOP = 14e-9
 SETTLED = 6e-9              # oscillator amplitude and divider settled
 PRESET_TOLERANCE = 1e6
 BAND_CODES = 16
+NOMINAL = np.arange(1, int(SEARCH_STOP / PERIOD) + 1) * PERIOD      # reference edges of every open-loop run
 SAVED = "v(ref) v(fb) v(outp) v(outn) v(vtune) v(clk_out) i(vsupa) i(vsupd)"
 
 
@@ -134,14 +135,13 @@ class Preset:
         self.folder = ngspice.prepare(folder)
         self.target = modulus * REFERENCE
         self.runs = 0
-        self.nominal = np.arange(1, int(SEARCH_STOP / PERIOD) + 1) * PERIOD
         self.ics = ()
 
     def measure(self, band, vtune):
         name = f"open_{self.mode}_{band}_{self.runs}"
         self.runs += 1
         vectors = ngspice.run(self.folder, name, pll_deck(name, self.corner, self.mode, self.modulus, band, vtune,
-                                                          self.nominal, None, SEARCH_STOP, self.behaviour,
+                                                          NOMINAL, None, SEARCH_STOP, self.behaviour,
                                                           self.ics))
         vectors["fb_edges"] = rising(vectors, "fb", self.corner.vdd)
         return open_frequency(vectors, self.modulus, self.behaviour), vectors
@@ -224,8 +224,7 @@ def alignment(vectors, vdd, nominal):
 
 def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles_after, step, behaviour=None, ics=()):
     vdd = corner.vdd
-    nominal = np.arange(1, int(SEARCH_STOP / PERIOD) + 1) * PERIOD
-    first, anchor = alignment(open_vectors, vdd, nominal)
+    first, anchor = alignment(open_vectors, vdd, NOMINAL)
     before = int(np.floor((first - 0.5e-9) / PERIOD))
     count = before + 1 + SETTLE + HOLD + cycles_after + 1
     edges = first + (np.arange(count) - before) * PERIOD
