@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again after every change to the architecture. Reviewers got only
-the specification and the plan, worked concrete cases through it, and reported only faults that they could show with
-a failing case. The plan was then fixed. The tables below keep each finding with its severity, the fix or the reason
+The plan was reviewed before any design work, and again after every change to the architecture. Each review worked
+from the specification and the plan alone, took concrete cases through the plan, and reported only faults that it
+could show with a failing case. The plan was then fixed. The tables below keep each finding with its severity, the fix or the reason
 for none, and the test or run that covers it. A finding whose test belongs to a part that is not built yet names that
 part, and its key stands in ``signoff/pending``.
 

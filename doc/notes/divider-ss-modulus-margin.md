@@ -8,4 +8,4 @@ The divide-by-5 stage is clocked at the start of divide-by-3 state 01, about 275
 
 ## Fix
 
-No fix has been found yet. A schematic run with a wider decode NAND, stronger divide-by-5 output stages and the late input moved next to the `mc` node passed 6.4 GHz but then counted 33 at 6.2 GHz (s_sel = 0) and at 7.2 GHz (s_sel = 1), so it was not kept. The next step is to clock the divide-by-5 stage a full prescaler cycle before the window, or to register `mc` in its own TSPC flip-flop.
+No fix has been found yet. A schematic run with a wider decode NAND, stronger divide-by-5 output stages and the late input moved next to the `mc` node passed 6.4 GHz but then counted 33 at 6.2 GHz (s_sel = 0) and at 7.2 GHz (s_sel = 1), so it was not kept. A registered `mc` was tried next, with the divide-by-5 stage clocked one prescaler cycle earlier so that its decode had two cycles to settle. One version counted exactly 32 at ss and 6.4 GHz, but every version loaded the clock or the outputs of the divide-by-3 stage enough to stop it at ss and 7.2 GHz, so the blocks were not changed (see the note on the registered modulus control overloading the fast stage). The fast stage needs more speed margin before this can be done.
