@@ -53,12 +53,15 @@ The tests, the sign-off run of every configuration in `signoff/` and the pending
 
 `make check` assembles the netlist from `blocks/` and elaborates the whole PLL, runs the unit tests, runs
 `signoff run` on each configuration, and prints `signoff/pending`. `make dev-loop` closes the loop with the PFD,
-pump and filter on transistors around a behavioural oscillator and divider, which takes about a minute.
+pump and filter on transistors around a behavioural oscillator and divider, which takes about 90 s.
+`make temperature-drift` finds the vtune that gives 6.4 GHz in one band at -40 and 125 C, and `make plot-loop` redraws
+the phase-error plot from the last `make loop`. The closed loop takes about 20 minutes a corner, and a whole
+`signoff run` runs the three corners in parallel.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`,
-the sign-off tool of this design flow, on the path. `.ci/run` installs the Python and Debian packages and checks that
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib, and
+`signoff`, the sign-off tool of this design flow, on the path. `.ci/run` installs the Python and Debian packages and checks that
 the others are there. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -67,8 +70,8 @@ the others are there. The last line of `signoff run` is its verdict, and only `S
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a leaf block, and the include files `vco.inc`, `divider.inc`, `pll.inc` |
-| `benches/` | command benches `loop` and `vco`, and the netlist check |
+| `benches/` | command benches `loop` and `vco`, the netlist check, the temperature-drift run and the plot script |
 | `dayguard/` | measurement code (zero crossings, phase error, counts, duty, power), the raw-file reader, deck helpers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | architecture, design review, notes on design failures |
+| `doc/` | architecture, design review, notes on design failures, plots |
 | `tests/` | unit tests, and test inputs in `tests/cases/` |
