@@ -22,7 +22,9 @@ signoff:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: netlist test signoff pending
+# The pending list is printed even when the sign-off fails, and the failure is kept.
+check: netlist test
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # DESIGN RUNS
 loop:

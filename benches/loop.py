@@ -17,21 +17,28 @@ from dayguard.corner import Corner  # noqa: E402
 REFERENCE = 200e6
 PERIOD = 1 / REFERENCE
 STEP = 250e-12
-HOLD = 8
+BEFORE_STEP = 8             # reference cycles from pump enable to the step
 AFTER = 40
-SETTLE = 4                  # reference cycles from pump enable to the hold window
+LAST = 8                    # cycles of the twin that give the static error and its drift
+MAX_DRIFT = 0.2e-12         # ps a cycle; a twin that still moves more has not settled
 FALLBACK_CYCLES = 10
 MAX_STEP = 3e-12            # about 50 steps a cycle at 6.4 GHz, in the search and the closed loop alike
-BEHAVIOURAL_STEP = 10e-12
+BEHAVIOURAL_STEP = 20e-12
+SETTLING_CYCLES = 160       # the 2% settling takes about 120 cycles at 300 MHz/V
 WARM_STOP = 400e-9          # five time constants of the varactor gate-bias node
 WARM_STEP = 5e-12
 WARM_WINDOW = 20e-9
 RELEASE = 1e-9
-SEARCH_STOP = 14e-9
-SETTLED = 6e-9              # oscillator amplitude and divider settled
+SEARCH_STOP = 14e-9         # band decisions only need a few MHz
+SEARCH_FROM = 6e-9          # oscillator amplitude and divider settled
+PRESET_STOP = 30e-9
+PRESET_FROM = 20e-9         # the start kick's dip on vtune relaxes through R into C2 in about 10 ns
+CLOSE_AFTER = 25e-9         # the pump is enabled at the first feedback edge after this
 PRESET_TOLERANCE = 1e6
+GAIN_GUESS = -350e6         # first secant step of the vtune search
+GAIN_PROBE = 0.03           # V, second point when the first run already lands
 BAND_CODES = 16
-NOMINAL = np.arange(1, int(SEARCH_STOP / PERIOD) + 1) * PERIOD      # reference edges of every open-loop run
+NOMINAL = np.arange(1, int(PRESET_STOP / PERIOD) + 1) * PERIOD      # reference edges of every open-loop run
 SAVED = "v(ref) v(fb) v(outp) v(outn) v(vtune) v(clk_out) i(vsupa) i(vsupd)"
 
 
@@ -108,18 +115,21 @@ def rising(vectors, node, vdd):
     return waveform.crossings(vectors["time"], vector(vectors, f"v({node})"), vdd / 2)
 
 
-def open_frequency(vectors, modulus, behaviour):
-    if behaviour is not None:
-        return modulus / np.mean(np.diff(rising_after(vectors["fb_edges"], SETTLED)))
-    edges = oscillator_edges(vectors)
-    edges = edges[edges >= SETTLED]
+def rising_after(edges, start):
+    return edges[edges >= start]
+
+
+def open_frequency(vectors, modulus, start, behavioural=False):
+    """Oscillator frequency from start to the end of an open-loop run."""
+    if behavioural:
+        fb = rising_after(vectors["fb_edges"], start)
+        if fb.size < 3:
+            raise waveform.WaveformError(f"{fb.size} feedback edges after {start * 1e9:.0f} ns")
+        return modulus * (fb.size - 1) / (fb[-1] - fb[0])
+    edges = rising_after(oscillator_edges(vectors), start)
     if edges.size < 3:
         raise waveform.WaveformError("the oscillator did not start")
     return (edges.size - 1) / (edges[-1] - edges[0])
-
-
-def rising_after(edges, start):
-    return edges[edges >= start]
 
 
 def supply_power(vectors, vdd, start, stop):
@@ -137,14 +147,15 @@ class Preset:
         self.runs = 0
         self.ics = ()
 
-    def measure(self, band, vtune):
+    def measure(self, band, vtune, stop=PRESET_STOP, start=PRESET_FROM):
+        if self.behaviour is not None:
+            start = SEARCH_FROM
         name = f"open_{self.mode}_{band}_{self.runs}"
         self.runs += 1
         vectors = ngspice.run(self.folder, name, pll_deck(name, self.corner, self.mode, self.modulus, band, vtune,
-                                                          NOMINAL, None, SEARCH_STOP, self.behaviour,
-                                                          self.ics))
+                                                          NOMINAL, None, stop, self.behaviour, self.ics))
         vectors["fb_edges"] = rising(vectors, "fb", self.corner.vdd)
-        return open_frequency(vectors, self.modulus, self.behaviour), vectors
+        return open_frequency(vectors, self.modulus, start, self.behaviour is not None), vectors
 
     def band(self):
         """Successive approximation over the code at mid-supply, then the nearer of the last two codes."""
@@ -155,12 +166,12 @@ class Preset:
         code = 0
         for bit in reversed(range(4)):
             trial = code | (1 << bit)
-            seen[trial] = self.measure(trial, middle)[0]
+            seen[trial] = self.measure(trial, middle, SEARCH_STOP, SEARCH_FROM)[0]
             if seen[trial] > self.target:
                 code = trial
         for candidate in (code, code + 1):
             if candidate < BAND_CODES and candidate not in seen:
-                seen[candidate] = self.measure(candidate, middle)[0]
+                seen[candidate] = self.measure(candidate, middle, SEARCH_STOP, SEARCH_FROM)[0]
         choices = [c for c in (code, code + 1) if c in seen]
         return min(choices, key=lambda c: abs(seen[c] - self.target)), seen
 
@@ -174,18 +185,19 @@ class Preset:
         """
         if self.behaviour is not None:
             return
+        # In fallback the well is tied to vtune through a closed switch, so it takes no value of its own.
+        nodes = [node for node in deck.SLOW_NODES if self.mode == "hardened" or not node.endswith(".well")]
         name = f"warm_{self.mode}_{band}"
-        saved = " ".join(f"v(xvco.{node})" for node in deck.SLOW_NODES)
+        saved = " ".join(f"v(xvco.{node})" for node in nodes)
         vectors = ngspice.run(self.folder, name, deck.oscillator(name, self.corner, self.mode, band,
                                                                  [(0, self.corner.vdd / 2)], WARM_STOP, WARM_STEP,
                                                                  saved))
         t = vectors["time"]
         inside = t >= WARM_STOP - WARM_WINDOW
-        self.ics = tuple((node, float(np.mean(vectors[f"v(xvco.{node})"][inside]))) for node in deck.SLOW_NODES)
-        self.runs += 1
+        self.ics = tuple((node, float(np.mean(vectors[f"v(xvco.{node})"][inside]))) for node in nodes)
 
     def vtune(self, band):
-        """Secant search of vtune for the target frequency within the band."""
+        """Secant search of vtune for the target frequency within the band, and the gain at the last two points."""
         vdd = self.corner.vdd
         low, high = 0.15, vdd - 0.15
         points = []
@@ -196,129 +208,217 @@ class Preset:
             if abs(frequency - self.target) < PRESET_TOLERANCE:
                 break
             if len(points) == 1:
-                vtune = vtune + 0.08 * np.sign(frequency - self.target)
+                vtune = float(np.clip(vtune + (self.target - frequency) / GAIN_GUESS, low, high))
                 continue
             (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
             if f1 == f0:
                 break
             vtune = float(np.clip(v1 + (self.target - f1) * (v1 - v0) / (f1 - f0), low, high))
         best = min(points, key=lambda point: abs(point[1] - self.target))
-        (va, fa, _), (vb, fb, _) = points[0], points[1] if len(points) > 1 else points[0]
+        if len(points) == 1:
+            probe = best[0] - GAIN_PROBE
+            points.append((probe, self.measure(band, probe)[0], None))
+        (va, fa, _), (vb, fb, _) = sorted(points, key=lambda point: abs(point[1] - self.target))[:2]
         gain = (fb - fa) / (vb - va) if vb != va else float("nan")
         return best, gain
 
 
 # CLOSED LOOP
 
-def alignment(vectors, vdd, nominal):
-    """Reference edges that meet the feedback edges of the open-loop run, and the first of them."""
-    fb = rising_after(vectors["fb_edges"], SETTLED)
+def alignment(fb_edges, ref_edges, nominal, after):
+    """Reference edges that meet the open-loop run's feedback edges, from its first feedback edge after `after`.
+
+    Returns the time at which that feedback edge would meet a reference edge sent at the nominal time, and the
+    edge itself, which anchors every later run. The buffer's delay is taken from the open-loop run's own edges.
+    """
+    fb = rising_after(fb_edges, after)
     if fb.size == 0:
-        raise waveform.WaveformError(f"no feedback edge after {SETTLED * 1e9:.0f} ns in the open-loop run")
-    ref = rising(vectors, "ref", vdd)
+        raise waveform.WaveformError(f"no feedback edge after {after * 1e9:.0f} ns in the open-loop run")
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.size == 0:
+        raise waveform.WaveformError("no reference edge in the open-loop run")
     paired = waveform.phase_errors(nominal[(nominal > ref[0] - PERIOD / 2) & (nominal < ref[-1] + PERIOD / 2)],
                                    ref, PERIOD)
     delay = float(np.mean(paired))
     return fb[0] - delay, fb[0]
 
 
+def step_edges(first, anchor, cycles_after):
+    """Reference edges of a closed run: the nominal train up to the anchor, then the cycles of the run."""
+    before = int(np.floor((first - 0.5e-9) / PERIOD))
+    count = before + 1 + BEFORE_STEP + cycles_after + 1
+    edges = first + (np.arange(count) - before) * PERIOD
+    return edges, before + 1 + BEFORE_STEP, before
+
+
 def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles_after, step, behaviour=None, ics=()):
     vdd = corner.vdd
-    first, anchor = alignment(open_vectors, vdd, NOMINAL)
-    before = int(np.floor((first - 0.5e-9) / PERIOD))
-    count = before + 1 + SETTLE + HOLD + cycles_after + 1
-    edges = first + (np.arange(count) - before) * PERIOD
-    step_index = before + 1 + SETTLE + HOLD
+    first, anchor = alignment(open_vectors["fb_edges"], rising(open_vectors, "ref", vdd), NOMINAL, CLOSE_AFTER)
+    edges, step_index, before = step_edges(first, anchor, cycles_after)
     if step:
         edges[step_index:] += STEP
     enable_at = anchor + PERIOD / 2
     stop = edges[-1] + PERIOD / 2
-    name = f"closed_{mode}"
+    name = f"closed_{mode}_{'step' if step else 'twin'}"
     vectors = ngspice.run(folder, name, pll_deck(name, corner, mode, modulus, band, vtune, edges, enable_at, stop,
                                                  behaviour, ics))
     ref = rising(vectors, "ref", vdd)
     fb = rising(vectors, "fb", vdd)
     ref = ref[ref >= anchor - PERIOD / 2]
     fb = fb[fb >= anchor - PERIOD / 2]
-    expected = count - before
+    expected = edges.size - before
     if ref.size < expected:
         raise waveform.WaveformError(f"{ref.size} reference edges after the anchor, {expected} expected")
-    return vectors, ref, fb, step_index - before, anchor, stop
+    return dict(vectors=vectors, ref=ref, fb=fb, step_index=step_index - before, anchor=anchor, stop=stop)
 
 
-def run_mode(corner, mode, modulus, cycles_after, step, behaviour):
-    folder = ngspice.prepare(corner.folder / mode)
-    preset = Preset(corner, mode, modulus, folder, behaviour)
-    band, table = preset.band()
-    preset.warm(band)
-    (vtune, frequency, open_vectors), gain = preset.vtune(band)
-    vectors, ref, fb, step_index, anchor, stop = closed_loop(corner, mode, modulus, band, vtune, open_vectors,
-                                                             folder, cycles_after, step, behaviour, preset.ics)
-    return dict(band=band, table=table, vtune=vtune, offset=frequency - preset.target, gain=gain,
-                runs=preset.runs + 1, vectors=vectors, ref=ref, fb=fb, step_index=step_index, anchor=anchor,
-                stop=stop)
+def preset(corner, mode, modulus, behaviour=None):
+    folder = ngspice.prepare(corner.folder / (mode if behaviour is None else f"{mode}_behavioural"))
+    search = Preset(corner, mode, modulus, folder, behaviour)
+    band, table = search.band()
+    search.warm(band)
+    (vtune, frequency, open_vectors), gain = search.vtune(band)
+    return dict(folder=folder, band=band, table=table, vtune=vtune, offset=frequency - search.target, gain=gain,
+                runs=search.runs, open_vectors=open_vectors, ics=search.ics)
 
 
-def report(corner, modulus, hardened, fallback, behaviour, started):
-    """Figures of both runs, each group measured on its own so that one failure leaves the others readable."""
-    vdd = corner.vdd
-    figures, failures = {}, []
-    errors = None
+def closed(corner, mode, modulus, found, cycles_after, step, behaviour=None):
+    return closed_loop(corner, mode, modulus, found["band"], found["vtune"], found["open_vectors"], found["folder"],
+                       cycles_after, step, behaviour, found["ics"])
 
-    def measure(what, action):
+
+# FIGURES
+
+class Figures:
+    """Figures of one bench run; each group is measured on its own so that one failure leaves the others."""
+
+    def __init__(self):
+        self.values, self.failures = {}, []
+
+    def measure(self, what, action):
         try:
             action()
         except waveform.WaveformError as error:
-            failures.append(f"{what}: {error}")
+            self.failures.append(f"{what}: {error}")
 
-    for tag, result in (("", hardened), ("fallback_", fallback)):
-        figures[f"{tag}band_code"] = result["band"]
-        figures[f"{tag}preset_vtune_v"] = result["vtune"]
-        figures[f"{tag}preset_offset_mhz"] = result["offset"] / 1e6
-        if np.isfinite(result["gain"]):
-            figures[f"{tag}kvco_mhz_per_v"] = result["gain"] / 1e6
-        figures[f"{tag}open_loop_runs"] = result["runs"]
 
-    vectors = hardened["vectors"]
-    window = (hardened["anchor"] + PERIOD, hardened["stop"] - PERIOD / 4)
+def step_figures(figures, step_run, twin_run, prefix=""):
+    """Residual against the twin, the twin's static error and drift, and the peak of the step response."""
+    errors = waveform.phase_errors(step_run["ref"], step_run["fb"], PERIOD)
+    twin = waveform.phase_errors(twin_run["ref"], twin_run["fb"], PERIOD)
+    index = step_run["step_index"]
+    size = min(errors.size, twin.size)
+    errors, twin = errors[:size], twin[:size]
+    residual = waveform.twin_residual(errors, twin, index, -STEP, AFTER)
+    figures[f"{prefix}residual_signed_pct"] = residual * 100
+    figures[f"{prefix}residual_pct"] = abs(residual) * 100
+    figures[f"{prefix}peak_error_ps"] = float(np.max(np.abs(errors[index:] - twin[index:]))) * 1e12
+    static, drift = waveform.settled_error(twin, LAST, MAX_DRIFT)
+    figures[f"{prefix}static_error_ps"] = static * 1e12
+    figures[f"{prefix}twin_drift_ps_per_cycle"] = drift * 1e12
+    return errors, twin, index
+
+
+def report(corner, modulus, hardened, fallback, runs, started):
+    vdd = corner.vdd
+    result = Figures()
+    figures = result.values
+    saved = {}
+
+    for tag, found in (("", hardened), ("fallback_", fallback)):
+        figures[f"{tag}band_code"] = found["band"]
+        figures[f"{tag}preset_vtune_v"] = found["vtune"]
+        figures[f"{tag}preset_offset_mhz"] = found["offset"] / 1e6
+        if np.isfinite(found["gain"]):
+            figures[f"{tag}kvco_mhz_per_v"] = found["gain"] / 1e6
+        figures[f"{tag}open_loop_runs"] = found["runs"]
+
+    step_run, twin_run, fallback_run = runs["step"], runs["twin"], runs["fallback"]
 
     def phase():
-        nonlocal errors
-        errors = waveform.phase_errors(hardened["ref"], hardened["fb"], PERIOD)
-        index = hardened["step_index"]
-        static, residual = waveform.step_residual(errors, index, -STEP, HOLD, AFTER)
-        figures["static_error_ps"] = static * 1e12
-        figures["residual_signed_pct"] = residual * 100
-        figures["residual_pct"] = abs(residual) * 100
-        figures["peak_error_ps"] = float(np.max(np.abs(errors[index:] - static))) * 1e12
+        saved["step"], saved["twin"], _ = step_figures(figures, step_run, twin_run)
+
+    def settling():
+        errors, twin, index = step_figures(figures, runs["settling_step"], runs["settling_twin"], "settling_")
+        figures["settling_cycles"] = waveform.settling_cycles(errors, twin, index, -STEP)
 
     def power():
-        figures["power_hardened_mw"] = supply_power(vectors, vdd, *window) * 1e3
-        fallback_window = (fallback["anchor"] + PERIOD * (1 + SETTLE), fallback["stop"] - PERIOD / 4)
-        figures["power_fallback_mw"] = supply_power(fallback["vectors"], vdd, *fallback_window) * 1e3
+        # The twin has no step, so its window from the hold on is lock alone.
+        window = (twin_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2), twin_run["stop"] - PERIOD / 4)
+        figures["power_hardened_mw"] = supply_power(twin_run["vectors"], vdd, *window) * 1e3
+        fallback_window = (fallback_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2), fallback_run["stop"] - PERIOD / 4)
+        figures["power_fallback_mw"] = supply_power(fallback_run["vectors"], vdd, *fallback_window) * 1e3
 
     def counts():
-        fb = rising_after(rising(vectors, "fb", vdd), SETTLED)
-        counted = waveform.cycle_counts(oscillator_edges(vectors), fb)
-        figures["count_errors"] = waveform.count_errors(counted, modulus)
-        figures["counted_periods"] = counted.size
-        fallback_fb = rising_after(rising(fallback["vectors"], "fb", vdd), SETTLED)
-        fallback_counts = waveform.cycle_counts(oscillator_edges(fallback["vectors"]), fallback_fb)
+        total = periods = 0
+        for run in (step_run, twin_run):
+            fb = rising_after(rising(run["vectors"], "fb", vdd), SEARCH_FROM)
+            counted = waveform.cycle_counts(oscillator_edges(run["vectors"]), fb)
+            total += waveform.count_errors(counted, modulus)
+            periods += counted.size
+        figures["count_errors"] = total
+        figures["counted_periods"] = periods
+        fallback_fb = rising_after(rising(fallback_run["vectors"], "fb", vdd), SEARCH_FROM)
+        fallback_counts = waveform.cycle_counts(oscillator_edges(fallback_run["vectors"]), fallback_fb)
         figures["fallback_count_errors"] = waveform.count_errors(fallback_counts, modulus)
 
     def duty():
+        vectors = step_run["vectors"]
         t = vectors["time"]
-        inside = (t >= window[0]) & (t <= window[1])
+        inside = (t >= step_run["anchor"] + PERIOD) & (t <= step_run["stop"] - PERIOD / 4)
         cycles = waveform.duty_cycles(t[inside], vector(vectors, "v(clk_out)")[inside], vdd / 2)
         figures["out_duty_pct"] = waveform.worst_from_half(cycles) * 100
 
-    measure("phase error", phase)
-    measure("power", power)
-    if behaviour is None:
-        measure("divider counts", counts)
-        measure("output duty cycle", duty)
+    result.measure("phase error", phase)
+    result.measure("settling run", settling)
+    result.measure("power", power)
+    result.measure("divider counts", counts)
+    result.measure("output duty cycle", duty)
     figures["loop_wall_s"] = time.time() - started
-    return figures, errors, failures
+    return result, saved
+
+
+def behavioural_only(corner, modulus, behaviour):
+    """Development deck: the step and its twin with the oscillator and divider as equations."""
+    found = preset(corner, "hardened", modulus, behaviour)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        step = pool.submit(closed, corner, "hardened", modulus, found, SETTLING_CYCLES, True, behaviour)
+        twin = pool.submit(closed, corner, "hardened", modulus, found, SETTLING_CYCLES, False, behaviour)
+        step, twin = step.result(), twin.result()
+    result = Figures()
+    saved = {}
+
+    def phase():
+        errors, twin_errors, index = step_figures(result.values, step, twin)
+        result.values["settling_cycles"] = waveform.settling_cycles(errors, twin_errors, index, -STEP)
+        saved["step"], saved["twin"] = errors, twin_errors
+
+    result.measure("phase error", phase)
+    return result, saved
+
+
+def transistor_loop(corner, modulus, started):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+        hardened = pool.submit(preset, corner, "hardened", modulus)
+        fallback = pool.submit(preset, corner, "fallback", modulus)
+        hardened = hardened.result()
+        jobs = {
+            "step": pool.submit(closed, corner, "hardened", modulus, hardened, AFTER, True),
+            "twin": pool.submit(closed, corner, "hardened", modulus, hardened, AFTER, False),
+        }
+        # The settling run puts an oscillator of the measured gain at the found vtune.
+        if not np.isfinite(hardened["gain"]):
+            raise waveform.WaveformError("no oscillator gain from the open-loop runs")
+        fitted = Behaviour(kvco=hardened["gain"], vcentre=hardened["vtune"])
+        behavioural = preset(corner, "hardened", modulus, fitted)
+        jobs["settling_step"] = pool.submit(closed, corner, "hardened", modulus, behavioural, SETTLING_CYCLES, True,
+                                            fitted)
+        jobs["settling_twin"] = pool.submit(closed, corner, "hardened", modulus, behavioural, SETTLING_CYCLES,
+                                            False, fitted)
+        fallback = fallback.result()
+        jobs["fallback"] = pool.submit(closed, corner, "fallback", modulus, fallback, FALLBACK_CYCLES, False)
+        runs = {name: job.result() for name, job in jobs.items()}
+    return report(corner, modulus, hardened, fallback, runs, started)
 
 
 def main():
@@ -331,20 +431,19 @@ def main():
 
     started = time.time()
     corner = Corner.from_environment()
-    behaviour = Behaviour(kvco=arguments.kvco) if arguments.behavioural else None
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        hardened = pool.submit(run_mode, corner, "hardened", arguments.modulus, AFTER, True, behaviour)
-        fallback = pool.submit(run_mode, corner, "fallback", arguments.modulus, FALLBACK_CYCLES, False, behaviour)
-        hardened, fallback = hardened.result(), fallback.result()
-    figures, errors, failures = report(corner, arguments.modulus, hardened, fallback, behaviour, started)
+    if arguments.behavioural:
+        result, saved = behavioural_only(corner, arguments.modulus, Behaviour(kvco=arguments.kvco))
+    else:
+        result, saved = transistor_loop(corner, arguments.modulus, started)
 
-    if errors is not None:
-        np.savetxt(corner.folder / "phase_error_ps.txt", errors * 1e12, fmt="%.3f",
-                   header="feedback minus reference edge at the PFD, ps, one line a reference cycle")
-    for name, value in figures.items():
+    if saved:
+        np.savetxt(corner.folder / "phase_error_ps.txt", np.column_stack([saved["step"], saved["twin"]]) * 1e12,
+                   fmt="%.3f", header="feedback minus reference edge at the PFD, ps, one line a reference cycle: "
+                                      "step run, step-free twin")
+    for name, value in result.values.items():
         print(f"{name} = {value:.6g}")
-    if failures:
-        print("\n".join(f"not measured, {failure}" for failure in failures), file=sys.stderr)
+    if result.failures:
+        print("\n".join(f"not measured, {failure}" for failure in result.failures), file=sys.stderr)
         sys.exit(1)
 
 

@@ -16,9 +16,16 @@ def main():
     parser.add_argument("--label", required=True, help="the run and the source of the figure")
     arguments = parser.parse_args()
 
-    errors = np.loadtxt(arguments.errors)
+    errors = np.loadtxt(arguments.errors, ndmin=2)
+    if errors.shape[1] != 2:
+        raise SystemExit(f"{arguments.errors}: two columns wanted (step run and twin), {errors.shape[1]} found")
+    step, twin = errors.T
+    cycles = np.arange(step.size)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(np.arange(errors.size), errors, marker=".", linewidth=1)
+    axis.plot(cycles, step, marker=".", linewidth=1, label="step run")
+    axis.plot(cycles, twin, linewidth=1, label="step-free twin")
+    axis.plot(cycles, step - twin, linewidth=1, label="difference")
+    axis.legend(fontsize=7)
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("fb minus ref at the PFD (ps)")

@@ -68,21 +68,48 @@ def phase_errors(ref_edges, fb_edges, period):
     return error
 
 
-def step_residual(errors, step_index, step, hold=8, after=40):
-    """Phase error left `after` cycles past a phase step, from the static error of the `hold` cycles before it.
+def twin_residual(errors, twin, step_index, step, after=40):
+    """Share of a phase step left `after` cycles past it, read against a step-free twin run with the same edges.
 
-    Returns the static error and the residual as a share of the step (signed: a residual of the step's own sign is
-    positive, an overshoot past the static error is negative).
+    Signed: a residual of the step's own sign is positive, an overshoot is negative.
     """
     errors = np.asarray(errors, dtype=float)
+    twin = np.asarray(twin, dtype=float)
     if step == 0:
         raise ValueError("the step must not be zero")
-    if step_index < hold:
-        raise WaveformError(f"only {step_index} cycles before the step, {hold} wanted")
+    if errors.shape != twin.shape:
+        raise WaveformError(f"the step run has {errors.size} cycles and its twin {twin.size}")
+    if step_index < 1:
+        raise WaveformError("no cycle before the step")
     if step_index + after >= errors.size:
         raise WaveformError(f"only {errors.size - step_index - 1} cycles after the step, {after} wanted")
-    static = float(np.mean(errors[step_index - hold:step_index]))
-    return static, float((errors[step_index + after] - static) / step)
+    return float((errors[step_index + after] - twin[step_index + after]) / step)
+
+
+def settled_error(twin, last=8, max_drift=0.2e-12):
+    """Mean error of the last cycles of a run, and its drift per cycle from a straight-line fit.
+
+    A run whose error still moves by more than max_drift a cycle has not settled and fails.
+    """
+    twin = np.asarray(twin, dtype=float)
+    if twin.size < last or last < 3:
+        raise WaveformError(f"{twin.size} cycles, at least {max(last, 3)} wanted")
+    tail = twin[-last:]
+    drift = float(np.polyfit(np.arange(last), tail, 1)[0])
+    if abs(drift) > max_drift:
+        raise WaveformError(f"not settled: the error still moves {drift * 1e12:.3g} ps a cycle over the last {last} "
+                            f"cycles, more than {max_drift * 1e12:.3g}")
+    return float(np.mean(tail)), drift
+
+
+def settling_cycles(errors, twin, step_index, step, band=0.02):
+    """Cycles after the step until the step run stays within `band` of the step around its twin."""
+    difference = (np.asarray(errors, dtype=float) - np.asarray(twin, dtype=float))[step_index:] / abs(step)
+    outside = np.nonzero(np.abs(difference) > band)[0]
+    if outside.size and outside[-1] >= difference.size - 2:
+        raise WaveformError(f"not settled within {difference.size - 1} cycles: {abs(difference[-1]) * 100:.3g}% of "
+                            f"the step left")
+    return int(outside[-1] + 1) if outside.size else 0
 
 
 # COUNTS, DUTY CYCLE AND POWER

@@ -53,14 +53,45 @@ def test_garbled_waveforms_fail(t, v, why):
 # PHASE ERROR
 
 def test_phase_step_is_measured_with_its_size_and_sign():
-    t, ref, fb = stepped_pair()
+    t, ref, fb = stepped_pair(settle=100e-9)
     errors = waveform.phase_errors(waveform.crossings(t, ref, 0.6), waveform.crossings(t, fb, 0.6), PERIOD)
     assert np.allclose(errors[:11], 30e-12, atol=0.1e-12)
     step_index = 12
     assert errors[step_index] == pytest.approx(30e-12 - STEP, abs=0.5e-12)
-    static, residual = waveform.step_residual(errors, step_index, -STEP, hold=8, after=40)
-    assert static == pytest.approx(30e-12, abs=0.1e-12)
-    assert residual == pytest.approx(np.exp(-40 * PERIOD / 20e-9), abs=0.002)
+    twin = np.full(errors.size, 30e-12)
+    residual = waveform.twin_residual(errors, twin, step_index, -STEP, after=40)
+    assert residual == pytest.approx(np.exp(-40 * PERIOD / 100e-9), abs=0.003)
+
+
+def test_twin_takes_out_a_drifting_baseline():
+    cycles = np.arange(60)
+    twin = 40e-12 - 3e-12 * cycles
+    response = np.where(cycles >= 10, -STEP * 0.3 ** ((cycles - 10) / 40), 0.0)
+    assert waveform.twin_residual(twin + response, twin, 10, -STEP, 40) == pytest.approx(0.3, abs=1e-9)
+    assert waveform.twin_residual(twin + 2 * response, twin, 10, -STEP, 40) == pytest.approx(0.6, abs=1e-9)
+    assert waveform.twin_residual(twin - response, twin, 10, -STEP, 40) == pytest.approx(-0.3, abs=1e-9)
+
+
+def test_a_moving_twin_has_not_settled():
+    with pytest.raises(WaveformError, match="not settled"):
+        waveform.settled_error(10e-12 + 0.3e-12 * np.arange(50))
+    static, drift = waveform.settled_error(np.concatenate([np.full(42, 90e-12), np.full(8, -12e-12)]))
+    assert static == pytest.approx(-12e-12)
+    assert drift == pytest.approx(0, abs=1e-18)
+    static, drift = waveform.settled_error(-5e-12 - 0.1e-12 * np.arange(50))
+    assert drift == pytest.approx(-0.1e-12)
+    assert static == pytest.approx(-5e-12 - 0.1e-12 * 45.5)
+
+
+def test_settling_cycles_count_to_the_last_excursion():
+    cycles = np.arange(200)
+    twin = np.zeros(200)
+    response = np.where(cycles >= 10, -STEP * np.exp(-(cycles - 10) / 20.0), 0.0)
+    expected = int(np.ceil(20 * np.log(1 / 0.02)))
+    assert waveform.settling_cycles(response, twin, 10, -STEP) == expected
+    assert waveform.settling_cycles(2 * response, twin, 10, -STEP) == int(np.ceil(20 * np.log(2 / 0.02)))
+    with pytest.raises(WaveformError, match="not settled"):
+        waveform.settling_cycles(response[:60], twin[:60], 10, -STEP)
 
 
 def test_swapped_reference_and_feedback_flip_the_sign():
@@ -87,26 +118,27 @@ def test_a_slipped_cycle_fails():
         waveform.phase_errors(ref, fb, PERIOD)
 
 
-def test_a_residual_needs_the_cycles_around_the_step():
+def test_a_residual_needs_the_cycles_after_the_step_and_a_matching_twin():
     errors = np.zeros(30)
     with pytest.raises(WaveformError, match="after the step"):
-        waveform.step_residual(errors, 10, STEP)
-    with pytest.raises(WaveformError, match="before the step"):
-        waveform.step_residual(errors, 4, STEP)
+        waveform.twin_residual(errors, errors, 10, STEP)
+    with pytest.raises(WaveformError, match="twin"):
+        waveform.twin_residual(np.zeros(60), np.zeros(59), 10, STEP)
 
 
 def test_a_truncated_run_fails_before_the_step_is_over():
     t, ref, fb = stepped_pair(cycles=40)
     errors = waveform.phase_errors(waveform.crossings(t, ref, 0.6), waveform.crossings(t, fb, 0.6), PERIOD)
     with pytest.raises(WaveformError):
-        waveform.step_residual(errors, 12, -STEP)
+        waveform.twin_residual(errors, np.zeros(errors.size), 12, -STEP)
 
 
 def test_an_overshoot_is_negative_and_a_wrong_way_loop_is_large():
+    twin = np.zeros(54)
     errors = np.concatenate([np.zeros(8), [-STEP], np.full(45, 0.1 * STEP)])
-    assert waveform.step_residual(errors, 8, -STEP)[1] == pytest.approx(-0.1)
+    assert waveform.twin_residual(errors, twin, 8, -STEP) == pytest.approx(-0.1)
     errors = np.concatenate([np.zeros(8), [-STEP], np.full(45, -2 * STEP)])
-    assert waveform.step_residual(errors, 8, -STEP)[1] == pytest.approx(2.0)
+    assert waveform.twin_residual(errors, twin, 8, -STEP) == pytest.approx(2.0)
 
 
 # COUNTS, DUTY CYCLE AND POWER
