@@ -1,0 +1,405 @@
+from dataclasses import replace
+
+import cocotb
+
+from dayguard.plant import MODES
+from harness import (CAL_DONE, CAL_FAIL, CTRL, LOCK_LIMIT, LOST, NS, REF_LOST, RELOCK_LIMIT, STATUS, US, Bench,
+                     ctrl, lock, start, status, target_hz, window)
+
+DRIFT_LIMIT_V = 0.06
+TEMPERATURE_SHIFT_HZ = 45e6     # -40 to 125 C, from the varactor threshold drift of about 1 mV/K
+PLACEMENT_MARGIN_HZ = 8e6       # beyond one count of the prescaler over 64 reference cycles (6.25 MHz)
+
+
+def shifted_reach(params, mode, target, short_hz):
+    """Band table moved so that the highest reach in this mode ends short_hz below the target."""
+    top = params.reach_hz(mode, 0)[1]
+    return params.shifted(offset_hz=target - short_hz - top)
+
+
+async def outage(bench, duration_ps):
+    """Stop the reference between two of its edges and bring it back after duration_ps."""
+    await bench.run(bench.plant.ref_rise_ps - bench.now + 1000)
+    last = bench.ref_edges[-1]
+    bench.plant.set_reference(False)
+    await bench.run(duration_ps)
+    bench.plant.set_reference(True)
+    return last
+
+
+# LOCK FROM RESET
+
+async def lock_case(dut, hard, n32):
+    mode = MODES[0] if hard else MODES[1]
+    bench = Bench(dut, f"lock_{mode}_n{32 if n32 else 31}")
+    target = target_hz(bench, n32)
+    time = await lock(bench, hard, n32)
+    bench.check("locked within 8 us of reset", time is not None and time <= LOCK_LIMIT,
+                "never" if time is None else f"{time / US:.3f} us")
+    if time is not None:
+        bench.figure("lock_time_us", time / US)
+    windows = len(bench.changes("cal_gate", 1))
+    bench.check("five search windows", windows == 5, f"{windows}")
+    code = bench.outputs["band"]
+    expected = bench.expected_code(mode, target)
+    bench.check("band nearest the target at the preset", code in expected, f"code {code}, expected {expected}")
+
+    frequency = await bench.mean_frequency(500 * NS)
+    bench.check("oscillator at N times the reference", abs(frequency - target) < 1e6,
+                f"{frequency / 1e6:.3f} MHz")
+    vtune = bench.plant.vtune
+    bench.check("vtune inside the window", window(bench, vtune), f"{vtune:.3f} V")
+    bench.check("locked held", time is not None and bench.outputs["locked"] == 1
+                and not bench.changes("locked", 0, time))
+    bench.check("mode pins", (bench.outputs["hard"], bench.outputs["filt"], bench.outputs["s_sel"]) ==
+                (hard, hard, n32), f"hard {bench.outputs['hard']} filt {bench.outputs['filt']} "
+                f"s_sel {bench.outputs['s_sel']}")
+    word = await status(bench)
+    bench.check("status locked and cal_done only", word == 0b00101, f"STATUS {word:05b}")
+    bench.finish()
+
+
+@cocotb.test()
+async def lock_hardened_n32(dut):
+    await lock_case(dut, 1, 1)
+
+
+@cocotb.test()
+async def lock_hardened_n31(dut):
+    await lock_case(dut, 1, 0)
+
+
+@cocotb.test()
+async def lock_fallback_n32(dut):
+    await lock_case(dut, 0, 1)
+
+
+@cocotb.test()
+async def lock_fallback_n31(dut):
+    await lock_case(dut, 0, 0)
+
+
+# SEARCHES THAT CAN'T SUCCEED
+
+async def no_lock_case(bench, params, hard=1, n32=1, railed=False):
+    await start(bench, hard, n32, params=params)
+    await bench.run(9 * US)
+    word = await status(bench)
+    bench.check("cal_fail set", word & CAL_FAIL, f"STATUS {word:05b}")
+    bench.check("cal_done never set", not word & CAL_DONE, f"STATUS {word:05b}")
+    bench.check("locked never rose", not bench.changes("locked", 1))
+    bench.check("pump off", bench.outputs["cp_en"] == 0)
+    if railed:
+        bench.check("vtune railed below the window", bench.plant.pins["vtune_low"] == 1,
+                    f"{bench.plant.vtune:.3f} V")
+    bench.figure("longest_clean_cycles", bench.longest_clean)
+    bench.dut._log.info("%s: longest run without late %d reference cycles", bench.case, bench.longest_clean)
+    bench.finish()
+
+
+@cocotb.test()
+async def search_impossible(dut):
+    bench = Bench(dut, "search_impossible")
+    await no_lock_case(bench, bench.params.shifted(offset_hz=-1e9))
+
+
+@cocotb.test()
+async def railed_10mhz_short(dut):
+    bench = Bench(dut, "railed_10mhz_short")
+    params = shifted_reach(bench.params, "hardened", target_hz(bench, 1), 10e6)
+    await no_lock_case(bench, params, railed=True)
+
+
+async def reach_case(dut, short_hz):
+    bench = Bench(dut, f"reach_{short_hz / 1e6:.0f}mhz_short")
+    params = shifted_reach(bench.params, "fallback", target_hz(bench, 1), short_hz)
+    await no_lock_case(bench, params, hard=0)
+
+
+@cocotb.test()
+async def reach_10mhz_short(dut):
+    await reach_case(dut, 10e6)
+
+
+@cocotb.test()
+async def reach_20mhz_short(dut):
+    await reach_case(dut, 20e6)
+
+
+@cocotb.test()
+async def reach_40mhz_short(dut):
+    await reach_case(dut, 40e6)
+
+
+# REFERENCE LOST
+
+@cocotb.test()
+async def ref_lost_locked(dut):
+    bench = Bench(dut, "ref_lost_locked")
+    time = await lock(bench)
+    if not bench.check("locked before the outage", time is not None):
+        bench.finish()
+        return
+    await bench.run(500 * NS)
+    vtune = bench.plant.vtune
+    start_time = bench.now
+    last = await outage(bench, 400 * NS)
+    fb_after = [edge for edge in bench.fb_edges if edge > last]
+    drop = bench.first("locked", 0, start_time)
+    gate = bench.first("cp_en", 0, start_time)
+    flag = bench.first("ref_lost", 1, start_time)
+    drift = bench.plant.vtune - vtune
+    bench.check("locked falls by the third fb edge", drop is not None and len(fb_after) >= 3
+                and drop <= fb_after[2], f"{(drop - last) / NS:.2f} ns after the last reference edge"
+                if drop else "never")
+    bench.check("ref_lost pin set by the third fb edge", flag is not None and len(fb_after) >= 3
+                and flag <= fb_after[2])
+    bench.check("pump gated by the second fb edge", gate is not None and len(fb_after) >= 2
+                and gate <= fb_after[1], f"{(gate - last) / NS:.2f} ns" if gate else "never")
+    bench.check("vtune drift within 60 mV", abs(drift) <= DRIFT_LIMIT_V, f"{drift * 1e3:.1f} mV")
+    bench.figure("drift_mv", drift * 1e3)
+
+    back = bench.now
+    relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+    windows = len(bench.changes("cal_gate", 1, back))
+    bench.check("search again and lock", relocked and windows == 5,
+                f"{windows} windows, {(bench.now - back) / US:.3f} us")
+    search = (bench.first("cal_gate", 1, back) or bench.now) - back
+    bench.check("bias kept", not bench.changes("vco_en", 0, 1) and search < 0.5 * US,
+                f"first window {search / US:.3f} us after the reference returns")
+    word = await status(bench)
+    bench.check("ref_lost stays set", word & REF_LOST and bench.outputs["ref_lost"] == 1, f"STATUS {word:05b}")
+    await bench.write(STATUS, REF_LOST)
+    word = await status(bench)
+    bench.check("ref_lost clears on a write of 1", not word & REF_LOST and bench.outputs["ref_lost"] == 0,
+                f"STATUS {word:05b}")
+    bench.finish()
+
+
+@cocotb.test()
+async def ref_lost_pins_restart(dut):
+    bench = Bench(dut, "ref_lost_pins_restart")
+    time = await lock(bench)
+    if not bench.check("locked before the outage", time is not None):
+        bench.finish()
+        return
+    await outage(bench, 2 * US)
+    bench.check("pins show the loss while the reference is away", (bench.outputs["locked"],
+                bench.outputs["ref_lost"], bench.outputs["cp_en"]) == (0, 1, 0),
+                f"locked {bench.outputs['locked']} ref_lost {bench.outputs['ref_lost']} cp_en "
+                f"{bench.outputs['cp_en']}")
+    back = bench.now
+    relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+    bench.check("locks again with no register write", relocked, f"{(bench.now - back) / US:.3f} us")
+    await bench.run(1 * US)
+    bench.check("ref_lost pin held until cleared", bench.outputs["ref_lost"] == 1)
+    await bench.write(STATUS, REF_LOST)
+    bench.check("ref_lost pin clears on a write of 1", bench.outputs["ref_lost"] == 0)
+    bench.finish()
+
+
+async def search_outage_case(dut, name, when):
+    bench = Bench(dut, name)
+    await start(bench)
+    await when(bench)
+    start_time = bench.now
+    await outage(bench, 300 * NS)
+    flag = bench.first("ref_lost", 1, start_time)
+    bench.check("watchdog trips during the outage", flag is not None and flag < bench.now)
+    back = bench.now
+    relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+    windows = len(bench.changes("cal_gate", 1, back))
+    bench.check("search from the top and lock", relocked and windows == 5,
+                f"{windows} windows, {(bench.now - back) / US:.3f} us")
+    code = bench.outputs["band"]
+    expected = bench.expected_code("hardened", target_hz(bench, 1))
+    bench.check("band nearest the target", code in expected, f"code {code}, expected {expected}")
+    frequency = await bench.mean_frequency(300 * NS)
+    bench.check("oscillator at N times the reference", abs(frequency - target_hz(bench, 1)) < 1e6,
+                f"{frequency / 1e6:.3f} MHz")
+    bench.finish()
+
+
+@cocotb.test()
+async def ref_lost_third_window(dut):
+    async def third_window(bench):
+        await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 1)) >= 3)
+        await bench.run(100 * NS)
+        bench.check("outage inside the third window", bench.outputs["cal_gate"] == 1)
+
+    await search_outage_case(dut, "ref_lost_third_window", third_window)
+
+
+@cocotb.test()
+async def ref_lost_settle_gap(dut):
+    async def settle_gap(bench):
+        await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 0)) >= 2)
+        await bench.run(20 * NS)
+        bench.check("outage between windows", bench.outputs["cal_gate"] == 0 and bench.outputs["div_rst"] == 1)
+
+    await search_outage_case(dut, "ref_lost_settle_gap", settle_gap)
+
+
+@cocotb.test()
+async def fb_fast_acquisition(dut):
+    bench = Bench(dut, "fb_fast_acquisition")
+    params = bench.params.shifted(scale=1.10)
+    code = bench.expected_code("hardened", target_hz(bench, 1))[0]
+    await start(bench, manual=1, code=code, params=params)
+    closed = await bench.wait_for("cp_en", 1, 4 * US)
+    start_time = bench.now
+    fast = bench.plant.frequency_hz() / target_hz(bench, 1) - 1
+    bench.check("fb about 10% fast as the loop closes", closed and 0.09 < fast < 0.11, f"{fast * 100:.1f}%")
+    await bench.run(3 * US)
+    fb_times = set(bench.fb_edges)
+    gated = [time for time in bench.changes("cp_en", 0, start_time) if time in fb_times]
+    bench.check("pump gated on a second fb edge", gated, f"{len(gated)} times")
+    bench.check("watchdog never trips", not bench.changes("ref_lost", 1))
+    word = await status(bench)
+    bench.check("ref_lost never set", not word & REF_LOST, f"STATUS {word:05b}")
+    bench.finish()
+
+
+# LATE EVENTS
+
+@cocotb.test()
+async def late_both_phases(dut):
+    bench = Bench(dut, "late_both_phases")
+    time = await lock(bench)
+    if not bench.check("locked", time is not None):
+        bench.finish()
+        return
+    # outputs change on edges of the 100 MHz clock, which gives its phase against the reference
+    clock_edge = bench.first("locked", 1)
+    for phase in ("on", "between"):
+        await bench.run(300 * NS)
+        await bench.write(STATUS, LOST)
+        while True:
+            await bench.run(bench.plant.ref_rise_ps - bench.now + 200)
+            on_edge = (bench.plant.ref_rise_ps - clock_edge) % (2 * bench.plant.period_ps) == 0
+            if on_edge == (phase == "on"):
+                break
+        event = bench.plant.ref_rise_ps
+        bench.plant.inject_late()
+        dropped = await bench.wait_for("locked", 0, 100 * NS)
+        bench.check(f"late {phase} a clock edge clears locked", dropped,
+                    f"{(bench.now - event) / NS:.1f} ns after the late event" if dropped else "missed")
+        word = await status(bench)
+        bench.check(f"late {phase} a clock edge sets lost", word & LOST, f"STATUS {word:05b}")
+        relocked = await bench.wait_for("locked", 1, 2 * US)
+        bench.check(f"locked again after the late {phase} a clock edge", relocked)
+    await bench.write(STATUS, LOST)
+    word = await status(bench)
+    bench.check("lost clears on a write of 1", not word & LOST, f"STATUS {word:05b}")
+    bench.finish()
+
+
+# MODE CHANGE
+
+@cocotb.test()
+async def mode_change(dut):
+    bench = Bench(dut, "mode_change")
+    time = await lock(bench)
+    if not bench.check("locked", time is not None):
+        bench.finish()
+        return
+    code = bench.outputs["band"]
+    for hard, name in ((0, "fallback"), (1, "hardened")):
+        await bench.run(500 * NS)
+        changed = bench.now
+        await bench.write(CTRL, ctrl(hard=hard))
+        seen = {"dropped": False}
+
+        def back_in_lock():
+            seen["dropped"] |= bench.outputs["locked"] == 0
+            return seen["dropped"] and bench.outputs["locked"] == 1
+
+        relocked = await bench.run(4 * US, until=back_in_lock)
+        relock = bench.now - changed
+        bench.check(f"relock in {name} within 2 us", relocked and relock <= RELOCK_LIMIT,
+                    f"{relock / US:.3f} us" if relocked else "never")
+        bench.figure(f"relock_{name}_us", relock / US)
+        bench.check(f"no new search for {name}", not bench.changes("cal_gate", 1, changed)
+                    and bench.outputs["band"] == code)
+        bench.check(f"filt follows hard in {name}", bench.outputs["filt"] == hard)
+        frequency = await bench.mean_frequency(300 * NS)
+        bench.check(f"oscillator on target in {name}", abs(frequency - target_hz(bench, 1)) < 1e6,
+                    f"{frequency / 1e6:.3f} MHz")
+    word = await status(bench)
+    bench.check("a mode change is not a loss of lock", not word & LOST, f"STATUS {word:05b}")
+    bench.finish()
+
+
+# BAND TABLE 2% HIGH
+
+@cocotb.test()
+async def bands_2pct_up(dut):
+    bench = Bench(dut, "bands_2pct_up")
+    params = bench.params.shifted(scale=1.02)
+    for n32 in (1, 0):
+        target = target_hz(bench, n32)
+        time = await lock(bench, 1, n32, params=params)
+        bench.check(f"N {31 + n32} locks", time is not None)
+        counts = [count for _, count in bench.window_counts]
+        first = bench.window_counts[0] if bench.window_counts else (None, 0)
+        expected_first = round(params.frequency("hardened", first[0], params.preset_v["hardened"])
+                               * 32 / params.reference_hz) if first[0] is not None else None
+        bench.check(f"N {31 + n32} first count matches its frequency", expected_first is not None
+                    and abs(first[1] - expected_first) <= 1, f"{first[1]} against {expected_first}")
+        code = bench.outputs["band"]
+        expected = bench.expected_code("hardened", target)
+        bench.check(f"N {31 + n32} band nearest the target", code in expected,
+                    f"code {code}, expected {expected}, counts {counts}")
+        if n32:
+            bench.check("a count above 1023 was taken whole", max(counts, default=0) > 1023, f"{counts}")
+    bench.finish()
+
+
+# TEMPERATURE
+
+async def temperature_case(dut, hard):
+    mode = MODES[0] if hard else MODES[1]
+    bench = Bench(dut, f"temperature_{mode}")
+    base = bench.params
+    kvco = abs(base.kvco_hz_per_v[mode])
+    half_step = (base.band_hz[mode][0] - base.band_hz[mode][-1]) / 15 / 2
+    target = target_hz(bench, 1)
+    code = bench.expected_code(mode, target, base)[0]
+    centre = base.frequency(mode, code, base.preset_v[mode])
+    for direction, sign in (("cold_to_hot", 1), ("hot_to_cold", -1)):
+        # The target is placed PLACEMENT_MARGIN_HZ inside half a step from the band centre, on the side
+        # that the drift adds to. Nearer the midpoint the count's resolution may pick the other band.
+        placement = target - centre - sign * (half_step - PLACEMENT_MARGIN_HZ)
+
+        def at(temperature):
+            shift = temperature * TEMPERATURE_SHIFT_HZ / 2
+            preset = {key: value + shift / kvco for key, value in base.preset_v.items()}
+            return replace(base.shifted(offset_hz=shift + placement), preset_v=preset)
+
+        start_params = at(sign)
+        time = await lock(bench, hard, 1, params=start_params)
+        if not bench.check(f"{direction} locks at the first extreme", time is not None):
+            continue
+        found = bench.outputs["band"]
+        for step in range(1, 21):
+            bench.plant.params = at(sign * (1 - step / 10))
+            await bench.run(100 * NS)
+        await bench.run(1 * US)
+        vtune = bench.plant.vtune
+        bench.figure(f"vtune_{direction}_v", vtune)
+        bench.check(f"{direction} search found the band nearest the target", found == code, f"code {found}")
+        bench.check(f"{direction} code kept", bench.outputs["band"] == found)
+        bench.check(f"{direction} vtune inside the window at the other extreme", window(bench, vtune),
+                    f"{vtune:.3f} V, code {found}")
+        bench.check(f"{direction} locked at the other extreme", bench.outputs["locked"] == 1)
+    bench.finish()
+
+
+@cocotb.test()
+async def temperature_hardened(dut):
+    await temperature_case(dut, 1)
+
+
+@cocotb.test()
+async def temperature_fallback(dut):
+    await temperature_case(dut, 0)
