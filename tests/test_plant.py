@@ -1,0 +1,201 @@
+import json
+from dataclasses import fields, replace
+
+import pytest
+
+from dayguard.plant import Plant, PlantError, PlantParameters
+
+US = 1_000_000
+
+
+def run(plant, until_ps):
+    while plant.time_ps < until_ps:
+        plant.advance_to(min(plant.next_event_ps(), until_ps))
+
+
+def flat(frequency_hz, kvco=-350e6):
+    """A plant whose code 0 sits at frequency_hz at the preset."""
+    bands = [frequency_hz - code * 70e6 for code in range(16)]
+    return PlantParameters(band_hz={"hardened": bands, "fallback": bands},
+                           kvco_hz_per_v={"hardened": kvco, "fallback": kvco})
+
+
+def started(params, band=0):
+    plant = Plant(params)
+    plant.set_controls(vco_en=1, preset=1, band=band)
+    run(plant, 2 * US)
+    return plant
+
+
+def gate_count(plant, cycles=64):
+    run(plant, plant.ref_rise_ps)
+    plant.set_controls(cal_gate=1)
+    run(plant, plant.time_ps + cycles * plant.period_ps)
+    plant.set_controls(cal_gate=0)
+    run(plant, plant.time_ps + 200)
+    return plant.count, plant.pins["cnt"]
+
+
+def close_loop(plant):
+    plant.set_controls(preset=0, div_rst=0, cp_en=1)
+
+
+def mean_frequency(plant, window_ps):
+    phase, start = plant.phase, plant.time_ps
+    run(plant, start + window_ps)
+    return (plant.phase - phase) / (window_ps * 1e-12)
+
+
+# CALIBRATION COUNT
+
+@pytest.mark.parametrize("frequency, expected", [(6.4e9, 1024), (6.2e9, 992), (7.0e9, 1120)])
+def test_count_over_64_reference_cycles(frequency, expected):
+    count, pins = gate_count(started(flat(frequency)))
+    assert count == expected
+    assert pins == expected
+
+
+def test_count_is_eleven_bits():
+    plant = started(flat(6.4e9))
+    plant.count = 2048 + 5
+    plant._outputs()
+    assert plant.pins["cnt"] == 5
+
+
+def test_oscillator_waits_for_the_bias():
+    params = flat(6.4e9)
+    plant = Plant(params)
+    plant.set_controls(vco_en=1, preset=1)
+    run(plant, round(params.bias_settle_s * 1e12) - 10_000)
+    assert not plant.running and plant.phase == 0
+    run(plant, round(params.bias_settle_s * 1e12) + 10_000)
+    assert plant.running
+
+
+def test_watchdog_bit_period_at_6g4():
+    plant = started(flat(6.4e9))
+    rises = []
+    last = plant.pins["wd"]
+    while len(rises) < 4:
+        plant.advance_to(plant.next_event_ps())
+        if plant.pins["wd"] and not last:
+            rises.append(plant.time_ps)
+        last = plant.pins["wd"]
+    periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
+    assert all(abs(period - 20_000) <= 2 for period in periods)
+
+
+# PRESET, PUMP AND FILTER
+
+def test_preset_settles_within_its_time():
+    params = PlantParameters()
+    plant = Plant(params)
+    plant.set_controls(preset=1)
+    run(plant, round(params.preset_time_s * 1e12))
+    assert abs(plant.vtune - params.preset_v["hardened"]) < 0.006
+
+
+@pytest.mark.parametrize("output, sign", [("dn", 1), ("up", -1)])
+def test_pump_charge_and_sign(output, sign):
+    params = PlantParameters()
+    plant = started(params)
+    plant.set_controls(preset=0, div_rst=0, cp_en=1)
+    plant.fb_next = None
+    start = plant.vtune
+    setattr(plant, f"{output}_since", plant.time_ps)
+    plant.advance_to(plant.time_ps + 1000)
+    setattr(plant, f"{output}_since", None)
+    plant.advance_to(plant.time_ps + 200_000)
+    expected = params.icp_a * 1e-9 / (params.c1_f + params.c2_f)
+    assert (plant.vtune - start) == pytest.approx(sign * expected, rel=0.01)
+
+
+def test_loop_settles_with_the_right_sign():
+    params = flat(6.42e9)
+    plant = started(params)
+    close_loop(plant)
+    run(plant, plant.time_ps + 3 * US)
+    assert mean_frequency(plant, 200_000) == pytest.approx(6.4e9, abs=0.2e6)
+    assert plant.vtune == pytest.approx(0.6 + 20e6 / 350e6, abs=0.003)
+
+
+def test_swapped_gain_sign_runs_away():
+    params = flat(6.42e9, kvco=350e6)
+    plant = started(params)
+    close_loop(plant)
+    run(plant, plant.time_ps + 3 * US)
+    assert abs(plant.frequency_hz() - 6.4e9) > 50e6
+
+
+# PFD LATE FLAG AND COMPARATORS
+
+@pytest.mark.parametrize("width_ps, flagged", [(1500, True), (500, False)])
+def test_late_flag_is_stretched_to_three_cycles(width_ps, flagged):
+    plant = Plant(PlantParameters())
+    plant.set_controls(div_rst=0)
+    run(plant, plant.ref_rise_ps)
+    plant.advance_to(plant.time_ps + width_ps)
+    plant._feedback_edge()
+    plant.set_controls(div_rst=1)
+    high = 0
+    for _ in range(6):
+        run(plant, plant.ref_rise_ps + 500)
+        high += plant.pins["late"]
+    assert high == (3 if flagged else 0)
+
+
+def test_comparator_hysteresis():
+    params = PlantParameters()
+    plant = Plant(params)
+    for vtune, low in ((0.21, 1), (0.225, 0), (0.21, 0), (0.19, 1)):
+        plant.vtune = vtune
+        plant._outputs()
+        assert plant.pins["vtune_low"] == low
+    for vtune, high in ((0.99, 0), (1.01, 1), (0.99, 1), (0.97, 0)):
+        plant.vtune = vtune
+        plant._outputs()
+        assert plant.pins["vtune_high"] == high
+
+
+# PARAMETERS
+
+def test_defaults_follow_the_plan():
+    params = PlantParameters()
+    assert params.band_hz["hardened"][0] == 6.85e9
+    assert params.band_hz["hardened"][15] == pytest.approx(5.75e9)
+    assert params.band_hz["fallback"][7] == pytest.approx(params.band_hz["hardened"][7] - 10e6)
+    assert params.frequency("hardened", 0, 0.0) == pytest.approx(6.85e9 + 350e6 * 0.45)
+
+
+def test_json_round_trip(tmp_path):
+    path = tmp_path / "plant.json"
+    params = replace(PlantParameters(), icp_a=380e-6)
+    params.to_json(path)
+    assert PlantParameters.from_json(path) == params
+
+
+@pytest.mark.parametrize("change", ["missing", "unknown", "garbled", "short_table", "text", "list"])
+def test_bad_json_fails(tmp_path, change):
+    data = {item.name: getattr(PlantParameters(), item.name) for item in fields(PlantParameters)}
+    path = tmp_path / "plant.json"
+    if change == "missing":
+        del data["c2_f"]
+    elif change == "unknown":
+        data["c3_f"] = 1e-12
+    elif change == "short_table":
+        data["band_hz"]["fallback"] = data["band_hz"]["fallback"][:15]
+    elif change == "text":
+        data["icp_a"] = "400u"
+    text = json.dumps(data)
+    if change == "garbled":
+        text = text[: len(text) // 2]
+    if change == "list":
+        text = json.dumps(list(data))
+    path.write_text(text)
+    with pytest.raises(PlantError):
+        PlantParameters.from_json(path)
+
+
+def test_missing_json_fails(tmp_path):
+    with pytest.raises(PlantError):
+        PlantParameters.from_json(tmp_path / "none.json")
