@@ -169,6 +169,7 @@ module pll_ctrl #(
 
     // LOCK DETECTOR
     state_t                state;
+    wire                   mode_change = hard_q != hard_seen;
     logic [4:0]            run;
     logic [6:0]            fb_mark;
     logic                  window_end, window_equal;
@@ -186,7 +187,7 @@ module pll_ctrl #(
             window_equal <= 1'b0;
         end else begin
             window_end <= 1'b0;
-            if (!closed || !clean) begin
+            if (!closed || !clean || mode_change) begin
                 run <= '0;
                 fb_mark <= fb_now;
             end else if (run == 5'(WINDOW_CYCLES - 1)) begin
@@ -219,7 +220,6 @@ module pll_ctrl #(
     endfunction
 
     wire restart = recal || n32_q != n32_seen;
-    wire mode_change = hard_q != hard_seen;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

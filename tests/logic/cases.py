@@ -319,6 +319,8 @@ async def mode_change(dut):
         bench.check(f"relock in {name} within 2 us", relocked and relock <= RELOCK_LIMIT,
                     f"{relock / US:.3f} us" if relocked else "never")
         bench.figure(f"relock_{name}_us", relock / US)
+        bench.check(f"lock in {name} qualified afresh over 64 reference cycles",
+                    relocked and relock >= 64 * bench.plant.period_ps, f"{relock / US:.3f} us")
         bench.check(f"no new search for {name}", not bench.changes("cal_gate", 1, changed)
                     and bench.outputs["band"] == code)
         bench.check(f"filt follows hard in {name}", bench.outputs["filt"] == hard)
