@@ -1,4 +1,4 @@
-// Controller of the dayguard PLL: start-up, band search, lock detection and reference watchdog.
+// Start-up, band search, lock detection and reference watchdog of the dayguard PLL.
 
 `default_nettype none
 
