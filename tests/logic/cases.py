@@ -110,6 +110,40 @@ async def railed_10mhz_short(dut):
     await no_lock_case(bench, params, railed=True)
 
 
+@cocotb.test()
+async def railed_after_lock(dut):
+    """The band moves away under a locked loop until the target lies 10 MHz beyond its reach.
+
+    The loop then slips once in 640 reference cycles and sees no late event for about 125 cycles after each
+    slip, with equal counts, and no lock timeout applies. Only the vtune comparators keep locked low.
+    """
+    bench = Bench(dut, "railed_after_lock")
+    base = bench.params
+    time = await lock(bench)
+    if not bench.check("locked first", time is not None):
+        bench.finish()
+        return
+    code = bench.outputs["band"]
+    target = target_hz(bench, 1)
+    top = base.frequency("hardened", code, base.tuning_low_v)
+    offset = target - 10e6 - top
+    for step in range(1, 11):
+        bench.plant.params = base.shifted(offset_hz=offset * step / 10)
+        await bench.run(100 * NS)
+    moved = bench.now
+    bench.longest_clean = 0
+    await bench.run(10 * US)
+    bench.check("vtune railed below the window", bench.plant.pins["vtune_low"] == 1, f"{bench.plant.vtune:.3f} V")
+    bench.check("locked never rises while railed", bench.outputs["locked"] == 0
+                and not bench.changes("locked", 1, moved + 1 * US))
+    bench.check("late-free runs of 64 cycles or more while railed", bench.longest_clean >= 64,
+                f"{bench.longest_clean} cycles")
+    word = await status(bench)
+    bench.check("lost set", word & LOST, f"STATUS {word:05b}")
+    bench.figure("longest_clean_cycles", bench.longest_clean)
+    bench.finish()
+
+
 async def reach_case(dut, short_hz):
     bench = Bench(dut, f"reach_{short_hz / 1e6:.0f}mhz_short")
     params = shifted_reach(bench.params, "fallback", target_hz(bench, 1), short_hz)
