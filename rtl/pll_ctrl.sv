@@ -200,7 +200,7 @@ module pll_ctrl #(
             end
         end
 
-    // The window result arrives a cycle late, so a late event in that cycle must not be masked by it.
+    // The window result is registered a cycle late, so that cycle must be clean too.
     wire qualified = window_end && window_equal && clean;
     wire lost_now = late_s[1] || window_end && !window_equal;
 

@@ -1,0 +1,147 @@
+# pll_ctrl and its bench
+
+`pll_ctrl` (rtl/pll_ctrl.sv) runs the PLL from reset to lock and keeps it there. It divides the 200 MHz reference by
+two and runs every sequence step on that 100 MHz clock. The watchdogs and the feedback count run in the `fb` and `wd`
+domains, because the controller's clock stops with the reference.
+
+## Ports
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | 200 MHz reference; the controller runs at half of it |
+| rst_n | in | 1 | asynchronous reset, active low |
+| fb | in | 1 | divider output, counted by the lock detector and the watchdog |
+| late | in | 1 | PFD pulse over 1 ns, stretched to three reference cycles |
+| cnt | in | 11 | prescaler cycles counted while `cal_gate` is high |
+| wd | in | 1 | bit 5 of the free-running prescaler divider, watched while `div_rst` is high |
+| vtune_low, vtune_high | in | 1 each | vtune window comparators |
+| reg_addr | in | 2 | register address |
+| reg_wdata | in | 8 | write data |
+| reg_we | in | 1 | write strobe, sampled on the 100 MHz clock |
+| reg_rdata | out | 8 | read data, combinational from `reg_addr` |
+| band | out | 4 | bank code, 0 is the highest band |
+| hard | out | 1 | hardened mode |
+| filt | out | 1 | bias and well filters in; low while the bias starts and in fallback mode |
+| s_sel | out | 1 | swallow count 2 (N = 32) when high, 1 (N = 31) when low |
+| cp_en | out | 1 | pump enable, also gated by the watchdog |
+| preset | out | 1 | vtune preset, held through the band search |
+| cal_gate | out | 1 | calibration window of 64 reference cycles |
+| div_rst | out | 1 | program and swallow counters held in reset |
+| vco_en | out | 1 | oscillator and bias enable |
+| locked | out | 1 | lock, cleared at once by a watchdog trip |
+| ref_lost | out | 1 | reference lost, set at once by a watchdog trip |
+
+Parameters `BIAS_NS` (300), `PRESET_NS` (300), `SETTLE_NS` (64) and `LOCK_TIMEOUT_NS` (2000) set the sequence times.
+The bench passes the plant's `bias_settle_s` and `preset_time_s` in their place.
+
+## Register bus
+
+The bus is synchronous to the 100 MHz clock, which is not a port. A master in the reference domain holds `reg_we`,
+`reg_addr` and `reg_wdata` for exactly two reference cycles, so every write is taken once. Reads need no strobe.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable (reset 1), 1 hard (reset 1), 2 n32 (reset 1), 3 recal (reads 0), 4 band_manual |
+| 1 | BAND | 3:0 manual code on write, present code on read |
+| 2 | STATUS | 0 locked, 1 lost, 2 cal_done, 3 cal_fail, 4 ref_lost |
+
+- A write of 1 clears `lost` and `ref_lost`. An event in the same cycle wins.
+- `recal` and a change of `n32` start acquisition again with the bias kept.
+- A change of `hard` while the loop is closed keeps the band and requalifies lock within the 2 us timeout. It is not
+  reported as `lost`. During a search it restarts the search.
+- `cal_done` is set when a search's closed loop first locks, and `cal_fail` when it does not lock within the timeout.
+  Both clear when acquisition starts again.
+- With `band_manual` set, the search is skipped and the loop closes on the BAND code.
+
+## Sequence
+
+Acquisition starts after reset because `enable` resets to 1. The oscillator and bias start with `filt` low while vtune
+is preset. After `BIAS_NS`, `filt` follows `hard`. The search begins once both times have passed.
+
+The band search is a successive approximation with `div_rst` and `preset` high and the pump off. Each trial waits
+`SETTLE_NS` (7 cycles), opens `cal_gate` for 32 cycles and reads `cnt` two cycles after the gate closes. A count at or
+above 32·N (1024 or 992) keeps the bit. After four decisions the neighbour not yet measured gets a fifth window, and
+the code whose count lies nearer 32·N is chosen. The search takes 2.05 us.
+
+The loop then closes. Lock is qualified over windows of 32 cycles (64 reference cycles), restarted by every cycle
+with `late`, `vtune_low` or `vtune_high`. A window qualifies when the feedback count has grown by exactly 64. The
+feedback count is a 7-bit Gray counter on `fb`, sampled on the falling reference edge, half a period away from the
+feedback edges in lock. In lock, one `late` or an unequal window clears `locked` and sets `lost`.
+
+## Watchdog
+
+Each watchdog counts edges of `fb` (or of `wd` while `div_rst` is high) since the last reference edge. A 4-bit Gray
+count of reference edges stands in for the asynchronous clear. The edge count is valid only while that Gray count is
+unchanged, so a reference edge clears it at once, and aliasing needs 16 reference edges between two `wd` edges. The
+second edge gates `cp_en` until the next reference edge. The third sets a sticky trip that clears `locked` and sets
+`ref_lost` at the pins and turns the pump off. When the clock returns, the controller sees the trip through a
+synchroniser, records `ref_lost`, clears the trip and starts acquisition again with the bias kept.
+
+Note that `cp_en` is combinational from two clock domains. A glitch on it can only shorten a pump pulse.
+
+## Synthesis
+
+`yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 875 cells, 140 of them flip-flops, with no
+latch, no warning and no error.
+
+## Plant
+
+`dayguard/plant.py` models everything around the controller event by event in whole picoseconds. The filter is
+advanced exactly between events, because the pump current is constant there, and the oscillator phase is integrated
+by Simpson's rule over the clipped tuning curve. `PlantParameters.from_json` reads the model bench's parameter file
+and fails on a missing or unknown key. The defaults are the plan's typical values.
+
+The plant makes these simplifications:
+
+- The oscillator gives no output until `vco_en` has been high for `bias_settle_s`.
+- The preset pulls vtune and the C1 node to `preset_v` with a time constant of `preset_time_s`/5.
+- The PFD is held in reset with the dividers (`div_rst`), so the loop closes phase-aligned.
+- `late` is decided at each reference edge from the widest PFD pulse of the cycle just ended.
+- `late`, `cnt` and the comparators change 100 ps after a reference edge.
+- `wd` is bit 5 of a count of half the oscillator cycles (20 ns at 6.4 GHz), also when the divider runs.
+- The vtune node stops at the supply rails, and the oscillator follows it only within the tuning range.
+
+## Bench
+
+`python3 benches/logic.py` runs the reset test (tests/logic/reset_tb.sv, Icarus) and the cocotb cases
+(tests/logic/cases.py) around the plant with its default parameters, and prints `failures`, `cases` and
+`unknown_outputs`. A failed check is counted and listed, never dropped. The bench exits non-zero only when a
+simulation can't run. It takes about 25 s. `python3 benches/logic.py --sequence PARAMS.json` runs only the lock
+sequence (both modes and both N from reset, then a mode change each way) and prints `lock_time_us` and
+`relock_time_us`.
+
+For the temperature case we shift the whole band table by 45 MHz between -40 and 125 C, from the varactor threshold
+drift of about 1 mV/K. The tracking preset moves with it by 45 MHz/|K_vco|. The target is placed 8 MHz inside half a
+band step from the band centre, on the side that the drift adds to. Nearer the midpoint the count's resolution
+(6.25 MHz) may choose the other band, which is the easier case.
+
+| Case | Review | Result |
+|---|---|---|
+| lock_hardened_n32, lock_hardened_n31, lock_fallback_n32, lock_fallback_n31 | | locked 3.715 to 3.735 us from reset, five windows, nearest band, frequency on target, vtune 0.54 to 0.63 V |
+| search_impossible (bands 1 GHz low) | | `cal_fail`, never `locked`, pump off |
+| railed_10mhz_short (from reset) | C2 | `cal_fail`, never `locked`, vtune railed |
+| railed_after_lock (band drifts until the reach ends 10 MHz short) | C2 | `locked` never rises again, although runs of up to 409 late-free reference cycles occur near and at the rail |
+| reach_10mhz_short, reach_20mhz_short, reach_40mhz_short (fallback) | R6 | `cal_fail`, `cal_done` never set |
+| ref_lost_locked (400 ns outage) | R9, C3 | `locked` falls at the third fb edge (15.2 ns), pump gated at the second (10.1 ns), vtune drift 29.3 mV, search and lock again |
+| ref_lost_pins_restart (2 us outage) | C3 | pins low and high with the clock stopped, lock again with no write, `ref_lost` held until written |
+| ref_lost_third_window | R10 | trip through `wd`, search from the top and lock |
+| ref_lost_settle_gap | D4 | trip through `wd` between windows, search from the top and lock |
+| fb_fast_acquisition (fb 10.2% fast) | C1 | pump gated 30 times, never a trip |
+| late_both_phases | C5 | `locked` cleared and `lost` set for a `late` on and between clock edges |
+| mode_change | | relock 0.35 us each way, no new search |
+| bands_2pct_up | R1 | counts up to 1070 taken whole, nearest band at N = 32 and 31 |
+| temperature_hardened, temperature_fallback | C4 | vtune 0.445 to 0.755 V at the other extreme, locked, code kept |
+
+These are from `signoff sim signoff/pll.toml logic --corner tt`, which printed failures 0, cases 20 and
+unknown_outputs 0. The sequence with the default plant (`python3 benches/logic.py --sequence` on a file written by
+`PlantParameters().to_json`) gave lock_time_us 3.735 and relock_time_us 0.350.
+
+The comparator and vtune figures come from the plant, not from circuits. The counter's `cnt` and `wd`, the PFD's
+`late` and the comparators are not built yet, so the bench holds the controller against the behaviour that the architecture
+gives those blocks.
+
+## Reset test
+
+Every output bit, with each of the four register addresses, is checked for x or z at reset, 20 ns into reset and
+50 ns after it. The testbench drives `rst_n` from unknown to low at time 0. A reset that is low from the first instant
+gives Icarus no falling edge, and the flip-flops on the derived clock would then never see their reset.
