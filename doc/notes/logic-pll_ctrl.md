@@ -108,7 +108,8 @@ The plant makes these simplifications:
 `unknown_outputs`. A failed check is counted and listed, never dropped. The bench exits non-zero only when a
 simulation can't run. It takes about 25 s. `python3 benches/logic.py --sequence PARAMS.json` runs only the lock
 sequence (both modes and both N from reset, then a mode change each way) and prints `lock_time_us` and
-`relock_time_us`.
+`relock_time_us`. A sequence that never locks prints the length of its run (16 us, or 4 us for a relock), so
+that a row on it fails.
 
 For the temperature case we shift the whole band table by 45 MHz between -40 and 125 C, from the varactor threshold
 drift of about 1 mV/K. The tracking preset moves with it by 45 MHz/|K_vco|. The target is placed 8 MHz inside half a
