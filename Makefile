@@ -4,7 +4,7 @@ LEAVES := vco_bias vco_core vco_tune coil prescaler counter pfd cp loop_filter o
 LEVELS := vco divider pll
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-.PHONY: check netlist test signoff loop dev-loop temperature-drift plot-loop pending clean
+.PHONY: check netlist test signoff loop dev-loop temperature-drift plot-loop crossings pending clean
 
 # BUILD
 netlist: build/pll.spice
@@ -42,6 +42,9 @@ clean:
 
 temperature-drift: build/pll.spice
 	$(PYTHON) benches/temperature_drift.py build/pll.spice --band 7
+
+crossings:
+	$(PYTHON) benches/crossings.py | tee build/crossings.log
 
 plot-loop:
 	$(PYTHON) benches/plot_loop.py build/signoff/pll.sim.loop/spec/loop/tt/phase_error_ps.txt doc/plots/loop_step_tt.png \

@@ -96,8 +96,8 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - vdda vss inp inn clk_out clk_out_b
      - CML-to-CMOS into 50 fF on each output
    * - pll_ctrl
-     - clk_ref rst_n fb late cnt[10:0] vtune_low vtune_high reg_* band[3:0] hard filt s_sel cp_en preset cal_gate div_rst vco_en locked ref_lost
-     - controller and registers
+     - clk_ref rst_n fb late cnt[10:0] wd vtune_low vtune_high reg_addr[1:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[3:0] hard filt s_sel cp_en preset cal_gate div_rst vco_en locked ref_lost
+     - controller and registers, on the reference divided by two
 
 The first loop is built without the counter's calibration count and the PFD's ``late`` output. Both come with the
 band search, together with ``pll_ctrl`` and the two vtune comparators.
@@ -199,6 +199,10 @@ A search whose closed loop does not lock within 2 us sets ``cal_fail`` and stops
      - 3:0 manual code on write, current code on read
    * - 2 STATUS
      - 0 locked, 1 lost, 2 cal_done, 3 cal_fail, 4 ref_lost (1 and 4 clear on a write of 1)
+
+The register bus is synchronous to the controller's 100 MHz clock. A master in the reference domain holds
+``reg_we``, ``reg_addr`` and ``reg_wdata`` for two reference cycles, and reads are combinational. A change of
+``hard`` while the loop is closed keeps the band and qualifies lock again over a fresh 64-cycle window.
 
 .. list-table::
    :header-rows: 1

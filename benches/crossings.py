@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dayguard import ngspice  # noqa: E402
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# (name, MOS corner, supply, temperature, passives)
+CROSSINGS = {
+    "slow_cold": ("ss", 1.14, -40, "wcs"),
+    "fast_hot_low": ("ff", 1.14, 125, "bcs"),
+    "slow_fast_passives": ("ss", 1.14, 125, "bcs"),
+    "fast_slow_passives": ("ff", 1.26, -40, "wcs"),
+}
+BENCHES = ("divider", "vco", "pump")
+LIBRARY = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+
+
+def header(process, vdd, temp, passives):
+    models = ngspice.kit_root() / "libs.tech" / "ngspice" / "models"
+    return "\n".join([
+        f"* {process} at {vdd} V and {temp} C, passives {passives}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{passives}",
+        f".lib {models}/cornerCAP.lib cap_{passives}",
+        f".lib {models}/cornerHBT.lib hbt_{passives}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".include {models}/sg13g2_bondpad.lib",
+        ".option seed=1 method=trap",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        "",
+    ])
+
+
+def commands():
+    with open(ROOT / "signoff" / "pll.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    return {bench["name"]: bench["command"] for bench in config["bench"] if "command" in bench}
+
+
+def run(crossing, bench, command):
+    process, vdd, temp, passives = CROSSINGS[crossing]
+    folder = ROOT / "build" / "crossings" / crossing / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(process, vdd, temp, passives))
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "blocks" / f"{cell}.sp").read_text()
+                                 for cell in sorted(p.stem for p in (ROOT / "blocks").glob("*.sp"))))
+    env = {**os.environ, "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
+           "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": crossing, "SIGNOFF_PROCESS": process,
+           "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp), "SIGNOFF_SEED": "1"}
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(command, shell=True, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
+    return crossing, bench, result.returncode, (folder / "run.log").read_text()
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block benches at the crossings of process, supply and temperature")
+    parser.add_argument("--benches", nargs="+", default=BENCHES)
+    parser.add_argument("--crossings", nargs="+", default=list(CROSSINGS), choices=list(CROSSINGS))
+    parser.add_argument("--workers", type=int, default=2)
+    arguments = parser.parse_args()
+
+    known = commands()
+    missing = [bench for bench in arguments.benches if bench not in known]
+    if missing:
+        raise SystemExit(f"no command bench named {', '.join(missing)} in signoff/pll.toml")
+    failed = 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        jobs = [pool.submit(run, crossing, bench, known[bench])
+                for crossing in arguments.crossings for bench in arguments.benches]
+        for job in concurrent.futures.as_completed(jobs):
+            crossing, bench, code, text = job.result()
+            failed += code != 0
+            print(f"## {bench} at {crossing}: exit {code}")
+            print(text.strip())
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
