@@ -221,3 +221,72 @@ shifted it by the gate bias. Our own loop bench later measured -399 MHz/V at the
 
 The review also found sound the gate's own 4 ns settling, the doublet of the slow shared node (0.9 degrees at
 300 MHz/V), its start-up and its behaviour through band and mode changes.
+
+Review of the first loop
+------------------------
+
+The landed loop was reviewed from its netlists and its tt, ss and ff runs. The findings and their repairs follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss, 1.14 V and 125 C the modulus control reaches the prescaler about 38 ps after its first master latch opens at 6.4 GHz (111 ps at 7.2 GHz), so one swallow is lost and the counter counts 31 for N = 32.
+     - serious
+     - @L1_FIX@
+     - @L1_COVER@
+   * - L2
+     - The residual was read against the mean of a hold window in which the error still slid about 3 ps a cycle. A 3.8 uA leak on vtune made the bench's formula read 1.9% where the step-minus-twin difference reads 7.3%.
+     - serious
+     - a step-free twin with identical edges runs beside the step run; the residual is the difference at cycle 40 over the step, the static error is the twin's last eight cycles, and the bench fails when the twin still moves more than 0.2 ps a cycle
+     - loop bench ``residual_pct``, ``static_error_ps`` and ``twin_drift_ps_per_cycle``; unit tests of ``twin_residual`` and ``settled_error``
+   * - L3
+     - The preset frequency was measured while the start kick's dip on vtune still relaxed through R into C2 (about 10 ns), and the loop closed at 13 ns.
+     - minor
+     - the vtune search measures from 20 to 30 ns and the pump is enabled at the first feedback edge after 25 ns; the band decisions keep their 14 ns runs, since they need a few MHz
+     - loop bench ``preset_offset_mhz``; at tt vtune was within 1 mV of its final value from 25 ns on and the frequency within 0.5 MHz from 10 ns on (open-loop run, schematic)
+   * - L4
+     - vtune carries 39 mV peak to peak at 12.7 GHz from the varactors' sources and drains, and the transistor loop settles 25 to 45 ps off.
+     - serious
+     - @L4_FIX@
+     - @L4_COVER@
+   * - L5
+     - The hardened well near 0.57 V lets the varactors' junctions conduct at high vtune, 117 nA at 0.9 V and 294 nA at 1.0 V at ss.
+     - serious
+     - @L5_FIX@
+     - @L5_COVER@
+   * - L6
+     - The fallback bypass is one PMOS passing 0.49 V, so with ``filt`` low at ss vbp sees 11.7 kohm against 9.7 pF and the fallback mode is still filtered.
+     - serious
+     - @L6_FIX@
+     - @L6_COVER@
+   * - L7
+     - The hardened filter measures 219 kohm against about 9.6 pF (75 kHz, about 2 us), against the plan's 1 us and 0.2 MHz.
+     - minor
+     - @L7_FIX@
+     - @L7_COVER@
+   * - L8
+     - The 40 uA preset charges 41.4 pF, so at ss the first band decision sees vtune 80 to 140 mV low (25 to 55 MHz).
+     - serious
+     - @L8_FIX@
+     - @L8_COVER@
+   * - L9
+     - With R and C1 10% up and C2 = 1.6 pF at ss, a continuous-time estimate gives 57 degrees of margin at 410 MHz/V and 54 degrees at 480 MHz/V, which the oscillator reaches inside its range.
+     - serious
+     - @L9_FIX@
+     - @L9_COVER@
+   * - L10
+     - When ``hard`` falls the fallback well tie closes while the hardened return is still closed, so the well network and vtune are joined for an inverter delay.
+     - minor
+     - @L10_FIX@
+     - @L10_COVER@
+   * - L11
+     - The varactors' n-well to substrate junction is missing, so the fallback's well capacitance and the hardened well's charge store exist only on paper.
+     - minor
+     - @L11_FIX@
+     - @L11_COVER@
