@@ -73,6 +73,7 @@ PFD_NODE_F = 5e-15          # assumed capacitance of a flip-flop output node, fo
 NOISE_SWEEP = "dec 20 1e3 1e9"
 
 # Pump, preset and bias
+TANK_MEAN = 0.44            # mean tank voltage under oscillation, as the sensitivity run reads it at tt
 PRESET_STOP = 3e-6
 PRESET_TOLERANCE = 0.01
 BIAS_STOP = 1.5e-6
@@ -662,7 +663,7 @@ def measure_loop(corner, folder, mode, modulus, kvco_hz_per_v, vtune=None):
     vtune = corner.vdd / 2 if vtune is None else vtune
     folder = Path(folder)
     volts, current, _, _ = measure_pump(corner, folder / "pump", vtune)
-    r, c1, c2, _ = measure_filter(corner, folder / "filter", mode, [vtune], corner.vdd / 2)[0]
+    r, c1, c2, _ = measure_filter(corner, folder / "filter", mode, [vtune], TANK_MEAN)[0]
     _, delay, _ = measure_pfd(corner, folder / "pfd")
     return model.Loop(kvco_hz_per_v=kvco_hz_per_v, icp_a=float(np.interp(vtune, volts, current)), r_ohm=r,
                       c1_f=c1, c2_f=c2, modulus=modulus, reference_hz=REFERENCE, delay_s=max(delay, 0.0))

@@ -328,3 +328,28 @@ def test_coil_read_from_the_netlist(tmp_path):
     netlist.write_text(".subckt other a b\n.ends\n")
     with pytest.raises(bench.MeasurementError):
         bench.coil_values(netlist)
+
+
+def test_plant_parameters_carry_exactly_the_plant_keys():
+    vtune = np.linspace(0.22, 0.98, 77)
+    curve = bench.TuningCurve(7, vtune, 6.4e9 - 400e6 * (vtune - 0.6) * np.exp(-((vtune - 0.6) / 0.3) ** 2))
+    results = {}
+    for mode in bench.MODES:
+        result = bench.ModeResult(mode)
+        result.curves = {7: curve}
+        result.lock = {32: (7, 0.6, curve.gain_at(0.6))}
+        result.table = np.linspace(6.9e9, 6.0e9, 16)
+        result.filters = {0.6: (7.1e3, 40e-12, 1.3e-12, 0.0)}
+        result.preset_v, result.preset_time = 0.6, 1.3e-6
+        results[mode] = result
+
+    class Corner:
+        vdd = 1.2
+
+    pump = (np.linspace(0.25, 0.95, 71), np.full(71, 400e-6))
+    parameters = bench.plant_parameters(Corner, results, pump, 0.48e-6)
+    assert set(parameters) == {"vdd", "reference_hz", "band_hz", "kvco_hz_per_v", "tuning_low_v", "tuning_high_v",
+                               "icp_a", "r_ohm", "c1_f", "c2_f", "preset_v", "preset_time_s", "bias_settle_s"}
+    assert len(parameters["band_hz"]["hardened"]) == 16
+    assert parameters["kvco_hz_per_v"]["fallback"] < 0
+    assert parameters["tuning_low_v"] < 0.6 < parameters["tuning_high_v"]
