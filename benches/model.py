@@ -41,19 +41,21 @@ DRIFT = 0.09                # vtune drift of the lock point over -40 to 125 C
 USABLE_GAIN = 100e6         # the tuning curve ends where |K_vco| falls below this
 
 # Sensitivity run (ns): supply step, tail current step, gate-bias and well triangles
-SUPPLY_STEP = 0.05
+SUPPLY_STEP = 0.03
+SUPPLY_RISE = 1e-9
 TAIL_STEP = 200e-6
 GATE_CURRENT = 20e-6
 WELL_CURRENT = 10e-6
 SENSE_START = 8e-9
-TAIL_AT = 10e-9
-SUPPLY_AT = 14e-9
+TAIL_AT = 9e-9
+SUPPLY_AT = 13e-9
 GATE_AT = 18e-9
 WELL_AT = 28e-9
 TRIANGLE = 5e-9
 SUPPLY_BACK = 2e-9          # after the last triangle
-SENSE_TAIL = 4e-9
-QUIET_AFTER_STEP = 1.5e-9
+SENSE_TAIL = 6.5e-9
+QUIET_AFTER_STEP = 3.5e-9
+OUTLIER = 6                 # cycles off the first fit by more than this many median deviations are dropped
 
 # Impulse sensitivity run
 KICK_CHARGE = 5e-15
@@ -252,8 +254,8 @@ def sensitivity_deck(name, corner, mode, band, vtune):
     back = (WELL_AT if hardened else GATE_AT) + 2 * TRIANGLE + SUPPLY_BACK
     stop = back + SENSE_TAIL
     edge = 0.2e-9
-    supply = deck.pwl([(0, vdd), (SUPPLY_AT, vdd), (SUPPLY_AT + 0.5e-9, vdd + SUPPLY_STEP), (back, vdd + SUPPLY_STEP),
-                       (back + 0.5e-9, vdd)])
+    supply = deck.pwl([(0, vdd), (SUPPLY_AT, vdd), (SUPPLY_AT + SUPPLY_RISE, vdd + SUPPLY_STEP),
+                       (back, vdd + SUPPLY_STEP), (back + SUPPLY_RISE, vdd)])
     tail = deck.pwl([(0, 0), (TAIL_AT, 0), (TAIL_AT + edge, TAIL_STEP)])
 
     def triangle(at, current):
@@ -284,6 +286,20 @@ class Sensitivity:
     tank_v: float
 
 
+def robust_fit(matrix, values):
+    """Least squares, refitted once without the cycles that the first fit misses by far."""
+    scale = np.max(np.abs(matrix), axis=0)
+    keep = np.ones(values.size, bool)
+    for _ in range(2):
+        solution, *_ = np.linalg.lstsq(matrix[keep] / scale, values[keep], rcond=None)
+        error = np.abs(matrix / scale @ solution - values)
+        deviation = np.median(error[keep])
+        keep = error <= OUTLIER * max(deviation, 1e-30)
+    if keep.sum() < 0.8 * values.size:
+        raise waveform.WaveformError(f"{values.size - keep.sum()} of {values.size} cycles fit no sensitivity")
+    return solution / scale, float(np.max(error[keep]))
+
+
 def sensitivities(vectors, mode, stop):
     """Least squares of cycle frequency and buffer delay on the perturbations and the slow nodes."""
     middle, frequency, edges = cycle_frequencies(vectors, SENSE_START, stop)
@@ -299,22 +315,17 @@ def sensitivities(vectors, mode, stop):
     columns = [np.ones_like(middle), middle * 1e9, supply, tail, gate]
     if mode == "hardened":
         columns.append(well)
-    matrix = np.column_stack(columns)[quiet]
-    scale = np.max(np.abs(matrix), axis=0)
-    solution, *_ = np.linalg.lstsq(matrix / scale, frequency[quiet], rcond=None)
-    solution = solution / scale
-    fitted = matrix @ solution
-    residual = float(np.max(np.abs(fitted - frequency[quiet])))
+    solution, residual = robust_fit(np.column_stack(columns)[quiet], frequency[quiet])
 
-    # Buffer delay, tank crossing to the next rising clk_out crossing
+    # Buffer delay, tank crossing to the next rising clk_out crossing. At ss the delay comes close to a whole
+    # period, so it is unwrapped as a phase to keep a step of the supply from reading as a jump of one cycle.
     clock = waveform.crossings(t, vectors["v(clk_out)"], float(np.mean(supply)) / 2)
     position = np.searchsorted(clock, edges[:-1])
     valid = position < clock.size
-    delay = clock[position[valid]] - edges[:-1][valid]
+    period = np.diff(edges)[valid]
+    delay = np.unwrap(2 * np.pi * (clock[position[valid]] - edges[:-1][valid]) / period) * period / (2 * np.pi)
     delay_matrix = np.column_stack([np.ones_like(middle), middle * 1e9, supply, tail])[valid & quiet]
-    delay_scale = np.max(np.abs(delay_matrix), axis=0)
-    delay_solution, *_ = np.linalg.lstsq(delay_matrix / delay_scale, delay[quiet[valid]], rcond=None)
-    delay_solution = delay_solution / delay_scale
+    delay_solution, _ = robust_fit(delay_matrix, delay[quiet[valid]])
 
     late = (middle > back - 2e-9) & (middle < back)
     return Sensitivity(

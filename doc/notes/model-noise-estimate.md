@@ -41,5 +41,10 @@ point (N = 32) of its mode.
   placed at the vtune that gives the same gate-to-channel voltage at the gates' DC bias.
 - The band table comes from four codes at mid-supply and the swept bands, fitted by 1/f^2 linear in the code. The
   bench prints the largest misfit (`band_fit_residual_mhz`).
-- The sensitivity run fits cycle frequency to the supply step, a 200 uA tail step and current triangles on the gate
-  bias and well nodes in one least-squares fit, with a time term for the slow drift.
+- The sensitivity run fits cycle frequency to a 30 mV supply step (1 ns rise, and back), a 200 uA tail step and
+  current triangles on the gate bias and well nodes in one least-squares fit, with a time term for the slow drift.
+  The 3.5 ns after each step are left out, and so are cycles that the first fit misses by more than six median
+  deviations. The output buffer's delay is fitted the same way. Its settled value is what a 20 MHz ripple sees,
+  because the buffer recovers from a step within about 3 ns.
+- The supply's path through the varactor gate-bias divider and the well network is taken from an AC analysis at
+  20 MHz of the bias networks, times the gate and well gains of the sensitivity run.
