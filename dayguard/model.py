@@ -118,7 +118,12 @@ def _require_negative_gain(loop):
 
 
 def phase_margin_deg(loop):
-    """Phase margin of the sampled loop, read on the unit circle up to half the reference frequency."""
+    """Phase margin of the sampled loop, read on the unit circle up to half the reference frequency.
+
+    The sampled loop holds the error for a whole period, where the continuous estimate stands the hold in with half a
+    period of delay. Both agree within a tenth of a degree for this loop, and the sampled one is what the step
+    response uses.
+    """
     _require_negative_gain(loop)
     sampled = sampled_open_loop(loop)
     frequencies = np.logspace(3, math.log10(loop.reference_hz / 2) - 1e-9, 4000)
