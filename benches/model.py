@@ -957,17 +957,15 @@ def main():
         figures[f"{tag}preset_time_us"] = result.preset_time * 1e6
 
     # Phase margin over every gain the loop can lock at
-    worst = None
+    candidates = []
     for mode, result in results.items():
         for modulus in TARGETS:
             band, vtune, _ = result.lock[modulus]
-            curve = result.curves[band]
-            for point in margin_points(curve, vtune, vdd):
-                loop = loop_at(result, modulus, point, pump, delay)
-                margin = model.phase_margin_deg(loop)
-                if worst is None or margin < worst[0]:
-                    worst = (margin, mode, modulus, point, loop)
-    margin, mode, modulus, point, loop = worst
+            for point in margin_points(result.curves[band], vtune, vdd):
+                candidates.append((loop_at(result, modulus, point, pump, delay), mode, point))
+    margin, loop = model.worst_margin(candidate[0] for candidate in candidates)
+    _, mode, point = next(candidate for candidate in candidates if candidate[0] is loop)
+    modulus = loop.modulus
     figures["phase_margin_deg"] = margin
     figures["phase_margin_kvco_mhz_per_v"] = loop.kvco_hz_per_v / 1e6
     figures["phase_margin_vtune_v"] = point
