@@ -11,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dayguard import deck, ngspice, waveform  # noqa: E402
+import model as model_bench  # noqa: E402
+from dayguard import deck, model, ngspice, waveform  # noqa: E402
 from dayguard.corner import Corner  # noqa: E402
 
 REFERENCE = 200e6
@@ -338,6 +339,17 @@ def report(corner, modulus, hardened, fallback, runs, started):
     def phase():
         saved["step"], saved["twin"], _ = step_figures(figures, step_run, twin_run)
 
+    def agreement():
+        # The model is built from this corner's pump and filter around the gain found by the open-loop runs.
+        loop = runs["model"]
+        response = model.step_response(loop, STEP, AFTER)
+        index = step_run["step_index"]
+        measured = (saved["step"] - saved["twin"])[index:index + AFTER + 1]
+        if measured.size != response.size:
+            raise waveform.WaveformError(f"{measured.size} cycles after the step, {response.size} wanted")
+        figures["model_error_pct"] = float(np.max(np.abs(measured - response))) / STEP * 100
+        figures["model_residual_signed_pct"] = float(response[AFTER] / -STEP) * 100
+
     def settling():
         errors, twin, index = step_figures(figures, runs["settling_step"], runs["settling_twin"], "settling_")
         figures["settling_cycles"] = waveform.settling_cycles(errors, twin, index, -STEP)
@@ -370,6 +382,8 @@ def report(corner, modulus, hardened, fallback, runs, started):
         figures["out_duty_pct"] = waveform.worst_from_half(cycles) * 100
 
     result.measure("phase error", phase)
+    if "step" in saved:
+        result.measure("model agreement", agreement)
     result.measure("settling run", settling)
     result.measure("power", power)
     result.measure("divider counts", counts)
@@ -409,6 +423,8 @@ def transistor_loop(corner, modulus, started):
         # The settling run puts an oscillator of the measured gain at the found vtune.
         if not np.isfinite(hardened["gain"]):
             raise waveform.WaveformError("no oscillator gain from the open-loop runs")
+        jobs["model"] = pool.submit(model_bench.measure_loop, corner, hardened["folder"] / "model", "hardened",
+                                    modulus, hardened["gain"], hardened["vtune"])
         fitted = Behaviour(kvco=hardened["gain"], vcentre=hardened["vtune"])
         behavioural = preset(corner, "hardened", modulus, fitted)
         jobs["settling_step"] = pool.submit(closed, corner, "hardened", modulus, behavioural, SETTLING_CYCLES, True,
