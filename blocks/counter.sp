@@ -1,45 +1,60 @@
 .subckt counter vddd vss inp inn s_sel rst mc fb
 
 * CML TO CMOS
-xrt ct vss vss rppd w=0.5u l=1.5u b=0  $ tail of about 0.2 mA at the CML common mode
-xmc1 cm inn ct vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.6u ps=7.2u  $ takes the whole tail at 0.3 V of drive
-xmc2 ca inp ct vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.6u ps=7.2u  $ takes the whole tail at 0.3 V of drive
-xmc3 cm cm vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.6u ps=7.2u  $ mirror load, same size as the pair
-xmc4 ca cm vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.6u ps=7.2u  $ mirror load, same size as the pair
-xmc5p cb ca vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ fan-out of three into the clock driver
-xmc5n cb ca vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ fan-out of three into the clock driver
-xmc6p ck cb vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=8.6u ps=17.2u  $ drives the eight clock gates of the fast stage
-xmc6n ck cb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ drives the eight clock gates of the fast stage
+xrt ct vss vss rppd w=0.5u l=0.6u b=0  $ tail of about 0.5 mA at the CML common mode
+xmc1 cm inn ct vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ takes the whole tail at 0.3 V of drive
+xmc2 ca inp ct vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ takes the whole tail at 0.3 V of drive
+xmc3 cm cm vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ mirror load, same size as the pair
+xmc4 ca cm vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ mirror load, same size as the pair
+xmc5p cb ca vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ restores full swing, fan-out of three
+xmc5n cb ca vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ restores full swing, fan-out of three
+xmc6p ck cb vddd vddd sg13_lv_pmos w=12u l=0.13u ng=3 ad=1.2p as=2.4p pd=8.6u ps=17.2u  $ drives the eight clock gates of the fast stage
+xmc6n ck cb vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u  $ drives the eight clock gates of the fast stage
+
+* CML TO CMOS FOR THE MODULUS FLIP-FLOP
+* A second converter with one inverter clocks the modulus flip-flop about 60 ps ahead of ck at ss, because mc must
+* reach the prescaler's second master latch within two and a half input cycles of the output edge.
+xrtm ctm vss vss rppd w=0.5u l=0.9u b=0  $ tail of about 0.35 mA at the CML common mode
+xmm5 cmm inp ctm vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.6u ps=7.2u  $ crossed, so cam has the polarity of ck
+xmm6 cam inn ctm vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.6u ps=7.2u  $ crossed, so cam has the polarity of ck
+xmm7 cmm cmm vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.6u ps=7.2u  $ mirror load, same size as the pair
+xmm8 cam cmm vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.6u ps=7.2u  $ mirror load, same size as the pair
+xmm9p ckm cam vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ drives the four clock gates of the modulus flip-flop
+xmm9n ckm cam vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ drives the four clock gates of the modulus flip-flop
 
 * DIVIDE BY 3 ON THE PRESCALER CLOCK
-xmap0 ua0 q1 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 3.6 GHz at ss
-xmap1 ua1 q2 ua0 vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 3.6 GHz at ss
-xmapc xa ck ua1 vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 3.6 GHz at ss
-xman0 xa q1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
-xman1 xa q2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
-xmapy ya ck vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 3.6 GHz at ss
-xmany ya xa va vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
-xmanc va ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
-xmapo q1 ya vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 3.6 GHz at ss
-xmano q1 ck wa vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
-xmanw wa ya vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
-xmi1p q1i q1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ small, keeps the q2 input quick
-xmi1n q1i q1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ small, keeps the q2 input quick
-xmi3p qd q1i vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on q1i
-xmi3n qd q1i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ light load on q1i
-xmi4p qs qd vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ clocks nine gates of the slow stage
-xmi4n qs qd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ clocks nine gates of the slow stage
-xmbp0 ub0 q1i vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 3.6 GHz at ss
+* Kept in complement form (p1 = not q1, p2 = not q2), so the first stage of the first flip-flop is a NAND with a
+* two-high pull-up instead of a NOR with a three-high PMOS stack, which missed the short clock-low phase at ss.
+xmap0 ua0 p1 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ NAND pull-up, parallel
+xmap1 ua0 p2 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ NAND pull-up, parallel
+xmapc xa ck ua0 vddd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ transparent while ck is low
+xman0 xa p1 ga vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ NAND pull-down, two high
+xman1 ga p2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ NAND pull-down, two high
+xmapy ya ck vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ precharge
+xmany ya xa va vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ evaluates while ck is high
+xmanc va ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ evaluates while ck is high
+xmapo p1 ya vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ drives both flip-flops, the q1 inverter and the modulus flip-flop
+xmano p1 ck wa vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ drives both flip-flops, the q1 inverter and the modulus flip-flop
+xmanw wa ya vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ drives both flip-flops, the q1 inverter and the modulus flip-flop
+xmi1p q1 p1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ input of the second flip-flop, kept light
+xmi1n q1 p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ input of the second flip-flop, kept light
+xmbp0 ub0 q1 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 3.6 GHz at ss
 xmbpc xb ck ub0 vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 3.6 GHz at ss
-xmbn0 xb q1i vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
+xmbn0 xb q1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
 xmbpy yb ck vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 3.6 GHz at ss
-xmbny yb xb vb vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
-xmbnc vb ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
-xmbpo q2 yb vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ 3.6 GHz at ss
-xmbno q2 ck wb vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
-xmbnw wb yb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ 3.6 GHz at ss
-xmi2p q2b q2 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ restores a full swing for the modulus gate
-xmi2n q2b q2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ restores a full swing for the modulus gate
+xmbny yb xb vb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ 3.6 GHz at ss
+xmbnc vb ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ 3.6 GHz at ss
+xmbpo p2 yb vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ drives the first flip-flop and the modulus flip-flop
+xmbno p2 ck wb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ drives the first flip-flop and the modulus flip-flop
+xmbnw wb yb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ drives the first flip-flop and the modulus flip-flop
+
+* SLOW CLOCK, RISING WHEN Q1 FALLS
+xmi3p qd q1 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on q1
+xmi3n qd q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ light load on q1
+xmi4p qe qd vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ taper
+xmi4n qe qd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ taper
+xmi5p qs qe vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ clocks twelve gates of the slow stage
+xmi5n qs qe vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clocks twelve gates of the slow stage
 
 * DIVIDE BY 5 ON THE SLOW CLOCK
 xmcp0 uc0 fb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
@@ -80,21 +95,42 @@ xmf2 fb r2b fn vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.
 xmf3 fb r2b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ drives a flip-flop clock and wire
 xmf4 fb rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ drives a flip-flop clock and wire
 
-* MODULUS CONTROL
-xmt1 tb r1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ decodes the slow state within a prescaler cycle
-xmt2 tb r2b vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ decodes the slow state within a prescaler cycle
-xmt3 tb r1 gt vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ decodes the slow state within a prescaler cycle
-xmt4 gt r2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ decodes the slow state within a prescaler cycle
-xmx1 xs q2b vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ fast path, two-high stack
-xmx2 xs s_sel gx vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ fast path, two-high stack
-xmx3 gx q1i vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ fast path, two-high stack
-xmx4 xs q2b gs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ fast path, two-high stack
-xmx5 gs s_sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ fast path, two-high stack
-xmx6 gs q1i vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ fast path, two-high stack
-xmm1 gm tb vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ drives the prescaler mode switches
-xmm2 mc xs gm vddd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.8p as=1.8p pd=12.6u ps=12.6u  $ drives the prescaler mode switches
-xmm3 mc xs vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ drives the prescaler mode switches
-xmm4 mc tb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ drives the prescaler mode switches
+* WINDOW QUALIFIER ON THE SLOW CLOCK
+* Registers the decode of slow state 100, so the window's slow term is ready long before the modulus flip-flop needs it.
+xmwp0 xw r1 uw0 vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
+xmwp1 xw r2b uw0 vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
+xmwpc uw0 qs vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
+xmwn0 xw r1 gw vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ two-high stack
+xmwn1 gw r2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ two-high stack
+xmwpy yw qs vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
+xmwny yw xw vw vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ minimum size, 1.2 GHz
+xmwnc vw qs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ minimum size, 1.2 GHz
+xmwpo tbr yw vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
+xmwno tbr qs ww vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ minimum size, 1.2 GHz
+xmwnw ww yw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ minimum size, 1.2 GHz
+xmwip w tbr vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ w high in the window's slow state
+xmwin w tbr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ w high in the window's slow state
+
+* REGISTERED MODULUS CONTROL ON THE PRESCALER CLOCK
+* The first stage decodes the next cycle's mode one prescaler cycle ahead, so mc changes one flip-flop delay after
+* the clock on every path.
+xmmp0 xm w um1 vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ parallel pull-up of the decode
+xmmp1 xm p2 um1 vddd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ parallel pull-up of the decode
+xmmp2 xm s_sel um0 vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ s_sel and p1 in series
+xmmp3 um0 p1 um1 vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ s_sel and p1 in series
+xmmpc um1 ckm vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ clocked pull-up, transparent while ckm is low
+xmmn0 xm w gm0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ three-high decode stack
+xmmn1 gm0 p2 gm1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ three-high decode stack
+xmmn2 gm1 s_sel vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ three-high decode stack
+xmmn3 gm1 p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ three-high decode stack
+xmmpy ym ckm vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ precharges the output stage within the short clock-low phase
+xmmny ym xm vm vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ fast evaluation of the output stage
+xmmnc vm ckm vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ fast evaluation of the output stage
+xmmpo mcr ym vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u  $ sized for equal mc edges
+xmmno mcr ckm wm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ drives the mc inverter
+xmmnw wm ym vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ drives the mc inverter
+xmm1 mc mcr vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u  $ drives the prescaler mode switch and inverter
+xmm2 mc mcr vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ drives the prescaler mode switch and inverter
 
 * WIRE
 cwmc mc vss 5f  $ wire estimate

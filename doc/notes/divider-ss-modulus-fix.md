@@ -1,6 +1,6 @@
 # Registered modulus control overloaded the fast stage
 
-Seen in schematic runs of the divider bench at ss (125 C, 1.14 V) with s_sel = 1, after `mc` was moved into its own TSPC flip-flop clocked at the prescaler rate. At 6.4 GHz the first version still counted 31 input cycles instead of 32. A later version counted exactly 32 at 6.4 GHz, but at 7.2 GHz the divide-by-3 stage fell to divide-by-2 and `fb` gave no edges or wrong counts (20 to 175). This is not fixed, and the divider blocks were left unchanged.
+Seen in schematic runs of the divider bench at ss (125 C, 1.14 V) with s_sel = 1, after `mc` was moved into its own TSPC flip-flop clocked at the prescaler rate. At 6.4 GHz the first version still counted 31 input cycles instead of 32. A later version counted exactly 32 at 6.4 GHz, but at 7.2 GHz the divide-by-3 stage fell to divide-by-2 and `fb` gave no edges or wrong counts (20 to 175). None of these versions was kept.
 
 ## Cause
 
@@ -13,4 +13,7 @@ With the decode moved into a separate gate the timing held at 6.4 GHz, but the f
 
 ## Fix
 
-None was kept. Every registered `mc` tried here adds load to `ck`, `cb`, `q1` or `q2`, and the divide-by-3 stage at ss and 7.2 GHz has no room for it. The fast stage needs more speed margin first, for example a longer clock-high phase or a stronger clock chain from the converter, before a registered `mc` is tried again.
+None of these versions was kept. The registered `mc` that was kept later is clocked by its own light converter, so it
+adds no load to `ck`, and the divide-by-3 stage was rebuilt in complement form with a two-high first stage (see the
+note on the modulus control read by the second master latch). 7.2 GHz at ss still fails, in the divide-by-3 stage
+(see the note on the slow corner at full speed); it is required at tt and ff only.
