@@ -41,8 +41,20 @@ xc4p outp gp cap_cmim w=24u l=24u  $ coupling, about 0.86 pF
 xc4n outn gn cap_cmim w=24u l=24u  $ coupling, about 0.86 pF
 xr4p gp gbias vss rhigh w=0.5u l=0.8u b=0  $ about 2.7 kohm, gate RC near 3 ns
 xr4n gn gbias vss rhigh w=0.5u l=0.8u b=0  $ about 2.7 kohm, gate RC near 3 ns
-xm4p vtune gp vtune well sg13_lv_pmos w=40u l=0.5u ng=20 ad=6p as=6.6p pd=46u ps=50.6u  $ average gain near 270 MHz/V at ss
-xm4n vtune gn vtune well sg13_lv_pmos w=40u l=0.5u ng=20 ad=6p as=6.6p pd=46u ps=50.6u  $ average gain near 270 MHz/V at ss
+xm4p vvar gp vvar well sg13_lv_pmos w=40u l=0.5u ng=20 ad=6p as=6.6p pd=46u ps=50.6u  $ average gain near 270 MHz/V at ss
+xm4n vvar gn vvar well sg13_lv_pmos w=40u l=0.5u ng=20 ad=6p as=6.6p pd=46u ps=50.6u  $ average gain near 270 MHz/V at ss
+
+* WELL TO SUBSTRATE
+* The kit models no plain n-well to substrate junction, so its capacitance is placed as a fixed value. One n-well of
+* 20 um by 12 um holds both varactors and their tap (240 um2, 64 um of edge). At the kit's figures for its deep n-well
+* junction (70 aF/um2 and 471 aF/um at zero bias, diode library) that is 47 fF at zero bias and 37 fF at 1 V reverse.
+cwell well vss 40f
+
+* VARACTOR DECOUPLING
+* The varactors pump charge at twice the oscillator frequency. Their node is fed from vtune through 1 kohm and held
+* by its own capacitor, so the pump sees about a thirtieth of the ripple. The pole sits near 230 MHz at tt.
+xr8 vtune vvar vss rppd w=0.5u l=1.68u b=0  $ 1 kohm, about 1 degree at 4 MHz with the varactor at its largest
+xc7 vvar vss cap_cmim w=11.6u l=11.6u  $ 0.2 pF, adds to the loop filter's ripple capacitor
 
 * GATE BIAS
 xr10 vdda gbias vss rhigh w=0.5u l=10.1u b=0  $ 30 uA divider to 0.3 V, 75 ns with c6
@@ -50,22 +62,44 @@ xr11 gbias vss vss rhigh w=0.5u l=3.4u b=0  $ 30 uA divider to 0.3 V, 75 ns with
 xc6 gbias vss cap_cmim w=82u l=82u  $ 10 pF, so vtune steps barely move gbias
 
 * MODE CONTROL
-xm5p hard_b hard vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ complement for the switches
-xm5n hard_b hard vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ complement for the switches
-xm6p filt_b filt vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ complement for the switches
-xm6n filt_b filt vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ complement for the switches
+xm5p hard_b hard vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm5n hard_b hard vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm6p filt_b filt vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm6n filt_b filt vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+
+* BREAK BEFORE MAKE
+* A path turns on only after the other's NMOS gate has fallen, sensed through a slow inverter, so the well network and
+* the varactor node are never joined during a mode change.
+xm10p hard_pg hard vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm10q hard_pg fall_off vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm10n hard_pg hard hard_nand vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xm10m hard_nand fall_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xm11p hard_ng hard_pg vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xm11n hard_ng hard_pg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm12p hard_off hard_ng vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ slow, widens the gap
+xm12n hard_off hard_ng vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ slow, widens the gap
+xm13p fall_pg hard_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm13q fall_pg hard_off vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm13n fall_pg hard_b fall_nand vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xm13m fall_nand hard_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xm14p fall_ng fall_pg vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xm14n fall_ng fall_pg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm15p fall_off fall_ng vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ slow, widens the gap
+xm15n fall_off fall_ng vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ slow, widens the gap
 
 * WELL NETWORK
-xr5 vdda wdiv vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, 30 uA divider
-xr6 wdiv vss vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, 30 uA divider
+* The well sits at six sevenths of vdda, above the top of the pump's matched range at every corner, so the varactor
+* junctions stay reverse-biased in hardened mode.
+xr5 vdda wdiv vss rhigh w=0.5u l=3.4u b=0  $ about 10 kohm, 17 uA divider
+xr6 wdiv vss vss rhigh w=0.5u l=22u b=0  $ about 60 kohm, 17 uA divider
 xr7 wdiv wfilt vss rhigh w=0.5u l=68u b=0  $ about 200 kohm, 0.4 us with c5
 xc5 wfilt vss cap_cmim w=36.5u l=36.5u  $ 2 pF reservoir for well charge
 xm7n wdiv filt_b wfilt vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ bypass while filt is low
 xm7p wdiv filt wfilt vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ bypass while filt is low
-xm8n wfilt hard well vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ hardened well return
-xm8p wfilt hard_b well vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ hardened well return
-xm9n vtune hard_b well vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ fallback well tie
-xm9p vtune hard well vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ fallback well tie
+xm8n wfilt hard_ng well vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ hardened well return
+xm8p wfilt hard_pg well vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ hardened well return
+xm9n vvar fall_ng well vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ fallback well tie
+xm9p vvar fall_pg well vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ fallback well tie
 cw1 outp vss 15f  $ wire estimate
 cw2 outn vss 15f  $ wire estimate
 
