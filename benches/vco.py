@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
+import argparse
 import concurrent.futures
+import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -11,88 +14,494 @@ sys.path.insert(0, str(ROOT))
 
 from dayguard import deck, ngspice, waveform  # noqa: E402
 from dayguard.corner import Corner  # noqa: E402
+from dayguard.raw import read_raw  # noqa: E402
 
-TARGET = 6.4e9
-BAND = 8
+TARGETS = {"6g2": 6.2e9, "6g4": 6.4e9}
+BANDS = tuple(range(16))
+WARM_BAND = 8
+RANGE_MARGIN = 0.25             # the pump's matched range is 0.25 V to vdd - 0.25 V
+STEPS = 200
+KICK = 15e-3                    # differential start current for 40 ps, near the settled swing
+
+WARM_STOP = 30e-9
+WARM_STEP = 10e-12
+WARM_WINDOW = 10e-9
+POINT_STOP = 2.0e-9
+POINT_SETTLE = 1.3e-9
+
 STEP_V = 0.01
-STEP_AT = 15e-9
-STEP_STOP = 40e-9
-STEP_WINDOW = (33e-9, 37e-9)
-GAIN_POINTS = (0.45, 0.75)
-SETTLED = 6e-9
-SHORT_STOP = 15e-9
+STEP_AT = 2e-9
+STEP_STOP = 24e-9
+STEP_WINDOW = (20e-9, 24e-9)
+STEP_STEPS = 25
+
 STARTUP_FILTER = 0.3e-6
-STARTUP_STOP = 0.6e-6
-STARTUP_WINDOW = 20e-9
-WELL_NODE = "xvco.xtune.well"
+STARTUP_STOP = 0.34e-6
+STARTUP_STEP = 10e-12
+STARTUP_WINDOW = 10e-9
+
+PUSH_V = 0.03
+PUSH_TIMES = (2e-9, 6e-9, 10e-9, 14e-9)    # up, down, up again, stop
+PUSH_SETTLE = 1.5e-9
+
+RIPPLE_STOP = 2.5e-9
+RIPPLE_WINDOW = 0.8e-9
+MODE_TIMES = (1e-9, 3e-9, 5e-9)     # hard falls, hard rises, stop
+MODE_STEP = 2e-12
+CONDUCTING = 0.3                # a switch gate this far from its off rail counts as conducting
+BIAS_FILTER = 0.2e-6
+BIAS_STOP = 3e-6
+BIAS_STEP = 0.2e-9
+BIAS_OFFSET = 0.01
+FREQUENCY_TOLERANCE = 1e6
+LOOP_BANDWIDTH = 4e6
+
+# Nodes preset from the warm run. Bias nodes that are set by DC alone (gbias, vbp, the well network) start from the
+# operating point, and bank nodes follow the band code, so neither is listed.
+WARM_NODES = ("xvco.xtune.gp", "xvco.xtune.gn", "xbuf.gate_p", "xbuf.gate_n", "xbuf.first_p", "xbuf.first_n",
+              "xbuf.second_p", "xbuf.second_n", "clk_out", "clk_out_b", "xpre.ckp", "xpre.ckn", "xpre.nb", "pre_p",
+              "pre_n", "xpre.q1p", "xpre.q1n", "xpre.q2p", "xpre.q2n", "xpre.m2p", "xpre.m2n")
+GATE_NODES = ("xvco.xtune.gp", "xvco.xtune.gn")
+GBIAS = "xvco.xtune.gbias"
+SWITCH_GATES = ("xvco.xtune.hard_ng", "xvco.xtune.hard_pg", "xvco.xtune.fall_ng", "xvco.xtune.fall_pg")
 
 
-def oscillator_deck(name, corner, mode, vtune_points, stop, steps_per_cycle, well_ic=None, filt_at=None):
-    ics = () if well_ic is None else ((WELL_NODE, well_ic),)
-    return deck.oscillator(name, corner, mode, BAND, vtune_points, stop, 1 / TARGET / steps_per_cycle, ics=ics,
-                           filt_at=filt_at)
+class BenchError(RuntimeError):
+    """A bench result that can't be formed from the runs."""
 
 
-def frequencies(vectors, windows):
+# DECKS
+
+def band_estimate(corner_frequency, band):
+    """Rough band frequency from the warm band, to set 200 steps a cycle with some margin."""
+    return 1.05 * corner_frequency * (6.9e9 - 0.073e9 * band) / (6.9e9 - 0.073e9 * WARM_BAND)
+
+
+def point_deck(name, corner, mode, ics, points, warm_frequency):
+    """One deck that runs every (band, vtune) point in turn, altering the band and vtune sources between runs."""
+    vdd = corner.vdd
+    text = deck.oscillator(name, corner, mode, WARM_BAND, [(0, vdd / 2)], 0, 0, ics=ics, kick=KICK,
+                           analysis=["ANALYSIS"])
+    text = text.replace(f"vtune tune_drive 0 {deck.pwl([(0, vdd / 2)])}", f"vtune tune_drive 0 dc {vdd / 2:.4f}")
+    analysis = []
+    for index, (band, vtune) in enumerate(points):
+        for bit in range(4):
+            analysis.append(f"alter @vband{bit}[dc] = {((band >> bit) & 1) * vdd:.4f}")
+        step = 1 / (STEPS * band_estimate(warm_frequency, band))
+        analysis += [f"alter @vtune[dc] = {vtune:.5f}", f"tran 1p {POINT_STOP:.4e} 0 {step:.4e}",
+                     f"write {name}_{index}.raw v(outp) v(outn)", "destroy all"]
+    analysis += ["op", f"write {name}.raw v(vtune)"]
+    return text.replace("ANALYSIS", "\n".join(analysis))
+
+
+def warm_ics(vectors):
+    """Means of the AC-coupled nodes over the end of a warm run, with the varactor gates moved by the difference
+    between gbias at the operating point and under oscillation, because gbias itself is not preset."""
+    t = vectors["time"]
+    inside = t >= t[-1] - WARM_WINDOW
+    mean = {node: float(np.mean(vectors[f"v({node})"][inside])) for node in WARM_NODES + (GBIAS, "outp", "outn")}
+    shift = float(vectors[f"v({GBIAS})"][0]) - mean[GBIAS]
+    ics = [(node, mean[node] + (shift if node in GATE_NODES else 0.0)) for node in WARM_NODES]
+    tank = (mean["outp"] + mean["outn"]) / 2
+    return tuple(ics) + (("outp", tank), ("outn", tank))
+
+
+def frequency_after(vectors, start, stop=None):
     t = vectors["time"]
     edges = waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
+    edges = edges[(edges >= start) & (edges <= (t[-1] if stop is None else stop))]
+    if edges.size < 4:
+        raise waveform.WaveformError(f"{edges.size} oscillator edges between {start:.3g} s and the end")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# BAND SWEEP
+
+def sweep_mode(corner, folder, mode, bands):
+    """Warm run, then every band at the ends and middle of the matched range."""
+    vdd = corner.vdd
+    warm_name = f"warm_{mode}"
+    vectors = ngspice.run(folder, warm_name, deck.oscillator(warm_name, corner, mode, WARM_BAND, [(0, vdd / 2)],
+                                                             WARM_STOP, WARM_STEP, saved=""))
+    ics = warm_ics(vectors)
+    warm_frequency = frequency_after(vectors, WARM_STOP - WARM_WINDOW)
+    vtunes = (RANGE_MARGIN, vdd / 2, vdd - RANGE_MARGIN)
+    points = [(band, vtune) for band in bands for vtune in vtunes]
+    name = f"points_{mode}"
+    ngspice.run(folder, name, point_deck(name, corner, mode, ics, points, warm_frequency))
+    table = np.zeros((len(bands), len(vtunes)))
+    for index, (band, vtune) in enumerate(points):
+        raw = folder / f"{name}_{index}.raw"
+        if not raw.exists():
+            raise ngspice.SimulationError(f"{raw}: missing")
+        table[bands.index(band), vtunes.index(vtune)] = frequency_after(read_raw(raw), POINT_SETTLE)
+    return dict(ics=ics, vtunes=np.array(vtunes), table=table, bands=bands, warm_frequency=warm_frequency)
+
+
+def band_edges(table):
+    return table.min(axis=1), table.max(axis=1)
+
+
+def inside_margin(table, target):
+    """Largest distance from the target to the nearer edge of a band that holds it, negative when none does."""
+    low, high = band_edges(table)
+    return float(np.max(np.minimum(target - low, high - target)))
+
+
+def overlap_share(table):
+    """Least overlap of adjacent bands as a share of the band step (band centres ordered by frequency)."""
+    low, high = band_edges(table)
+    order = np.argsort((low + high) / 2)
+    low, high = low[order], high[order]
+    centre = (low + high) / 2
+    step = np.diff(centre)
+    if np.any(step <= 0):
+        raise BenchError("two bands share one centre frequency")
+    return float(np.min((high[:-1] - low[1:]) / step))
+
+
+def span_in_steps(table):
+    low, high = band_edges(table)
+    centre = np.sort((low + high) / 2)
+    return float(np.min(high - low) / np.mean(np.diff(centre)))
+
+
+def holding_band(table, vtunes, target):
+    """The row of the band that holds the target farthest from its edges, and the vtune at which it reaches it."""
+    low, high = band_edges(table)
+    margin = np.minimum(target - low, high - target)
+    row = int(np.argmax(margin))
+    if margin[row] < 0:
+        raise BenchError(f"no band holds {target / 1e9:.2f} GHz")
+    curve = table[row]
+    order = np.argsort(curve)
+    vtune = float(np.interp(target, curve[order], vtunes[order]))
+    return row, vtune
+
+
+def gains(table, vtunes):
+    """K_vco of each band over the lower and upper halves of the range."""
+    return np.diff(table, axis=1) / np.diff(vtunes)
+
+
+def kvco_at(table, vtunes, row, vtune):
+    slopes = gains(table, vtunes)[row]
+    return float(slopes[0] if vtune <= vtunes[1] else slopes[1])
+
+
+# SHORT RUNS
+
+def step_gain(corner, folder, ics):
+    vdd = corner.vdd
+    middle = vdd / 2
+    runs = {"none": [(0, middle)], "static": [(0, middle + STEP_V)],
+            "fast": [(0, middle), (STEP_AT, middle), (STEP_AT + 10e-12, middle + STEP_V)]}
+    result = {}
+    for tag, points in runs.items():
+        name = f"step_{tag}"
+        vectors = ngspice.run(folder, name, deck.oscillator(name, corner, "hardened", WARM_BAND, points, STEP_STOP,
+                                                            1 / 6.4e9 / STEP_STEPS, ics=ics, kick=KICK))
+        result[tag] = frequency_after(vectors, *STEP_WINDOW)
+    static = result["static"] - result["none"]
+    return 100 * (result["fast"] - result["none"]) / static, static / STEP_V
+
+
+def startup_drift(corner, folder):
+    vdd = corner.vdd
+    name = "startup"
+    text = deck.oscillator(name, corner, "hardened", WARM_BAND, [(0, vdd / 2)], STARTUP_STOP, STARTUP_STEP,
+                           ics=(("xvco.xtune.well", 0.0),), filt_at=STARTUP_FILTER)
+    vectors = ngspice.run(folder, name, text)
+    starts = np.arange(STARTUP_FILTER, STARTUP_STOP - STARTUP_WINDOW / 2, STARTUP_WINDOW)
+    found = [frequency_after(vectors, start, start + STARTUP_WINDOW) for start in starts]
+    return float(max(found) - min(found))
+
+
+def pushing(corner, folder, ics, band, vtune):
+    """Oscillator frequency and buffer delay with vdda stepped up, down and up again, so that a slow drift cancels."""
+    vdd = corner.vdd
+    up, down, again, stop = PUSH_TIMES
+    high, low = vdd + PUSH_V, vdd - PUSH_V
+    supply = [(0, vdd), (up, vdd), (up + 100e-12, high), (down, high), (down + 100e-12, low), (again, low),
+              (again + 100e-12, high)]
+    name = "pushing"
+    text = deck.oscillator(name, corner, "hardened", band, [(0, vtune)], stop, 1 / 6.4e9 / STEPS,
+                           saved="v(outp) v(outn) v(clk_out) v(vdda)", ics=ics, kick=KICK, supply_points=supply)
+    vectors = ngspice.run(folder, name, text)
+    t = vectors["time"]
+    tank = waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
+    output = waveform.crossings(t, vectors["v(clk_out)"] - vectors["v(vdda)"] / 2, 0.0)
     result = []
-    for start, stop in windows:
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < 3:
-            raise waveform.WaveformError(f"{inside.size} oscillator edges between {start:.3g} and {stop:.3g} s")
-        result.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return result
+    for start, end in ((up + PUSH_SETTLE, down), (down + PUSH_SETTLE, again), (again + PUSH_SETTLE, stop)):
+        edges = tank[(tank >= start) & (tank <= end - 0.3e-9)]
+        if edges.size < 4:
+            raise waveform.WaveformError(f"{edges.size} oscillator edges between {start:.3g} and {end:.3g} s")
+        later = output[np.searchsorted(output, edges)]
+        result.append(np.array(((edges.size - 1) / (edges[-1] - edges[0]), float(np.mean(later - edges)))))
+    first, middle, last = result
+    frequency, delay = (first + last) / 2 - middle
+    return frequency / (2 * PUSH_V), delay / (2 * PUSH_V * 1e3)
 
 
-def run(folder, name, text, windows):
-    return frequencies(ngspice.run(folder, name, text), windows)
+def vtune_ripple(corner, folder, ics):
+    """Ripple on vtune with the loop filter on it and the pump as a high-impedance source."""
+    vdd = corner.vdd
+    name = "ripple"
+    text = deck.oscillator(name, corner, "hardened", WARM_BAND, [(0, vdd / 2)], RIPPLE_STOP, 1 / 6.4e9 / STEPS,
+                           saved="v(outp) v(outn) v(vtune) v(xvco.xtune.vvar)", ics=ics, kick=KICK)
+    text = text.replace("rtune tune_drive vtune 10", "rtune tune_drive vtune 100k\nxlf vtune 0 loop_filter")
+    text = text.replace(".options", f".ic v(vtune)={vdd / 2:.4f} v(xlf.zero)={vdd / 2:.4f}\n.options", 1)
+    vectors = ngspice.run(folder, name, text)
+    t = vectors["time"]
+    inside = t >= RIPPLE_STOP - RIPPLE_WINDOW
+    frequency_after(vectors, RIPPLE_STOP - RIPPLE_WINDOW)
+    ripple = {node: float(np.ptp(vectors[f"v({node})"][inside])) for node in ("vtune", "xvco.xtune.vvar")}
+    return ripple["vtune"], ripple["xvco.xtune.vvar"]
+
+
+def mode_overlap(corner, folder):
+    """Time during which both well paths conduct while hard falls and rises, from their gate voltages."""
+    vdd = corner.vdd
+    fall, rise, stop = MODE_TIMES
+    hard = [(0, vdd), (fall, vdd), (fall + 50e-12, 0), (rise, 0), (rise + 50e-12, vdd)]
+    name = "mode_change"
+    text = deck.oscillator(name, corner, "hardened", WARM_BAND, [(0, vdd / 2)], stop, MODE_STEP,
+                           saved=" ".join(f"v({node})" for node in SWITCH_GATES), hard_points=hard)
+    text = "\n".join(line for line in text.split("\n") if not line.startswith("ikick"))
+    vectors = ngspice.run(folder, name, text)
+    return overlap_time(vectors["time"], *(vectors[f"v({node})"] for node in SWITCH_GATES), vdd)
+
+
+def overlap_time(t, hard_n, hard_p, fall_n, fall_p, vdd):
+    grid = np.linspace(t[0], t[-1], 200001)
+    hard_on = (np.interp(grid, t, hard_n) > CONDUCTING) | (np.interp(grid, t, hard_p) < vdd - CONDUCTING)
+    fall_on = (np.interp(grid, t, fall_n) > CONDUCTING) | (np.interp(grid, t, fall_p) < vdd - CONDUCTING)
+    if not (hard_on.any() and fall_on.any()):
+        raise waveform.WaveformError("a well path never conducts in the mode-change run")
+    return float(np.count_nonzero(hard_on & fall_on) * (grid[1] - grid[0]))
+
+
+def well_leakage(corner, folder, mode):
+    """Largest DC current drawn from vtune over the matched range, oscillator still."""
+    vdd = corner.vdd
+    name = f"leak_{mode}"
+    text = deck.oscillator(name, corner, mode, WARM_BAND, [(0, vdd / 2)], 0, 0, analysis=[
+        f"dc vtune {RANGE_MARGIN:.3f} {vdd - RANGE_MARGIN:.3f} 0.01", f"write {name}.raw i(vtune) v(vtune)"])
+    text = text.replace(f"vtune tune_drive 0 {deck.pwl([(0, vdd / 2)])}", f"vtune tune_drive 0 dc {vdd / 2:.4f}")
+    vectors = ngspice.run(folder, name, text)
+    current = vectors.get("i(vtune)", vectors.get("vtune#branch"))
+    if current is None or current.size < 10:
+        raise waveform.WaveformError(f"{name}: no current sweep")
+    return float(np.max(np.abs(current)))
+
+
+def tuning_pole(corner, folder, mode):
+    """Phase lag at the loop bandwidth and the -3 dB frequency from vtune to the varactor node, worst of the range."""
+    vdd = corner.vdd
+    name = f"pole_{mode}"
+    vtunes = (RANGE_MARGIN, vdd / 2, vdd - RANGE_MARGIN)
+    analysis = []
+    for index, vtune in enumerate(vtunes):
+        analysis += [f"alter @vtune[dc] = {vtune:.4f}", "ac dec 40 1meg 20g",
+                     f"meas ac lag_{index} find vp(xvco.xtune.vvar) at={LOOP_BANDWIDTH:.4g}",
+                     f"meas ac pole_{index} when vdb(xvco.xtune.vvar)=-3.0103 fall=1",
+                     f"echo measured lag_{index} = $&lag_{index} pole_{index} = $&pole_{index}"]
+    analysis += ["op", f"write {name}.raw v(vtune)"]
+    text = deck.oscillator(name, corner, mode, WARM_BAND, [(0, vdd / 2)], 0, 0, analysis=analysis)
+    text = text.replace(f"vtune tune_drive 0 {deck.pwl([(0, vdd / 2)])}", f"vtune tune_drive 0 dc {vdd / 2:.4f} ac 1")
+    ngspice.run(folder, name, text)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    lags, poles = [], []
+    for index in range(len(vtunes)):
+        found = re.search(rf"^measured lag_{index} = (\S+) pole_{index} = (\S+)\s*$", log, re.M)
+        if not found:
+            raise waveform.WaveformError(f"{name}: no phase or pole measured at point {index}")
+        lags.append(-np.degrees(float(found[1])))
+        poles.append(float(found[2]))
+    return max(lags), min(poles)
+
+
+def bias_settling(corner, folder, ics, vbp_op):
+    """Settling of vbp after filt rises, to within what moves the frequency by 1 MHz."""
+    vdd = corner.vdd
+    found = []
+    for sign in (1, -1):
+        name = f"vbp_{'up' if sign > 0 else 'down'}"
+        offset = (("xvco.vbp", vbp_op + sign * BIAS_OFFSET), ("xvco.xcore.gate", vbp_op + sign * BIAS_OFFSET))
+        vectors = ngspice.run(folder, name, deck.oscillator(name, corner, "hardened", WARM_BAND, [(0, vdd / 2)],
+                                                            POINT_STOP, 1 / 6.4e9 / STEPS, ics=ics + offset,
+                                                            kick=KICK))
+        found.append(frequency_after(vectors, POINT_SETTLE))
+    sensitivity = abs(found[0] - found[1]) / (2 * BIAS_OFFSET)
+
+    # The bias block runs with its core and a damped coil alone. A still tank with all its loads is unstable, and
+    # once it rings a microsecond run needs picosecond steps.
+    name = "vbp_filter"
+    lines = [f"bias filter {name}", *deck.includes(corner, ()), "", *deck.supplies(vdd, ("iref_vco",)),
+             *deck.controls(dict(vco_en=1), vdd, {"filt": (BIAS_FILTER, 0, 1)}),
+             "xbias vdda 0 iref_vco filt vbp vco_bias",
+             "xcore vdda 0 vbp ct outp outn vco_en vco_core",
+             "xcoil outp outn ct coil",
+             "rdamp outp outn 20",
+             *deck.transient(name, BIAS_STOP, BIAS_STEP, "v(vbp)")]
+    vectors = ngspice.run(folder, name, "\n".join(lines))
+    t, vbp = vectors["time"], vectors["v(vbp)"]
+    after = t >= BIAS_FILTER + 50e-12
+    final = vbp[-1]
+    tolerance = FREQUENCY_TOLERANCE / sensitivity
+    outside = np.nonzero(after & (np.abs(vbp - final) > tolerance))[0]
+    settle = 0.0 if outside.size == 0 else float(t[outside[-1]] - BIAS_FILTER)
+    if t[-1] - BIAS_FILTER - settle < 1e-6:
+        raise waveform.WaveformError("vbp has not stayed settled for 1 us before the end of the run")
+    deviation = np.abs(vbp - final)
+    peak = int(np.argmax(np.where(after, deviation, 0)))
+    decayed = np.nonzero((t > t[peak]) & (deviation < deviation[peak] / np.e))[0]
+    if decayed.size == 0:
+        raise waveform.WaveformError("the vbp step after filt rises never decays to 1/e")
+    return settle, sensitivity, float(deviation[peak]), float(t[decayed[0]] - t[peak])
+
+
+def bypass_resistance(corner, folder):
+    """Resistance seen at vbp in fallback mode, from a 10 uA test current, the bias block loaded by the core."""
+    vdd = corner.vdd
+    name = "bypass"
+    lines = [f"bias bypass {name}", *deck.includes(corner, ()), "", *deck.supplies(vdd, ("iref_vco",)),
+             *deck.controls(dict(filt=0, vco_en=1), vdd),
+             "xbias vdda 0 iref_vco filt vbp vco_bias",
+             "xcore vdda 0 vbp ct outp outn vco_en vco_core",
+             "xcoil outp outn ct coil",
+             "itest 0 vbp dc 0",
+             ".options method=trap", ".control", "set filetype=binary", "dc itest 0 10u 10u",
+             f"write {name}.raw v(vbp)", ".endc", ".end", ""]
+    vectors = ngspice.run(folder, name, "\n".join(lines))
+    vbp = vectors["v(vbp)"]
+    if vbp.size != 2:
+        raise waveform.WaveformError(f"{name}: {vbp.size} points, 2 expected")
+    return float((vbp[1] - vbp[0]) / 10e-6)
+
+
+# REPORT
+
+def write_table(path, corner, sweeps):
+    lines = ["# generated by benches/vco.py: frequency in MHz of every band at three vtune points, schematic",
+             "corner,mode,band,vtune_v,frequency_mhz"]
+    for mode, sweep in sweeps.items():
+        for row, band in enumerate(sweep["bands"]):
+            for column, vtune in enumerate(sweep["vtunes"]):
+                lines.append(f"{corner.name},{mode},{band},{vtune:.3f},{sweep['table'][row, column] / 1e6:.1f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def band_list(text):
+    bands = []
+    for part in text.split(","):
+        first, _, last = part.partition("-")
+        bands += range(int(first), int(last or first) + 1)
+    if not bands or any(band not in BANDS for band in bands) or len(set(bands)) != len(bands):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of distinct band codes 0 to 15")
+    return tuple(bands)
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Band sweep and short runs of the oscillator")
+    parser.add_argument("--bands", type=band_list, default=BANDS, help="band codes to sweep, such as 6-12")
+    arguments = parser.parse_args()
     started = time.time()
     corner = Corner.from_environment()
     folder = ngspice.prepare(corner.folder)
     vdd = corner.vdd
-    middle = vdd / 2
-    steady = [(SETTLED, SHORT_STOP)]
-    jobs = {
-        "gain_low": (oscillator_deck("gain_low", corner, "hardened", [(0, GAIN_POINTS[0])], SHORT_STOP, 50), steady),
-        "gain_high": (oscillator_deck("gain_high", corner, "hardened", [(0, GAIN_POINTS[1])], SHORT_STOP, 50), steady),
-        "trap_50": (oscillator_deck("trap_50", corner, "hardened", [(0, middle)], SHORT_STOP, 50), steady),
-        "trap_200": (oscillator_deck("trap_200", corner, "hardened", [(0, middle)], SHORT_STOP, 200), steady),
-        "step_none": (oscillator_deck("step_none", corner, "hardened", [(0, middle)], STEP_STOP, 50),
-                      [STEP_WINDOW]),
-        "step_static": (oscillator_deck("step_static", corner, "hardened", [(0, middle + STEP_V)], STEP_STOP, 50),
-                        [STEP_WINDOW]),
-        "step_fast": (oscillator_deck("step_fast", corner, "hardened",
-                                      [(0, middle), (STEP_AT, middle), (STEP_AT + 10e-12, middle + STEP_V)],
-                                      STEP_STOP, 50), [STEP_WINDOW]),
-        "startup": (oscillator_deck("startup", corner, "hardened", [(0, middle)], STARTUP_STOP, 50, well_ic=0,
-                                    filt_at=STARTUP_FILTER),
-                    [(start, start + STARTUP_WINDOW) for start in
-                     np.arange(STARTUP_FILTER, STARTUP_STOP - STARTUP_WINDOW / 2, 50e-9)]),
-    }
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run, folder, name, text, windows) for name, (text, windows) in jobs.items()}
-        result = {name: future.result() for name, future in futures.items()}
+    figures, failures = {}, []
 
-    gain = (result["gain_high"][0] - result["gain_low"][0]) / (GAIN_POINTS[1] - GAIN_POINTS[0])
-    static = result["step_static"][0] - result["step_none"][0]
-    dynamic = result["step_fast"][0] - result["step_none"][0]
-    startup = np.array(result["startup"])
-    figures = {
-        "band": BAND,
-        "frequency_mid_mhz": result["trap_200"][0] / 1e6,
-        "kvco_mhz_per_v": gain / 1e6,
-        "kvco_sign": float(np.sign(gain)),
-        "step_gain_pct": 100 * dynamic / static,
-        "trap_error_mhz": (result["trap_50"][0] - result["trap_200"][0]) / 1e6,
-        "startup_drift_mhz": float(startup.max() - startup.min()) / 1e6,
-        "vco_wall_s": time.time() - started,
-    }
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {mode: pool.submit(sweep_mode, corner, ngspice.prepare(folder / mode), mode, arguments.bands)
+                for mode in deck.MODES}
+        side = {"startup": pool.submit(startup_drift, corner, ngspice.prepare(folder / "startup")),
+                "mode": pool.submit(mode_overlap, corner, ngspice.prepare(folder / "mode")),
+                "bypass": pool.submit(bypass_resistance, corner, ngspice.prepare(folder / "bypass")),
+                **{f"leak_{mode}": pool.submit(well_leakage, corner, ngspice.prepare(folder / "leak"), mode)
+                   for mode in deck.MODES},
+                **{f"pole_{mode}": pool.submit(tuning_pole, corner, ngspice.prepare(folder / "pole"), mode)
+                   for mode in deck.MODES}}
+        sweeps = {mode: job.result() for mode, job in jobs.items()}
+        ics = sweeps["hardened"]["ics"]
+        table = sweeps["hardened"]["table"]
+        vtunes = sweeps["hardened"]["vtunes"]
+        try:
+            push_row, push_vtune = holding_band(table, vtunes, TARGETS["6g4"])
+            push_band = arguments.bands[push_row]
+        except BenchError as error:
+            failures.append(f"pushing: {error}")
+            push_band, push_vtune = WARM_BAND, vdd / 2
+        later = {"step": pool.submit(step_gain, corner, ngspice.prepare(folder / "step"), ics),
+                 "push": pool.submit(pushing, corner, ngspice.prepare(folder / "push"), ics, push_band, push_vtune),
+                 "ripple": pool.submit(vtune_ripple, corner, ngspice.prepare(folder / "ripple"), ics),
+                 "bias": pool.submit(bias_settling, corner, ngspice.prepare(folder / "bias"), ics,
+                                     float(read_raw(folder / "hardened" / "warm_hardened.raw")["v(xvco.vbp)"][0]))}
+        results = {}
+        for key, job in {**side, **later}.items():
+            try:
+                results[key] = job.result()
+            except (waveform.WaveformError, BenchError, ngspice.SimulationError) as error:
+                failures.append(f"{key}: {error}")
+
+    write_table(folder / "band_table.csv", corner, sweeps)
+    for tag, target in TARGETS.items():
+        margins = [inside_margin(sweep["table"], target) for sweep in sweeps.values()]
+        figures[f"inside_{tag}_mhz"] = min(margins) / 1e6
+    figures["overlap_pct"] = 100 * min(overlap_share(sweep["table"]) for sweep in sweeps.values())
+    figures["band_span_steps"] = min(span_in_steps(sweep["table"]) for sweep in sweeps.values())
+    largest = 0.0
+    for mode, sweep in sweeps.items():
+        label = "" if mode == "hardened" else "fallback_"
+        for tag, target in TARGETS.items():
+            try:
+                row, vtune = holding_band(sweep["table"], sweep["vtunes"], target)
+            except BenchError as error:
+                failures.append(f"{mode} K_vco at {tag}: {error}")
+                continue
+            figures[f"{label}band_{tag}"] = sweep["bands"][row]
+            figures[f"{label}vtune_{tag}_v"] = vtune
+            figures[f"{label}kvco_{tag}_mhz_per_v"] = kvco_at(sweep["table"], sweep["vtunes"], row, vtune) / 1e6
+            largest = max(largest, float(np.max(np.abs(gains(sweep["table"], sweep["vtunes"])[row]))))
+    figures["kvco_largest_mhz_per_v"] = largest / 1e6
+    figures["kvco_sign"] = float(np.sign(np.mean(gains(table, vtunes))))
+    if "step" in results:
+        figures["step_gain_pct"], step_static = results["step"]
+    if "startup" in results:
+        figures["startup_drift_mhz"] = results["startup"] / 1e6
+    if "push" in results:
+        figures["pushing_mhz_per_v"] = results["push"][0] / 1e6
+        figures["buffer_pushing_ps_per_mv"] = results["push"][1] * 1e12
+    if "ripple" in results:
+        figures["vtune_ripple_mv"] = results["ripple"][0] * 1e3
+        figures["varactor_ripple_mv"] = results["ripple"][1] * 1e3
+    if "mode" in results:
+        figures["mode_overlap_ps"] = results["mode"] * 1e12
+    for mode in deck.MODES:
+        if f"leak_{mode}" in results:
+            figures[f"well_leak_na_{mode}"] = results[f"leak_{mode}"] * 1e9
+    for mode in deck.MODES:
+        if f"pole_{mode}" in results:
+            label = "" if mode == "hardened" else "fallback_"
+            figures[f"{label}tune_lag_deg"], pole = results[f"pole_{mode}"]
+            figures[f"{label}tune_pole_mhz"] = pole / 1e6
+    if "bias" in results:
+        settle, sensitivity, kick, tau = results["bias"]
+        figures["vbp_settle_ns"] = settle * 1e9
+        figures["vbp_filter_tau_ns"] = tau * 1e9
+        figures["vbp_sensitivity_mhz_per_v"] = sensitivity / 1e6
+        figures["vbp_kick_mv"] = kick * 1e3
+    if "bypass" in results:
+        figures["vbp_source_ohm"] = results["bypass"]
+    figures["vco_wall_s"] = time.time() - started
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["vco_cpu_s"] = used.ru_utime + used.ru_stime
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failures:
+        print("\n".join(f"not measured, {failure}" for failure in failures), file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

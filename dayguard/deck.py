@@ -87,8 +87,13 @@ SLOW_NODES = ("xtune.gbias", "xtune.wfilt", "xtune.well", "vbp")
 
 
 def oscillator(name, corner, mode, band, vtune_points, stop, max_step, saved="v(outp) v(outn)", ics=(),
-               filt_at=None):
-    """Oscillator with its loads (prescaler held at /2 and output buffer) and vtune from a 10 ohm source."""
+               filt_at=None, kick=None, supply_points=None, hard_points=None, analysis=None):
+    """Oscillator with its loads (prescaler held at /2 and output buffer) and vtune from a 10 ohm source.
+
+    kick is a differential start current (amperes for 40 ps) for runs that start from a warm state, supply_points and
+    hard_points replace the constant vdda and mode level with PWL sources, and analysis replaces the transient's
+    control lines.
+    """
     vdd = corner.vdd
     hard, filt = MODES[mode]
     levels = dict(band_levels(band), hard=hard, vco_en=1, mc=0)
@@ -97,17 +102,28 @@ def oscillator(name, corner, mode, band, vtune_points, stop, max_step, saved="v(
         levels["filt"] = filt
     else:
         steps["filt"] = (filt_at, 0, 1)
-    lines = [f"oscillator {name}", *includes(corner, ("vco.inc",)), "", *supplies(vdd, ("iref_vco",)),
-             *controls(levels, vdd, steps),
+    supply = supplies(vdd, ("iref_vco",))
+    if supply_points is not None:
+        supply = [f"vsupa vdda 0 {pwl(supply_points)}" if line.startswith("vsupa ") else line for line in supply]
+    control = controls(levels, vdd, steps)
+    if hard_points is not None:
+        control = [f"vhard hard_drive 0 {pwl(hard_points)}" if line.startswith("vhard ") else line
+                   for line in control]
+    start = tank_start_and_loads()
+    if kick is not None:
+        start = ["* START KICK", f"ikick outn outp pulse(0 {kick:.4g} 0 10p 10p 40p 1)", *start[start.index(""):]]
+    lines = [f"oscillator {name}", *includes(corner, ("vco.inc",)), "", *supply, *control,
              "* TUNING VOLTAGE",
              f"vtune tune_drive 0 {pwl(vtune_points)}",
              "rtune tune_drive vtune 10",
              "",
-             *tank_start_and_loads(),
+             *start,
              "xvco vdda 0 iref_vco filt vco_en vtune band0 band1 band2 band3 hard outp outn vco",
              "xpre vdda 0 outp outn mc pre_p pre_n prescaler",
              "xbuf vdda 0 outp outn clk_out clk_out_b out_buffer",
              f"cpre_p pre_p 0 {PRESCALER_LOAD}",
              f"cpre_n pre_n 0 {PRESCALER_LOAD}",
              *(f".ic v({node})={value:.6f}" for node, value in ics)]
-    return "\n".join(lines + transient(name, stop, max_step, saved))
+    if analysis is None:
+        return "\n".join(lines + transient(name, stop, max_step, saved))
+    return "\n".join(lines + [".options method=trap", ".control", "set filetype=binary", *analysis, ".endc", ".end", ""])
