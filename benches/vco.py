@@ -58,11 +58,10 @@ LOOP_BANDWIDTH = 4e6
 
 # Nodes preset from the warm run. Bias nodes that are set by DC alone (gbias, vbp, the well network) start from the
 # operating point, and bank nodes follow the band code, so neither is listed.
-WARM_NODES = ("xvco.xtune.gp", "xvco.xtune.gn", "xbuf.gate_p", "xbuf.gate_n", "xbuf.first_p", "xbuf.first_n",
+WARM_NODES = ("xvco.xtune.lp", "xvco.xtune.ln", "xbuf.gate_p", "xbuf.gate_n", "xbuf.first_p", "xbuf.first_n",
               "xbuf.second_p", "xbuf.second_n", "clk_out", "clk_out_b", "xpre.ckp", "xpre.ckn", "xpre.nb", "pre_p",
               "pre_n", "xpre.q1p", "xpre.q1n", "xpre.q2p", "xpre.q2n", "xpre.m2p", "xpre.m2n")
-GATE_NODES = ("xvco.xtune.gp", "xvco.xtune.gn")
-GBIAS = "xvco.xtune.gbias"
+GATE_BIAS = {"xvco.xtune.gp": "xvco.xtune.gbias", "xvco.xtune.gn": "xvco.xtune.gbias"}
 SWITCH_GATES = ("xvco.xtune.hard_ng", "xvco.xtune.hard_pg", "xvco.xtune.fall_ng", "xvco.xtune.fall_pg")
 
 
@@ -95,13 +94,14 @@ def point_deck(name, corner, mode, ics, points, warm_frequency):
 
 
 def warm_ics(vectors):
-    """Means of the AC-coupled nodes over the end of a warm run, with the varactor gates moved by the difference
-    between gbias at the operating point and under oscillation, because gbias itself is not preset."""
+    """Means of the AC-coupled nodes over the end of a warm run. The varactor gates are moved by the difference
+    between their bias node at the operating point and under oscillation, because the bias node is not preset."""
     t = vectors["time"]
     inside = t >= t[-1] - WARM_WINDOW
-    mean = {node: float(np.mean(vectors[f"v({node})"][inside])) for node in WARM_NODES + (GBIAS, "outp", "outn")}
-    shift = float(vectors[f"v({GBIAS})"][0]) - mean[GBIAS]
-    ics = [(node, mean[node] + (shift if node in GATE_NODES else 0.0)) for node in WARM_NODES]
+    nodes = WARM_NODES + tuple(GATE_BIAS) + tuple(set(GATE_BIAS.values())) + ("outp", "outn")
+    mean = {node: float(np.mean(vectors[f"v({node})"][inside])) for node in nodes}
+    ics = [(node, mean[node]) for node in WARM_NODES]
+    ics += [(gate, mean[gate] + float(vectors[f"v({bias})"][0]) - mean[bias]) for gate, bias in GATE_BIAS.items()]
     tank = (mean["outp"] + mean["outn"]) / 2
     return tuple(ics) + (("outp", tank), ("outn", tank))
 

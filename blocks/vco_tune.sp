@@ -37,12 +37,20 @@ xr3p bp3 bias3 vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, light tank load
 xr3n bn3 bias3 vss rhigh w=0.5u l=7u b=0  $ about 20 kohm, light tank load
 
 * VARACTORS
-xc4p outp gp cap_cmim w=24u l=24u  $ coupling, about 0.86 pF
-xc4n outn gn cap_cmim w=24u l=24u  $ coupling, about 0.86 pF
-xr4p gp gbias vss rhigh w=0.5u l=0.8u b=0  $ about 2.7 kohm, gate RC near 3 ns
-xr4n gn gbias vss rhigh w=0.5u l=0.8u b=0  $ about 2.7 kohm, gate RC near 3 ns
-xm4p vvar gp vvar well sg13_lv_pmos w=40u l=0.5u ng=20 ad=6p as=6.6p pd=46u ps=50.6u  $ average gain near 270 MHz/V at ss
-xm4n vvar gn vvar well sg13_lv_pmos w=40u l=0.5u ng=20 ad=6p as=6.6p pd=46u ps=50.6u  $ average gain near 270 MHz/V at ss
+* Each side holds two halves, one with its gate biased to 0.35 V and one with its gate on vss. Their C-V steps lie
+* about 0.35 V apart, so together they spread the gain over the whole tuning range.
+xc4p outp gp cap_cmim w=17u l=17u  $ coupling, about 0.43 pF
+xc4n outn gn cap_cmim w=17u l=17u  $ coupling, about 0.43 pF
+xr4p gp gbias vss rhigh w=0.5u l=1.8u b=0  $ about 5.4 kohm, gate RC near 3 ns
+xr4n gn gbias vss rhigh w=0.5u l=1.8u b=0  $ about 5.4 kohm, gate RC near 3 ns
+xm4p vvar gp vvar well sg13_lv_pmos w=32u l=0.5u ng=16 ad=4.8p as=5.4p pd=36.8u ps=41.4u
+xm4n vvar gn vvar well sg13_lv_pmos w=32u l=0.5u ng=16 ad=4.8p as=5.4p pd=36.8u ps=41.4u
+xc8p outp lp cap_cmim w=17u l=17u  $ coupling, about 0.43 pF
+xc8n outn ln cap_cmim w=17u l=17u  $ coupling, about 0.43 pF
+xr9p lp vss vss rhigh w=0.5u l=1.8u b=0  $ about 5.4 kohm, gate RC near 3 ns
+xr9n ln vss vss rhigh w=0.5u l=1.8u b=0  $ about 5.4 kohm, gate RC near 3 ns
+xm16p vvar lp vvar well sg13_lv_pmos w=32u l=0.5u ng=16 ad=4.8p as=5.4p pd=36.8u ps=41.4u
+xm16n vvar ln vvar well sg13_lv_pmos w=32u l=0.5u ng=16 ad=4.8p as=5.4p pd=36.8u ps=41.4u
 
 * WELL TO SUBSTRATE
 * The kit models no plain n-well to substrate junction, so its capacitance is placed as a fixed value. One n-well of
@@ -53,12 +61,12 @@ cwell well vss 40f
 * VARACTOR DECOUPLING
 * The varactors pump charge at twice the oscillator frequency. Their node is fed from vtune through 1 kohm and held
 * by its own capacitor, so the pump sees about a thirtieth of the ripple. The pole sits near 230 MHz at tt.
-xr8 vtune vvar vss rppd w=0.5u l=1.68u b=0  $ 1 kohm, about 1 degree at 4 MHz with the varactor at its largest
+xr8 vtune vvar vss rppd w=0.5u l=1.3u b=0  $ 0.82 kohm, about 1.2 degrees at 4 MHz with the varactor at its largest
 xc7 vvar vss cap_cmim w=11.6u l=11.6u  $ 0.2 pF, adds to the loop filter's ripple capacitor
 
 * GATE BIAS
-xr10 vdda gbias vss rhigh w=0.5u l=10.1u b=0  $ 30 uA divider to 0.3 V, 75 ns with c6
-xr11 gbias vss vss rhigh w=0.5u l=3.4u b=0  $ 30 uA divider to 0.3 V, 75 ns with c6
+xr10 vdda gbias vss rhigh w=0.5u l=10.1u b=0  $ 30 uA divider to 0.35 V, 75 ns with c6
+xr11 gbias vss vss rhigh w=0.5u l=4.2u b=0  $ 30 uA divider to 0.35 V, 75 ns with c6
 xc6 gbias vss cap_cmim w=82u l=82u  $ 10 pF, so vtune steps barely move gbias
 
 * MODE CONTROL
