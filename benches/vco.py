@@ -227,20 +227,39 @@ def pushing(corner, folder, ics, band, vtune):
     name = "pushing"
     text = deck.oscillator(name, corner, "hardened", band, [(0, vtune)], stop, 1 / 6.4e9 / STEPS,
                            saved="v(outp) v(outn) v(clk_out) v(vdda)", ics=ics, kick=KICK, supply_points=supply)
-    vectors = ngspice.run(folder, name, text)
+    return push_figures(ngspice.run(folder, name, text))
+
+
+def push_figures(vectors):
+    """Frequency and buffer delay change per volt of vdda from the three plateaus of the pushing run, and the number
+    of tank cycles for which the output gave no edge.
+
+    The delay is taken from each tank crossing to the next output crossing. A delay over one period means a missed
+    output edge, which is counted and left out of the mean.
+    """
+    up, down, again, stop = PUSH_TIMES
     t = vectors["time"]
     tank = waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
     output = waveform.crossings(t, vectors["v(clk_out)"] - vectors["v(vdda)"] / 2, 0.0)
-    result = []
+    frequencies, delays, missed = [], [], 0
     for start, end in ((up + PUSH_SETTLE, down), (down + PUSH_SETTLE, again), (again + PUSH_SETTLE, stop)):
         edges = tank[(tank >= start) & (tank <= end - 0.3e-9)]
         if edges.size < 4:
             raise waveform.WaveformError(f"{edges.size} oscillator edges between {start:.3g} and {end:.3g} s")
-        later = output[np.searchsorted(output, edges)]
-        result.append(np.array(((edges.size - 1) / (edges[-1] - edges[0]), float(np.mean(later - edges)))))
-    first, middle, last = result
-    frequency, delay = (first + last) / 2 - middle
-    return frequency / (2 * PUSH_V), delay / (2 * PUSH_V * 1e3)
+        period = (edges[-1] - edges[0]) / (edges.size - 1)
+        found = np.searchsorted(output, edges)
+        if found[-1] >= output.size:
+            raise waveform.WaveformError(f"no output edge after the tank edge at {edges[-1]:.4g} s")
+        delay = output[found] - edges
+        kept = delay < period
+        if np.count_nonzero(kept) < 3:
+            raise waveform.WaveformError(f"the output gave fewer than 3 edges between {start:.3g} and {end:.3g} s")
+        missed += int(np.count_nonzero(~kept))
+        frequencies.append(1 / period)
+        delays.append(float(np.mean(delay[kept])))
+    frequency = (frequencies[0] + frequencies[2]) / 2 - frequencies[1]
+    change = (delays[0] + delays[2]) / 2 - delays[1]
+    return frequency / (2 * PUSH_V), change / (2 * PUSH_V * 1e3), missed
 
 
 def vtune_ripple(corner, folder, ics):
@@ -472,6 +491,7 @@ def main():
     if "push" in results:
         figures["pushing_mhz_per_v"] = results["push"][0] / 1e6
         figures["buffer_pushing_ps_per_mv"] = results["push"][1] * 1e12
+        figures["buffer_missed_edges"] = results["push"][2]
     if "ripple" in results:
         figures["vtune_ripple_mv"] = results["ripple"][0] * 1e3
         figures["varactor_ripple_mv"] = results["ripple"][1] * 1e3

@@ -98,3 +98,31 @@ def test_band_list():
     for garbled in ("16", "3,3", "a-b", ""):
         with pytest.raises((argparse.ArgumentTypeError, ValueError)):
             vco.band_list(garbled)
+
+
+def pushing_vectors(delays, frequency=6.4e9, skip=None):
+    """Tank sine and a square output delayed by a set delay on each supply plateau of the pushing run."""
+    up, down, again, stop = vco.PUSH_TIMES
+    t = np.linspace(0, stop, 400001)
+    plateau = np.select([t < down, t < again], [delays[0], delays[1]], delays[2])
+    tank = np.sin(2 * np.pi * frequency * t)
+    output = (np.sin(2 * np.pi * frequency * (t - plateau)) > 0) * 1.2
+    if skip is not None:
+        output[(t > skip) & (t < skip + 1 / frequency)] = output[np.searchsorted(t, skip)]
+    return {"time": t, "v(outp)": 0.4 + tank / 2, "v(outn)": 0.4 - tank / 2, "v(clk_out)": output,
+            "v(vdda)": np.full_like(t, 1.2)}
+
+
+def test_buffer_pushing_from_the_delay_of_each_plateau():
+    frequency, change, missed = vco.push_figures(pushing_vectors((80e-12, 86e-12, 80e-12)))
+    assert frequency == pytest.approx(0, abs=2e4)
+    assert change == pytest.approx(-6e-12 / 60, rel=0.02)
+    assert missed == 0
+    _, change, _ = vco.push_figures(pushing_vectors((86e-12, 80e-12, 86e-12)))
+    assert change == pytest.approx(6e-12 / 60, rel=0.02)
+
+
+def test_a_missed_output_edge_is_counted_and_left_out():
+    _, change, missed = vco.push_figures(pushing_vectors((80e-12, 86e-12, 80e-12), skip=8e-9))
+    assert missed == 1
+    assert change == pytest.approx(-6e-12 / 60, rel=0.02)
