@@ -42,3 +42,7 @@ both in the upper half of the range). The three attempts above gave a fallback m
 225 MHz/V. Cold, the varactor threshold rises, the step of the 0.35 V half moves towards the top of the range, and
 without the hardened well's body effect the upper half has the least gain. A third varactor section with its gates
 near 0.6 V, or a fallback well tie to a fixed bias instead of vtune, would lift it, and neither was tried.
+
+At the slow, cold crossing (ss models at -40 °C and 1.14 V) the hardened gain at 6.4 GHz is 443 MHz/V, above the
+420 MHz/V that the phase margin allows, and at the fast, hot crossing (ff models at 125 °C and 1.14 V) the gains at
+the targets are 311 to 400 MHz/V.
