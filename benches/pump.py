@@ -1,0 +1,377 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dayguard import deck, ngspice, pump, waveform  # noqa: E402
+from dayguard.corner import Corner  # noqa: E402
+
+REFERENCE = 200e6
+PERIOD = 1 / REFERENCE
+TARGET = 6.4e9
+BANDS = {"tt": 7, "ss": 6, "ff": 8}     # band that holds 6.4 GHz near mid-supply, from the loop bench's search
+EDGE_RAMP = 30e-12
+HEADROOM = 0.25                         # matched range of the pump from each rail
+WORKERS = 2
+
+# Tank drive. The oscillator swings 0.6 to 0.9 V peak differential across the corners, and the largest swing gives
+# the largest ripple at twice its frequency, so every corner is driven with 0.9 V through 10 ohm a side. The tank's
+# own impedance at 12.8 GHz is that of its capacitors, a few ohms.
+TANK_PEAK = 0.45                        # V a side, 0.9 V peak differential
+TANK_COMMON = 0.45                      # V, about the centre-tap level
+TANK_SOURCE = 10                        # ohm a side
+
+# Static error runs. Each phase offset is held for SEGMENT cycles, of which the first DISCARD are left out.
+WARM = 8                                # cycles from the operating point to the first segment
+OFFSETS = (0.0, -30e-12, 30e-12, 0.0)
+SEGMENT = 5
+DISCARD = 2
+STATIC_STEP = 3e-12                     # 50 steps a cycle of the 12.8 GHz ripple
+REPEAT_TOLERANCE = 0.4e-15              # C a cycle between the first and last segments, 1 ps at 400 uA
+
+# Up and down currents, vtune held by a source
+CURRENT_FIRST = 2e-9
+CURRENT_BOTH = 3
+CURRENT_PULSE = 2e-9
+CURRENT_STEP = 10e-12
+
+# Preset from a discharged filter
+PRESET_AT = 10e-9
+PRESET_STOP = 3e-6
+PRESET_TOLERANCE = 10e-3
+PRESET_STEP = 1e-9
+
+# Oscillator gain
+KVCO_STOP = 15e-9
+KVCO_SETTLED = 6e-9
+KVCO_SPAN = 0.1
+KVCO_STEP = 3e-12
+
+
+# DECKS
+
+def static_deck(name, corner, mode, vtune, band):
+    """PFD, pump, filter and the oscillator's tuning port near lock, with the phase schedule of OFFSETS."""
+    vdd = corner.vdd
+    hard, filt = deck.MODES[mode]
+    levels = dict(deck.band_levels(band), hard=hard, filt=filt, cp_en=1, preset=0)
+    first = PERIOD / 2
+    count = WARM + len(OFFSETS) * SEGMENT + 1
+    ref_edges = first + np.arange(count) * PERIOD
+    offsets = np.concatenate((np.zeros(WARM), np.repeat(OFFSETS, SEGMENT), [OFFSETS[-1]]))
+    fb_edges = ref_edges + offsets
+    stop = ref_edges[-1] + PERIOD / 2
+    lines = [f"pump near lock {name}", *deck.includes(corner, ()), "",
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(levels, vdd),
+             *clock_drivers(ref_edges, fb_edges, vdd),
+             *tank_drive(),
+             "* BLOCKS",
+             "xpfd vddd 0 ref fb up upb dn dnb pfd",
+             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+             "vfilter vtune filter 0",
+             "xlf filter 0 loop_filter",
+             "xtune vdda 0 outp outn vtune band0 band1 band2 band3 hard filt vco_tune",
+             *wire_loads(),
+             f".ic v(vtune)={vtune:.4f} v(filter)={vtune:.4f} v(xlf.zero)={vtune:.4f}",
+             *deck.transient(name, stop, STATIC_STEP, "v(ref) v(fb) v(vtune) i(vfilter) v(up) v(dn)")]
+    return "\n".join(lines), ref_edges, offsets
+
+
+def clock_drivers(ref_edges, fb_edges, vdd):
+    return ["* REFERENCE AND FEEDBACK THROUGH 50 OHM AND A KIT BUFFER",
+            f"vref ref_drive 0 {deck.pwl(deck.clock_points(ref_edges, PERIOD, vdd))}",
+            "rref ref_drive ref_in 50",
+            "xrefbuf ref ref_in vbench 0 sg13g2_buf_2",
+            f"vfb fb_drive 0 {deck.pwl(deck.clock_points(fb_edges, PERIOD, vdd))}",
+            "rfb fb_drive fb_in 50",
+            "xfbbuf fb fb_in vbench 0 sg13g2_buf_2",
+            ""]
+
+
+def tank_drive():
+    return ["* TANK AT THE LOCK FREQUENCY",
+            f"vtankp tank_p 0 sin({TANK_COMMON} {TANK_PEAK} {TARGET:.6e} 0 0 0)",
+            f"vtankn tank_n 0 sin({TANK_COMMON} {TANK_PEAK} {TARGET:.6e} 0 0 180)",
+            f"rtankp tank_p outp {TANK_SOURCE}",
+            f"rtankn tank_n outn {TANK_SOURCE}",
+            ""]
+
+
+def wire_loads():
+    return ["* WIRE ESTIMATES",
+            "cwtune vtune 0 15f",
+            "cwfb fb 0 4f",
+            "cwup up 0 2f",
+            "cwdn dn 0 2f",
+            "cwupb upb 0 2f",
+            "cwdnb dnb 0 2f",
+            ""]
+
+
+def current_deck(name, corner, vtune):
+    """Pump alone with vtune held by a source, its inputs from kit inverters: both switches on, then up alone."""
+    vdd = corner.vdd
+    starts = CURRENT_FIRST + np.arange(CURRENT_BOTH + 1) * PERIOD
+    both = [(start, start + CURRENT_PULSE) for start in starts[:-1]]
+    alone = [(starts[-1], starts[-1] + CURRENT_PULSE / 2)]
+    stop = starts[-1] + PERIOD
+    lines = [f"pump currents {name}", *deck.includes(corner, ()), "",
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0), vdd),
+             "* SWITCH INPUTS THROUGH 50 OHM AND KIT INVERTERS"]
+    for signal, pulses, high in (("up", both + alone, True), ("upb", both + alone, False), ("dn", both, True),
+                                 ("dnb", both, False)):
+        lines += [f"v{signal} {signal}_drive 0 {deck.pwl(pulse_points(pulses, vdd, not high))}",
+                  f"r{signal} {signal}_drive {signal}_in 50",
+                  f"xinv_{signal} {signal} {signal}_in vddd 0 sg13g2_inv_2"]
+    lines += ["", "* BLOCKS",
+              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+              f"vhold vtune 0 {vtune:.4f}",
+              *wire_loads(),
+              *deck.transient(name, stop, CURRENT_STEP, "i(vhold) v(xcp.dummy)")]
+    return "\n".join(lines), both, alone
+
+
+def pulse_points(pulses, vdd, high):
+    """Levels of a pulse train, high (or low) inside each pulse."""
+    inside, outside = (vdd, 0.0) if high else (0.0, vdd)
+    points = [(0.0, outside)]
+    for start, stop in pulses:
+        points += [(start, outside), (start + EDGE_RAMP, inside), (stop, inside), (stop + EDGE_RAMP, outside)]
+    return points
+
+
+def currents(corner, folder, vtune):
+    """Sink current, and source minus sink current while both switches conduct, with vtune held.
+
+    While both switches conduct, the dummy node carries no current and holds its level, so the matching loop keeps
+    the source where it was set and the held source takes only the difference of the two currents.
+    """
+    name = f"current_{vtune:.3f}".replace(".", "p")
+    text, both, alone = current_deck(name, corner, vtune)
+    vectors = ngspice.run(folder, name, text)
+    t = vectors["time"]
+    held = vector(vectors, "i(vhold)", "vhold#branch")
+
+    def mean(start, stop):
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 3:
+            raise waveform.WaveformError(f"{name}: too few samples between {start:.4g} and {stop:.4g} s")
+        return float(np.trapezoid(held[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+    difference = np.mean([mean(stop - 0.9e-9, stop - 0.2e-9) for _, stop in both])
+    sink = -mean(alone[0][1] - 0.5e-9, alone[0][1] - 0.1e-9)
+    if not sink > 0:
+        raise waveform.WaveformError(f"{name}: the sink delivers {sink * 1e6:.1f} uA")
+    return sink, sink + float(difference)
+
+
+# PRESET
+
+def preset_deck(name, corner, band):
+    """Pump, filter and tuning port from a discharged filter, preset rising at PRESET_AT, tank still."""
+    vdd = corner.vdd
+    levels = dict(deck.band_levels(band), hard=1, filt=1, cp_en=0, up=0, upb=1, dn=0, dnb=1)
+    lines = [f"preset {name}", *deck.includes(corner, ()), "",
+             *deck.supplies(vdd, ("iref_cp",)),
+             *deck.controls(levels, vdd, {"preset": (PRESET_AT, 0, 1)}),
+             "* STILL TANK",
+             f"vtankp outp 0 {TANK_COMMON}",
+             f"vtankn outn 0 {TANK_COMMON}",
+             "",
+             "* BLOCKS",
+             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+             "xlf vtune 0 loop_filter",
+             "xtune vdda 0 outp outn vtune band0 band1 band2 band3 hard filt vco_tune",
+             "cwtune vtune 0 15f",
+             ".ic v(vtune)=0 v(xlf.zero)=0",
+             *deck.transient(name, PRESET_STOP, PRESET_STEP, "v(vtune) v(xlf.zero) v(xcp.vhalf)")]
+    return "\n".join(lines)
+
+
+def preset(corner, folder, band):
+    """Time from preset rising until vtune and C1 both stay within tolerance of the settled preset voltage."""
+    name = "preset"
+    vectors = ngspice.run(folder, name, preset_deck(name, corner, band))
+    t = vectors["time"]
+    vtune, zero = vectors["v(vtune)"], vectors["v(xlf.zero)"]
+    tail = t >= PRESET_STOP - 0.2e-6
+    final = float(np.mean(vtune[tail]))
+    if np.ptp(vtune[tail]) > PRESET_TOLERANCE / 5:
+        raise waveform.WaveformError(f"{name}: vtune still moves by {np.ptp(vtune[tail]) * 1e3:.1f} mV at the end")
+    settle = pump.settling_time(t, (vtune, zero), (final, final), PRESET_TOLERANCE, PRESET_AT)
+    return settle, final, float(np.mean(vectors["v(xcp.vhalf)"][tail]))
+
+
+# STATIC PHASE ERROR
+
+def static_point(corner, folder, mode, vtune, band):
+    """Zero-charge phase, pump gain, the spur phasor at that phase and the start-up check of one run."""
+    name = f"static_{mode}_{vtune:.3f}".replace(".", "p")
+    text, ref_nominal, offsets = static_deck(name, corner, mode, vtune, band)
+    vectors = ngspice.run(folder, name, text)
+    t = vectors["time"]
+    vdd = corner.vdd
+    ref = waveform.crossings(t, vectors["v(ref)"], vdd / 2)
+    fb = waveform.crossings(t, vectors["v(fb)"], vdd / 2)
+    if ref.size != ref_nominal.size or fb.size != ref_nominal.size:
+        raise waveform.WaveformError(f"{name}: {ref.size} reference and {fb.size} feedback edges, "
+                                     f"{ref_nominal.size} expected")
+    phases = fb - ref
+    # Each cycle is centred on its reference edge, so that the pulses lie well inside it.
+    boundaries = np.append(ref - PERIOD / 2, ref[-1] + PERIOD / 2)
+    charges = pump.cycle_charges(t, vector(vectors, "i(vfilter)", "vfilter#branch"), boundaries)
+    used, segments = [], []
+    for index in range(len(OFFSETS)):
+        start = WARM + index * SEGMENT + DISCARD
+        cycles = np.arange(start, WARM + (index + 1) * SEGMENT)
+        used.extend(cycles)
+        segments.append(cycles)
+    used = np.array(used)
+    zero, slope = pump.zero_charge_phase(phases[used], charges[used])
+    repeat = float(np.mean(charges[segments[-1]]) - np.mean(charges[segments[0]]))
+    tones = []
+    for cycles in segments:
+        start, stop = boundaries[cycles[0]], boundaries[cycles[-1] + 1]
+        tones.append((float(np.mean(phases[cycles])), pump.tone(t, vectors["v(vtune)"], REFERENCE, start, stop)))
+    return dict(zero=zero, slope=slope, repeat=repeat, tones=tones, vtune=float(np.mean(vectors["v(vtune)"])))
+
+
+def tone_at(tones, phase):
+    """Spur phasor at one phase, by a straight line through the phasors of the segments."""
+    phases = np.array([p for p, _ in tones])
+    values = np.array([v for _, v in tones])
+    real = np.polyval(np.polyfit(phases, values.real, 1), phase)
+    imaginary = np.polyval(np.polyfit(phases, values.imag, 1), phase)
+    return abs(complex(real, imaginary))
+
+
+def vector(vectors, *names):
+    for name in names:
+        if name in vectors:
+            return vectors[name]
+    raise waveform.WaveformError(f"none of {', '.join(names)} in the waveform")
+
+
+# OSCILLATOR GAIN
+
+def oscillator_frequency(corner, folder, band, vtune):
+    name = f"kvco_{vtune:.3f}".replace(".", "p")
+    vectors = ngspice.run(folder, name, deck.oscillator(name, corner, "hardened", band, [(0, vtune)], KVCO_STOP,
+                                                        KVCO_STEP))
+    return waveform.frequency(vectors["time"], vectors["v(outp)"] - vectors["v(outn)"], 0.0, KVCO_SETTLED)
+
+
+# REPORT
+
+def main():
+    parser = argparse.ArgumentParser(description="PFD, charge pump and filter near lock")
+    parser.add_argument("--only", nargs="*", default=None, help="parts to run while designing")
+    arguments = parser.parse_args()
+    started = time.time()
+    corner = Corner.from_environment()
+    folder = ngspice.prepare(corner.folder)
+    vdd = corner.vdd
+    band = BANDS[corner.name] if corner.name in BANDS else BANDS["tt"]
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    parts = set(arguments.only or (("static",) if sample else ("static", "kvco", "current", "preset")))
+    points = (HEADROOM, vdd / 2, vdd - HEADROOM)
+    figures, failures = {}, []
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {}
+        if "kvco" in parts:
+            for vtune in (vdd / 2 - KVCO_SPAN / 2, vdd / 2 + KVCO_SPAN / 2):
+                jobs["kvco", vtune] = pool.submit(oscillator_frequency, corner, folder, band, vtune)
+        if "preset" in parts:
+            jobs["preset"] = pool.submit(preset, corner, folder, band)
+        if "current" in parts:
+            for vtune in points:
+                jobs["current", vtune] = pool.submit(currents, corner, folder, vtune)
+        if "static" in parts:
+            for mode in deck.MODES:
+                for vtune in points:
+                    jobs["static", mode, vtune] = pool.submit(static_point, corner, folder, mode, vtune, band)
+        results = {}
+        for key, job in jobs.items():
+            try:
+                results[key] = job.result()
+            except (ngspice.SimulationError, waveform.WaveformError) as error:
+                failures.append(f"{key}: {error}")
+
+    kvco = None
+    if "kvco" in parts and all(("kvco", v) in results for v in (vdd / 2 - KVCO_SPAN / 2, vdd / 2 + KVCO_SPAN / 2)):
+        low, high = results["kvco", vdd / 2 - KVCO_SPAN / 2], results["kvco", vdd / 2 + KVCO_SPAN / 2]
+        kvco = (high - low) / KVCO_SPAN
+        middle = (high + low) / 2
+        figures["kvco_band"] = band
+        figures["kvco_mhz_per_v"] = kvco / 1e6
+        figures["kvco_mid_frequency_mhz"] = middle / 1e6
+        figures["kvco_lock_vtune_v"] = vdd / 2 + (TARGET - middle) / kvco
+
+    if "preset" in results:
+        settle, final, half = results["preset"]
+        figures["preset_time_us"] = settle * 1e6
+        figures["preset_v"] = final
+        figures["preset_offset_mv"] = (final - half) * 1e3
+
+    if "current" in parts:
+        mismatches = []
+        for vtune in points:
+            if ("current", vtune) not in results:
+                continue
+            sink, source = results["current", vtune]
+            tag = "low" if vtune < vdd / 3 else "high" if vtune > 2 * vdd / 3 else "mid"
+            figures[f"sink_{tag}_ua"] = sink * 1e6
+            figures[f"source_{tag}_ua"] = source * 1e6
+            mismatches.append(200 * (source - sink) / (source + sink))
+            figures[f"pump_mismatch_{tag}_pct"] = mismatches[-1]
+        if len(mismatches) == len(points):
+            figures["pump_mismatch_pct"] = max(mismatches, key=abs)
+
+    if "static" in parts:
+        worst = {}
+        for mode in deck.MODES:
+            for vtune in points:
+                result = results.get(("static", mode, vtune))
+                if result is None:
+                    continue
+                tag = f"{mode}_{'low' if vtune < vdd / 3 else 'high' if vtune > 2 * vdd / 3 else 'mid'}"
+                figures[f"static_{tag}_ps"] = result["zero"] * 1e12
+                figures[f"pump_gain_{tag}_ua"] = -result["slope"] * 1e6
+                figures[f"repeat_{tag}_ps"] = result["repeat"] / -result["slope"] * 1e12
+                if abs(result["repeat"]) > REPEAT_TOLERANCE:
+                    failures.append(f"{tag}: the charge a cycle moved by {result['repeat'] * 1e15:.2f} fC between "
+                                    f"the first and last segments at the same phase, so the start-up is not over")
+                if not 200e-6 < -result["slope"] < 800e-6:
+                    failures.append(f"{tag}: the filter sees {-result['slope'] * 1e6:.0f} uA of pump gain")
+                amplitude = tone_at(result["tones"], result["zero"])
+                figures[f"ripple_ref_{tag}_uv"] = amplitude * 1e6
+                if kvco is not None:
+                    figures[f"ref_spur_{tag}_dbc"] = pump.fm_sideband_dbc(kvco, amplitude, REFERENCE)
+                worst.setdefault(mode, []).append(result["zero"])
+        for mode, values in worst.items():
+            figures[f"static_phase_error_{mode}_ps"] = max(values, key=abs) * 1e12
+        if len(worst) == len(deck.MODES) and all(len(v) == len(points) for v in worst.values()):
+            figures["static_phase_error_ps"] = max((v for vs in worst.values() for v in vs), key=abs) * 1e12
+        spurs = [value for key, value in figures.items() if key.startswith("ref_spur_")]
+        if spurs and len(spurs) == len(points) * len(deck.MODES):
+            figures["ref_spur_dbc"] = max(spurs)
+
+    figures["pump_wall_s"] = time.time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if failures:
+        print("\n".join(f"not measured, {failure}" for failure in failures), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
