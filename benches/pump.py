@@ -29,13 +29,13 @@ TANK_PEAK = 0.45                        # V a side, 0.9 V peak differential
 TANK_COMMON = 0.45                      # V, about the centre-tap level
 TANK_SOURCE = 10                        # ohm a side
 
-# Static error runs. Each phase offset is held for SEGMENT cycles, of which the first DISCARD are left out.
-WARM = 8                                # cycles from the operating point to the first segment
-OFFSETS = (0.0, -30e-12, 30e-12, 0.0)
-SEGMENT = 5
-DISCARD = 2
-STATIC_STEP = 3e-12                     # 50 steps a cycle of the 12.8 GHz ripple
-REPEAT_TOLERANCE = 0.4e-15              # C a cycle between the first and last segments, 1 ps at 400 uA
+# Static error runs. Each phase offset is held for its number of cycles, and the last USED cycles of each enter the
+# straight-line fit. The filter's R and ripple capacitance settle with about 13 ns, so each segment lasts at least
+# three of those, and the charge of its last two cycles must agree within SETTLED_CHARGE.
+SEGMENTS = ((0.0, 12), (10e-12, 8))
+USED = 3
+SETTLED_CHARGE = 0.1e-15
+STATIC_STEP = 10e-12                    # agrees with 3 ps within 0.05 fC a cycle at tt
 
 # Up and down currents, vtune held by a source
 CURRENT_FIRST = 2e-9
@@ -49,6 +49,19 @@ PRESET_STOP = 3e-6
 PRESET_TOLERANCE = 10e-3
 PRESET_STEP = 1e-9
 
+# Late events: single cycles of long and short phase error, each followed by quiet cycles
+LATE_EVENTS = (2e-9, -2e-9, 0.5e-9, -0.5e-9)
+LATE_LONG = 1e-9
+LATE_QUIET = 5
+LATE_FIRST = 4
+LATE_STRETCH = 15e-9
+LATE_STEP = 20e-12
+
+# Window comparators, on a slow triangle of vtune
+WINDOW_EDGE = 0.12
+WINDOW_RAMP = 20e-6
+WINDOW_STEP = 5e-9
+
 # Oscillator gain
 KVCO_STOP = 15e-9
 KVCO_SETTLED = 6e-9
@@ -59,30 +72,32 @@ KVCO_STEP = 3e-12
 # DECKS
 
 def static_deck(name, corner, mode, vtune, band):
-    """PFD, pump, filter and the oscillator's tuning port near lock, with the phase schedule of OFFSETS."""
+    """PFD, pump, filter and the oscillator's tuning port near lock, with the phase schedule of SEGMENTS."""
     vdd = corner.vdd
     hard, filt = deck.MODES[mode]
     levels = dict(deck.band_levels(band), hard=hard, filt=filt, cp_en=1, preset=0)
-    first = PERIOD / 2
-    count = WARM + len(OFFSETS) * SEGMENT + 1
-    ref_edges = first + np.arange(count) * PERIOD
-    offsets = np.concatenate((np.zeros(WARM), np.repeat(OFFSETS, SEGMENT), [OFFSETS[-1]]))
+    offsets = np.concatenate([np.full(cycles, offset) for offset, cycles in SEGMENTS])
+    ref_edges = PERIOD / 2 + np.arange(offsets.size) * PERIOD
     fb_edges = ref_edges + offsets
-    stop = ref_edges[-1] + PERIOD / 2
+    stop = ref_edges[-1] + PERIOD / 2 + 0.5e-9
     lines = [f"pump near lock {name}", *deck.includes(corner, ()), "",
              *deck.supplies(vdd, ("iref_cp",)), *deck.controls(levels, vdd),
              *clock_drivers(ref_edges, fb_edges, vdd),
              *tank_drive(),
              "* BLOCKS",
-             "xpfd vddd 0 ref fb up upb dn dnb pfd",
+             "xpfd vddd 0 ref fb up upb dn dnb late pfd",
              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
              "vfilter vtune filter 0",
              "xlf filter 0 loop_filter",
              "xtune vdda 0 outp outn vtune band0 band1 band2 band3 hard filt vco_tune",
+             "xwindow vdda vddd 0 vtune vtune_low vtune_high vtune_window",
+             "cload_low vtune_low 0 5f",
+             "cload_high vtune_high 0 5f",
+             "cload_late late 0 5f",
              *wire_loads(),
              f".ic v(vtune)={vtune:.4f} v(filter)={vtune:.4f} v(xlf.zero)={vtune:.4f}",
-             *deck.transient(name, stop, STATIC_STEP, "v(ref) v(fb) v(vtune) i(vfilter) v(up) v(dn)")]
-    return "\n".join(lines), ref_edges, offsets
+             *deck.transient(name, stop, STATIC_STEP, "v(ref) v(fb) v(vtune) i(vfilter)")]
+    return "\n".join(lines), ref_edges
 
 
 def clock_drivers(ref_edges, fb_edges, vdd):
@@ -210,12 +225,102 @@ def preset(corner, folder, band):
     return settle, final, float(np.mean(vectors["v(xcp.vhalf)"][tail]))
 
 
+# LATE EVENTS
+
+def late_deck(name, corner):
+    """PFD into the pump and filter, and single cycles of phase error among cycles in phase."""
+    vdd = corner.vdd
+    offsets = [0.0] * LATE_FIRST
+    for event in LATE_EVENTS:
+        offsets += [event] + [0.0] * LATE_QUIET
+    offsets = np.array(offsets)
+    ref_edges = PERIOD / 2 + np.arange(offsets.size) * PERIOD
+    stop = ref_edges[-1] + PERIOD / 2
+    lines = [f"late events {name}", *deck.includes(corner, ()), "",
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0), vdd),
+             *clock_drivers(ref_edges, ref_edges + offsets, vdd),
+             "* BLOCKS",
+             "xpfd vddd 0 ref fb up upb dn dnb late pfd",
+             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+             "xlf vtune 0 loop_filter",
+             "cload_late late 0 5f",
+             f".ic v(vtune)={vdd / 2:.4f} v(xlf.zero)={vdd / 2:.4f}",
+             *wire_loads(),
+             *deck.transient(name, stop, LATE_STEP, "v(ref) v(late)")]
+    return "\n".join(lines), ref_edges, offsets
+
+
+def late_errors(corner, folder):
+    """Events whose late pulse is missing, extra or not 15 ns long within one reference cycle."""
+    name = "late"
+    text, ref_edges, offsets = late_deck(name, corner)
+    vectors = ngspice.run(folder, name, text)
+    t = vectors["time"]
+    pulses = pump.high_intervals(t, vectors["v(late)"], corner.vdd / 2)
+    window_start = ref_edges[LATE_FIRST] - PERIOD / 2
+    pulses = [pulse for pulse in pulses if pulse[0] >= window_start]
+    errors, widths = 0, []
+    events = [index for index in range(offsets.size) if offsets[index] != 0]
+    for number, index in enumerate(events):
+        start = ref_edges[index] - PERIOD / 2
+        stop = ref_edges[events[number + 1]] - PERIOD / 2 if number + 1 < len(events) else t[-1]
+        inside = [pulse for pulse in pulses if start <= pulse[0] < stop]
+        if abs(offsets[index]) > LATE_LONG:
+            if len(inside) != 1 or abs(inside[0][1] - inside[0][0] - LATE_STRETCH) > PERIOD:
+                errors += 1
+            widths += [fall - rise for rise, fall in inside]
+        elif inside:
+            errors += 1
+    if pulses and pulses[0][0] < ref_edges[events[0]] - PERIOD / 2:
+        errors += 1
+    return errors, widths
+
+
+# WINDOW COMPARATORS
+
+def window_deck(name, corner):
+    vdd = corner.vdd
+    low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
+    ramp = [(0.0, low), (1e-6, low), (1e-6 + WINDOW_RAMP, high), (1e-6 + 2 * WINDOW_RAMP, low)]
+    stop = ramp[-1][0] + 1e-6
+    lines = [f"vtune window {name}", *deck.includes(corner, ()), "",
+             *deck.supplies(vdd, ()),
+             "* SLOW TRIANGLE ON VTUNE",
+             f"vramp ramp 0 {deck.pwl(ramp)}",
+             "rramp ramp vtune 1k",
+             "",
+             "xwindow vdda vddd 0 vtune vtune_low vtune_high vtune_window",
+             "cload_low vtune_low 0 5f",
+             "cload_high vtune_high 0 5f",
+             *deck.transient(name, stop, WINDOW_STEP, "v(vtune) v(vtune_low) v(vtune_high) i(vsupa)")]
+    return "\n".join(lines)
+
+
+def window(corner, folder):
+    """Trip and release levels of both comparators, and the analog supply current at rest."""
+    name = "window"
+    vectors = ngspice.run(folder, name, window_deck(name, corner))
+    t, vtune = vectors["time"], vectors["v(vtune)"]
+    level = corner.vdd / 2
+    result = {}
+    for signal in ("vtune_low", "vtune_high"):
+        output = vectors[f"v({signal})"]
+        rises = pump.switching_input(t, vtune, output, level, "rise")
+        falls = pump.switching_input(t, vtune, output, level, "fall")
+        if rises.size != 1 or falls.size != 1:
+            raise waveform.WaveformError(f"{name}: {signal} rose {rises.size} and fell {falls.size} times")
+        result[signal] = (float(rises[0]), float(falls[0]))
+    rest = t < 0.9e-6
+    result["current"] = -float(np.mean(vector(vectors, "i(vsupa)", "vsupa#branch")[rest]))
+    return result
+
+
 # STATIC PHASE ERROR
 
 def static_point(corner, folder, mode, vtune, band):
-    """Zero-charge phase, pump gain, the spur phasor at that phase and the start-up check of one run."""
+    """Zero-charge phase, pump gain and the spur phasors of one run."""
     name = f"static_{mode}_{vtune:.3f}".replace(".", "p")
-    text, ref_nominal, offsets = static_deck(name, corner, mode, vtune, band)
+    text, ref_nominal = static_deck(name, corner, mode, vtune, band)
     vectors = ngspice.run(folder, name, text)
     t = vectors["time"]
     vdd = corner.vdd
@@ -228,20 +333,17 @@ def static_point(corner, folder, mode, vtune, band):
     # Each cycle is centred on its reference edge, so that the pulses lie well inside it.
     boundaries = np.append(ref - PERIOD / 2, ref[-1] + PERIOD / 2)
     charges = pump.cycle_charges(t, vector(vectors, "i(vfilter)", "vfilter#branch"), boundaries)
-    used, segments = [], []
-    for index in range(len(OFFSETS)):
-        start = WARM + index * SEGMENT + DISCARD
-        cycles = np.arange(start, WARM + (index + 1) * SEGMENT)
+    ends = np.cumsum([cycles for _, cycles in SEGMENTS])
+    used, tones, unsettled = [], [], []
+    for end in ends:
+        cycles = np.arange(end - USED, end)
         used.extend(cycles)
-        segments.append(cycles)
+        tones.append((float(np.mean(phases[cycles])),
+                      pump.tone(t, vectors["v(vtune)"], REFERENCE, boundaries[cycles[0]], boundaries[end])))
+        unsettled.append(float(charges[end - 1] - charges[end - 2]))
     used = np.array(used)
     zero, slope = pump.zero_charge_phase(phases[used], charges[used])
-    repeat = float(np.mean(charges[segments[-1]]) - np.mean(charges[segments[0]]))
-    tones = []
-    for cycles in segments:
-        start, stop = boundaries[cycles[0]], boundaries[cycles[-1] + 1]
-        tones.append((float(np.mean(phases[cycles])), pump.tone(t, vectors["v(vtune)"], REFERENCE, start, stop)))
-    return dict(zero=zero, slope=slope, repeat=repeat, tones=tones, vtune=float(np.mean(vectors["v(vtune)"])))
+    return dict(zero=zero, slope=slope, unsettled=max(unsettled, key=abs), tones=tones)
 
 
 def tone_at(tones, phase):
@@ -281,7 +383,7 @@ def main():
     vdd = corner.vdd
     band = BANDS[corner.name] if corner.name in BANDS else BANDS["tt"]
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    parts = set(arguments.only or (("static",) if sample else ("static", "kvco", "current", "preset")))
+    parts = set(arguments.only or (("static",) if sample else ("static", "kvco", "current", "preset", "late", "window")))
     points = (HEADROOM, vdd / 2, vdd - HEADROOM)
     figures, failures = {}, []
 
@@ -292,6 +394,10 @@ def main():
                 jobs["kvco", vtune] = pool.submit(oscillator_frequency, corner, folder, band, vtune)
         if "preset" in parts:
             jobs["preset"] = pool.submit(preset, corner, folder, band)
+        if "window" in parts:
+            jobs["window"] = pool.submit(window, corner, folder)
+        if "late" in parts:
+            jobs["late"] = pool.submit(late_errors, corner, folder)
         if "current" in parts:
             for vtune in points:
                 jobs["current", vtune] = pool.submit(currents, corner, folder, vtune)
@@ -315,6 +421,24 @@ def main():
         figures["kvco_mhz_per_v"] = kvco / 1e6
         figures["kvco_mid_frequency_mhz"] = middle / 1e6
         figures["kvco_lock_vtune_v"] = vdd / 2 + (TARGET - middle) / kvco
+
+    if "late" in results:
+        errors, widths = results["late"]
+        figures["late_errors"] = errors
+        if widths:
+            figures["late_width_min_ns"] = min(widths) * 1e9
+            figures["late_width_max_ns"] = max(widths) * 1e9
+
+    if "window" in results:
+        # vtune_low rises as vtune falls through its trip level, vtune_high as vtune rises through its own.
+        low_trip, low_release = results["window"]["vtune_low"]
+        high_trip, high_release = results["window"]["vtune_high"]
+        figures["window_low_v"] = (low_trip + low_release) / 2
+        figures["window_low_hysteresis_mv"] = (low_release - low_trip) * 1e3
+        figures["window_high_v"] = (high_trip + high_release) / 2
+        figures["window_high_from_vdd_v"] = vdd - figures["window_high_v"]
+        figures["window_high_hysteresis_mv"] = (high_trip - high_release) * 1e3
+        figures["window_current_ua"] = results["window"]["current"] * 1e6
 
     if "preset" in results:
         settle, final, half = results["preset"]
@@ -346,10 +470,10 @@ def main():
                 tag = f"{mode}_{'low' if vtune < vdd / 3 else 'high' if vtune > 2 * vdd / 3 else 'mid'}"
                 figures[f"static_{tag}_ps"] = result["zero"] * 1e12
                 figures[f"pump_gain_{tag}_ua"] = -result["slope"] * 1e6
-                figures[f"repeat_{tag}_ps"] = result["repeat"] / -result["slope"] * 1e12
-                if abs(result["repeat"]) > REPEAT_TOLERANCE:
-                    failures.append(f"{tag}: the charge a cycle moved by {result['repeat'] * 1e15:.2f} fC between "
-                                    f"the first and last segments at the same phase, so the start-up is not over")
+                figures[f"unsettled_{tag}_fc"] = result["unsettled"] * 1e15
+                if abs(result["unsettled"]) > SETTLED_CHARGE:
+                    failures.append(f"{tag}: the charge a cycle still moved by {result['unsettled'] * 1e15:.2f} fC "
+                                    f"at the end of a segment, so the start-up is not over")
                 if not 200e-6 < -result["slope"] < 800e-6:
                     failures.append(f"{tag}: the filter sees {-result['slope'] * 1e6:.0f} uA of pump gain")
                 amplitude = tone_at(result["tones"], result["zero"])

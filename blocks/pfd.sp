@@ -1,4 +1,4 @@
-.subckt pfd vddd vss ref fb up upb dn dnb
+.subckt pfd vddd vss ref fb up upb dn dnb late
 
 * STATE FLOPS
 xff_up qu qnu ref vddd reset_b vddd vss sg13g2_dfrbp_1
@@ -23,5 +23,22 @@ xdn dn qnd vddd vss sg13g2_inv_2
 xdnb dnb qd vddd vss sg13g2_inv_2
 xdn_latch1 dn dnb vddd vss sg13g2_inv_1
 xdn_latch2 dnb dn vddd vss sg13g2_inv_1
+
+* LATE DETECTOR
+* Either state alone for longer than the delay line (about 1 ns) clocks late high. The
+* exclusive OR leaves out the reset overlap, which lasts about 0.5 ns in every cycle. Three
+* reference edges then clear late, counted by a shift register that is held clear while late
+* is low and while the long state lasts, so every long event restarts the count.
+xany any qu qd vddd vss sg13g2_xor2_1
+xlate_delay1 any_d1 any vddd vss sg13g2_dlygate4sd3_1
+xlate_delay2 any_d2 any_d1 vddd vss sg13g2_dlygate4sd3_1
+xlate_delay3 any_d3 any_d2 vddd vss sg13g2_dlygate4sd3_1
+xlong long any any_d3 vddd vss sg13g2_and2_1
+xlong_b long_b long vddd vss sg13g2_inv_1
+xcount_clear count_clear_b late long_b vddd vss sg13g2_and2_1
+xff_late late late_n long vddd clear_b vddd vss sg13g2_dfrbp_1
+xff_count1 count1 count1_n ref vddd count_clear_b vddd vss sg13g2_dfrbp_1
+xff_count2 count2 count2_n ref count1 count_clear_b vddd vss sg13g2_dfrbp_1
+xff_count3 count3 clear_b ref count2 count_clear_b vddd vss sg13g2_dfrbp_1
 
 .ends pfd
