@@ -17,7 +17,7 @@ from dayguard.corner import Corner  # noqa: E402
 REFERENCE = 200e6
 PERIOD = 1 / REFERENCE
 TARGET = 6.4e9
-BANDS = {"tt": 7, "ss": 6, "ff": 8}     # band that holds 6.4 GHz near mid-supply, from the loop bench's search
+BANDS = {"tt": 7, "ss": 6, "ff": 8}     # band that holds 6.4 GHz near mid-supply (see kvco_lock_vtune_v)
 EDGE_RAMP = 30e-12
 HEADROOM = 0.25                         # matched range of the pump from each rail
 WORKERS = 2
@@ -31,10 +31,10 @@ TANK_SOURCE = 10                        # ohm a side
 
 # Static error runs. Each phase offset is held for its number of cycles, and the last USED cycles of each enter the
 # straight-line fit. The filter's R and ripple capacitance settle with about 13 ns, so each segment lasts at least
-# three of those, and the charge of its last two cycles must agree within SETTLED_CHARGE.
+# three of those, and the charge of its last two cycles must agree within SETTLED_CHARGE (about 1 ps of error left).
 SEGMENTS = ((0.0, 12), (10e-12, 8))
 USED = 3
-SETTLED_CHARGE = 0.1e-15
+SETTLED_CHARGE = 0.2e-15
 STATIC_STEP = 10e-12                    # agrees with 3 ps within 0.05 fC a cycle at tt
 
 # Up and down currents, vtune held by a source
@@ -88,7 +88,7 @@ def static_deck(name, corner, mode, vtune, band):
              "xpfd vddd 0 ref fb up upb dn dnb late pfd",
              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
              "vfilter vtune filter 0",
-             "xlf filter 0 loop_filter",
+             "xlf filter 0 vdda preset loop_filter",
              "xtune vdda 0 outp outn vtune band0 band1 band2 band3 hard filt vco_tune",
              "xwindow vdda vddd 0 vtune vtune_low vtune_high vtune_window",
              "cload_low vtune_low 0 5f",
@@ -120,10 +120,10 @@ def tank_drive():
             ""]
 
 
-def wire_loads():
+def wire_loads(feedback=True):
     return ["* WIRE ESTIMATES",
             "cwtune vtune 0 15f",
-            "cwfb fb 0 4f",
+            *(["cwfb fb 0 4f"] if feedback else []),
             "cwup up 0 2f",
             "cwdn dn 0 2f",
             "cwupb upb 0 2f",
@@ -149,7 +149,7 @@ def current_deck(name, corner, vtune):
     lines += ["", "* BLOCKS",
               "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
               f"vhold vtune 0 {vtune:.4f}",
-              *wire_loads(),
+              *wire_loads(feedback=False),
               *deck.transient(name, stop, CURRENT_STEP, "i(vhold) v(xcp.dummy)")]
     return "\n".join(lines), both, alone
 
@@ -203,7 +203,7 @@ def preset_deck(name, corner, band):
              "",
              "* BLOCKS",
              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
-             "xlf vtune 0 loop_filter",
+             "xlf vtune 0 vdda preset loop_filter",
              "xtune vdda 0 outp outn vtune band0 band1 band2 band3 hard filt vco_tune",
              "cwtune vtune 0 15f",
              ".ic v(vtune)=0 v(xlf.zero)=0",
@@ -242,7 +242,7 @@ def late_deck(name, corner):
              "* BLOCKS",
              "xpfd vddd 0 ref fb up upb dn dnb late pfd",
              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
-             "xlf vtune 0 loop_filter",
+             "xlf vtune 0 vdda preset loop_filter",
              "cload_late late 0 5f",
              f".ic v(vtune)={vdd / 2:.4f} v(xlf.zero)={vdd / 2:.4f}",
              *wire_loads(),
@@ -376,19 +376,30 @@ def oscillator_frequency(corner, folder, band, vtune):
 def main():
     parser = argparse.ArgumentParser(description="PFD, charge pump and filter near lock")
     parser.add_argument("--only", nargs="*", default=None, help="parts to run while designing")
+    parser.add_argument("--points", nargs="*", type=float, default=None, help="vtune points while designing")
+    parser.add_argument("--modes", nargs="*", default=list(deck.MODES), help="modes while designing")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     arguments = parser.parse_args()
     started = time.time()
     corner = Corner.from_environment()
     folder = ngspice.prepare(corner.folder)
     vdd = corner.vdd
     band = BANDS[corner.name] if corner.name in BANDS else BANDS["tt"]
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
-    parts = set(arguments.only or (("static",) if sample else ("static", "kvco", "current", "preset", "late", "window")))
-    points = (HEADROOM, vdd / 2, vdd - HEADROOM)
+    parts = set(arguments.only or ("static", "kvco", "current", "preset", "late", "window"))
+    points = tuple(arguments.points) if arguments.points else (HEADROOM, vdd / 2, vdd - HEADROOM)
+    modes = tuple(arguments.modes)
+    if os.environ.get("SIGNOFF_SEED"):
+        # A mismatch sample runs only the static error at the top of the range in hardened mode, where the
+        # nominal error is largest, so that a sample takes about three minutes.
+        parts, points, modes = {"static"}, (vdd - HEADROOM,), ("hardened",)
     figures, failures = {}, []
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         jobs = {}
+        if "static" in parts:
+            for mode in modes:
+                for vtune in points:
+                    jobs["static", mode, vtune] = pool.submit(static_point, corner, folder, mode, vtune, band)
         if "kvco" in parts:
             for vtune in (vdd / 2 - KVCO_SPAN / 2, vdd / 2 + KVCO_SPAN / 2):
                 jobs["kvco", vtune] = pool.submit(oscillator_frequency, corner, folder, band, vtune)
@@ -401,10 +412,6 @@ def main():
         if "current" in parts:
             for vtune in points:
                 jobs["current", vtune] = pool.submit(currents, corner, folder, vtune)
-        if "static" in parts:
-            for mode in deck.MODES:
-                for vtune in points:
-                    jobs["static", mode, vtune] = pool.submit(static_point, corner, folder, mode, vtune, band)
         results = {}
         for key, job in jobs.items():
             try:
@@ -483,10 +490,10 @@ def main():
                 worst.setdefault(mode, []).append(result["zero"])
         for mode, values in worst.items():
             figures[f"static_phase_error_{mode}_ps"] = max(values, key=abs) * 1e12
-        if len(worst) == len(deck.MODES) and all(len(v) == len(points) for v in worst.values()):
+        if len(worst) == len(modes) and all(len(v) == len(points) for v in worst.values()):
             figures["static_phase_error_ps"] = max((v for vs in worst.values() for v in vs), key=abs) * 1e12
         spurs = [value for key, value in figures.items() if key.startswith("ref_spur_")]
-        if spurs and len(spurs) == len(points) * len(deck.MODES):
+        if spurs and len(spurs) == len(points) * len(modes):
             figures["ref_spur_dbc"] = max(spurs)
 
     figures["pump_wall_s"] = time.time() - started

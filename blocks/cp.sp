@@ -37,7 +37,7 @@ xm_gdnd_p1 gate_dn_dummy dnb gdnd_x vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p 
 
 * PUMP CORE
 xm_sink sink iref vss vss sg13_lv_nmos w=21u l=0.5u ng=8 ad=3.15p as=3.938p pd=12.9u ps=16.12u $ 400 uA, ratio 8.4 makes up for its lower drain voltage
-xm_source source vbp vdda vdda sg13_lv_pmos w=56u l=0.4u ng=16 ad=8.4p as=9.45p pd=32.8u ps=36.9u $ 400 uA at ss with 0.2 V left at vtune = vdd - 0.3 V, short for gate drive
+xm_source source vbp vdda vdda sg13_lv_pmos w=96u l=0.4u ng=24 ad=14.4p as=15.6p pd=55.2u ps=59.8u $ 400 uA at ss with 0.25 V left for it and its switch, short for gate drive
 xm_sw_up vtune gate_up sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=0.9p as=1.35p pd=4.2u ps=6.3u $ wide for a small drop at vtune = 0.3 V
 xm_sw_up_dummy dummy gate_up_dummy sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=0.9p as=1.35p pd=4.2u ps=6.3u $ copy of the output switch
 xm_sw_dn vtune gate_dn source vdda sg13_lv_pmos w=12u l=0.13u ng=8 ad=1.8p as=2.25p pd=8.4u ps=10.5u $ twice the NMOS width for a similar drop
@@ -75,8 +75,21 @@ xm_tg_half_n vhalf preset plus vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=
 xm_tg_half_p vhalf preset_b plus vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
 xm_tg_bias_n ota_out preset_b vbp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ small, leaks little while vbp holds
 xm_tg_bias_p ota_out preset vbp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ small
-xm_tg_tune_n ota_out preset vtune vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ carries the 40 uA preset current
-xm_tg_tune_p ota_out preset_b vtune vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u $ passes the upper half
+xm_tg_tune_n ota_out preset vtune vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=9.2u ps=13.8u $ carries the 200 uA preset current
+xm_tg_tune_p ota_out preset_b vtune vdda sg13_lv_pmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=18.4u ps=23u $ passes the upper half
+
+* PRESET BOOST
+* Four more copies of each output device join the OTA output while preset is high, so the
+* preset slews the 41 pF filter at about 200 uA. Otherwise their gates are parked at the
+* rails and cut off from the mirror nodes, which keeps the matching loop's poles where they were.
+xm_bst_pass_pn sum_p preset boost_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ static control
+xm_bst_pass_pp sum_p preset_b boost_p vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ static control
+xm_bst_park_p boost_p preset vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ off at vdda
+xm_bst_pass_nn sum_n preset boost_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ static control
+xm_bst_pass_np sum_n preset_b boost_n vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ static control
+xm_bst_park_n boost_n preset_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ off at vss
+xm_boost_p ota_out boost_p vdda vdda sg13_lv_pmos w=32u l=0.5u ng=8 ad=4.8p as=5.6p pd=36.8u ps=41.6u $ 4 x out_p
+xm_boost_n ota_out boost_n vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.6p as=0.9p pd=5.2u ps=7.8u $ 4 x out_n
 
 cw_vtune vtune vss 10f $ wire estimate
 cw_dummy dummy vss 5f $ wire estimate

@@ -1,4 +1,4 @@
-.subckt loop_filter vtune vss
+.subckt loop_filter vtune vss vdda preset
 
 * SERIES BRANCH
 * rppd and cap_cmim both move by 10% and in the same direction at ss and ff,
@@ -19,5 +19,13 @@ xc_main8 zero vss cap_cmim w=57.7u l=57.7u
 * which brings C2 to at most 1.4 pF with the varactor at its largest. With
 * cap_wcs the plate alone grows to 1.2 pF, so C2 can reach 1.6 pF at ss.
 xc_ripple vtune vss cap_cmim w=27.05u l=27.05u $ 1.1 pF
+
+* PRESET BYPASS
+* A switch across R while preset is high lets the preset charge C1 directly. Through R
+* alone C1 needs 4 R C1 (over 1.1 us) to come within 10 mV of the preset.
+xm_preset_n preset_b preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ static control
+xm_preset_p preset_b preset vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ static control
+xm_bypass_n vtune preset zero vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.5p as=2.25p pd=11.5u ps=17.3u $ about 200 ohm with the PMOS at mid-supply
+xm_bypass_p vtune preset_b zero vdda sg13_lv_pmos w=20u l=0.13u ng=8 ad=3p as=3.75p pd=23u ps=28.8u
 
 .ends loop_filter

@@ -37,8 +37,13 @@ xlong long any any_d3 vddd vss sg13g2_and2_1
 xlong_b long_b long vddd vss sg13g2_inv_1
 xcount_clear count_clear_b late long_b vddd vss sg13g2_and2_1
 xff_late late late_n long vddd clear_b vddd vss sg13g2_dfrbp_1
-xff_count1 count1 count1_n ref vddd count_clear_b vddd vss sg13g2_dfrbp_1
-xff_count2 count2 count2_n ref count1 count_clear_b vddd vss sg13g2_dfrbp_1
-xff_count3 count3 clear_b ref count2 count_clear_b vddd vss sg13g2_dfrbp_1
+xff_count1 count1 count1_n ref_count vddd count_clear_b vddd vss sg13g2_dfrbp_1
+xff_count2 count2 count2_n ref_count count1 count_clear_b vddd vss sg13g2_dfrbp_1
+xff_count3 count3 clear_b ref_count count2 count_clear_b vddd vss sg13g2_dfrbp_1
+
+* The counter's clock is buffered, and fb carries an equal buffer, so that ref and fb
+* load the state flops alike. Three flop clocks on ref alone delayed the reference state.
+xref_count ref_count ref vddd vss sg13g2_buf_1
+xfb_balance fb_balance fb vddd vss sg13g2_buf_1
 
 .ends pfd
