@@ -33,6 +33,7 @@ TANK_SOURCE = 10                        # ohm a side
 # straight-line fit. The filter's R and ripple capacitance settle with about 13 ns, so each segment lasts at least
 # three of those, and the charge of its last two cycles must agree within SETTLED_CHARGE (about 1 ps of error left).
 SEGMENTS = ((0.0, 12), (10e-12, 8))
+ENABLE = 2 * PERIOD
 USED = 3
 SETTLED_CHARGE = 0.2e-15
 STATIC_STEP = 10e-12                    # agrees with 3 ps within 0.05 fC a cycle at tt
@@ -75,13 +76,15 @@ def static_deck(name, corner, mode, vtune, band):
     """PFD, pump, filter and the oscillator's tuning port near lock, with the phase schedule of SEGMENTS."""
     vdd = corner.vdd
     hard, filt = deck.MODES[mode]
-    levels = dict(deck.band_levels(band), hard=hard, filt=filt, cp_en=1, preset=0)
+    levels = dict(deck.band_levels(band), hard=hard, filt=filt, preset=0)
     offsets = np.concatenate([np.full(cycles, offset) for offset, cycles in SEGMENTS])
     ref_edges = PERIOD / 2 + np.arange(offsets.size) * PERIOD
     fb_edges = ref_edges + offsets
     stop = ref_edges[-1] + PERIOD / 2 + 0.5e-9
+    # The operating point may leave either state flop set. The pump is enabled after two clean cycles, as the
+    # controller enables it, so that a random first state never unbalances the matching loop.
     lines = [f"pump near lock {name}", *deck.includes(corner, ()), "",
-             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(levels, vdd),
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(levels, vdd, {"cp_en": (ENABLE, 0, 1)}),
              *clock_drivers(ref_edges, fb_edges, vdd),
              *tank_drive(),
              "* BLOCKS",
