@@ -260,23 +260,11 @@ def late_errors(corner, folder):
     vectors = ngspice.run(folder, name, text)
     t = vectors["time"]
     pulses = pump.high_intervals(t, vectors["v(late)"], corner.vdd / 2)
-    window_start = ref_edges[LATE_FIRST] - PERIOD / 2
-    pulses = [pulse for pulse in pulses if pulse[0] >= window_start]
-    errors, widths = 0, []
-    events = [index for index in range(offsets.size) if offsets[index] != 0]
-    for number, index in enumerate(events):
-        start = ref_edges[index] - PERIOD / 2
-        stop = ref_edges[events[number + 1]] - PERIOD / 2 if number + 1 < len(events) else t[-1]
-        inside = [pulse for pulse in pulses if start <= pulse[0] < stop]
-        if abs(offsets[index]) > LATE_LONG:
-            if len(inside) != 1 or abs(inside[0][1] - inside[0][0] - LATE_STRETCH) > PERIOD:
-                errors += 1
-            widths += [fall - rise for rise, fall in inside]
-        elif inside:
-            errors += 1
-    if pulses and pulses[0][0] < ref_edges[events[0]] - PERIOD / 2:
-        errors += 1
-    return errors, widths
+    # The operating point may start with late set, which clears within three cycles before the first event.
+    pulses = [pulse for pulse in pulses if pulse[0] >= ref_edges[LATE_FIRST] - PERIOD / 2]
+    events = [(ref_edges[index], offsets[index]) for index in range(offsets.size) if offsets[index] != 0]
+    errors = pump.late_errors(pulses, events, LATE_LONG, LATE_STRETCH, PERIOD, t[-1])
+    return errors, [fall - rise for rise, fall in pulses]
 
 
 # WINDOW COMPARATORS

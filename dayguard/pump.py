@@ -104,3 +104,27 @@ def switching_input(t, v_in, v_out, level, edge):
     if times.size == 0:
         raise WaveformError(f"the output never crosses {level:.4g} ({edge})")
     return np.interp(times, t, v_in)
+
+
+def late_errors(pulses, events, long, stretch, period, end):
+    """Wrong outcomes of single phase-error events: a long event wants exactly one pulse of the stretch length
+    within one period, a short one wants none, and no pulse may come before the first event.
+
+    pulses are (rise, fall) times, events are (time, phase error) in time order, and each event owns the pulses
+    that start between half a period before it and half a period before the next event (or end).
+    """
+    if not events:
+        raise WaveformError("no events")
+    errors = 0
+    for number, (at, error) in enumerate(events):
+        start = at - period / 2
+        stop = events[number + 1][0] - period / 2 if number + 1 < len(events) else end
+        inside = [pulse for pulse in pulses if start <= pulse[0] < stop]
+        if abs(error) > long:
+            if len(inside) != 1 or abs(inside[0][1] - inside[0][0] - stretch) > period:
+                errors += 1
+        elif inside:
+            errors += 1
+    if any(pulse[0] < events[0][0] - period / 2 for pulse in pulses):
+        errors += 1
+    return errors

@@ -145,3 +145,29 @@ def test_output_that_never_switches_fails():
     t = np.linspace(0, 1e-6, 101)
     with pytest.raises(WaveformError, match="never"):
         pump.switching_input(t, t, np.zeros_like(t), 0.6, "rise")
+
+
+# LATE EVENTS
+
+LATE_EVENTS = [(20e-9, 2e-9), (50e-9, -2e-9), (80e-9, 0.5e-9), (110e-9, -0.5e-9)]
+
+
+def late_count(pulses):
+    return pump.late_errors(pulses, LATE_EVENTS, 1e-9, 15e-9, PERIOD, 140e-9)
+
+
+def test_late_pulses_as_wanted_give_no_error():
+    assert late_count([(21e-9, 35e-9), (49e-9, 65e-9)]) == 0
+
+
+def test_late_errors_are_counted_for_each_kind_of_slip():
+    assert late_count([(21e-9, 35e-9)]) == 1                                  # second long event missed
+    assert late_count([(21e-9, 27e-9), (49e-9, 65e-9)]) == 1                  # one cycle short of 15 ns
+    assert late_count([(21e-9, 35e-9), (49e-9, 65e-9), (81e-9, 95e-9)]) == 1  # short event raised late
+    assert late_count([(5e-9, 10e-9), (21e-9, 35e-9), (49e-9, 65e-9)]) == 1   # pulse before the first event
+    assert late_count([]) == 2
+
+
+def test_late_without_events_fails():
+    with pytest.raises(WaveformError):
+        pump.late_errors([], [], 1e-9, 15e-9, PERIOD, 1e-6)
