@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LEAVES := vco_bias vco_core vco_tune coil prescaler counter pfd cp loop_filter out_buffer
+LEAVES := vco_bias vco_core vco_tune coil prescaler counter pfd cp loop_filter out_buffer vtune_window
 LEVELS := vco divider pll
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
@@ -41,7 +41,7 @@ clean:
 	rm -rf build
 
 temperature-drift: build/pll.spice
-	$(PYTHON) benches/temperature_drift.py build/pll.spice --band 7
+	$(PYTHON) benches/temperature_drift.py build/pll.spice --band 6
 
 crossings:
 	$(PYTHON) benches/crossings.py | tee build/crossings.log

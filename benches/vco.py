@@ -268,7 +268,7 @@ def vtune_ripple(corner, folder, ics):
     name = "ripple"
     text = deck.oscillator(name, corner, "hardened", WARM_BAND, [(0, vdd / 2)], RIPPLE_STOP, 1 / 6.4e9 / STEPS,
                            saved="v(outp) v(outn) v(vtune) v(xvco.xtune.vvar)", ics=ics, kick=KICK)
-    text = text.replace("rtune tune_drive vtune 10", "rtune tune_drive vtune 100k\nxlf vtune 0 loop_filter")
+    text = text.replace("rtune tune_drive vtune 10", "rtune tune_drive vtune 100k\nxlf vtune 0 vdda 0 loop_filter")
     text = text.replace(".options", f".ic v(vtune)={vdd / 2:.4f} v(xlf.zero)={vdd / 2:.4f}\n.options", 1)
     vectors = ngspice.run(folder, name, text)
     t = vectors["time"]

@@ -1,14 +1,17 @@
 .subckt pll vdda vddd vss ref iref_vco iref_cp band0 band1 band2 band3 hard filt vco_en s_sel div_rst cp_en preset
-+ clk_out clk_out_b outp outn vtune fb
++ clk_out clk_out_b outp outn vtune fb late vtune_low vtune_high
 
 * OSCILLATOR
 xvco vdda vss iref_vco filt vco_en vtune band0 band1 band2 band3 hard outp outn vco
 
 * FEEDBACK
 xdiv vdda vddd vss outp outn s_sel div_rst fb divider
-xpfd vddd vss ref fb up upb dn dnb pfd
+xpfd vddd vss ref fb up upb dn dnb late pfd
 xcp vdda vss iref_cp up upb dn dnb cp_en preset vtune cp
-xlf vtune vss loop_filter
+xlf vtune vss vdda preset loop_filter
+
+* TUNING WINDOW
+xwindow vdda vddd vss vtune vtune_low vtune_high vtune_window
 
 * OUTPUT
 xbuf vdda vss outp outn clk_out clk_out_b out_buffer
@@ -22,4 +25,7 @@ cwup up vss 2f          $ wire estimate
 cwdn dn vss 2f          $ wire estimate
 cwupb upb vss 2f        $ wire estimate
 cwdnb dnb vss 2f        $ wire estimate
+cwlate late vss 4f      $ wire estimate, PFD to controller, 50 um
+cwlow vtune_low vss 4f  $ wire estimate, comparator to controller, 50 um
+cwhigh vtune_high vss 4f $ wire estimate, comparator to controller, 50 um
 .ends pll
