@@ -31,7 +31,7 @@ domains, because the controller's clock stops with the reference.
 | locked | out | 1 | lock, cleared at once by a watchdog trip |
 | ref_lost | out | 1 | reference lost, set at once by a watchdog trip |
 
-Parameters `BIAS_NS` (300), `PRESET_NS` (300), `SETTLE_NS` (64) and `LOCK_TIMEOUT_NS` (2000) set the sequence times.
+Parameters `BIAS_NS` (500), `PRESET_NS` (400), `SETTLE_NS` (64) and `LOCK_TIMEOUT_NS` (2000) set the sequence times. The first two cover the slow corner's measured bias settling (0.49 us, model bench) and preset (0.31 us, pump bench).
 The bench passes the plant's `bias_settle_s` and `preset_time_s` in their place.
 
 ## Register bus
