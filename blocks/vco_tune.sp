@@ -59,8 +59,8 @@ xm16n vvar ln vvar well sg13_lv_pmos w=32u l=0.5u ng=16 ad=4.8p as=5.4p pd=36.8u
 cwell well vss 40f
 
 * VARACTOR DECOUPLING
-* The varactors pump charge at twice the oscillator frequency. Their node is fed from vtune through 1 kohm and held
-* by its own capacitor, so the pump sees about a thirtieth of the ripple. The pole sits near 230 MHz at tt.
+* The varactors pump charge at twice the oscillator frequency. Their node is fed from vtune through 0.82 kohm and held
+* by its own capacitor, so the pump sees about a thirtieth of the ripple. The pole sits near 210 MHz at tt.
 xr8 vtune vvar vss rppd w=0.5u l=1.3u b=0  $ 0.82 kohm, about 1.2 degrees at 4 MHz with the varactor at its largest
 xc7 vvar vss cap_cmim w=11.6u l=11.6u  $ 0.2 pF, adds to the loop filter's ripple capacitor
 

@@ -23,34 +23,44 @@ Hardening and the fallback mode
 -------------------------------
 
 The supply is shared with digital lanes, so the oscillator bias is filtered. A PMOS mirror copies a 0.5 mA reference
-eight times into the oscillator's centre tap. Its reference node feeds the mirror gates through an rhigh resistor, and
-a cap_cmim holds the filtered gate node to vdda. The gate then follows the supply, and the filter removes strikes and
-reference noise above its corner of about 0.2 MHz.
+eight times into the oscillator's centre tap. Its reference node feeds the mirror gates through an 85 kohm rhigh
+resistor, and a 5 pF cap_cmim holds the filtered gate node to vdda. With the 5 pF tail gate beside it the corner lies
+near 0.2 MHz (about 0.8 us). The gate then follows the supply, and the filter removes strikes and reference noise above
+that corner. In fallback mode a transmission gate shorts the filter resistor, so the mirror gate sees well under
+1 kohm, as a plain mirror would. The filter capacitor stays in circuit, where it only holds the gate to vdda.
 
-The varactors are sg13_lv_pmos devices in their own n-well. Their gates are AC-coupled to the tank by cap_cmim and
-biased through rhigh to a quiet 0.3 V node, an rhigh divider of vdda held to vss by a 10 pF cap_cmim. Their sources
-and drains sit on vtune. With the gates on vss the varactor inverted near vtune = 0.4 V, and K_vco fell from
--600 MHz/V at 0.3 V to -25 MHz/V at 0.9 V. The 0.3 V gate bias puts the steep part of the curve in the middle of the
-tuning range. The gate's own bias RC must settle within 4 ns, because a slower gate follows a fast vtune step and puts
-a pole-zero doublet into the loop gain. The shared 0.3 V node is slow (75 ns), but a vtune step moves it very little
-behind its 10 pF. The gate resistors are never switched. The node is a sensitive node in both modes, because ``hard``
-does not touch it, so it is struck as a fifth node and its supply path enters the pushing budget. Both would shrink
-with a larger capacitor on the node. In hardened mode the n-well is
-returned to a quiet bias near the middle of the tuning range through its own rhigh and cap_cmim network, so charge
-collected by the well junction comes from that network and never from the loop filter. In fallback mode sg13_lv
-switches short the bias mirror's filter resistor and tie the n-well to vtune. A series switch on the well side of the network opens
-before the vtune switch closes, so the well never sees both at once. The network's resistor would otherwise load vtune,
-and each microampere on vtune costs 12.5 ps of static phase error.
+The varactors are sg13_lv_pmos devices in their own n-well, AC-coupled to the tank by cap_cmim. Each side holds two
+halves. One half's gates are biased through rhigh to a quiet 0.35 V node (an rhigh divider of vdda held to vss by a
+10 pF cap_cmim), and the other half's gates are returned to vss. Their C-V steps lie about 0.35 V apart, so together
+they spread the gain over the whole tuning range (260 to 420 MHz/V in the bands that hold the targets, against 80 to
+460 MHz/V with one gate bias). The gate's own bias RC must settle within 4 ns, because a slower gate follows a fast
+vtune step and puts a pole-zero doublet into the loop gain. The shared 0.35 V node is slow (75 ns), but a vtune step
+moves it very little behind its 10 pF. The gate resistors are never switched. The node is a sensitive node in both
+modes, because ``hard`` does not touch it, so it is struck as a fifth node and its supply path enters the pushing
+budget.
+
+The varactors' sources and drains sit on their own node ``vvar``, fed from vtune through 0.82 kohm and held by a local
+0.2 pF cap_cmim. The varactors pump charge at twice the oscillator frequency, and without this node vtune carried
+39 mV peak to peak at 12.7 GHz, which the pump rectified into 25 to 45 ps of static error. The added pole lies near
+200 MHz and costs about 1.3 degrees at 4 MHz.
+
+In hardened mode the n-well is returned to six sevenths of vdda through its own rhigh and cap_cmim network. That lies
+above the pump's matched range at every corner, so the varactors' junctions stay reverse-biased and charge collected
+by the well junction comes from that network and never from the loop filter. In fallback mode sg13_lv switches short
+the bias mirror's filter resistor and tie the n-well to ``vvar``. The two well paths switch break before make: each
+turns on only after the other's NMOS gate has fallen, sensed through a slow inverter, so the well network and the
+varactor node are never joined. The network's resistor would otherwise load vtune, and each microampere on vtune costs
+12.5 ps of static phase error. The kit has no plain n-well to substrate junction model, so the well's 40 fF is placed
+as a capacitor, from the well's area and edge at the kit's deep n-well figures.
 
 Both modes tune with the same sign. More vtune gives more capacitance and a lower frequency, so K_vco is negative and
 the pump sinks current from vtune while ``up`` (reference leading) is high. The well bias shifts the varactor threshold
-by body effect, so a mode change moves the tuning curve by up to about 0.05 V, which the loop absorbs.
+by body effect, so a mode change moves the tuning curve, which the loop absorbs.
 
-The bias filter's time constant is about a microsecond. Every acquisition therefore starts with the filter bypassed
-(``filt`` low), and ``filt`` rises in hardened mode once the bias has settled. In hardened mode the well network's
-resistor is bypassed while ``filt`` is low too, so the well has settled before the band search starts. The bypass sits
-on the network's side of the series switch, so in fallback mode it touches nothing that vtune sees. ``filt`` is therefore a port of
-``vco_tune`` as well as of ``vco_bias``.
+Every acquisition starts with the bias filter bypassed (``filt`` low), and ``filt`` rises in hardened mode once the
+bias has settled. In hardened mode the well network's resistor is bypassed while ``filt`` is low too, so the well has
+settled before the band search starts. The bypass sits on the network's side of the well switch, so in fallback mode
+it touches nothing that vtune sees. ``filt`` is therefore a port of ``vco_tune`` as well as of ``vco_bias``.
 
 Blocks and ports
 ----------------
@@ -73,25 +83,28 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - PMOS source (x8) into the centre tap, NMOS pair
    * - vco_tune
      - vdda vss outp outn vtune band0..band3 hard filt
-     - 4-bit cap_cmim bank (a set bit adds capacitance), PMOS varactors, well network and mode switches
+     - 4-bit cap_cmim bank (a set bit adds capacitance), split PMOS varactors on their own decoupled node, well network and break-before-make mode switches
    * - coil
      - outp outn ct
      - pi model, 0.6 nH differential, Q = 11 at 6.3 GHz
    * - prescaler
      - vdda vss inp inn mc outp outn
-     - CML 2/3, divides by 3 while ``mc`` is high
+     - CML 2/3, divides by 3 while ``mc`` is high; ``mc`` is read in the second flip-flop's master latch, so a late edge can only shift a swallow
    * - counter
      - vddd vss inp inn s_sel rst mc fb
-     - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters; later also cal_gate, cnt[10:0] and the watchdog's free-running bit
+     - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters, ``mc`` registered one prescaler cycle ahead; cal_gate, cnt[10:0] and the watchdog's free-running bit ``wd`` are not built yet
    * - pfd
-     - vddd vss ref fb up upb dn dnb
-     - kit flip-flops with a 150 ps reset delay; later also ``late``
+     - vddd vss ref fb up upb dn dnb late
+     - kit flip-flops with a 150 ps reset delay; ``late`` for an ``up`` or ``dn`` pulse over 1 ns, stretched to three reference cycles
    * - cp
      - vdda vss iref up upb dn dnb en preset vtune
-     - 400 uA pump sinking on ``up``, OTA-driven dummy branch, preset of vtune while ``preset`` is high
+     - 400 uA pump sinking on ``up``, OTA-driven dummy branch, preset of vtune at about 200 uA while ``preset`` is high
    * - loop_filter
-     - vtune vss
-     - series R with C1, ripple C2, kit passives
+     - vtune vss vdda preset
+     - series R with C1, ripple C2, kit passives; a transmission gate across R while ``preset`` is high, so C1 presets with vtune
+   * - vtune_window
+     - vdda vddd vss vtune vtune_low vtune_high
+     - two comparators, ``vtune_low`` below 0.2 V and ``vtune_high`` above vdd - 0.2 V, 20 mV of hysteresis
    * - out_buffer
      - vdda vss inp inn clk_out clk_out_b
      - CML-to-CMOS into 50 fF on each output
@@ -99,8 +112,8 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - clk_ref rst_n fb late cnt[10:0] wd vtune_low vtune_high reg_addr[1:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[3:0] hard filt s_sel cp_en preset cal_gate div_rst vco_en locked ref_lost
      - controller and registers, on the reference divided by two
 
-The first loop is built without the counter's calibration count and the PFD's ``late`` output. Both come with the
-band search, together with ``pll_ctrl`` and the two vtune comparators.
+The counter's calibration count and free-running bit are not built yet. The controller's bench models them in its
+plant, and the transistor loop holds ``cal_gate`` out of the netlist until they are.
 
 Loop
 ----
@@ -112,8 +125,8 @@ Loop
      - Value
      - Basis
    * - K_vco
-     - 250 to 350 MHz/V at the two targets, 200 MHz/V at band ends
-     - band span of at least 2.2 band steps, and the temperature margin below. The first-cut oscillator gives 260 to 410 MHz/V where the targets lock and up to 480 MHz/V in the range. The model holds phase margin over the measured gains, and a varactor split into two halves with gate biases 0.15 V apart flattens the curve if it must
+     - 250 to 420 MHz/V over the pump's matched range in the bands that hold the targets
+     - band span of at least 2.2 band steps, the temperature margin below, and phase margin at the highest gain. The split varactor gives 260 to 420 MHz/V there at tt and ss (vco bench, schematic); the model holds phase margin over the measured gains
    * - I_cp
      - 400 uA
      - 
@@ -121,17 +134,17 @@ Loop
      - 7.1 kohm (rppd), 40 pF, 1.4 pF
      - crossover 4 MHz at 300 MHz/V, 59 degrees or more with the sampling delay over 200 to 350 MHz/V
    * - C2
-     - 1.4 pF in total
-     - the filter's own capacitor plus the varactor and, in fallback, the well
+     - 1.2 to 1.5 pF in total
+     - the filter's 1.1 pF plus the tuning port (the varactor node's 0.2 pF and the varactors behind 0.82 kohm), measured by the model bench
    * - Step response
      - 15% of a phase step or less left
      - after 40 reference cycles
 
 The model works in the z-domain. The pump and filter are sampled with a zero-order hold at 200 MHz, and the loop gain
 is taken with ``control``. K_vco, pump current and pushing come from block benches at the same corner in both modes.
-The same model runs the acquisition event by event (PFD states, pump saturation, cycle slips, band search) for lock
-time and relock, and shapes each device noise source from ``.noise`` and the impulse sensitivity function into
-integrated jitter.
+The model shapes each device noise source from ``.noise`` and the impulse sensitivity function into integrated
+jitter. Lock and relock times come from ``pll_ctrl`` itself, run in Icarus around a cycle-level plant whose tuning
+curves, pump, filter, preset and bias times are measured at the same corner.
 
 Band search and lock
 --------------------
@@ -209,16 +222,16 @@ The register bus is synchronous to the controller's 100 MHz clock. A master in t
 
    * - Step
      - Budget
-   * - Bias and oscillator start, filter bypassed
-     - 0.3 us
+   * - Bias and oscillator start, filter bypassed, vtune preset (0.49 us bias and 0.31 us preset measured at ss)
+     - 0.5 us
    * - Band search, 5 x (64 ns settle + 0.32 us window)
-     - 2.2 us
+     - 2.1 us
    * - Loop closes from the preset and settles
      - 1.3 us
    * - Lock detector, 64 clean reference cycles
      - 0.32 us
    * - Total from reset (limit 8 us)
-     - 4.1 us
+     - 4.2 us
    * - Relock after a mode change (limit 2 us)
      - 0.5 us
 
@@ -275,20 +288,30 @@ Benches are plain ngspice decks driven by Python command benches that read ``$SI
      - Runs
      - Wall time
    * - loop
-     - open-loop preset within 1 MHz on the whole transistor deck, 4 cycles to settle, 8 in lock for the static error, a 250 ps reference step and 40 cycles in hardened mode; 10 cycles in fallback mode for its power. The step has not settled after 40 cycles (about 120 cycles to 2%), so settling itself is shown by a behavioural run fitted to the block benches at each corner, with the model
-     - 25 min a corner
+     - band search and a vtune search within 1 MHz on the whole transistor deck, measured after the start kick's dip
+       has relaxed (20 to 30 ns), the pump enabled after 25 ns, 8 cycles, a 250 ps reference step and 40 cycles in
+       hardened mode beside a step-free twin with the same edges, 10 cycles in fallback mode for its power; the
+       settling run (transistor PFD, pump and filter around a behavioural oscillator of the measured gain, 160 cycles
+       with its own twin); the model's step response from this corner's pump and filter
+     - 35 min a corner with the other corners running
    * - vco
-     - 16 bands x 5 vtune points x 2 modes, a 10 mV vtune step, one band at 50 and 200 steps
-     - 6 min
+     - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, gain, pushing, ripple on vtune,
+       well leakage, mode change and bias settling
+     - 10 min
    * - pump
-     - PFD, pump and filter near lock, 20 mismatch samples at typical
-     - 2 min
+     - PFD, pump and filter near lock with the tuning port as load, static error over the matched range in both
+       modes, spur, current mismatch, preset, ``late`` and the window comparators; 20 mismatch samples at typical
+     - 3 min a sample
+   * - divider
+     - both N at the band top and 0.35 V, 6.2 and 6.4 GHz, and 7.2 GHz
+     - 3 min
    * - model
-     - block measurements, ``.noise``, impulse sensitivity, then the model
-     - 8 min
+     - block measurements, ``.noise``, impulse sensitivity, then the model and the controller's sequence around it
+     - 7 min
    * - strike
      - 5 nodes x 2 modes on the bias, well and gate networks, oscillator sensitivities, model
      - 6 min
    * - logic
-     - cocotb on Icarus, and the stock OpenROAD flow for ihp-sg13g2
-     - 10 min
+     - cocotb on Icarus around the cycle-level plant, and the reset test; the stock OpenROAD flow for ihp-sg13g2 is
+       not built yet
+     - 1 min
