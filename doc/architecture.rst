@@ -44,7 +44,8 @@ The varactors' sources and drains sit on their own node ``vvar``, fed from vtune
 39 mV peak to peak at 12.7 GHz, which the pump rectified into 25 to 45 ps of static error. The added pole lies near
 200 MHz and costs about 1.3 degrees at 4 MHz.
 
-In hardened mode the n-well is returned to six sevenths of vdda through its own rhigh and cap_cmim network. That lies
+In hardened mode the n-well is returned to six sevenths of vdda through its own rhigh and cap_cmim network (200 kohm
+and 2 pF, 0.4 us, so supply ripple at 20 MHz reaches the well attenuated about fifty times). That lies
 above the pump's matched range at every corner, so the varactors' junctions stay reverse-biased and charge collected
 by the well junction comes from that network and never from the loop filter. In fallback mode sg13_lv switches short
 the bias mirror's filter resistor and tie the n-well to ``vvar``. The two well paths switch break before make: each
@@ -258,7 +259,7 @@ Budgets
      - duty cycle 45 to 55% at 6.4 GHz
    * - cp and pfd
      - 1.5 mW
-     - up/down mismatch under 2% over 0.3 V to vdd - 0.3 V
+     - up/down mismatch under 2% over 0.25 V to vdd - 0.25 V
    * - Total (limit 36 mW)
      - 23 mW
      - 

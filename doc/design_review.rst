@@ -238,8 +238,8 @@ The landed loop was reviewed from its netlists and its tt, ss and ff runs. The f
    * - L1
      - At ss, 1.14 V and 125 C the modulus control reaches the prescaler about 38 ps after its first master latch opens at 6.4 GHz (111 ps at 7.2 GHz), so one swallow is lost and the counter counts 31 for N = 32.
      - serious
-     - @L1_FIX@
-     - @L1_COVER@
+     - the prescaler reads ``mc`` in its second flip-flop's master latch, so a late edge can only shift a swallow and never cut a pulse, and the counter registers ``mc`` one prescaler cycle ahead from a divide-by-3 stage in complement form with its own light converter
+     - divider bench ``count_errors`` (project row ``divider_count``) at every corner, both N, the band top at 0.35 V and 7.2 GHz; loop bench ``count_errors`` at every corner; the crossings run
    * - L2
      - The residual was read against the mean of a hold window in which the error still slid about 3 ps a cycle. A 3.8 uA leak on vtune made the bench's formula read 1.9% where the step-minus-twin difference reads 7.3%.
      - serious
@@ -253,40 +253,107 @@ The landed loop was reviewed from its netlists and its tt, ss and ff runs. The f
    * - L4
      - vtune carries 39 mV peak to peak at 12.7 GHz from the varactors' sources and drains, and the transistor loop settles 25 to 45 ps off.
      - serious
-     - @L4_FIX@
-     - @L4_COVER@
+     - the varactors sit on their own node ``vvar``, fed from vtune through 0.82 kohm and held by a local 0.2 pF, a pole near 200 MHz and 1.2 to 1.3 degrees at 4 MHz
+     - vco bench ``vtune_ripple_mv`` (0.9 to 1.7 mV peak to peak) and ``tune_lag_deg``; the project row ``loop_static_error`` at every corner
    * - L5
      - The hardened well near 0.57 V lets the varactors' junctions conduct at high vtune, 117 nA at 0.9 V and 294 nA at 1.0 V at ss.
      - serious
-     - @L5_FIX@
-     - @L5_COVER@
+     - the hardened well sits at six sevenths of vdda, above the pump's matched range at every corner
+     - vco bench DC sweep over 0.25 V to vdd - 0.25 V, ``well_leak_na`` per mode (reverse leakage of 18 nA at most at ss)
    * - L6
      - The fallback bypass is one PMOS passing 0.49 V, so with ``filt`` low at ss vbp sees 11.7 kohm against 9.7 pF and the fallback mode is still filtered.
      - serious
-     - @L6_FIX@
-     - @L6_COVER@
+     - the bypass is a transmission gate; the filter capacitor stays, because it only holds the gate to vdda
+     - vco bench ``vbp_source_ohm`` (585 to 714 ohm with the mirror diode)
    * - L7
      - The hardened filter measures 219 kohm against about 9.6 pF (75 kHz, about 2 us), against the plan's 1 us and 0.2 MHz.
      - minor
-     - @L7_FIX@
-     - @L7_COVER@
+     - the filter resistor is cut to about 85 kohm, 0.8 us with the tail gate; the controller waits the measured bias settling before the search
+     - vco bench ``vbp_settle_ns`` and ``vbp_filter_tau_ns``; model bench ``bias_settle_s`` into the controller's sequence
    * - L8
      - The 40 uA preset charges 41.4 pF, so at ss the first band decision sees vtune 80 to 140 mV low (25 to 55 MHz).
      - serious
-     - @L8_FIX@
-     - @L8_COVER@
+     - a transmission gate across the zero resistor presets C1 with vtune, and four more OTA output devices join while ``preset`` is high (about 200 uA)
+     - pump bench ``preset_time_us``; the controller's ``PRESET_NS`` covers the slowest corner, and the model bench's lock time uses the measured preset
    * - L9
      - With R and C1 10% up and C2 = 1.6 pF at ss, a continuous-time estimate gives 57 degrees of margin at 410 MHz/V and 54 degrees at 480 MHz/V, which the oscillator reaches inside its range.
      - serious
-     - @L9_FIX@
-     - @L9_COVER@
+     - split varactor with gates at 0.35 V and at vss, which holds the gain at 260 to 420 MHz/V in the bands that hold the targets
+     - model bench ``phase_margin_deg`` over both modes, both N, the bands in use and the temperature drift of the lock point, at every corner; unit test of the finding's own case (57 and 54 degrees)
    * - L10
      - When ``hard`` falls the fallback well tie closes while the hardened return is still closed, so the well network and vtune are joined for an inverter delay.
      - minor
-     - @L10_FIX@
-     - @L10_COVER@
+     - each well path turns on only after the other's NMOS gate has fallen, sensed through a slow inverter
+     - vco bench mode-change run, ``mode_overlap_ps`` (zero at every corner)
    * - L11
      - The varactors' n-well to substrate junction is missing, so the fallback's well capacitance and the hardened well's charge store exist only on paper.
      - minor
-     - @L11_FIX@
-     - @L11_COVER@
+     - the kit has no plain n-well junction model, so 40 fF is placed, from the well's area and edge at the kit's deep n-well figures
+     - the netlist and its comment; the kit's ``ddnwpsub`` diode stopped the bias run and is not used
+
+Review of the built oscillator, divider, pump and controller
+------------------------------------------------------------
+
+The plan was changed to match the repairs above, the window comparators and the controller, and was reviewed again
+with only the specification and the changed plan, by hand calculation and small numerical models of the loop. No
+circuit was simulated for this review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The filter was sized for 200 to 350 MHz/V, but K_vco reaches 420 MHz/V. At 420 MHz/V and N = 31 the margin is 58.9 degrees with nominal passives and 54.7 degrees with R 15% high.
+     - serious
+     - @F1_FIX@
+     - model bench ``phase_margin_deg`` at every corner, over both modes, both N, the bands in use and the temperature drift, with R, C1 and C2 measured at the corner
+   * - F2
+     - A 200 MHz pole behind 0.82 kohm needs about 1 pF on ``vvar``, so C2 is nearer 2.1 pF than the stated 1.2 to 1.5 pF, and the margin at 420 MHz/V falls to 52.7 degrees.
+     - serious
+     - @F2_FIX@
+     - model bench's AC fit of the tuning port (``c2`` in both modes) into ``phase_margin_deg``
+   * - F3
+     - The loop bench takes about 35 minutes a corner with the other corners running, over the 30 minutes after which the specification lets a ten-cycle transistor run and the settling run stand in.
+     - serious
+     - not changed: the locked rows judge forty cycles on transistors, so the forty-cycle run stays, beside its twin and the settling run. The bench's wall time is printed (``loop_wall_s``) and the README states the CI time
+     - loop bench ``loop_wall_s``; the README's CI time
+   * - F4
+     - The budget table still matched the pump over 0.3 V to vdd - 0.3 V, which leaves 0.187 V beside the preset at 1.14 V against the 0.195 V that the temperature margin needs.
+     - minor
+     - the table now gives 0.25 V to vdd - 0.25 V, as the pump is built and measured
+     - pump bench ``pump_mismatch_pct`` over the matched range
+   * - F5
+     - The preset replica's gate divider of 0.25 vdda no longer matches the 0.35 V gate node, an offset of 47 to 53 mV, and ``cp`` has no ``hard`` input.
+     - minor
+     - the replica copies the split varactor and its gate ratio, and ``cp`` gains ``hard``, when the tracking preset is built
+     - pending ``preset_tracking`` and ``review_F5``
+   * - F6
+     - A strike on the filtered bias node decays in 0.85 us in hardened mode and in 10 ns in fallback, so the hardened mode's peak phase error can be 3.5 to 6 times the fallback's.
+     - minor
+     - to be shown by the strike bench; a lower filter resistance with a larger capacitor reduces the step per strike
+     - pending ``review_F6`` (strike bench)
+   * - F7
+     - With the loop locked near zero error, ``fb`` lagging in one cycle and leading in the next gives two ``fb`` edges between reference edges, so the watchdog gates the pump during that cycle's correction.
+     - minor
+     - clear the watchdog's count from the PFD's reset instead of the reference edge, which needs the reset as a PFD output
+     - pending ``review_F7``
+   * - F8
+     - The gate divider passes 3.1% of a 20 MHz ripple, not 2.6%, and the hardened well divider was missing from the pushing budget.
+     - minor
+     - the well network's RC is 0.4 us (stated in the plan), and the pushing run steps the whole oscillator's supply, so every path is in the measured figure
+     - model bench ``dj_ripple_ps`` from the measured pushing
+   * - F9
+     - At 250 MHz/V with R 20% low, 15.9% of the step is left after 40 cycles against the plan's 15%.
+     - minor
+     - none needed: the locked row allows 20%, and the measured gains at the lock points lie above 300 MHz/V
+     - loop bench ``residual_pct`` at every corner
+
+The review also recomputed, and found sound, the 12.5 ps a microampere of leakage, the 48 mV drift after a lost
+reference, the bias filter corner (0.19 MHz), the temperature margin (0.194 V against 0.237 V), the window thresholds,
+the six-sevenths well bias, the search count (6.25 MHz a count over 11 bits) and its 1.92 us, the 4.2 us start-up,
+the relock after a mode change (about 0.33 us), the sampling of the stretched ``late``, and the random jitter and
+power budgets.
