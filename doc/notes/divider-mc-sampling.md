@@ -33,13 +33,13 @@ ends.
    NAND with a two-high pull-up instead of a NOR with a three-high PMOS stack. `p1` and `p2` feed the modulus
    flip-flop directly. The main converter has a 0.5 mA tail with 4 um pair and mirror, and a 4/2 and 12/6 um chain.
 
-`mc` now follows the prescaler's falling output edge by 217 ps (rising) and 225 ps (falling) at ss and 6.6 GHz,
-MC_TT at tt and MC_FF at ff. Margins, from schematic runs of the bench's decks:
+`mc` now follows the prescaler's falling output edge by 217 ps (rising) and 225 ps (falling) at ss and 6.6 GHz, by
+167 and 178 ps at tt and by 132 and 139 ps at ff (6.4 GHz). Margins, from schematic runs of the bench's decks:
 
 - Late side: at ss, 6.6 GHz and 0.35 V, N = 32 still counts with 60 ps of extra delay put into `mc` (an ideal delay
   line inside a copy of the prescaler), and fails with 80 ps.
 - Early side: at ff both N count exactly down to 4.5 GHz, where half an input cycle is 111 ps.
-- At ss the divide-by-3 stage, not `mc`, sets the top: see the note on the slow corner at full speed.
+- At ss and 7.2 GHz N = 32 loses a swallow; see the note on the swallow lost at ss and 7.2 GHz.
 
-Power at tt and 6.4 GHz, N = 32: prescaler 3.9 mW (budget 8 mW), counter 1.6 mW (budget 2.5 mW); the two converters
-are most of the counter's rise from POWER_OLD mW.
+Power at tt and 6.4 GHz, N = 32: prescaler 3.9 mW (budget 8 mW), counter 1.6 mW (budget 2.5 mW). The previous
+blocks drew 3.8 and 0.8 mW in the same deck, and the two converters are most of the counter's rise.

@@ -15,5 +15,5 @@ With the decode moved into a separate gate the timing held at 6.4 GHz, but the f
 
 None of these versions was kept. The registered `mc` that was kept later is clocked by its own light converter, so it
 adds no load to `ck`, and the divide-by-3 stage was rebuilt in complement form with a two-high first stage (see the
-note on the modulus control read by the second master latch). 7.2 GHz at ss still fails, in the divide-by-3 stage
-(see the note on the slow corner at full speed); it is required at tt and ff only.
+note on the modulus control read by the second master latch). At ss and 7.2 GHz N = 32 still counts 31 (see the
+note on the swallow lost at ss and 7.2 GHz), and 7.2 GHz is required at tt and ff only.

@@ -25,4 +25,4 @@ is the smallest swing the divider sees; the 0.5 V of the nominal cases is the os
 ## 7.2 GHz
 
 7.2 GHz is required at tt and ff only. The bench still runs it at ss and prints its errors, but they don't enter
-`count_errors` there (see the note on the slow corner at full speed).
+`count_errors` there (see the note on the swallow lost at ss and 7.2 GHz).
