@@ -250,10 +250,10 @@ Budgets
      - tail 4 mA, differential swing 1 V or more, start-up gm 2.5 x loss
    * - prescaler
      - 8 mW
-     - divides correctly up to 7.2 GHz
+     - divides correctly up to 7.2 GHz at tt and ff, and up to 6.6 GHz (the highest frequency the loop visits) at ss
    * - counter
      - 2.5 mW
-     - modulus control settles within one /2 cycle at 3.6 GHz
+     - ``mc`` reaches the prescaler 0.5 to 2.5 input cycles after its falling output edge, up to 6.6 GHz at every corner
    * - out_buffer
      - 5 mW
      - duty cycle 45 to 55% at 6.4 GHz
