@@ -526,25 +526,27 @@ def filter_deck(name, corner, mode, points, tank_v):
 
 
 def fit_filter(table):
-    """R, C1 and C2 from Y = jwC2 + jwC1 / (1 + jwRC1), fitted over 10 kHz to 100 MHz."""
+    """R, C1, C2 and the varactor node's Rv and Cv from Y = jwC2 + jwC1 / (1 + jwRC1) + jwCv / (1 + jwRvCv), fitted
+    over 10 kHz to 1 GHz."""
     frequency = table[:, 0]
     impedance = table[:, 1] + 1j * table[:, 2]
-    inside = (frequency >= 1e4) & (frequency <= 1e8)
+    inside = (frequency >= 1e4) & (frequency <= 1e9)
     omega = 2 * np.pi * frequency[inside]
     admittance = 1 / impedance[inside]
 
     def residual(logs):
-        r, c1, c2 = np.exp(logs)
-        model_y = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+        r, c1, c2, rv, cv = np.exp(logs)
+        model_y = (1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+                   + 1j * omega * cv / (1 + 1j * omega * rv * cv))
         ratio = model_y / admittance - 1
         return np.concatenate([ratio.real, ratio.imag])
 
-    result = least_squares(residual, np.log([7e3, 40e-12, 1.4e-12]))
-    r, c1, c2 = np.exp(result.x)
+    result = least_squares(residual, np.log([7e3, 40e-12, 0.3e-12, 820, 1e-12]))
+    r, c1, c2, rv, cv = np.exp(result.x)
     worst = float(np.max(np.abs(residual(result.x))))
     if worst > 0.05:
-        raise MeasurementError(f"the tuning port is not a series RC with a shunt C: {worst:.1%} misfit")
-    return float(r), float(c1), float(c2), worst
+        raise MeasurementError(f"the tuning port is not a series RC with two shunt branches: {worst:.1%} misfit")
+    return float(r), float(c1), float(c2), float(rv), float(cv), worst
 
 
 def preset_deck(name, corner, mode, tank_v):
@@ -674,10 +676,11 @@ def measure_loop(corner, folder, mode, modulus, kvco_hz_per_v, vtune=None):
     vtune = corner.vdd / 2 if vtune is None else vtune
     folder = Path(folder)
     volts, current, _, _ = measure_pump(corner, folder / "pump", vtune)
-    r, c1, c2, _ = measure_filter(corner, folder / "filter", mode, [vtune], TANK_MEAN)[0]
+    r, c1, c2, rv, cv, _ = measure_filter(corner, folder / "filter", mode, [vtune], TANK_MEAN)[0]
     _, delay, _ = measure_pfd(corner, folder / "pfd")
     return model.Loop(kvco_hz_per_v=kvco_hz_per_v, icp_a=float(np.interp(vtune, volts, current)), r_ohm=r,
-                      c1_f=c1, c2_f=c2, modulus=modulus, reference_hz=REFERENCE, delay_s=max(delay, 0.0))
+                      c1_f=c1, c2_f=c2, modulus=modulus, reference_hz=REFERENCE, delay_s=max(delay, 0.0), rv_ohm=rv,
+                      cv_f=cv)
 
 
 # ONE MODE
@@ -785,17 +788,17 @@ def margin_points(curve, vtune, vdd):
 
 def loop_at(result, modulus, vtune, pump, delay, gain=None):
     volts, current = pump
-    r, c1, c2 = filter_at(result.filters, vtune)
+    r, c1, c2, rv, cv = filter_at(result.filters, vtune)
     band = result.lock[modulus][0]
     kvco = result.curves[band].gain_at(vtune) if gain is None else gain
     return model.Loop(kvco_hz_per_v=kvco, icp_a=float(np.interp(vtune, volts, current)), r_ohm=r, c1_f=c1,
-                      c2_f=c2, modulus=modulus, reference_hz=REFERENCE, delay_s=delay)
+                      c2_f=c2, modulus=modulus, reference_hz=REFERENCE, delay_s=delay, rv_ohm=rv, cv_f=cv)
 
 
 def filter_at(filters, vtune):
     points = sorted(filters)
-    values = np.array([filters[point][:3] for point in points])
-    return tuple(float(np.interp(vtune, points, values[:, column])) for column in range(3))
+    values = np.array([filters[point][:5] for point in points])
+    return tuple(float(np.interp(vtune, points, values[:, column])) for column in range(5))
 
 
 def jitter(result, loop, pump_noise, duty, isf_rms, coil, pfd_slope, temperature):
@@ -866,7 +869,7 @@ def plant_parameters(corner, results, pump, bias_settle):
         span = slice(inside[0], inside[-1] + 1)
         gains[mode] = float(np.polyfit(curve.vtune[span], curve.frequency[span], 1)[0])
     hardened = results["hardened"]
-    r, c1, c2 = filter_at(hardened.filters, vdd / 2)
+    r, c1, c2, _, cv = filter_at(hardened.filters, vdd / 2)
     return {
         "vdd": vdd,
         "reference_hz": REFERENCE,
@@ -877,7 +880,7 @@ def plant_parameters(corner, results, pump, bias_settle):
         "icp_a": float(np.interp(vdd / 2, volts, current)),
         "r_ohm": r,
         "c1_f": c1,
-        "c2_f": c2,
+        "c2_f": c2 + cv,         # the plant takes the varactor node as part of C2
         "preset_v": {mode: result.preset_v for mode, result in results.items()},
         "preset_time_s": max(result.preset_time for result in results.values()),
         "bias_settle_s": bias_settle,
@@ -936,10 +939,12 @@ def main():
     figures["pfd_delay_ps"] = delay * 1e12
     for mode, result in results.items():
         tag = "" if mode == "hardened" else "fallback_"
-        r, c1, c2 = filter_at(result.filters, vdd / 2)
+        r, c1, c2, rv, cv = filter_at(result.filters, vdd / 2)
         figures[f"{tag}r_kohm"] = r / 1e3
         figures[f"{tag}c1_pf"] = c1 * 1e12
         figures[f"{tag}c2_pf"] = c2 * 1e12
+        figures[f"{tag}varactor_node_kohm"] = rv / 1e3
+        figures[f"{tag}varactor_node_pf"] = cv * 1e12
         figures[f"{tag}band_fit_residual_mhz"] = result.fit_residual / 1e6
         for modulus, (band, vtune, gain) in result.lock.items():
             figures[f"{tag}band_{modulus}"] = band

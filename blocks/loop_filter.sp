@@ -15,10 +15,9 @@ xc_main7 zero vss cap_cmim w=57.7u l=57.7u
 xc_main8 zero vss cap_cmim w=57.7u l=57.7u
 
 * RIPPLE CAPACITOR
-* Only 1.1 pF is placed here. The oscillator tuning port adds 0.2 to 0.4 pF,
-* which brings C2 to at most 1.4 pF with the varactor at its largest. With
-* cap_wcs the plate alone grows to 1.2 pF, so C2 can reach 1.6 pF at ss.
-xc_ripple vtune vss cap_cmim w=27.05u l=27.05u $ 1.1 pF
+* Most of C2 now sits at the varactors: their node adds about 1 pF behind 0.82 kohm, so only 0.2 pF is placed here.
+* With 1.1 pF here the margin fell to about 50 degrees at 430 MHz/V at ss (model, measured tuning port).
+xc_ripple vtune vss cap_cmim w=11.6u l=11.6u $ 0.2 pF
 
 * PRESET BYPASS
 * A switch across R while preset is high lets the preset charge C1 directly. Through R

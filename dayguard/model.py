@@ -20,6 +20,8 @@ class Loop:
     modulus: int
     reference_hz: float = 200e6
     delay_s: float = 0.0    # PFD, pump and divider delay beyond the hold
+    rv_ohm: float = 0.0     # varactor node's feed resistor
+    cv_f: float = 0.0       # varactor node's capacitance behind it
 
     @property
     def period(self):
@@ -35,6 +37,8 @@ class Loop:
             raise ValueError(f"pump current, filter and reference must be positive: {self}")
         if not np.isfinite(self.kvco_hz_per_v) or self.kvco_hz_per_v == 0:
             raise ValueError(f"K_vco of {self.kvco_hz_per_v} Hz/V")
+        if not (np.isfinite(self.rv_ohm) and np.isfinite(self.cv_f) and self.rv_ohm >= 0 and self.cv_f >= 0):
+            raise ValueError(f"varactor branch of {self.rv_ohm} ohm and {self.cv_f} F")
         if self.modulus < 1 or self.delay_s < 0:
             raise ValueError(f"modulus {self.modulus} or delay {self.delay_s} s")
 
@@ -42,9 +46,13 @@ class Loop:
 # LOOP GAIN
 
 def filter_impedance(loop):
-    """Z(s) of R in series with C1, in parallel with C2."""
-    r, c1, c2 = loop.r_ohm, loop.c1_f, loop.c2_f
-    return control.tf([r * c1, 1], [r * c1 * c2, c1 + c2, 0])
+    """Z(s) of R in series with C1, in parallel with C2 and with the varactor node's Rv in series with Cv."""
+    r, c1, c2, rv, cv = loop.r_ohm, loop.c1_f, loop.c2_f, loop.rv_ohm, loop.cv_f
+    zero = np.array([r * c1, 1.0])
+    branch = np.array([rv * cv, 1.0])
+    numerator = np.polymul(zero, branch)
+    admittance = np.polyadd(np.polyadd(c2 * numerator, c1 * branch), cv * zero)
+    return control.minreal(control.tf(numerator, np.polymul(admittance, [1.0, 0.0])), verbose=False)
 
 
 def open_loop(loop):
@@ -221,8 +229,9 @@ def oscillator_timing(loop, frequencies, frequency_psd):
 def resistor_to_vtune(loop, frequencies):
     """Share of the filter resistor's noise voltage that reaches vtune with the pump open."""
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    r, c1, c2 = loop.r_ohm, loop.c1_f, loop.c2_f
-    return c1 / (c1 + c2 + s * r * c1 * c2)
+    r, c1 = loop.r_ohm, loop.c1_f
+    shunt = s * loop.c2_f + s * loop.cv_f / (1 + s * loop.rv_ohm * loop.cv_f)
+    return s * c1 / (s * c1 + shunt * (1 + s * r * c1))
 
 
 def resistor_frequency_psd(loop, frequencies, temperature_c):
