@@ -135,8 +135,8 @@ Loop
      - 7.1 kohm (rppd), 40 pF, 1.4 pF
      - crossover 4 MHz at 300 MHz/V, 59 degrees or more with the sampling delay over 200 to 350 MHz/V
    * - C2
-     - 1.2 to 1.5 pF in total
-     - the filter's 1.1 pF plus the tuning port (the varactor node's 0.2 pF and the varactors behind 0.82 kohm), measured by the model bench
+     - 0.2 pF in the filter, about 0.1 pF of pump and wire, and the varactor node's 0.8 to 1 pF behind 0.82 kohm
+     - the model bench fits the measured tuning port with both branches. With the filter's first 1.1 pF the margin fell to about 50 degrees at 430 MHz/V at ss
    * - Step response
      - 15% of a phase step or less left
      - after 40 reference cycles

@@ -309,12 +309,12 @@ circuit was simulated for this review.
    * - F1
      - The filter was sized for 200 to 350 MHz/V, but K_vco reaches 420 MHz/V. At 420 MHz/V and N = 31 the margin is 58.9 degrees with nominal passives and 54.7 degrees with R 15% high.
      - serious
-     - @F1_FIX@
+     - the filter's ripple capacitor is cut from 1.1 pF to 0.2 pF, because the varactor node now carries most of C2; R and C1 are kept
      - model bench ``phase_margin_deg`` at every corner, over both modes, both N, the bands in use and the temperature drift, with R, C1 and C2 measured at the corner
    * - F2
      - A 200 MHz pole behind 0.82 kohm needs about 1 pF on ``vvar``, so C2 is nearer 2.1 pF than the stated 1.2 to 1.5 pF, and the margin at 420 MHz/V falls to 52.7 degrees.
      - serious
-     - @F2_FIX@
+     - the model bench fits the tuning port with the varactor node as its own series branch (0.97 pF behind 1.04 kohm at ss), and the model's filter carries that branch
      - model bench's AC fit of the tuning port (``c2`` in both modes) into ``phase_margin_deg``
    * - F3
      - The loop bench takes about 35 minutes a corner with the other corners running, over the 30 minutes after which the specification lets a ten-cycle transistor run and the settling run stand in.
