@@ -526,8 +526,9 @@ def filter_deck(name, corner, mode, points, tank_v):
 
 
 def fit_filter(table):
-    """R, C1, C2 and the varactor node's Rv and Cv from Y = jwC2 + jwC1 / (1 + jwRC1) + jwCv / (1 + jwRvCv), fitted
-    over 10 kHz to 1 GHz."""
+    """R, C1 and C2 of the filter and two shunt branches (R in series with C) from the tuning port's admittance,
+    fitted over 10 kHz to 1 GHz. One branch is the varactor node behind its feed resistor, the other gathers the
+    pump's and switches' parasitics."""
     frequency = table[:, 0]
     impedance = table[:, 1] + 1j * table[:, 2]
     inside = (frequency >= 1e4) & (frequency <= 1e9)
@@ -535,18 +536,22 @@ def fit_filter(table):
     admittance = 1 / impedance[inside]
 
     def residual(logs):
-        r, c1, c2, rv, cv = np.exp(logs)
+        r, c1, c2, r_a, c_a, r_b, c_b = np.exp(logs)
         model_y = (1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
-                   + 1j * omega * cv / (1 + 1j * omega * rv * cv))
+                   + 1j * omega * c_a / (1 + 1j * omega * r_a * c_a) + 1j * omega * c_b / (1 + 1j * omega * r_b * c_b))
         ratio = model_y / admittance - 1
         return np.concatenate([ratio.real, ratio.imag])
 
-    result = least_squares(residual, np.log([7e3, 40e-12, 0.3e-12, 820, 1e-12]))
-    r, c1, c2, rv, cv = np.exp(result.x)
-    worst = float(np.max(np.abs(residual(result.x))))
+    # The parasitic branch's start is not known, so a few are tried and the best fit kept.
+    fits = [least_squares(residual, np.log([7e3, 40e-12, 0.3e-12, 820, 1e-12, start_r, start_c]))
+            for start_r in (1e4, 1e5, 1e6) for start_c in (0.1e-12, 0.5e-12, 2e-12)]
+    best = min(fits, key=lambda fit: float(np.max(np.abs(fit.fun))))
+    r, c1, c2, r_a, c_a, r_b, c_b = np.exp(best.x)
+    worst = float(np.max(np.abs(best.fun)))
     if worst > 0.05:
-        raise MeasurementError(f"the tuning port is not a series RC with two shunt branches: {worst:.1%} misfit")
-    return float(r), float(c1), float(c2), float(rv), float(cv), worst
+        raise MeasurementError(f"the tuning port is not the filter with two shunt branches: {worst:.1%} misfit")
+    branches = tuple(sorted(((float(r_a), float(c_a)), (float(r_b), float(c_b))), key=lambda branch: branch[0]))
+    return float(r), float(c1), float(c2), branches, worst
 
 
 def preset_deck(name, corner, mode, tank_v):
@@ -676,11 +681,11 @@ def measure_loop(corner, folder, mode, modulus, kvco_hz_per_v, vtune=None):
     vtune = corner.vdd / 2 if vtune is None else vtune
     folder = Path(folder)
     volts, current, _, _ = measure_pump(corner, folder / "pump", vtune)
-    r, c1, c2, rv, cv, _ = measure_filter(corner, folder / "filter", mode, [vtune], TANK_MEAN)[0]
+    r, c1, c2, branches, _ = measure_filter(corner, folder / "filter", mode, [vtune], TANK_MEAN)[0]
     _, delay, _ = measure_pfd(corner, folder / "pfd")
     return model.Loop(kvco_hz_per_v=kvco_hz_per_v, icp_a=float(np.interp(vtune, volts, current)), r_ohm=r,
-                      c1_f=c1, c2_f=c2, modulus=modulus, reference_hz=REFERENCE, delay_s=max(delay, 0.0), rv_ohm=rv,
-                      cv_f=cv)
+                      c1_f=c1, c2_f=c2, modulus=modulus, reference_hz=REFERENCE, delay_s=max(delay, 0.0),
+                      branches=branches)
 
 
 # ONE MODE
@@ -788,17 +793,18 @@ def margin_points(curve, vtune, vdd):
 
 def loop_at(result, modulus, vtune, pump, delay, gain=None):
     volts, current = pump
-    r, c1, c2, rv, cv = filter_at(result.filters, vtune)
+    r, c1, c2, branches = filter_at(result.filters, vtune)
     band = result.lock[modulus][0]
     kvco = result.curves[band].gain_at(vtune) if gain is None else gain
     return model.Loop(kvco_hz_per_v=kvco, icp_a=float(np.interp(vtune, volts, current)), r_ohm=r, c1_f=c1,
-                      c2_f=c2, modulus=modulus, reference_hz=REFERENCE, delay_s=delay, rv_ohm=rv, cv_f=cv)
+                      c2_f=c2, modulus=modulus, reference_hz=REFERENCE, delay_s=delay, branches=branches)
 
 
 def filter_at(filters, vtune):
     points = sorted(filters)
-    values = np.array([filters[point][:5] for point in points])
-    return tuple(float(np.interp(vtune, points, values[:, column])) for column in range(5))
+    values = np.array([[*filters[point][:3], *np.ravel(filters[point][3])] for point in points])
+    r, c1, c2, *branch = (float(np.interp(vtune, points, values[:, column])) for column in range(values.shape[1]))
+    return r, c1, c2, tuple(zip(branch[0::2], branch[1::2]))
 
 
 def jitter(result, loop, pump_noise, duty, isf_rms, coil, pfd_slope, temperature):
@@ -869,7 +875,8 @@ def plant_parameters(corner, results, pump, bias_settle):
         span = slice(inside[0], inside[-1] + 1)
         gains[mode] = float(np.polyfit(curve.vtune[span], curve.frequency[span], 1)[0])
     hardened = results["hardened"]
-    r, c1, c2, _, cv = filter_at(hardened.filters, vdd / 2)
+    r, c1, c2, branches = filter_at(hardened.filters, vdd / 2)
+    cv = sum(capacitance for _, capacitance in branches)
     return {
         "vdd": vdd,
         "reference_hz": REFERENCE,
@@ -939,12 +946,15 @@ def main():
     figures["pfd_delay_ps"] = delay * 1e12
     for mode, result in results.items():
         tag = "" if mode == "hardened" else "fallback_"
-        r, c1, c2, rv, cv = filter_at(result.filters, vdd / 2)
+        r, c1, c2, branches = filter_at(result.filters, vdd / 2)
+        (rv, cv), (rp, cp) = branches
         figures[f"{tag}r_kohm"] = r / 1e3
         figures[f"{tag}c1_pf"] = c1 * 1e12
         figures[f"{tag}c2_pf"] = c2 * 1e12
         figures[f"{tag}varactor_node_kohm"] = rv / 1e3
         figures[f"{tag}varactor_node_pf"] = cv * 1e12
+        figures[f"{tag}parasitic_branch_kohm"] = rp / 1e3
+        figures[f"{tag}parasitic_branch_pf"] = cp * 1e12
         figures[f"{tag}band_fit_residual_mhz"] = result.fit_residual / 1e6
         for modulus, (band, vtune, gain) in result.lock.items():
             figures[f"{tag}band_{modulus}"] = band

@@ -20,8 +20,7 @@ class Loop:
     modulus: int
     reference_hz: float = 200e6
     delay_s: float = 0.0    # PFD, pump and divider delay beyond the hold
-    rv_ohm: float = 0.0     # varactor node's feed resistor
-    cv_f: float = 0.0       # varactor node's capacitance behind it
+    branches: tuple = ()    # (R, C) pairs in series from vtune to ground: the varactor node and the pump's parasitics
 
     @property
     def period(self):
@@ -37,8 +36,9 @@ class Loop:
             raise ValueError(f"pump current, filter and reference must be positive: {self}")
         if not np.isfinite(self.kvco_hz_per_v) or self.kvco_hz_per_v == 0:
             raise ValueError(f"K_vco of {self.kvco_hz_per_v} Hz/V")
-        if not (np.isfinite(self.rv_ohm) and np.isfinite(self.cv_f) and self.rv_ohm >= 0 and self.cv_f >= 0):
-            raise ValueError(f"varactor branch of {self.rv_ohm} ohm and {self.cv_f} F")
+        for resistance, capacitance in self.branches:
+            if not (np.isfinite(resistance) and np.isfinite(capacitance) and resistance >= 0 and capacitance > 0):
+                raise ValueError(f"shunt branch of {resistance} ohm and {capacitance} F")
         if self.modulus < 1 or self.delay_s < 0:
             raise ValueError(f"modulus {self.modulus} or delay {self.delay_s} s")
 
@@ -46,13 +46,20 @@ class Loop:
 # LOOP GAIN
 
 def filter_impedance(loop):
-    """Z(s) of R in series with C1, in parallel with C2 and with the varactor node's Rv in series with Cv."""
-    r, c1, c2, rv, cv = loop.r_ohm, loop.c1_f, loop.c2_f, loop.rv_ohm, loop.cv_f
-    zero = np.array([r * c1, 1.0])
-    branch = np.array([rv * cv, 1.0])
-    numerator = np.polymul(zero, branch)
-    admittance = np.polyadd(np.polyadd(c2 * numerator, c1 * branch), cv * zero)
-    return control.minreal(control.tf(numerator, np.polymul(admittance, [1.0, 0.0])), verbose=False)
+    """Z(s) of R in series with C1, in parallel with C2 and with each shunt branch (R in series with C)."""
+    terms = [(loop.r_ohm, loop.c1_f), *loop.branches]
+    poles = [np.array([resistance * capacitance, 1.0]) for resistance, capacitance in terms]
+    common = np.array([1.0])
+    for pole in poles:
+        common = np.polymul(common, pole)
+    admittance = loop.c2_f * common
+    for index, (_, capacitance) in enumerate(terms):
+        others = np.array([1.0])
+        for other, pole in enumerate(poles):
+            if other != index:
+                others = np.polymul(others, pole)
+        admittance = np.polyadd(admittance, capacitance * others)
+    return control.minreal(control.tf(common, np.polymul(admittance, [1.0, 0.0])), verbose=False)
 
 
 def open_loop(loop):
@@ -230,7 +237,8 @@ def resistor_to_vtune(loop, frequencies):
     """Share of the filter resistor's noise voltage that reaches vtune with the pump open."""
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
     r, c1 = loop.r_ohm, loop.c1_f
-    shunt = s * loop.c2_f + s * loop.cv_f / (1 + s * loop.rv_ohm * loop.cv_f)
+    shunt = s * loop.c2_f + sum(s * capacitance / (1 + s * resistance * capacitance)
+                                for resistance, capacitance in loop.branches)
     return s * c1 / (s * c1 + shunt * (1 + s * r * c1))
 
 

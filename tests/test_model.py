@@ -253,11 +253,13 @@ def test_filter_fit_recovers_its_parts():
     frequency = np.logspace(3, 9, 121)
     omega = 2 * np.pi * frequency
     admittance = (1j * omega * 0.3e-12 + 1j * omega * 40e-12 / (1 + 1j * omega * 7.1e3 * 40e-12)
-                  + 1j * omega * 1.0e-12 / (1 + 1j * omega * 820 * 1.0e-12))
+                  + 1j * omega * 1.0e-12 / (1 + 1j * omega * 820 * 1.0e-12)
+                  + 1j * omega * 0.3e-12 / (1 + 1j * omega * 12e3 * 0.3e-12))
     impedance = 1 / admittance
     table = np.column_stack([frequency, impedance.real, impedance.imag])
-    r, c1, c2, rv, cv, misfit = bench.fit_filter(table)
-    assert (r, c1, c2, rv, cv) == pytest.approx((7.1e3, 40e-12, 0.3e-12, 820, 1.0e-12), rel=1e-3)
+    r, c1, c2, branches, misfit = bench.fit_filter(table)
+    assert (r, c1, c2) == pytest.approx((7.1e3, 40e-12, 0.3e-12), rel=1e-3)
+    assert np.ravel(branches) == pytest.approx((820, 1.0e-12, 12e3, 0.3e-12), rel=1e-3)
     halved = np.column_stack([frequency, impedance.real, impedance.imag / 2])
     with pytest.raises(bench.MeasurementError):
         bench.fit_filter(halved)
@@ -266,10 +268,10 @@ def test_filter_fit_recovers_its_parts():
 def test_varactor_branch_costs_margin_and_reduces_to_plain_c2():
     base = dict(kvco_hz_per_v=-400e6, icp_a=400e-6, r_ohm=7.1e3, c1_f=40e-12, modulus=32, delay_s=0.3e-9)
     plain = model.phase_margin_deg(model.Loop(c2_f=1.3e-12, **base))
-    isolated = model.phase_margin_deg(model.Loop(c2_f=1.3e-12, rv_ohm=1e-3, cv_f=1e-18, **base))
+    isolated = model.phase_margin_deg(model.Loop(c2_f=1.3e-12, branches=((1e-3, 1e-18),), **base))
     assert isolated == pytest.approx(plain, abs=0.01)
     lumped = model.phase_margin_deg(model.Loop(c2_f=2.3e-12, **base))
-    behind = model.phase_margin_deg(model.Loop(c2_f=1.3e-12, rv_ohm=820, cv_f=1.0e-12, **base))
+    behind = model.phase_margin_deg(model.Loop(c2_f=1.3e-12, branches=((820, 1.0e-12),), **base))
     assert lumped < behind < plain
 
 
@@ -350,7 +352,7 @@ def test_plant_parameters_carry_exactly_the_plant_keys():
         result.curves = {7: curve}
         result.lock = {32: (7, 0.6, curve.gain_at(0.6))}
         result.table = np.linspace(6.9e9, 6.0e9, 16)
-        result.filters = {0.6: (7.1e3, 40e-12, 0.3e-12, 820.0, 1.0e-12, 0.0)}
+        result.filters = {0.6: (7.1e3, 40e-12, 0.3e-12, ((820.0, 1.0e-12), (12e3, 0.3e-12)), 0.0)}
         result.preset_v, result.preset_time = 0.6, 1.3e-6
         results[mode] = result
 
