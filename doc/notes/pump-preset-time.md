@@ -20,5 +20,7 @@ with a time constant of 0.28 us, and needs four of them to come within 10 mV.
   not see their capacitance.
 - The switch that connects the OTA output to vtune during the preset is four times wider, for the larger current.
 
-The same run now gives 0.19 us at tt, 0.31 us at ss and 0.12 us at ff (`preset_time_us`, time from `preset` rising
-until vtune and C1 both stay within 10 mV of the settled preset voltage).
+The pump bench now gives 0.19 us at tt (`signoff sim -j 1 --samples 20 signoff/pll.toml pump --corner tt`), and
+0.31 us at ss and 0.12 us at ff (`python3 benches/pump.py --workers 1` with each corner's model header). The figure is
+`preset_time_us`, the time from `preset` rising until vtune and C1 both stay within 10 mV of the settled preset
+voltage. At ss this is within the 0.364 us before the first band decision, with little margin.
