@@ -1,11 +1,11 @@
 # Some mismatch samples lose the pump at the top of the range
 
 This came from the mismatch samples of the pump bench at tt (`signoff sim -j 1 --samples 20 signoff/pll.toml pump
---corner tt`, schematic), which run the static error at vtune = vdd - 0.25 V in hardened mode. Of the first 14
-samples, 11 read between -1.3 and +46 ps (mean 13.9 ps, standard deviation 12.5 ps). In the other three (samples 2,
-6 and 9) the charge a cycle was still moving at the end of each segment, the pump gain seen by the filter fell from
-about 320 uA to 130 uA, and the straight-line fit gave +101, +122 and +68 ps. The bench reports those samples as not
-measured. The run was stopped after 14 samples.
+--corner tt`, schematic), which run the static error at vtune = vdd - 0.25 V in hardened mode. Of the first 16
+samples, 12 read between -1.3 and +46 ps (mean 16.4 ps, standard deviation 14.8 ps). In the other four (samples 2,
+6, 9 and 15) the charge a cycle was still moving at the end of each segment, the pump gain seen by the filter fell
+from about 320 uA to 130 uA or less, and the straight-line fit gave +101, +122, +68 and +1587 ps. The bench reports
+those samples as not measured. The run was stopped after 16 samples.
 
 ## Cause
 
