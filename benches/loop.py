@@ -456,11 +456,7 @@ def main():
         np.savetxt(corner.folder / "phase_error_ps.txt", np.column_stack([saved["step"], saved["twin"]]) * 1e12,
                    fmt="%.3f", header="feedback minus reference edge at the PFD, ps, one line a reference cycle: "
                                       "step run, step-free twin")
-    for name, value in result.values.items():
-        print(f"{name} = {value:.6g}")
-    if result.failures:
-        print("\n".join(f"not measured, {failure}" for failure in result.failures), file=sys.stderr)
-        sys.exit(1)
+    ngspice.finish(result.values, result.failures)
 
 
 if __name__ == "__main__":

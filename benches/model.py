@@ -1040,11 +1040,7 @@ def main():
     figures["model_cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["model_wall_s"] = time.time() - started
     print("# random jitter is an estimate from .noise and the impulse sensitivity function, through the model")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if failures:
-        print("\n".join(f"not measured, {failure}" for failure in failures), file=sys.stderr)
-        sys.exit(1)
+    ngspice.finish(figures, failures)
 
 
 if __name__ == "__main__":

@@ -488,11 +488,7 @@ def main():
             figures["ref_spur_dbc"] = max(spurs)
 
     figures["pump_wall_s"] = time.time() - started
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if failures:
-        print("\n".join(f"not measured, {failure}" for failure in failures), file=sys.stderr)
-        sys.exit(1)
+    ngspice.finish(figures, failures)
 
 
 if __name__ == "__main__":

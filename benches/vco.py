@@ -517,11 +517,7 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["vco_cpu_s"] = used.ru_utime + used.ru_stime
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if failures:
-        print("\n".join(f"not measured, {failure}" for failure in failures), file=sys.stderr)
-        sys.exit(1)
+    ngspice.finish(figures, failures)
 
 
 if __name__ == "__main__":

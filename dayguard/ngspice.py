@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 from dayguard.raw import read_raw
@@ -54,3 +55,12 @@ def run(folder, name, deck):
         raise SimulationError(f"{folder / name}.sp: exit {result.returncode}, {', '.join(found) or 'no error text'}"
                               f"{'' if raw.exists() else ', no waveform'}")
     return read_raw(raw)
+
+
+def finish(figures, failures):
+    """Print a bench's figures as name = value, and exit non-zero after them if anything was not measured."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if failures:
+        print("\n".join(f"not measured, {failure}" for failure in failures), file=sys.stderr)
+        sys.exit(1)
