@@ -2,10 +2,12 @@
 
 * SERIES BRANCH
 * rppd and cap_cmim both move by 10% and in the same direction at ss and ff,
-* so the zero lies between 460 kHz and 690 kHz (560 kHz at tt) and the
-* crossover follows R. Neither part is trimmed.
-xr_zero vtune zero vss rppd w=2u l=54.7u b=0 $ 7.1 kohm at 260 ohm/sq, 2 um wide so the heads add little
-xc_main1 zero vss cap_cmim w=57.7u l=57.7u $ C1 = 40 pF as eight 5 pF plates
+* so the zero lies between 400 kHz and 600 kHz (480 kHz at tt) and the
+* crossover follows R. Neither part is trimmed. R and C1 were 7.1 kohm and
+* 40 pF until the varactor node's 1 pF behind 0.82 kohm joined C2; the lower
+* R and larger C1 hold 55 degrees at 470 MHz/V at ss with it.
+xr_zero vtune zero vss rppd w=2u l=42.3u b=0 $ 5.5 kohm at 260 ohm/sq, 2 um wide so the heads add little
+xc_main1 zero vss cap_cmim w=57.7u l=57.7u $ C1 = 60 pF as twelve 5 pF plates
 xc_main2 zero vss cap_cmim w=57.7u l=57.7u
 xc_main3 zero vss cap_cmim w=57.7u l=57.7u
 xc_main4 zero vss cap_cmim w=57.7u l=57.7u
@@ -13,11 +15,16 @@ xc_main5 zero vss cap_cmim w=57.7u l=57.7u
 xc_main6 zero vss cap_cmim w=57.7u l=57.7u
 xc_main7 zero vss cap_cmim w=57.7u l=57.7u
 xc_main8 zero vss cap_cmim w=57.7u l=57.7u
+xc_main9 zero vss cap_cmim w=57.7u l=57.7u
+xc_main10 zero vss cap_cmim w=57.7u l=57.7u
+xc_main11 zero vss cap_cmim w=57.7u l=57.7u
+xc_main12 zero vss cap_cmim w=57.7u l=57.7u
 
 * RIPPLE CAPACITOR
-* Most of C2 now sits at the varactors: their node adds about 1 pF behind 0.82 kohm, so only 0.2 pF is placed here.
-* With 1.1 pF here the margin fell to about 50 degrees at 430 MHz/V at ss (model, measured tuning port).
-xc_ripple vtune vss cap_cmim w=11.6u l=11.6u $ 0.2 pF
+* The varactor node adds about 1 pF behind 0.82 kohm. Cutting this plate to 0.2 pF
+* instead of moving R and C1 halved the pump's gain at the top of its range, because
+* vtune then moved too far within each pulse.
+xc_ripple vtune vss cap_cmim w=27.05u l=27.05u $ 1.1 pF
 
 * PRESET BYPASS
 * A switch across R while preset is high lets the preset charge C1 directly. Through R

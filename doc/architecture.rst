@@ -131,12 +131,12 @@ Loop
    * - I_cp
      - 400 uA
      - 
-   * - R, C1, C2
-     - 7.1 kohm (rppd), 40 pF, 1.4 pF
-     - crossover 4 MHz at 300 MHz/V, 59 degrees or more with the sampling delay over 200 to 350 MHz/V
+   * - R, C1
+     - 5.5 kohm (rppd), 60 pF (twelve 5 pF cap_cmim)
+     - crossover 4 to 5 MHz at 300 to 470 MHz/V. With 7.1 kohm and 40 pF the varactor node's branch left about 48 degrees at 470 MHz/V at ss, and cutting the filter's own C2 instead halved the pump's gain at the top of its range
    * - C2
-     - 0.2 pF in the filter, about 0.1 pF of pump and wire, and the varactor node's 0.8 to 1 pF behind 0.82 kohm
-     - the model bench fits the measured tuning port with both branches. With the filter's first 1.1 pF the margin fell to about 50 degrees at 430 MHz/V at ss
+     - 1.1 pF in the filter, about 0.1 pF of pump and wire, the varactor node's 0.8 to 1 pF behind 0.82 kohm, and 0.3 pF of switch parasitics behind about 11 kohm
+     - the model bench fits the measured tuning port with both branches
    * - Step response
      - 15% of a phase step or less left
      - after 40 reference cycles
@@ -187,7 +187,7 @@ once whatever its phase.
 Reference watchdog. The controller's clock is derived from the reference, so the watchdog runs in the ``fb`` domain.
 A two-bit counter counts ``fb`` edges and is cleared asynchronously by every reference edge. The second ``fb`` edge with
 no reference edge between gates the pump off until the next reference edge. This bounds the drift of vtune after a
-lost reference to one period of pump current (48 mV on 41.4 pF). The third such edge trips the watchdog, because the
+lost reference to one period of pump current (about 32 mV on 61 pF). The third such edge trips the watchdog, because the
 feedback can never run at twice the reference while the reference is present. A trip keeps the pump off, clears
 ``locked`` asynchronously and sets ``ref_lost``. During acquisition ``fb`` may run 10% fast, so two ``fb`` edges
 between reference edges happen about once in ten cycles. They gate the pump for less than a cycle and never trip.

@@ -309,7 +309,7 @@ circuit was simulated for this review.
    * - F1
      - The filter was sized for 200 to 350 MHz/V, but K_vco reaches 420 MHz/V. At 420 MHz/V and N = 31 the margin is 58.9 degrees with nominal passives and 54.7 degrees with R 15% high.
      - serious
-     - the filter's ripple capacitor is cut from 1.1 pF to 0.2 pF, because the varactor node now carries most of C2; R and C1 are kept
+     - R falls from 7.1 to 5.5 kohm and C1 rises from 40 to 60 pF, with the filter's 1.1 pF kept; cutting that capacitor to 0.2 pF instead met the margin but halved the pump's gain at the top of its range (pump bench, tt, schematic)
      - model bench ``phase_margin_deg`` at every corner, over both modes, both N, the bands in use and the temperature drift, with R, C1 and C2 measured at the corner
    * - F2
      - A 200 MHz pole behind 0.82 kohm needs about 1 pF on ``vvar``, so C2 is nearer 2.1 pF than the stated 1.2 to 1.5 pF, and the margin at 420 MHz/V falls to 52.7 degrees.

@@ -4,7 +4,7 @@
 
 module pll_ctrl #(
     parameter int BIAS_NS = 500,          // bias and oscillator start, filter bypassed; 0.49 us measured at ss
-    parameter int PRESET_NS = 400,        // vtune preset; 0.31 us measured at ss
+    parameter int PRESET_NS = 500,        // vtune preset into the 60 pF filter
     parameter int SETTLE_NS = 64,         // band settling before each search window
     parameter int LOCK_TIMEOUT_NS = 2000  // closed loop to locked
 ) (

@@ -31,7 +31,7 @@ domains, because the controller's clock stops with the reference.
 | locked | out | 1 | lock, cleared at once by a watchdog trip |
 | ref_lost | out | 1 | reference lost, set at once by a watchdog trip |
 
-Parameters `BIAS_NS` (500), `PRESET_NS` (400), `SETTLE_NS` (64) and `LOCK_TIMEOUT_NS` (2000) set the sequence times. The first two cover the slow corner's measured bias settling (0.49 us, model bench) and preset (0.31 us, pump bench).
+Parameters `BIAS_NS` (500), `PRESET_NS` (500), `SETTLE_NS` (64) and `LOCK_TIMEOUT_NS` (2000) set the sequence times. The first covers the slow corner's measured bias settling (0.49 us, model bench). The second was 0.31 us at ss with 40 pF of C1 (pump bench) and is scaled for the 60 pF filter.
 The bench passes the plant's `bias_settle_s` and `preset_time_s` in their place.
 
 ## Register bus
