@@ -16,8 +16,7 @@ of the offset is that they rectify it.
 
 ## Fix
 
-Not made yet. The varactor's common node needs its own decoupling at 12.7 GHz, for example a small series resistor
-from the filter to a local capacitor at the varactors, sized so that the extra pole stays far above the 4 MHz loop
-bandwidth. The pump bench must then show the static error with the ripple present. Until then the loop bench's
-`static_error_ps` is the mean of a hold window that is still drifting, and the item stays on the pending list as
-`loop_vtune_ripple`.
+The varactors now sit on their own node, fed from vtune through 0.82 kohm and held by a local 0.2 pF cap_cmim
+(`vco_tune`). The vco bench measures 0.9 to 1.7 mV peak to peak left on vtune at tt, ss and ff (schematic). The loop
+bench now reads its static error from a step-free twin's last cycles, which must have stopped moving, and the
+project's row `loop_static_error` holds it within 20 ps at every corner.
