@@ -546,12 +546,15 @@ def fit_filter(table):
     fits = [least_squares(residual, np.log([7e3, 40e-12, 0.3e-12, 820, 1e-12, start_r, start_c]))
             for start_r in (1e4, 1e5, 1e6) for start_c in (0.1e-12, 0.5e-12, 2e-12)]
     best = min(fits, key=lambda fit: float(np.max(np.abs(fit.fun))))
-    r, c1, c2, r_a, c_a, r_b, c_b = np.exp(best.x)
+    r, c1, c2, r_a, c_a, r_b, c_b = (float(value) for value in np.exp(best.x))
     worst = float(np.max(np.abs(best.fun)))
     if worst > 0.05:
         raise MeasurementError(f"the tuning port is not the filter with two shunt branches: {worst:.1%} misfit")
-    branches = tuple(sorted(((float(r_a), float(c_a)), (float(r_b), float(c_b))), key=lambda branch: branch[0]))
-    return float(r), float(c1), float(c2), branches, worst
+
+    # The three series branches are alike to the fit, so the filter's is taken as the one with the largest C.
+    series = sorted(((r, c1), (r_a, c_a), (r_b, c_b)), key=lambda branch: branch[1], reverse=True)
+    (r, c1), others = series[0], tuple(sorted(series[1:], key=lambda branch: branch[0]))
+    return r, c1, c2, others, worst
 
 
 def preset_deck(name, corner, mode, tank_v):
