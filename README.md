@@ -4,40 +4,76 @@ dayguard is a 6.2/6.4 GHz integer-N LC transmit PLL for the serializer of a radi
 SG13G2. It runs from 1.2 V (1.14 to 1.26 V) over -40 to 125 C with a 200 MHz reference and N = 31 or 32. The
 oscillator's bias mirror is hardened. Its reference node is filtered by an rhigh and cap_cmim RC, and the varactor
 wells return through their own decoupling network. A register bit bypasses both through sg13_lv switches, which gives
-a plain fallback mode.
+a plain fallback mode. A SystemVerilog controller, `pll_ctrl`, starts the loop, searches the band, detects lock and
+watches the reference.
 
 ```
- ref_in --> PFD --up/dn--> CP+OTA --> vtune --+--> vco_tune (bank, varactor, well network)
-  200 MHz    ^                ^       |       |        |
-             | fb             |       +-- loop_filter  coil --- vco_core <--- vco_bias (filtered mirror)
-             |                |                        | outp/outn
+ ref_in --> PFD --up/dn--> CP+OTA --> vtune --+--> vco_tune (bank, split varactor, well network)
+  200 MHz    ^    | late      ^       |       |        |
+             | fb v           |       +-- loop_filter  coil --- vco_core <--- vco_bias (filtered mirror)
+             |   pll_ctrl     |       +-- vtune_window     | outp/outn
           counter <--- prescaler <---------------------+
           (P = 15, S)    (/2, /3)                      +---> out_buffer ---> clk_out, clk_out_b
 ```
 
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| ref | in | vddd | 200 MHz reference |
+| clk_out, clk_out_b | out | vdda | 6.2 or 6.4 GHz CMOS clock, 50 fF each |
+| iref_vco, iref_cp | in | vdda | 50 uA reference currents into the bias and the pump |
+| rst_n | in | vddd | controller reset, active low |
+| reg_addr[1:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | in/out | vddd | register bus (CTRL, BAND, STATUS) |
+| locked, ref_lost | out | vddd | lock and lost reference, also in STATUS |
+| vdda, vddd, vss | supply | | 1.2 V analog and digital supplies |
+
 ## Results
 
-Every figure below comes from transistor runs of the schematic (no layout is drawn yet) in ngspice with the IHP
-SG13G2 models. The closed loop runs every block as transistors and kit passives. It presets the band and vtune from
-an open-loop search, holds lock for 8 reference cycles, steps the reference by 250 ps and runs 40 more cycles.
+Corners: tt is 1.2 V at 27 C, ss is 1.14 V at 125 C with slow passives, ff is 1.26 V at -40 C with fast passives.
+Every circuit figure comes from the schematic (no layout is drawn yet) in ngspice 45 with the IHP SG13G2 0.3.0 models,
+run with `signoff sim signoff/pll.toml BENCH --corner CORNER`. Model figures come from the z-domain model with its
+parameters measured by the model bench at the same corner, and logic figures from `pll_ctrl` in Icarus around the
+cycle-level plant.
 
-| Figure | Limit | tt | ff | ss | Run |
+| Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Step left after 40 cycles, hardened | 20% at most | 0.88% | 2.2% | not locked | loop |
-| Divider periods not counting N = 32 | 0 | 0 of 53 | 0 of 53 | 54 of 54 | loop |
-| Output duty cycle into 50 fF | 40 to 60% | 51.3% | 50.3% | 61.3% | loop |
-| Power in lock, hardened / fallback | 36 mW at most (tt) | 15.0 / 14.8 mW | 18.4 / 18.1 mW | 11.7 / 11.6 mW | loop |
-| K_vco at the lock point, hardened / fallback | | -399 / -329 MHz/V | -433 / -364 MHz/V | -401 / -321 MHz/V | loop |
-| Mean error over the hold window before the step | | -26.6 ps | -13.0 ps | | loop |
-| Frequency 20 ns after a 10 mV vtune step, share of static gain | 95% at least (plan) | 98.8% | | | vco |
-| Start-up drift from a discharged well, from 0.3 us on | 3 MHz at most (plan) | 0.13 MHz | | | vco |
+| Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 95 / 81 MHz | 86 / 82 MHz | 79 / 89 MHz | vco, schematic |
+| Least overlap of adjacent bands | 20% of a step at least | 251% | 192% | 310% | vco, schematic |
+| Phase margin, worst mode, N and band | 55 deg at least | 63.1 deg | 57.2 deg | 65.1 deg | model |
+| Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.72 / 0.69 ps | 0.77 / 0.71 ps | 0.58 / 0.59 ps | model |
+| Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 1.98 ps | 1.98 ps | 2.02 ps | model |
+| Lock from reset / relock after a mode change | 8 / 2 us at most | 3.30 / 0.35 us | 3.34 / 0.35 us | 3.19 / 0.35 us | model and pll_ctrl |
+| Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | 17.0 ps | -7.8 ps | 23.3 ps | pump, schematic |
+| Reference spur | -42 dBc at most (ss) | -54.7 dBc | -54.0 dBc | -57.1 dBc | pump, schematic gain |
+| Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
+| Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 20 / 0 | | | logic, RTL |
 
-The runs are `signoff sim signoff/pll.toml loop --corner CORNER` and `signoff sim signoff/pll.toml vco --corner tt`.
-At ss the counter counts 31 cycles for N = 32, so the loop can't lock there yet. The hold-window error is not yet a
-static error, because the transistor loop is still drifting after the pump is enabled (see
-`doc/notes/loop-vtune-ripple.md`). The model, the pump bench, the band sweep, the logic and the layout are not built
-yet, so jitter, phase margin, lock time, spur and static error are not reported. Rows not yet met, and parts not yet
-built, are listed with their reasons in `signoff/pending`, which CI prints.
+The closed loop on transistors, run before the last filter change (R 7.1 kohm and C1 40 pF), gave these figures
+(`signoff sim signoff/pll.toml loop --corner CORNER`, schematic):
+
+| Figure | Limit | tt | ss | Source |
+|---|---|---|---|---|
+| Step left after 40 cycles, against the twin | 20% at most | 6.97% | 4.68% | loop, schematic |
+| Divider periods not counting N = 32 | 0 | 0 of 104 | 0 of 104 | loop, schematic |
+| Model against transistors on the same step | 20% of the step at most | 3.1% | 4.3% | loop |
+| Static error of the twin | 20 ps at most (project) | -42 ps | -48 ps | loop, schematic |
+| Output duty cycle into 50 fF | 40 to 60% | 51.3% | 52.8% | loop, schematic |
+| Power in lock, hardened / fallback | 36 mW at most (tt) | 15.0 / 14.8 mW | 12.5 / 12.3 mW | loop, schematic |
+| Settling run, cycles to 2% of the step | | 97 | 88 | loop, behavioural oscillator |
+
+The tt run above still had the first oscillator, whose varactors sat on vtune, and the ss run had the repaired divider
+with the first oscillator and pump, so their static errors show the varactor ripple that the varactor node has since
+removed. The sign-off run of the present design gives every row at every corner, and rows that it does not meet are in
+`signoff/pending`.
+
+The closed loop (`loop`) runs every block as transistors and kit passives. It searches the band and vtune open loop,
+measures after the start-up dip on vtune has relaxed, closes the loop, runs 8 reference cycles, steps the reference by
+250 ps and runs 40 more cycles. A step-free twin with the same edges runs beside it, and every loop figure is read as
+the step run minus the twin. The twin's last eight cycles give the static error, and the bench fails if they still
+move by more than 0.2 ps a cycle. The settling run puts the transistor PFD, pump and filter around a behavioural
+oscillator of the gain that the open-loop runs measured, with its own twin, for 160 cycles. The model's step response
+uses the same corner's pump and filter around the same gain.
 
 ![Phase error of the closed loop at tt through the 250 ps reference step](doc/plots/loop_step_tt.png)
 
@@ -52,26 +88,30 @@ The tests, the sign-off run of every configuration in `signoff/` and the pending
     make check
 
 `make check` assembles the netlist from `blocks/` and elaborates the whole PLL, runs the unit tests, runs
-`signoff run` on each configuration, and prints `signoff/pending`. `make dev-loop` closes the loop with the PFD,
-pump and filter on transistors around a behavioural oscillator and divider, which takes about 90 s.
+`signoff run` on each configuration, and prints `signoff/pending`, also when the sign-off fails. @CITIME@
+
+`make dev-loop` runs the step and its twin with the PFD, pump and filter on transistors around a behavioural
+oscillator and divider. `make crossings` runs the divider, vco and pump benches at the crossings of the
+specification's ranges (slow and cold, fast and hot at 1.14 V, and passives against transistors) outside CI.
 `make temperature-drift` finds the vtune that gives 6.4 GHz in one band at -40 and 125 C, and `make plot-loop` redraws
-the phase-error plot from the last `make loop`. The closed loop takes about 20 minutes a corner, and a whole
-`signoff run` runs the three corners in parallel.
+the phase-error plot from the last `make loop`.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib, and
-`signoff`, the sign-off tool of this design flow, on the path. `.ci/run` installs the Python and Debian packages and checks that
-the others are there. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and Verilator, Python 3 with
+numpy, scipy, control, cocotb, pytest and matplotlib, and `signoff`, the sign-off tool of this design flow, on the
+path. `.ci/run` installs the Python and Debian packages and checks that the others are there. The last line of
+`signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a leaf block, and the include files `vco.inc`, `divider.inc`, `pll.inc` |
-| `benches/` | command benches `loop` and `vco`, the netlist check, the temperature-drift run and the plot script |
-| `dayguard/` | measurement code (zero crossings, phase error, counts, duty, power), the raw-file reader, deck helpers |
+| `rtl/` | `pll_ctrl` in SystemVerilog |
+| `benches/` | command benches `loop`, `vco`, `pump`, `divider`, `model` and `logic`, the netlist check, the crossings, temperature-drift and plot scripts |
+| `dayguard/` | measurement code (zero crossings, phase error, counts, duty, power), the loop model, the controller's plant, the raw-file reader, deck helpers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | architecture, design review, notes on design failures, plots |
-| `tests/` | unit tests, and test inputs in `tests/cases/` |
+| `doc/` | architecture, design review, crossings, notes on design failures, plots |
+| `tests/` | unit tests, the controller's cocotb cases, planted faults in `tests/faults/`, and test inputs in `tests/cases/` |
