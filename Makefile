@@ -16,8 +16,12 @@ build/pll.spice: $(LEAVES:%=blocks/%.sp) $(LEVELS:%=blocks/%.inc) benches/netlis
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every bench command starts at once, and dayguard's own pool gives their ngspice runs the machine's cores, the
+# loop bench's first.
+SIGNOFF_JOBS := 48
+
 signoff:
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@set -e; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import model as model_bench  # noqa: E402
+import vco as vco_bench  # noqa: E402
 from dayguard import deck, model, ngspice, waveform  # noqa: E402
 from dayguard.corner import Corner  # noqa: E402
 
@@ -30,15 +31,23 @@ WARM_STOP = 400e-9          # five time constants of the varactor gate-bias node
 WARM_STEP = 5e-12
 WARM_WINDOW = 20e-9
 RELEASE = 1e-9
-SEARCH_STOP = 14e-9         # band decisions only need a few MHz
 SEARCH_FROM = 6e-9          # oscillator amplitude and divider settled
 PRESET_STOP = 30e-9
 PRESET_FROM = 20e-9         # the start kick's dip on vtune relaxes through R into C2 in about 10 ns
 CLOSE_AFTER = 25e-9         # the pump is enabled at the first feedback edge after this
 PRESET_TOLERANCE = 1e6
+PRESET_RUNS = 3             # whole-loop open runs, the first and at most two corrections
 GAIN_GUESS = -350e6         # first secant step of the vtune search
-GAIN_PROBE = 0.03           # V, second point when the first run already lands
+GAIN_PROBE = 0.03           # V, each side of the found vtune
 BAND_CODES = 16
+FALLBACK_CORNERS = ("tt",)  # the fallback run serves the power row, which is stated at the typical corner
+
+# Oscillator-only search runs, started from the warm run's state with a differential kick as in the vco bench. They
+# take the whole loop's step, so that both read the same trapezoidal frequency error (about 8 MHz at 3 ps).
+POINT_STOP = 2.0e-9
+POINT_SETTLE = 1.3e-9
+POINT_TOLERANCE = 0.3e6
+POINT_RUNS = 6
 NOMINAL = np.arange(1, int(PRESET_STOP / PERIOD) + 1) * PERIOD      # reference edges of every open-loop run
 SAVED = "v(ref) v(fb) v(outp) v(outn) v(vtune) v(clk_out) i(vsupa) i(vsupd)"
 
@@ -141,14 +150,24 @@ def supply_power(vectors, vdd, start, stop):
 # OPEN-LOOP PRESET
 
 class Preset:
+    """Band and vtune for the open loop's target frequency.
+
+    The band and vtune are searched on the oscillator with its loads alone, from the warm state, because a whole-loop
+    run costs about twenty times as much a nanosecond. The whole loop then runs open at the found point, and its
+    frequency corrects vtune through the oscillator gain at most twice.
+    """
+
     def __init__(self, corner, mode, modulus, folder, behaviour=None):
         self.corner, self.mode, self.modulus, self.behaviour = corner, mode, modulus, behaviour
         self.folder = ngspice.prepare(folder)
         self.target = modulus * REFERENCE
         self.runs = 0
+        self.points = 0
         self.ics = ()
+        self.point_ics = ()
 
     def measure(self, band, vtune, stop=PRESET_STOP, start=PRESET_FROM):
+        """Whole-loop open run, pump off, and its oscillator frequency."""
         if self.behaviour is not None:
             start = SEARCH_FROM
         name = f"open_{self.mode}_{band}_{self.runs}"
@@ -158,21 +177,42 @@ class Preset:
         vectors["fb_edges"] = rising(vectors, "fb", self.corner.vdd)
         return open_frequency(vectors, self.modulus, start, self.behaviour is not None), vectors
 
+    def point(self, band, vtune):
+        """Oscillator-only run from the warm state and its frequency after the kick has settled."""
+        name = f"point_{self.mode}_{self.points}"
+        self.points += 1
+        vectors = ngspice.run(self.folder, name, deck.oscillator(name, self.corner, self.mode, band, [(0, vtune)],
+                                                                 POINT_STOP, MAX_STEP, ics=self.point_ics,
+                                                                 kick=vco_bench.KICK))
+        return vco_bench.frequency_after(vectors, POINT_SETTLE)
+
+    def start_state(self):
+        """Short warm run at the vco bench's warm band, for the band decisions."""
+        name = f"start_{self.mode}"
+        vdd = self.corner.vdd
+        saved = " ".join(f"v({node})" for node in (*vco_bench.WARM_NODES, *vco_bench.GATE_BIAS,
+                                                   *set(vco_bench.GATE_BIAS.values()), "outp", "outn"))
+        vectors = ngspice.run(self.folder, name, deck.oscillator(name, self.corner, self.mode, vco_bench.WARM_BAND,
+                                                                 [(0, vdd / 2)], vco_bench.WARM_STOP,
+                                                                 vco_bench.WARM_STEP, saved=saved))
+        self.point_ics = vco_bench.warm_ics(vectors)
+
     def band(self):
         """Successive approximation over the code at mid-supply, then the nearer of the last two codes."""
         if self.behaviour is not None:
             return 0, {}
+        self.start_state()
         middle = self.corner.vdd / 2
         seen = {}
         code = 0
         for bit in reversed(range(4)):
             trial = code | (1 << bit)
-            seen[trial] = self.measure(trial, middle, SEARCH_STOP, SEARCH_FROM)[0]
+            seen[trial] = self.point(trial, middle)
             if seen[trial] > self.target:
                 code = trial
         for candidate in (code, code + 1):
             if candidate < BAND_CODES and candidate not in seen:
-                seen[candidate] = self.measure(candidate, middle, SEARCH_STOP, SEARCH_FROM)[0]
+                seen[candidate] = self.point(candidate, middle)
         choices = [c for c in (code, code + 1) if c in seen]
         return min(choices, key=lambda c: abs(seen[c] - self.target)), seen
 
@@ -187,41 +227,59 @@ class Preset:
         if self.behaviour is not None:
             return
         # In fallback the well is tied to vtune through a closed switch, so it takes no value of its own.
-        nodes = [node for node in deck.SLOW_NODES if self.mode == "hardened" or not node.endswith(".well")]
+        slow = [node for node in deck.SLOW_NODES if self.mode == "hardened" or not node.endswith(".well")]
+        coupled = (*vco_bench.WARM_NODES, *vco_bench.GATE_BIAS)
         name = f"warm_{self.mode}_{band}"
-        saved = " ".join(f"v(xvco.{node})" for node in nodes)
+        saved = " ".join([*(f"v(xvco.{node})" for node in slow), *(f"v({node})" for node in coupled),
+                          "v(outp)", "v(outn)"])
         vectors = ngspice.run(self.folder, name, deck.oscillator(name, self.corner, self.mode, band,
                                                                  [(0, self.corner.vdd / 2)], WARM_STOP, WARM_STEP,
                                                                  saved))
         t = vectors["time"]
         inside = t >= WARM_STOP - WARM_WINDOW
-        self.ics = tuple((node, float(np.mean(vectors[f"v(xvco.{node})"][inside]))) for node in nodes)
+        mean = {name: float(np.mean(vector[inside])) for name, vector in vectors.items() if name != "time"}
+        self.ics = tuple((node, mean[f"v(xvco.{node})"]) for node in slow)
+        tank = (mean["v(outp)"] + mean["v(outn)"]) / 2
+        # The gate-bias node is preset here as well, so the varactor gates start from their own means.
+        self.point_ics = (*((f"xvco.{node}", value) for node, value in self.ics),
+                          *((node, mean[f"v({node})"]) for node in coupled), ("outp", tank), ("outn", tank))
 
     def vtune(self, band):
-        """Secant search of vtune for the target frequency within the band, and the gain at the last two points."""
+        """Secant search of vtune on the oscillator alone, the gain across the found point, and the whole loop set
+        on the target by that gain."""
         vdd = self.corner.vdd
         low, high = 0.15, vdd - 0.15
+        if self.behaviour is not None:
+            frequency, vectors = self.measure(band, self.behaviour.vcentre)
+            return (self.behaviour.vcentre, frequency, vectors), self.behaviour.kvco
+
         points = []
-        vtune = vdd / 2 if self.behaviour is None else self.behaviour.vcentre
-        for _ in range(6):
-            frequency, vectors = self.measure(band, vtune)
-            points.append((vtune, frequency, vectors))
-            if abs(frequency - self.target) < PRESET_TOLERANCE:
+        vtune = vdd / 2
+        for _ in range(POINT_RUNS):
+            frequency = self.point(band, vtune)
+            points.append((vtune, frequency))
+            if abs(frequency - self.target) < POINT_TOLERANCE:
                 break
             if len(points) == 1:
                 vtune = float(np.clip(vtune + (self.target - frequency) / GAIN_GUESS, low, high))
                 continue
-            (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
+            (v0, f0), (v1, f1) = points[-2], points[-1]
             if f1 == f0:
                 break
             vtune = float(np.clip(v1 + (self.target - f1) * (v1 - v0) / (f1 - f0), low, high))
-        best = min(points, key=lambda point: abs(point[1] - self.target))
-        if len(points) == 1:
-            probe = best[0] - GAIN_PROBE
-            points.append((probe, self.measure(band, probe)[0], None))
-        (va, fa, _), (vb, fb, _) = sorted(points, key=lambda point: abs(point[1] - self.target))[:2]
-        gain = (fb - fa) / (vb - va) if vb != va else float("nan")
-        return best, gain
+        vtune = min(points, key=lambda point: abs(point[1] - self.target))[0]
+        gain = (self.point(band, vtune + GAIN_PROBE) - self.point(band, vtune - GAIN_PROBE)) / (2 * GAIN_PROBE)
+        if not np.isfinite(gain) or gain == 0:
+            raise waveform.WaveformError(f"no oscillator gain at {vtune:.3f} V in band {band}")
+
+        runs = []
+        for _ in range(PRESET_RUNS):
+            frequency, vectors = self.measure(band, vtune)
+            runs.append((vtune, frequency, vectors))
+            if abs(frequency - self.target) < PRESET_TOLERANCE:
+                break
+            vtune = float(np.clip(vtune + (self.target - frequency) / gain, low, high))
+        return min(runs, key=lambda run: abs(run[1] - self.target)), gain
 
 
 # CLOSED LOOP
@@ -280,7 +338,7 @@ def preset(corner, mode, modulus, behaviour=None):
     search.warm(band)
     (vtune, frequency, open_vectors), gain = search.vtune(band)
     return dict(folder=folder, band=band, table=table, vtune=vtune, offset=frequency - search.target, gain=gain,
-                runs=search.runs, open_vectors=open_vectors, ics=search.ics)
+                runs=search.runs, points=search.points, open_vectors=open_vectors, ics=search.ics)
 
 
 def closed(corner, mode, modulus, found, cycles_after, step, behaviour=None):
@@ -326,15 +384,17 @@ def report(corner, modulus, hardened, fallback, runs, started):
     figures = result.values
     saved = {}
 
-    for tag, found in (("", hardened), ("fallback_", fallback)):
+    presets = (("", hardened),) if fallback is None else (("", hardened), ("fallback_", fallback))
+    for tag, found in presets:
         figures[f"{tag}band_code"] = found["band"]
         figures[f"{tag}preset_vtune_v"] = found["vtune"]
         figures[f"{tag}preset_offset_mhz"] = found["offset"] / 1e6
         if np.isfinite(found["gain"]):
             figures[f"{tag}kvco_mhz_per_v"] = found["gain"] / 1e6
         figures[f"{tag}open_loop_runs"] = found["runs"]
+        figures[f"{tag}oscillator_runs"] = found["points"]
 
-    step_run, twin_run, fallback_run = runs["step"], runs["twin"], runs["fallback"]
+    step_run, twin_run, fallback_run = runs["step"], runs["twin"], runs.get("fallback")
 
     def phase():
         saved["step"], saved["twin"], _ = step_figures(figures, step_run, twin_run)
@@ -358,8 +418,10 @@ def report(corner, modulus, hardened, fallback, runs, started):
         # The twin has no step, so its window from the hold on is lock alone.
         window = (twin_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2), twin_run["stop"] - PERIOD / 4)
         figures["power_hardened_mw"] = supply_power(twin_run["vectors"], vdd, *window) * 1e3
-        fallback_window = (fallback_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2), fallback_run["stop"] - PERIOD / 4)
-        figures["power_fallback_mw"] = supply_power(fallback_run["vectors"], vdd, *fallback_window) * 1e3
+        if fallback_run is not None:
+            fallback_window = (fallback_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2),
+                               fallback_run["stop"] - PERIOD / 4)
+            figures["power_fallback_mw"] = supply_power(fallback_run["vectors"], vdd, *fallback_window) * 1e3
 
     def counts():
         total = periods = 0
@@ -370,9 +432,10 @@ def report(corner, modulus, hardened, fallback, runs, started):
             periods += counted.size
         figures["count_errors"] = total
         figures["counted_periods"] = periods
-        fallback_fb = rising_after(rising(fallback_run["vectors"], "fb", vdd), SEARCH_FROM)
-        fallback_counts = waveform.cycle_counts(oscillator_edges(fallback_run["vectors"]), fallback_fb)
-        figures["fallback_count_errors"] = waveform.count_errors(fallback_counts, modulus)
+        if fallback_run is not None:
+            fallback_fb = rising_after(rising(fallback_run["vectors"], "fb", vdd), SEARCH_FROM)
+            fallback_counts = waveform.cycle_counts(oscillator_edges(fallback_run["vectors"]), fallback_fb)
+            figures["fallback_count_errors"] = waveform.count_errors(fallback_counts, modulus)
 
     def duty():
         vectors = step_run["vectors"]
@@ -414,7 +477,7 @@ def behavioural_only(corner, modulus, behaviour):
 def transistor_loop(corner, modulus, started):
     with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
         hardened = pool.submit(preset, corner, "hardened", modulus)
-        fallback = pool.submit(preset, corner, "fallback", modulus)
+        fallback = pool.submit(preset, corner, "fallback", modulus) if corner.name in FALLBACK_CORNERS else None
         hardened = hardened.result()
         jobs = {
             "step": pool.submit(closed, corner, "hardened", modulus, hardened, AFTER, True),
@@ -431,8 +494,9 @@ def transistor_loop(corner, modulus, started):
                                             fitted)
         jobs["settling_twin"] = pool.submit(closed, corner, "hardened", modulus, behavioural, SETTLING_CYCLES,
                                             False, fitted)
-        fallback = fallback.result()
-        jobs["fallback"] = pool.submit(closed, corner, "fallback", modulus, fallback, FALLBACK_CYCLES, False)
+        if fallback is not None:
+            fallback = fallback.result()
+            jobs["fallback"] = pool.submit(closed, corner, "fallback", modulus, fallback, FALLBACK_CYCLES, False)
         runs = {name: job.result() for name, job in jobs.items()}
     return report(corner, modulus, hardened, fallback, runs, started)
 
@@ -443,11 +507,20 @@ def main():
     parser.add_argument("--behavioural", action="store_true",
                         help="oscillator and divider as equations, pump and filter as transistors")
     parser.add_argument("--kvco", type=float, default=-300e6, help="behavioural gain in Hz/V")
+    parser.add_argument("--preset", action="store_true", help="the open-loop preset alone, in hardened mode")
     arguments = parser.parse_args()
 
     started = time.time()
     corner = Corner.from_environment()
-    if arguments.behavioural:
+    ngspice.PRIORITY = 1
+    if arguments.preset:
+        found = preset(corner, "hardened", arguments.modulus)
+        result, saved = Figures(), {}
+        result.values.update(band_code=found["band"], preset_vtune_v=found["vtune"],
+                             preset_offset_mhz=found["offset"] / 1e6, kvco_mhz_per_v=found["gain"] / 1e6,
+                             open_loop_runs=found["runs"], oscillator_runs=found["points"],
+                             loop_wall_s=time.time() - started)
+    elif arguments.behavioural:
         result, saved = behavioural_only(corner, arguments.modulus, Behaviour(kvco=arguments.kvco))
     else:
         result, saved = transistor_loop(corner, arguments.modulus, started)
