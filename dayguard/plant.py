@@ -197,6 +197,10 @@ class Plant:
     def inject_late(self):
         self.late_forced = True
 
+    def jitter(self, delay_ps):
+        """Move the oscillator's phase so that the next fb edge comes delay_ps later (earlier if negative)."""
+        self.phase -= delay_ps * 1e-12 * self.frequency_hz()
+
     # FILTER AND PHASE
 
     def _trajectory(self):

@@ -294,6 +294,44 @@ async def fb_fast_acquisition(dut):
     bench.finish()
 
 
+
+@cocotb.test()
+async def fb_lag_then_lead(dut):
+    """Jitter near lock puts fb after one reference edge and before the next, so two fb edges fall between two
+    reference edges while the reference is present."""
+    bench = Bench(dut, "fb_lag_then_lead")
+    time = await lock(bench)
+    if not bench.check("locked", time is not None):
+        bench.finish()
+        return
+    start_time = bench.now
+    period = bench.plant.period_ps
+    for shift_ps in (5, 100, 400):
+        await bench.run(300 * NS)
+        await bench.run(bench.plant.ref_rise_ps - bench.now - 1000)
+        reference = bench.plant.ref_rise_ps
+        bench.plant.jitter(shift_ps)
+        await bench.run(reference + 2000 - bench.now)
+        bench.plant.jitter(-2 * shift_ps)
+        await bench.run(reference + period + 2000 - bench.now)
+        bench.plant.jitter(shift_ps)
+
+        between = [edge for edge in bench.fb_edges if reference <= edge < reference + period]
+        lag = between[0] - reference if between else None
+        lead = reference + period - between[-1] if between else None
+        bench.check(f"{shift_ps} ps: two fb edges between reference edges, lagging then leading",
+                    len(between) == 2 and lag > 0 and lead > 0,
+                    f"{len(between)} edges, lag {lag} ps, lead {lead} ps")
+    await bench.run(1 * US)
+    gated = bench.changes("cp_en", 0, start_time)
+    bench.check("pump never gated", not gated, f"gated at {[round((t - start_time) / NS, 3) for t in gated]} ns")
+    bench.check("watchdog never trips", not bench.changes("ref_lost", 1))
+    bench.check("locked held", bench.outputs["locked"] == 1 and not bench.changes("locked", 0, start_time))
+    word = await status(bench)
+    bench.check("status locked and cal_done only", word == 0b00101, f"STATUS {word:05b}")
+    bench.finish()
+
+
 # LATE EVENTS
 
 @cocotb.test()
