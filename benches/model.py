@@ -600,7 +600,7 @@ def pfd_deck(name, corner):
         f"vfb fb_drive 0 {clock}",
         "rfb fb_drive fb_in 50",
         "xfbbuf fb fb_in vbench 0 sg13g2_buf_2",
-        "xpfd vddd 0 ref fb up upb dn dnb late pfd",
+        "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
         "xcp vdda 0 iref_cp up upb dn dnb en preset vtune cp",
         "xlf vtune 0 vdda preset loop_filter",
         f".ic v(vtune)={vdd / 2:.4f}",

@@ -41,7 +41,7 @@ def main():
         "cload clk_out 0 50f",
         "cload_b clk_out_b 0 50f",
         "xpll vdda vddd 0 ref iref_vco iref_cp band0 band1 band2 band3 hard filt vco_en s_sel div_rst cp_en preset "
-        "clk_out clk_out_b outp outn vtune fb late vtune_low vtune_high pll",
+        "clk_out clk_out_b outp outn vtune fb late vtune_low vtune_high pfd_reset_b pll",
         ".control",
         "set filetype=binary",
         "op",

@@ -1,15 +1,19 @@
-.subckt pfd vddd vss ref fb up upb dn dnb late
+.subckt pfd vddd vss ref fb up upb dn dnb late reset_b
 
 * STATE FLOPS
-xff_up qu qnu ref vddd reset_b vddd vss sg13g2_dfrbp_1
-xff_dn qd qnd fb vddd reset_b vddd vss sg13g2_dfrbp_1
+xff_up qu qnu ref vddd reset_d2 vddd vss sg13g2_dfrbp_1
+xff_dn qd qnd fb vddd reset_d2 vddd vss sg13g2_dfrbp_1
 
 * RESET PATH
 * Two buffers after the gate hold the reset back by about 150 ps, so both
 * outputs reach full swing before they clear and the pump has no dead zone.
 xand reset_n qu qd vddd vss sg13g2_nand2_1
 xdelay1 reset_d1 reset_n vddd vss sg13g2_buf_1
-xdelay2 reset_b reset_d1 vddd vss sg13g2_buf_1
+xdelay2 reset_d2 reset_d1 vddd vss sg13g2_buf_2 $ x2 for the output buffer's load, keeps the up and dn widths
+
+* The controller's feedback watchdog clears on every reset pulse. It gets its own
+* buffer, so the wire to the controller does not slow the state flops' reset.
+xreset_out reset_b reset_d2 vddd vss sg13g2_buf_1
 
 * OUTPUT DRIVERS
 * Q lags Q_N by one inverter inside the flop. The weak cross-coupled pair

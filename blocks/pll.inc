@@ -1,12 +1,12 @@
 .subckt pll vdda vddd vss ref iref_vco iref_cp band0 band1 band2 band3 hard filt vco_en s_sel div_rst cp_en preset
-+ clk_out clk_out_b outp outn vtune fb late vtune_low vtune_high
++ clk_out clk_out_b outp outn vtune fb late vtune_low vtune_high pfd_reset_b
 
 * OSCILLATOR
 xvco vdda vss iref_vco filt vco_en vtune band0 band1 band2 band3 hard outp outn vco
 
 * FEEDBACK
 xdiv vdda vddd vss outp outn s_sel div_rst fb divider
-xpfd vddd vss ref fb up upb dn dnb late pfd
+xpfd vddd vss ref fb up upb dn dnb late pfd_reset_b pfd
 xcp vdda vss iref_cp up upb dn dnb cp_en preset vtune cp
 xlf vtune vss vdda preset loop_filter
 
@@ -26,6 +26,7 @@ cwdn dn vss 2f          $ wire estimate
 cwupb upb vss 2f        $ wire estimate
 cwdnb dnb vss 2f        $ wire estimate
 cwlate late vss 4f      $ wire estimate, PFD to controller, 50 um
+cwreset pfd_reset_b vss 4f $ wire estimate, PFD to controller, 50 um
 cwlow vtune_low vss 4f  $ wire estimate, comparator to controller, 50 um
 cwhigh vtune_high vss 4f $ wire estimate, comparator to controller, 50 um
 .ends pll
