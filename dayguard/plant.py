@@ -12,6 +12,8 @@ COMPARATOR_HYSTERESIS_V = 0.02
 LATE_WIDTH_PS = 1000
 LATE_STRETCH = 3
 OUTPUT_DELAY_PS = 100         # PFD, comparator and counter outputs after a reference edge
+RESET_DELAY_PS = 500          # the later of the two PFD edges to pfd_reset_b falling
+RESET_WIDTH_PS = 420          # pfd_reset_b low
 FB_WIDTH_PS = 2000
 WD_HALF_CYCLES = 64           # bit 5 of the prescaler count toggles every 64 oscillator cycles
 COUNT_MODULUS = 2048          # 11-bit ripple count
@@ -160,6 +162,8 @@ class Plant:
         self.up_since = None
         self.dn_since = None
         self.widest_ps = 0
+        self.reset_fall_ps = None
+        self.reset_rise_ps = None
         self.late_left = 0
         self.late_forced = False
 
@@ -169,7 +173,8 @@ class Plant:
         self.status_ps = None
 
         # pins of pll_ctrl
-        self.pins = {"clk_ref": 0, "fb": 0, "wd": 0, "late": 0, "cnt": 0, "vtune_low": 1, "vtune_high": 0}
+        self.pins = {"clk_ref": 0, "fb": 0, "wd": 0, "late": 0, "cnt": 0, "vtune_low": 1, "vtune_high": 0,
+                     "pfd_reset_b": 1}
 
     # STATE
 
@@ -265,7 +270,8 @@ class Plant:
         fixed = [now + self.period_ps]
         if self.reference_on:
             fixed.append(self.ref_rise_ps)
-        for pending in (self.ref_fall_ps, self.fb_fall_ps, self.status_ps, self.start_ps):
+        for pending in (self.ref_fall_ps, self.fb_fall_ps, self.status_ps, self.start_ps, self.reset_fall_ps,
+                        self.reset_rise_ps):
             if pending is not None:
                 fixed.append(pending)
         nearest = max(min(fixed), now + 1)
@@ -301,6 +307,12 @@ class Plant:
         if self.ref_fall_ps is not None and time_ps >= self.ref_fall_ps:
             self.ref_fall_ps = None
             self.pins["clk_ref"] = 0
+        if self.reset_fall_ps is not None and time_ps >= self.reset_fall_ps:
+            self.reset_fall_ps = None
+            self.pins["pfd_reset_b"] = 0
+        if self.reset_rise_ps is not None and time_ps >= self.reset_rise_ps:
+            self.reset_rise_ps = None
+            self.pins["pfd_reset_b"] = 1
         if self.reference_on and time_ps >= self.ref_rise_ps:
             self._reference_edge()
         if self.fb_fall_ps is not None and time_ps >= self.fb_fall_ps:
@@ -333,11 +345,12 @@ class Plant:
         self.widest_ps = 0
         self.late_forced = False
 
-        if self.div_rst:
+        if self.div_rst or self.reset_rise_ps is not None:
             return
         if self.dn_since is not None:
             self.widest_ps = max(self.widest_ps, now - self.dn_since)
             self.dn_since = None
+            self._reset(now)
         elif self.up_since is None:
             self.up_since = now
 
@@ -347,11 +360,20 @@ class Plant:
         self.fb_next += self.modulus
         self.pins["fb"] = 1
         self.fb_fall_ps = now + FB_WIDTH_PS
+        if self.reset_rise_ps is not None:
+            return
         if self.up_since is not None:
             self.widest_ps = max(self.widest_ps, now - self.up_since)
             self.up_since = None
+            self._reset(now)
         elif self.dn_since is None:
             self.dn_since = now
+
+    def _reset(self, now):
+        # Both pump switches conduct until the reset, so the pump's net charge ends at the second edge. Until
+        # pfd_reset_b rises again the state flops are held or already set, and both PFD inputs are ignored.
+        self.reset_fall_ps = now + RESET_DELAY_PS
+        self.reset_rise_ps = now + RESET_DELAY_PS + RESET_WIDTH_PS
 
     def _outputs(self):
         p = self.params

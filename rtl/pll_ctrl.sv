@@ -16,6 +16,7 @@ module pll_ctrl #(
     input  logic        wd,
     input  logic        vtune_low,
     input  logic        vtune_high,
+    input  logic        pfd_reset_b,
     input  logic [1:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
     input  logic        reg_we,
@@ -50,8 +51,8 @@ module pll_ctrl #(
     } state_t;
 
     // REFERENCE EDGES
-    // The Gray count of reference edges marks them for the watchdogs. Its lowest bit toggles on every edge,
-    // so it is also the 100 MHz controller clock.
+    // The Gray count of reference edges marks them for the divider bit's watchdog. Its lowest bit toggles on
+    // every edge, so it is also the 100 MHz controller clock.
     logic [3:0] ref_count, ref_gray;
     logic       clk;
 
@@ -70,11 +71,11 @@ module pll_ctrl #(
     logic fb_gate, fb_trip, wd_trip, trip, trip_ack;
     logic div_rst_q;
 
-    pll_ctrl_watchdog fb_watchdog (
-        .edge_clk(fb), .rst_n(rst_n), .ref_gray(ref_gray), .clear(trip_ack), .gate(fb_gate), .trip(fb_trip)
+    pll_ctrl_fb_watchdog fb_watchdog (
+        .fb(fb), .rst_n(rst_n), .pfd_reset_b(pfd_reset_b), .clear(trip_ack), .gate(fb_gate), .trip(fb_trip)
     );
 
-    // The divider bit runs only while fb is stopped.
+    // The divider bit runs only while fb is stopped, and the PFD never resets then.
     pll_ctrl_watchdog wd_watchdog (
         .edge_clk(wd), .rst_n(rst_n & div_rst_q), .ref_gray(ref_gray), .clear(trip_ack), .gate(),
         .trip(wd_trip)
@@ -411,8 +412,8 @@ module pll_ctrl #(
 
 endmodule
 
-// Edges of fb or of the divider bit since the last reference edge. The count is valid only while the
-// reference Gray count is unchanged, so every reference edge clears it at once.
+// Edges of the divider bit since the last reference edge. The count is valid only while the reference Gray
+// count is unchanged, so every reference edge clears it at once.
 module pll_ctrl_watchdog (
     input  logic       edge_clk,
     input  logic       rst_n,
@@ -443,6 +444,33 @@ module pll_ctrl_watchdog (
         else if (quiet && count == 2'd2) trip <= 1'b1;
 
     assign gate = quiet && count >= 2'd2;
+
+endmodule
+
+// Edges of fb since the PFD last reset its state flops, which are the fb edges no reference edge has answered.
+// A reference edge alone can't clear the count, because fb may lag one reference edge and lead the next.
+module pll_ctrl_fb_watchdog (
+    input  logic fb,
+    input  logic rst_n,
+    input  logic pfd_reset_b,
+    input  logic clear,
+    output logic gate,
+    output logic trip
+);
+
+    logic [1:0] count;
+    wire        count_rst_n = rst_n & pfd_reset_b;
+    wire        trip_rst_n = rst_n & ~clear;
+
+    always_ff @(posedge fb or negedge count_rst_n)
+        if (!count_rst_n) count <= '0;
+        else if (count != 2'd3) count <= count + 2'd1;
+
+    always_ff @(posedge fb or negedge trip_rst_n)
+        if (!trip_rst_n) trip <= 1'b0;
+        else if (count == 2'd2) trip <= 1'b1;
+
+    assign gate = count >= 2'd2;
 
 endmodule
 

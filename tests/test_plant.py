@@ -3,7 +3,7 @@ from dataclasses import fields, replace
 
 import pytest
 
-from dayguard.plant import Plant, PlantError, PlantParameters
+from dayguard.plant import RESET_DELAY_PS, RESET_WIDTH_PS, Plant, PlantError, PlantParameters
 
 US = 1_000_000
 
@@ -143,6 +143,80 @@ def test_late_flag_is_stretched_to_three_cycles(width_ps, flagged):
         high += plant.pins["late"]
     assert high == (3 if flagged else 0)
 
+
+
+def pin_changes(plant, until_ps, pin):
+    changes = []
+    while plant.time_ps < until_ps:
+        changed = plant.advance_to(min(plant.next_event_ps(), until_ps))
+        if pin in changed:
+            changes.append((plant.time_ps, changed[pin]))
+    return changes
+
+
+@pytest.mark.parametrize("fb_first", [False, True])
+def test_reset_pulse_follows_the_later_edge(fb_first):
+    plant = Plant(PlantParameters())
+    plant.set_controls(div_rst=0)
+    edge = plant.ref_rise_ps
+    if fb_first:
+        run(plant, edge - 300)
+        plant._feedback_edge()
+        assert pin_changes(plant, edge, "pfd_reset_b") == []
+        later = edge
+    else:
+        run(plant, edge)
+        plant.advance_to(edge + 300)
+        plant._feedback_edge()
+        later = edge + 300
+    changes = pin_changes(plant, later + 2000, "pfd_reset_b")
+    assert changes == [(later + RESET_DELAY_PS, 0), (later + RESET_DELAY_PS + RESET_WIDTH_PS, 1)]
+    assert plant.up_since is None and plant.dn_since is None
+
+
+def test_edges_inside_the_reset_are_ignored():
+    plant = Plant(PlantParameters())
+    plant.set_controls(div_rst=0)
+    run(plant, plant.ref_rise_ps)
+    closing = plant.time_ps + 100
+    plant.advance_to(closing)
+    plant._feedback_edge()
+    plant.advance_to(closing + RESET_DELAY_PS + 50)
+    plant._feedback_edge()
+    assert plant.dn_since is None and plant.pins["pfd_reset_b"] == 0
+    run(plant, closing + RESET_DELAY_PS + RESET_WIDTH_PS + 50)
+    plant._feedback_edge()
+    assert plant.dn_since == plant.time_ps and plant.pins["pfd_reset_b"] == 1
+
+
+def test_no_reset_without_the_reference():
+    plant = Plant(PlantParameters())
+    plant.set_controls(div_rst=0)
+    run(plant, plant.ref_rise_ps + 100)
+    plant._feedback_edge()
+    run(plant, plant.time_ps + 2000)
+    plant.set_reference(False)
+    changes = []
+    for _ in range(3):
+        changes += pin_changes(plant, plant.time_ps + 5000, "pfd_reset_b")
+        plant._feedback_edge()
+    changes += pin_changes(plant, plant.time_ps + 5000, "pfd_reset_b")
+    assert changes == []
+    assert plant.dn_since is not None
+
+
+def test_jitter_moves_the_next_fb_edge():
+    plant = started(flat(6.4e9))
+    plant.set_controls(div_rst=0)
+    edges = []
+    while len(edges) < 3:
+        changed = plant.advance_to(plant.next_event_ps())
+        if changed.get("fb") == 1:
+            edges.append(plant.time_ps)
+            if len(edges) == 2:
+                plant.jitter(200)
+    assert edges[1] - edges[0] == pytest.approx(5000, abs=1)
+    assert edges[2] - edges[1] == pytest.approx(5200, abs=2)
 
 def test_comparator_hysteresis():
     params = PlantParameters()

@@ -17,6 +17,27 @@ def shifted_reach(params, mode, target, short_hz):
     return params.shifted(offset_hz=target - short_hz - top)
 
 
+def watchdog_checks(bench, start_time, last, vtune):
+    """The watchdog after an outage, counting fb edges from the PFD's last reset."""
+    cleared = max(reset for reset in bench.pfd_resets if reset < bench.now)
+    fb_after = [edge for edge in bench.fb_edges if edge > cleared]
+    drop = bench.first("locked", 0, start_time)
+    gate = bench.first("cp_en", 0, start_time)
+    flag = bench.first("ref_lost", 1, start_time)
+    drift = bench.plant.vtune - vtune
+    bench.check("the PFD's last reset follows the last reference edge", last <= cleared < last + 2 * NS,
+                f"{cleared - last} ps")
+    bench.check("locked falls by the third fb edge after the PFD's last reset", drop is not None
+                and len(fb_after) >= 3 and drop <= fb_after[2],
+                f"{(drop - last) / NS:.2f} ns after the last reference edge" if drop else "never")
+    bench.check("ref_lost pin set by the third fb edge", flag is not None and len(fb_after) >= 3
+                and flag <= fb_after[2])
+    bench.check("pump gated by the second fb edge", gate is not None and len(fb_after) >= 2
+                and gate <= fb_after[1], f"{(gate - last) / NS:.2f} ns" if gate else "never")
+    bench.check("vtune drift within 60 mV", abs(drift) <= DRIFT_LIMIT_V, f"{drift * 1e3:.1f} mV")
+    bench.figure("drift_mv", drift * 1e3)
+
+
 async def outage(bench, duration_ps):
     """Stop the reference between two of its edges and bring it back after duration_ps."""
     await bench.run(bench.plant.ref_rise_ps - bench.now + 1000)
@@ -178,20 +199,7 @@ async def ref_lost_locked(dut):
     vtune = bench.plant.vtune
     start_time = bench.now
     last = await outage(bench, 400 * NS)
-    fb_after = [edge for edge in bench.fb_edges if edge > last]
-    drop = bench.first("locked", 0, start_time)
-    gate = bench.first("cp_en", 0, start_time)
-    flag = bench.first("ref_lost", 1, start_time)
-    drift = bench.plant.vtune - vtune
-    bench.check("locked falls by the third fb edge", drop is not None and len(fb_after) >= 3
-                and drop <= fb_after[2], f"{(drop - last) / NS:.2f} ns after the last reference edge"
-                if drop else "never")
-    bench.check("ref_lost pin set by the third fb edge", flag is not None and len(fb_after) >= 3
-                and flag <= fb_after[2])
-    bench.check("pump gated by the second fb edge", gate is not None and len(fb_after) >= 2
-                and gate <= fb_after[1], f"{(gate - last) / NS:.2f} ns" if gate else "never")
-    bench.check("vtune drift within 60 mV", abs(drift) <= DRIFT_LIMIT_V, f"{drift * 1e3:.1f} mV")
-    bench.figure("drift_mv", drift * 1e3)
+    watchdog_checks(bench, start_time, last, vtune)
 
     back = bench.now
     relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
@@ -207,6 +215,28 @@ async def ref_lost_locked(dut):
     word = await status(bench)
     bench.check("ref_lost clears on a write of 1", not word & REF_LOST and bench.outputs["ref_lost"] == 0,
                 f"STATUS {word:05b}")
+    bench.finish()
+
+
+@cocotb.test()
+async def ref_lost_fb_lagging(dut):
+    """The reference stops just after an edge that fb lags, so the first fb edge after it is still answered."""
+    bench = Bench(dut, "ref_lost_fb_lagging")
+    time = await lock(bench)
+    if not bench.check("locked before the outage", time is not None):
+        bench.finish()
+        return
+    await bench.run(500 * NS)
+    vtune = bench.plant.vtune
+    start_time = bench.now
+    await bench.run(bench.plant.ref_rise_ps - bench.now - 1000)
+    bench.plant.jitter(300)
+    last = await outage(bench, 400 * NS)
+    lag = min(edge for edge in bench.fb_edges if edge > last) - last
+    bench.check("fb lags the last reference edge", 250 < lag < 350, f"{lag} ps")
+    watchdog_checks(bench, start_time, last, vtune)
+    relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+    bench.check("locks again", relocked)
     bench.finish()
 
 
@@ -274,24 +304,39 @@ async def ref_lost_settle_gap(dut):
     await search_outage_case(dut, "ref_lost_settle_gap", settle_gap)
 
 
-@cocotb.test()
-async def fb_fast_acquisition(dut):
-    bench = Bench(dut, "fb_fast_acquisition")
-    params = bench.params.shifted(scale=1.10)
+async def fb_fast_case(dut, name, fast_pct, gates):
+    bench = Bench(dut, name)
+    params = bench.params.shifted(scale=1 + fast_pct / 100)
     code = bench.expected_code("hardened", target_hz(bench, 1))[0]
     await start(bench, manual=1, code=code, params=params)
     closed = await bench.wait_for("cp_en", 1, 4 * US)
     start_time = bench.now
-    fast = bench.plant.frequency_hz() / target_hz(bench, 1) - 1
-    bench.check("fb about 10% fast as the loop closes", closed and 0.09 < fast < 0.11, f"{fast * 100:.1f}%")
+    fast = (bench.plant.frequency_hz() / target_hz(bench, 1) - 1) * 100
+    bench.check(f"fb about {fast_pct}% fast as the loop closes", closed and abs(fast - fast_pct) < 1,
+                f"{fast:.1f}%")
     await bench.run(3 * US)
     fb_times = set(bench.fb_edges)
     gated = [time for time in bench.changes("cp_en", 0, start_time) if time in fb_times]
-    bench.check("pump gated on a second fb edge", gated, f"{len(gated)} times")
+    if gates:
+        bench.check("pump gated on a second fb edge", gated, f"{len(gated)} times")
+    bench.figure("gates", len(gated))
     bench.check("watchdog never trips", not bench.changes("ref_lost", 1))
     word = await status(bench)
     bench.check("ref_lost never set", not word & REF_LOST, f"STATUS {word:05b}")
     bench.finish()
+
+
+@cocotb.test()
+async def fb_fast_acquisition(dut):
+    """At 10% the extra fb edge always falls inside the PFD's reset, which ignores it, so fb never leads by two
+    edges and the pump need not be gated."""
+    await fb_fast_case(dut, "fb_fast_acquisition", 10, gates=False)
+
+
+@cocotb.test()
+async def fb_fast_30pct(dut):
+    """fb gains more than the PFD's reset on every cycle, so it sometimes leads by two edges."""
+    await fb_fast_case(dut, "fb_fast_30pct", 30, gates=True)
 
 
 

@@ -65,6 +65,7 @@ class Bench:
         self.history = []
         self.ref_edges = []
         self.fb_edges = []
+        self.pfd_resets = []
         self.vtune_at_ref = []
         self.actions = []
         self.read_value = None
@@ -114,6 +115,8 @@ class Bench:
                 self.longest_clean = max(self.longest_clean, self.clean_run)
             if changes.get("fb") == 1:
                 self.fb_edges.append(due)
+            if changes.get("pfd_reset_b") == 0:
+                self.pfd_resets.append(due)
             for _, _, after in ready:
                 if after:
                     after()

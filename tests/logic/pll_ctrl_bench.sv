@@ -16,6 +16,7 @@ module pll_ctrl_bench #(
     input  logic        wd,
     input  logic        vtune_low,
     input  logic        vtune_high,
+    input  logic        pfd_reset_b,
     input  logic [1:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
     input  logic        reg_we,
@@ -29,8 +30,9 @@ module pll_ctrl_bench #(
     pll_ctrl #(
         .BIAS_NS(BIAS_NS), .PRESET_NS(PRESET_NS), .SETTLE_NS(SETTLE_NS), .LOCK_TIMEOUT_NS(LOCK_TIMEOUT_NS)
     ) dut (
-        .clk_ref, .rst_n, .fb, .late, .cnt, .wd, .vtune_low, .vtune_high, .reg_addr, .reg_wdata, .reg_we,
-        .reg_rdata, .band, .hard, .filt, .s_sel, .cp_en, .preset, .cal_gate, .div_rst, .vco_en, .locked, .ref_lost
+        .clk_ref, .rst_n, .fb, .late, .cnt, .wd, .vtune_low, .vtune_high, .pfd_reset_b, .reg_addr, .reg_wdata,
+        .reg_we, .reg_rdata, .band, .hard, .filt, .s_sel, .cp_en, .preset, .cal_gate, .div_rst, .vco_en, .locked,
+        .ref_lost
     );
 
     assign outputs = {band, hard, filt, s_sel, cp_en, preset, cal_gate, div_rst, vco_en, locked, ref_lost};

@@ -13,6 +13,7 @@ module reset_tb;
     logic        wd = 1'b0;
     logic        vtune_low = 1'b1;
     logic        vtune_high = 1'b0;
+    logic        pfd_reset_b = 1'b1;
     logic [1:0]  reg_addr = '0;
     logic [7:0]  reg_wdata = '0;
     logic        reg_we = 1'b0;
@@ -21,8 +22,9 @@ module reset_tb;
     logic        hard, filt, s_sel, cp_en, preset, cal_gate, div_rst, vco_en, locked, ref_lost;
 
     pll_ctrl dut (
-        .clk_ref, .rst_n, .fb, .late, .cnt, .wd, .vtune_low, .vtune_high, .reg_addr, .reg_wdata, .reg_we,
-        .reg_rdata, .band, .hard, .filt, .s_sel, .cp_en, .preset, .cal_gate, .div_rst, .vco_en, .locked, .ref_lost
+        .clk_ref, .rst_n, .fb, .late, .cnt, .wd, .vtune_low, .vtune_high, .pfd_reset_b, .reg_addr, .reg_wdata,
+        .reg_we, .reg_rdata, .band, .hard, .filt, .s_sel, .cp_en, .preset, .cal_gate, .div_rst, .vco_en, .locked,
+        .ref_lost
     );
 
     always #2500 clk_ref = ~clk_ref;
