@@ -15,6 +15,7 @@ domains, because the controller's clock stops with the reference.
 | cnt | in | 11 | prescaler cycles counted while `cal_gate` is high |
 | wd | in | 1 | bit 5 of the free-running prescaler divider, watched while `div_rst` is high |
 | vtune_low, vtune_high | in | 1 each | vtune window comparators |
+| pfd_reset_b | in | 1 | PFD reset pulse, active low, clears the feedback watchdog's count |
 | reg_addr | in | 2 | register address |
 | reg_wdata | in | 8 | write data |
 | reg_we | in | 1 | write strobe, sampled on the 100 MHz clock |
@@ -70,18 +71,26 @@ feedback edges in lock. In lock, one `late` or an unequal window clears `locked`
 
 ## Watchdog
 
-Each watchdog counts edges of `fb` (or of `wd` while `div_rst` is high) since the last reference edge. A 4-bit Gray
-count of reference edges stands in for the asynchronous clear. The edge count is valid only while that Gray count is
-unchanged, so a reference edge clears it at once, and aliasing needs 16 reference edges between two `wd` edges. The
-second edge gates `cp_en` until the next reference edge. The third sets a sticky trip that clears `locked` and sets
-`ref_lost` at the pins and turns the pump off. When the clock returns, the controller sees the trip through a
-synchroniser, records `ref_lost`, clears the trip and starts acquisition again with the bias kept.
+The feedback watchdog counts edges of `fb` since the PFD last reset its state flops. The PFD's `pfd_reset_b` pulse
+clears the count asynchronously, so the count holds only the `fb` edges that no reference edge has answered. A
+reference edge alone would not do: near lock `fb` may lag one reference edge and lead the next, which puts two `fb`
+edges between reference edges with the reference present (design review F7). The second unanswered edge gates `cp_en`
+until the next reset pulse, and the third sets a sticky trip.
+
+While `div_rst` is high `fb` is stopped and the PFD never resets, so the divider bit's watchdog counts edges of `wd`
+since the last reference edge instead. A 4-bit Gray count of reference edges stands in for the asynchronous clear. The
+edge count is valid only while that Gray count is unchanged, so a reference edge clears it at once, and aliasing needs
+16 reference edges between two `wd` edges. The third `wd` edge sets the trip.
+
+A trip clears `locked` and sets `ref_lost` at the pins and turns the pump off. When the clock returns, the controller
+sees the trip through a synchroniser, records `ref_lost`, clears the trip and starts acquisition again with the bias
+kept.
 
 Note that `cp_en` is combinational from two clock domains. A glitch on it can only shorten a pump pulse.
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 875 cells, 140 of them flip-flops, with no
+`yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 846 cells, 136 of them flip-flops, with no
 latch, no warning and no error.
 
 ## Plant
@@ -97,6 +106,10 @@ The plant makes these simplifications:
 - The preset pulls vtune and the C1 node to `preset_v` with a time constant of `preset_time_s`/5.
 - The PFD is held in reset with the dividers (`div_rst`), so the loop closes phase-aligned.
 - `late` is decided at each reference edge from the widest PFD pulse of the cycle just ended.
+- `pfd_reset_b` falls 500 ps after the later of the PFD's two input edges and stays low for 420 ps. The pump's net
+  charge ends at that edge, and the PFD ignores both inputs until the pulse ends. The real state flops are released one
+  buffer delay (about 75 ps) before `pfd_reset_b` rises, so an edge in that gap is seen by the PFD but not counted by
+  the watchdog, which can only delay a gate or a trip by one edge.
 - `late`, `cnt` and the comparators change 100 ps after a reference edge.
 - `wd` is bit 5 of a count of half the oscillator cycles (20 ns at 6.4 GHz), also when the divider runs.
 - The vtune node stops at the supply rails, and the oscillator follows it only within the tuning range.
@@ -123,17 +136,20 @@ band step from the band centre, on the side that the drift adds to. Nearer the m
 | railed_10mhz_short (from reset) | C2 | `cal_fail`, never `locked`, vtune railed |
 | railed_after_lock (band drifts until the reach ends 10 MHz short) | C2 | `locked` never rises again, although runs of up to 409 late-free reference cycles occur near and at the rail |
 | reach_10mhz_short, reach_20mhz_short, reach_40mhz_short (fallback) | R6 | `cal_fail`, `cal_done` never set |
-| ref_lost_locked (400 ns outage) | R9, C3 | `locked` falls at the third fb edge (15.2 ns), pump gated at the second (10.1 ns), vtune drift 29.3 mV, search and lock again |
+| ref_lost_locked (400 ns outage, fb 1 ps ahead) | R9, C3 | `locked` falls at the third fb edge after the PFD's last reset (15.2 ns after the last reference edge), pump gated at the second (10.1 ns), vtune drift 29.3 mV, search and lock again |
+| ref_lost_fb_lagging (fb 299 ps behind the last reference edge) | F7 | `locked` falls at the third fb edge after the PFD's last reset (15.5 ns), pump gated at the second (10.4 ns), vtune drift 27.5 mV |
 | ref_lost_pins_restart (2 us outage) | C3 | pins low and high with the clock stopped, lock again with no write, `ref_lost` held until written |
 | ref_lost_third_window | R10 | trip through `wd`, search from the top and lock |
 | ref_lost_settle_gap | D4 | trip through `wd` between windows, search from the top and lock |
-| fb_fast_acquisition (fb 10.2% fast) | C1 | pump gated 30 times, never a trip |
+| fb_fast_acquisition (fb 10.2% fast) | C1 | never a trip; the extra fb edge always falls inside the PFD's reset, so the pump is never gated |
+| fb_fast_30pct (fb 30.2% fast) | C1 | pump gated 67 times, never a trip |
+| fb_lag_then_lead (fb 4, 99 and 398 ps behind a reference edge, then 7, 107 and 427 ps ahead of the next) | F7 | pump never gated, no trip, `locked` held |
 | late_both_phases | C5 | `locked` cleared and `lost` set for a `late` on and between clock edges |
 | mode_change | | relock 0.35 us each way, no new search |
 | bands_2pct_up | R1 | counts up to 1070 taken whole, nearest band at N = 32 and 31 |
 | temperature_hardened, temperature_fallback | C4 | vtune 0.445 to 0.755 V at the other extreme, locked, code kept |
 
-These are from `signoff sim signoff/pll.toml logic --corner tt`, which printed failures 0, cases 20 and
+These are from `signoff sim signoff/pll.toml logic --corner tt`, which printed failures 0, cases 23 and
 unknown_outputs 0. The sequence with the default plant (`python3 benches/logic.py --sequence` on a file written by
 `PlantParameters().to_json`) gave lock_time_us 3.735 and relock_time_us 0.350.
 
