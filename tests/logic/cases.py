@@ -339,7 +339,6 @@ async def fb_fast_30pct(dut):
     await fb_fast_case(dut, "fb_fast_30pct", 30, gates=True)
 
 
-
 @cocotb.test()
 async def fb_lag_then_lead(dut):
     """Jitter near lock puts fb after one reference edge and before the next, so two fb edges fall between two
