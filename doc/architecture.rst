@@ -280,7 +280,9 @@ Simulation plan
 ---------------
 
 Benches are plain ngspice decks driven by Python command benches that read ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``. Every run uses trap, one thread, fixed seeds and one run folder a worker.
+``$SIGNOFF_NETLIST``. Every run uses trap, one thread, fixed seeds and one run folder a worker. The sign-off starts
+every bench and corner at once, and each ngspice run holds one core of a pool that all benches share, so the runs
+never outnumber the cores. The loop bench's runs are served first, because its closed runs are the longest chain.
 
 .. list-table::
    :header-rows: 1
@@ -289,9 +291,10 @@ Benches are plain ngspice decks driven by Python command benches that read ``$SI
      - Runs
      - Wall time
    * - loop
-     - band search and a vtune search within 1 MHz on the whole transistor deck, measured after the start kick's dip
+     - band and vtune search on the oscillator with its loads (2 ns points from a warm state at the loop's 3 ps
+       step), then the whole transistor deck open until it lands within 1 MHz, measured after the start kick's dip
        has relaxed (20 to 30 ns), the pump enabled after 25 ns, 8 cycles, a 250 ps reference step and 40 cycles in
-       hardened mode beside a step-free twin with the same edges, 10 cycles in fallback mode for its power; the
+       hardened mode beside a step-free twin with the same edges, 10 cycles in fallback mode at tt for its power; the
        settling run (transistor PFD, pump and filter around a behavioural oscillator of the measured gain, 160 cycles
        with its own twin); the model's step response from this corner's pump and filter
      - 35 min a corner with the other corners running
