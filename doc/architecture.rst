@@ -95,8 +95,8 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - vddd vss inp inn s_sel rst mc fb
      - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters, ``mc`` registered one prescaler cycle ahead; cal_gate, cnt[10:0] and the watchdog's free-running bit ``wd`` are not built yet
    * - pfd
-     - vddd vss ref fb up upb dn dnb late
-     - kit flip-flops with a 150 ps reset delay; ``late`` for an ``up`` or ``dn`` pulse over 1 ns, stretched to three reference cycles
+     - vddd vss ref fb up upb dn dnb late reset_b
+     - kit flip-flops with a 150 ps reset delay; ``late`` for an ``up`` or ``dn`` pulse over 1 ns, stretched to three reference cycles; ``reset_b``, a buffered copy of the flops' reset (low for about 420 ps, 500 ps after the later input edge), for the feedback watchdog
    * - cp
      - vdda vss iref up upb dn dnb en preset vtune
      - 400 uA pump sinking on ``up``, OTA-driven dummy branch, preset of vtune at about 200 uA while ``preset`` is high
@@ -110,7 +110,7 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - vdda vss inp inn clk_out clk_out_b
      - CML-to-CMOS into 50 fF on each output
    * - pll_ctrl
-     - clk_ref rst_n fb late cnt[10:0] wd vtune_low vtune_high reg_addr[1:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[3:0] hard filt s_sel cp_en preset cal_gate div_rst vco_en locked ref_lost
+     - clk_ref rst_n fb late cnt[10:0] wd vtune_low vtune_high pfd_reset_b reg_addr[1:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[3:0] hard filt s_sel cp_en preset cal_gate div_rst vco_en locked ref_lost
      - controller and registers, on the reference divided by two
 
 The counter's calibration count and free-running bit are not built yet. The controller's bench models them in its
@@ -185,13 +185,16 @@ and stretches every such event to three reference cycles (15 ns), so that the 10
 once whatever its phase.
 
 Reference watchdog. The controller's clock is derived from the reference, so the watchdog runs in the ``fb`` domain.
-A two-bit counter counts ``fb`` edges and is cleared asynchronously by every reference edge. The second ``fb`` edge with
-no reference edge between gates the pump off until the next reference edge. This bounds the drift of vtune after a
-lost reference to one period of pump current (about 32 mV on 61 pF). The third such edge trips the watchdog, because the
-feedback can never run at twice the reference while the reference is present. A trip keeps the pump off, clears
-``locked`` asynchronously and sets ``ref_lost``. During acquisition ``fb`` may run 10% fast, so two ``fb`` edges
-between reference edges happen about once in ten cycles. They gate the pump for less than a cycle and never trip.
-During start-up and the band search ``fb`` is stopped, and the counter counts edges of bit 5 of a free-running divider
+A two-bit counter counts ``fb`` edges and is cleared asynchronously by every reset pulse of the PFD (``pfd_reset_b``),
+so it holds only ``fb`` edges that no reference edge has answered. A reference edge alone can't clear it, because near
+lock ``fb`` may lag one reference edge and lead the next. The second unanswered edge gates the pump off until the next
+reset pulse. This bounds the drift of vtune after a lost reference to one period of pump current (about 32 mV on
+61 pF). The third trips the watchdog, because the feedback can never run at twice the reference while the reference is
+present. A trip keeps the pump off, clears ``locked`` asynchronously and sets ``ref_lost``. During acquisition ``fb``
+may run 10% fast. It gains 0.45 ns a cycle, less than the PFD's reset of about 0.9 ns, so its extra edge falls inside
+the reset and is ignored. Faster feedback (30%) gates the pump at times and never trips.
+During start-up and the band search ``fb`` is stopped and the PFD never resets, so a second counter clears on every
+reference edge and counts edges of bit 5 of a free-running divider
 of the prescaler output instead (a period of about 20 ns at 6.4 GHz). That divider is not gated by ``cal_gate``, so an
 outage in the settle gap between windows is seen too. A trip there discards the window and restarts the search once
 reference edges return.

@@ -339,8 +339,8 @@ circuit was simulated for this review.
    * - F7
      - With the loop locked near zero error, ``fb`` lagging in one cycle and leading in the next gives two ``fb`` edges between reference edges, so the watchdog gates the pump during that cycle's correction.
      - minor
-     - clear the watchdog's count from the PFD's reset instead of the reference edge, which needs the reset as a PFD output
-     - pending ``review_F7``
+     - the feedback watchdog's count is cleared by the PFD's reset pulse (``reset_b``, a new PFD output) instead of the reference edge
+     - controller cases ``fb_lag_then_lead`` (failed on the old watchdog: pump gated three times) and ``ref_lost_fb_lagging`` (logic bench)
    * - F8
      - The gate divider passes 3.1% of a 20 MHz ripple, not 2.6%, and the hardened well divider was missing from the pushing budget.
      - minor

@@ -47,7 +47,7 @@ cycle-level plant.
 | Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | 17.0 ps | -7.8 ps | 23.3 ps | pump, schematic |
 | Reference spur | -42 dBc at most (ss) | -54.7 dBc | -54.0 dBc | -57.1 dBc | pump, schematic gain |
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
-| Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 20 / 0 | | | logic, RTL |
+| Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 23 / 0 | | | logic, RTL |
 
 The closed loop on transistors, run before the last filter change (R 7.1 kohm and C1 40 pF), gave these figures
 (`signoff sim signoff/pll.toml loop --corner CORNER`, schematic):
