@@ -82,7 +82,8 @@ def behavioural_stage(modulus, behaviour):
     ]
 
 
-def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, stop, behaviour=None, ics=()):
+def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, stop, behaviour=None, ics=(),
+             max_step=None):
     hard, filt = deck.MODES[mode]
     vdd = corner.vdd
     levels = dict(deck.band_levels(band), hard=hard, filt=filt, vco_en=1, s_sel=int(modulus == 32), preset=0)
@@ -101,7 +102,7 @@ def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, sto
         lines += behavioural_stage(modulus, behaviour)
         saved = "v(ref) v(fb) v(vtune) v(excess) i(vsupa) i(vsupd)"
         lines.append(".ic v(excess)=0")
-    step = MAX_STEP if behaviour is None else BEHAVIOURAL_STEP
+    step = max_step or (MAX_STEP if behaviour is None else BEHAVIOURAL_STEP)
     lines += [f".ic v(vtune)={vtune:.6f}", *(f".ic v(xpll.xvco.{node})={value:.6f}" for node, value in ics),
               *deck.transient(name, stop, step, saved)]
     return "\n".join(lines)
@@ -310,7 +311,8 @@ def step_edges(first, anchor, cycles_after):
     return edges, before + 1 + BEFORE_STEP, before
 
 
-def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles_after, step, behaviour=None, ics=()):
+def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles_after, step, behaviour=None, ics=(),
+                max_step=None):
     vdd = corner.vdd
     first, anchor = alignment(open_vectors["fb_edges"], rising(open_vectors, "ref", vdd), NOMINAL, CLOSE_AFTER)
     edges, step_index, before = step_edges(first, anchor, cycles_after)
@@ -318,9 +320,9 @@ def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles
         edges[step_index:] += STEP
     enable_at = anchor + PERIOD / 2
     stop = edges[-1] + PERIOD / 2
-    name = f"closed_{mode}_{'step' if step else 'twin'}"
+    name = f"closed_{mode}_{'step' if step else 'twin'}{'_fine' if max_step else ''}"
     vectors = ngspice.run(folder, name, pll_deck(name, corner, mode, modulus, band, vtune, edges, enable_at, stop,
-                                                 behaviour, ics))
+                                                 behaviour, ics, max_step))
     ref = rising(vectors, "ref", vdd)
     fb = rising(vectors, "fb", vdd)
     ref = ref[ref >= anchor - PERIOD / 2]
@@ -341,9 +343,25 @@ def preset(corner, mode, modulus, behaviour=None):
                 runs=search.runs, points=search.points, open_vectors=open_vectors, ics=search.ics)
 
 
-def closed(corner, mode, modulus, found, cycles_after, step, behaviour=None):
+def closed(corner, mode, modulus, found, cycles_after, step, behaviour=None, max_step=None):
     return closed_loop(corner, mode, modulus, found["band"], found["vtune"], found["open_vectors"], found["folder"],
-                       cycles_after, step, behaviour, found["ics"])
+                       cycles_after, step, behaviour, found["ics"], max_step)
+
+
+def settling_pair(corner, modulus, found, behaviour):
+    """Step and twin around the behavioural oscillator. The kit flip-flops of the PFD can stall such a run on a
+    too-small time step at a reference edge, and then both runs are made again at half the step, so that the pair
+    still shares one time step."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for max_step in (None, BEHAVIOURAL_STEP / 2):
+            jobs = [pool.submit(closed, corner, "hardened", modulus, found, SETTLING_CYCLES, step, behaviour, max_step)
+                    for step in (True, False)]
+            try:
+                step_run, twin_run = (job.result() for job in jobs)
+                return dict(step=step_run, twin=twin_run, fine=max_step is not None)
+            except ngspice.SimulationError as error:
+                if max_step is not None or "timestep too small" not in str(error):
+                    raise
 
 
 # FIGURES
@@ -411,8 +429,10 @@ def report(corner, modulus, hardened, fallback, runs, started):
         figures["model_residual_signed_pct"] = float(response[AFTER] / -STEP) * 100
 
     def settling():
-        errors, twin, index = step_figures(figures, runs["settling_step"], runs["settling_twin"], "settling_")
+        pair = runs["settling"]
+        errors, twin, index = step_figures(figures, pair["step"], pair["twin"], "settling_")
         figures["settling_cycles"] = waveform.settling_cycles(errors, twin, index, -STEP)
+        figures["settling_half_step"] = int(pair["fine"])
 
     def power():
         # The twin has no step, so its window from the hold on is lock alone.
@@ -490,10 +510,7 @@ def transistor_loop(corner, modulus, started):
                                     modulus, hardened["gain"], hardened["vtune"])
         fitted = Behaviour(kvco=hardened["gain"], vcentre=hardened["vtune"])
         behavioural = preset(corner, "hardened", modulus, fitted)
-        jobs["settling_step"] = pool.submit(closed, corner, "hardened", modulus, behavioural, SETTLING_CYCLES, True,
-                                            fitted)
-        jobs["settling_twin"] = pool.submit(closed, corner, "hardened", modulus, behavioural, SETTLING_CYCLES,
-                                            False, fitted)
+        jobs["settling"] = pool.submit(settling_pair, corner, modulus, behavioural, fitted)
         if fallback is not None:
             fallback = fallback.result()
             jobs["fallback"] = pool.submit(closed, corner, "fallback", modulus, fallback, FALLBACK_CYCLES, False)
