@@ -7,8 +7,7 @@ reference cycles, and its last eight cycles move by 0.01 ps a cycle. The step ru
 ## Cause
 
 Not found yet. The same PFD, pump and filter around a behavioural oscillator of the measured gain settle at -2.1 ps,
-and the pump bench, which drives the tuning port with the tank's ripple, reads +17 ps at the top of the matched range
-at tt. So the offset is set on the oscillator and divider side of the whole loop. At 400 uA an offset of 38 ps stands
+and the pump bench, which drives the tuning port with the tank's ripple, reads -5.9 ps at mid-supply at tt. So the offset is set on the oscillator and divider side of the whole loop. At 400 uA an offset of 38 ps stands
 for about 3 uA of steady current into vtune, or for a difference of about 38 ps between the edges as the PFD's
 flip-flops see them and as the bench reads them at vdd/2. The candidates are a DC current drawn by the tuning port
 under oscillation (the varactor node and its junctions), ripple at the oscillator's second harmonic rectified by the
