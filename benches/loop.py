@@ -40,7 +40,6 @@ PRESET_RUNS = 3             # whole-loop open runs, the first and at most two co
 GAIN_GUESS = -350e6         # first secant step of the vtune search
 GAIN_PROBE = 0.03           # V, each side of the found vtune
 BAND_CODES = 16
-FALLBACK_CORNERS = ("tt",)  # the fallback run serves the power row, which is stated at the typical corner
 
 # Oscillator-only search runs, started from the warm run's state with a differential kick as in the vco bench. They
 # take the whole loop's step, so that both read the same trapezoidal frequency error (about 8 MHz at 3 ps).
@@ -402,8 +401,7 @@ def report(corner, modulus, hardened, fallback, runs, started):
     figures = result.values
     saved = {}
 
-    presets = (("", hardened),) if fallback is None else (("", hardened), ("fallback_", fallback))
-    for tag, found in presets:
+    for tag, found in (("", hardened), ("fallback_", fallback)):
         figures[f"{tag}band_code"] = found["band"]
         figures[f"{tag}preset_vtune_v"] = found["vtune"]
         figures[f"{tag}preset_offset_mhz"] = found["offset"] / 1e6
@@ -412,7 +410,7 @@ def report(corner, modulus, hardened, fallback, runs, started):
         figures[f"{tag}open_loop_runs"] = found["runs"]
         figures[f"{tag}oscillator_runs"] = found["points"]
 
-    step_run, twin_run, fallback_run = runs["step"], runs["twin"], runs.get("fallback")
+    step_run, twin_run, fallback_run = runs["step"], runs["twin"], runs["fallback"]
 
     def phase():
         saved["step"], saved["twin"], _ = step_figures(figures, step_run, twin_run)
@@ -438,10 +436,8 @@ def report(corner, modulus, hardened, fallback, runs, started):
         # The twin has no step, so its window from the hold on is lock alone.
         window = (twin_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2), twin_run["stop"] - PERIOD / 4)
         figures["power_hardened_mw"] = supply_power(twin_run["vectors"], vdd, *window) * 1e3
-        if fallback_run is not None:
-            fallback_window = (fallback_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2),
-                               fallback_run["stop"] - PERIOD / 4)
-            figures["power_fallback_mw"] = supply_power(fallback_run["vectors"], vdd, *fallback_window) * 1e3
+        fallback_window = (fallback_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2), fallback_run["stop"] - PERIOD / 4)
+        figures["power_fallback_mw"] = supply_power(fallback_run["vectors"], vdd, *fallback_window) * 1e3
 
     def counts():
         total = periods = 0
@@ -452,10 +448,9 @@ def report(corner, modulus, hardened, fallback, runs, started):
             periods += counted.size
         figures["count_errors"] = total
         figures["counted_periods"] = periods
-        if fallback_run is not None:
-            fallback_fb = rising_after(rising(fallback_run["vectors"], "fb", vdd), SEARCH_FROM)
-            fallback_counts = waveform.cycle_counts(oscillator_edges(fallback_run["vectors"]), fallback_fb)
-            figures["fallback_count_errors"] = waveform.count_errors(fallback_counts, modulus)
+        fallback_fb = rising_after(rising(fallback_run["vectors"], "fb", vdd), SEARCH_FROM)
+        fallback_counts = waveform.cycle_counts(oscillator_edges(fallback_run["vectors"]), fallback_fb)
+        figures["fallback_count_errors"] = waveform.count_errors(fallback_counts, modulus)
 
     def duty():
         vectors = step_run["vectors"]
@@ -497,7 +492,7 @@ def behavioural_only(corner, modulus, behaviour):
 def transistor_loop(corner, modulus, started):
     with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
         hardened = pool.submit(preset, corner, "hardened", modulus)
-        fallback = pool.submit(preset, corner, "fallback", modulus) if corner.name in FALLBACK_CORNERS else None
+        fallback = pool.submit(preset, corner, "fallback", modulus)
         hardened = hardened.result()
         jobs = {
             "step": pool.submit(closed, corner, "hardened", modulus, hardened, AFTER, True),
@@ -511,9 +506,8 @@ def transistor_loop(corner, modulus, started):
         fitted = Behaviour(kvco=hardened["gain"], vcentre=hardened["vtune"])
         behavioural = preset(corner, "hardened", modulus, fitted)
         jobs["settling"] = pool.submit(settling_pair, corner, modulus, behavioural, fitted)
-        if fallback is not None:
-            fallback = fallback.result()
-            jobs["fallback"] = pool.submit(closed, corner, "fallback", modulus, fallback, FALLBACK_CYCLES, False)
+        fallback = fallback.result()
+        jobs["fallback"] = pool.submit(closed, corner, "fallback", modulus, fallback, FALLBACK_CYCLES, False)
         runs = {name: job.result() for name, job in jobs.items()}
     return report(corner, modulus, hardened, fallback, runs, started)
 

@@ -191,8 +191,11 @@ lock ``fb`` may lag one reference edge and lead the next. The second unanswered 
 reset pulse. This bounds the drift of vtune after a lost reference to one period of pump current (about 32 mV on
 61 pF). The third trips the watchdog, because the feedback can never run at twice the reference while the reference is
 present. A trip keeps the pump off, clears ``locked`` asynchronously and sets ``ref_lost``. During acquisition ``fb``
-may run 10% fast. It gains 0.45 ns a cycle, less than the PFD's reset of about 0.9 ns, so its extra edge falls inside
-the reset and is ignored. Faster feedback (30%) gates the pump at times and never trips.
+may run 10% fast. It gains 0.45 ns a cycle, less than the PFD's reset of about 0.9 ns, so its extra edge mostly falls
+inside the reset and is ignored. Only where ``fb`` leads by 4.05 to 4.55 ns does the extra edge land between the
+reference edge and the reset, and then it gates the pump until that reset. The trip is registered on an ``fb`` edge
+and ``gate`` is the count's upper bit, so no decode glitch reaches either. Faster feedback (30%) gates the pump at
+times and never trips.
 During start-up and the band search ``fb`` is stopped and the PFD never resets, so a second counter clears on every
 reference edge and counts edges of bit 5 of a free-running divider
 of the prescaler output instead (a period of about 20 ns at 6.4 GHz). That divider is not gated by ``cal_gate``, so an
@@ -295,9 +298,11 @@ never outnumber the cores. The loop bench's runs are served first, because its c
      - Wall time
    * - loop
      - band and vtune search on the oscillator with its loads (2 ns points from a warm state at the loop's 3 ps
-       step), then the whole transistor deck open until it lands within 1 MHz, measured after the start kick's dip
-       has relaxed (20 to 30 ns), the pump enabled after 25 ns, 8 cycles, a 250 ps reference step and 40 cycles in
-       hardened mode beside a step-free twin with the same edges, 10 cycles in fallback mode at tt for its power; the
+       step), then the whole transistor deck open, its slow bias nodes preset from a 400 ns warm run, in at most
+       three runs until it lands within 1 MHz, measured after the start kick's dip has relaxed (20 to 30 ns); the
+       reference edges are placed from that run's feedback edges so that the loop closes near zero phase error, the
+       pump is enabled after 25 ns, then 8 cycles, a 250 ps reference step and 40 cycles in
+       hardened mode beside a step-free twin with the same edges, 10 cycles in fallback mode for its count and power; the
        settling run (transistor PFD, pump and filter around a behavioural oscillator of the measured gain, 160 cycles
        with its own twin); the model's step response from this corner's pump and filter
      - 35 min a corner with the other corners running

@@ -357,3 +357,74 @@ reference, the bias filter corner (0.19 MHz), the temperature margin (0.194 V ag
 the six-sevenths well bias, the search count (6.25 MHz a count over 11 bits) and its 1.92 us, the 4.2 us start-up,
 the relock after a mode change (about 0.33 us), the sampling of the stretched ``late``, and the random jitter and
 power budgets.
+
+Review of the watchdog on the PFD reset and the loop bench's search
+-------------------------------------------------------------------
+
+The plan changed with the feedback watchdog clearing on the PFD's reset (F7) and with the loop bench's search on the
+oscillator alone, its fallback run and the core pool that all benches share. A fresh review read only the
+specification and the changed plan. Its cases and their state follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With ``fb`` 10% fast and leading by 4.05 to 4.55 ns, the extra edge lands between the reference edge and the reset and is counted, where the plan said it is ignored; a binary count passing through 11 could fire a decoded trip.
+     - serious
+     - the plan now says that the extra edge gates the pump until the reset there. The trip is registered on an ``fb`` edge from the count and ``gate`` is the count's upper bit, so no decoded glitch reaches an asynchronous input and two edges can never trip
+     - ``rtl/pll_ctrl.sv`` (``pll_ctrl_fb_watchdog``); controller cases ``fb_fast_acquisition`` and ``fb_fast_30pct``
+   * - G2
+     - After ``rst_n`` the count is unknown while ``fb`` is stopped, so the first edge at loop closure can trip.
+     - serious
+     - none needed: the count and the trip flag are cleared by ``rst_n`` as well as by the reset pulse and the controller's clear
+     - Icarus reset test, 0 unknown outputs (logic bench)
+   * - G3
+     - The 420 ps ``reset_b`` pulse enters kit flip-flops clocked by ``fb``, and neither its width at ss and cold against the cells' minimum reset width nor recovery and removal against ``fb`` is checked; the cycle-level plant can't resolve it.
+     - serious
+     - a transistor run of the PFD with the watchdog's flops at every corner and the crossings, including a runt pulse, and the flow's timing of the crossing
+     - pending ``review_G3``
+   * - G4
+     - The search-time watchdog clears on reference edges while counting ``wd`` edges, and sampling one clock by the other can alias below 1 MHz when the band is near 6.4 GHz.
+     - serious
+     - defined with the counter's ``wd`` bit: a toggle in the reference domain synchronized by two ``wd`` flops
+     - pending ``review_G4`` (with ``counter_calibration``)
+   * - G5
+     - After a trip the returning reference's first reset clears the count, and the plan names nothing that clears the trip or how the pump and ``locked`` are released.
+     - serious
+     - the trip flag clears only from the controller's own clear, and the pump stays off until the controller restarts acquisition; cases with an event-level PFD for a single missing reference edge and a return during the search are to be added
+     - controller cases ``ref_lost_locked`` and ``ref_lost_fb_lagging``; pending ``review_G5``
+   * - G6
+     - The landing is measured at 20 to 30 ns while the gate-bias node, the well and the bias gate settle over 75 ns to 0.85 us, so the 1 MHz landing drifts through the run.
+     - serious
+     - the slow bias nodes are preset from a 400 ns warm run of the oscillator, which the plan now states, and the twin's drift bounds what is left
+     - loop bench ``twin_drift_ps_per_cycle`` (-0.014 ps a cycle at tt)
+   * - G7
+     - The oscillator-only deck lacks the whole loop's loads and its time step differs at the divider's edges, so the search can be several MHz off with no bound on the whole-loop runs.
+     - minor
+     - the search is a first guess; the whole loop lands in at most three open runs, and the offset is printed
+     - loop bench ``preset_offset_mhz`` and ``open_loop_runs`` (-0.63 MHz in two runs at tt)
+   * - G8
+     - The open run sets only the frequency, so at pump enable the phase error could be up to 2.5 ns.
+     - serious
+     - none needed: the reference edges are placed from the open run's feedback edges, which the plan now states
+     - loop bench phase error at enable (-0.03 ps at tt)
+   * - G9
+     - The fallback closed loop was run at tt alone, where the specification's closed loop holds every corner.
+     - serious
+     - the fallback run is made at every corner again (10 cycles, counts and power); a fallback step is not run
+     - loop bench ``fallback_count_errors`` at every corner
+   * - G10
+     - The loop chain takes about 35 minutes a corner and the plan states no core count or core-minutes.
+     - minor
+     - the README states the cores and the measured time of the last whole run
+     - README
+   * - G11
+     - A core pool with priorities is a job scheduler of the project's own.
+     - minor
+     - not changed: the pool only bounds the project's own ngspice runs inside its benches, while the sign-off command decides which benches run and judges them
+     - ``dayguard/ngspice.py`` and its unit tests
