@@ -49,26 +49,25 @@ cycle-level plant.
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 23 / 0 | | | logic, RTL |
 
-The closed loop on transistors, run before the last filter change (R 7.1 kohm and C1 40 pF), gave these figures
-(`signoff sim signoff/pll.toml loop --corner CORNER`, schematic):
+The closed loop on transistors (`signoff sim signoff/pll.toml loop --corner tt`, schematic, this design):
 
-| Figure | Limit | tt | ss | Source |
-|---|---|---|---|---|
-| Step left after 40 cycles, against the twin | 20% at most | 6.97% | 4.68% | loop, schematic |
-| Divider periods not counting N = 32 | 0 | 0 of 104 | 0 of 104 | loop, schematic |
-| Model against transistors on the same step | 20% of the step at most | 3.1% | 4.3% | loop |
-| Static error of the twin | 20 ps at most (project) | -42 ps | -48 ps | loop, schematic |
-| Output duty cycle into 50 fF | 40 to 60% | 51.3% | 52.8% | loop, schematic |
-| Power in lock, hardened / fallback | 36 mW at most (tt) | 15.0 / 14.8 mW | 12.5 / 12.3 mW | loop, schematic |
-| Settling run, cycles to 2% of the step | | 97 | 88 | loop, behavioural oscillator |
+| Figure | Limit | tt | Source |
+|---|---|---|---|
+| Step left after 40 cycles, against the twin | 20% at most | 6.92% | loop, schematic |
+| Divider periods not counting N = 32 | 0 | 0 of 106 | loop, schematic |
+| Model against transistors on the same step | 20% of the step at most | 4.3% | loop |
+| Static error of the twin | 20 ps at most (project) | -38.2 ps (unmet) | loop, schematic |
+| Output duty cycle into 50 fF | 40 to 60% | 51.9% | loop, schematic |
+| Power in lock, hardened / fallback | 36 mW at most (tt) | 15.9 / 15.7 mW | loop, schematic |
+| Settling run, cycles to 2% of the step | | 110 | loop, behavioural oscillator |
 
-The tt run above still had the first oscillator, whose varactors sat on vtune, and the ss run had the repaired divider
-with the first oscillator and pump, so their static errors show the varactor ripple that the varactor node has since
-removed. The sign-off run of the present design gives every row at every corner, and rows that it does not meet are in
-`signoff/pending`.
+The twin settles at -38.2 ps where the same PFD, pump and filter around a behavioural oscillator settle at -2.1 ps, so
+the offset comes from the oscillator and divider side (see the note on the loop's static offset). The sign-off run
+gives every row at every corner, and rows that it does not meet are in `signoff/pending`.
 
-The closed loop (`loop`) runs every block as transistors and kit passives. It searches the band and vtune open loop,
-measures after the start-up dip on vtune has relaxed, closes the loop, runs 8 reference cycles, steps the reference by
+The closed loop (`loop`) runs every block as transistors and kit passives. It searches the band and vtune on the
+oscillator with its loads alone, sets the whole loop open within 1 MHz, measured after the start-up dip on vtune has
+relaxed, closes the loop, runs 8 reference cycles, steps the reference by
 250 ps and runs 40 more cycles. A step-free twin with the same edges runs beside it, and every loop figure is read as
 the step run minus the twin. The twin's last eight cycles give the static error, and the bench fails if they still
 move by more than 0.2 ps a cycle. The settling run puts the transistor PFD, pump and filter around a behavioural
