@@ -4,10 +4,6 @@
 xm_ref iref iref vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.75p as=0.75p pd=3.1u ps=3.1u $ 50 uA reference diode, unit finger of the sink
 xm_bias_n vbias_p iref vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ 5 uA into the PMOS bias diode
 xm_bias_p vbias_p vbias_p vdda vdda sg13_lv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ PMOS diode for the OTA tail
-xm_casn_p vcasn vbias_p vdda vdda sg13_lv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ 5 uA, copy of bias_p
-xm_casn_d vcasn vcasn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ NMOS cascode gate, about 0.2 V above a mirror's drain level
-xm_casp_n vcasp iref vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ 5 uA, copy of bias_n
-xm_casp_d vcasp vcasp vdda vdda sg13_lv_pmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ PMOS cascode gate, about 0.25 V below vdda at a mirror
 xr_half_top vdda vhalf vss rhigh w=0.5u l=36u b=0 $ 117 kohm, 5 uA divider
 xr_half_bot vhalf vss vss rhigh w=0.5u l=36u b=0 $ matched to the top half
 
@@ -48,41 +44,31 @@ xm_sw_up vtune gate_up sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=0.9p as=1.35p 
 xm_sw_up_dummy dummy gate_up_dummy sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=0.9p as=1.35p pd=4.2u ps=6.3u $ copy of the output switch
 xm_sw_dn vtune gate_dn source vdda sg13_lv_pmos w=12u l=0.13u ng=8 ad=1.8p as=2.25p pd=8.4u ps=10.5u $ twice the NMOS width for a similar drop
 xm_sw_dn_dummy dummy gate_dn_dummy source vdda sg13_lv_pmos w=12u l=0.13u ng=8 ad=1.8p as=2.25p pd=8.4u ps=10.5u $ copy of the output switch
-xc_dummy dummy vss cap_cmim w=51.5u l=51.5u $ 4 pF, second pole of the matching loop
+xc_dummy dummy vss cap_cmim w=36.4u l=36.4u $ 2 pF, second pole of the matching loop
 xc_comp vbp comp_zero cap_cmim w=57.7u l=57.7u $ 5 pF, dominant pole of the matching loop
-xr_comp comp_zero vdda vss rppd w=1u l=5.6u b=0 $ 1.5 kohm zero
+xr_comp comp_zero vdda vss rppd w=1u l=5.6u b=0 $ 1.5 kohm zero, at least 53 degrees of margin
 
 * OTA, NMOS PAIR
 * Both pairs work into diodes and reach the output only through mirrors, so
-* each pair keeps its headroom whatever level the output has to take. Every
-* mirror is a low-voltage cascode, so each copy sees the drain voltage of its
-* diode and the OTA's own offset stays under 2 mV over the matched range.
-xm_na_in1 sum_p plus tail_n vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=4.6u ps=4.6u $ 20 uA each, near weak inversion, 4 um2 for 2 mV of offset
-xm_na_in2 na2 vtune tail_n vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=4.6u ps=4.6u $ matched to in1
-xm_na_ld2 na2_x na2 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ wide, leaves drain headroom for the NMOS pair
-xm_na_ld2_cas na2 vcasp na2_x vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ cascode
-xm_na_cp2 na_cp2_x na2 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ folds the inverting half down
-xm_na_cp2_cas sum_n vcasp na_cp2_x vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ cascode
+* each pair keeps its headroom whatever level the output has to take.
+xm_na_in1 sum_p plus tail_n vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ 20 uA each, near weak inversion
+xm_na_in2 na2 vtune tail_n vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ matched to in1
+xm_na_ld2 na2 na2 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ wide, leaves drain headroom for the NMOS pair
+xm_na_cp2 sum_n na2 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ folds the inverting half down
 xm_na_tail tail_n iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=4.6u ps=4.6u $ 40 uA slews vbp at 8 mV/ns and drives the preset
 
 * OTA, PMOS PAIR
 xm_pa_in1 sum_n plus tail_p vdda sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=4.6u ps=4.6u $ matches the NMOS pair gm
 xm_pa_in2 pa2 vtune tail_p vdda sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=4.6u ps=4.6u $ matched to in1
-xm_pa_ld2 pa2_x pa2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ diode at the level of sum_n
-xm_pa_ld2_cas pa2 vcasn pa2_x vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ cascode
-xm_pa_cp2 pa_cp2_x pa2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ folds the non-inverting half up
-xm_pa_cp2_cas sum_p vcasn pa_cp2_x vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ cascode
+xm_pa_ld2 pa2 pa2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ diode at the level of sum_n
+xm_pa_cp2 sum_p pa2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ folds the non-inverting half up
 xm_pa_tail tail_p vbias_p vdda vdda sg13_lv_pmos w=8u l=1u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ 40 uA
 
 * OTA, OUTPUT
-xm_sum_p sum_p_x sum_p vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ sums the currents that raise the output, wide like the loads
-xm_sum_p_cas sum_p vcasp sum_p_x vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ cascode
-xm_out_p out_p_x sum_p vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ 1:1
-xm_out_p_cas ota_out vcasp out_p_x vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ cascode
-xm_sum_n sum_n_x sum_n vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ sums the currents that lower the output
-xm_sum_n_cas sum_n vcasn sum_n_x vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ cascode
-xm_out_n out_n_x sum_n vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ 1:1
-xm_out_n_cas ota_out vcasn out_n_x vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ cascode
+xm_sum_p sum_p sum_p vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ sums the currents that raise the output, wide like the loads
+xm_out_p ota_out sum_p vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ 1:1, rail to rail output
+xm_sum_n sum_n sum_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ sums the currents that lower the output
+xm_out_n ota_out sum_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ 1:1
 
 * MODE SWITCHES
 xm_tg_dummy_n dummy preset_b plus vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
@@ -105,7 +91,7 @@ xm_bst_pass_nn sum_n preset boost_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15
 xm_bst_pass_np sum_n preset_b boost_n vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ static control
 xm_bst_park_n boost_n preset_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ off at vss
 xm_boost_p ota_out boost_p vdda vdda sg13_lv_pmos w=32u l=0.5u ng=8 ad=4.8p as=5.6p pd=36.8u ps=41.6u $ 4 x out_p
-xm_boost_n ota_out boost_n vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.2p as=1.8p pd=10.4u ps=15.6u $ 4 x out_n
+xm_boost_n ota_out boost_n vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.6p as=0.9p pd=5.2u ps=7.8u $ 4 x out_n
 
 cw_vtune vtune vss 10f $ wire estimate
 cw_dummy dummy vss 5f $ wire estimate
