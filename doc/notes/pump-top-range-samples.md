@@ -93,5 +93,9 @@ static error and the pump gain seen by the filter:
 |---|---|---|---|---|
 | ff | hardened | +6.0 ps, 323 uA | -2.3 ps, 330 uA | +15.8 ps, 333 uA |
 | ff | fallback | +6.2 ps, 324 uA | -1.6 ps, 318 uA | +15.7 ps, 335 uA |
+| tt | hardened | +0.6 ps, 319 uA | -7.1 ps, 392 uA | +5.1 ps, 340 uA |
+| tt | fallback | +0.9 ps, 318 uA | -6.7 ps, 395 uA | +5.0 ps, 342 uA |
 
-At ff the sink delivers 368, 417 and 422 uA at the three points, with up/down mismatch within 0.73%.
+The sink delivers 352, 401 and 404 uA at tt and 368, 417 and 422 uA at ff at the three points, with up/down
+mismatch within 0.73%. The whole bench was not rerun at ss on this design. Its single static point at ss and
+mid-supply is listed under attempt 7. The mismatch samples were not rerun, because the OTA is unchanged.
