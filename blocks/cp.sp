@@ -18,16 +18,18 @@ xm_on_n on off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1
 xm_on_p on off vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ static control
 
 * SWITCH DRIVERS
-xm_gup_n1 gate_up upb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ weak fall, switch opens late
-xm_gup_n2 gate_up off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ weak fall
+* The output switches open about as fast on both sides, so the end of each pulse moves little with the
+* source and sink levels. The NMOS dummy opens slowly enough that the sink node keeps a path near the top.
+xm_gup_n1 gate_up upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ moderate fall, switch opens late
+xm_gup_n2 gate_up off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ moderate fall
 xm_gup_p2 gup_x off vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u $ strong rise, switch closes early
 xm_gup_p1 gate_up upb gup_x vdda sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=3.6u ps=7.2u $ strong rise
 xm_gupd_p1 gate_up_dummy up vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=3.6u ps=3.6u $ strong rise, dummy closes early
 xm_gupd_p2 gate_up_dummy on vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=3.6u ps=3.6u $ strong rise
-xm_gupd_n1 gate_up_dummy up gupd_x vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ weak fall, dummy opens late
-xm_gupd_n2 gupd_x on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ weak fall
-xm_gdn_p1 gate_dn dn vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ weak rise, switch opens late
-xm_gdn_p2 gate_dn on vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ weak rise
+xm_gupd_n1 gate_up_dummy up gupd_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ weak fall, dummy opens late, also at the top of the range
+xm_gupd_n2 gupd_x on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ weak fall
+xm_gdn_p1 gate_dn dn vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=1.8u ps=1.8u $ matches the NMOS fall
+xm_gdn_p2 gate_dn on vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=1.8u ps=1.8u $ matches the NMOS fall
 xm_gdn_n1 gate_dn dn gdn_x vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u $ strong fall, switch closes early
 xm_gdn_n2 gdn_x on vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u $ strong fall
 xm_gdnd_n1 gate_dn_dummy dnb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ strong fall, dummy closes early
