@@ -44,8 +44,8 @@ cycle-level plant.
 | Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.72 / 0.69 ps | 0.77 / 0.71 ps | 0.58 / 0.59 ps | model |
 | Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 1.98 ps | 1.98 ps | 2.02 ps | model |
 | Lock from reset / relock after a mode change | 8 / 2 us at most | 3.30 / 0.35 us | 3.34 / 0.35 us | 3.19 / 0.35 us | model and pll_ctrl |
-| Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | 17.0 ps | -7.8 ps | 23.3 ps | pump, schematic |
-| Reference spur | -42 dBc at most (ss) | -54.7 dBc | -54.0 dBc | -57.1 dBc | pump, schematic gain |
+| Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | 5.1 ps | -8.8 ps | 15.8 ps | pump, schematic |
+| Reference spur | -42 dBc at most (ss) | -62.8 dBc | -60.9 dBc | -62.1 dBc | pump, schematic gain |
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 23 / 0 | | | logic, RTL |
 
