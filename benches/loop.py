@@ -49,9 +49,6 @@ POINT_TOLERANCE = 0.3e6
 POINT_RUNS = 6
 NOMINAL = np.arange(1, int(PRESET_STOP / PERIOD) + 1) * PERIOD      # reference edges of every open-loop run
 SAVED = "v(ref) v(fb) v(outp) v(outn) v(vtune) v(clk_out) i(vsupa) i(vsupd)"
-# KLU gives the same edges as the default solver (within 1e-5 fs over 6 ns at tt) and runs the whole loop about a
-# sixth faster. It is kept out of the model bench, whose .noise it breaks.
-OPTIONS = "method=trap klu"
 
 
 @dataclass
@@ -106,7 +103,7 @@ def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, sto
         lines.append(".ic v(excess)=0")
     step = max_step or (MAX_STEP if behaviour is None else BEHAVIOURAL_STEP)
     lines += [f".ic v(vtune)={vtune:.6f}", *(f".ic v(xpll.xvco.{node})={value:.6f}" for node, value in ics),
-              *deck.transient(name, stop, step, saved, options=OPTIONS)]
+              *deck.transient(name, stop, step, saved)]
     return "\n".join(lines)
 
 
