@@ -55,3 +55,38 @@ def test_open_frequency_counts_oscillator_cycles_after_the_start():
 def test_open_frequency_of_the_behavioural_divider():
     vectors = {"fb_edges": 7e-9 + np.arange(6) * 5.05e-9}
     assert loop.open_frequency(vectors, 32, 6e-9, behavioural=True) == pytest.approx(32 / 5.05e-9)
+
+
+def fake_closed(failures):
+    calls = []
+
+    def closed(corner, mode, modulus, found, cycles_after, step, behaviour=None, max_step=None):
+        calls.append((step, max_step))
+        if max_step is None and step in failures:
+            raise loop.ngspice.SimulationError(failures[step])
+        return dict(step=step, max_step=max_step)
+
+    return closed, calls
+
+
+def test_a_stalled_settling_pair_runs_again_at_half_the_step(monkeypatch):
+    closed, calls = fake_closed({False: "x.sp: exit 1, timestep too small, simulation(s) aborted"})
+    monkeypatch.setattr(loop, "closed", closed)
+    pair = loop.settling_pair(None, 32, {}, None)
+    assert pair["fine"] and pair["step"]["max_step"] == pair["twin"]["max_step"] == loop.BEHAVIOURAL_STEP / 2
+    assert sorted(calls, key=str) == sorted([(True, None), (False, None), (True, loop.BEHAVIOURAL_STEP / 2),
+                                             (False, loop.BEHAVIOURAL_STEP / 2)], key=str)
+
+
+def test_a_settling_pair_keeps_its_step_when_both_runs_pass(monkeypatch):
+    closed, calls = fake_closed({})
+    monkeypatch.setattr(loop, "closed", closed)
+    pair = loop.settling_pair(None, 32, {}, None)
+    assert not pair["fine"] and pair["step"]["step"] and not pair["twin"]["step"] and len(calls) == 2
+
+
+def test_a_settling_pair_fails_on_any_other_error(monkeypatch):
+    closed, _ = fake_closed({True: "x.sp: exit 1, singular matrix"})
+    monkeypatch.setattr(loop, "closed", closed)
+    with pytest.raises(loop.ngspice.SimulationError, match="singular"):
+        loop.settling_pair(None, 32, {}, None)
