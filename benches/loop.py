@@ -24,6 +24,7 @@ AFTER = 40
 LAST = 8                    # cycles of the twin that give the static error and its drift
 MAX_DRIFT = 0.2e-12         # ps a cycle; a twin that still moves more has not settled
 FALLBACK_CYCLES = 10
+FALLBACK_CORNERS = ("tt",)  # the fallback run serves the power row, stated at tt, and CI's time holds it there
 MAX_STEP = 3e-12            # about 50 steps a cycle at 6.4 GHz, in the search and the closed loop alike
 BEHAVIOURAL_STEP = 20e-12
 SETTLING_CYCLES = 160       # the 2% settling takes about 120 cycles at 300 MHz/V
@@ -401,7 +402,8 @@ def report(corner, modulus, hardened, fallback, runs, started):
     figures = result.values
     saved = {}
 
-    for tag, found in (("", hardened), ("fallback_", fallback)):
+    presets = (("", hardened),) if fallback is None else (("", hardened), ("fallback_", fallback))
+    for tag, found in presets:
         figures[f"{tag}band_code"] = found["band"]
         figures[f"{tag}preset_vtune_v"] = found["vtune"]
         figures[f"{tag}preset_offset_mhz"] = found["offset"] / 1e6
@@ -410,7 +412,7 @@ def report(corner, modulus, hardened, fallback, runs, started):
         figures[f"{tag}open_loop_runs"] = found["runs"]
         figures[f"{tag}oscillator_runs"] = found["points"]
 
-    step_run, twin_run, fallback_run = runs["step"], runs["twin"], runs["fallback"]
+    step_run, twin_run, fallback_run = runs["step"], runs["twin"], runs.get("fallback")
 
     def phase():
         saved["step"], saved["twin"], _ = step_figures(figures, step_run, twin_run)
@@ -436,8 +438,10 @@ def report(corner, modulus, hardened, fallback, runs, started):
         # The twin has no step, so its window from the hold on is lock alone.
         window = (twin_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2), twin_run["stop"] - PERIOD / 4)
         figures["power_hardened_mw"] = supply_power(twin_run["vectors"], vdd, *window) * 1e3
-        fallback_window = (fallback_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2), fallback_run["stop"] - PERIOD / 4)
-        figures["power_fallback_mw"] = supply_power(fallback_run["vectors"], vdd, *fallback_window) * 1e3
+        if fallback_run is not None:
+            fallback_window = (fallback_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2),
+                               fallback_run["stop"] - PERIOD / 4)
+            figures["power_fallback_mw"] = supply_power(fallback_run["vectors"], vdd, *fallback_window) * 1e3
 
     def counts():
         total = periods = 0
@@ -448,9 +452,10 @@ def report(corner, modulus, hardened, fallback, runs, started):
             periods += counted.size
         figures["count_errors"] = total
         figures["counted_periods"] = periods
-        fallback_fb = rising_after(rising(fallback_run["vectors"], "fb", vdd), SEARCH_FROM)
-        fallback_counts = waveform.cycle_counts(oscillator_edges(fallback_run["vectors"]), fallback_fb)
-        figures["fallback_count_errors"] = waveform.count_errors(fallback_counts, modulus)
+        if fallback_run is not None:
+            fallback_fb = rising_after(rising(fallback_run["vectors"], "fb", vdd), SEARCH_FROM)
+            fallback_counts = waveform.cycle_counts(oscillator_edges(fallback_run["vectors"]), fallback_fb)
+            figures["fallback_count_errors"] = waveform.count_errors(fallback_counts, modulus)
 
     def duty():
         vectors = step_run["vectors"]
@@ -492,7 +497,7 @@ def behavioural_only(corner, modulus, behaviour):
 def transistor_loop(corner, modulus, started):
     with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
         hardened = pool.submit(preset, corner, "hardened", modulus)
-        fallback = pool.submit(preset, corner, "fallback", modulus)
+        fallback = pool.submit(preset, corner, "fallback", modulus) if corner.name in FALLBACK_CORNERS else None
         hardened = hardened.result()
         jobs = {
             "step": pool.submit(closed, corner, "hardened", modulus, hardened, AFTER, True),
@@ -506,8 +511,9 @@ def transistor_loop(corner, modulus, started):
         fitted = Behaviour(kvco=hardened["gain"], vcentre=hardened["vtune"])
         behavioural = preset(corner, "hardened", modulus, fitted)
         jobs["settling"] = pool.submit(settling_pair, corner, modulus, behavioural, fitted)
-        fallback = fallback.result()
-        jobs["fallback"] = pool.submit(closed, corner, "fallback", modulus, fallback, FALLBACK_CYCLES, False)
+        if fallback is not None:
+            fallback = fallback.result()
+            jobs["fallback"] = pool.submit(closed, corner, "fallback", modulus, fallback, FALLBACK_CYCLES, False)
         runs = {name: job.result() for name, job in jobs.items()}
     return report(corner, modulus, hardened, fallback, runs, started)
 

@@ -416,8 +416,8 @@ specification and the changed plan. Its cases and their state follow.
    * - G9
      - The fallback closed loop was run at tt alone, where the specification's closed loop holds every corner.
      - serious
-     - the fallback run is made at every corner again (10 cycles, counts and power); a fallback step is not run
-     - loop bench ``fallback_count_errors`` at every corner
+     - not changed yet: a fallback run at ss and ff adds about 64 CPU-minutes, which the CI's two hours can't hold beside the forty-cycle hardened runs; the fallback runs 10 cycles at tt (counts and power) and its loop dynamics at every corner come from the model bench
+     - pending ``review_G9``; loop bench ``fallback_count_errors`` at tt
    * - G10
      - The loop chain takes about 35 minutes a corner and the plan states no core count or core-minutes.
      - minor

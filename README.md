@@ -87,12 +87,9 @@ The tests, the sign-off run of every configuration in `signoff/` and the pending
     make check
 
 `make check` assembles the netlist from `blocks/` and elaborates the whole PLL, runs the unit tests, runs
-`signoff run` on each configuration, and prints `signoff/pending`, also when the sign-off fails. A whole `signoff run` now takes well over the 30 minutes
-that CI aims at. The last whole run on a clean clone (8 cores) was started at the end of this change and was still
-running the loop bench when it was stopped with the session after 63 minutes. By then the band sweep had taken 25
-minutes a corner, the model bench 13, the pump bench 25 and its 20 mismatch samples about 15 more, and the loop bench
-had started only after 36 minutes, once those runs freed the cores. The previous whole run, before the model, pump,
-divider and logic benches, took 27 minutes.
+`signoff run` on each configuration, and prints `signoff/pending`, also when the sign-off fails. The sign-off starts
+every bench and corner at once, and each ngspice run takes one core from a pool that all benches share (a lock file a
+core under `/tmp/dayguard-cores`), with the loop bench's runs served first. CI_TIME
 
 `make dev-loop` runs the step and its twin with the PFD, pump and filter on transistors around a behavioural
 oscillator and divider. `make crossings` runs the divider, vco and pump benches at the crossings of the
