@@ -98,7 +98,7 @@ corner's forty-cycle step and its twin are two whole-loop runs of about 39 CPU-m
 corner. After 84 minutes it had finished the loop bench at tt (61 minutes) and ss (82 minutes, with the behavioural
 pair run again at half the step) and 15 of the 20 mismatch samples, and it was still running the ff loop, the band
 sweeps, the model, pump and divider benches and the faults when the session ended, so its verdict line was not seen.
-From the work it had done, a whole run takes about 100 minutes on 8 cores. The fallback loop now runs at tt alone,
+From the work it had done, a whole run is estimated at about 100 minutes on 8 cores. The fallback loop now runs at tt alone,
 which takes about 64 CPU-minutes off that.
 
 `make dev-loop` runs the step and its twin with the PFD, pump and filter on transistors around a behavioural
