@@ -4,7 +4,7 @@ import cocotb
 
 from dayguard.plant import MODES
 from harness import (CAL_DONE, CAL_FAIL, CTRL, LOCK_LIMIT, LOST, NS, REF_LOST, RELOCK_LIMIT, STATUS, US, Bench,
-                     ctrl, lock, start, status, target_hz, window)
+                     ctrl, lock, locked, start, status, target_hz, window)
 
 DRIFT_LIMIT_V = 0.06
 TEMPERATURE_SHIFT_HZ = 45e6     # -40 to 125 C, from the varactor threshold drift of about 1 mV/K
@@ -140,9 +140,7 @@ async def railed_after_lock(dut):
     """
     bench = Bench(dut, "railed_after_lock")
     base = bench.params
-    time = await lock(bench)
-    if not bench.check("locked first", time is not None):
-        bench.finish()
+    if not await locked(bench, "locked first"):
         return
     code = bench.outputs["band"]
     target = target_hz(bench, 1)
@@ -191,9 +189,7 @@ async def reach_40mhz_short(dut):
 @cocotb.test()
 async def ref_lost_locked(dut):
     bench = Bench(dut, "ref_lost_locked")
-    time = await lock(bench)
-    if not bench.check("locked before the outage", time is not None):
-        bench.finish()
+    if not await locked(bench, "locked before the outage"):
         return
     await bench.run(500 * NS)
     vtune = bench.plant.vtune
@@ -222,9 +218,7 @@ async def ref_lost_locked(dut):
 async def ref_lost_fb_lagging(dut):
     """The reference stops just after an edge that fb lags, so the first fb edge after it is still answered."""
     bench = Bench(dut, "ref_lost_fb_lagging")
-    time = await lock(bench)
-    if not bench.check("locked before the outage", time is not None):
-        bench.finish()
+    if not await locked(bench, "locked before the outage"):
         return
     await bench.run(500 * NS)
     vtune = bench.plant.vtune
@@ -243,9 +237,7 @@ async def ref_lost_fb_lagging(dut):
 @cocotb.test()
 async def ref_lost_pins_restart(dut):
     bench = Bench(dut, "ref_lost_pins_restart")
-    time = await lock(bench)
-    if not bench.check("locked before the outage", time is not None):
-        bench.finish()
+    if not await locked(bench, "locked before the outage"):
         return
     await outage(bench, 2 * US)
     bench.check("pins show the loss while the reference is away", (bench.outputs["locked"],
@@ -344,9 +336,7 @@ async def fb_lag_then_lead(dut):
     """Jitter near lock puts fb after one reference edge and before the next, so two fb edges fall between two
     reference edges while the reference is present."""
     bench = Bench(dut, "fb_lag_then_lead")
-    time = await lock(bench)
-    if not bench.check("locked", time is not None):
-        bench.finish()
+    if not await locked(bench, "locked"):
         return
     start_time = bench.now
     period = bench.plant.period_ps
@@ -381,9 +371,7 @@ async def fb_lag_then_lead(dut):
 @cocotb.test()
 async def late_both_phases(dut):
     bench = Bench(dut, "late_both_phases")
-    time = await lock(bench)
-    if not bench.check("locked", time is not None):
-        bench.finish()
+    if not await locked(bench, "locked"):
         return
     # outputs change on edges of the 100 MHz clock, which gives its phase against the reference
     clock_edge = bench.first("locked", 1)
@@ -415,9 +403,7 @@ async def late_both_phases(dut):
 @cocotb.test()
 async def mode_change(dut):
     bench = Bench(dut, "mode_change")
-    time = await lock(bench)
-    if not bench.check("locked", time is not None):
-        bench.finish()
+    if not await locked(bench, "locked"):
         return
     code = bench.outputs["band"]
     for hard, name in ((0, "fallback"), (1, "hardened")):

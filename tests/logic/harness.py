@@ -241,5 +241,13 @@ async def lock(bench, hard=1, n32=1, params=None):
     return None
 
 
+async def locked(bench, what):
+    """Lock from reset; a case that can't lock is finished here with its miss."""
+    if bench.check(what, await lock(bench) is not None):
+        return True
+    bench.finish()
+    return False
+
+
 async def status(bench):
     return await bench.read(STATUS)
