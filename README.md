@@ -49,19 +49,18 @@ cycle-level plant.
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 23 / 0 | | | logic, RTL |
 
-The closed loop on transistors, schematic. The tt and ss columns come from the last whole sign-off run (`bash .ci/run`
-on a clean clone, with the fallback loop then at every corner), and the ff column from
-`signoff sim signoff/pll.toml loop --corner ff` before the pump's switch drivers were rebalanced:
+The closed loop on transistors, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone, with the
+fallback loop then at every corner):
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Step left after 40 cycles, against the twin | 20% at most | 6.82% | 4.46% | 11.9% | loop, schematic |
+| Step left after 40 cycles, against the twin | 20% at most | 6.82% | 4.46% | 11.6% | loop, schematic |
 | Divider periods not counting N = 32 | 0 | 0 of 106 | 0 of 104 | 0 of 106 | loop, schematic |
-| Model against transistors on the same step | 20% of the step at most | 4.4% | 12.0% | 10.9% | loop |
-| Static error of the twin | 20 ps at most (project) | -38.7 ps | -51.6 ps | -30.7 ps | loop, schematic (unmet) |
-| Output duty cycle into 50 fF | 40 to 60% | 51.9% | 54.2% | 50.6% | loop, schematic |
+| Model against transistors on the same step | 20% of the step at most | 4.4% | 12.0% | 10.5% | loop |
+| Static error of the twin | 20 ps at most (project) | -38.7 ps | -51.6 ps | -31.2 ps | loop, schematic (unmet) |
+| Output duty cycle into 50 fF | 40 to 60% | 51.9% | 54.2% | 50.7% | loop, schematic |
 | Power in lock, hardened / fallback | 36 mW at most (tt) | 15.9 / 15.7 mW | 12.5 mW | 19.4 mW | loop, schematic |
-| Settling run, cycles to 2% of the step | | 117 | 100 | 132 | loop, behavioural oscillator |
+| Settling run, cycles to 2% of the step | | 117 | 100 | 137 | loop, behavioural oscillator |
 
 The twin settles 31 to 52 ps early where the same PFD, pump and filter around a behavioural oscillator settle within
 4 ps, so the offset comes from the oscillator and divider side (see the note on the loop's static offset). At ss the
@@ -95,8 +94,8 @@ every bench and corner at once, and each ngspice run takes one core from a pool 
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes well over the 30 minutes that CI aims at, because each
 corner's forty-cycle step and its twin are two whole-loop runs of about 39 CPU-minutes each. The last whole run of
 `bash .ci/run` on a clean clone (8 cores, empty HOME) was made on this change with the fallback loop still at every
-corner. After 84 minutes it had finished the loop bench at tt (61 minutes) and ss (82 minutes, with the behavioural
-pair run again at half the step) and 15 of the 20 mismatch samples, and it was still running the ff loop, the band
+corner. After 87 minutes it had finished the loop bench at tt (61 minutes), ss (82 minutes, with the behavioural pair
+run again at half the step) and ff (85 minutes), and 15 of the 20 mismatch samples, and it was still running the band
 sweeps, the model, pump and divider benches and the faults when the session ended, so its verdict line was not seen.
 From the work it had done, a whole run is estimated at about 100 minutes on 8 cores. The fallback loop now runs at tt alone,
 which takes about 64 CPU-minutes off that.
