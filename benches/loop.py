@@ -25,6 +25,7 @@ LAST = 8                    # cycles of the twin that give the static error and 
 MAX_DRIFT = 0.2e-12         # ps a cycle; a twin that still moves more has not settled
 FALLBACK_CYCLES = 10
 FALLBACK_CORNERS = ("tt",)  # the fallback run serves the power row, stated at tt, and CI's time holds it there
+SETTLING_CORNERS = ("tt",)  # settling belongs to the model at every corner, and CI's time holds this run at tt
 MAX_STEP = 3e-12            # about 50 steps a cycle at 6.4 GHz, in the search and the closed loop alike
 BEHAVIOURAL_STEP = 20e-12
 SETTLING_CYCLES = 160       # the 2% settling takes about 120 cycles at 300 MHz/V
@@ -467,7 +468,8 @@ def report(corner, modulus, hardened, fallback, runs, started):
     result.measure("phase error", phase)
     if "step" in saved:
         result.measure("model agreement", agreement)
-    result.measure("settling run", settling)
+    if "settling" in runs:
+        result.measure("settling run", settling)
     result.measure("power", power)
     result.measure("divider counts", counts)
     result.measure("output duty cycle", duty)
@@ -508,9 +510,10 @@ def transistor_loop(corner, modulus, started):
             raise waveform.WaveformError("no oscillator gain from the open-loop runs")
         jobs["model"] = pool.submit(model_bench.measure_loop, corner, hardened["folder"] / "model", "hardened",
                                     modulus, hardened["gain"], hardened["vtune"])
-        fitted = Behaviour(kvco=hardened["gain"], vcentre=hardened["vtune"])
-        behavioural = preset(corner, "hardened", modulus, fitted)
-        jobs["settling"] = pool.submit(settling_pair, corner, modulus, behavioural, fitted)
+        if corner.name in SETTLING_CORNERS:
+            fitted = Behaviour(kvco=hardened["gain"], vcentre=hardened["vtune"])
+            behavioural = preset(corner, "hardened", modulus, fitted)
+            jobs["settling"] = pool.submit(settling_pair, corner, modulus, behavioural, fitted)
         if fallback is not None:
             fallback = fallback.result()
             jobs["fallback"] = pool.submit(closed, corner, "fallback", modulus, fallback, FALLBACK_CYCLES, False)

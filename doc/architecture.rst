@@ -303,7 +303,7 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        reference edges are placed from that run's feedback edges so that the loop closes near zero phase error, the
        pump is enabled after 25 ns, then 8 cycles, a 250 ps reference step and 40 cycles in
        hardened mode beside a step-free twin with the same edges, 10 cycles in fallback mode at tt for its count and power; the
-       settling run (transistor PFD, pump and filter around a behavioural oscillator of the measured gain, 160 cycles
+       settling run at tt (transistor PFD, pump and filter around a behavioural oscillator of the measured gain, 160 cycles
        with its own twin); the model's step response from this corner's pump and filter
      - 61 min at tt in the whole sign-off (``loop_wall_s``), two whole-loop runs of about 39 CPU-minutes each
    * - vco

@@ -72,7 +72,7 @@ oscillator with its loads alone, sets the whole loop open within 1 MHz, measured
 relaxed, closes the loop, runs 8 reference cycles, steps the reference by
 250 ps and runs 40 more cycles. A step-free twin with the same edges runs beside it, and every loop figure is read as
 the step run minus the twin. The twin's last eight cycles give the static error, and the bench fails if they still
-move by more than 0.2 ps a cycle. The settling run puts the transistor PFD, pump and filter around a behavioural
+move by more than 0.2 ps a cycle. The settling run, at tt alone, puts the transistor PFD, pump and filter around a behavioural
 oscillator of the gain that the open-loop runs measured, with its own twin, for 160 cycles. The model's step response
 uses the same corner's pump and filter around the same gain.
 
@@ -97,8 +97,8 @@ corner's forty-cycle step and its twin are two whole-loop runs of about 39 CPU-m
 corner. After 87 minutes it had finished the loop bench at tt (61 minutes), ss (82 minutes, with the behavioural pair
 run again at half the step) and ff (85 minutes), and 15 of the 20 mismatch samples, and it was still running the band
 sweeps, the model, pump and divider benches and the faults when the session ended, so its verdict line was not seen.
-From the work it had done, a whole run is estimated at about 100 minutes on 8 cores. The fallback loop now runs at tt alone,
-which takes about 64 CPU-minutes off that.
+From the work it had done, a whole run is estimated at about 100 minutes on 8 cores. The fallback loop and the settling run now run at tt
+alone, which takes about 150 CPU-minutes off that.
 
 `make dev-loop` runs the step and its twin with the PFD, pump and filter on transistors around a behavioural
 oscillator and divider. `make crossings` runs the divider, vco and pump benches at the crossings of the
