@@ -93,12 +93,12 @@ The tests, the sign-off run of every configuration in `signoff/` and the pending
 every bench and corner at once, and each ngspice run takes one core from a pool that all benches share (a lock file a
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes well over the 30 minutes that CI aims at, because each
 corner's forty-cycle step and its twin are two whole-loop runs of about 39 CPU-minutes each. The last whole run of
-`bash .ci/run` on a clean clone (8 cores, empty HOME) was made on this change with the fallback loop still at every
-corner. After 87 minutes it had finished the loop bench at tt (61 minutes), ss (82 minutes, with the behavioural pair
-run again at half the step) and ff (85 minutes), and 15 of the 20 mismatch samples, and it was still running the band
-sweeps, the model, pump and divider benches and the faults when the session ended, so its verdict line was not seen.
-From the work it had done, a whole run is estimated at about 100 minutes on 8 cores. The fallback loop and the settling run now run at tt
-alone, which takes about 150 CPU-minutes off that.
+`bash .ci/run` on a clean clone (8 cores, empty HOME) was made on this change with the fallback loop and the settling
+run still at every corner. It finished the loop bench at tt after 61 minutes, ss after 82 (with the behavioural pair
+run again at half the step) and ff after 85, and after 100 minutes it was still running the band sweeps, the model,
+pump and divider benches, the last mismatch samples and the faults when the session ended, so its verdict line was
+not seen. That run takes well over 100 minutes. The fallback loop and the settling run now run at tt alone, which
+takes about 140 CPU-minutes (about 18 minutes on 8 cores) off it.
 
 `make dev-loop` runs the step and its twin with the PFD, pump and filter on transistors around a behavioural
 oscillator and divider. `make crossings` runs the divider, vco and pump benches at the crossings of the
