@@ -307,7 +307,7 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        with its own twin); the model's step response from this corner's pump and filter
      - 61 min at tt in the whole sign-off (``loop_wall_s``), two whole-loop runs of about 39 CPU-minutes each
    * - vco
-     - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, gain, pushing, ripple on vtune,
+     - 16 bands x 3 vtune points x 2 modes at 100 steps a cycle from a warm start, gain, pushing, ripple on vtune,
        well leakage, mode change and bias settling
      - 10 min
    * - pump

@@ -71,7 +71,7 @@ First review
    * - R11
      - Trap at 50 steps a cycle reads an LC oscillator 0.13% (8 MHz) low.
      - minor
-     - band edges at 200 steps a cycle; the loop bench presets and closes the loop at one and the same time step
+     - band edges at 100 steps a cycle (about 2 MHz of trapezoidal error, first 200 and cut for CI time); the loop bench presets and closes the loop at one and the same time step
      - vco bench ``trap_error_mhz``; the loop bench's search and closed loop share one time step
    * - R12
      - A well network still charging during the search moves the tuning curve by about 28 MHz between decisions.

@@ -18,6 +18,7 @@ and would take about 11 on an idle machine.
 
 ## Fix
 
-Not fixed. A sweep that starts each point from a full warm state (every node and both coil currents, with `uic`)
+The sweep and the short runs now take 100 steps a cycle, which halves the sweep and leaves about 2 MHz of
+trapezoidal error (0.03%) in every band edge, against band margins of 79 MHz or more. Beyond that, not fixed. A sweep that starts each point from a full warm state (every node and both coil currents, with `uic`)
 could cut each point to about 1 ns. Running the three vtune points of a band as plateaus of one run was rejected,
 because the varactor gates take about 15 ns to settle after a 0.35 V step of vtune.
