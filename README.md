@@ -97,8 +97,8 @@ corner's forty-cycle step and its twin are two whole-loop runs of about 39 CPU-m
 run still at every corner. It finished the loop bench at tt after 61 minutes, ss after 82 (with the behavioural pair
 run again at half the step) and ff after 85, and after 100 minutes it was still running the band sweeps, the model,
 pump and divider benches, the last mismatch samples and the faults when the session ended, so its verdict line was
-not seen. That run takes well over 100 minutes. The fallback loop and the settling run now run at tt alone, which
-takes about 140 CPU-minutes (about 18 minutes on 8 cores) off it.
+not seen. That run takes well over 100 minutes. The fallback loop and the settling run now run at tt alone, and the
+band sweep takes 100 steps a cycle, which together take about 170 CPU-minutes (about 20 minutes on 8 cores) off it.
 
 `make dev-loop` runs the step and its twin with the PFD, pump and filter on transistors around a behavioural
 oscillator and divider. `make crossings` runs the divider, vco and pump benches at the crossings of the
