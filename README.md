@@ -95,9 +95,9 @@ core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A wh
 corner's forty-cycle step and its twin are two whole-loop runs of about 39 CPU-minutes each. The last whole run of
 `bash .ci/run` on a clean clone (8 cores, empty HOME) was made on this change with the fallback loop and the settling
 run still at every corner. It finished the loop bench at tt after 61 minutes, ss after 82 (with the behavioural pair
-run again at half the step) and ff after 85, and after 100 minutes it was still running the band sweeps, the model,
-pump and divider benches, the last mismatch samples and the faults when the session ended, so its verdict line was
-not seen. That run takes well over 100 minutes. The fallback loop and the settling run now run at tt alone, and the
+run again at half the step) and ff after 85. Its spec check ended OPEN after 106 minutes (26 of 31 items passed, and
+the other five are on the pending list), and it was still running the faults when the session ended, so its verdict
+line was not seen. The fallback loop and the settling run now run at tt alone, and the
 band sweep takes 100 steps a cycle, which together take about 170 CPU-minutes (about 20 minutes on 8 cores) off it.
 
 `make dev-loop` runs the step and its twin with the PFD, pump and filter on transistors around a behavioural
