@@ -86,11 +86,13 @@ def count(folder, corner, case, saved=SAVED):
         counts = np.array([], dtype=int)
     errors = period_errors(counts, modulus, int((STOP - MARGIN - COUNT_FROM) * frequency / modulus) - 1)
     power = {}
+    rise = None
     if name == "6g4_32":
+        rise = waveform.rise_time(t, vectors["v(fb)"], corner.vdd, COUNT_FROM) * 1e12
         window = (COUNT_FROM, STOP)
         power = {supply: waveform.mean_power(t, -vectors[f"i(vsup{supply})"], corner.vdd, *window) * 1e3
                  for supply in ("a", "d")}
-    return dict(counts=counts, errors=errors, power=power)
+    return dict(counts=counts, errors=errors, power=power, rise=rise)
 
 
 def main():
@@ -114,6 +116,8 @@ def main():
         if counts.size:
             figures[f"count_min_{name}"] = int(counts.min())
             figures[f"count_max_{name}"] = int(counts.max())
+        if result["rise"] is not None:
+            figures["fb_rise_ps"] = result["rise"]
         if result["power"]:
             figures["prescaler_power_mw"] = result["power"]["a"]
             figures["counter_power_mw"] = result["power"]["d"]

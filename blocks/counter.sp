@@ -57,11 +57,11 @@ xmi5p qs qe vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=
 xmi5n qs qe vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ clocks twelve gates of the slow stage
 
 * DIVIDE BY 5 ON THE SLOW CLOCK
-xmcp0 uc0 fb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
+xmcp0 uc0 fs vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
 xmcp1 uc1 r3 uc0 vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
 xmcp2 uc2 rst uc1 vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
 xmcpc xc qs uc2 vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
-xmcn0 xc fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ minimum size, 1.2 GHz
+xmcn0 xc fs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ minimum size, 1.2 GHz
 xmcn1 xc r3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ minimum size, 1.2 GHz
 xmcn2 xc rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ minimum size, 1.2 GHz
 xmcpy yc qs vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, 1.2 GHz
@@ -90,10 +90,17 @@ xmeno r3 qs we vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps
 xmenw we ye vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ minimum size, 1.2 GHz
 
 * FEEDBACK OUTPUT
-xmf1 fn rst vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ drives a flip-flop clock and wire
-xmf2 fb r2b fn vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ drives a flip-flop clock and wire
-xmf3 fb r2b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ drives a flip-flop clock and wire
-xmf4 fb rst vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ drives a flip-flop clock and wire
+* fs is the divide-by-5's state, NOR of r2b and rst, and drives only its own stage and the taper to fb. The PFD's
+* flip-flop, its balance buffer and 9 fF of wire on the NOR itself gave fb a 94 ps rise against the reference's 21 ps,
+* which moved the PFD's balance point by about 32 ps (note loop-static-offset).
+xmf1 fn rst vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ two-high stack, light load
+xmf2 fs r2b fn vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ two-high stack, light load
+xmf3 fs r2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load
+xmf4 fs rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load
+xmt1p fsb fs vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ taper, fan-out of three
+xmt1n fsb fs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ taper, fan-out of three
+xmt2p fb fsb vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u  $ edge as fast as the reference's into a flip-flop clock, buffer and 9 fF of wire
+xmt2n fb fsb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.6u ps=7.2u  $ edge as fast as the reference's into a flip-flop clock, buffer and 9 fF of wire
 
 * WINDOW QUALIFIER ON THE SLOW CLOCK
 * Registers the decode of slow state 100, so the window's slow term is ready long before the modulus flip-flop needs it.

@@ -33,6 +33,21 @@ def crossings(t, v, level, edge="rise"):
     return t[index] + (level - v0) * (t[index + 1] - t[index]) / (v1 - v0)
 
 
+
+def rise_time(t, v, vdd, start=0.0):
+    """Mean 20 to 80% rise time of the rising edges after start."""
+    low = crossings(t, v, 0.2 * vdd)
+    high = crossings(t, v, 0.8 * vdd)
+    low = low[low >= start]
+    times = []
+    for edge in low:
+        later = high[high > edge]
+        if later.size:
+            times.append(later[0] - edge)
+    if not times:
+        raise WaveformError(f"no rising edge after {start * 1e9:.1f} ns")
+    return float(np.mean(times))
+
 def require_span(t, start, stop, what):
     """Fail unless the waveform covers start to stop."""
     t = np.asarray(t, dtype=float)

@@ -195,3 +195,15 @@ def test_frequency_of_a_sine():
     t = np.arange(0, 3e-9, 1 / 6.4e9 / 200)
     v = np.sin(2 * np.pi * 6.4e9 * t)
     assert waveform.frequency(t, v, 0, 0.2e-9) == pytest.approx(6.4e9, rel=1e-5)
+
+
+def test_rise_time_of_a_linear_ramp_is_sixty_percent_of_it():
+    t = np.linspace(0, 2e-9, 20001)
+    v = np.clip((t - 0.5e-9) / 100e-12, 0, 1) * 1.2
+    assert waveform.rise_time(t, v, 1.2) == pytest.approx(60e-12, rel=1e-3)
+
+
+def test_rise_time_without_an_edge_fails():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(waveform.WaveformError):
+        waveform.rise_time(t, np.zeros_like(t), 1.2)
