@@ -14,6 +14,7 @@ LATE_STRETCH = 3
 OUTPUT_DELAY_PS = 100         # PFD, comparator and counter outputs after a reference edge
 RESET_DELAY_PS = 500          # later PFD input edge to pfd_reset_b falling, 484 to 504 ps at tt
 RESET_WIDTH_PS = 420          # pfd_reset_b low, 418 ps at tt
+RELEASE_LEAD_PS = 75          # state flops released one buffer delay before pfd_reset_b rises
 FB_WIDTH_PS = 2000
 WD_HALF_CYCLES = 64           # bit 5 of the prescaler count toggles every 64 oscillator cycles
 COUNT_MODULUS = 2048          # 11-bit ripple count
@@ -145,6 +146,7 @@ class Plant:
         self.ref_rise_ps = self.period_ps
         self.ref_fall_ps = None
         self.ref_edges = 0
+        self.dropped_edges = 0
 
         # filter and oscillator
         self.vtune = 0.0
@@ -162,8 +164,8 @@ class Plant:
         self.up_since = None
         self.dn_since = None
         self.widest_ps = 0
-        self.reset_fall_ps = None
-        self.reset_rise_ps = None
+        self.reset_pin = []           # (time, level) of pfd_reset_b still to come
+        self.held_until_ps = None     # both state flops set or held in reset until then
         self.late_left = 0
         self.late_forced = False
 
@@ -198,6 +200,14 @@ class Plant:
         if on and not self.reference_on:
             self.ref_rise_ps = self.time_ps + self.period_ps
         self.reference_on = on
+
+    def drop_reference_edge(self, edges=1):
+        """Leave out the next rising reference edges and keep the later ones on their grid."""
+        if isinstance(edges, bool) or not isinstance(edges, int) or edges < 1:
+            raise ValueError(f"edges to drop must be a whole number of at least 1: {edges!r}")
+        if not self.reference_on:
+            raise ValueError("no reference edge to drop while the reference is stopped")
+        self.dropped_edges += edges
 
     def inject_late(self):
         self.late_forced = True
@@ -270,10 +280,10 @@ class Plant:
         fixed = [now + self.period_ps]
         if self.reference_on:
             fixed.append(self.ref_rise_ps)
-        for pending in (self.ref_fall_ps, self.fb_fall_ps, self.status_ps, self.start_ps, self.reset_fall_ps,
-                        self.reset_rise_ps):
+        for pending in (self.ref_fall_ps, self.fb_fall_ps, self.status_ps, self.start_ps, self.held_until_ps):
             if pending is not None:
                 fixed.append(pending)
+        fixed += [time for time, _ in self.reset_pin]
         nearest = max(min(fixed), now + 1)
         if not self.running:
             return nearest
@@ -307,14 +317,16 @@ class Plant:
         if self.ref_fall_ps is not None and time_ps >= self.ref_fall_ps:
             self.ref_fall_ps = None
             self.pins["clk_ref"] = 0
-        if self.reset_fall_ps is not None and time_ps >= self.reset_fall_ps:
-            self.reset_fall_ps = None
-            self.pins["pfd_reset_b"] = 0
-        if self.reset_rise_ps is not None and time_ps >= self.reset_rise_ps:
-            self.reset_rise_ps = None
-            self.pins["pfd_reset_b"] = 1
+        while self.reset_pin and time_ps >= self.reset_pin[0][0]:
+            self.pins["pfd_reset_b"] = self.reset_pin.pop(0)[1]
+        if self.held_until_ps is not None and time_ps >= self.held_until_ps:
+            self.held_until_ps = None
         if self.reference_on and time_ps >= self.ref_rise_ps:
-            self._reference_edge()
+            if self.dropped_edges:
+                self.dropped_edges -= 1
+                self.ref_rise_ps += self.period_ps
+            else:
+                self._reference_edge()
         if self.fb_fall_ps is not None and time_ps >= self.fb_fall_ps:
             self.fb_fall_ps = None
             self.pins["fb"] = 0
@@ -345,13 +357,13 @@ class Plant:
         self.widest_ps = 0
         self.late_forced = False
 
-        if self.div_rst or self.reset_rise_ps is not None:
+        if self.held_until_ps is not None:
             return
         if self.dn_since is not None:
             self.widest_ps = max(self.widest_ps, now - self.dn_since)
             self.dn_since = None
             self._reset(now)
-        elif self.up_since is None:
+        elif self.up_since is None and not self.div_rst:
             self.up_since = now
 
     def _feedback_edge(self):
@@ -360,7 +372,7 @@ class Plant:
         self.fb_next += self.modulus
         self.pins["fb"] = 1
         self.fb_fall_ps = now + FB_WIDTH_PS
-        if self.reset_rise_ps is not None:
+        if self.held_until_ps is not None:
             return
         if self.up_since is not None:
             self.widest_ps = max(self.widest_ps, now - self.up_since)
@@ -370,10 +382,12 @@ class Plant:
             self.dn_since = now
 
     def _reset(self, now):
-        # Both pump switches conduct until the reset, so the pump's net charge ends at the second edge. Until
-        # pfd_reset_b rises again the state flops are held or already set, and both PFD inputs are ignored.
-        self.reset_fall_ps = now + RESET_DELAY_PS
-        self.reset_rise_ps = now + RESET_DELAY_PS + RESET_WIDTH_PS
+        # Both pump switches conduct until the reset, so the pump's net charge ends at the second edge. The
+        # state flops are set or held in reset until one buffer delay before pfd_reset_b rises, and ignore
+        # both inputs until then. An edge after that is seen by the PFD while the watchdog's count is still
+        # held clear.
+        self.reset_pin += [(now + RESET_DELAY_PS, 0), (now + RESET_DELAY_PS + RESET_WIDTH_PS, 1)]
+        self.held_until_ps = now + RESET_DELAY_PS + RESET_WIDTH_PS - RELEASE_LEAD_PS
 
     def _outputs(self):
         p = self.params
@@ -406,8 +420,10 @@ class Plant:
             self.start_ps = None
             self.running = False
         if self.div_rst:
+            # A state left by fb is answered by the next reference edge as usual, but the reference's own
+            # flop is held clear, so the loop closes phase-aligned.
             self.fb_next = None
-            self.up_since = self.dn_since = None
+            self.up_since = None
         elif old["div_rst"]:
             self.fb_next = self.phase + self.modulus
         if self.cal_gate and not old["cal_gate"]:

@@ -3,7 +3,8 @@ from dataclasses import fields, replace
 
 import pytest
 
-from dayguard.plant import RESET_DELAY_PS, RESET_WIDTH_PS, Plant, PlantError, PlantParameters
+from dayguard.plant import (RELEASE_LEAD_PS, RESET_DELAY_PS, RESET_WIDTH_PS, Plant, PlantError,
+                            PlantParameters)
 
 US = 1_000_000
 
@@ -203,6 +204,116 @@ def test_no_reset_without_the_reference():
     changes += pin_changes(plant, plant.time_ps + 5000, "pfd_reset_b")
     assert changes == []
     assert plant.dn_since is not None
+
+
+def test_edge_after_the_flops_release_is_seen():
+    plant = Plant(PlantParameters())
+    plant.set_controls(div_rst=0)
+    run(plant, plant.ref_rise_ps)
+    closing = plant.time_ps + 100
+    plant.advance_to(closing)
+    plant._feedback_edge()
+    rise = closing + RESET_DELAY_PS + RESET_WIDTH_PS
+    plant.advance_to(rise - RELEASE_LEAD_PS - 10)
+    plant._feedback_edge()
+    assert plant.dn_since is None
+    plant.advance_to(rise - RELEASE_LEAD_PS + 10)
+    plant._feedback_edge()
+    assert plant.dn_since == plant.time_ps and plant.pins["pfd_reset_b"] == 0
+
+
+def test_divider_reset_leaves_a_lead_to_be_answered():
+    plant = Plant(PlantParameters())
+    plant.set_controls(div_rst=0)
+    run(plant, plant.ref_rise_ps + 2000)
+    plant._feedback_edge()
+    run(plant, plant.time_ps + 2000)
+    plant._feedback_edge()
+    plant.set_controls(div_rst=1)
+    assert plant.dn_since is not None
+    answer = plant.ref_rise_ps
+    changes = pin_changes(plant, answer + 3 * plant.period_ps, "pfd_reset_b")
+    assert changes == [(answer + RESET_DELAY_PS, 0), (answer + RESET_DELAY_PS + RESET_WIDTH_PS, 1)]
+    assert plant.up_since is None and plant.dn_since is None
+
+
+def test_dropped_reference_edge_keeps_the_grid():
+    plant = Plant(PlantParameters())
+    period = plant.period_ps
+    run(plant, plant.ref_rise_ps)
+    plant.drop_reference_edge()
+    changes = pin_changes(plant, plant.time_ps + 5 * period + 1, "clk_ref")
+    rises = [time for time, level in changes if level == 1]
+    falls = [time for time, level in changes if level == 0]
+    assert [later - earlier for earlier, later in zip(rises, rises[1:])] == [period] * 3
+    assert rises[0] == 2 * period + period
+    assert len(falls) == 4 and falls[0] == period + period // 2
+
+
+@pytest.mark.parametrize("edges", [0, -1, 1.5, True, "1"])
+def test_dropping_a_garbled_count_fails(edges):
+    with pytest.raises(ValueError):
+        Plant(PlantParameters()).drop_reference_edge(edges)
+
+
+def test_no_edge_to_drop_without_the_reference():
+    plant = Plant(PlantParameters())
+    plant.set_reference(False)
+    with pytest.raises(ValueError):
+        plant.drop_reference_edge()
+
+
+def locked_plant():
+    plant = started(flat(6.42e9))
+    close_loop(plant)
+    run(plant, plant.time_ps + 3 * US)
+    return plant
+
+
+@pytest.mark.parametrize("offset_ps", [300, -300])
+def test_dropped_edge_in_lock(offset_ps):
+    """fb lags (or leads) the reference by 300 ps when one reference edge is left out.
+
+    The fb edge in the gap is answered by the next reference edge, whose reset follows it. The fb edge near
+    that reference edge comes before the reset pulse, so a count of fb edges since the last pulse reaches two
+    once and never three, and the PFD itself never sees that edge.
+    """
+    plant = locked_plant()
+    period = plant.period_ps
+    run(plant, plant.ref_rise_ps - 1000)
+    plant.jitter(offset_ps)
+    run(plant, plant.ref_rise_ps + 1000)
+    gap = plant.ref_rise_ps
+    plant.drop_reference_edge()
+
+    events = []
+    end = gap + 3 * period - 100
+    while plant.time_ps < end:
+        changed = plant.advance_to(min(plant.next_event_ps(), end))
+        for pin in ("clk_ref", "fb", "pfd_reset_b", "late"):
+            if pin in changed:
+                events.append((plant.time_ps, pin, changed[pin]))
+
+    answer = gap + period
+    fb_edges = [time for time, pin, level in events if pin == "fb" and level == 1]
+    resets = [time for time, pin, level in events if pin == "pfd_reset_b" and level == 0]
+    references = [time for time, pin, level in events if pin == "clk_ref" and level == 1]
+    assert references == [answer, answer + period]
+    assert len(fb_edges) == 3
+    assert fb_edges[0] == pytest.approx(gap + offset_ps, abs=20)
+    assert fb_edges[1] == pytest.approx(answer + offset_ps, abs=150)
+    assert resets[0] == answer + RESET_DELAY_PS
+    assert not [reset for reset in resets if gap - period + 2000 < reset < answer]
+
+    count, counts = 0, []
+    for time, pin, level in events:
+        if pin == "pfd_reset_b" and level == 0:
+            count = 0
+        elif pin == "fb" and level == 1:
+            count += 1
+            counts.append(count)
+    assert counts == [1, 2, 1]
+    assert any(pin == "late" and level == 1 for _, pin, level in events)
 
 
 def test_jitter_moves_the_next_fb_edge():
