@@ -38,6 +38,28 @@ def watchdog_checks(bench, start_time, last, vtune):
     bench.figure("drift_mv", drift * 1e3)
 
 
+def release_checks(bench, since, back):
+    """After a trip the flag holds until the controller's own clear, whatever the returning reference does, and
+    the pump and locked stay off until the loop closes again."""
+    trip = bench.first("trip", 1, since)
+    cleared = bench.first("trip", 0, trip) if trip is not None else None
+    clear = bench.first("trip_ack", 1, since)
+    held = cleared if cleared is not None else bench.now
+    edges = [edge for edge in bench.ref_edges if back <= edge < held]
+    resets = [reset for reset in bench.pfd_resets if back <= reset < held]
+    bench.check("trip held through the returning reference edges", trip is not None and cleared is not None
+                and len(edges) >= 2, f"{len(edges)} reference edges and {len(resets)} reset pulses before it cleared")
+    bench.check("trip cleared by the controller's own clear", cleared is not None and cleared == clear,
+                f"cleared {(cleared - back) / NS:.1f} ns after the return" if cleared else "never cleared")
+    closure = bench.first("div_rst", 0, back) or bench.now
+    pumped = [time for time in bench.changes("cp_en", 1, trip or since) if time < closure]
+    bench.check("pump off from the trip until the loop closes again", trip is not None and not pumped
+                and bench.outputs["cp_en"] == 1, f"closed {(closure - back) / US:.3f} us after the return")
+    rose = [time for time in bench.changes("locked", 1, since) if time < closure]
+    bench.check("locked low until the loop closes again", not rose)
+    return resets
+
+
 async def outage(bench, duration_ps):
     """Stop the reference between two of its edges and bring it back after duration_ps."""
     await bench.run(bench.plant.ref_rise_ps - bench.now + 1000)
@@ -199,6 +221,9 @@ async def ref_lost_locked(dut):
 
     back = bench.now
     relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+    resets = release_checks(bench, start_time, back)
+    bench.check("the returning reference's first reset pulse came before the clear", resets,
+                f"{len(resets)} reset pulses")
     windows = len(bench.changes("cal_gate", 1, back))
     bench.check("search again and lock", relocked and windows == 5,
                 f"{windows} windows, {(bench.now - back) / US:.3f} us")
@@ -231,6 +256,67 @@ async def ref_lost_fb_lagging(dut):
     watchdog_checks(bench, start_time, last, vtune)
     relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
     bench.check("locks again", relocked)
+    bench.finish()
+
+
+@cocotb.test()
+async def ref_missing_one_edge_locked(dut):
+    """One reference edge is left out while fb lags, then while it leads, by 300 ps.
+
+    The fb edge in the gap is answered by the next reference edge. The fb edge beside that reference edge may be
+    counted before the reset pulse, which gates the pump until that pulse, and no third edge follows, so the
+    watchdog never trips. The gap makes a long dn pulse, whose late clears locked and sets lost, and the loop
+    qualifies lock again on its own band.
+    """
+    bench = Bench(dut, "ref_missing_one_edge_locked")
+    if not await locked(bench, "locked before the missing edge"):
+        return
+    code = bench.outputs["band"]
+    period = bench.plant.period_ps
+    for offset_ps, name in ((300, "fb lagging"), (-300, "fb leading")):
+        await bench.run(500 * NS)
+        await bench.write(STATUS, LOST)
+        await bench.run(bench.plant.ref_rise_ps - bench.now - 1000)
+        bench.plant.jitter(offset_ps)
+        await bench.run(bench.plant.ref_rise_ps - bench.now + 1000)
+        gap = bench.plant.ref_rise_ps
+        answer = gap + period
+        bench.plant.drop_reference_edge()
+        relocked = await bench.run(2 * RELOCK_LIMIT, until=lambda: bench.changes("locked", 0, gap)
+                                   and bench.outputs["locked"] == 1)
+
+        around = [edge - gap for edge in bench.ref_edges if gap - 2 * period < edge < answer + 2 * period]
+        bench.check(f"{name}: one reference edge missing", around == [-period, period, 2 * period],
+                    f"reference edges at {[round(edge / NS) for edge in around]} ns from the missing one")
+        gates = bench.changes("cp_en", 0, gap - period)
+        releases = bench.changes("cp_en", 1, gap - period)
+        resets = [reset for reset in bench.pfd_resets if reset >= gap - period]
+        next_reset = min((reset for reset in resets if reset > answer - period // 2), default=None)
+        bench.check(f"{name}: pump gated at most once, until the reset pulse after the gap",
+                    len(gates) <= 1 and all(next_reset is not None and answer - period // 2 < time < next_reset
+                                            for time in gates)
+                    and releases == ([next_reset] if gates else []),
+                    f"gated {[round((time - answer) / NS, 3) for time in gates]} ns, released "
+                    f"{[round((time - answer) / NS, 3) for time in releases]} ns from the reference edge after "
+                    "the gap")
+        bench.check(f"{name}: no trip", not bench.changes("trip", 1, gap - period)
+                    and not bench.changes("ref_lost", 1))
+        drop = bench.first("locked", 0, gap)
+        bench.check(f"{name}: late clears locked", drop is not None and answer < drop < answer + 10 * period,
+                    f"{(drop - answer) / NS:.1f} ns after the reference edge that follows the gap"
+                    if drop else "locked held")
+        relock = (bench.now - gap) if relocked else None
+        bench.check(f"{name}: locked again within 2 us", relocked and relock <= RELOCK_LIMIT,
+                    f"{relock / US:.3f} us after the gap" if relocked else "never")
+        if relocked:
+            bench.figure(f"relock_{'lag' if offset_ps > 0 else 'lead'}_us", relock / US)
+        bench.check(f"{name}: no new search, band kept", not bench.changes("cal_gate", 1, gap)
+                    and bench.outputs["band"] == code and not bench.changes("div_rst", 1, gap))
+        word = await status(bench)
+        bench.check(f"{name}: status locked, lost and cal_done, never ref_lost", word == 0b00111,
+                    f"STATUS {word:05b}")
+    frequency = await bench.mean_frequency(300 * NS)
+    bench.check("oscillator on target", abs(frequency - target_hz(bench, 1)) < 1e6, f"{frequency / 1e6:.3f} MHz")
     bench.finish()
 
 
@@ -273,6 +359,52 @@ async def search_outage_case(dut, name, when):
     frequency = await bench.mean_frequency(300 * NS)
     bench.check("oscillator at N times the reference", abs(frequency - target_hz(bench, 1)) < 1e6,
                 f"{frequency / 1e6:.3f} MHz")
+    bench.finish()
+
+
+@cocotb.test()
+async def ref_returns_during_search(dut):
+    """The reference stops 100 ns into the fourth search window and returns 100 ns later, inside that window."""
+    bench = Bench(dut, "ref_returns_during_search")
+    await start(bench)
+    await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 1)) >= 4)
+    opened = bench.now
+    await bench.run(100 * NS)
+    start_time = bench.now
+    await outage(bench, 100 * NS)
+    back = bench.now
+    bench.check("outage inside the fourth window", bench.changes("cal_gate", 0, opened) == [] or
+                bench.first("cal_gate", 0, opened) >= back, f"{(back - opened) / NS:.0f} ns into the window")
+
+    trip = bench.first("trip", 1, start_time)
+    bench.check("search-time watchdog trips during the outage", trip is not None and trip < back,
+                f"{(trip - start_time) / NS:.1f} ns into the outage" if trip else "never")
+    relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+    release_checks(bench, start_time, back)
+
+    discard = bench.first("cal_gate", 0, opened)
+    windows = bench.changes("cal_gate", 1, back)
+    first_code = next((level for time, name, level in bench.history if name == "band" and time >= discard),
+                      None) if discard else None
+    bench.check("window discarded once reference edges return", discard is not None and discard > back
+                and discard < opened + 32 * 2 * bench.plant.period_ps,
+                f"gate closed {(discard - back) / NS:.1f} ns after the return" if discard else "never closed")
+    bench.check("search restarts from the top", first_code == 8 and len(windows) == 5
+                and bench.first("cal_gate", 1, back) - back < 0.5 * US,
+                f"first code {first_code}, {len(windows)} windows")
+    bench.check("locked within 8 us of reset", relocked and bench.now <= LOCK_LIMIT,
+                f"{bench.now / US:.3f} us from reset, {(bench.now - back) / US:.3f} us after the return"
+                if relocked else "never")
+    if relocked:
+        bench.figure("lock_time_us", bench.now / US)
+    code = bench.outputs["band"]
+    expected = bench.expected_code("hardened", target_hz(bench, 1))
+    bench.check("band nearest the target", code in expected, f"code {code}, expected {expected}")
+    frequency = await bench.mean_frequency(300 * NS)
+    bench.check("oscillator at N times the reference", abs(frequency - target_hz(bench, 1)) < 1e6,
+                f"{frequency / 1e6:.3f} MHz")
+    word = await status(bench)
+    bench.check("status locked, cal_done and ref_lost", word == 0b10101, f"STATUS {word:05b}")
     bench.finish()
 
 

@@ -9,6 +9,7 @@ from dayguard.plant import OUTPUT_DELAY_PS, Plant, PlantParameters
 OUTPUTS = (("band", 4), ("hard", 1), ("filt", 1), ("s_sel", 1), ("cp_en", 1), ("preset", 1), ("cal_gate", 1),
            ("div_rst", 1), ("vco_en", 1), ("locked", 1), ("ref_lost", 1))
 CONTROLS = set(Plant.CONTROLS)
+INTERNAL = ("trip", "trip_ack")   # watchdog trip and the controller's own clear of it, inside pll_ctrl
 
 # REGISTERS
 CTRL, BAND, STATUS = 0, 1, 2
@@ -62,6 +63,7 @@ class Bench:
         await Timer(1, unit="ps")
         self.plant = Plant(self.params)
         self.outputs = {}
+        self.internal = {}
         self.history = []
         self.ref_edges = []
         self.fb_edges = []
@@ -139,6 +141,12 @@ class Bench:
                 if name in CONTROLS:
                     controls[name] = value
         self.outputs = values
+        for name in INTERNAL:
+            handle = getattr(self.dut.dut, name).value
+            value = int(handle) if handle.is_resolvable else None
+            if self.internal.get(name, -1) != value:
+                self.history.append((self.plant.time_ps, name, value))
+                self.internal[name] = value
         if controls:
             self.plant.set_controls(**controls)
         if gate == 1 and values["cal_gate"] == 0:
