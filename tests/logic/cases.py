@@ -374,7 +374,8 @@ async def ref_returns_during_search(dut):
     await outage(bench, 100 * NS)
     back = bench.now
     bench.check("outage inside the fourth window", bench.changes("cal_gate", 0, opened) == [] or
-                bench.first("cal_gate", 0, opened) >= back, f"{(back - opened) / NS:.0f} ns into the window")
+                bench.first("cal_gate", 0, opened) >= back,
+                f"reference back {(back - opened) / NS:.0f} ns into the window")
 
     trip = bench.first("trip", 1, start_time)
     bench.check("search-time watchdog trips during the outage", trip is not None and trip < back,

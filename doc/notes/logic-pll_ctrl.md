@@ -86,6 +86,11 @@ A trip clears `locked` and sets `ref_lost` at the pins and turns the pump off. W
 sees the trip through a synchroniser, records `ref_lost`, clears the trip and starts acquisition again with the bias
 kept.
 
+The returning reference's first reset pulse clears the feedback count and with it the gate, but not the trip flag.
+Only the controller's own clear (`trip_ack`) releases the flag, one clock cycle after the controller has restarted
+acquisition and turned its own pump enable off. The pump therefore stays off, and `locked` low, until the loop closes
+again after the new search.
+
 Note that `cp_en` is combinational from two clock domains. A glitch on it can only shorten a pump pulse.
 
 ## Synthesis
@@ -104,12 +109,15 @@ The plant makes these simplifications:
 
 - The oscillator gives no output until `vco_en` has been high for `bias_settle_s`.
 - The preset pulls vtune and the C1 node to `preset_v` with a time constant of `preset_time_s`/5.
-- The PFD is held in reset with the dividers (`div_rst`), so the loop closes phase-aligned.
+- While `div_rst` is high the PFD's reference flop is held clear, so the loop closes phase-aligned. The PFD itself
+  has no reset input, and its reference flop stays set through the search. A state that `fb` left as the dividers
+  stopped is still answered by the next reference edge, with its reset pulse, as in the PFD.
 - `late` is decided at each reference edge from the widest PFD pulse of the cycle just ended.
 - `pfd_reset_b` falls 500 ps after the later of the PFD's two input edges and stays low for 420 ps. The pump's net
-  charge ends at that edge, and the PFD ignores both inputs until the pulse ends. The real state flops are released one
-  buffer delay (about 75 ps) before `pfd_reset_b` rises, so an edge in that gap is seen by the PFD but not counted by
-  the watchdog, which can only delay a gate or a trip by one edge.
+  charge ends at that edge. The state flops are set or held in reset from the later edge until one buffer delay
+  (75 ps) before `pfd_reset_b` rises, and ignore both inputs until then. An edge in that last 75 ps is seen by the
+  PFD but not counted by the watchdog, which can only delay a gate or a trip by one edge.
+- A reference edge can be left out on its own (`drop_reference_edge`), and the later edges keep their grid.
 - `late`, `cnt` and the comparators change 100 ps after a reference edge.
 - `wd` is bit 5 of a count of half the oscillator cycles (20 ns at 6.4 GHz), also when the divider runs.
 - The vtune node stops at the supply rails, and the oscillator follows it only within the tuning range.
@@ -118,8 +126,9 @@ The plant makes these simplifications:
 
 `python3 benches/logic.py` runs the reset test (tests/logic/reset_tb.sv, Icarus) and the cocotb cases
 (tests/logic/cases.py) around the plant with its default parameters, and prints `failures`, `cases` and
-`unknown_outputs`. A failed check is counted and listed, never dropped. The bench exits non-zero only when a
-simulation can't run. It takes about 25 s. `python3 benches/logic.py --sequence PARAMS.json` runs only the lock
+`unknown_outputs`. Besides the pins, the bench records the watchdog's trip flag and the controller's clear of it
+(`trip` and `trip_ack` inside `pll_ctrl`), which the pins can't tell apart from the sticky `ref_lost`. A failed check is counted and listed, never dropped. The bench exits non-zero only when a
+simulation can't run. It takes under a minute. `python3 benches/logic.py --sequence PARAMS.json` runs only the lock
 sequence (both modes and both N from reset, then a mode change each way) and prints `lock_time_us` and
 `relock_time_us`. A sequence that never locks prints the length of its run (16 us, or 4 us for a relock), so
 that a row on it fails.
@@ -136,11 +145,13 @@ band step from the band centre, on the side that the drift adds to. Nearer the m
 | railed_10mhz_short (from reset) | C2 | `cal_fail`, never `locked`, vtune railed |
 | railed_after_lock (band drifts until the reach ends 10 MHz short) | C2 | `locked` never rises again, although runs of up to 409 late-free reference cycles occur near and at the rail |
 | reach_10mhz_short, reach_20mhz_short, reach_40mhz_short (fallback) | R6 | `cal_fail`, `cal_done` never set |
-| ref_lost_locked (400 ns outage, fb 1 ps ahead) | R9, C3 | `locked` falls at the third fb edge after the PFD's last reset (15.2 ns after the last reference edge), pump gated at the second (10.1 ns), vtune drift 29.3 mV, search and lock again |
+| ref_lost_locked (400 ns outage, fb 1 ps ahead) | R9, C3, G5 | `locked` falls at the third fb edge after the PFD's last reset (15.2 ns after the last reference edge), pump gated at the second (10.1 ns), vtune drift 29.3 mV; the trip holds through the returning reference's first four edges and reset pulses and clears 25 ns after the return by the controller's own clear; pump off and `locked` low until the loop closes again 2.375 us later; search and lock again |
+| ref_missing_one_edge_locked (one reference edge left out, fb 300 ps behind, then 300 ps ahead) | G5 | no trip and `ref_lost` never set; pump gated once from the fb edge beside the next reference edge (0.376 ns after it, or 0.18 ns before it) until that edge's reset pulse (0.5 ns after it); the 5 ns `dn` pulse raises `late`, which clears `locked` 25 ns later and sets `lost`; lock again 0.370 us after the gap on the same band with no search |
 | ref_lost_fb_lagging (fb 299 ps behind the last reference edge) | F7 | `locked` falls at the third fb edge after the PFD's last reset (15.5 ns), pump gated at the second (10.4 ns), vtune drift 27.5 mV |
 | ref_lost_pins_restart (2 us outage) | C3 | pins low and high with the clock stopped, lock again with no write, `ref_lost` held until written |
 | ref_lost_third_window | R10 | trip through `wd`, search from the top and lock |
 | ref_lost_settle_gap | D4 | trip through `wd` between windows, search from the top and lock |
+| ref_returns_during_search (100 ns outage 100 ns into the fourth window) | G5 | trip through `wd` 59.6 ns into the outage, held through four returning reference edges and cleared 25 ns after the return by the controller's own clear; the open window closed at that edge and discarded, pump off until the loop closes; search from code 8 with five windows, locked 5.546 us from reset (3.025 us after the return) on the nearest band |
 | fb_fast_acquisition (fb 10.2% fast) | C1 | never a trip; the extra fb edge always falls inside the PFD's reset, so the pump is never gated |
 | fb_fast_30pct (fb 30.2% fast) | C1 | pump gated 67 times, never a trip |
 | fb_lag_then_lead (fb 4, 99 and 398 ps behind a reference edge, then 7, 107 and 427 ps ahead of the next) | F7 | pump never gated, no trip, `locked` held |
@@ -149,7 +160,7 @@ band step from the band centre, on the side that the drift adds to. Nearer the m
 | bands_2pct_up | R1 | counts up to 1070 taken whole, nearest band at N = 32 and 31 |
 | temperature_hardened, temperature_fallback | C4 | vtune 0.445 to 0.755 V at the other extreme, locked, code kept |
 
-These are from `signoff sim signoff/pll.toml logic --corner tt`, which printed failures 0, cases 23 and
+These are from `signoff sim signoff/pll.toml logic --corner tt`, which printed failures 0, cases 25 and
 unknown_outputs 0. The sequence with the default plant (`python3 benches/logic.py --sequence` on a file written by
 `PlantParameters().to_json`) gave lock_time_us 3.735 and relock_time_us 0.350.
 
