@@ -111,7 +111,10 @@ The plant makes these simplifications:
 - The preset pulls vtune and the C1 node to `preset_v` with a time constant of `preset_time_s`/5.
 - While `div_rst` is high the PFD's reference flop is held clear, so the loop closes phase-aligned. The PFD itself
   has no reset input, and its reference flop stays set through the search. A state that `fb` left as the dividers
-  stopped is still answered by the next reference edge, with its reset pulse, as in the PFD.
+  stopped is still answered by the next reference edge, with its reset pulse, as in the PFD. With the flop left set,
+  the pump sinks on `up` from loop closure to the first `fb` edge. In a trial run of that plant the four lock cases
+  locked 3.435 to 3.455 us from reset (against 3.715 to 3.735 us), and `ref_lost_locked`,
+  `ref_returns_during_search` and `mode_change` passed. The other cases were not run with it.
 - `late` is decided at each reference edge from the widest PFD pulse of the cycle just ended.
 - `pfd_reset_b` falls 500 ps after the later of the PFD's two input edges and stays low for 420 ps. The pump's net
   charge ends at that edge. The state flops are set or held in reset from the later edge until one buffer delay
@@ -127,11 +130,11 @@ The plant makes these simplifications:
 `python3 benches/logic.py` runs the reset test (tests/logic/reset_tb.sv, Icarus) and the cocotb cases
 (tests/logic/cases.py) around the plant with its default parameters, and prints `failures`, `cases` and
 `unknown_outputs`. Besides the pins, the bench records the watchdog's trip flag and the controller's clear of it
-(`trip` and `trip_ack` inside `pll_ctrl`), which the pins can't tell apart from the sticky `ref_lost`. A failed check is counted and listed, never dropped. The bench exits non-zero only when a
-simulation can't run. It takes under a minute. `python3 benches/logic.py --sequence PARAMS.json` runs only the lock
-sequence (both modes and both N from reset, then a mode change each way) and prints `lock_time_us` and
-`relock_time_us`. A sequence that never locks prints the length of its run (16 us, or 4 us for a relock), so
-that a row on it fails.
+(`trip` and `trip_ack` inside `pll_ctrl`), which the pins can't tell apart from the sticky `ref_lost`. A failed check
+is counted and listed, never dropped. The bench exits non-zero only when a simulation can't run. It takes under a
+minute. `python3 benches/logic.py --sequence PARAMS.json` runs only the lock sequence (both modes and both N from
+reset, then a mode change each way) and prints `lock_time_us` and `relock_time_us`. A sequence that never locks prints
+the length of its run (16 us, or 4 us for a relock), so that a row on it fails.
 
 For the temperature case we shift the whole band table by 45 MHz between -40 and 125 C, from the varactor threshold
 drift of about 1 mV/K. The tracking preset moves with it by 45 MHz/|K_vco|. The target is placed 8 MHz inside half a
