@@ -1,8 +1,9 @@
 # Missing reference edges inside a search window
 
 Seen with `python3 benches/logic.py` (the controller's bench around the plant, default parameters, no process
-corner) with four trial cases that left out reference edges 100 ns into a search window. The target is 6.4 GHz and
-the nearest band is code 6. The trial cases are not kept in the bench.
+corner), run with `COCOTB_TEST_FILTER=gap` on a copy of the project that held four trial cases. Each left out
+reference edges 100 ns into a search window. The target is 6.4 GHz and the nearest band is code 6. The trial cases
+are not kept in the bench.
 
 | Window | Edges left out | Counts (code, count) | Result |
 |---|---|---|---|
