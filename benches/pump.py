@@ -63,6 +63,10 @@ WINDOW_EDGE = 0.12
 WINDOW_RAMP = 20e-6
 WINDOW_STEP = 5e-9
 
+# Matching loop, opened at the OTA's input behind the dummy's switch, with both output switches off as in lock
+MATCHING_SPAN = 0.15                    # V each side of mid-supply, beside the ends of the matched range
+MATCHING_OPENED = ("xm_tg_dummy_n", "xm_tg_dummy_p")
+
 # Oscillator gain
 KVCO_STOP = 15e-9
 KVCO_SETTLED = 6e-9
@@ -156,6 +160,57 @@ def current_deck(name, corner, vtune):
               *wire_loads(feedback=False),
               *deck.transient(name, stop, CURRENT_STEP, "i(vhold) v(xcp.dummy)")]
     return "\n".join(lines), both, alone
+
+
+def opened_pump():
+    """The pump's subcircuit as cp_opened, its matching loop cut where the dummy's switch meets the OTA's input. A
+    1 GH choke closes the loop for the operating point and a 1 F capacitor brings in the test signal."""
+    lines, opened = [], 0
+    for line in (ROOT / "blocks" / "cp.sp").read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "cp"]:
+            line = " ".join([".subckt", "cp_opened", *fields[2:], "inject"])
+        elif fields[:1] == [".ends"]:
+            lines += ["lopen plus_return plus 1g", "cinject plus inject 1"]
+            line = ".ends cp_opened"
+        elif fields[:1] and fields[0] in MATCHING_OPENED:
+            if fields[3] != "plus":
+                raise waveform.WaveformError(f"{fields[0]} no longer reaches the OTA's input at its source")
+            fields[3] = "plus_return"
+            line = " ".join(fields)
+            opened += 1
+        lines.append(line)
+    if opened != len(MATCHING_OPENED):
+        raise waveform.WaveformError(f"{opened} of the dummy's switch devices found in the pump")
+    return lines
+
+
+def matching_deck(name, corner, points):
+    vdd = corner.vdd
+    lines = [f"pump matching loop {name}", *deck.includes(corner, ()), *opened_pump(), "",
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, up=0, upb=1, dn=0, dnb=1), vdd),
+             f"vhold vtune 0 {points[0]:.4f}",
+             "vinject inject 0 dc 0 ac 1",
+             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune inject cp_opened",
+             ".control"]
+    for index, vtune in enumerate(points):
+        lines += [f"alter vhold dc={vtune:.4f}", "ac dec 50 1e3 1e10", "let ratio = -v(xcp.plus_return)/v(xcp.plus)",
+                  f"wrdata {name}_{index}.txt ratio", "setplot const"]
+    lines += ["op", f"write {name}.raw v(xcp.dummy)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def matching(corner, folder, points):
+    """Phase margin and crossover of the pump's matching loop at each vtune."""
+    name = "matching"
+    ngspice.run(folder, name, matching_deck(name, corner, points))
+    found = []
+    for index in range(len(points)):
+        table = np.loadtxt(folder / f"{name}_{index}.txt", ndmin=2)
+        if table.shape[1] != 3:
+            raise waveform.WaveformError(f"{name}_{index}.txt has {table.shape[1]} columns, 3 wanted")
+        found.append(pump.return_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]))
+    return found
 
 
 def pulse_points(pulses, vdd, high):
@@ -378,7 +433,7 @@ def main():
     folder = ngspice.prepare(corner.folder)
     vdd = corner.vdd
     band = BANDS[corner.name] if corner.name in BANDS else BANDS["tt"]
-    parts = set(arguments.only or ("static", "kvco", "current", "preset", "late", "window"))
+    parts = set(arguments.only or ("static", "kvco", "current", "preset", "late", "window", "matching"))
     points = tuple(arguments.points) if arguments.points else (HEADROOM, vdd / 2, vdd - HEADROOM)
     modes = tuple(arguments.modes)
     if os.environ.get("SIGNOFF_SEED"):
@@ -402,6 +457,10 @@ def main():
             jobs["window"] = pool.submit(window, corner, folder)
         if "late" in parts:
             jobs["late"] = pool.submit(late_errors, corner, folder)
+        if "matching" in parts:
+            jobs["matching"] = pool.submit(matching, corner, folder,
+                                           (HEADROOM, vdd / 2 - MATCHING_SPAN, vdd / 2, vdd / 2 + MATCHING_SPAN,
+                                            vdd - HEADROOM))
         if "current" in parts:
             for vtune in points:
                 jobs["current", vtune] = pool.submit(currents, corner, folder, vtune)
@@ -445,6 +504,13 @@ def main():
         figures["preset_time_us"] = settle * 1e6
         figures["preset_v"] = final
         figures["preset_offset_mv"] = (final - half) * 1e3
+
+    if "matching" in results:
+        margins = results["matching"]
+        worst = min(range(len(margins)), key=lambda index: margins[index][0])
+        figures["matching_margin_deg"] = margins[worst][0]
+        figures["matching_crossover_mhz"] = margins[worst][1] / 1e6
+        figures["matching_crossover_max_mhz"] = max(crossover for _, crossover in margins) / 1e6
 
     if "current" in parts:
         mismatches = []

@@ -128,3 +128,28 @@ def late_errors(pulses, events, long, stretch, period, end):
     if any(pulse[0] < events[0][0] - period / 2 for pulse in pulses):
         errors += 1
     return errors
+
+
+# MATCHING LOOP
+
+def return_margin(frequencies, ratio):
+    """Phase margin in degrees and crossover in Hz of a return ratio that is above one and positive at its lowest
+    frequency, read at its first fall through unity."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.size != ratio.size or frequencies.size < 3:
+        raise WaveformError(f"{frequencies.size} frequencies against {ratio.size} values of the return ratio")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(ratio))) or np.any(np.diff(frequencies) <= 0):
+        raise WaveformError("the return ratio has a garbled frequency grid or value")
+    if ratio[0].real <= 0:
+        raise WaveformError("the return ratio starts negative, so the loop feeds back positively")
+    magnitude = np.abs(ratio)
+    below = np.nonzero(magnitude < 1)[0]
+    if magnitude[0] <= 1 or below.size == 0:
+        raise WaveformError("the return ratio does not fall through unity inside the frequency grid")
+    index = below[0]
+    phase = np.unwrap(np.angle(ratio))
+    weight = np.log(magnitude[index - 1]) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
+    crossing = phase[index - 1] + weight * (phase[index] - phase[index - 1])
+    crossover = np.exp(np.log(frequencies[index - 1]) + weight * np.log(frequencies[index] / frequencies[index - 1]))
+    return 180 + float(np.degrees(crossing)), float(crossover)

@@ -190,7 +190,8 @@ so it holds only ``fb`` edges that no reference edge has answered. A reference e
 lock ``fb`` may lag one reference edge and lead the next. The second unanswered edge gates the pump off until the next
 reset pulse. This bounds the drift of vtune after a lost reference to one period of pump current (about 32 mV on
 61 pF). The third trips the watchdog, because the feedback can never run at twice the reference while the reference is
-present. A trip keeps the pump off, clears ``locked`` asynchronously and sets ``ref_lost``. During acquisition ``fb``
+present. A trip keeps the pump off, clears ``locked`` asynchronously and sets ``ref_lost``. The returning reference's first
+reset pulse clears the count and the gate but not the trip, which only the controller's own clear releases. During acquisition ``fb``
 may run 10% fast. It gains 0.45 ns a cycle, less than the PFD's reset of about 0.9 ns, so its extra edge mostly falls
 inside the reset and is ignored. Only where ``fb`` leads by 4.05 to 4.55 ns does the extra edge land between the
 reference edge and the reset, and then it gates the pump until that reset. The trip is registered on an ``fb`` edge

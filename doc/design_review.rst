@@ -396,8 +396,11 @@ specification and the changed plan. Its cases and their state follow.
    * - G5
      - After a trip the returning reference's first reset clears the count, and the plan names nothing that clears the trip or how the pump and ``locked`` are released.
      - serious
-     - the trip flag clears only from the controller's own clear, and the pump stays off until the controller restarts acquisition; cases with an event-level PFD for a single missing reference edge and a return during the search are to be added
-     - controller cases ``ref_lost_locked`` and ``ref_lost_fb_lagging``; pending ``review_G5``
+     - the trip flag clears only from the controller's own clear, and the pump stays off until the controller restarts acquisition. The plant's PFD can now miss a single reference edge and releases its flip-flops edge by edge, for the cases below
+     - controller cases ``ref_missing_one_edge_locked`` (one reference edge missing in lock: no trip, the pump gated only
+       until the next reset pulse, lock again after 0.37 us), ``ref_returns_during_search`` (the trip held until the
+       controller's own clear, the window discarded, the search from the top, lock 5.55 us from reset) and
+       ``ref_lost_locked`` (the trip held through the returning reset pulses)
    * - G6
      - The landing is measured at 20 to 30 ns while the gate-bias node, the well and the bias gate settle over 75 ns to 0.85 us, so the 1 MHz landing drifts through the run.
      - serious

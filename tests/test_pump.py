@@ -171,3 +171,47 @@ def test_late_errors_are_counted_for_each_kind_of_slip():
 def test_late_without_events_fails():
     with pytest.raises(WaveformError):
         pump.late_errors([], [], 1e-9, 15e-9, PERIOD, 1e-6)
+
+
+# MATCHING LOOP
+
+def two_pole(frequencies, gain=1000, first=1e3, second=1e6):
+    return gain / ((1 + 1j * frequencies / first) * (1 + 1j * frequencies / second))
+
+
+def test_two_pole_return_ratio_has_its_textbook_margin():
+    from scipy.optimize import brentq
+    frequencies = np.logspace(2, 10, 4001)
+    crossover = brentq(lambda f: abs(two_pole(f)) - 1, 1e3, 1e9)
+    expected = 180 - np.degrees(np.arctan(crossover / 1e3) + np.arctan(crossover / 1e6))
+    margin, found = pump.return_margin(frequencies, two_pole(frequencies))
+    assert found == pytest.approx(crossover, rel=2e-3)
+    assert margin == pytest.approx(expected, abs=0.1)
+    assert 50 < margin < 60
+
+
+def test_a_further_pole_takes_margin_away():
+    frequencies = np.logspace(2, 10, 4001)
+    extra = two_pole(frequencies) / (1 + 1j * frequencies / 3e6)
+    assert pump.return_margin(frequencies, extra)[0] < pump.return_margin(frequencies, two_pole(frequencies))[0] - 10
+
+
+@pytest.mark.parametrize("ratio, why", [
+    (lambda f: -two_pole(f), "positive feedback"),
+    (lambda f: two_pole(f, gain=0.5), "no gain above one"),
+    (lambda f: two_pole(f, second=1e12) * 0 + 1000 / (1 + 1j * f / 1e12), "no crossing in the grid"),
+])
+def test_return_ratios_without_a_margin_fail(ratio, why):
+    frequencies = np.logspace(2, 10, 401)
+    with pytest.raises(WaveformError):
+        pump.return_margin(frequencies, ratio(frequencies))
+
+
+def test_garbled_return_ratio_fails():
+    frequencies = np.logspace(2, 10, 401)
+    ratio = two_pole(frequencies)
+    ratio[10] = np.nan
+    with pytest.raises(WaveformError):
+        pump.return_margin(frequencies, ratio)
+    with pytest.raises(WaveformError):
+        pump.return_margin(frequencies[::-1], two_pole(frequencies[::-1]))

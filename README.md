@@ -47,7 +47,7 @@ cycle-level plant.
 | Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | 5.1 ps | -8.8 ps | 15.8 ps | pump, schematic |
 | Reference spur | -42 dBc at most (ss) | -62.8 dBc | -60.9 dBc | -62.1 dBc | pump, schematic gain |
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
-| Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 23 / 0 | | | logic, RTL |
+| Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 25 / 0 | | | logic, RTL |
 
 The closed loop on transistors, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone, with the
 fallback loop then at every corner):

@@ -8,4 +8,4 @@ The loop has two integrating nodes, the source gate on its compensation capacito
 
 ## Fix
 
-A 1.5 kohm rppd resistor in series with a 5 pF compensation capacitor adds a zero, and the dummy capacitor was raised to 2 pF. The broken-loop AC run of the final pump gives at least 53° of phase margin at tt, ss and ff with vtune at 0.3, 0.6 and 0.9 V (the least at ff and 0.6 V), with the crossover between 2.9 MHz and 114 MHz.
+A 1.5 kohm rppd resistor in series with a 5 pF compensation capacitor adds a zero, and the dummy capacitor was raised to 2 pF. A later broken-loop AC run of this pump found only 33° at ff and mid-supply, and the capacitors were raised again (note on the matching loop's margin).
