@@ -93,13 +93,13 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - CML 2/3, divides by 3 while ``mc`` is high; ``mc`` is read in the second flip-flop's master latch, so a late edge can only shift a swallow
    * - counter
      - vddd vss inp inn s_sel rst mc fb
-     - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters, ``mc`` registered one prescaler cycle ahead; cal_gate, cnt[10:0] and the watchdog's free-running bit ``wd`` are not built yet
+     - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters, ``mc`` registered one prescaler cycle ahead, ``fb`` through a taper so that its edge at the PFD is as fast as the reference's; cal_gate, cnt[10:0] and the watchdog's free-running bit ``wd`` are not built yet
    * - pfd
      - vddd vss ref fb up upb dn dnb late reset_b
      - kit flip-flops with a 150 ps reset delay; ``late`` for an ``up`` or ``dn`` pulse over 1 ns, stretched to three reference cycles; ``reset_b``, a buffered copy of the flops' reset (low for about 420 ps, 500 ps after the later input edge), for the feedback watchdog
    * - cp
      - vdda vss iref up upb dn dnb en preset vtune
-     - 400 uA pump sinking on ``up``, OTA-driven dummy branch, preset of vtune at about 200 uA while ``preset`` is high
+     - 400 uA pump sinking on ``up``, OTA-driven dummy branch (a matching loop of 57 degrees or more), preset of vtune at about 200 uA while ``preset`` is high
    * - loop_filter
      - vtune vss vdda preset
      - series R with C1, ripple C2, kit passives; a transmission gate across R while ``preset`` is high, so C1 presets with vtune
