@@ -20,7 +20,7 @@ CROSSINGS = {
     "slow_fast_passives": ("ss", 1.14, 125, "bcs"),
     "fast_slow_passives": ("ff", 1.26, -40, "wcs"),
 }
-BENCHES = ("divider", "vco", "pump")
+BENCHES = ("divider", "vco", "pump", "pfd_reset")
 LIBRARY = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dayguard import deck, ngspice, pump, waveform  # noqa: E402
+from dayguard import deck, liberty, ngspice, pump, waveform  # noqa: E402
 from dayguard.corner import Corner  # noqa: E402
 
 REFERENCE = 200e6
@@ -57,6 +57,20 @@ LATE_QUIET = 5
 LATE_FIRST = 4
 LATE_STRETCH = 15e-9
 LATE_STEP = 20e-12
+
+# Reset pulse into the controller's feedback watchdog. The tracking run holds each phase of fb against ref for its
+# cycles, and then drops one reference edge, so that the count reaches 2 before a reset clears it. Each walk moves fb
+# by RESET_WALK a cycle from RESET_WALK_FROM, so that the next edge of fb (fast) or ref (slow) lands in 150 ps steps
+# from before the reset to after its release.
+RESET_FIRST = 2                         # cycles that may start from a random state
+RESET_CASES = ((-1e-9, 2), (-3e-12, 2), (3e-12, 2), (1e-9, 2), (0.0, 3))   # fb's period stays within 4 to 6 ns
+RESET_MISSING = -2                      # reference edge left out, counted from the end
+RESET_WALK_FROM = 3.2e-9
+RESET_WALK = 150e-12
+RESET_WALK_STEPS = 11
+RESET_STEP = 10e-12
+RESET_CELL = "sg13g2_dfrbp_1"
+CLEARED = 0.1                           # share of vdd below which a count flop counts as clear
 
 # Window comparators, on a slow triangle of vtune
 WINDOW_EDGE = 0.12
@@ -269,6 +283,105 @@ def late_errors(corner, folder):
     return errors, [fall - rise for rise, fall in pulses]
 
 
+# RESET INTO THE WATCHDOG
+
+def reset_deck(name, corner, fb_offsets, missing=()):
+    """PFD into the pump and filter, its reset_b into the watchdog's count flops, fb at its own offset each cycle."""
+    vdd = corner.vdd
+    ref_edges = PERIOD / 2 + np.arange(len(fb_offsets)) * PERIOD
+    fb_edges = ref_edges + np.asarray(fb_offsets)
+    stop = max(ref_edges[-1], fb_edges[-1]) + PERIOD / 2
+    ref_edges = np.delete(ref_edges, list(missing))
+    lines = [f"reset into the watchdog {name}", *deck.includes(corner, ()), "",
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, rst_n=1), vdd),
+             *clock_drivers(ref_edges, fb_edges, vdd),
+             "* BLOCKS",
+             "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
+             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+             "xlf vtune 0 vdda preset loop_filter",
+             "cload_late late 0 5f",
+             "cwreset pfd_reset_b 0 4f $ wire estimate, PFD to controller, 50 um",
+             "",
+             "* FEEDBACK WATCHDOG'S COUNT",
+             # Synthesis gives the count's clear as rst_n AND pfd_reset_b, and the count saturates at 3.
+             "xclear count_reset_b pfd_reset_b rst_n vddd 0 sg13g2_and2_1",
+             "cwclear count_reset_b 0 2f",
+             "xclock count_clock fb vddd 0 sg13g2_buf_2",
+             "cwclock count_clock 0 4f",
+             "cfb_count count_clock 0 39f $ clock pins of the feedback Gray count's 14 flops, 2.8 fF each",
+             "xcount0 count0 count0_n count_clock next0 count_reset_b vddd 0 sg13g2_dfrbp_1",
+             "xcount1 count1 count1_n count_clock next1 count_reset_b vddd 0 sg13g2_dfrbp_1",
+             "xnext0 next0 count0 count1_n vddd 0 sg13g2_nand2_1",
+             "xnext1 next1 count0_n count1_n vddd 0 sg13g2_nand2_1",
+             "xtwo two count1 count0_n vddd 0 sg13g2_and2_1",
+             "xtrip_next trip_next trip two vddd 0 sg13g2_or2_1",
+             "xtrip trip trip_n count_clock trip_next rst_n vddd 0 sg13g2_dfrbp_1",
+             "cload_gate count1 0 5f",
+             "cload_trip trip 0 5f",
+             f".ic v(vtune)={vdd / 2:.4f} v(xlf.zero)={vdd / 2:.4f}",
+             *wire_loads(),
+             *deck.transient(name, stop, RESET_STEP, "v(ref) v(fb) v(pfd_reset_b) v(count_reset_b) v(count_clock) "
+                                                     "v(count0) v(count1)")]
+    return "\n".join(lines), ref_edges
+
+
+def reset_offsets(run):
+    """fb minus ref for each cycle, and the reference edges left out."""
+    if run == "tracking":
+        offsets = np.concatenate([np.zeros(RESET_FIRST)] + [np.full(cycles, offset) for offset, cycles in RESET_CASES])
+        return offsets, (offsets.size + RESET_MISSING,)
+    walk = RESET_WALK_FROM + np.arange(1, RESET_WALK_STEPS + 1) * RESET_WALK
+    offsets = np.concatenate([np.full(RESET_FIRST, RESET_WALK_FROM), walk])
+    return (-offsets if run == "fast" else offsets), ()
+
+
+def reset_pulses(corner, folder, run):
+    """Low pulses at the count flops' RESET_B, their slews, the clear failures and the release margins."""
+    name = f"reset_{run}"
+    offsets, missing = reset_offsets(run)
+    text, ref_edges = reset_deck(name, corner, offsets, missing)
+    vectors = ngspice.run(folder, name, text)
+    t = vectors["time"]
+    vdd = corner.vdd
+    pin = vectors["v(count_reset_b)"]
+    clock = waveform.crossings(t, vectors["v(count_clock)"], vdd / 2, "rise")
+    begin = ref_edges[RESET_FIRST - 1]
+    pulses = [pulse for pulse in pump.low_intervals(t, pin, vdd / 2) if pulse[0] > begin]
+    wanted = ref_edges.size - RESET_FIRST if run == "tracking" else (ref_edges.size - RESET_FIRST) // 2
+    if len(pulses) < wanted:
+        raise waveform.WaveformError(f"{name}: {len(pulses)} reset pulses, at least {wanted} wanted")
+    after = t > begin
+    counts = (vectors["v(count0)"], vectors["v(count1)"])
+    # Both bits must have been set at least once, or the clear is not tested.
+    for bit, count in enumerate(counts[:2 if run == "tracking" else 1]):
+        if np.max(count[after]) < 0.9 * vdd:
+            raise waveform.WaveformError(f"{name}: count bit {bit} was never set, so its clear is not tested")
+    removal, recovery = pump.release_margins([release for _, release in pulses], clock)
+    return dict(widths=[release - fall for fall, release in pulses],
+                failures=pump.clear_failures(t, counts, pulses, clock, CLEARED * vdd),
+                removal=removal, recovery=recovery,
+                fall_slews=pump.edge_slews(t[after], pin[after], vdd, "fall"),
+                rise_slews=pump.edge_slews(t[after], pin[after], vdd, "rise"),
+                clock_slews=pump.edge_slews(t[after], vectors["v(count_clock)"][after], vdd, "rise"))
+
+
+def kit_reset_limits(process, results):
+    """The kit's minimum width, recovery and removal at the slews that make each the largest."""
+    tables = liberty.reset_constraints(liberty.library_path(process), RESET_CELL, "RESET_B")
+    ns = 1e9
+    falls = np.concatenate([result["fall_slews"] for result in results]) * ns
+    rises = np.concatenate([result["rise_slews"] for result in results]) * ns
+    clocks = np.concatenate([result["clock_slews"] for result in results]) * ns
+    if not (falls.size and rises.size and clocks.size):
+        raise waveform.WaveformError("no whole edge at RESET_B or at the clock")
+    width = max(tables["width"].lookup(constrained_pin_transition=slew) for slew in (falls.min(), falls.max()))
+    limits = {}
+    for key in ("recovery", "removal"):
+        limits[key] = max(tables[key].lookup(constrained_pin_transition=reset, related_pin_transition=clock)
+                          for reset in (rises.min(), rises.max()) for clock in (clocks.min(), clocks.max()))
+    return width / ns, limits["recovery"] / ns, limits["removal"] / ns, falls.max() / ns
+
+
 # WINDOW COMPARATORS
 
 def window_deck(name, corner):
@@ -378,10 +491,11 @@ def main():
     folder = ngspice.prepare(corner.folder)
     vdd = corner.vdd
     band = BANDS[corner.name] if corner.name in BANDS else BANDS["tt"]
+    # The reset into the watchdog is its own bench (pfd_reset), run with --only reset.
     parts = set(arguments.only or ("static", "kvco", "current", "preset", "late", "window"))
     points = tuple(arguments.points) if arguments.points else (HEADROOM, vdd / 2, vdd - HEADROOM)
     modes = tuple(arguments.modes)
-    if os.environ.get("SIGNOFF_SEED"):
+    if os.environ.get("SIGNOFF_SEED") and not arguments.only:
         # A mismatch sample runs only the static error at the top of the range in hardened mode, where the
         # nominal error is largest, so that a sample takes about three minutes.
         parts, points, modes = {"static"}, (vdd - HEADROOM,), ("hardened",)
@@ -402,6 +516,9 @@ def main():
             jobs["window"] = pool.submit(window, corner, folder)
         if "late" in parts:
             jobs["late"] = pool.submit(late_errors, corner, folder)
+        if "reset" in parts:
+            for run in ("tracking", "fast", "slow"):
+                jobs["reset", run] = pool.submit(reset_pulses, corner, folder, run)
         if "current" in parts:
             for vtune in points:
                 jobs["current", vtune] = pool.submit(currents, corner, folder, vtune)
@@ -428,6 +545,24 @@ def main():
         if widths:
             figures["late_width_min_ns"] = min(widths) * 1e9
             figures["late_width_max_ns"] = max(widths) * 1e9
+
+    runs = [results[key] for key in (("reset", "tracking"), ("reset", "fast"), ("reset", "slow")) if key in results]
+    if "reset" in parts and len(runs) == 3:
+        tracking = results["reset", "tracking"]
+        figures["reset_width_min_ps"] = min(min(run["widths"]) for run in runs) * 1e12
+        figures["reset_width_tracking_min_ps"] = min(tracking["widths"]) * 1e12
+        figures["reset_width_max_ps"] = max(max(run["widths"]) for run in runs) * 1e12
+        figures["reset_clear_failures"] = sum(run["failures"] for run in runs)
+        figures["reset_recovery_min_ns"] = float(np.min(tracking["recovery"])) * 1e9
+        figures["reset_removal_min_ns"] = float(np.min(tracking["removal"])) * 1e9
+        try:
+            width, recovery, removal, slew = kit_reset_limits(os.environ.get("SIGNOFF_PROCESS", corner.name), runs)
+            figures["reset_fall_slew_max_ps"] = slew * 1e12
+            figures["reset_width_kit_ps"] = width * 1e12
+            figures["reset_recovery_kit_ns"] = recovery * 1e9
+            figures["reset_removal_kit_ns"] = removal * 1e9
+        except (liberty.LibertyError, waveform.WaveformError, ngspice.SimulationError, OSError) as error:
+            failures.append(f"reset: {error}")
 
     if "window" in results:
         # vtune_low rises as vtune falls through its trip level, vtune_high as vtune rises through its own.

@@ -128,3 +128,69 @@ def late_errors(pulses, events, long, stretch, period, end):
     if any(pulse[0] < events[0][0] - period / 2 for pulse in pulses):
         errors += 1
     return errors
+
+
+# RESET PULSES AT A FLOP
+
+def low_intervals(t, v, level):
+    """(fall, rise) times of each pulse of v below level that both starts and ends inside the waveform."""
+    fall = crossings(t, v, level, "fall")
+    rise = crossings(t, v, level, "rise")
+    pulses = []
+    for edge in fall:
+        later = rise[rise > edge]
+        if later.size:
+            pulses.append((float(edge), float(later[0])))
+    return pulses
+
+
+def edge_slews(t, v, vdd, edge):
+    """20 to 80% transition time of every whole rising or falling edge of v."""
+    low = crossings(t, v, 0.2 * vdd, edge)
+    high = crossings(t, v, 0.8 * vdd, edge)
+    first, last = (low, high) if edge == "rise" else (high, low)
+    slews = []
+    for index, start in enumerate(first):
+        end = last[last > start]
+        again = first[index + 1] if index + 1 < first.size else np.inf
+        # An edge that turns back before the far level is a runt, not a transition.
+        if end.size and end[0] < again:
+            slews.append(end[0] - start)
+    return np.array(slews)
+
+
+def release_margins(releases, clock_edges):
+    """Removal (release after the last clock edge before it) and recovery (next clock edge after the release) of each
+    release of an asynchronous reset. A margin with no clock edge on its side is left out."""
+    releases = np.asarray(releases, dtype=float)
+    clock = np.sort(np.asarray(clock_edges, dtype=float))
+    if releases.size == 0 or clock.size == 0:
+        raise WaveformError("no releases or no clock edges")
+    removal, recovery = [], []
+    for release in releases:
+        before = clock[clock <= release]
+        after = clock[clock > release]
+        if before.size:
+            removal.append(release - before[-1])
+        if after.size:
+            recovery.append(after[0] - release)
+    return np.array(removal), np.array(recovery)
+
+
+def clear_failures(t, outputs, pulses, clock_edges, level):
+    """Reset pulses after which an output stands above level at the release or rises above it before the next
+    clock edge (or the end of the waveform)."""
+    clock = np.asarray(clock_edges, dtype=float)
+    checked = [_checked(t, v) for v in outputs]
+    if not checked:
+        raise WaveformError("no outputs")
+    t = checked[0][0]
+    failures = 0
+    for _, release in pulses:
+        require_span(t, release, release, "outputs")
+        after = clock[clock > release]
+        stop = after[0] if after.size else t[-1]
+        inside = (t >= release) & (t <= stop)
+        if any(np.interp(release, t, v) > level or np.any(v[inside] > level) for _, v in checked):
+            failures += 1
+    return failures
