@@ -553,8 +553,14 @@ def main():
         figures["reset_width_tracking_min_ps"] = min(tracking["widths"]) * 1e12
         figures["reset_width_max_ps"] = max(max(run["widths"]) for run in runs) * 1e12
         figures["reset_clear_failures"] = sum(run["failures"] for run in runs)
-        figures["reset_recovery_min_ns"] = float(np.min(tracking["recovery"])) * 1e9
-        figures["reset_removal_min_ns"] = float(np.min(tracking["removal"])) * 1e9
+        walks = np.concatenate([results["reset", run]["recovery"] for run in ("fast", "slow")])
+        if tracking["recovery"].size and tracking["removal"].size and walks.size:
+            figures["reset_recovery_min_ns"] = float(np.min(tracking["recovery"])) * 1e9
+            figures["reset_removal_min_ns"] = float(np.min(tracking["removal"])) * 1e9
+            # The walks put fb edges at every distance from the release on purpose, so this is no margin.
+            figures["reset_walk_recovery_min_ns"] = float(np.min(walks)) * 1e9
+        else:
+            failures.append("reset: a run with no fb edge on one side of every release")
         try:
             width, recovery, removal, slew = kit_reset_limits(os.environ.get("SIGNOFF_PROCESS", corner.name), runs)
             figures["reset_fall_slew_max_ps"] = slew * 1e12
