@@ -69,6 +69,9 @@ RESET_WALK_FROM = 3.2e-9
 RESET_WALK = 150e-12
 RESET_WALK_STEPS = 11
 RESET_STEP = 10e-12
+# At ss and -40 C the deck finds no operating point, even without the pump, until every node has a 1e12 ohm shunt,
+# which moves no edge.
+RESET_OPTIONS = "method=trap rshunt=1e12"
 RESET_CELL = "sg13g2_dfrbp_1"
 CLEARED = 0.1                           # share of vdd below which a count flop counts as clear
 
@@ -321,7 +324,7 @@ def reset_deck(name, corner, fb_offsets, missing=()):
              f".ic v(vtune)={vdd / 2:.4f} v(xlf.zero)={vdd / 2:.4f}",
              *wire_loads(),
              *deck.transient(name, stop, RESET_STEP, "v(ref) v(fb) v(pfd_reset_b) v(count_reset_b) v(count_clock) "
-                                                     "v(count0) v(count1)")]
+                                                     "v(count0) v(count1)", RESET_OPTIONS)]
     return "\n".join(lines), ref_edges
 
 
