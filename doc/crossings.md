@@ -41,3 +41,10 @@ Two failures were found and are listed in `signoff/pending`:
 ## Pump
 
 Not run at the crossings yet.
+
+## PFD reset into the watchdog
+
+The `pfd_reset` bench ran at both crossings (`signoff sim signoff/pll.toml pfd_reset --corner ss --at temp=-40`, and
+the same at ff with `--at temp=125 --at vdd=1.14`). Its figures are in the table of the controller's note, beside the
+three corners. At ss and -40 C its decks found no operating point, even with the pump left out, until every node was
+given a 1e12 ohm shunt (`rshunt`). The pump bench's own decks carry the same cells and were not tried there.

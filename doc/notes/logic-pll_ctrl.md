@@ -82,6 +82,31 @@ since the last reference edge instead. A 4-bit Gray count of reference edges sta
 edge count is valid only while that Gray count is unchanged, so a reference edge clears it at once, and aliasing needs
 16 reference edges between two `wd` edges. The third `wd` edge sets the trip.
 
+The `pfd_reset` bench (`python3 benches/pump.py --only reset`) runs the PFD with its pump and filter on transistors
+and takes `pfd_reset_b` through the clear's AND gate into the two kit count flops (sg13g2_dfrbp_1) and the trip flop,
+clocked by `fb` through a kit buffer. The tracking run holds `fb` 1 ns ahead, 3 ps ahead, 3 ps behind and 1 ns behind
+the reference, then drops one reference edge so that the count reaches 2. Two walks move `fb` in 150 ps steps, so
+that the next `fb` edge (fast walk) or reference edge (slow walk) lands before, inside and after the reset. A first
+search at tt walked `fb` once round the period in 70 ps steps each way and found no pulse narrower than in tracking
+(433.6 to 451.0 ps), because the reset ends when the state flops clear and no input edge can hasten that. The bench
+compares its figures with the kit's library for the matching corner (typical 1.2 V 25 C, slow 1.08 V 125 C, fast
+1.32 V -40 C) at the measured slews. The kit has no library for the crossings, so they are held to the slow and fast
+ones, and the pulse at ss and -40 C is 3% narrower than at ss and 125 C.
+
+| Figure at the count flops' RESET_B | tt | ss | ff | ss, -40 C | ff, 125 C, 1.14 V |
+|---|---|---|---|---|---|
+| Narrowest reset pulse (ps) | 434.7 | 611.5 | 315.6 | 593.1 | 400.1 |
+| Kit's minimum width (ps) | 144.2 | 221.3 | 96.3 | 212.3 | 114.4 |
+| Resets that left a count bit set | 0 | 0 | 0 | 0 | 0 |
+| Least recovery in tracking (ns) | 3.11 | 2.76 | 3.36 | 2.78 | 3.19 |
+| Kit's recovery (ns) | 0.117 | 0.195 | 0.077 | 0.195 | 0.077 |
+| Least removal in tracking (ns) | 0.86 | 1.20 | 0.62 | 1.18 | 0.78 |
+| Kit's removal (ns) | -0.101 | -0.167 | -0.067 | -0.166 | -0.068 |
+
+Note that the walks put `fb` edges within the kit's recovery time of a release (as close as 13 ps at ss and -40 C).
+That is the acquisition case where `fb` leads by about 4.1 to 4.6 ns, and such an edge may or may not be counted,
+which can only move a gate or a trip by one edge. No reset in any walk left a count bit set.
+
 A trip clears `locked` and sets `ref_lost` at the pins and turns the pump off. When the clock returns, the controller
 sees the trip through a synchroniser, records `ref_lost`, clears the trip and starts acquisition again with the bias
 kept.
