@@ -47,6 +47,9 @@ cycle-level plant.
 | Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | 5.1 ps | -8.8 ps | 15.8 ps | pump, schematic |
 | Reference spur | -42 dBc at most (ss) | -62.8 dBc | -60.9 dBc | -62.1 dBc | pump, schematic gain |
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
+| Rise of `fb` at the PFD, 20 to 80% | | 25.4 ps | | | divider, schematic |
+| Least phase margin of the pump's matching loop | 50 deg at least (project) | 57.2 deg | | | pump, schematic |
+| Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 25 / 0 | | | logic, RTL |
 
 The closed loop on transistors, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone, with the
@@ -120,7 +123,7 @@ is on the pending list.
 |---|---|
 | `blocks/` | one SPICE subcircuit a leaf block, and the include files `vco.inc`, `divider.inc`, `pll.inc` |
 | `rtl/` | `pll_ctrl` in SystemVerilog |
-| `benches/` | command benches `loop`, `vco`, `pump`, `divider`, `model` and `logic`, the netlist check, the crossings, temperature-drift and plot scripts |
+| `benches/` | command benches `loop`, `vco`, `pump` (also `pfd_reset`), `divider`, `model` and `logic`, the netlist check, the crossings, temperature-drift and plot scripts |
 | `dayguard/` | measurement code (zero crossings, phase error, counts, duty, power), the loop model, the controller's plant, the raw-file reader, deck helpers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | architecture, design review, crossings, notes on design failures, plots |
