@@ -159,14 +159,7 @@ def return_margin(frequencies, ratio):
 
 def low_intervals(t, v, level):
     """(fall, rise) times of each pulse of v below level that both starts and ends inside the waveform."""
-    fall = crossings(t, v, level, "fall")
-    rise = crossings(t, v, level, "rise")
-    pulses = []
-    for edge in fall:
-        later = rise[rise > edge]
-        if later.size:
-            pulses.append((float(edge), float(later[0])))
-    return pulses
+    return high_intervals(t, -np.asarray(v, dtype=float), -level)
 
 
 def edge_slews(t, v, vdd, edge):

@@ -60,6 +60,15 @@ def release_checks(bench, since, back):
     return resets
 
 
+async def nearest_band_and_frequency(bench):
+    code = bench.outputs["band"]
+    expected = bench.expected_code("hardened", target_hz(bench, 1))
+    bench.check("band nearest the target", code in expected, f"code {code}, expected {expected}")
+    frequency = await bench.mean_frequency(300 * NS)
+    bench.check("oscillator at N times the reference", abs(frequency - target_hz(bench, 1)) < 1e6,
+                f"{frequency / 1e6:.3f} MHz")
+
+
 async def outage(bench, duration_ps):
     """Stop the reference between two of its edges and bring it back after duration_ps."""
     await bench.run(bench.plant.ref_rise_ps - bench.now + 1000)
@@ -353,12 +362,7 @@ async def search_outage_case(dut, name, when):
     windows = len(bench.changes("cal_gate", 1, back))
     bench.check("search from the top and lock", relocked and windows == 5,
                 f"{windows} windows, {(bench.now - back) / US:.3f} us")
-    code = bench.outputs["band"]
-    expected = bench.expected_code("hardened", target_hz(bench, 1))
-    bench.check("band nearest the target", code in expected, f"code {code}, expected {expected}")
-    frequency = await bench.mean_frequency(300 * NS)
-    bench.check("oscillator at N times the reference", abs(frequency - target_hz(bench, 1)) < 1e6,
-                f"{frequency / 1e6:.3f} MHz")
+    await nearest_band_and_frequency(bench)
     bench.finish()
 
 
@@ -398,12 +402,7 @@ async def ref_returns_during_search(dut):
                 if relocked else "never")
     if relocked:
         bench.figure("lock_time_us", bench.now / US)
-    code = bench.outputs["band"]
-    expected = bench.expected_code("hardened", target_hz(bench, 1))
-    bench.check("band nearest the target", code in expected, f"code {code}, expected {expected}")
-    frequency = await bench.mean_frequency(300 * NS)
-    bench.check("oscillator at N times the reference", abs(frequency - target_hz(bench, 1)) < 1e6,
-                f"{frequency / 1e6:.3f} MHz")
+    await nearest_band_and_frequency(bench)
     word = await status(bench)
     bench.check("status locked, cal_done and ref_lost", word == 0b10101, f"STATUS {word:05b}")
     bench.finish()
