@@ -52,23 +52,24 @@ cycle-level plant.
 | Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 25 / 0 | | | logic, RTL |
 
-The closed loop on transistors, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone, with the
-fallback loop then at every corner):
+The closed loop on transistors, schematic, from `signoff sim signoff/pll.toml loop --corner CORNER` after the
+counter's `fb` taper. The tt run was made before the pump's matching loop got its larger capacitors, and the ss and
+ff runs after:
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Step left after 40 cycles, against the twin | 20% at most | 6.82% | 4.46% | 11.6% | loop, schematic |
+| Step left after 40 cycles, against the twin | 20% at most | 6.71% | 3.75% | 10.2% | loop, schematic |
 | Divider periods not counting N = 32 | 0 | 0 of 106 | 0 of 104 | 0 of 106 | loop, schematic |
-| Model against transistors on the same step | 20% of the step at most | 4.4% | 12.0% | 10.5% | loop |
-| Static error of the twin | 20 ps at most (project) | -38.7 ps | -51.6 ps | -31.2 ps | loop, schematic (unmet) |
+| Model against transistors on the same step | 20% of the step at most | 4.2% | 19.4% | 1.9% | loop |
+| Static error of the twin | 20 ps at most (project) | -6.4 ps | -7.6 ps | -6.9 ps | loop, schematic |
 | Output duty cycle into 50 fF | 40 to 60% | 51.9% | 54.2% | 50.7% | loop, schematic |
 | Power in lock, hardened / fallback | 36 mW at most (tt) | 15.9 / 15.7 mW | 12.5 mW | 19.4 mW | loop, schematic |
-| Settling run, cycles to 2% of the step | | 117 | 100 | 137 | loop, behavioural oscillator |
+| Settling run, cycles to 2% of the step | | 114 | | | loop, behavioural oscillator |
 
-The twin settles 31 to 52 ps early where the same PFD, pump and filter around a behavioural oscillator settle within
-4 ps, so the offset comes from the oscillator and divider side (see the note on the loop's static offset). At ss the
-behavioural pair stopped on a too-small time step and was run again at half the step. Rows that the sign-off does
-not meet are in `signoff/pending`.
+Before the taper the twin settled 31 to 52 ps early, because the PFD's flip-flop answered the slow edge of `fb` late
+(see the note on the loop's static offset). At ss the transistor step rings more than the model after the pump's
+change, with a second rise of about 20 ps between cycles 22 and 30, so the model's agreement there is 19.4% against
+12.0% before; its cause is not found yet. Rows that the sign-off does not meet are in `signoff/pending`.
 
 The closed loop (`loop`) runs every block as transistors and kit passives. It searches the band and vtune on the
 oscillator with its loads alone, sets the whole loop open within 1 MHz, measured after the start-up dip on vtune has

@@ -21,5 +21,6 @@ The other candidates were measured too. The oscillator with its loads, vtune hel
 
 The NOR now drives only the divide-by-5's own stage and a two-inverter taper, whose last stage (6 um and 3 um) drives
 `fb`. The divider bench reads a 25 ps rise on `fb` at tt with the PFD's flip-flop and wire as load and still counts
-every case exactly. The loop bench at tt then gave a twin static error of -6.4 ps with a drift of 0.01 ps a cycle,
-a residual of 6.7% and 0 miscounts.
+every case exactly. The loop bench then gave a twin static error of -6.4 ps at tt, -7.6 ps at ss and -6.9 ps at
+ff, with drifts of 0.03 ps a cycle or less and 0 miscounts (`signoff sim signoff/pll.toml loop --corner CORNER`,
+schematic).
