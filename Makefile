@@ -4,7 +4,7 @@ LEAVES := vco_bias vco_core vco_tune coil prescaler counter pfd cp loop_filter o
 LEVELS := vco divider pll
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-.PHONY: check netlist test signoff loop dev-loop temperature-drift plot-loop crossings pending clean
+.PHONY: check netlist test signoff loop dev-loop temperature-drift plot-loop crossings pfd-reset pending clean
 
 # BUILD
 netlist: build/pll.spice
@@ -46,6 +46,9 @@ clean:
 
 temperature-drift: build/pll.spice
 	$(PYTHON) benches/temperature_drift.py build/pll.spice --band 6
+
+pfd-reset:
+	@set -e; for corner in tt ss ff; do signoff sim signoff/pll.toml pfd_reset --corner $$corner; done
 
 crossings:
 	$(PYTHON) benches/crossings.py | tee build/crossings.log

@@ -306,15 +306,20 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        hardened mode beside a step-free twin with the same edges, 10 cycles in fallback mode at tt for its count and power; the
        settling run at tt (transistor PFD, pump and filter around a behavioural oscillator of the measured gain, 160 cycles
        with its own twin); the model's step response from this corner's pump and filter
-     - 61 min at tt in the whole sign-off (``loop_wall_s``), two whole-loop runs of about 39 CPU-minutes each
+     - 65 to 74 min a corner in the whole sign-off (``loop_wall_s``), two whole-loop runs of about 39 CPU-minutes each
    * - vco
      - 16 bands x 3 vtune points x 2 modes at 100 steps a cycle from a warm start, gain, pushing, ripple on vtune,
        well leakage, mode change and bias settling
      - 10 min
    * - pump
      - PFD, pump and filter near lock with the tuning port as load, static error over the matched range in both
-       modes, spur, current mismatch, preset, ``late`` and the window comparators; 20 mismatch samples at typical
+       modes, spur, current mismatch, preset, ``late``, the window comparators and the AC margin of the matching loop;
+       20 mismatch samples at typical
      - 3 min a sample
+   * - pfd_reset
+     - the PFD's reset pulse into kit flip-flops wired as the watchdog's count, in tracking and in two walks of the
+       feedback edge; run by ``make pfd-reset``, because the sign-off leaves out a bench that no row uses
+     - 7 CPU-minutes a corner
    * - divider
      - both N at the band top and 0.35 V, 6.2 and 6.4 GHz, and 7.2 GHz
      - 3 min

@@ -387,7 +387,7 @@ specification and the changed plan. Its cases and their state follow.
      - The 420 ps ``reset_b`` pulse enters kit flip-flops clocked by ``fb``, and neither its width at ss and cold against the cells' minimum reset width nor recovery and removal against ``fb`` is checked; the cycle-level plant can't resolve it.
      - serious
      - none needed in the PFD: its reset ends only when its state flops clear, so no input edge can cut it short. At the count flops' RESET_B the pulse is 316 to 612 ps against the kit's 96 to 221 ps, every reset clears the count, and recovery in tracking is at least 2.76 ns against at most 0.195 ns
-     - ``pfd_reset`` bench at tt, ss and ff and at the ss -40 C and ff 125 C crossings (schematic); the flow's timing of the crossing is pending ``review_G3`` with ``flow_bench``
+     - ``pfd_reset`` bench at tt, ss and ff (``make pfd-reset``, outside the sign-off run, which leaves out a bench that no row uses) and at the ss -40 C and ff 125 C crossings (schematic); the flow's timing of the crossing is pending ``review_G3`` with ``flow_bench``
    * - G4
      - The search-time watchdog clears on reference edges while counting ``wd`` edges, and sampling one clock by the other can alias below 1 MHz when the band is near 6.4 GHz.
      - serious

@@ -38,38 +38,37 @@ cycle-level plant.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 95 / 81 MHz | 86 / 82 MHz | 79 / 89 MHz | vco, schematic |
+| Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 96 / 83 MHz | 84 / 80 MHz | 80 / 90 MHz | vco, schematic |
 | Least overlap of adjacent bands | 20% of a step at least | 251% | 192% | 310% | vco, schematic |
 | Phase margin, worst mode, N and band | 55 deg at least | 63.1 deg | 57.2 deg | 65.1 deg | model |
-| Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.72 / 0.69 ps | 0.77 / 0.71 ps | 0.58 / 0.59 ps | model |
+| Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.69 / 0.65 ps | 0.74 / 0.68 ps | 0.56 / 0.57 ps | model |
 | Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 1.98 ps | 1.98 ps | 2.02 ps | model |
 | Lock from reset / relock after a mode change | 8 / 2 us at most | 3.30 / 0.35 us | 3.34 / 0.35 us | 3.19 / 0.35 us | model and pll_ctrl |
-| Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | 5.1 ps | -8.8 ps | 15.8 ps | pump, schematic |
-| Reference spur | -42 dBc at most (ss) | -62.8 dBc | -60.9 dBc | -62.1 dBc | pump, schematic gain |
+| Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | -6.7 ps | -9.4 ps | 15.2 ps | pump, schematic |
+| Reference spur | -42 dBc at most (ss) | -62.8 dBc | -61.0 dBc | -62.2 dBc | pump, schematic gain |
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
-| Rise of `fb` at the PFD, 20 to 80% | | 25.4 ps | | | divider, schematic |
-| Least phase margin of the pump's matching loop | 50 deg at least (project) | 57.2 deg | | | pump, schematic |
+| Rise of `fb` at the PFD, 20 to 80% | | 25.4 ps | 35.2 ps | 19.0 ps | divider, schematic |
+| Least phase margin of the pump's matching loop | 50 deg at least (project) | 57.2 deg | 57.1 deg | 57.0 deg | pump, schematic |
 | Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 25 / 0 | | | logic, RTL |
 
-The closed loop on transistors, schematic, from `signoff sim signoff/pll.toml loop --corner CORNER` after the
-counter's `fb` taper. The tt run was made before the pump's matching loop got its larger capacitors, and the ss and
-ff runs after:
+The closed loop on transistors, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone):
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Step left after 40 cycles, against the twin | 20% at most | 6.71% | 3.75% | 10.2% | loop, schematic |
+| Step left after 40 cycles, against the twin | 20% at most | 6.44% | 3.75% | 10.2% | loop, schematic |
 | Divider periods not counting N = 32 | 0 | 0 of 106 | 0 of 104 | 0 of 106 | loop, schematic |
-| Model against transistors on the same step | 20% of the step at most | 4.2% | 19.4% | 1.9% | loop |
-| Static error of the twin | 20 ps at most (project) | -6.4 ps | -7.6 ps | -6.9 ps | loop, schematic |
-| Output duty cycle into 50 fF | 40 to 60% | 51.9% | 54.2% | 50.7% | loop, schematic |
+| Model against transistors on the same step | 20% of the step at most | 6.2% | 19.4% | 1.9% | loop |
+| Static error of the twin | 20 ps at most (project) | -6.1 ps | -7.6 ps | -6.9 ps | loop, schematic |
+| Output duty cycle into 50 fF | 40 to 60% | 52.0% | 54.2% | 50.7% | loop, schematic |
 | Power in lock, hardened / fallback | 36 mW at most (tt) | 15.9 / 15.7 mW | 12.5 mW | 19.4 mW | loop, schematic |
-| Settling run, cycles to 2% of the step | | 114 | | | loop, behavioural oscillator |
+| Settling run, cycles to 2% of the step | | 110 | | | loop, behavioural oscillator |
 
 Before the taper the twin settled 31 to 52 ps early, because the PFD's flip-flop answered the slow edge of `fb` late
 (see the note on the loop's static offset). At ss the transistor step rings more than the model after the pump's
 change, with a second rise of about 20 ps between cycles 22 and 30, so the model's agreement there is 19.4% against
-12.0% before; its cause is not found yet. Rows that the sign-off does not meet are in `signoff/pending`.
+12.0% before. The same rise shows at ss with the transistor PFD, pump and filter around a behavioural oscillator of
+-480 MHz/V (the `make dev-loop` deck with the ss header), so it comes from the pump side; its cause is not found yet. Rows that the sign-off does not meet are in `signoff/pending`.
 
 The closed loop (`loop`) runs every block as transistors and kit passives. It searches the band and vtune on the
 oscillator with its loads alone, sets the whole loop open within 1 MHz, measured after the start-up dip on vtune has
@@ -104,7 +103,8 @@ still runs the forty transistor cycles at every corner, because only the whole t
 the slow edge of `fb` cost (see the note on the loop's static offset).
 
 `make dev-loop` runs the step and its twin with the PFD, pump and filter on transistors around a behavioural
-oscillator and divider. `make crossings` runs the divider, vco, pump and pfd_reset benches at the crossings of the
+oscillator and divider. `make pfd-reset` runs the `pfd_reset` bench at tt, ss and ff. The sign-off run leaves that bench out, because no row
+uses it, and its figures above come from those runs. `make crossings` runs the divider, vco, pump and pfd_reset benches at the crossings of the
 specification's ranges (slow and cold, fast and hot at 1.14 V, and passives against transistors) outside CI.
 `make temperature-drift` finds the vtune that gives 6.4 GHz in one band at -40 and 125 C, and `make plot-loop` redraws
 the phase-error plot from the last `make loop`.

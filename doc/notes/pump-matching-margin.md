@@ -22,3 +22,12 @@ over the matched range. The pump bench measures the margin at five points of vtu
 (`matching_margin_deg`). A lower resistor (1.2 or 1.0 kohm) with the same capacitors lowered the crossover but cost more
 zero than it gained, and gave 52 to 55 degrees. The larger capacitor halves the OTA's slew on the source gate, to
 4 mV/ns.
+
+## Open point
+
+With the larger capacitors the loop's step at ss rings more than the model. The whole sign-off run gave a second
+rise of about 20 ps between cycles 22 and 30 after the 250 ps step, and the model's agreement there reads 19.4%
+against 12.0% with the earlier pump (tt 6.2%, ff 1.9%). The same rise shows with the transistor PFD, pump and filter
+around a behavioural oscillator of -480 MHz/V at ss, so it comes from the pump side. The matching loop now crosses
+over at about 16 MHz at ss, near the main loop's own band, which is the suspected link. A comparison run with the
+earlier pump around the behavioural oscillator was started but not finished.
