@@ -96,8 +96,10 @@ The tests, the sign-off run of every configuration in `signoff/` and the pending
 every bench and corner at once, and each ngspice run takes one core from a pool that all benches share (a lock file a
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes well over the 30 minutes that CI aims at, because each
 corner's forty-cycle step and its twin are two whole-loop runs of about 39 CPU-minutes each, and each corner's
-chain of search, warm run, open runs and closed runs takes about an hour on its own. The last whole run, the CI run of
-the previous change on 8 cores, passed in 5616 s (94 minutes). The specification lets a behavioural settling run and
+chain of search, warm run, open runs and closed runs takes about an hour on its own. The last whole run, `bash .ci/run` on a clean
+clone of this change (8 cores, empty HOME), passed in 6190 s (103 minutes), with two development ngspice runs sharing
+the machine for its first 20 minutes; its spec check ended OPEN after 90 minutes (28 of 32 items passed, the other
+four on the pending list) and its four faults were caught. The CI run of the previous change took 5616 s. The specification lets a behavioural settling run and
 ten transistor cycles started in lock stand in for a closed loop that takes over 30 minutes a corner. The loop bench
 still runs the forty transistor cycles at every corner, because only the whole transistor loop showed the 32 ps that
 the slow edge of `fb` cost (see the note on the loop's static offset).
