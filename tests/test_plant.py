@@ -175,13 +175,19 @@ def test_reset_pulse_follows_the_later_edge(fb_first):
     assert plant.up_since is None and plant.dn_since is None
 
 
-def test_edges_inside_the_reset_are_ignored():
+def fb_after_reference():
+    """A plant whose fb edge comes 100 ps after a reference edge, and the time of that fb edge."""
     plant = Plant(PlantParameters())
     plant.set_controls(div_rst=0)
     run(plant, plant.ref_rise_ps)
     closing = plant.time_ps + 100
     plant.advance_to(closing)
     plant._feedback_edge()
+    return plant, closing
+
+
+def test_edges_inside_the_reset_are_ignored():
+    plant, closing = fb_after_reference()
     plant.advance_to(closing + RESET_DELAY_PS + 50)
     plant._feedback_edge()
     assert plant.dn_since is None and plant.pins["pfd_reset_b"] == 0
@@ -207,12 +213,7 @@ def test_no_reset_without_the_reference():
 
 
 def test_edge_after_the_flops_release_is_seen():
-    plant = Plant(PlantParameters())
-    plant.set_controls(div_rst=0)
-    run(plant, plant.ref_rise_ps)
-    closing = plant.time_ps + 100
-    plant.advance_to(closing)
-    plant._feedback_edge()
+    plant, closing = fb_after_reference()
     rise = closing + RESET_DELAY_PS + RESET_WIDTH_PS
     plant.advance_to(rise - RELEASE_LEAD_PS - 10)
     plant._feedback_edge()
