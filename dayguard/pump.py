@@ -1,6 +1,6 @@
 import numpy as np
 
-from dayguard.waveform import WaveformError, _checked, crossings, require_span
+from dayguard.waveform import WaveformError, _checked, crossings, edge_slews, require_span  # noqa: F401
 
 
 # CHARGE A CYCLE
@@ -160,21 +160,6 @@ def return_margin(frequencies, ratio):
 def low_intervals(t, v, level):
     """(fall, rise) times of each pulse of v below level that both starts and ends inside the waveform."""
     return high_intervals(t, -np.asarray(v, dtype=float), -level)
-
-
-def edge_slews(t, v, vdd, edge):
-    """20 to 80% transition time of every whole rising or falling edge of v."""
-    low = crossings(t, v, 0.2 * vdd, edge)
-    high = crossings(t, v, 0.8 * vdd, edge)
-    first, last = (low, high) if edge == "rise" else (high, low)
-    slews = []
-    for index, start in enumerate(first):
-        end = last[last > start]
-        again = first[index + 1] if index + 1 < first.size else np.inf
-        # An edge that turns back before the far level is a runt, not a transition.
-        if end.size and end[0] < again:
-            slews.append(end[0] - start)
-    return np.array(slews)
 
 
 def release_margins(releases, clock_edges):

@@ -33,20 +33,30 @@ def crossings(t, v, level, edge="rise"):
     return t[index] + (level - v0) * (t[index + 1] - t[index]) / (v1 - v0)
 
 
+def edge_slews(t, v, vdd, edge):
+    """20 to 80% transition time of every whole rising or falling edge of v."""
+    low = crossings(t, v, 0.2 * vdd, edge)
+    high = crossings(t, v, 0.8 * vdd, edge)
+    first, last = (low, high) if edge == "rise" else (high, low)
+    slews = []
+    for index, start in enumerate(first):
+        end = last[last > start]
+        again = first[index + 1] if index + 1 < first.size else np.inf
+        # An edge that turns back before the far level is a runt, not a transition.
+        if end.size and end[0] < again:
+            slews.append(end[0] - start)
+    return np.array(slews)
+
 
 def rise_time(t, v, vdd, start=0.0):
     """Mean 20 to 80% rise time of the rising edges after start."""
-    low = crossings(t, v, 0.2 * vdd)
-    high = crossings(t, v, 0.8 * vdd)
-    low = low[low >= start]
-    times = []
-    for edge in low:
-        later = high[high > edge]
-        if later.size:
-            times.append(later[0] - edge)
-    if not times:
+    t, v = _checked(t, v)
+    after = t >= start
+    slews = edge_slews(t[after], v[after], vdd, "rise")
+    if not slews.size:
         raise WaveformError(f"no rising edge after {start * 1e9:.1f} ns")
-    return float(np.mean(times))
+    return float(np.mean(slews))
+
 
 def require_span(t, start, stop, what):
     """Fail unless the waveform covers start to stop."""
