@@ -34,12 +34,33 @@ check: netlist test
 loop:
 	signoff sim signoff/pll.toml loop --corner tt
 
+# The development deck at one corner: make dev-loop CORNER=ss KVCO=-480.6e6 VCENTRE=0.545
+CORNER ?= tt
+KVCO ?= -300e6
+VCENTRE ?= 0.6
+DEV_MOS_tt := mos_tt
+DEV_RES_tt := res_typ
+DEV_CAP_tt := cap_typ
+DEV_TEMP_tt := 27
+DEV_VDD_tt := 1.2
+DEV_MOS_ss := mos_ss
+DEV_RES_ss := res_wcs
+DEV_CAP_ss := cap_wcs
+DEV_TEMP_ss := 125
+DEV_VDD_ss := 1.14
+DEV_MOS_ff := mos_ff
+DEV_RES_ff := res_bcs
+DEV_CAP_ff := cap_bcs
+DEV_TEMP_ff := -40
+DEV_VDD_ff := 1.26
+
 dev-loop: blocks/pfd.sp blocks/cp.sp blocks/loop_filter.sp
-	mkdir -p build/dev
-	cat $^ > build/dev/leaves.spice
-	printf '* tt\n.lib $(MODELS)/cornerMOSlv.lib mos_tt\n.lib $(MODELS)/cornerRES.lib res_typ\n.lib $(MODELS)/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n' > build/dev/header.spice
-	SIGNOFF_HEADER=$(CURDIR)/build/dev/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/dev/leaves.spice \
-	SIGNOFF_DIR=$(CURDIR)/build/dev SIGNOFF_VDD=1.2 SIGNOFF_CORNER=tt $(PYTHON) benches/loop.py --behavioural
+	mkdir -p build/dev/$(CORNER)
+	cat $^ > build/dev/$(CORNER)/leaves.spice
+	printf '* $(CORNER)\n.lib $(MODELS)/cornerMOSlv.lib $(DEV_MOS_$(CORNER))\n.lib $(MODELS)/cornerRES.lib $(DEV_RES_$(CORNER))\n.lib $(MODELS)/cornerCAP.lib $(DEV_CAP_$(CORNER))\n.option seed=1 method=trap\n.temp $(DEV_TEMP_$(CORNER))\n.param vdd=$(DEV_VDD_$(CORNER))\n' > build/dev/$(CORNER)/header.spice
+	SIGNOFF_HEADER=$(CURDIR)/build/dev/$(CORNER)/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/dev/$(CORNER)/leaves.spice \
+	SIGNOFF_DIR=$(CURDIR)/build/dev/$(CORNER) SIGNOFF_VDD=$(DEV_VDD_$(CORNER)) SIGNOFF_CORNER=$(CORNER) \
+	$(PYTHON) benches/loop.py --behavioural --kvco $(KVCO) --vcentre $(VCENTRE)
 
 clean:
 	rm -rf build

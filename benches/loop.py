@@ -480,16 +480,14 @@ def report(corner, modulus, hardened, fallback, runs, started):
 def behavioural_only(corner, modulus, behaviour):
     """Development deck: the step and its twin with the oscillator and divider as equations."""
     found = preset(corner, "hardened", modulus, behaviour)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        step = pool.submit(closed, corner, "hardened", modulus, found, SETTLING_CYCLES, True, behaviour)
-        twin = pool.submit(closed, corner, "hardened", modulus, found, SETTLING_CYCLES, False, behaviour)
-        step, twin = step.result(), twin.result()
+    pair = settling_pair(corner, modulus, found, behaviour)
     result = Figures()
     saved = {}
 
     def phase():
-        errors, twin_errors, index = step_figures(result.values, step, twin)
+        errors, twin_errors, index = step_figures(result.values, pair["step"], pair["twin"])
         result.values["settling_cycles"] = waveform.settling_cycles(errors, twin_errors, index, -STEP)
+        result.values["settling_half_step"] = int(pair["fine"])
         saved["step"], saved["twin"] = errors, twin_errors
 
     result.measure("phase error", phase)
@@ -527,6 +525,7 @@ def main():
     parser.add_argument("--behavioural", action="store_true",
                         help="oscillator and divider as equations, pump and filter as transistors")
     parser.add_argument("--kvco", type=float, default=-300e6, help="behavioural gain in Hz/V")
+    parser.add_argument("--vcentre", type=float, default=0.6, help="behavioural vtune at the target in V")
     parser.add_argument("--preset", action="store_true", help="the open-loop preset alone, in hardened mode")
     arguments = parser.parse_args()
 
@@ -541,7 +540,7 @@ def main():
                              open_loop_runs=found["runs"], oscillator_runs=found["points"],
                              loop_wall_s=time.time() - started)
     elif arguments.behavioural:
-        result, saved = behavioural_only(corner, arguments.modulus, Behaviour(kvco=arguments.kvco))
+        result, saved = behavioural_only(corner, arguments.modulus, Behaviour(kvco=arguments.kvco, vcentre=arguments.vcentre))
     else:
         result, saved = transistor_loop(corner, arguments.modulus, started)
 

@@ -68,7 +68,7 @@ Before the taper the twin settled 31 to 52 ps early, because the PFD's flip-flop
 (see the note on the loop's static offset). At ss the transistor step rings more than the model after the pump's
 change, with a second rise of about 20 ps between cycles 22 and 30, so the model's agreement there is 19.4% against
 12.0% before. The same rise shows at ss with the transistor PFD, pump and filter around a behavioural oscillator of
--480 MHz/V (the `make dev-loop` deck with the ss header), so it comes from the pump side; its cause is not found yet. Rows that the sign-off does not meet are in `signoff/pending`.
+-480 MHz/V (`make dev-loop CORNER=ss`), and the same deck with the earlier pump does not ring, so it comes from the dummy branch kicking the slower matching loop (note pump-matching-margin). Rows that the sign-off does not meet are in `signoff/pending`.
 
 The closed loop (`loop`) runs every block as transistors and kit passives. It searches the band and vtune on the
 oscillator with its loads alone, sets the whole loop open within 1 MHz, measured after the start-up dip on vtune has
@@ -105,7 +105,7 @@ still runs the forty transistor cycles at every corner, because only the whole t
 the slow edge of `fb` cost (see the note on the loop's static offset).
 
 `make dev-loop` runs the step and its twin with the PFD, pump and filter on transistors around a behavioural
-oscillator and divider. `make pfd-reset` runs the `pfd_reset` bench at tt, ss and ff. The sign-off run leaves that bench out, because no row
+oscillator and divider (`CORNER`, `KVCO` and `VCENTRE` choose the corner and the fitted gain and vtune). `make pfd-reset` runs the `pfd_reset` bench at tt, ss and ff. The sign-off run leaves that bench out, because no row
 uses it, and its figures above come from those runs. `make crossings` runs the divider, vco, pump and pfd_reset benches at the crossings of the
 specification's ranges (slow and cold, fast and hot at 1.14 V, and passives against transistors) outside CI.
 `make temperature-drift` finds the vtune that gives 6.4 GHz in one band at -40 and 125 C, and `make plot-loop` redraws

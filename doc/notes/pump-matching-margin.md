@@ -23,11 +23,32 @@ over the matched range. The pump bench measures the margin at five points of vtu
 zero than it gained, and gave 52 to 55 degrees. The larger capacitor halves the OTA's slew on the source gate, to
 4 mV/ns.
 
-## Open point
+## Ringing in the closed loop at ss
 
 With the larger capacitors the loop's step at ss rings more than the model. The whole sign-off run gave a second
 rise of about 20 ps between cycles 22 and 30 after the 250 ps step, and the model's agreement there reads 19.4%
-against 12.0% with the earlier pump (tt 6.2%, ff 1.9%). The same rise shows with the transistor PFD, pump and filter
-around a behavioural oscillator of -480 MHz/V at ss, so it comes from the pump side. The matching loop now crosses
-over at about 16 MHz at ss, near the main loop's own band, which is the suspected link. A comparison run with the
-earlier pump around the behavioural oscillator was started but not finished.
+against 12.0% with the earlier pump (tt 6.2%, ff 1.9%).
+
+We ran the development deck at ss with both pumps (`make dev-loop CORNER=ss KVCO=-480.6e6 VCENTRE=0.545`, the
+transistor PFD, pump and filter around an oscillator and divider fitted to the ss loop run's gain and vtune, 160
+cycles, both pairs at the half step; the earlier pump is `blocks/cp.sp` before this change). Step minus twin, in ps:
+
+| Cycles after the step | 4 | 8 | 12 | 16 | 20 | 24 | 30 | 40 |
+|---|---|---|---|---|---|---|---|---|
+| earlier pump (2 pF, 5 pF) | -129.9 | -26.2 | 6.7 | 14.2 | 14.5 | 13.7 | 12.5 | 11.0 |
+| this pump (6 pF, 10 pF) | -128.0 | -0.8 | 11.9 | -7.1 | 3.9 | 18.1 | 11.6 | 12.1 |
+
+The earlier pump's response is smooth. This one carries a ringing of about 25 ps with a period of about 16 cycles
+(12.5 MHz), which has died out by cycle 40. Both give the same residual (-4.4% and -4.8%) and settle in 100 and 99
+cycles. The period lies at the matching loop's crossover at ss.
+
+The cause is the dummy branch. It takes the currents that the output switches steer away from vtune, so a pulse
+pair of unequal widths leaves the opposite charge on the 6 pF dummy node. The OTA reads that as a mismatch and moves
+vbp, and the source then carries the correction into vtune during the next pulses, at the matching loop's own pace.
+The faster earlier loop returned it within a few cycles, where it merged with the step response. The slow one at ss
+returns it over about 16 cycles, with the overshoot of its 57 degrees.
+
+Not fixed yet. Capacitor values alone can't both speed the loop at ss and keep 50 degrees at ff, because the
+crossover spreads over 16 to 52 MHz across corners and vtune and the earlier 2 pF and 5 pF gave 33 degrees at ff. The
+fix we would make is an always-on replica branch (a copy of the source, sink and closed switches at a fraction of
+the current) for the OTA to match against, so that the steered pulses no longer reach the matching loop's input.
