@@ -51,19 +51,14 @@ module pll_ctrl #(
     } state_t;
 
     // REFERENCE EDGES
-    // The Gray count of reference edges marks them for the divider bit's watchdog. Its lowest bit toggles on
-    // every edge, so it is also the 100 MHz controller clock.
-    logic [3:0] ref_count, ref_gray;
+    // The lowest bit of the reference count is the 100 MHz controller clock. Bit 3 is the toggle that the
+    // divider bit's watchdog samples.
+    logic [3:0] ref_count;
     logic       clk;
 
     always_ff @(posedge clk_ref or negedge rst_n)
-        if (!rst_n) begin
-            ref_count <= '0;
-            ref_gray <= '0;
-        end else begin
-            ref_count <= ref_count + 4'd1;
-            ref_gray <= (ref_count + 4'd1) ^ ((ref_count + 4'd1) >> 1);
-        end
+        if (!rst_n) ref_count <= '0;
+        else ref_count <= ref_count + 4'd1;
 
     assign clk = ref_count[0];
 
@@ -76,9 +71,8 @@ module pll_ctrl #(
     );
 
     // The divider bit runs only while fb is stopped, and the PFD never resets then.
-    pll_ctrl_watchdog wd_watchdog (
-        .edge_clk(wd), .rst_n(rst_n & div_rst_q), .ref_gray(ref_gray), .clear(trip_ack), .gate(),
-        .trip(wd_trip)
+    pll_ctrl_search_watchdog wd_watchdog (
+        .wd(wd), .rst_n(rst_n & div_rst_q), .toggle(ref_count[3]), .clear(trip_ack), .trip(wd_trip)
     );
 
     assign trip = fb_trip | wd_trip;
@@ -412,38 +406,40 @@ module pll_ctrl #(
 
 endmodule
 
-// Edges of the divider bit since the last reference edge. The count is valid only while the reference Gray
-// count is unchanged, so every reference edge clears it at once.
-module pll_ctrl_watchdog (
-    input  logic       edge_clk,
-    input  logic       rst_n,
-    input  logic [3:0] ref_gray,
-    input  logic       clear,
-    output logic       gate,
-    output logic       trip
+// Edges of the divider bit since the reference toggle was last seen to move. The toggle changes every eighth
+// reference edge (40 ns), longer than a wd period while the oscillator runs above 3.2 GHz, so every level is
+// sampled and no ratio of the two clocks can hide the reference. Below 9.5 GHz at most two wd edges pass between
+// seen changes.
+module pll_ctrl_search_watchdog (
+    input  logic wd,
+    input  logic rst_n,
+    input  logic toggle,
+    input  logic clear,
+    output logic trip
 );
 
-    logic [3:0] seen;
+    logic [1:0] sync;
+    logic       seen;
     logic [1:0] count;
-    wire        quiet = ref_gray == seen;
+    wire        moved = sync[1] != seen;
     wire        trip_rst_n = rst_n & ~clear;
 
-    always_ff @(posedge edge_clk or negedge rst_n)
+    always_ff @(posedge wd or negedge rst_n)
         if (!rst_n) begin
-            seen <= '0;
+            sync <= '0;
+            seen <= 1'b0;
             count <= '0;
-        end else if (!quiet) begin
-            seen <= ref_gray;
-            count <= 2'd1;
-        end else if (count != 2'd3) begin
-            count <= count + 2'd1;
+        end else begin
+            sync <= {sync[0], toggle};
+            seen <= sync[1];
+            if (moved) count <= '0;
+            else if (count != 2'd3) count <= count + 2'd1;
         end
 
-    always_ff @(posedge edge_clk or negedge trip_rst_n)
+    // third wd edge without a change
+    always_ff @(posedge wd or negedge trip_rst_n)
         if (!trip_rst_n) trip <= 1'b0;
-        else if (quiet && count == 2'd2) trip <= 1'b1;
-
-    assign gate = quiet && count >= 2'd2;
+        else if (!moved && count == 2'd2) trip <= 1'b1;
 
 endmodule
 

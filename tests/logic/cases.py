@@ -1,14 +1,17 @@
+import math
 from dataclasses import replace
 
 import cocotb
 
-from dayguard.plant import MODES
+from dayguard.plant import MODES, WD_HALF_CYCLES
 from harness import (CAL_DONE, CAL_FAIL, CTRL, LOCK_LIMIT, LOST, NS, REF_LOST, RELOCK_LIMIT, STATUS, US, Bench,
                      ctrl, lock, locked, start, status, target_hz, window)
 
 DRIFT_LIMIT_V = 0.06
 TEMPERATURE_SHIFT_HZ = 45e6     # -40 to 125 C, from the varactor threshold drift of about 1 mV/K
 PLACEMENT_MARGIN_HZ = 8e6       # beyond one count of the prescaler over 64 reference cycles (6.25 MHz)
+TOGGLE_EDGES = 8                # reference edges between changes of the search watchdog's toggle
+ALIGNED_CODE = 6                # the code nearest 6.4 GHz, first measured in the third decision
 
 
 def shifted_reach(params, mode, target, short_hz):
@@ -426,6 +429,96 @@ async def ref_lost_settle_gap(dut):
         bench.check("outage between windows", bench.outputs["cal_gate"] == 0 and bench.outputs["div_rst"] == 1)
 
     await search_outage_case(dut, "ref_lost_settle_gap", settle_gap)
+
+
+# SEARCH WATCHDOG AGAINST A wd LOCKED TO THE REFERENCE
+
+def aligned_plant(params, ppm):
+    """Band table moved so that ALIGNED_CODE runs at 6.4 GHz times (1 + ppm) at the preset, where a wd period is
+    exactly four reference periods."""
+    target = 32 * params.reference_hz * (1 + ppm * 1e-6)
+    return params.shifted(offset_hz=target - params.frequency("hardened", ALIGNED_CODE, params.preset_v["hardened"]))
+
+
+def toggle_changes(bench):
+    """Times of the reference edges on which the watchdog's toggle changes.
+
+    The controller's reference count starts with the plant's first edge, so it changes on every eighth of them.
+    """
+    return [time for index, time in enumerate(bench.ref_edges, 1) if index % TOGGLE_EDGES == 0]
+
+
+def place_wd_edges(bench, offset_ps):
+    """Advance the oscillator's phase so that wd rises offset_ps after a change of the toggle.
+
+    The advance is less than one wd period, so at most one wd edge comes early and none is added.
+    """
+    plant = bench.plant
+    frequency = plant.frequency_hz()
+    wd_period = 2 * WD_HALF_CYCLES / frequency * 1e12
+    ahead = -(plant.ref_edges + 1) % TOGGLE_EDGES
+    toggle = plant.ref_rise_ps + ahead * plant.period_ps
+    rise_phase = 2 * WD_HALF_CYCLES * (math.floor((plant.phase - WD_HALF_CYCLES) / (2 * WD_HALF_CYCLES)) + 1) \
+        + WD_HALF_CYCLES
+    rise = bench.now + (rise_phase - plant.phase) / frequency * 1e12
+    plant.jitter(-((rise - toggle - offset_ps) % wd_period))
+
+
+def nearest_to_toggle(bench, since, until):
+    """Signed offset of the wd edge nearest a change of the toggle between two times, in ps."""
+    changes = toggle_changes(bench)
+    offsets = [edge - min(changes, key=lambda change: abs(edge - change)) for edge in bench.wd_edges
+               if since <= edge < until]
+    return min(offsets, key=abs) if offsets and changes else None
+
+
+async def aligned_search(bench, ppm, offset_ps, outage_ps=0):
+    """One search from reset with wd placed against the toggle as the aligned code's decision starts."""
+    params = aligned_plant(bench.params, ppm)
+    await start(bench, params=params)
+    found = await bench.run(8 * US, until=lambda: bench.outputs["band"] == ALIGNED_CODE)
+    place_wd_edges(bench, offset_ps)
+    placed = bench.now
+    await bench.run(8 * US, until=lambda: bench.outputs["cal_gate"] == 1)
+    opened = bench.now
+    last = None
+    if outage_ps:
+        await bench.run(100 * NS)
+        last = await outage(bench, outage_ps)
+    closed = await bench.run(8 * US, until=lambda: bench.outputs["band"] != ALIGNED_CODE)
+    offset = nearest_to_toggle(bench, opened, bench.now)
+    bench.check(f"{ppm:+d} ppm, wd {offset_ps} ps from the toggle: aligned code measured", found and closed)
+    return placed, last, offset
+
+
+@cocotb.test()
+async def search_watchdog_aligned(dut):
+    """wd runs at exactly four reference periods, or a few ppm off, and rises on or beside a change of the
+    toggle, where a watchdog that samples the reference directly would alias. The search must never trip, and an
+    outage in the same window must."""
+    bench = Bench(dut, "search_watchdog_aligned")
+    for ppm, offset_ps in ((0, 0), (0, 1), (0, -1), (0, 10 * NS), (4, 1), (-4, -1)):
+        placed, _, offset = await aligned_search(bench, ppm, offset_ps)
+        await bench.run(8 * US, until=lambda: bench.outputs["div_rst"] == 0)
+        bench.check(f"{ppm:+d} ppm, wd {offset_ps} ps from the toggle: placed", offset is not None
+                    and abs(abs(offset) - abs(offset_ps)) <= 3, f"nearest wd edge {offset} ps from a change")
+        bench.check(f"{ppm:+d} ppm, wd {offset_ps} ps from the toggle: no trip in the search",
+                    not bench.changes("trip", 1) and not bench.changes("ref_lost", 1)
+                    and bench.outputs["div_rst"] == 0, f"closed on code {bench.outputs['band']}")
+        if abs(offset_ps) < NS:
+            bench.figure(f"nearest_wd_edge_{ppm:+d}ppm_{offset_ps:+d}ps", offset)
+
+    placed, last, offset = await aligned_search(bench, 0, 0, outage_ps=300 * NS)
+    trip = bench.first("trip", 1, placed)
+    bench.check("0 ppm, wd on the toggle: an outage trips", trip is not None and trip < last + 300 * NS,
+                f"{(trip - last) / NS:.1f} ns after the last reference edge" if trip else "never")
+    if trip is not None:
+        bench.figure("trip_after_last_edge_ns", (trip - last) / NS)
+    relocked = await bench.wait_for("locked", 1, 2 * LOCK_LIMIT)
+    bench.check("0 ppm, after the outage: search again and lock", relocked
+                and bench.outputs["band"] in bench.expected_code("hardened", target_hz(bench, 1)),
+                f"code {bench.outputs['band']}")
+    bench.finish()
 
 
 async def fb_fast_case(dut, name, fast_pct, gates):

@@ -67,6 +67,7 @@ class Bench:
         self.history = []
         self.ref_edges = []
         self.fb_edges = []
+        self.wd_edges = []
         self.pfd_resets = []
         self.vtune_at_ref = []
         self.actions = []
@@ -117,6 +118,8 @@ class Bench:
                 self.longest_clean = max(self.longest_clean, self.clean_run)
             if changes.get("fb") == 1:
                 self.fb_edges.append(due)
+            if changes.get("wd") == 1:
+                self.wd_edges.append(due)
             if changes.get("pfd_reset_b") == 0:
                 self.pfd_resets.append(due)
             for _, _, after in ready:
