@@ -43,6 +43,8 @@ module pll_ctrl #(
     localparam int LOCK_CYCLES = (LOCK_TIMEOUT_NS + CLOCK_NS - 1) / CLOCK_NS;
     localparam int GATE_CYCLES = 32;      // 64 reference cycles
     localparam int READ_CYCLES = 2;       // ripple count settles
+    localparam int AGREE_COUNTS = 3;      // one missing reference edge adds 15 or 16
+    localparam int WINDOWS_MAX = 4;       // windows on one code before cal_fail
     localparam int WINDOW_CYCLES = 32;    // 64 reference cycles
     localparam int TIMER_BITS = 16;
 
@@ -203,12 +205,17 @@ module pll_ctrl #(
     logic [TIMER_BITS-1:0] timer;
     logic [2:0]            decision;
     logic [3:0]            code, trial;
-    logic [10:0]           count_keep;
+    logic [10:0]           count_keep, count_last;
+    logic [1:0]            windows_done;
     logic                  bias_ok;
     logic                  locked_q, cp_en_q, preset_q, cal_gate_q, vco_en_q, filt_q;
     logic [3:0]            band_q;
     wire [10:0]            target = n32_q ? 11'd1024 : 11'd992;
     wire                   fast = cnt >= target;
+
+    // two counts agree when they differ by AGREE_COUNTS or less either way
+    wire [10:0]            spread = cnt - count_last + 11'(AGREE_COUNTS);
+    wire                   agree = spread <= 11'(2 * AGREE_COUNTS);
 
     function automatic logic [10:0] distance(input logic [10:0] a, input logic [10:0] b);
         return a > b ? a - b : b - a;
@@ -224,6 +231,8 @@ module pll_ctrl #(
             code <= '0;
             trial <= '0;
             count_keep <= '0;
+            count_last <= '0;
+            windows_done <= '0;
             bias_ok <= 1'b0;
             locked_q <= 1'b0;
             cp_en_q <= 1'b0;
@@ -303,6 +312,7 @@ module pll_ctrl #(
                                 cp_en_q <= 1'b1;
                             end else begin
                                 decision <= '0;
+                                windows_done <= '0;
                                 code <= '0;
                                 trial <= 4'b1000;
                                 band_q <= 4'b1000;
@@ -327,37 +337,53 @@ module pll_ctrl #(
                     READ: begin
                         if (timer == TIMER_BITS'(READ_CYCLES - 1)) begin
                             timer <= '0;
-                            decision <= decision + 3'd1;
-                            state <= SETTLE;
-                            if (decision < 3'd3) begin
-                                // a fast count keeps the bit: more capacitance, lower frequency
-                                code <= fast ? trial : code;
-                                trial <= (fast ? trial : code) | (4'b0100 >> decision);
-                                band_q <= (fast ? trial : code) | (4'b0100 >> decision);
-                            end else if (decision == 3'd3) begin
-                                code <= fast ? trial : code;
-                                count_keep <= cnt;
-                                if (fast && trial == 4'd15) begin
-                                    band_q <= trial;
+                            count_last <= cnt;
+                            windows_done <= windows_done + 2'd1;
+                            if (windows_done == 2'd0 || !agree) begin
+                                // A decision is taken only from two windows in a row that agree, because a
+                                // missing reference edge stretches a window and reads as 100 MHz fast.
+                                if (windows_done == 2'(WINDOWS_MAX - 1)) begin
+                                    state <= FAIL;
+                                    cal_fail_q <= 1'b1;
+                                end else begin
+                                    // no settling on the same code, and cnt is read a cycle before it clears
+                                    timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
+                                    state <= SETTLE;
+                                end
+                            end else begin
+                                windows_done <= '0;
+                                decision <= decision + 3'd1;
+                                state <= SETTLE;
+                                if (decision < 3'd3) begin
+                                    // a fast count keeps the bit: more capacitance, lower frequency
+                                    code <= fast ? trial : code;
+                                    trial <= (fast ? trial : code) | (4'b0100 >> decision);
+                                    band_q <= (fast ? trial : code) | (4'b0100 >> decision);
+                                end else if (decision == 3'd3) begin
+                                    code <= fast ? trial : code;
+                                    count_keep <= cnt;
+                                    if (fast && trial == 4'd15) begin
+                                        band_q <= trial;
+                                        state <= CLOSE;
+                                        preset_q <= 1'b0;
+                                        div_rst_q <= 1'b0;
+                                        cp_en_q <= 1'b1;
+                                    end else begin
+                                        // the neighbour not measured yet
+                                        trial <= fast ? trial + 4'd1 : code;
+                                        band_q <= fast ? trial + 4'd1 : code;
+                                    end
+                                end else begin
+                                    // final choice between code and code + 1, nearer count wins
+                                    if (trial == code) band_q <= distance(count_keep, target) < distance(cnt, target)
+                                                                 ? code + 4'd1 : code;
+                                    else band_q <= distance(cnt, target) < distance(count_keep, target)
+                                                   ? trial : code;
                                     state <= CLOSE;
                                     preset_q <= 1'b0;
                                     div_rst_q <= 1'b0;
                                     cp_en_q <= 1'b1;
-                                end else begin
-                                    // the neighbour not measured yet
-                                    trial <= fast ? trial + 4'd1 : code;
-                                    band_q <= fast ? trial + 4'd1 : code;
                                 end
-                            end else begin
-                                // final choice between code and code + 1, nearer count wins
-                                if (trial == code) band_q <= distance(count_keep, target) < distance(cnt, target)
-                                                             ? code + 4'd1 : code;
-                                else band_q <= distance(cnt, target) < distance(count_keep, target)
-                                               ? trial : code;
-                                state <= CLOSE;
-                                preset_q <= 1'b0;
-                                div_rst_q <= 1'b0;
-                                cp_en_q <= 1'b1;
                             end
                         end
                     end

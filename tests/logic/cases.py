@@ -10,6 +10,7 @@ from harness import (CAL_DONE, CAL_FAIL, CTRL, LOCK_LIMIT, LOST, NS, REF_LOST, R
 DRIFT_LIMIT_V = 0.06
 TEMPERATURE_SHIFT_HZ = 45e6     # -40 to 125 C, from the varactor threshold drift of about 1 mV/K
 PLACEMENT_MARGIN_HZ = 8e6       # beyond one count of the prescaler over 64 reference cycles (6.25 MHz)
+SEARCH_WINDOWS = 10             # five decisions, two agreeing windows each
 TOGGLE_EDGES = 8                # reference edges between changes of the search watchdog's toggle
 ALIGNED_CODE = 6                # the code nearest 6.4 GHz, first measured in the third decision
 
@@ -94,7 +95,7 @@ async def lock_case(dut, hard, n32):
     if time is not None:
         bench.figure("lock_time_us", time / US)
     windows = len(bench.changes("cal_gate", 1))
-    bench.check("five search windows", windows == 5, f"{windows}")
+    bench.check("five decisions in ten windows", windows == SEARCH_WINDOWS, f"{windows}")
     code = bench.outputs["band"]
     expected = bench.expected_code(mode, target)
     bench.check("band nearest the target at the preset", code in expected, f"code {code}, expected {expected}")
@@ -237,7 +238,7 @@ async def ref_lost_locked(dut):
     bench.check("the returning reference's first reset pulse came before the clear", resets,
                 f"{len(resets)} reset pulses")
     windows = len(bench.changes("cal_gate", 1, back))
-    bench.check("search again and lock", relocked and windows == 5,
+    bench.check("search again and lock", relocked and windows == SEARCH_WINDOWS,
                 f"{windows} windows, {(bench.now - back) / US:.3f} us")
     search = (bench.first("cal_gate", 1, back) or bench.now) - back
     bench.check("bias kept", not bench.changes("vco_en", 0, 1) and search < 0.5 * US,
@@ -363,7 +364,7 @@ async def search_outage_case(dut, name, when):
     back = bench.now
     relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
     windows = len(bench.changes("cal_gate", 1, back))
-    bench.check("search from the top and lock", relocked and windows == 5,
+    bench.check("search from the top and lock", relocked and windows == SEARCH_WINDOWS,
                 f"{windows} windows, {(bench.now - back) / US:.3f} us")
     await nearest_band_and_frequency(bench)
     bench.finish()
@@ -397,7 +398,7 @@ async def ref_returns_during_search(dut):
     bench.check("window discarded once reference edges return", discard is not None and discard > back
                 and discard < opened + 32 * 2 * bench.plant.period_ps,
                 f"gate closed {(discard - back) / NS:.1f} ns after the return" if discard else "never closed")
-    bench.check("search restarts from the top", first_code == 8 and len(windows) == 5
+    bench.check("search restarts from the top", first_code == 8 and len(windows) == SEARCH_WINDOWS
                 and bench.first("cal_gate", 1, back) - back < 0.5 * US,
                 f"first code {first_code}, {len(windows)} windows")
     bench.check("locked within 8 us of reset", relocked and bench.now <= LOCK_LIMIT,
@@ -424,9 +425,11 @@ async def ref_lost_third_window(dut):
 @cocotb.test()
 async def ref_lost_settle_gap(dut):
     async def settle_gap(bench):
-        await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 0)) >= 2)
+        # after the first decision's two windows, in the settle gap before the second decision
+        await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 0, after=1)) >= 2)
         await bench.run(20 * NS)
-        bench.check("outage between windows", bench.outputs["cal_gate"] == 0 and bench.outputs["div_rst"] == 1)
+        bench.check("outage between decisions", bench.outputs["cal_gate"] == 0 and bench.outputs["div_rst"] == 1
+                    and bench.outputs["band"] != 8, f"band {bench.outputs['band']}")
 
     await search_outage_case(dut, "ref_lost_settle_gap", settle_gap)
 
@@ -519,6 +522,92 @@ async def search_watchdog_aligned(dut):
                 and bench.outputs["band"] in bench.expected_code("hardened", target_hz(bench, 1)),
                 f"code {bench.outputs['band']}")
     bench.finish()
+
+
+# MISSING REFERENCE EDGES IN A SEARCH WINDOW
+
+async def search_gap_case(dut, name, decision, edges, windows, taken):
+    """Reference edges left out 100 ns into some windows of one decision of the search.
+
+    taken is the number of windows that the decision should take on its code, or None where it should end the
+    search in cal_fail.
+    """
+    bench = Bench(dut, name)
+    await start(bench)
+    period = bench.plant.period_ps
+    first = 2 * decision - 1
+    code = None
+    for window in windows:
+        await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 1)) >= first + window - 1)
+        code = bench.outputs["band"] if code is None else code
+        await bench.run(100 * NS)
+        gap = bench.plant.ref_rise_ps
+        bench.plant.drop_reference_edge(edges)
+        await bench.run(gap + edges * period + 1 - bench.now)
+        around = [edge - gap for edge in bench.ref_edges if gap - 2 * period < edge <= gap + edges * period]
+        bench.check(f"edges left out inside window {window}", bench.outputs["cal_gate"] == 1
+                    and bench.outputs["band"] == code and around == [-period, edges * period],
+                    f"edges at {[edge // NS for edge in around]} ns")
+
+    time = bench.now if await bench.wait_for("locked", 1, 3 * LOCK_LIMIT - bench.now) else None
+    on_code = 0
+    for band, _ in bench.window_counts[first - 1:]:
+        if band != code:
+            break
+        on_code += 1
+    counts = ", ".join(f"({band}, {count})" for band, count in bench.window_counts)
+    word = await status(bench)
+    bench.check("no trip", not bench.changes("trip", 1))
+    if taken is None:
+        bench.check("cal_fail after four windows that never agree", on_code == 4 and word & CAL_FAIL
+                    and not word & CAL_DONE and bench.outputs["cp_en"] == 0 and time is None,
+                    f"{on_code} windows on code {code}, STATUS {word:05b}; windows {counts}")
+        bench.finish()
+        return
+
+    bench.check(f"{taken} windows on the code", on_code == taken,
+                f"{on_code} windows on code {code}; windows {counts}")
+    bench.check("locked", time is not None, f"{time / US:.3f} us from reset" if time else "never")
+    expected = bench.expected_code("hardened", target_hz(bench, 1))
+    bench.check("band nearest the target", bench.outputs["band"] in expected,
+                f"code {bench.outputs['band']}, expected {expected}")
+    bench.check("no cal_fail", not word & CAL_FAIL, f"STATUS {word:05b}")
+    if time is not None:
+        bench.figure("lock_time_us", time / US)
+        bench.figure("vtune_v", bench.plant.vtune)
+    bench.finish()
+
+
+@cocotb.test()
+async def search_gap_1_edge_decision_1(dut):
+    await search_gap_case(dut, "search_gap_1_edge_decision_1", 1, 1, (1,), taken=3)
+
+
+@cocotb.test()
+async def search_gap_1_edge_decision_4(dut):
+    await search_gap_case(dut, "search_gap_1_edge_decision_4", 4, 1, (1,), taken=3)
+
+
+@cocotb.test()
+async def search_gap_6_edges_decision_5(dut):
+    await search_gap_case(dut, "search_gap_6_edges_decision_5", 5, 6, (1,), taken=3)
+
+
+@cocotb.test()
+async def search_gap_6_edges_decision_1(dut):
+    await search_gap_case(dut, "search_gap_6_edges_decision_1", 1, 6, (1,), taken=3)
+
+
+@cocotb.test()
+async def search_gap_second_window(dut):
+    """The stretched window is the second, so the third disagrees with it as well and a fourth is needed."""
+    await search_gap_case(dut, "search_gap_second_window", 3, 1, (2,), taken=4)
+
+
+@cocotb.test()
+async def search_gap_alternate_windows(dut):
+    """Every other window of one decision is stretched, so no two windows in a row agree."""
+    await search_gap_case(dut, "search_gap_alternate_windows", 3, 1, (1, 3), taken=None)
 
 
 async def fb_fast_case(dut, name, fast_pct, gates):
