@@ -435,7 +435,7 @@ endmodule
 // Edges of the divider bit since the reference toggle was last seen to move. The toggle changes every eighth
 // reference edge (40 ns), longer than a wd period while the oscillator runs above 3.2 GHz, so every level is
 // sampled and no ratio of the two clocks can hide the reference. Below 9.5 GHz at most two wd edges pass between
-// seen changes.
+// seen changes, so the third trips.
 module pll_ctrl_search_watchdog (
     input  logic wd,
     input  logic rst_n,
@@ -446,26 +446,27 @@ module pll_ctrl_search_watchdog (
 
     logic [1:0] sync;
     logic       seen;
-    logic [1:0] count;
+    logic [2:0] edges_left;     // wd edges without a seen change before the trip
     wire        moved = sync[1] != seen;
     wire        trip_rst_n = rst_n & ~clear;
 
+    // After a reset the synchroniser fills and the toggle's first level may match the reset value, which puts
+    // the first seen change up to seven wd edges out, so the count starts at 7 and not at 2.
     always_ff @(posedge wd or negedge rst_n)
         if (!rst_n) begin
             sync <= '0;
             seen <= 1'b0;
-            count <= '0;
+            edges_left <= 3'd7;
         end else begin
             sync <= {sync[0], toggle};
             seen <= sync[1];
-            if (moved) count <= '0;
-            else if (count != 2'd3) count <= count + 2'd1;
+            if (moved) edges_left <= 3'd2;
+            else if (edges_left != 3'd0) edges_left <= edges_left - 3'd1;
         end
 
-    // third wd edge without a change
     always_ff @(posedge wd or negedge trip_rst_n)
         if (!trip_rst_n) trip <= 1'b0;
-        else if (!moved && count == 2'd2) trip <= 1'b1;
+        else if (!moved && edges_left == 3'd0) trip <= 1'b1;
 
 endmodule
 

@@ -524,6 +524,23 @@ async def search_watchdog_aligned(dut):
     bench.finish()
 
 
+@cocotb.test()
+async def search_watchdog_start(dut):
+    """The oscillator starts at 16 phases of the toggle, 2.5 ns apart, and its first wd edges must not trip the
+    watchdog, whose synchroniser is still filling."""
+    bench = Bench(dut, "search_watchdog_start")
+    base = bench.params
+    tripped = []
+    for step in range(16):
+        await start(bench, params=replace(base, bias_settle_s=base.bias_settle_s - step * 2.5e-9))
+        await bench.run(8 * US, until=lambda: bench.outputs["cal_gate"] == 1)
+        if bench.changes("trip", 1) or bench.changes("ref_lost", 1):
+            tripped.append(step * 2.5)
+    bench.check("no trip as wd starts", not tripped, f"tripped with the start {tripped} ns early")
+    bench.figure("start_trips", len(tripped))
+    bench.finish()
+
+
 # MISSING REFERENCE EDGES IN A SEARCH WINDOW
 
 async def search_gap_case(dut, name, decision, edges, windows, taken):
