@@ -60,9 +60,20 @@ Acquisition starts after reset because `enable` resets to 1. The oscillator and 
 is preset. After `BIAS_NS`, `filt` follows `hard`. The search begins once both times have passed.
 
 The band search is a successive approximation with `div_rst` and `preset` high and the pump off. Each trial waits
-`SETTLE_NS` (7 cycles), opens `cal_gate` for 32 cycles and reads `cnt` two cycles after the gate closes. A count at or
-above 32·N (1024 or 992) keeps the bit. After four decisions the neighbour not yet measured gets a fifth window, and
-the code whose count lies nearer 32·N is chosen. The search takes 2.05 us.
+`SETTLE_NS` (7 cycles), opens `cal_gate` for 32 cycles and reads `cnt` two cycles after the gate closes. The next
+window on the same code follows one cycle later, with no settling. A decision is taken only when two windows in a row
+agree within 3 counts, because a missing reference edge stretches a window and adds 15 or 16 counts. A window that
+disagrees with the one before is followed by another, and a fourth that still disagrees ends the search in `cal_fail`
+with the pump off. A count at or above 32·N (1024 or 992) keeps the bit. After four decisions the neighbour not yet
+measured gets a fifth decision, and the code whose count lies nearer 32·N is chosen. The search takes ten windows and
+3.8 us.
+
+| Search figure | Value |
+|---|---|
+| Windows a decision | 2, or up to 4 when counts disagree |
+| Agreement | 3 counts (about 19 MHz) |
+| Cycles from one window's end to the next on the same code | 3 |
+| Search time without repeats | 3.8 us (2.05 us with one window a decision) |
 
 The loop then closes. Lock is qualified over windows of 32 cycles (64 reference cycles), restarted by every cycle
 with `late`, `vtune_low` or `vtune_high`. A window qualifies when the feedback count has grown by exactly 64. The
@@ -77,10 +88,14 @@ reference edge alone would not do: near lock `fb` may lag one reference edge and
 edges between reference edges with the reference present (design review F7). The second unanswered edge gates `cp_en`
 until the next reset pulse, and the third sets a sticky trip.
 
-While `div_rst` is high `fb` is stopped and the PFD never resets, so the divider bit's watchdog counts edges of `wd`
-since the last reference edge instead. A 4-bit Gray count of reference edges stands in for the asynchronous clear. The
-edge count is valid only while that Gray count is unchanged, so a reference edge clears it at once, and aliasing needs
-16 reference edges between two `wd` edges. The third `wd` edge sets the trip.
+While `div_rst` is high `fb` is stopped and the PFD never resets, so the search watchdog counts edges of `wd` since a
+reference toggle last moved instead. The toggle is bit 3 of the controller's reference count, so it changes on every
+eighth reference edge (40 ns). Two `wd` flops synchronise it, and a third holds the level last seen. A level of 40 ns
+is longer than a `wd` period whenever the oscillator runs above 3.2 GHz, so every level is sampled and no ratio of
+the two clocks can hide the reference (design review G4). Below 9.5 GHz at most two `wd` edges pass between seen
+changes, so the third edge without one sets the trip. After a reset the synchroniser fills and the toggle's first
+level may match the reset value, so the first trip needs eight edges (see the note on the search watchdog at start).
+At 6.4 GHz the trip comes 65 to 120 ns after the last reference edge.
 
 The `pfd_reset` bench (`python3 benches/pump.py --only reset`) runs the PFD with its pump and filter on transistors
 and takes `pfd_reset_b` through the clear's AND gate into the two kit count flops (sg13g2_dfrbp_1) and the trip flop,
@@ -120,7 +135,7 @@ Note that `cp_en` is combinational from two clock domains. A glitch on it can on
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 846 cells, 136 of them flip-flops, with no
+`yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 946 cells, 146 of them flip-flops, with no
 latch, no warning and no error.
 
 ## Plant
@@ -137,7 +152,8 @@ The plant makes these simplifications:
 - While `div_rst` is high the PFD's reference flop is held clear, so the loop closes phase-aligned. The PFD itself
   has no reset input, and its reference flop stays set through the search. A state that `fb` left as the dividers
   stopped is still answered by the next reference edge, with its reset pulse, as in the PFD. With the flop left set,
-  the pump sinks on `up` from loop closure to the first `fb` edge. In a trial run of that plant the four lock cases
+  the pump sinks on `up` from loop closure to the first `fb` edge. In a trial run of that plant, with one search
+  window a decision, the four lock cases
   locked 3.435 to 3.455 us from reset (against 3.715 to 3.735 us), and `ref_lost_locked`,
   `ref_returns_during_search` and `mode_change` passed. The other cases were not run with it.
 - `late` is decided at each reference edge from the widest PFD pulse of the cycle just ended.
@@ -168,29 +184,34 @@ band step from the band centre, on the side that the drift adds to. Nearer the m
 
 | Case | Review | Result |
 |---|---|---|
-| lock_hardened_n32, lock_hardened_n31, lock_fallback_n32, lock_fallback_n31 | | locked 3.715 to 3.735 us from reset, five windows, nearest band, frequency on target, vtune 0.54 to 0.63 V |
+| lock_hardened_n32, lock_hardened_n31, lock_fallback_n32, lock_fallback_n31 | | locked 5.465 to 5.485 us from reset, five decisions in ten windows, nearest band, frequency on target, vtune 0.54 to 0.63 V |
 | search_impossible (bands 1 GHz low) | | `cal_fail`, never `locked`, pump off |
 | railed_10mhz_short (from reset) | C2 | `cal_fail`, never `locked`, vtune railed |
 | railed_after_lock (band drifts until the reach ends 10 MHz short) | C2 | `locked` never rises again, although runs of up to 409 late-free reference cycles occur near and at the rail |
 | reach_10mhz_short, reach_20mhz_short, reach_40mhz_short (fallback) | R6 | `cal_fail`, `cal_done` never set |
-| ref_lost_locked (400 ns outage, fb 1 ps ahead) | R9, C3, G5 | `locked` falls at the third fb edge after the PFD's last reset (15.2 ns after the last reference edge), pump gated at the second (10.1 ns), vtune drift 29.3 mV; the trip holds through the returning reference's first four edges and reset pulses and clears 25 ns after the return by the controller's own clear; pump off and `locked` low until the loop closes again 2.375 us later; search and lock again |
+| ref_lost_locked (400 ns outage, fb 1 ps ahead) | R9, C3, G5 | `locked` falls at the third fb edge after the PFD's last reset (15.2 ns after the last reference edge), pump gated at the second (10.1 ns), vtune drift 29.3 mV; the trip holds through the returning reference's first four edges and reset pulses and clears 25 ns after the return by the controller's own clear; pump off and `locked` low until the loop closes again 4.125 us later; search and lock again |
 | ref_missing_one_edge_locked (one reference edge left out, fb 300 ps behind, then 300 ps ahead) | G5 | no trip and `ref_lost` never set; pump gated once from the fb edge beside the next reference edge (0.376 ns after it, or 0.18 ns before it) until that edge's reset pulse (0.5 ns after it); the 5 ns `dn` pulse raises `late`, which clears `locked` 25 ns later and sets `lost`; lock again 0.370 us after the gap on the same band with no search |
 | ref_lost_fb_lagging (fb 299 ps behind the last reference edge) | F7 | `locked` falls at the third fb edge after the PFD's last reset (15.5 ns), pump gated at the second (10.4 ns), vtune drift 27.5 mV |
 | ref_lost_pins_restart (2 us outage) | C3 | pins low and high with the clock stopped, lock again with no write, `ref_lost` held until written |
 | ref_lost_third_window | R10 | trip through `wd`, search from the top and lock |
-| ref_lost_settle_gap | D4 | trip through `wd` between windows, search from the top and lock |
-| ref_returns_during_search (100 ns outage 100 ns into the fourth window) | G5 | trip through `wd` 59.6 ns into the outage, held through four returning reference edges and cleared 25 ns after the return by the controller's own clear; the open window closed at that edge and discarded, pump off until the loop closes; search from code 8 with five windows, locked 5.546 us from reset (3.025 us after the return) on the nearest band |
+| ref_lost_settle_gap | D4 | trip through `wd` in the settle gap between the first and second decisions, search from the top and lock |
+| ref_returns_during_search (100 ns outage 100 ns into the fourth window) | G5 | trip through `wd` 100.3 ns into the outage, held through four returning reference edges and cleared 25 ns after the return by the controller's own clear; the open window closed at that edge and discarded, pump off until the loop closes; search from code 8 with ten windows, locked 7.176 us from reset (4.775 us after the return) on the nearest band |
 | fb_fast_acquisition (fb 10.2% fast) | C1 | never a trip; the extra fb edge always falls inside the PFD's reset, so the pump is never gated |
 | fb_fast_30pct (fb 30.2% fast) | C1 | pump gated 67 times, never a trip |
 | fb_lag_then_lead (fb 4, 99 and 398 ps behind a reference edge, then 7, 107 and 427 ps ahead of the next) | F7 | pump never gated, no trip, `locked` held |
 | late_both_phases | C5 | `locked` cleared and `lost` set for a `late` on and between clock edges |
+| search_watchdog_aligned (code 6 at exactly 6.4 GHz, and 4 ppm either way) | G4 | no trip in any search with `wd` rising 0, 1 and -1 ps from a change of the toggle or 10 ns from it; a 300 ns outage in the same window trips 90 ns after the last reference edge, and the search runs again and locks |
+| search_watchdog_start (oscillator started at 16 phases of the toggle, 2.5 ns apart) | G4 | no trip as `wd` starts |
+| search_gap_1_edge_decision_1, search_gap_1_edge_decision_4, search_gap_6_edges_decision_5, search_gap_6_edges_decision_1 | | the stretched window disagrees, a third agrees with the second, code 6, locked 5.820 to 5.845 us from reset, no trip (see the note on missing reference edges) |
+| search_gap_second_window | | four windows on the code, code 6, locked 6.170 us from reset |
+| search_gap_alternate_windows | | `cal_fail` after four windows that never agree, pump off |
 | mode_change | | relock 0.35 us each way, no new search |
 | bands_2pct_up | R1 | counts up to 1070 taken whole, nearest band at N = 32 and 31 |
 | temperature_hardened, temperature_fallback | C4 | vtune 0.445 to 0.755 V at the other extreme, locked, code kept |
 
-These are from `signoff sim signoff/pll.toml logic --corner tt`, which printed failures 0, cases 25 and
+These are from `signoff sim signoff/pll.toml logic --corner tt`, which printed failures 0, cases 33 and
 unknown_outputs 0. The sequence with the default plant (`python3 benches/logic.py --sequence` on a file written by
-`PlantParameters().to_json`) gave lock_time_us 3.735 and relock_time_us 0.350.
+`PlantParameters().to_json`) gave lock_time_us 5.485 and relock_time_us 0.350.
 
 The comparator and vtune figures come from the plant, not from circuits. The counter's `cnt` and `wd`, the PFD's
 `late` and the comparators are not built yet, so the bench holds the controller against the behaviour that the architecture
