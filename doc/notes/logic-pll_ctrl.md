@@ -97,6 +97,12 @@ changes, so the third edge without one sets the trip. After a reset the synchron
 level may match the reset value, so the first trip needs eight edges (see the note on the search watchdog at start).
 At 6.4 GHz the trip comes 65 to 120 ns after the last reference edge.
 
+Icarus has no metastability, so the cases `search_watchdog_aligned` and `search_watchdog_start` pass with the earlier
+watchdog too, which compared a Gray count of reference edges on `wd` edges with no synchroniser. They guard the
+toggle's rate instead. On a copy of the project whose toggle changed on every reference edge, the search tripped
+before it reached code 6 in every run of `search_watchdog_aligned` (`COCOTB_TEST_FILTER=search_watchdog_aligned
+python3 benches/logic.py`, 17 failed checks).
+
 The `pfd_reset` bench (`python3 benches/pump.py --only reset`) runs the PFD with its pump and filter on transistors
 and takes `pfd_reset_b` through the clear's AND gate into the two kit count flops (sg13g2_dfrbp_1) and the trip flop,
 clocked by `fb` through a kit buffer. The tracking run holds `fb` 1 ns ahead, 3 ps ahead, 3 ps behind and 1 ns behind
