@@ -458,11 +458,11 @@ def place_wd_edges(bench, offset_ps):
     """
     plant = bench.plant
     frequency = plant.frequency_hz()
-    wd_period = 2 * WD_HALF_CYCLES / frequency * 1e12
+    cycles = 2 * WD_HALF_CYCLES             # oscillator cycles in a wd period
+    wd_period = cycles / frequency * 1e12
     ahead = -(plant.ref_edges + 1) % TOGGLE_EDGES
     toggle = plant.ref_rise_ps + ahead * plant.period_ps
-    rise_phase = 2 * WD_HALF_CYCLES * (math.floor((plant.phase - WD_HALF_CYCLES) / (2 * WD_HALF_CYCLES)) + 1) \
-        + WD_HALF_CYCLES
+    rise_phase = cycles * (math.floor((plant.phase - WD_HALF_CYCLES) / cycles) + 1) + WD_HALF_CYCLES
     rise = bench.now + (rise_phase - plant.phase) / frequency * 1e12
     plant.jitter(-((rise - toggle - offset_ps) % wd_period))
 
