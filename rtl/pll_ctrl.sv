@@ -43,6 +43,8 @@ module pll_ctrl #(
     localparam int LOCK_CYCLES = (LOCK_TIMEOUT_NS + CLOCK_NS - 1) / CLOCK_NS;
     localparam int GATE_CYCLES = 32;      // 64 reference cycles
     localparam int READ_CYCLES = 2;       // ripple count settles
+    localparam int AGREE_COUNTS = 3;      // one missing reference edge adds 15 or 16
+    localparam int WINDOWS_MAX = 4;       // windows on one code before cal_fail
     localparam int WINDOW_CYCLES = 32;    // 64 reference cycles
     localparam int TIMER_BITS = 16;
 
@@ -51,19 +53,14 @@ module pll_ctrl #(
     } state_t;
 
     // REFERENCE EDGES
-    // The Gray count of reference edges marks them for the divider bit's watchdog. Its lowest bit toggles on
-    // every edge, so it is also the 100 MHz controller clock.
-    logic [3:0] ref_count, ref_gray;
+    // The lowest bit of the reference count is the 100 MHz controller clock. Bit 3 is the toggle that the
+    // divider bit's watchdog samples.
+    logic [3:0] ref_count;
     logic       clk;
 
     always_ff @(posedge clk_ref or negedge rst_n)
-        if (!rst_n) begin
-            ref_count <= '0;
-            ref_gray <= '0;
-        end else begin
-            ref_count <= ref_count + 4'd1;
-            ref_gray <= (ref_count + 4'd1) ^ ((ref_count + 4'd1) >> 1);
-        end
+        if (!rst_n) ref_count <= '0;
+        else ref_count <= ref_count + 4'd1;
 
     assign clk = ref_count[0];
 
@@ -76,9 +73,8 @@ module pll_ctrl #(
     );
 
     // The divider bit runs only while fb is stopped, and the PFD never resets then.
-    pll_ctrl_watchdog wd_watchdog (
-        .edge_clk(wd), .rst_n(rst_n & div_rst_q), .ref_gray(ref_gray), .clear(trip_ack), .gate(),
-        .trip(wd_trip)
+    pll_ctrl_search_watchdog wd_watchdog (
+        .wd(wd), .rst_n(rst_n & div_rst_q), .toggle(ref_count[3]), .clear(trip_ack), .trip(wd_trip)
     );
 
     assign trip = fb_trip | wd_trip;
@@ -209,12 +205,17 @@ module pll_ctrl #(
     logic [TIMER_BITS-1:0] timer;
     logic [2:0]            decision;
     logic [3:0]            code, trial;
-    logic [10:0]           count_keep;
+    logic [10:0]           count_keep, count_last;
+    logic [1:0]            windows_done;
     logic                  bias_ok;
     logic                  locked_q, cp_en_q, preset_q, cal_gate_q, vco_en_q, filt_q;
     logic [3:0]            band_q;
     wire [10:0]            target = n32_q ? 11'd1024 : 11'd992;
     wire                   fast = cnt >= target;
+
+    // two counts agree when they differ by AGREE_COUNTS or less either way
+    wire [10:0]            spread = cnt - count_last + 11'(AGREE_COUNTS);
+    wire                   agree = spread <= 11'(2 * AGREE_COUNTS);
 
     function automatic logic [10:0] distance(input logic [10:0] a, input logic [10:0] b);
         return a > b ? a - b : b - a;
@@ -230,6 +231,8 @@ module pll_ctrl #(
             code <= '0;
             trial <= '0;
             count_keep <= '0;
+            count_last <= '0;
+            windows_done <= '0;
             bias_ok <= 1'b0;
             locked_q <= 1'b0;
             cp_en_q <= 1'b0;
@@ -309,6 +312,7 @@ module pll_ctrl #(
                                 cp_en_q <= 1'b1;
                             end else begin
                                 decision <= '0;
+                                windows_done <= '0;
                                 code <= '0;
                                 trial <= 4'b1000;
                                 band_q <= 4'b1000;
@@ -333,37 +337,53 @@ module pll_ctrl #(
                     READ: begin
                         if (timer == TIMER_BITS'(READ_CYCLES - 1)) begin
                             timer <= '0;
-                            decision <= decision + 3'd1;
-                            state <= SETTLE;
-                            if (decision < 3'd3) begin
-                                // a fast count keeps the bit: more capacitance, lower frequency
-                                code <= fast ? trial : code;
-                                trial <= (fast ? trial : code) | (4'b0100 >> decision);
-                                band_q <= (fast ? trial : code) | (4'b0100 >> decision);
-                            end else if (decision == 3'd3) begin
-                                code <= fast ? trial : code;
-                                count_keep <= cnt;
-                                if (fast && trial == 4'd15) begin
-                                    band_q <= trial;
+                            count_last <= cnt;
+                            windows_done <= windows_done + 2'd1;
+                            if (windows_done == 2'd0 || !agree) begin
+                                // A decision is taken only from two windows in a row that agree, because a
+                                // missing reference edge stretches a window and reads as 100 MHz fast.
+                                if (windows_done == 2'(WINDOWS_MAX - 1)) begin
+                                    state <= FAIL;
+                                    cal_fail_q <= 1'b1;
+                                end else begin
+                                    // no settling on the same code, and cnt is read a cycle before it clears
+                                    timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
+                                    state <= SETTLE;
+                                end
+                            end else begin
+                                windows_done <= '0;
+                                decision <= decision + 3'd1;
+                                state <= SETTLE;
+                                if (decision < 3'd3) begin
+                                    // a fast count keeps the bit: more capacitance, lower frequency
+                                    code <= fast ? trial : code;
+                                    trial <= (fast ? trial : code) | (4'b0100 >> decision);
+                                    band_q <= (fast ? trial : code) | (4'b0100 >> decision);
+                                end else if (decision == 3'd3) begin
+                                    code <= fast ? trial : code;
+                                    count_keep <= cnt;
+                                    if (fast && trial == 4'd15) begin
+                                        band_q <= trial;
+                                        state <= CLOSE;
+                                        preset_q <= 1'b0;
+                                        div_rst_q <= 1'b0;
+                                        cp_en_q <= 1'b1;
+                                    end else begin
+                                        // the neighbour not measured yet
+                                        trial <= fast ? trial + 4'd1 : code;
+                                        band_q <= fast ? trial + 4'd1 : code;
+                                    end
+                                end else begin
+                                    // final choice between code and code + 1, nearer count wins
+                                    if (trial == code) band_q <= distance(count_keep, target) < distance(cnt, target)
+                                                                 ? code + 4'd1 : code;
+                                    else band_q <= distance(cnt, target) < distance(count_keep, target)
+                                                   ? trial : code;
                                     state <= CLOSE;
                                     preset_q <= 1'b0;
                                     div_rst_q <= 1'b0;
                                     cp_en_q <= 1'b1;
-                                end else begin
-                                    // the neighbour not measured yet
-                                    trial <= fast ? trial + 4'd1 : code;
-                                    band_q <= fast ? trial + 4'd1 : code;
                                 end
-                            end else begin
-                                // final choice between code and code + 1, nearer count wins
-                                if (trial == code) band_q <= distance(count_keep, target) < distance(cnt, target)
-                                                             ? code + 4'd1 : code;
-                                else band_q <= distance(cnt, target) < distance(count_keep, target)
-                                               ? trial : code;
-                                state <= CLOSE;
-                                preset_q <= 1'b0;
-                                div_rst_q <= 1'b0;
-                                cp_en_q <= 1'b1;
                             end
                         end
                     end
@@ -412,38 +432,41 @@ module pll_ctrl #(
 
 endmodule
 
-// Edges of the divider bit since the last reference edge. The count is valid only while the reference Gray
-// count is unchanged, so every reference edge clears it at once.
-module pll_ctrl_watchdog (
-    input  logic       edge_clk,
-    input  logic       rst_n,
-    input  logic [3:0] ref_gray,
-    input  logic       clear,
-    output logic       gate,
-    output logic       trip
+// Edges of the divider bit since the reference toggle was last seen to move. The toggle changes every eighth
+// reference edge (40 ns), longer than a wd period while the oscillator runs above 3.2 GHz, so every level is
+// sampled and no ratio of the two clocks can hide the reference. Below 9.5 GHz at most two wd edges pass between
+// seen changes, so the third trips.
+module pll_ctrl_search_watchdog (
+    input  logic wd,
+    input  logic rst_n,
+    input  logic toggle,
+    input  logic clear,
+    output logic trip
 );
 
-    logic [3:0] seen;
-    logic [1:0] count;
-    wire        quiet = ref_gray == seen;
+    logic [1:0] sync;
+    logic       seen;
+    logic [2:0] edges_left;     // wd edges without a seen change before the trip
+    wire        moved = sync[1] != seen;
     wire        trip_rst_n = rst_n & ~clear;
 
-    always_ff @(posedge edge_clk or negedge rst_n)
+    // After a reset the synchroniser fills and the toggle's first level may match the reset value, which puts
+    // the first seen change up to seven wd edges out, so the count starts at 7 and not at 2.
+    always_ff @(posedge wd or negedge rst_n)
         if (!rst_n) begin
-            seen <= '0;
-            count <= '0;
-        end else if (!quiet) begin
-            seen <= ref_gray;
-            count <= 2'd1;
-        end else if (count != 2'd3) begin
-            count <= count + 2'd1;
+            sync <= '0;
+            seen <= 1'b0;
+            edges_left <= 3'd7;
+        end else begin
+            sync <= {sync[0], toggle};
+            seen <= sync[1];
+            if (moved) edges_left <= 3'd2;
+            else if (edges_left != 3'd0) edges_left <= edges_left - 3'd1;
         end
 
-    always_ff @(posedge edge_clk or negedge trip_rst_n)
+    always_ff @(posedge wd or negedge trip_rst_n)
         if (!trip_rst_n) trip <= 1'b0;
-        else if (quiet && count == 2'd2) trip <= 1'b1;
-
-    assign gate = quiet && count >= 2'd2;
+        else if (!moved && edges_left == 3'd0) trip <= 1'b1;
 
 endmodule
 

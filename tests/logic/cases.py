@@ -1,14 +1,18 @@
+import math
 from dataclasses import replace
 
 import cocotb
 
-from dayguard.plant import MODES
+from dayguard.plant import MODES, WD_HALF_CYCLES
 from harness import (CAL_DONE, CAL_FAIL, CTRL, LOCK_LIMIT, LOST, NS, REF_LOST, RELOCK_LIMIT, STATUS, US, Bench,
                      ctrl, lock, locked, start, status, target_hz, window)
 
 DRIFT_LIMIT_V = 0.06
 TEMPERATURE_SHIFT_HZ = 45e6     # -40 to 125 C, from the varactor threshold drift of about 1 mV/K
 PLACEMENT_MARGIN_HZ = 8e6       # beyond one count of the prescaler over 64 reference cycles (6.25 MHz)
+SEARCH_WINDOWS = 10             # five decisions, two agreeing windows each
+TOGGLE_EDGES = 8                # reference edges between changes of the search watchdog's toggle
+ALIGNED_CODE = 6                # the code nearest 6.4 GHz, first measured in the third decision
 
 
 def shifted_reach(params, mode, target, short_hz):
@@ -91,7 +95,7 @@ async def lock_case(dut, hard, n32):
     if time is not None:
         bench.figure("lock_time_us", time / US)
     windows = len(bench.changes("cal_gate", 1))
-    bench.check("five search windows", windows == 5, f"{windows}")
+    bench.check("five decisions in ten windows", windows == SEARCH_WINDOWS, f"{windows}")
     code = bench.outputs["band"]
     expected = bench.expected_code(mode, target)
     bench.check("band nearest the target at the preset", code in expected, f"code {code}, expected {expected}")
@@ -234,7 +238,7 @@ async def ref_lost_locked(dut):
     bench.check("the returning reference's first reset pulse came before the clear", resets,
                 f"{len(resets)} reset pulses")
     windows = len(bench.changes("cal_gate", 1, back))
-    bench.check("search again and lock", relocked and windows == 5,
+    bench.check("search again and lock", relocked and windows == SEARCH_WINDOWS,
                 f"{windows} windows, {(bench.now - back) / US:.3f} us")
     search = (bench.first("cal_gate", 1, back) or bench.now) - back
     bench.check("bias kept", not bench.changes("vco_en", 0, 1) and search < 0.5 * US,
@@ -360,7 +364,7 @@ async def search_outage_case(dut, name, when):
     back = bench.now
     relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
     windows = len(bench.changes("cal_gate", 1, back))
-    bench.check("search from the top and lock", relocked and windows == 5,
+    bench.check("search from the top and lock", relocked and windows == SEARCH_WINDOWS,
                 f"{windows} windows, {(bench.now - back) / US:.3f} us")
     await nearest_band_and_frequency(bench)
     bench.finish()
@@ -394,7 +398,7 @@ async def ref_returns_during_search(dut):
     bench.check("window discarded once reference edges return", discard is not None and discard > back
                 and discard < opened + 32 * 2 * bench.plant.period_ps,
                 f"gate closed {(discard - back) / NS:.1f} ns after the return" if discard else "never closed")
-    bench.check("search restarts from the top", first_code == 8 and len(windows) == 5
+    bench.check("search restarts from the top", first_code == 8 and len(windows) == SEARCH_WINDOWS
                 and bench.first("cal_gate", 1, back) - back < 0.5 * US,
                 f"first code {first_code}, {len(windows)} windows")
     bench.check("locked within 8 us of reset", relocked and bench.now <= LOCK_LIMIT,
@@ -421,11 +425,206 @@ async def ref_lost_third_window(dut):
 @cocotb.test()
 async def ref_lost_settle_gap(dut):
     async def settle_gap(bench):
-        await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 0)) >= 2)
+        # after the first decision's two windows, in the settle gap before the second decision
+        await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 0, after=1)) >= 2)
         await bench.run(20 * NS)
-        bench.check("outage between windows", bench.outputs["cal_gate"] == 0 and bench.outputs["div_rst"] == 1)
+        bench.check("outage between decisions", bench.outputs["cal_gate"] == 0 and bench.outputs["div_rst"] == 1
+                    and bench.outputs["band"] != 8, f"band {bench.outputs['band']}")
 
     await search_outage_case(dut, "ref_lost_settle_gap", settle_gap)
+
+
+# SEARCH WATCHDOG AGAINST A wd LOCKED TO THE REFERENCE
+
+def aligned_plant(params, ppm):
+    """Band table moved so that ALIGNED_CODE runs at 6.4 GHz times (1 + ppm) at the preset, where a wd period is
+    exactly four reference periods."""
+    target = 32 * params.reference_hz * (1 + ppm * 1e-6)
+    return params.shifted(offset_hz=target - params.frequency("hardened", ALIGNED_CODE, params.preset_v["hardened"]))
+
+
+def toggle_changes(bench):
+    """Times of the reference edges on which the watchdog's toggle changes.
+
+    The controller's reference count starts with the plant's first edge, so it changes on every eighth of them.
+    """
+    return [time for index, time in enumerate(bench.ref_edges, 1) if index % TOGGLE_EDGES == 0]
+
+
+def place_wd_edges(bench, offset_ps):
+    """Advance the oscillator's phase so that wd rises offset_ps after a change of the toggle.
+
+    The advance is less than one wd period, so at most one wd edge comes early and none is added.
+    """
+    plant = bench.plant
+    frequency = plant.frequency_hz()
+    cycles = 2 * WD_HALF_CYCLES             # oscillator cycles in a wd period
+    wd_period = cycles / frequency * 1e12
+    ahead = -(plant.ref_edges + 1) % TOGGLE_EDGES
+    toggle = plant.ref_rise_ps + ahead * plant.period_ps
+    rise_phase = cycles * (math.floor((plant.phase - WD_HALF_CYCLES) / cycles) + 1) + WD_HALF_CYCLES
+    rise = bench.now + (rise_phase - plant.phase) / frequency * 1e12
+    plant.jitter(-((rise - toggle - offset_ps) % wd_period))
+
+
+def nearest_to_toggle(bench, since, until):
+    """Signed offset of the wd edge nearest a change of the toggle between two times, in ps."""
+    changes = toggle_changes(bench)
+    offsets = [edge - min(changes, key=lambda change: abs(edge - change)) for edge in bench.wd_edges
+               if since <= edge < until]
+    return min(offsets, key=abs) if offsets and changes else None
+
+
+async def aligned_search(bench, ppm, offset_ps, outage_ps=0):
+    """One search from reset with wd placed against the toggle as the aligned code's decision starts."""
+    params = aligned_plant(bench.params, ppm)
+    await start(bench, params=params)
+    found = await bench.run(8 * US, until=lambda: bench.outputs["band"] == ALIGNED_CODE)
+    place_wd_edges(bench, offset_ps)
+    placed = bench.now
+    await bench.run(8 * US, until=lambda: bench.outputs["cal_gate"] == 1)
+    opened = bench.now
+    last = None
+    if outage_ps:
+        await bench.run(100 * NS)
+        last = await outage(bench, outage_ps)
+    closed = await bench.run(8 * US, until=lambda: bench.outputs["band"] != ALIGNED_CODE)
+    offset = nearest_to_toggle(bench, opened, bench.now)
+    bench.check(f"{ppm:+d} ppm, wd {offset_ps} ps from the toggle: aligned code measured", found and closed)
+    return placed, last, offset
+
+
+@cocotb.test()
+async def search_watchdog_aligned(dut):
+    """wd runs at exactly four reference periods, or a few ppm off, and rises on or beside a change of the
+    toggle, where a watchdog that samples the reference directly would alias. The search must never trip, and an
+    outage in the same window must."""
+    bench = Bench(dut, "search_watchdog_aligned")
+    for ppm, offset_ps in ((0, 0), (0, 1), (0, -1), (0, 10 * NS), (4, 1), (-4, -1)):
+        placed, _, offset = await aligned_search(bench, ppm, offset_ps)
+        await bench.run(8 * US, until=lambda: bench.outputs["div_rst"] == 0)
+        bench.check(f"{ppm:+d} ppm, wd {offset_ps} ps from the toggle: placed", offset is not None
+                    and abs(abs(offset) - abs(offset_ps)) <= 3, f"nearest wd edge {offset} ps from a change")
+        bench.check(f"{ppm:+d} ppm, wd {offset_ps} ps from the toggle: no trip in the search",
+                    not bench.changes("trip", 1) and not bench.changes("ref_lost", 1)
+                    and bench.outputs["div_rst"] == 0, f"closed on code {bench.outputs['band']}")
+        if abs(offset_ps) < NS:
+            bench.figure(f"nearest_wd_edge_{ppm:+d}ppm_{offset_ps:+d}ps", offset)
+
+    placed, last, offset = await aligned_search(bench, 0, 0, outage_ps=300 * NS)
+    trip = bench.first("trip", 1, placed)
+    bench.check("0 ppm, wd on the toggle: an outage trips", trip is not None and trip < last + 300 * NS,
+                f"{(trip - last) / NS:.1f} ns after the last reference edge" if trip else "never")
+    if trip is not None:
+        bench.figure("trip_after_last_edge_ns", (trip - last) / NS)
+    relocked = await bench.wait_for("locked", 1, 2 * LOCK_LIMIT)
+    bench.check("0 ppm, after the outage: search again and lock", relocked
+                and bench.outputs["band"] in bench.expected_code("hardened", target_hz(bench, 1)),
+                f"code {bench.outputs['band']}")
+    bench.finish()
+
+
+@cocotb.test()
+async def search_watchdog_start(dut):
+    """The oscillator starts at 16 phases of the toggle, 2.5 ns apart, and its first wd edges must not trip the
+    watchdog, whose synchroniser is still filling."""
+    bench = Bench(dut, "search_watchdog_start")
+    base = bench.params
+    tripped = []
+    for step in range(16):
+        await start(bench, params=replace(base, bias_settle_s=base.bias_settle_s - step * 2.5e-9))
+        await bench.run(8 * US, until=lambda: bench.outputs["cal_gate"] == 1)
+        if bench.changes("trip", 1) or bench.changes("ref_lost", 1):
+            tripped.append(step * 2.5)
+    bench.check("no trip as wd starts", not tripped, f"tripped with the start {tripped} ns early")
+    bench.figure("start_trips", len(tripped))
+    bench.finish()
+
+
+# MISSING REFERENCE EDGES IN A SEARCH WINDOW
+
+async def search_gap_case(dut, name, decision, edges, windows, taken):
+    """Reference edges left out 100 ns into some windows of one decision of the search.
+
+    taken is the number of windows that the decision should take on its code, or None where it should end the
+    search in cal_fail.
+    """
+    bench = Bench(dut, name)
+    await start(bench)
+    period = bench.plant.period_ps
+    first = 2 * decision - 1
+    code = None
+    for window in windows:
+        await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 1)) >= first + window - 1)
+        code = bench.outputs["band"] if code is None else code
+        await bench.run(100 * NS)
+        gap = bench.plant.ref_rise_ps
+        bench.plant.drop_reference_edge(edges)
+        await bench.run(gap + edges * period + 1 - bench.now)
+        around = [edge - gap for edge in bench.ref_edges if gap - 2 * period < edge <= gap + edges * period]
+        bench.check(f"edges left out inside window {window}", bench.outputs["cal_gate"] == 1
+                    and bench.outputs["band"] == code and around == [-period, edges * period],
+                    f"edges at {[edge // NS for edge in around]} ns")
+
+    time = bench.now if await bench.wait_for("locked", 1, 3 * LOCK_LIMIT - bench.now) else None
+    on_code = 0
+    for band, _ in bench.window_counts[first - 1:]:
+        if band != code:
+            break
+        on_code += 1
+    counts = ", ".join(f"({band}, {count})" for band, count in bench.window_counts)
+    word = await status(bench)
+    bench.check("no trip", not bench.changes("trip", 1))
+    if taken is None:
+        bench.check("cal_fail after four windows that never agree", on_code == 4 and word & CAL_FAIL
+                    and not word & CAL_DONE and bench.outputs["cp_en"] == 0 and time is None,
+                    f"{on_code} windows on code {code}, STATUS {word:05b}; windows {counts}")
+        bench.finish()
+        return
+
+    bench.check(f"{taken} windows on the code", on_code == taken,
+                f"{on_code} windows on code {code}; windows {counts}")
+    bench.check("locked", time is not None, f"{time / US:.3f} us from reset" if time else "never")
+    expected = bench.expected_code("hardened", target_hz(bench, 1))
+    bench.check("band nearest the target", bench.outputs["band"] in expected,
+                f"code {bench.outputs['band']}, expected {expected}")
+    bench.check("no cal_fail", not word & CAL_FAIL, f"STATUS {word:05b}")
+    if time is not None:
+        bench.figure("lock_time_us", time / US)
+        bench.figure("vtune_v", bench.plant.vtune)
+    bench.finish()
+
+
+@cocotb.test()
+async def search_gap_1_edge_decision_1(dut):
+    await search_gap_case(dut, "search_gap_1_edge_decision_1", 1, 1, (1,), taken=3)
+
+
+@cocotb.test()
+async def search_gap_1_edge_decision_4(dut):
+    await search_gap_case(dut, "search_gap_1_edge_decision_4", 4, 1, (1,), taken=3)
+
+
+@cocotb.test()
+async def search_gap_6_edges_decision_5(dut):
+    await search_gap_case(dut, "search_gap_6_edges_decision_5", 5, 6, (1,), taken=3)
+
+
+@cocotb.test()
+async def search_gap_6_edges_decision_1(dut):
+    await search_gap_case(dut, "search_gap_6_edges_decision_1", 1, 6, (1,), taken=3)
+
+
+@cocotb.test()
+async def search_gap_second_window(dut):
+    """The stretched window is the second, so the third disagrees with it as well and a fourth is needed."""
+    await search_gap_case(dut, "search_gap_second_window", 3, 1, (2,), taken=4)
+
+
+@cocotb.test()
+async def search_gap_alternate_windows(dut):
+    """Every other window of one decision is stretched, so no two windows in a row agree."""
+    await search_gap_case(dut, "search_gap_alternate_windows", 3, 1, (1, 3), taken=None)
 
 
 async def fb_fast_case(dut, name, fast_pct, gates):
