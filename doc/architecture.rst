@@ -157,6 +157,12 @@ and swallow counters in reset, which keeps ``mc`` low and the prescaler at /2. F
 6.4 GHz). Four decisions and a final choice between the last two codes leave the target within half a band step plus
 6 MHz of the chosen band's mid-point.
 
+A missing reference edge stretches a window by one period and adds 15 or 16 counts, which one window can't tell from
+a frequency step. Each decision therefore measures its code in windows back to back until two in a row agree within
+3 counts, and a decision whose fourth window still disagrees ends the search in ``cal_fail`` with the pump off. Two
+windows stretched by the same number of missing edges still agree, and gaps of about 65 ns or more trip the watchdog
+below instead.
+
 Temperature margin. A band chosen at one end of the temperature range must still hold lock at the other. The PMOS
 varactor's threshold alone moves by about 1 mV/K, which over 165 K is 0.165 V of vtune, or about 45 MHz. The preset
 voltage is therefore not vdda/2 but a voltage that follows the drift of the tuning curve with temperature, generated
@@ -197,10 +203,13 @@ inside the reset and is ignored. Only where ``fb`` leads by 4.05 to 4.55 ns does
 reference edge and the reset, and then it gates the pump until that reset. The trip is registered on an ``fb`` edge
 and ``gate`` is the count's upper bit, so no decode glitch reaches either. Faster feedback (30%) gates the pump at
 times and never trips.
-During start-up and the band search ``fb`` is stopped and the PFD never resets, so a second counter clears on every
-reference edge and counts edges of bit 5 of a free-running divider
-of the prescaler output instead (a period of about 20 ns at 6.4 GHz). That divider is not gated by ``cal_gate``, so an
-outage in the settle gap between windows is seen too. A trip there discards the window and restarts the search once
+During start-up and the band search ``fb`` is stopped and the PFD never resets, so a second watchdog counts edges of
+``wd``, bit 5 of a free-running divider of the prescaler output (a period of about 20 ns at 6.4 GHz). A toggle in the
+reference domain changes on every eighth reference edge (40 ns) and is synchronised by two ``wd`` flops. A 40 ns level
+outlasts a ``wd`` period above 3.2 GHz, so no ratio of the two clocks can hide the reference, and below 9.5 GHz at most
+two ``wd`` edges pass between seen changes. The third edge without a change trips, 65 to 120 ns after the last
+reference edge at 6.4 GHz. After the watchdog's reset the first trip needs eight edges, because the synchroniser fills
+first. That divider is not gated by ``cal_gate``, so an outage in the settle gap between windows is seen too. A trip there discards the window and restarts the search once
 reference edges return.
 
 ``locked`` and ``ref_lost`` are pins of ``pll_ctrl`` as well as register bits, because the register bus is clocked
@@ -232,14 +241,14 @@ The register bus is synchronous to the controller's 100 MHz clock. A master in t
      - Budget
    * - Bias and oscillator start, filter bypassed, vtune preset (0.49 us bias and 0.31 us preset measured at ss)
      - 0.5 us
-   * - Band search, 5 x (64 ns settle + 0.32 us window)
-     - 2.1 us
+   * - Band search, 5 x (64 ns settle + 2 x 0.32 us windows + reads)
+     - 3.8 us
    * - Loop closes from the preset and settles
      - 1.3 us
    * - Lock detector, 64 clean reference cycles
      - 0.32 us
    * - Total from reset (limit 8 us)
-     - 4.2 us
+     - 5.9 us
    * - Relock after a mode change (limit 2 us)
      - 0.5 us
 

@@ -391,8 +391,8 @@ specification and the changed plan. Its cases and their state follow.
    * - G4
      - The search-time watchdog clears on reference edges while counting ``wd`` edges, and sampling one clock by the other can alias below 1 MHz when the band is near 6.4 GHz.
      - serious
-     - defined with the counter's ``wd`` bit: a toggle in the reference domain synchronized by two ``wd`` flops
-     - pending ``review_G4`` (with ``counter_calibration``)
+     - a toggle changing on every eighth reference edge, synchronised by two ``wd`` flops; the trip at the third ``wd`` edge without a seen change, and at the eighth after the watchdog's reset
+     - controller cases ``search_watchdog_aligned`` (no trip at exactly 6.4 GHz or 4 ppm off with ``wd`` edges 1 ps or 10 ns from a toggle change, a 300 ns outage trips 90 ns after the last edge) and ``search_watchdog_start`` (no trip at 16 start phases); Icarus has no metastability, so the case also passes without the synchroniser and only catches a toggle that is too fast. The ``wd`` bit on transistors and the flow's constraint on the crossing are pending ``review_G4``
    * - G5
      - After a trip the returning reference's first reset clears the count, and the plan names nothing that clears the trip or how the pump and ``locked`` are released.
      - serious
@@ -431,3 +431,8 @@ specification and the changed plan. Its cases and their state follow.
      - minor
      - not changed: the pool only bounds the project's own ngspice runs inside its benches, while the sign-off command decides which benches run and judges them
      - ``dayguard/ngspice.py`` and its unit tests
+   * - G12
+     - One missing reference edge in a search window adds 15 or 16 counts and locks the loop on the neighbouring band, about 0.2 V from the preset, and six in the first window end in ``cal_fail`` (found in the controller's bench, note logic-search-missing-edge).
+     - serious
+     - each decision measures its code in windows back to back until two in a row agree within 3 counts, and the fourth disagreeing window ends the search in ``cal_fail``; two windows stretched alike still agree
+     - controller cases ``search_gap_1_edge_decision_1`` and ``_decision_4``, ``search_gap_6_edges_decision_1`` and ``_decision_5`` (code 6, the nearest band, in every case), ``search_gap_second_window`` and ``search_gap_alternate_windows`` (``cal_fail`` with the pump off)
