@@ -43,13 +43,16 @@ module pll_ctrl #(
     localparam int LOCK_CYCLES = (LOCK_TIMEOUT_NS + CLOCK_NS - 1) / CLOCK_NS;
     localparam int GATE_CYCLES = 32;      // 64 reference cycles
     localparam int READ_CYCLES = 2;       // ripple count settles
-    localparam int AGREE_COUNTS = 3;      // one missing reference edge adds 15 or 16
-    localparam int WINDOWS_MAX = 4;       // windows on one code before cal_fail
+    localparam int AGREE_COUNTS = 1;      // a steady oscillator reads within one count at any gate phase
+    localparam int WINDOWS_MAX = 4;       // windows on one code
+    localparam int REPEATS_MAX = 4;       // windows a search may add beyond two a decision
+    localparam int RESTARTS_MAX = 3;      // restarts without a lock before cal_fail
+    localparam int WAIT_CYCLES = 16;      // last window to closing, longer than the latest search-time trip
     localparam int WINDOW_CYCLES = 32;    // 64 reference cycles
     localparam int TIMER_BITS = 16;
 
     typedef enum logic [3:0] {
-        OFF, START, PRESET, SETTLE, GATE, READ, CLOSE, LOCKED, TRACK, FAIL
+        OFF, START, PRESET, SETTLE, GATE, READ, WAIT, CLOSE, LOCKED, TRACK, FAIL
     } state_t;
 
     // REFERENCE EDGES
@@ -66,15 +69,17 @@ module pll_ctrl #(
 
     // WATCHDOGS
     logic fb_gate, fb_trip, wd_trip, trip, trip_ack;
-    logic div_rst_q;
+    logic wd_armed;
+
 
     pll_ctrl_fb_watchdog fb_watchdog (
         .fb(fb), .rst_n(rst_n), .pfd_reset_b(pfd_reset_b), .clear(trip_ack), .gate(fb_gate), .trip(fb_trip)
     );
 
-    // The divider bit runs only while fb is stopped, and the PFD never resets then.
+    // The divider bit runs only while fb is stopped, and the PFD never resets then. wd_armed is a flop, so the
+    // watchdog's asynchronous reset can't glitch, and it falls with the synchronised trip, which clears the trip.
     pll_ctrl_search_watchdog wd_watchdog (
-        .wd(wd), .rst_n(rst_n & div_rst_q), .toggle(ref_count[3]), .clear(trip_ack), .trip(wd_trip)
+        .wd(wd), .rst_n(rst_n & wd_armed), .toggle(ref_count[3]), .trip(wd_trip)
     );
 
     assign trip = fb_trip | wd_trip;
@@ -172,7 +177,7 @@ module pll_ctrl #(
     logic                  window_end, window_equal;
     wire                   closed = state == CLOSE || state == LOCKED || state == TRACK;
     wire                   searching = state == START || state == PRESET || state == SETTLE || state == GATE
-                                       || state == READ;
+                                       || state == READ || state == WAIT;
     wire                   clean = ~late_s[1] & ~low_s[1] & ~high_s[1];
     wire [6:0]             fb_now = gray_to_binary(fb_gray_s2);
 
@@ -207,8 +212,11 @@ module pll_ctrl #(
     logic [3:0]            code, trial;
     logic [10:0]           count_keep, count_last;
     logic [1:0]            windows_done;
+    logic [2:0]            repeats;
+    logic [1:0]            restarts;
+    logic                  retry;
     logic                  bias_ok;
-    logic                  locked_q, cp_en_q, preset_q, cal_gate_q, vco_en_q, filt_q;
+    logic                  locked_q, cp_en_q, preset_q, cal_gate_q, div_rst_q, vco_en_q, filt_q;
     logic [3:0]            band_q;
     wire [10:0]            target = n32_q ? 11'd1024 : 11'd992;
     wire                   fast = cnt >= target;
@@ -221,7 +229,14 @@ module pll_ctrl #(
         return a > b ? a - b : b - a;
     endfunction
 
+    // Each missing reference edge adds 13 to 18 counts between 5.2 and 7.2 GHz, so a disagreement of 12 to 19
+    // counts, or of 25 or more, is taken as a reference event and smaller ones as a drifting oscillator.
+    wire [10:0]            difference = distance(cnt, count_last);
+    wire                   edge_like = difference >= 11'd12 && difference <= 11'd19 || difference >= 11'd25;
+    wire                   out_of_windows = windows_done == 2'(WINDOWS_MAX - 1) || repeats == 3'(REPEATS_MAX);
+
     wire restart = recal || n32_q != n32_seen;
+    wire fault_restart = trip_seen || retry;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -233,13 +248,17 @@ module pll_ctrl #(
             count_keep <= '0;
             count_last <= '0;
             windows_done <= '0;
+            repeats <= '0;
+            restarts <= '0;
+            retry <= 1'b0;
             bias_ok <= 1'b0;
             locked_q <= 1'b0;
             cp_en_q <= 1'b0;
             preset_q <= 1'b0;
             cal_gate_q <= 1'b0;
             div_rst_q <= 1'b1;
-            vco_en_q <= 1'b0;
+            vco_en_q <= 1'b1;
+            wd_armed <= 1'b1;
             filt_q <= 1'b0;
             band_q <= '0;
             lost_q <= 1'b0;
@@ -251,6 +270,8 @@ module pll_ctrl #(
             n32_seen <= 1'b1;
         end else begin
             trip_ack <= trip_s[1];
+            wd_armed <= vco_en_q && div_rst_q && state != FAIL && !trip_s[1];
+            retry <= 1'b0;
             hard_seen <= hard_q;
             n32_seen <= n32_q;
             timer <= timer + 1'b1;
@@ -262,6 +283,7 @@ module pll_ctrl #(
 
             if (!enable_q) begin
                 state <= OFF;
+                restarts <= '0;
                 bias_ok <= 1'b0;
                 locked_q <= 1'b0;
                 cp_en_q <= 1'b0;
@@ -270,7 +292,7 @@ module pll_ctrl #(
                 div_rst_q <= 1'b1;
                 vco_en_q <= 1'b0;
                 filt_q <= 1'b0;
-            end else if (state == OFF || trip_seen || restart && state != OFF) begin
+            end else if (state == OFF || restart || fault_restart) begin
                 // acquisition from the top, bias kept once settled
                 state <= state_t'(bias_ok ? PRESET : START);
                 timer <= '0;
@@ -282,7 +304,15 @@ module pll_ctrl #(
                 vco_en_q <= 1'b1;
                 cal_done_q <= 1'b0;
                 cal_fail_q <= 1'b0;
+                restarts <= fault_restart ? restarts + 2'd1 : 2'd0;
                 if (trip_seen) ref_lost_q <= 1'b1;
+
+                // a reference that keeps failing ends in cal_fail, with the pump off and vtune preset
+                if (fault_restart && restarts == 2'(RESTARTS_MAX)) begin
+                    state <= FAIL;
+                    cal_fail_q <= 1'b1;
+                    restarts <= restarts;
+                end
             end else if (mode_change && closed) begin
                 state <= CLOSE;
                 timer <= '0;
@@ -313,6 +343,7 @@ module pll_ctrl #(
                             end else begin
                                 decision <= '0;
                                 windows_done <= '0;
+                                repeats <= '0;
                                 code <= '0;
                                 trial <= 4'b1000;
                                 band_q <= 4'b1000;
@@ -342,11 +373,17 @@ module pll_ctrl #(
                             if (windows_done == 2'd0 || !agree) begin
                                 // A decision is taken only from two windows in a row that agree, because a
                                 // missing reference edge stretches a window and reads as 100 MHz fast.
-                                if (windows_done == 2'(WINDOWS_MAX - 1)) begin
-                                    state <= FAIL;
-                                    cal_fail_q <= 1'b1;
+                                if (windows_done != 2'd0 && out_of_windows) begin
+                                    if (edge_like) begin
+                                        retry <= 1'b1;
+                                        lost_q <= 1'b1;
+                                    end else begin
+                                        state <= FAIL;
+                                        cal_fail_q <= 1'b1;
+                                    end
                                 end else begin
                                     // no settling on the same code, and cnt is read a cycle before it clears
+                                    if (windows_done != 2'd0) repeats <= repeats + 3'd1;
                                     timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
                                     state <= SETTLE;
                                 end
@@ -364,10 +401,7 @@ module pll_ctrl #(
                                     count_keep <= cnt;
                                     if (fast && trial == 4'd15) begin
                                         band_q <= trial;
-                                        state <= CLOSE;
-                                        preset_q <= 1'b0;
-                                        div_rst_q <= 1'b0;
-                                        cp_en_q <= 1'b1;
+                                        state <= WAIT;
                                     end else begin
                                         // the neighbour not measured yet
                                         trial <= fast ? trial + 4'd1 : code;
@@ -379,12 +413,20 @@ module pll_ctrl #(
                                                                  ? code + 4'd1 : code;
                                     else band_q <= distance(cnt, target) < distance(count_keep, target)
                                                    ? trial : code;
-                                    state <= CLOSE;
-                                    preset_q <= 1'b0;
-                                    div_rst_q <= 1'b0;
-                                    cp_en_q <= 1'b1;
+                                    state <= WAIT;
                                 end
                             end
+                        end
+                    end
+                    WAIT: begin
+                        // A gap in the last window can trip the search watchdog after the reference is back, and
+                        // closing the loop disarms it, so the loop closes only once such a trip would be seen.
+                        if (timer == TIMER_BITS'(WAIT_CYCLES - 1)) begin
+                            timer <= '0;
+                            state <= CLOSE;
+                            preset_q <= 1'b0;
+                            div_rst_q <= 1'b0;
+                            cp_en_q <= 1'b1;
                         end
                     end
                     CLOSE: begin
@@ -392,6 +434,7 @@ module pll_ctrl #(
                             state <= LOCKED;
                             locked_q <= 1'b1;
                             cal_done_q <= 1'b1;
+                            restarts <= '0;
                         end else if (timer >= TIMER_BITS'(LOCK_CYCLES - 1)) begin
                             state <= FAIL;
                             cal_fail_q <= 1'b1;
@@ -440,33 +483,38 @@ module pll_ctrl_search_watchdog (
     input  logic wd,
     input  logic rst_n,
     input  logic toggle,
-    input  logic clear,
     output logic trip
 );
 
+    // RESET RELEASE
+    logic [1:0] release_sync;
+    wire        run_n = release_sync[1];
+
+    always_ff @(posedge wd or negedge rst_n)
+        if (!rst_n) release_sync <= '0;
+        else release_sync <= {release_sync[0], 1'b1};
+
+    // TOGGLE
     logic [1:0] sync;
     logic       seen;
     logic [2:0] edges_left;     // wd edges without a seen change before the trip
     wire        moved = sync[1] != seen;
-    wire        trip_rst_n = rst_n & ~clear;
 
     // After a reset the synchroniser fills and the toggle's first level may match the reset value, which puts
     // the first seen change up to seven wd edges out, so the count starts at 7 and not at 2.
-    always_ff @(posedge wd or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge wd or negedge run_n)
+        if (!run_n) begin
             sync <= '0;
             seen <= 1'b0;
             edges_left <= 3'd7;
+            trip <= 1'b0;
         end else begin
             sync <= {sync[0], toggle};
             seen <= sync[1];
             if (moved) edges_left <= 3'd2;
             else if (edges_left != 3'd0) edges_left <= edges_left - 3'd1;
+            if (!moved && edges_left == 3'd0) trip <= 1'b1;
         end
-
-    always_ff @(posedge wd or negedge trip_rst_n)
-        if (!trip_rst_n) trip <= 1'b0;
-        else if (!moved && edges_left == 3'd0) trip <= 1'b1;
 
 endmodule
 

@@ -546,8 +546,8 @@ async def search_watchdog_start(dut):
 async def search_gap_case(dut, name, decision, edges, windows, taken):
     """Reference edges left out 100 ns into some windows of one decision of the search.
 
-    taken is the number of windows that the decision should take on its code, or None where it should end the
-    search in cal_fail.
+    taken is the number of windows that the decision should take on its code, or "retry" where the fourth window
+    still disagrees and the search should set lost and start again.
     """
     bench = Bench(dut, name)
     await start(bench)
@@ -575,10 +575,16 @@ async def search_gap_case(dut, name, decision, edges, windows, taken):
     counts = ", ".join(f"({band}, {count})" for band, count in bench.window_counts)
     word = await status(bench)
     bench.check("no trip", not bench.changes("trip", 1))
-    if taken is None:
-        bench.check("cal_fail after four windows that never agree", on_code == 4 and word & CAL_FAIL
-                    and not word & CAL_DONE and bench.outputs["cp_en"] == 0 and time is None,
+    if taken == "retry":
+        restart = bench.window_counts[first - 1 + on_code:][:1]
+        bench.check("four windows that never agree, then lost and a search from the top", on_code == 4
+                    and word & LOST and not word & CAL_FAIL and restart and restart[0][0] == 8,
                     f"{on_code} windows on code {code}, STATUS {word:05b}; windows {counts}")
+        bench.check("locked after the second search", time is not None and word & CAL_DONE,
+                    f"{time / US:.3f} us from reset" if time else "never")
+        expected = bench.expected_code("hardened", target_hz(bench, 1))
+        bench.check("band nearest the target", bench.outputs["band"] in expected,
+                    f"code {bench.outputs['band']}, expected {expected}")
         bench.finish()
         return
 
@@ -623,8 +629,9 @@ async def search_gap_second_window(dut):
 
 @cocotb.test()
 async def search_gap_alternate_windows(dut):
-    """Every other window of one decision is stretched, so no two windows in a row agree."""
-    await search_gap_case(dut, "search_gap_alternate_windows", 3, 1, (1, 3), taken=None)
+    """Every other window of one decision is stretched, so no two windows in a row agree. Each disagreement is one
+    edge's worth of counts, so the search is taken as hit by the reference and starts again."""
+    await search_gap_case(dut, "search_gap_alternate_windows", 3, 1, (1, 3), taken="retry")
 
 
 async def fb_fast_case(dut, name, fast_pct, gates):
