@@ -845,3 +845,372 @@ async def temperature_hardened(dut):
 @cocotb.test()
 async def temperature_fallback(dut):
     await temperature_case(dut, 0)
+
+
+# REPEATED WINDOWS AND THEIR CAP
+
+REPEATS_MAX = 4                 # windows a search may add beyond two a decision
+DECISION_GAP_PS = 50 * NS       # cal_gate low for longer than this before a decision's first window
+
+
+def plant_at(params, code, frequency_hz):
+    """Band table moved so that code runs at frequency_hz at the hardened preset."""
+    return params.shifted(offset_hz=frequency_hz - params.frequency("hardened", code, params.preset_v["hardened"]))
+
+
+async def next_window(bench, timeout_ps=8 * US):
+    """Run until cal_gate next opens; return whether that window starts a decision, or None if none opened."""
+    opened = len(bench.changes("cal_gate", 1))
+    if not await bench.run(timeout_ps, until=lambda: len(bench.changes("cal_gate", 1)) > opened):
+        return None
+    falls = bench.changes("cal_gate", 0)
+    return not falls or bench.now - falls[-1] > DECISION_GAP_PS
+
+
+async def run_to_edge(bench, index):
+    """Run until the plant has given its reference edge number index."""
+    while bench.plant.ref_edges < index:
+        await bench.run(bench.plant.ref_rise_ps - bench.now + 1000)
+
+
+async def stretch_first_windows(bench, decisions, edges=1):
+    """Leave out reference edges 100 ns into the first window of each decision listed (counted from 1)."""
+    decision = 0
+    while decision < max(decisions, default=0):
+        first = await next_window(bench)
+        if first is None:
+            return False
+        if first:
+            decision += 1
+            if decision in decisions:
+                await bench.run(100 * NS)
+                bench.plant.drop_reference_edge(edges)
+    return True
+
+
+def search_windows(bench):
+    return ", ".join(f"({band}, {count})" for band, count in bench.window_counts)
+
+
+@cocotb.test()
+async def search_repeats_at_cap(dut):
+    """One edge is left out of the first window of decisions 1 to 4, so the search adds its four repeats and
+    must still lock within 8 us."""
+    bench = Bench(dut, "search_repeats_at_cap")
+    await start(bench)
+    stretched = await stretch_first_windows(bench, (1, 2, 3, 4))
+    time = bench.now if await bench.wait_for("locked", 1, LOCK_LIMIT) else None
+    windows = len(bench.changes("cal_gate", 1))
+    word = await status(bench)
+    bench.check("edges left out in four decisions", stretched)
+    bench.check(f"{SEARCH_WINDOWS + REPEATS_MAX} windows", windows == SEARCH_WINDOWS + REPEATS_MAX,
+                f"{windows}; windows {search_windows(bench)}")
+    bench.check("locked within 8 us of reset", time is not None and time <= LOCK_LIMIT,
+                f"{time / US:.3f} us" if time else "never")
+    bench.check("band nearest the target", bench.outputs["band"] in bench.expected_code("hardened",
+                target_hz(bench, 1)), f"code {bench.outputs['band']}")
+    bench.check("status locked and cal_done only", word == 0b00101, f"STATUS {word:05b}")
+    if time is not None:
+        bench.figure("lock_time_us", time / US)
+    bench.finish()
+
+
+@cocotb.test()
+async def search_repeats_over_cap(dut):
+    """A fifth stretched first window finds the repeats used up. Its disagreement is one edge's worth of counts,
+    so the search sets lost and starts again."""
+    bench = Bench(dut, "search_repeats_over_cap")
+    await start(bench)
+    stretched = await stretch_first_windows(bench, (1, 2, 3, 4, 5))
+    time = bench.now if await bench.wait_for("locked", 1, 2 * LOCK_LIMIT) else None
+    word = await status(bench)
+    codes = [band for band, _ in bench.window_counts]
+    bench.check("edges left out in five decisions", stretched)
+    bench.check("search from the top after the fifth decision's second window",
+                len(codes) > 14 and codes[12:15] == [codes[12], codes[12], 8], f"windows {search_windows(bench)}")
+    bench.check("lost set, no cal_fail", word & LOST and not word & CAL_FAIL, f"STATUS {word:05b}")
+    bench.check("locked after the second search", time is not None, f"{time / US:.3f} us" if time else "never")
+    bench.check("band nearest the target", bench.outputs["band"] in bench.expected_code("hardened",
+                target_hz(bench, 1)), f"code {bench.outputs['band']}")
+    bench.finish()
+
+
+@cocotb.test()
+async def search_drift_ramp(dut):
+    """The oscillator drifts 3 counts (19 MHz) a window under a held code. That is a broken preset or bias, not a
+    reference event, so the decision ends the search in cal_fail."""
+    bench = Bench(dut, "search_drift_ramp")
+    base = bench.params
+    await start(bench)
+    first = await next_window(bench)
+    opened = bench.now
+    rate = 3 * 6.25e6 / (35 * 10 * NS)
+    while bench.outputs["cal_gate"] == 1 or len(bench.window_counts) < 4:
+        bench.plant.params = base.shifted(offset_hz=rate * (bench.now - opened))
+        await bench.run(10 * NS)
+        if bench.now - opened > 3 * US:
+            break
+    await bench.run(1 * US)
+    word = await status(bench)
+    counts = [count for band, count in bench.window_counts if band == 8]
+    steps = [later - earlier for earlier, later in zip(counts, counts[1:])]
+    bench.check("first decision measured", first is not None)
+    bench.check("four windows on code 8, each 2 to 4 counts above the last", len(counts) == 4
+                and all(2 <= step <= 4 for step in steps), f"windows {search_windows(bench)}")
+    bench.check("cal_fail, pump off, no lost", word & CAL_FAIL and not word & LOST
+                and bench.outputs["cp_en"] == 0 and not bench.changes("locked", 1), f"STATUS {word:05b}")
+    bench.finish()
+
+
+# COUNT QUANTISATION AND THE DECIDING WINDOW
+
+@cocotb.test()
+async def search_quantisation(dut):
+    """A steady oscillator counted at 16 gate phases, at counts of 1024.5 and 1024.9 a window."""
+    bench = Bench(dut, "search_quantisation")
+    base = bench.params
+    spread = []
+    for fraction in (0.5, 0.9):
+        frequency = (1024 + fraction) * 2 * base.reference_hz / 64
+        cycle_s = 2 / frequency
+        for step in range(16):
+            params = replace(plant_at(base, 8, frequency), bias_settle_s=base.bias_settle_s - step * cycle_s / 16)
+            await start(bench, params=params)
+            await bench.run(8 * US, until=lambda: len(bench.window_counts) >= 2)
+            counts = [count for _, count in bench.window_counts[:2]]
+            spread.append((fraction, step, counts))
+    values = [count for _, _, counts in spread for count in counts]
+    pairs = [abs(counts[1] - counts[0]) for _, _, counts in spread if len(counts) == 2]
+    bench.check("two windows at every phase", len(pairs) == 32)
+    bench.check("counts within floor and floor + 1", set(values) <= {1024, 1025},
+                f"counts {sorted(set(values))}")
+    bench.check("back-to-back windows within one count", max(pairs, default=9) <= 1,
+                f"largest difference {max(pairs, default=None)}")
+    bench.figure("largest_window_difference", max(pairs, default=-1))
+    bench.finish()
+
+
+@cocotb.test()
+async def search_later_window_decides(dut):
+    """Code 8 moves from 1023.25 to 1024.25 counts between the first decision's windows, which then agree on
+    either side of 1024. The later window is fast, so the decision keeps bit 3 and code 12 is measured next."""
+    bench = Bench(dut, "search_later_window_decides")
+    base = bench.params
+    straddled = []
+    for step in range(8):
+        cycle_s = 2 / 6.4e9
+        early = replace(plant_at(base, 8, 1023.25 * 6.25e6), bias_settle_s=base.bias_settle_s - step * cycle_s / 8)
+        await start(bench, params=early)
+        await bench.run(8 * US, until=lambda: len(bench.window_counts) >= 1)
+        bench.plant.params = replace(plant_at(base, 8, 1024.25 * 6.25e6), bias_settle_s=early.bias_settle_s)
+        await bench.run(8 * US, until=lambda: bench.outputs["band"] != 8)
+        counts = [count for band, count in bench.window_counts if band == 8]
+        straddled.append((counts, bench.outputs["band"]))
+    shown = [band for counts, band in straddled if counts[0] < 1024 <= counts[-1]]
+    bench.check("first window below 1024 and the deciding one at or above at some phase", shown,
+                f"{[counts for counts, _ in straddled]}")
+    bench.check("every decision kept bit 3", all(band == 12 for _, band in straddled),
+                f"next codes {[band for _, band in straddled]}")
+    bench.finish()
+
+
+# SEARCH WATCHDOG ARMING
+
+@cocotb.test()
+async def search_enable_cycled(dut):
+    """CTRL.enable is written 0 and then 1 in the third search window at eight times 5 ns apart, over a period of
+    the toggle, with a healthy reference. The first code runs at 6.26 GHz (default plant) or with a wd period of
+    18.7 ns, where three wd edges can pass between seen changes. The watchdog must start afresh each time and never
+    trip."""
+    bench = Bench(dut, "search_enable_cycled")
+    base = bench.params
+    tripped = []
+    missed = []
+    for name, params in (("default", base), ("18.7 ns", plant_at(base, 8, 2 * WD_HALF_CYCLES / 18.7e-9))):
+        for step in range(8):
+            await start(bench, params=params)
+            await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 1)) >= 3)
+            await bench.run(100 * NS + step * 5 * NS)
+            await bench.write(CTRL, ctrl(enable=0))
+            await bench.run(1 * US)
+            await bench.write(CTRL, ctrl())
+            relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+            if bench.changes("trip", 1) or bench.changes("ref_lost", 1):
+                tripped.append((name, step * 5))
+            if not relocked or bench.outputs["band"] not in bench.expected_code("hardened", target_hz(bench, 1),
+                                                                                params):
+                missed.append((name, step * 5))
+    bench.check("no trip after enable returns", not tripped, f"tripped at (plant, ns) {tripped}")
+    bench.check("locks on the nearest band after enable returns", not missed, f"missed at (plant, ns) {missed}")
+    bench.finish()
+
+
+@cocotb.test()
+async def ref_absent_at_reset(dut):
+    """No reference edge from reset. The oscillator starts from reset, so the search watchdog trips and the
+    ref_lost pin rises with the controller's clock stopped."""
+    bench = Bench(dut, "ref_absent_at_reset")
+    await bench.reset()
+    bench.plant.set_reference(False)
+    await bench.run(bench.params.bias_settle_s * 1e12 + 500 * NS)
+    trip = bench.first("trip", 1)
+    running = bench.plant.start_ps is None and bench.plant.running
+    bench.check("oscillator running from reset", running)
+    bench.check("ref_lost pin set within 0.5 us of the oscillator start", bench.outputs["ref_lost"] == 1
+                and trip is not None, f"trip {trip / US:.3f} us from reset" if trip else "never")
+    bench.check("locked low, pump off", bench.outputs["locked"] == 0 and bench.outputs["cp_en"] == 0)
+    bench.plant.set_reference(True)
+    back = bench.now
+    relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+    word = await status(bench)
+    bench.check("locks once the reference comes", relocked, f"{(bench.now - back) / US:.3f} us after it came")
+    bench.check("status locked, cal_done and ref_lost", word == 0b10101, f"STATUS {word:05b}")
+    bench.check("ref_lost pin held", bench.outputs["ref_lost"] == 1)
+    if trip is not None:
+        bench.figure("trip_us", trip / US)
+    bench.finish()
+
+
+@cocotb.test()
+async def search_restarts_bounded(dut):
+    """The reference stops for 300 ns inside the first window of every search. Three restarts are allowed, and
+    the fourth trip ends acquisition in cal_fail instead of restarting it again."""
+    bench = Bench(dut, "search_restarts_bounded")
+    await start(bench)
+    for _ in range(4):
+        await bench.run(8 * US, until=lambda: bench.outputs["cal_gate"] == 1)
+        await bench.run(100 * NS)
+        await outage(bench, 300 * NS)
+        await bench.run(200 * NS)
+    await bench.run(3 * US)
+    trips = bench.changes("trip", 1)
+    clears = bench.changes("trip", 0, trips[0]) if trips else []
+    word = await status(bench)
+    bench.check("four trips, each cleared", len(trips) == 4 and len(clears) == 4 and bench.internal["trip"] == 0,
+                f"{len(trips)} trips, {len(clears)} clears")
+    bench.check("four searches opened", len(bench.changes("cal_gate", 1)) == 4,
+                f"{len(bench.changes('cal_gate', 1))} windows")
+    bench.check("cal_fail and ref_lost, never locked", word & CAL_FAIL and word & REF_LOST
+                and not word & CAL_DONE and not bench.changes("locked", 1), f"STATUS {word:05b}")
+    bench.check("pump off, vtune preset", bench.outputs["cp_en"] == 0 and bench.outputs["preset"] == 1)
+    bench.finish()
+
+
+@cocotb.test()
+async def search_late_trip_last_window(dut):
+    """The second window of the last decision loses 12 reference edges in one 65 ns gap that starts on a change of
+    the toggle and ends one to seven edges before the gate's close, so its trip comes after the window has closed.
+    The oscillator runs 12/64 fast through the first window, so the two windows agree. Zero to three earlier
+    repeats move the window against the toggle. The loop must not close before the trip is seen."""
+    bench = Bench(dut, "search_late_trip_last_window")
+    base = bench.params
+    early = []
+    unsafe = []
+    for repeats in range(4):
+        await start(bench)
+        await stretch_first_windows(bench, tuple(range(1, repeats + 1)))
+        decision = repeats
+        while decision < 5:
+            first = await next_window(bench)
+            if first is None:
+                break
+            decision += first
+        bench.plant.params = base.shifted(offset_hz=bench.plant.frequency_hz() * 12 / 64)
+        await next_window(bench)
+        bench.plant.params = base
+        opened = bench.plant.ref_edges
+        await run_to_edge(bench, (opened + 63) // TOGGLE_EDGES * TOGGLE_EDGES)
+        last = bench.ref_edges[-1]
+        bench.plant.drop_reference_edge(12)
+        await bench.wait_for("locked", 1, 3 * LOCK_LIMIT)
+        trip = bench.first("trip", 1, last)
+        closed = bench.first("cal_gate", 0, last)
+        seen = bench.first("trip_ack", 1, trip) if trip is not None else None
+        close = bench.first("div_rst", 0, last)
+        if trip is not None and closed is not None and trip > closed:
+            early.append(repeats)
+        if trip is None or seen is None or close is not None and close < seen:
+            unsafe.append(repeats)
+        bench.figure(f"trip_after_close_{repeats}_ns", (trip - closed) / NS if trip and closed else None)
+    bench.check("a trip came after the last window closed", early, f"with {early} earlier repeats")
+    bench.check("the loop never closed before the trip was seen", not unsafe, f"closed first with {unsafe}")
+    bench.check("locked on the nearest band in the end", bench.outputs["locked"] == 1
+                and bench.outputs["band"] in bench.expected_code("hardened", target_hz(bench, 1)),
+                f"code {bench.outputs['band']}")
+    bench.finish()
+
+
+# SEARCH WATCHDOG TIMING AT THE EXTREME wd PERIODS
+
+async def stop_after_edge(bench, position):
+    """Stop the reference after the next edge whose index modulo eight is position; return that edge's time."""
+    while True:
+        await bench.run(bench.plant.ref_rise_ps - bench.now + 1000)
+        if bench.plant.ref_edges % TOGGLE_EDGES == position:
+            break
+    bench.plant.set_reference(False)
+    return bench.ref_edges[-1]
+
+
+async def watchdog_gap_case(dut, wd_period_ns, gap_ns):
+    """Gaps without reference edges in the first search window, with code 8 placed so that wd has the given
+    period. The gap starts after each of the eight edges of a toggle period, with wd at two phases."""
+    name = f"search_watchdog_{wd_period_ns:.1f}ns_gap_{gap_ns}ns".replace(".", "p")
+    bench = Bench(dut, name)
+    period = wd_period_ns * NS
+    frequency = 2 * WD_HALF_CYCLES / (wd_period_ns * 1e-9)
+    params = plant_at(bench.params, 8, frequency)
+    early, late = 5 * period - 35 * NS, 6 * period
+    latencies = []
+    wrong = []
+    for position in range(TOGGLE_EDGES):
+        for phase in (0, period // 2):
+            await start(bench, params=params)
+            await bench.run(8 * US, until=lambda: bench.outputs["band"] == 8 and bench.plant.running)
+            place_wd_edges(bench, phase)
+            await bench.run(8 * US, until=lambda: bench.outputs["cal_gate"] == 1)
+            await bench.run(100 * NS)
+            last = await stop_after_edge(bench, position)
+            await bench.run(last + gap_ns * NS - bench.plant.period_ps - bench.now)
+            bench.plant.set_reference(True)
+            await bench.run(late + 100 * NS - (bench.now - last))
+            back = [edge for edge in bench.ref_edges if edge > last][:1]
+            trip = bench.first("trip", 1, last)
+            latency = trip - last if trip is not None else None
+            latencies.append(latency)
+            if back != [last + gap_ns * NS] or latency is None and gap_ns * NS >= late \
+                    or latency is not None and not early - NS <= latency <= late + NS:
+                wrong.append((position, phase // NS, back[0] - last if back else None, latency))
+    tripped = [latency for latency in latencies if latency is not None]
+    bench.check(f"trips only {early / NS:.0f} to {late / NS:.0f} ns after the last edge, always beyond that",
+                not wrong, f"position, phase ns, gap ps, latency ps: {wrong}")
+    bench.figure("trips", len(tripped))
+    bench.figure("runs", len(latencies))
+    if tripped:
+        bench.figure("earliest_trip_ns", min(tripped) / NS)
+        bench.figure("latest_trip_ns", max(tripped) / NS)
+    relocked = await bench.wait_for("locked", 1, 2 * LOCK_LIMIT)
+    bench.check("last run locks on the nearest band", relocked
+                and bench.outputs["band"] in bench.expected_code("hardened", target_hz(bench, 1), params),
+                f"code {bench.outputs['band']}")
+    bench.finish()
+
+
+@cocotb.test()
+async def search_watchdog_18p7ns_gap_60ns(dut):
+    await watchdog_gap_case(dut, 18.7, 60)
+
+
+@cocotb.test()
+async def search_watchdog_18p7ns_gap_130ns(dut):
+    await watchdog_gap_case(dut, 18.7, 130)
+
+
+@cocotb.test()
+async def search_watchdog_22p3ns_gap_60ns(dut):
+    await watchdog_gap_case(dut, 22.3, 60)
+
+
+@cocotb.test()
+async def search_watchdog_22p3ns_gap_130ns(dut):
+    await watchdog_gap_case(dut, 22.3, 130)
