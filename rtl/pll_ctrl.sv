@@ -71,7 +71,6 @@ module pll_ctrl #(
     logic fb_gate, fb_trip, wd_trip, trip, trip_ack;
     logic wd_armed;
 
-
     pll_ctrl_fb_watchdog fb_watchdog (
         .fb(fb), .rst_n(rst_n), .pfd_reset_b(pfd_reset_b), .clear(trip_ack), .gate(fb_gate), .trip(fb_trip)
     );
