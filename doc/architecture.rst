@@ -157,11 +157,21 @@ and swallow counters in reset, which keeps ``mc`` low and the prescaler at /2. F
 6.4 GHz). Four decisions and a final choice between the last two codes leave the target within half a band step plus
 6 MHz of the chosen band's mid-point.
 
-A missing reference edge stretches a window by one period and adds 15 or 16 counts, which one window can't tell from
+A missing reference edge stretches a window by one period and adds 14 to 17 counts, which one window can't tell from
 a frequency step. Each decision therefore measures its code in windows back to back until two in a row agree within
-3 counts, and a decision whose fourth window still disagrees ends the search in ``cal_fail`` with the pump off. Two
-windows stretched by the same number of missing edges still agree, and gaps of about 65 ns or more trip the watchdog
-below instead.
+one count, and the later of the two decides. One count is the quantisation of a steady oscillator at any phase of the
+gate. Between windows on one code the gate stays low for three controller cycles, two to read the ripple count and one
+to clear it. A decision takes at most four windows, and a search adds at most four windows beyond two a decision. A
+decision that runs out of windows looks at its last disagreement. A disagreement of 12 to 19 counts, or of 25 or more,
+is taken as missing reference edges, so the controller sets ``lost`` and starts the search again. A smaller one means
+that the oscillator drifts under a held code, and the search ends in ``cal_fail`` with the pump off. Two windows
+stretched alike still agree, so a reference that drops one edge in every 16 cycles is not seen. After the last
+decision the band is held with the loop open for 160 ns, because a gap in the last window can trip the search watchdog
+after that window has closed.
+
+In hardened mode ``filt`` rises at the end of the bias time, so the search runs with the bias filter and the well
+network in circuit. The first window opens one settling time (64 ns) after both the bias time and the preset have
+ended.
 
 Temperature margin. A band chosen at one end of the temperature range must still hold lock at the other. The PMOS
 varactor's threshold alone moves by about 1 mV/K, which over 165 K is 0.165 V of vtune, or about 45 MHz. The preset
@@ -204,13 +214,28 @@ reference edge and the reset, and then it gates the pump until that reset. The t
 and ``gate`` is the count's upper bit, so no decode glitch reaches either. Faster feedback (30%) gates the pump at
 times and never trips.
 During start-up and the band search ``fb`` is stopped and the PFD never resets, so a second watchdog counts edges of
-``wd``, bit 5 of a free-running divider of the prescaler output (a period of about 20 ns at 6.4 GHz). A toggle in the
-reference domain changes on every eighth reference edge (40 ns) and is synchronised by two ``wd`` flops. A 40 ns level
-outlasts a ``wd`` period above 3.2 GHz, so no ratio of the two clocks can hide the reference, and below 9.5 GHz at most
-two ``wd`` edges pass between seen changes. The third edge without a change trips, 65 to 120 ns after the last
-reference edge at 6.4 GHz. After the watchdog's reset the first trip needs eight edges, because the synchroniser fills
-first. That divider is not gated by ``cal_gate``, so an outage in the settle gap between windows is seen too. A trip there discards the window and restarts the search once
-reference edges return.
+``wd``, bit 5 of a free-running divider of the prescaler output. Its period T = 128/f_vco is 18.7 to 22.3 ns over the
+bands, and 17.8 ns at the 7.2 GHz that the prescaler reaches. A toggle in the reference domain changes on every eighth
+reference edge (40 ns) and is synchronised by two ``wd`` flops. A 40 ns level outlasts a ``wd`` period above 3.2 GHz,
+so no ratio of the two clocks can hide the reference, and below 9.5 GHz at most two ``wd`` edges pass between seen
+changes. The third edge without a seen change trips, 5T - 35 ns to 6T after the last reference edge (58 to 112 ns at
+6.85 GHz, 76 to 134 ns at 5.75 GHz). The toggle counts edges, so a gap also delays its next change after the reference
+returns. Gaps of 60 ns or more then always trip, often after the reference is back, and gaps of 20 ns or less did not
+trip in the cases. That divider is not gated by ``cal_gate``, so an outage in the settle gap between windows is seen
+too.
+
+The search watchdog is held in reset while ``vco_en`` is low, while the loop is closed, after ``cal_fail`` and while
+the controller clears a trip. The reset is asserted at once and released through two ``wd`` flops, and after the
+release the first trip needs eight edges, because the synchroniser fills first. ``vco_en`` is high from reset, so with
+no reference at reset the oscillator still starts, the watchdog trips about ten ``wd`` edges later, and the
+``ref_lost`` pin rises although the controller's clock has not run.
+
+Either watchdog's trip sets the ``ref_lost`` pin at once, clears ``locked`` and turns the pump off. The controller
+synchronises the trip into its own clock with two flops, sets the ``ref_lost`` register bit and starts acquisition
+again with the bias kept. A trip in a search discards the open window. The controller clears the trip asynchronously
+and holds the clear until the synchronised trip has fallen, so no ``wd`` or ``fb`` edge is needed. Three restarts
+without a lock are allowed, counting trips and searches restarted for missing edges. The fourth ends acquisition in
+``cal_fail`` with the pump off and vtune preset.
 
 ``locked`` and ``ref_lost`` are pins of ``pll_ctrl`` as well as register bits, because the register bus is clocked
 from the lost reference. When reference edges return, the controller restarts acquisition by itself (bias kept, band
@@ -239,16 +264,20 @@ The register bus is synchronous to the controller's 100 MHz clock. A master in t
 
    * - Step
      - Budget
-   * - Bias and oscillator start, filter bypassed, vtune preset (0.49 us bias and 0.31 us preset measured at ss)
-     - 0.5 us
-   * - Band search, 5 x (64 ns settle + 2 x 0.32 us windows + reads)
+   * - Bias and oscillator start, filter bypassed, vtune preset (0.59 us bias measured at ss in the last whole run)
+     - 0.6 us
+   * - Band search, 5 x (64 ns settle + 2 x (0.32 us window + 20 ns read) + 10 ns clear)
      - 3.8 us
+   * - Up to four repeated windows a search, 0.35 us each
+     - 1.4 us
+   * - Hold before closing, for a late search-time trip
+     - 0.16 us
    * - Loop closes from the preset and settles
      - 1.3 us
    * - Lock detector, 64 clean reference cycles
      - 0.32 us
    * - Total from reset (limit 8 us)
-     - 5.9 us
+     - 7.6 us (6.2 us with no repeated window)
    * - Relock after a mode change (limit 2 us)
      - 0.5 us
 

@@ -434,5 +434,58 @@ specification and the changed plan. Its cases and their state follow.
    * - G12
      - One missing reference edge in a search window adds 15 or 16 counts and locks the loop on the neighbouring band, about 0.2 V from the preset, and six in the first window end in ``cal_fail`` (found in the controller's bench, note logic-search-missing-edge).
      - serious
-     - each decision measures its code in windows back to back until two in a row agree within 3 counts, and the fourth disagreeing window ends the search in ``cal_fail``; two windows stretched alike still agree
+     - each decision measures its code in windows back to back until two in a row agree, and the later decides; the tolerance of 3 counts became one count, and the windows a search may add are capped, after the review below (H1 to H3)
      - controller cases ``search_gap_1_edge_decision_1`` and ``_decision_4``, ``search_gap_6_edges_decision_1`` and ``_decision_5`` (code 6, the nearest band, in every case), ``search_gap_second_window`` and ``search_gap_alternate_windows`` (``cal_fail`` with the pump off)
+
+Review of the two-window search and the search watchdog
+-------------------------------------------------------
+
+The plan changed with each band decision taken from two agreeing windows (G12) and with the search watchdog sampling a
+reference-domain toggle through two ``wd`` flops (G4). A fresh review read only the specification and the changed
+plan. It found the count range, the missing-edge step, the nominal budget, the synchroniser over the band range and
+the settle-gap coverage sound. Its cases and their state follow. The controller's cases run in Icarus around the
+cycle-level plant (logic bench, 46 cases, 0 failures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Four windows a decision pass, so the worst search takes 7.0 us and lock 9.1 us, over 8 us; the read and clear between back-to-back windows were budgeted once a decision.
+     - serious
+     - a search adds at most four windows beyond two a decision (six would give 8.18 us); read and clear are budgeted a window; the budget is 7.6 us at the cap
+     - controller cases ``search_repeats_at_cap`` (6.61, 6.65 and 6.50 us on the tt, ss and ff plants of the last whole run) and ``search_repeats_over_cap``
+   * - H2
+     - A tolerance of 3 counts (18.75 MHz) passes drift of up to tens of MHz against 10.5 MHz of slack; the plan does not say when ``filt`` rises or which window decides.
+     - serious
+     - one count, the quantisation of a steady oscillator at any gate phase; the later window decides; the first window opens 64 ns after the bias time and the preset. ``filt`` still rises before the search in hardened mode
+     - controller cases ``search_quantisation``, ``search_drift_ramp`` and ``search_later_window_decides``; the bias filter's drift during the search is pending ``review_H2``
+   * - H3
+     - Single missing edges in windows 1 and 3 end in ``cal_fail``; one edge missing in every 16 cycles stretches both windows alike.
+     - minor
+     - a last disagreement of 12 to 19 counts or 25 or more sets ``lost`` and restarts the search; a smaller one ends in ``cal_fail``
+     - controller cases ``search_gap_alternate_windows`` and ``search_drift_ramp``; the periodic missing edge is pending ``review_H3``
+   * - H4
+     - The plan's trip time (65 ns) was wrong over the bands: 5T - 35 ns to 6T, up to 134 ns at 5.75 GHz.
+     - minor
+     - the plan states the trip time over the bands
+     - controller cases ``search_watchdog_18p7ns_gap_60ns`` and ``_130ns``, ``search_watchdog_22p3ns_gap_60ns`` and ``_130ns`` (60.1 to 111.2 ns and 79.2 to 129.9 ns after the last edge)
+   * - H5
+     - With ``enable`` written 0 then 1 the watchdog restarts from a stale count and can trip falsely; a reference absent at reset is never reported.
+     - serious
+     - the search watchdog is held in reset while disarmed and released through two ``wd`` flops; ``vco_en`` is high from reset, so a missing reference at reset trips the watchdog and raises the ``ref_lost`` pin
+     - controller cases ``ref_absent_at_reset``, ``search_watchdog_start`` and ``search_enable_cycled`` (the plant always held a pending toggle change, so this case shows the reset but not the false trip)
+   * - H6
+     - A one-cycle clear is missed by the ``wd`` flops in about half of cases, so every restart is discarded with no timeout; a decision may use a stretched window before the trip crosses over.
+     - serious
+     - the clear was already asynchronous and held until the synchronised trip fell, and now also resets the watchdog; the band is held open-loop for 160 ns after the last window; the ``ref_lost`` pin is the bit or the trip; three restarts, then ``cal_fail``
+     - controller cases ``ref_returns_during_search``, ``search_late_trip_last_window`` and ``search_restarts_bounded``
+   * - H7
+     - No cases named for the above, and no flow constraints for ``wd`` as a clock or the asynchronous groups.
+     - minor
+     - cases at both ``wd`` periods, as above
+     - the flow's constraints are pending ``review_H7`` with ``flow_bench``

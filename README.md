@@ -50,7 +50,7 @@ cycle-level plant.
 | Rise of `fb` at the PFD, 20 to 80% | | 25.4 ps | 35.2 ps | 19.0 ps | divider, schematic |
 | Least phase margin of the pump's matching loop | 50 deg at least (project) | 57.2 deg | 57.1 deg | 57.0 deg | pump, schematic |
 | Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
-| Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 33 / 0 | | | logic, RTL |
+| Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 46 / 0 | | | logic, RTL |
 
 The closed loop on transistors, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone):
 
