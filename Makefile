@@ -4,7 +4,7 @@ LEAVES := vco_bias vco_core vco_tune coil prescaler counter pfd cp loop_filter o
 LEVELS := vco divider pll
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-.PHONY: check netlist test signoff loop dev-loop temperature-drift plot-loop crossings pfd-reset pending clean
+.PHONY: check netlist test signoff loop dev-loop temperature-drift temperature-crossing plot-loop crossings pfd-reset pending clean
 
 # BUILD
 netlist: build/pll.spice
@@ -45,7 +45,10 @@ clean:
 	rm -rf build
 
 temperature-drift: build/pll.spice
-	$(PYTHON) benches/temperature_drift.py build/pll.spice --band 6
+	$(PYTHON) benches/temperature_drift.py build/pll.spice tracking
+
+temperature-crossing: build/pll.spice
+	$(PYTHON) benches/temperature_drift.py build/pll.spice crossing --vdd 1.14 1.26
 
 pfd-reset:
 	@set -e; for corner in tt ss ff; do signoff sim signoff/pll.toml pfd_reset --corner $$corner; done

@@ -78,7 +78,7 @@ def behavioural_stage(modulus, behaviour):
         "xfbbuf fb fb_in vbench 0 sg13g2_buf_2",
         f"cvaractor vtune 0 {behaviour.varactor:.3e}",
         "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
-        "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+        "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune cp",
         "xlf vtune 0 vdda preset loop_filter",
     ]
 

@@ -476,7 +476,7 @@ def read_spectrum(path):
 
 def pump_deck(name, corner, vtune):
     vdd = corner.vdd
-    levels = dict(up=1, upb=0, dn=0, dnb=1, en=1, preset=0)
+    levels = dict(up=1, upb=0, dn=0, dnb=1, en=1, preset=0, hard=1)
     low, high = PUMP_EDGE, vdd - PUMP_EDGE
     return "\n".join([
         *header(f"pump current and noise {name}", corner),
@@ -487,7 +487,7 @@ def pump_deck(name, corner, vtune):
         f"vhold hold 0 {vtune:.4f}",
         "vpump_sense vtune hold 0",
         "hpump pump_current 0 vpump_sense 1",
-        "xcp vdda 0 iref_cp up upb dn dnb en preset vtune cp",
+        "xcp vdda 0 iref_cp up upb dn dnb en preset hard vtune cp",
         ".options sparse",
         ".control",
         *noise_lines(name, "pump", "v(pump_current)"),
@@ -513,7 +513,7 @@ def filter_deck(name, corner, mode, points, tank_v):
              f"vbias bias 0 {points[0]:.4f}",
              "rbias bias vtune 1g",
              "itest 0 vtune dc 0 ac 1",
-             "xcp vdda 0 iref_cp up upb dn dnb en preset vtune cp",
+             "xcp vdda 0 iref_cp up upb dn dnb en preset hard vtune cp",
              "xlf vtune 0 vdda preset loop_filter",
              "xtune vdda 0 tank tank vtune band0 band1 band2 band3 hard filt vco_tune",
              "cwtune vtune 0 15f $ wire estimate, pump and filter to varactors, as in the PLL",
@@ -567,7 +567,7 @@ def preset_deck(name, corner, mode, tank_v):
         "iiref_cp vdda iref_cp 50u",
         *control_lines(corner, levels, steps),
         f"vtank tank 0 {tank_v:.4f}",
-        "xcp vdda 0 iref_cp up upb dn dnb en preset vtune cp",
+        "xcp vdda 0 iref_cp up upb dn dnb en preset hard vtune cp",
         "xlf vtune 0 vdda preset loop_filter",
         "xtune vdda 0 tank tank vtune band0 band1 band2 band3 hard filt vco_tune",
         "cwtune vtune 0 15f $ wire estimate",
@@ -588,7 +588,7 @@ def pfd_deck(name, corner):
     vdd = corner.vdd
     edges = (np.arange(PFD_CYCLES) + 1) * PERIOD
     clock = deck.pwl(deck.clock_points(edges, PERIOD, vdd))
-    levels = dict(en=1, preset=0)
+    levels = dict(en=1, preset=0, hard=1)
     return "\n".join([
         *header(f"PFD on-time at lock {name}", corner),
         *deck.supplies(vdd, ("iref_cp",)),
@@ -601,7 +601,7 @@ def pfd_deck(name, corner):
         "rfb fb_drive fb_in 50",
         "xfbbuf fb fb_in vbench 0 sg13g2_buf_2",
         "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
-        "xcp vdda 0 iref_cp up upb dn dnb en preset vtune cp",
+        "xcp vdda 0 iref_cp up upb dn dnb en preset hard vtune cp",
         "xlf vtune 0 vdda preset loop_filter",
         f".ic v(vtune)={vdd / 2:.4f}",
         *deck.transient(name, (PFD_CYCLES + 0.5) * PERIOD, 5e-12,

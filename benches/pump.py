@@ -110,7 +110,7 @@ def static_deck(name, corner, mode, vtune, band):
              *tank_drive(),
              "* BLOCKS",
              "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
-             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune cp",
              "vfilter vtune filter 0",
              "xlf filter 0 vdda preset loop_filter",
              "xtune vdda 0 outp outn vtune band0 band1 band2 band3 hard filt vco_tune",
@@ -164,7 +164,7 @@ def current_deck(name, corner, vtune):
     alone = [(starts[-1], starts[-1] + CURRENT_PULSE / 2)]
     stop = starts[-1] + PERIOD
     lines = [f"pump currents {name}", *deck.includes(corner, ()), "",
-             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0), vdd),
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1), vdd),
              "* SWITCH INPUTS THROUGH 50 OHM AND KIT INVERTERS"]
     for signal, pulses, high in (("up", both + alone, True), ("upb", both + alone, False), ("dn", both, True),
                                  ("dnb", both, False)):
@@ -172,7 +172,7 @@ def current_deck(name, corner, vtune):
                   f"r{signal} {signal}_drive {signal}_in 50",
                   f"xinv_{signal} {signal} {signal}_in vddd 0 sg13g2_inv_2"]
     lines += ["", "* BLOCKS",
-              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune cp",
               f"vhold vtune 0 {vtune:.4f}",
               *wire_loads(feedback=False),
               *deck.transient(name, stop, CURRENT_STEP, "i(vhold) v(xcp.dummy)")]
@@ -205,10 +205,10 @@ def opened_pump():
 def matching_deck(name, corner, points):
     vdd = corner.vdd
     lines = [f"pump matching loop {name}", *deck.includes(corner, ()), *opened_pump(), "",
-             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, up=0, upb=1, dn=0, dnb=1), vdd),
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1, up=0, upb=1, dn=0, dnb=1), vdd),
              f"vhold vtune 0 {points[0]:.4f}",
              "vinject inject 0 dc 0 ac 1",
-             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune inject cp_opened",
+             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune inject cp_opened",
              ".control"]
     for index, vtune in enumerate(points):
         lines += [f"alter vhold dc={vtune:.4f}", "ac dec 50 1e3 1e10", "let ratio = -v(xcp.plus_return)/v(xcp.plus)",
@@ -266,10 +266,11 @@ def currents(corner, folder, vtune):
 
 # PRESET
 
-def preset_deck(name, corner, band):
+def preset_deck(name, corner, band, mode):
     """Pump, filter and tuning port from a discharged filter, preset rising at PRESET_AT, tank still."""
     vdd = corner.vdd
-    levels = dict(deck.band_levels(band), hard=1, filt=1, cp_en=0, up=0, upb=1, dn=0, dnb=1)
+    hard, filt = deck.MODES[mode]
+    levels = dict(deck.band_levels(band), hard=hard, filt=filt, cp_en=0, up=0, upb=1, dn=0, dnb=1)
     lines = [f"preset {name}", *deck.includes(corner, ()), "",
              *deck.supplies(vdd, ("iref_cp",)),
              *deck.controls(levels, vdd, {"preset": (PRESET_AT, 0, 1)}),
@@ -278,19 +279,19 @@ def preset_deck(name, corner, band):
              f"vtankn outn 0 {TANK_COMMON}",
              "",
              "* BLOCKS",
-             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune cp",
              "xlf vtune 0 vdda preset loop_filter",
              "xtune vdda 0 outp outn vtune band0 band1 band2 band3 hard filt vco_tune",
              "cwtune vtune 0 15f",
              ".ic v(vtune)=0 v(xlf.zero)=0",
-             *deck.transient(name, PRESET_STOP, PRESET_STEP, "v(vtune) v(xlf.zero) v(xcp.vhalf)")]
+             *deck.transient(name, PRESET_STOP, PRESET_STEP, "v(vtune) v(xlf.zero) v(xcp.preset_reference)")]
     return "\n".join(lines)
 
 
-def preset(corner, folder, band):
+def preset(corner, folder, band, mode):
     """Time from preset rising until vtune and C1 both stay within tolerance of the settled preset voltage."""
-    name = "preset"
-    vectors = ngspice.run(folder, name, preset_deck(name, corner, band))
+    name = f"preset_{mode}"
+    vectors = ngspice.run(folder, name, preset_deck(name, corner, band, mode))
     t = vectors["time"]
     vtune, zero = vectors["v(vtune)"], vectors["v(xlf.zero)"]
     tail = t >= PRESET_STOP - 0.2e-6
@@ -298,7 +299,7 @@ def preset(corner, folder, band):
     if np.ptp(vtune[tail]) > PRESET_TOLERANCE / 5:
         raise waveform.WaveformError(f"{name}: vtune still moves by {np.ptp(vtune[tail]) * 1e3:.1f} mV at the end")
     settle = pump.settling_time(t, (vtune, zero), (final, final), PRESET_TOLERANCE, PRESET_AT)
-    return settle, final, float(np.mean(vectors["v(xcp.vhalf)"][tail]))
+    return settle, final, float(np.mean(vectors["v(xcp.preset_reference)"][tail]))
 
 
 # LATE EVENTS
@@ -313,11 +314,11 @@ def late_deck(name, corner):
     ref_edges = PERIOD / 2 + np.arange(offsets.size) * PERIOD
     stop = ref_edges[-1] + PERIOD / 2
     lines = [f"late events {name}", *deck.includes(corner, ()), "",
-             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0), vdd),
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1), vdd),
              *clock_drivers(ref_edges, ref_edges + offsets, vdd),
              "* BLOCKS",
              "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
-             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune cp",
              "xlf vtune 0 vdda preset loop_filter",
              "cload_late late 0 5f",
              "cload_reset pfd_reset_b 0 5f",
@@ -351,11 +352,11 @@ def reset_deck(name, corner, fb_offsets, missing=()):
     stop = max(ref_edges[-1], fb_edges[-1]) + PERIOD / 2
     ref_edges = np.delete(ref_edges, list(missing))
     lines = [f"reset into the watchdog {name}", *deck.includes(corner, ()), "",
-             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, rst_n=1), vdd),
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1, rst_n=1), vdd),
              *clock_drivers(ref_edges, fb_edges, vdd),
              "* BLOCKS",
              "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
-             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset vtune cp",
+             "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune cp",
              "xlf vtune 0 vdda preset loop_filter",
              "cload_late late 0 5f",
              "cwreset pfd_reset_b 0 4f $ wire estimate, PFD to controller, 50 um",
@@ -569,7 +570,8 @@ def main():
             for vtune in (vdd / 2 - KVCO_SPAN / 2, vdd / 2 + KVCO_SPAN / 2):
                 jobs["kvco", vtune] = pool.submit(oscillator_frequency, corner, folder, band, vtune)
         if "preset" in parts:
-            jobs["preset"] = pool.submit(preset, corner, folder, band)
+            for mode in deck.MODES:
+                jobs["preset", mode] = pool.submit(preset, corner, folder, band, mode)
         if "window" in parts:
             jobs["window"] = pool.submit(window, corner, folder)
         if "late" in parts:
@@ -643,11 +645,13 @@ def main():
         figures["window_high_hysteresis_mv"] = (high_trip - high_release) * 1e3
         figures["window_current_ua"] = results["window"]["current"] * 1e6
 
-    if "preset" in results:
-        settle, final, half = results["preset"]
-        figures["preset_time_us"] = settle * 1e6
-        figures["preset_v"] = final
-        figures["preset_offset_mv"] = (final - half) * 1e3
+    presets = {mode: results[key] for mode in deck.MODES if (key := ("preset", mode)) in results}
+    for mode, (settle, final, reference) in presets.items():
+        figures[f"preset_{mode}_v"] = final
+        figures[f"preset_{mode}_time_us"] = settle * 1e6
+        figures[f"preset_{mode}_offset_mv"] = (final - reference) * 1e3
+    if len(presets) == len(deck.MODES):
+        figures["preset_time_us"] = max(settle for settle, _, _ in presets.values()) * 1e6
 
     if "matching" in results:
         margins = results["matching"]

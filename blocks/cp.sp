@@ -1,15 +1,49 @@
-.subckt cp vdda vss iref up upb dn dnb en preset vtune
+.subckt cp vdda vss iref up upb dn dnb en preset hard vtune
 
 * BIAS
 xm_ref iref iref vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.75p as=0.75p pd=3.1u ps=3.1u $ 50 uA reference diode, unit finger of the sink
 xm_bias_n vbias_p iref vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ 5 uA into the PMOS bias diode
 xm_bias_p vbias_p vbias_p vdda vdda sg13_lv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ PMOS diode for the OTA tail
-xr_half_top vdda vhalf vss rhigh w=0.5u l=36u b=0 $ 117 kohm, 5 uA divider
-xr_half_bot vhalf vss vss rhigh w=0.5u l=36u b=0 $ matched to the top half
+
+* PRESET REFERENCE
+* The replica's source sits where a varactor half with its gate at the oscillator's gate bias turns on, so it falls
+* with the varactor's threshold. Each mode's tap takes the share of that fall that its tuning curve shows at constant
+* frequency, and the rest of its level from vdda. The gate divider repeats the oscillator's own resistors in series,
+* so that the ratio matches whatever the sheet resistance does.
+xr_replica_top1 vdda replica_top1 vss rhigh w=0.5u l=10.1u b=0 $ eight copies of the oscillator's upper gate resistor
+xr_replica_top2 replica_top1 replica_top2 vss rhigh w=0.5u l=10.1u b=0
+xr_replica_top3 replica_top2 replica_top3 vss rhigh w=0.5u l=10.1u b=0
+xr_replica_top4 replica_top3 replica_top4 vss rhigh w=0.5u l=10.1u b=0
+xr_replica_top5 replica_top4 replica_top5 vss rhigh w=0.5u l=10.1u b=0
+xr_replica_top6 replica_top5 replica_top6 vss rhigh w=0.5u l=10.1u b=0
+xr_replica_top7 replica_top6 replica_top7 vss rhigh w=0.5u l=10.1u b=0
+xr_replica_top8 replica_top7 replica_gate vss rhigh w=0.5u l=10.1u b=0
+xr_replica_bot1 replica_gate replica_bot1 vss rhigh w=0.5u l=4.2u b=0 $ and of its lower one, 3.2 uA
+xr_replica_bot2 replica_bot1 replica_bot2 vss rhigh w=0.5u l=4.2u b=0
+xr_replica_bot3 replica_bot2 replica_bot3 vss rhigh w=0.5u l=4.2u b=0
+xr_replica_bot4 replica_bot3 replica_bot4 vss rhigh w=0.5u l=4.2u b=0
+xr_replica_bot5 replica_bot4 replica_bot5 vss rhigh w=0.5u l=4.2u b=0
+xr_replica_bot6 replica_bot5 replica_bot6 vss rhigh w=0.5u l=4.2u b=0
+xr_replica_bot7 replica_bot6 replica_bot7 vss rhigh w=0.5u l=4.2u b=0
+xr_replica_bot8 replica_bot7 vss vss rhigh w=0.5u l=4.2u b=0
+xm_replica_feed replica vbias_p vdda vdda sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ about 1.7 uA, long for a small copy of the OTA bias
+xm_replica vss replica_gate replica replica sg13_lv_pmos w=16u l=0.5u ng=8 ad=2.4p as=3p pd=18.4u ps=23u $ eight varactor fingers, weak inversion for the steepest fall
+xr_hardened_replica replica tap_hardened vss rhigh w=0.5u l=132.6u b=0 $ 0.43 Mohm, 60% of the replica's drift
+xr_hardened_top vdda tap_hardened vss rhigh w=0.5u l=454.9u b=0 $ 1.48 Mohm
+xr_hardened_bot tap_hardened vss vss rhigh w=0.5u l=304.5u b=0 $ 0.99 Mohm
+xr_fallback_replica replica tap_fallback vss rhigh w=0.5u l=109.3u b=0 $ 0.36 Mohm, 73% of the replica's drift
+xr_fallback_top vdda tap_fallback vss rhigh w=0.5u l=780.3u b=0 $ 2.54 Mohm
+xr_fallback_bot tap_fallback vss vss rhigh w=0.5u l=385u b=0 $ 1.25 Mohm
+xm_select_hard_n tap_hardened hard preset_reference vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
+xm_select_hard_p tap_hardened hard_b preset_reference vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
+xm_select_fall_n tap_fallback hard_b preset_reference vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
+xm_select_fall_p tap_fallback hard preset_reference vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
 
 * CONTROL
 xm_pre_n preset_b preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ static control, minimum size
 xm_pre_p preset_b preset vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ static control
+xm_hard_n hard_b hard vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ static control
+xm_hard_p hard_b hard vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ static control
 xm_off_n1 off en off_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ static control
 xm_off_n2 off_x preset_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ static control
 xm_off_p1 off en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ static control
@@ -73,8 +107,8 @@ xm_out_n ota_out sum_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=
 * MODE SWITCHES
 xm_tg_dummy_n dummy preset_b plus vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
 xm_tg_dummy_p dummy preset plus vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
-xm_tg_half_n vhalf preset plus vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
-xm_tg_half_p vhalf preset_b plus vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
+xm_tg_reference_n preset_reference preset plus vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
+xm_tg_reference_p preset_reference preset_b plus vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ gate load only
 xm_tg_bias_n ota_out preset_b vbp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ small, leaks little while vbp holds
 xm_tg_bias_p ota_out preset vbp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.1u ps=1.1u $ small
 xm_tg_tune_n ota_out preset vtune vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=9.2u ps=13.8u $ carries the 200 uA preset current
@@ -95,5 +129,6 @@ xm_boost_n ota_out boost_n vss vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=0.6p as=0.9p
 
 cw_vtune vtune vss 10f $ wire estimate
 cw_dummy dummy vss 5f $ wire estimate
+cw_reference preset_reference vss 5f $ wire estimate
 
 .ends cp

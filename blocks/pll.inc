@@ -7,7 +7,7 @@ xvco vdda vss iref_vco filt vco_en vtune band0 band1 band2 band3 hard outp outn 
 * FEEDBACK
 xdiv vdda vddd vss outp outn s_sel div_rst fb divider
 xpfd vddd vss ref fb up upb dn dnb late pfd_reset_b pfd
-xcp vdda vss iref_cp up upb dn dnb cp_en preset vtune cp
+xcp vdda vss iref_cp up upb dn dnb cp_en preset hard vtune cp
 xlf vtune vss vdda preset loop_filter
 
 * TUNING WINDOW
