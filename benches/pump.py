@@ -205,7 +205,8 @@ def opened_pump():
 def matching_deck(name, corner, points):
     vdd = corner.vdd
     lines = [f"pump matching loop {name}", *deck.includes(corner, ()), *opened_pump(), "",
-             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1, up=0, upb=1, dn=0, dnb=1), vdd),
+             *deck.supplies(vdd, ("iref_cp",)),
+             *deck.controls(dict(cp_en=1, preset=0, hard=1, up=0, upb=1, dn=0, dnb=1), vdd),
              f"vhold vtune 0 {points[0]:.4f}",
              "vinject inject 0 dc 0 ac 1",
              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune inject cp_opened",
