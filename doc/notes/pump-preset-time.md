@@ -24,3 +24,10 @@ The pump bench now gives 0.19 us at tt (`signoff sim -j 1 --samples 20 signoff/p
 0.31 us at ss and 0.12 us at ff (`python3 benches/pump.py --workers 1` with each corner's model header). The figure is
 `preset_time_us`, the time from `preset` rising until vtune and C1 both stay within 10 mV of the settled preset
 voltage. At ss this is within the 0.364 us before the first band decision, with little margin.
+
+With the tracking preset reference in `cp`, the pump bench runs the preset in both modes and gives 0.28 us at tt,
+0.45 us at ss and 0.17 us at ff in either mode (`signoff sim -j 1 --samples 0 signoff/pll.toml pump --corner X`,
+schematic). These match the figures that the bench gave with the fixed divider before (0.28, 0.46 and 0.18 us), so
+the preset's time is set by the OTA and the filter, not by its reference. The controller's 500 ns `PRESET_NS` still
+covers ss. The reference node dips by about 170 mV when `preset` connects it to the OTA's input and recovers within
+about 50 ns, while the OTA still slews at its full current.
