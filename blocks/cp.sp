@@ -6,10 +6,10 @@ xm_bias_n vbias_p iref vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p p
 xm_bias_p vbias_p vbias_p vdda vdda sg13_lv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=1.6u ps=1.6u $ PMOS diode for the OTA tail
 
 * PRESET REFERENCE
-* The replica's source sits where a varactor half with its gate at the oscillator's gate bias turns on, so it falls
-* with the varactor's threshold. Each mode's tap takes the share of that fall that its tuning curve shows at constant
-* frequency, and the rest of its level from vdda. The gate divider repeats the oscillator's own resistors in series,
-* so that the ratio matches whatever the sheet resistance does.
+* The replica's source sits where a varactor half with its gate at the oscillator's gate bias and its well on vtune
+* (fallback) turns on, so it falls with the varactor's threshold. Each mode's tap takes the share of that fall that
+* its tuning curve shows at constant frequency, and the rest of its level from vdda. The gate divider repeats the
+* oscillator's own resistors in series, so that the ratio matches whatever the sheet resistance does.
 xr_replica_top1 vdda replica_top1 vss rhigh w=0.5u l=10.1u b=0 $ eight copies of the oscillator's upper gate resistor
 xr_replica_top2 replica_top1 replica_top2 vss rhigh w=0.5u l=10.1u b=0
 xr_replica_top3 replica_top2 replica_top3 vss rhigh w=0.5u l=10.1u b=0

@@ -10,7 +10,7 @@ The reference is placed inside `cp` and replaces the fixed vdda/2 divider. It co
 - a gate divider made of eight copies of each of the oscillator's two gate-bias resistors, so that its ratio (0.30
   of vdda) matches the varactor's gate bias at every corner;
 - a replica PMOS of eight varactor fingers (16 um by 0.5 um), fed with about 1.7 uA from a copy of the OTA's bias,
-  whose source sits where a varactor half turns on and falls with its threshold;
+  whose source sits where a varactor half with its well on vtune turns on and falls with its threshold;
 - one rhigh tap for each mode, taking 60% (hardened) or 73% (fallback) of the replica's fall, with the rest of its
   level from vdda;
 - a transmission gate for each tap, selected by the new input `hard`.
