@@ -48,7 +48,7 @@ temperature-drift: build/pll.spice
 	$(PYTHON) benches/temperature_drift.py build/pll.spice tracking
 
 temperature-crossing: build/pll.spice
-	$(PYTHON) benches/temperature_drift.py build/pll.spice crossing --vdd 1.14 1.26
+	$(PYTHON) benches/temperature_drift.py build/pll.spice crossing --corners tt --vdd 1.14 1.26
 
 pfd-reset:
 	@set -e; for corner in tt ss ff; do signoff sim signoff/pll.toml pfd_reset --corner $$corner; done

@@ -198,12 +198,12 @@ def tracking(folder, netlist, process, mode):
 
 # SEARCH AT ONE END, LOCK AT THE OTHER
 
-def crossing(folder, netlist, vdd, mode, target, found_at, locked_at):
+def crossing(folder, netlist, process, vdd, mode, target, found_at, locked_at):
     """Band chosen at the preset of one temperature and the lock vtune of that band at the other."""
-    search = Oscillator.at(folder, netlist, "tt", vdd, found_at)
+    search = Oscillator.at(folder, netlist, process, vdd, found_at)
     preset = search.preset(mode)
     band = band_search(lambda code: prescaler_count(search.frequency(mode, code, preset)), COUNTS[target])
-    lock = Oscillator.at(folder, netlist, "tt", vdd, locked_at)
+    lock = Oscillator.at(folder, netlist, process, vdd, locked_at)
     start = lock.preset(mode)
     try:
         vtune, _ = solve_vtune(lambda v: lock.frequency(mode, band, v), target, start, vdd)
@@ -244,26 +244,27 @@ def main():
                     print(f"| {process} | {mode} | {band} | {temperature} | {preset:.3f} | {vtune:.3f} "
                           f"| {1e3 * (preset - vtune):+.0f} |")
         else:
-            cases = [(vdd, mode, target, found, locked) for vdd in arguments.vdd for mode in arguments.modes
-                     for target in arguments.targets for found, locked in ((COLD, HOT), (HOT, COLD))]
+            cases = [(process, vdd, mode, target, found, locked) for process in arguments.corners
+                     for vdd in arguments.vdd for mode in arguments.modes for target in arguments.targets
+                     for found, locked in ((COLD, HOT), (HOT, COLD))]
             jobs = {case: pool.submit(crossing, folder / "crossing", netlist, *case) for case in cases}
-            print("| vdd (V) | Mode | Target (GHz) | Band found at (C) | Band | Preset there (V) | Locked at (C) "
+            print("| Corner | vdd (V) | Mode | Target (GHz) | Band found at (C) | Band | Preset there (V) | Locked at (C) "
                   "| Preset there (V) | Lock vtune (V) | Matched range (V) | Inside |")
-            print("|---|---|---|---|---|---|---|---|---|---|---|")
-            for (vdd, mode, target, found, locked), job in jobs.items():
+            print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+            for (process, vdd, mode, target, found, locked), job in jobs.items():
                 try:
                     band, preset, start, vtune, error = job.result()
                 except (ngspice.SimulationError, waveform.WaveformError, SearchError) as error:
-                    failures.append(f"{vdd} V {mode} {target / 1e9} GHz found at {found} C: {error}")
+                    failures.append(f"{process} {vdd} V {mode} {target / 1e9} GHz found at {found} C: {error}")
                     continue
                 low, high = HEADROOM, vdd - HEADROOM
                 inside = vtune is not None and low <= vtune <= high
                 if not inside:
-                    failures.append(f"{vdd} V {mode} {target / 1e9} GHz, band {band} found at {found} C locks "
+                    failures.append(f"{process} {vdd} V {mode} {target / 1e9} GHz, band {band} found at {found} C locks "
                                     f"{'at ' + format(vtune, '.3f') + ' V' if vtune is not None else 'nowhere'} "
                                     f"at {locked} C {error}".rstrip())
                 shown = f"{vtune:.3f}" if vtune is not None else "none"
-                print(f"| {vdd:.2f} | {mode} | {target / 1e9:.1f} | {found} | {band} | {preset:.3f} | {locked} "
+                print(f"| {process} | {vdd:.2f} | {mode} | {target / 1e9:.1f} | {found} | {band} | {preset:.3f} | {locked} "
                       f"| {start:.3f} | {shown} | {low:.2f} to {high:.2f} | {'yes' if inside else 'no'} |")
     for failure in failures:
         print(f"failed, {failure}", file=sys.stderr)
