@@ -45,28 +45,46 @@ Every error is positive because the curve bends more than the replica (see the n
 
 `make temperature-crossing` runs the band search as `pll_ctrl` makes it (four decisions and the nearer of the last
 two counts, on the prescaler's count in 64 reference cycles) with vtune at the preset of one temperature extreme. It
-then finds the vtune that gives the target in that band at the other extreme. The run is at tt, on the schematic,
-at both supply ends.
+then finds the vtune that gives the target in that band at the other extreme. Every run is on the schematic, and
+the tt run covers both supply ends. The ss and ff rows come from the same script with `--corners ss --vdd 1.14`
+and `--corners ff --vdd 1.26`.
 
-| vdd (V) | Mode | Target (GHz) | Searched at (C) | Band | Preset there (V) | Locked at (C) | Preset there (V) | Lock vtune (V) | Matched range (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| 1.14 | hardened | 6.2 | -40 | 9 | 0.606 | 125 | 0.530 | 0.539 | 0.25 to 0.89 |
-| 1.14 | hardened | 6.2 | 125 | 9 | 0.530 | -40 | 0.606 | 0.616 | 0.25 to 0.89 |
-| 1.14 | hardened | 6.4 | -40 | 5 | 0.606 | 125 | 0.530 | 0.594 | 0.25 to 0.89 |
-| 1.14 | hardened | 6.4 | 125 | 5 | 0.530 | -40 | 0.606 | 0.664 | 0.25 to 0.89 |
-| 1.14 | fallback | 6.2 | -40 | 8 | 0.614 | 125 | 0.521 | 0.617 | 0.25 to 0.89 |
-| 1.14 | fallback | 6.2 | 125 | 8 | 0.521 | -40 | 0.614 | 0.708 | 0.25 to 0.89 |
-| 1.14 | fallback | 6.4 | -40 | 5 | 0.614 | 125 | 0.521 | 0.518 | 0.25 to 0.89 |
-| 1.14 | fallback | 6.4 | 125 | 5 | 0.521 | -40 | 0.614 | 0.611 | 0.25 to 0.89 |
-| 1.26 | hardened | 6.2 | -40 | 9 | 0.648 | 125 | 0.573 | 0.561 | 0.25 to 1.01 |
-| 1.26 | hardened | 6.2 | 125 | 9 | 0.573 | -40 | 0.648 | 0.638 | 0.25 to 1.01 |
-| 1.26 | hardened | 6.4 | -40 | 5 | 0.648 | 125 | 0.573 | 0.623 | 0.25 to 1.01 |
-| 1.26 | hardened | 6.4 | 125 | 5 | 0.573 | -40 | 0.648 | 0.692 | 0.25 to 1.01 |
-| 1.26 | fallback | 6.2 | -40 | 8 | 0.652 | 125 | 0.561 | 0.638 | 0.25 to 1.01 |
-| 1.26 | fallback | 6.2 | 125 | 8 | 0.561 | -40 | 0.652 | 0.730 | 0.25 to 1.01 |
-| 1.26 | fallback | 6.4 | -40 | 5 | 0.652 | 125 | 0.561 | 0.531 | 0.25 to 1.01 |
-| 1.26 | fallback | 6.4 | 125 | 5 | 0.561 | -40 | 0.652 | 0.627 | 0.25 to 1.01 |
+| Corner | vdd (V) | Mode | Target (GHz) | Searched at (C) | Band | Preset there (V) | Locked at (C) | Preset there (V) | Lock vtune (V) | Matched range (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.14 | hardened | 6.2 | -40 | 9 | 0.606 | 125 | 0.530 | 0.539 | 0.25 to 0.89 |
+| tt | 1.14 | hardened | 6.2 | 125 | 9 | 0.530 | -40 | 0.606 | 0.616 | 0.25 to 0.89 |
+| tt | 1.14 | hardened | 6.4 | -40 | 5 | 0.606 | 125 | 0.530 | 0.594 | 0.25 to 0.89 |
+| tt | 1.14 | hardened | 6.4 | 125 | 5 | 0.530 | -40 | 0.606 | 0.664 | 0.25 to 0.89 |
+| tt | 1.14 | fallback | 6.2 | -40 | 8 | 0.614 | 125 | 0.521 | 0.617 | 0.25 to 0.89 |
+| tt | 1.14 | fallback | 6.2 | 125 | 8 | 0.521 | -40 | 0.614 | 0.708 | 0.25 to 0.89 |
+| tt | 1.14 | fallback | 6.4 | -40 | 5 | 0.614 | 125 | 0.521 | 0.518 | 0.25 to 0.89 |
+| tt | 1.14 | fallback | 6.4 | 125 | 5 | 0.521 | -40 | 0.614 | 0.611 | 0.25 to 0.89 |
+| tt | 1.26 | hardened | 6.2 | -40 | 9 | 0.648 | 125 | 0.573 | 0.561 | 0.25 to 1.01 |
+| tt | 1.26 | hardened | 6.2 | 125 | 9 | 0.573 | -40 | 0.648 | 0.638 | 0.25 to 1.01 |
+| tt | 1.26 | hardened | 6.4 | -40 | 5 | 0.648 | 125 | 0.573 | 0.623 | 0.25 to 1.01 |
+| tt | 1.26 | hardened | 6.4 | 125 | 5 | 0.573 | -40 | 0.648 | 0.692 | 0.25 to 1.01 |
+| tt | 1.26 | fallback | 6.2 | -40 | 8 | 0.652 | 125 | 0.561 | 0.638 | 0.25 to 1.01 |
+| tt | 1.26 | fallback | 6.2 | 125 | 8 | 0.561 | -40 | 0.652 | 0.730 | 0.25 to 1.01 |
+| tt | 1.26 | fallback | 6.4 | -40 | 5 | 0.652 | 125 | 0.561 | 0.531 | 0.25 to 1.01 |
+| tt | 1.26 | fallback | 6.4 | 125 | 5 | 0.561 | -40 | 0.652 | 0.627 | 0.25 to 1.01 |
+| ss | 1.14 | hardened | 6.2 | -40 | 6 | 0.630 | 125 | 0.554 | 0.582 | 0.25 to 0.89 |
+| ss | 1.14 | hardened | 6.2 | 125 | 6 | 0.554 | -40 | 0.630 | 0.647 | 0.25 to 0.89 |
+| ss | 1.14 | hardened | 6.4 | -40 | 3 | 0.630 | 125 | 0.554 | 0.561 | 0.25 to 0.89 |
+| ss | 1.14 | hardened | 6.4 | 125 | 3 | 0.554 | -40 | 0.630 | 0.625 | 0.25 to 0.89 |
+| ss | 1.14 | fallback | 6.2 | -40 | 6 | 0.643 | 125 | 0.550 | 0.500 | 0.25 to 0.89 |
+| ss | 1.14 | fallback | 6.2 | 125 | 6 | 0.550 | -40 | 0.643 | 0.589 | 0.25 to 0.89 |
+| ss | 1.14 | fallback | 6.4 | -40 | 2 | 0.643 | 125 | 0.550 | 0.658 | 0.25 to 0.89 |
+| ss | 1.14 | fallback | 6.4 | 125 | 3 | 0.550 | -40 | 0.643 | 0.562 | 0.25 to 0.89 |
+| ff | 1.26 | hardened | 6.2 | -40 | 12 | 0.623 | 125 | 0.549 | 0.595 | 0.25 to 1.01 |
+| ff | 1.26 | hardened | 6.2 | 125 | 12 | 0.549 | -40 | 0.623 | 0.671 | 0.25 to 1.01 |
+| ff | 1.26 | hardened | 6.4 | -40 | 8 | 0.623 | 125 | 0.549 | 0.594 | 0.25 to 1.01 |
+| ff | 1.26 | hardened | 6.4 | 125 | 8 | 0.549 | -40 | 0.623 | 0.666 | 0.25 to 1.01 |
+| ff | 1.26 | fallback | 6.2 | -40 | 12 | 0.622 | 125 | 0.532 | 0.497 | 0.25 to 1.01 |
+| ff | 1.26 | fallback | 6.2 | 125 | 12 | 0.532 | -40 | 0.622 | 0.603 | 0.25 to 1.01 |
+| ff | 1.26 | fallback | 6.4 | -40 | 8 | 0.622 | 125 | 0.532 | 0.495 | 0.25 to 1.01 |
+| ff | 1.26 | fallback | 6.4 | 125 | 8 | 0.532 | -40 | 0.622 | 0.598 | 0.25 to 1.01 |
 
-Every lock lies inside the matched range. The least room is 0.18 V, below the top of the range at 1.14 V in fallback
-mode, for 6.2 GHz searched at 125 C and locked at -40 C. The search picked the same band at both ends in every case.
-Only tt was run, at 1.14 and 1.26 V. The ss and ff corners and 1.2 V were not run.
+Every lock lies inside the matched range. The least room is 0.18 V, below the top of the range at tt and 1.14 V in
+fallback mode, for 6.2 GHz searched at 125 C and locked at -40 C. The search picked the same band at both ends in
+every case but one (ss, fallback, 6.4 GHz, bands 2 and 3). The ss and ff corners were run at their own supply
+alone, and 1.2 V was not run.
