@@ -98,8 +98,8 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - vddd vss ref fb up upb dn dnb late reset_b
      - kit flip-flops with a 150 ps reset delay; ``late`` for an ``up`` or ``dn`` pulse over 1 ns, stretched to three reference cycles; ``reset_b``, a buffered copy of the flops' reset (low for about 420 ps, 500 ps after the later input edge), for the feedback watchdog
    * - cp
-     - vdda vss iref up upb dn dnb en preset vtune
-     - 400 uA pump sinking on ``up``, OTA-driven dummy branch (a matching loop of 57 degrees or more), preset of vtune at about 200 uA while ``preset`` is high
+     - vdda vss iref up upb dn dnb en preset hard vtune
+     - 400 uA pump sinking on ``up``, OTA-driven dummy branch (a matching loop of 57 degrees or more), preset of vtune at about 200 uA while ``preset`` is high to a replica-varactor reference that follows the tuning curve's temperature drift, its slope selected by ``hard``
    * - loop_filter
      - vtune vss vdda preset
      - series R with C1, ripple C2, kit passives; a transmission gate across R while ``preset`` is high, so C1 presets with vtune
@@ -173,20 +173,24 @@ In hardened mode ``filt`` rises at the end of the bias time, so the search runs 
 network in circuit. The first window opens one settling time (64 ns) after both the bias time and the preset have
 ended.
 
-Temperature margin. A band chosen at one end of the temperature range must still hold lock at the other. The PMOS
-varactor's threshold alone moves by about 1 mV/K, which over 165 K is 0.165 V of vtune, or about 45 MHz. The preset
-voltage is therefore not vdda/2 but a voltage that follows the drift of the tuning curve with temperature, generated
-inside ``cp`` from a replica of the varactor biased like the real one (its own 0.25 vdda gate divider, matched in
-ratio), with its slope selected by ``hard`` because the fixed well bias of hardened mode drifts about 0.03 V
-differently from fallback. ``cp`` gains a ``hard`` input with it. The band search then picks the band in which the
-target lies at the preset voltage of the present temperature, and the locked vtune later moves along the same line.
+Temperature margin. A band chosen at one end of the temperature range must still hold lock at the other. At constant
+frequency vtune falls by 65 to 79 mV in hardened mode and by 84 to 103 mV in fallback from -40 to 125 C (schematic,
+``make temperature-drift``, tt, ss and ff). The preset voltage therefore follows the drift of the tuning curve with
+temperature. Inside ``cp`` a replica PMOS of eight varactor fingers carries about 1.7 uA with its gate on a divider of
+eight copies of each of the oscillator's two gate-bias resistors, so its gate sits at the same 0.30 vdda and moves with
+the same sheet resistance. Its source falls with the varactor's threshold. One rhigh tap a mode takes 60% (hardened) or
+73% (fallback) of that fall and the rest of its level from vdda, and ``hard`` selects the tap, because the fixed well
+bias of hardened mode drifts differently from fallback. The generator draws 5.5 uA and is not switched off. The band
+search then picks the band in which the target lies at the preset voltage of the present temperature, and the locked
+vtune later moves along the same line.
 
-The preset still travels 0.165 V, or plus and minus 0.083 V about its centre. A code found at one end locks at the
-preset plus an error of (half a step + 6 MHz)/K_vco plus the 0.05 V mode shift, and that must stay inside the pump's
-matched range. We therefore widen the pump's matched range to 0.25 V to vdd - 0.25 V (0.64 V wide at 1.14 V) and hold
-K_vco at 250 MHz/V or more at the two targets. At 250 MHz/V the error is 0.195 V against 0.237 V available. The slopes
-are set from the VCO bench's measured shift of vtune at constant frequency between -40 and 125 C in each mode. A row
-keeps the code found at one temperature extreme and checks vtune at the other, in both modes.
+The generator is linear, while the tuning curve bends (it is about three times steeper above 27 C than below), so the
+preset sits 7 to 28 mV above the vtune that holds the 27 C frequency at the temperature extremes, against a
+tolerance of 30 mV. A code found at one end locks at the preset plus that error, plus (half a step + 6 MHz)/K_vco and
+the 0.05 V mode shift, and that must stay inside the pump's matched range. We therefore widen the pump's matched range
+to 0.25 V to vdd - 0.25 V (0.64 V wide at 1.14 V) and hold K_vco at 250 MHz/V or more at the two targets. At
+250 MHz/V the error is 0.195 V against 0.237 V available. ``make temperature-crossing`` keeps the code found at one
+temperature extreme and finds the lock vtune at the other, in both modes and at both targets.
 
 Lock detector. ``locked`` rises after 64 consecutive reference cycles without ``late`` and with equal feedback and
 reference counts, and only while vtune lies inside its tuning range, as sensed by two comparators (``vtune_low`` below

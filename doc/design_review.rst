@@ -124,7 +124,7 @@ the pending list until the part that carries it is built.
      - A band chosen at -40 C leaves vtune near 0.26 V at 125 C, below the pump's 0.3 V. Measured on the first-cut oscillator the drift is about half the estimate, but still enough at the low end of K_vco.
      - serious
      - preset voltage follows the tuning curve's temperature drift; a row keeps the code from one extreme and checks vtune at the other
-     - ``make temperature-drift`` (schematic, tt, band 7, 1.2 V): vtune at 6.4 GHz moves -80 mV hardened and -97 mV fallback from -40 to 125 C; pending ``case_4_temperature``
+     - ``make temperature-drift`` (schematic, tt, ss and ff, -40, 27 and 125 C, both modes): vtune at constant frequency moves -65 to -79 mV hardened and -84 to -103 mV fallback, and the preset follows within +7 to +28 mV; ``make temperature-crossing`` (schematic, tt at 1.14 and 1.26 V, ss at 1.14 V, ff at 1.26 V, both modes, 6.2 and 6.4 GHz): all 32 locks inside the matched range, least room 0.18 V (doc/temperature.md)
    * - C5
      - A single-cycle ``late`` (5 ns) falls between two edges of the 100 MHz clock half the time.
      - serious
@@ -150,7 +150,7 @@ of the PFD's events. No circuit was simulated for this review.
      - A tracking preset still travels 0.165 V. At 200 MHz/V a code found at -40 C locks at 0.884 V at 1.14 V, 44 mV outside the 0.3 to 0.84 V window. One slope does not fit both modes.
      - serious
      - pump matched over 0.25 V to vdd - 0.25 V, K_vco at least 250 MHz/V at the targets, preset slope selected by ``hard``. A 5-bit bank would also fit but the specification fixes four bits
-     - pending ``case_4_temperature`` (both modes) and ``review_D1`` (K_vco at the targets, from the band sweep)
+     - ``make temperature-crossing`` (both modes, every lock inside 0.25 V to vdd - 0.25 V, least room 0.18 V); pending ``review_D1`` (K_vco at the targets, from the band sweep)
    * - D2
      - Comparators at 0.3 V and vdd - 0.3 V refuse a loop locked 5 mV inside the window once offset or ripple moves them, and ``cal_fail`` stops the pump.
      - serious
@@ -212,7 +212,7 @@ shifted it by the gate bias. Our own loop bench later measured -399 MHz/V at the
      - A preset replica without the gate bias sits 0.29 to 0.32 V below the curve.
      - minor
      - replica with its own matched gate divider, ``hard`` into ``cp``
-     - pending ``preset_tracking``
+     - ``make temperature-drift``: the preset within +7 to +28 mV of the curve at tt, ss and ff
    * - E5
      - "Short the bias resistor" could be read as shorting the gate resistors, which would leave no tuning in fallback.
      - minor
@@ -329,8 +329,8 @@ circuit was simulated for this review.
    * - F5
      - The preset replica's gate divider of 0.25 vdda no longer matches the 0.35 V gate node, an offset of 47 to 53 mV, and ``cp`` has no ``hard`` input.
      - minor
-     - the replica copies the split varactor and its gate ratio, and ``cp`` gains ``hard``, when the tracking preset is built
-     - pending ``preset_tracking`` and ``review_F5``
+     - the replica's gate divider repeats the oscillator's two gate-bias resistors eight times each (0.30 vdda, matched in ratio), and ``cp`` has ``hard``
+     - ``make temperature-drift`` (schematic, tt, ss and ff, -40, 27 and 125 C, both modes): within +7 to +28 mV of the curve
    * - F6
      - A strike on the filtered bias node decays in 0.85 us in hardened mode and in 10 ns in fallback, so the hardened mode's peak phase error can be 3.5 to 6 times the fallback's.
      - minor

@@ -49,6 +49,9 @@ cycle-level plant.
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
 | Rise of `fb` at the PFD, 20 to 80% | | 25.4 ps | 35.2 ps | 19.0 ps | divider, schematic |
 | Least phase margin of the pump's matching loop | 50 deg at least (project) | 57.2 deg | 57.1 deg | 57.0 deg | pump, schematic |
+| Preset voltage, hardened / fallback | | 0.600 / 0.600 V | 0.554 / 0.550 V | 0.623 / 0.622 V | pump, schematic |
+| Preset above the tuning curve at -40 or 125 C, worst mode | 30 mV at most (project aim) | 21 mV | 20 mV | 28 mV | `make temperature-drift`, schematic |
+| Least room of the lock vtune in the matched range, band searched at the other temperature extreme | 0 V at least | 0.18 V | 0.23 V | 0.25 V | `make temperature-crossing`, schematic |
 | Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 46 / 0 | | | logic, RTL |
 
@@ -108,8 +111,11 @@ the slow edge of `fb` cost (see the note on the loop's static offset).
 oscillator and divider (`CORNER`, `KVCO` and `VCENTRE` choose the corner and the fitted gain and vtune). `make pfd-reset` runs the `pfd_reset` bench at tt, ss and ff. The sign-off run leaves that bench out, because no row
 uses it, and its figures above come from those runs. `make crossings` runs the divider, vco, pump and pfd_reset benches at the crossings of the
 specification's ranges (slow and cold, fast and hot at 1.14 V, and passives against transistors) outside CI.
-`make temperature-drift` finds the vtune that gives 6.4 GHz in one band at -40 and 125 C, and `make plot-loop` redraws
-the phase-error plot from the last `make loop`.
+`make temperature-drift` compares the preset with the vtune that holds the 27 C frequency at -40, 27 and 125 C, at
+tt, ss and ff in both modes. `make temperature-crossing` searches the band at one temperature extreme and finds the
+lock vtune at the other (tt at 1.14 and 1.26 V; ss and ff were run with `--corners ss --vdd 1.14` and
+`--corners ff --vdd 1.26`), and its results are in `doc/temperature.md`. `make plot-loop` redraws the phase-error plot
+from the last `make loop`.
 
 ## Tools
 
