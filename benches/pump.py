@@ -17,7 +17,7 @@ from dayguard.corner import Corner  # noqa: E402
 REFERENCE = 200e6
 PERIOD = 1 / REFERENCE
 TARGET = 6.4e9
-BANDS = {"tt": 7, "ss": 4, "ff": 10}    # band that holds 6.4 GHz near mid-supply (see kvco_lock_vtune_v)
+BANDS = {"tt": 7, "ss": 4, "ff": 10}    # band that holds 6.4 GHz near 0.42 V of vtune (see kvco_lock_vtune_v)
 EDGE_RAMP = 30e-12
 HEADROOM = 0.25                         # matched range of the pump from each rail
 WORKERS = 2
