@@ -26,6 +26,40 @@ MARGIN = 1e-9               # feedback edges this close to the end are not count
 STEPS_PER_CYCLE = 50
 SAVED = "v(outp) v(outn) v(fb) i(vsupa) i(vsupd)"
 FULL_SPEED = ("tt", "ff")   # processes at which 7.2 GHz must count; at ss only the frequencies the loop visits
+CALIBRATION_CLOCK_LOAD = "9f"   # cal_count's clock inverter and 60 um of wire, still once div_rst falls
+
+# CALIBRATION COUNT
+# The input lies half a count above a whole count in the gate, so a correct count reads half a count from the
+# expected count at any gate phase, and one lost or gained reads one and a half off.
+BITS = 11
+COUNT_PORTS = " ".join(f"cnt{bit}" for bit in range(BITS))
+WINDOW = 64 / 200e6         # the controller's gate, 64 reference cycles
+SHORT_WINDOW = 20e-9
+GATE_EDGE = 50e-12
+GATE_AT = 3e-9              # prescaler and converters running
+SETTLED_AFTER = 10e-9       # ripple through the eleven stages, read before the controller does
+READ_AFTER = 20e-9          # the controller reads two of its 10 ns cycles after the gate falls
+COUNT_STEPS_PER_CYCLE = 10  # logic levels only, the count needs no frequency precision
+CLOCK_EDGE = 30e-12
+CLOCK_OHMS = 50
+
+
+def offset_frequency(frequency, window):
+    """Input frequency half a prescaler count above frequency over the window, the prescaler dividing by 2."""
+    return frequency + 2 * 0.5 / window
+
+
+def chain_case():
+    """Name, input frequency and amplitude of the whole chain's short count."""
+    return ("chain_6g4", offset_frequency(6.4e9, SHORT_WINDOW), SMALL)
+
+
+def count_cases(process):
+    """Name and input frequency of the long counts of cal_count alone: 6.4 GHz, and the top band at ff."""
+    found = [("window_6g4", offset_frequency(6.4e9, WINDOW))]
+    if process == "ff":
+        found.append(("window_7g0", offset_frequency(7.0e9, WINDOW)))
+    return found
 
 
 def cases():
@@ -68,9 +102,76 @@ def divider_deck(name, corner, frequency, amplitude, modulus, stop=STOP, saved=S
              "cwfb fb 0 4f",
              "xfbload fbq fbqn fb vbench vbench vbench 0 sg13g2_dfrbp_1",
              "",
-             "xdiv vdda vddd 0 outp outn s_sel div_rst fb divider",
+             f"cckw ckw 0 {CALIBRATION_CLOCK_LOAD}",
+             "",
+             "xdiv vdda vddd 0 outp outn s_sel div_rst fb ckw divider",
              *deck.transient(name, stop, 1 / frequency / STEPS_PER_CYCLE, saved)]
     return "\n".join(lines)
+
+
+def gate_source(vdd, window):
+    """cal_gate through 1 kohm, opened at GATE_AT for the window."""
+    points = [(0.0, 0.0), (GATE_AT, 0.0), (GATE_AT + GATE_EDGE, vdd), (GATE_AT + window, vdd),
+              (GATE_AT + window + GATE_EDGE, 0.0)]
+    return ["* CAL_GATE THROUGH 1 KOHM", f"vcal_gate cal_gate_drive 0 {deck.pwl(points)}",
+            "rcal_gate cal_gate_drive cal_gate 1k", ""]
+
+
+def count_loads():
+    return ["* LOADS AS IN THE PLL: WIRE AND THE CONTROLLER'S INPUTS, TWO FLOP CLOCKS ON WD", "cwd wd 0 10f",
+            *(f"ccnt{bit} cnt{bit} 0 6f" for bit in range(BITS)), ""]
+
+
+def chain_deck(name, corner, frequency, amplitude, saved):
+    """Prescaler, counter and cal_count from the oscillator's source with div_rst high, gate open for SHORT_WINDOW."""
+    vdd = corner.vdd
+    stop = GATE_AT + SHORT_WINDOW + READ_AFTER + 0.5e-9
+    lines = [f"calibration chain {name}", *deck.includes(corner, ("divider.inc",)),
+             f".include {ROOT / 'blocks' / 'out_buffer.sp'}", "",
+             *deck.supplies(vdd, ()), f"vsupb vbuf 0 {vdd}",
+             *deck.controls({"s_sel": 1, "div_rst": 1}, vdd), *gate_source(vdd, SHORT_WINDOW),
+             "* OSCILLATOR: SINE THROUGH THE TANK'S PARALLEL LOSS",
+             f"vsrcp srcp 0 sin({COMMON_MODE} {amplitude} {frequency:.6e} 0 0 0)",
+             f"vsrcn srcn 0 sin({COMMON_MODE} {amplitude} {frequency:.6e} 0 0 180)",
+             f"rsrcp srcp outp {SOURCE_OHMS}",
+             f"rsrcn srcn outn {SOURCE_OHMS}",
+             "",
+             # fb is held by div_rst, so its flop would only add devices
+             "* LOADS AS IN THE PLL: WIRE, OUTPUT BUFFER INTO 50 FF, WIRE ON FB AND CKW",
+             "cwoutp outp 0 8f",
+             "cwoutn outn 0 8f",
+             "xbuf vbuf 0 outp outn clk_out clk_out_b out_buffer",
+             "cload clk_out 0 50f",
+             "cload_b clk_out_b 0 50f",
+             "cwfb fb 0 4f",
+             "cwckw ckw 0 5f",
+             *count_loads(),
+             "xdiv vdda vddd 0 outp outn s_sel div_rst fb ckw divider",
+             f"xcal vddd 0 ckw div_rst cal_gate wd {COUNT_PORTS} cal_count",
+             *deck.transient(name, stop, 1 / frequency / COUNT_STEPS_PER_CYCLE, saved)]
+    return "\n".join(lines), stop
+
+
+def window_deck(name, corner, clock, saved):
+    """cal_count alone on a clock at the prescaler's rate, through 50 ohm and a kit buffer, gate open for WINDOW."""
+    vdd = corner.vdd
+    period = 1 / clock
+    stop = GATE_AT + WINDOW + READ_AFTER + 0.5e-9
+    lines = [f"calibration count {name}", f".include {corner.header}", f".include {corner.netlist}",
+             f".include {ngspice.stdcell_netlist()}", "",
+             *deck.supplies(vdd, ()),
+             *deck.controls({"div_rst": 1}, vdd), *gate_source(vdd, WINDOW),
+             "* PRESCALER'S RATE THROUGH 50 OHM AND A KIT BUFFER",
+             f"vclock clock_drive 0 pulse(0 {vdd} 0 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+             f"{period / 2 - CLOCK_EDGE:.6e} {period:.6e})",
+             f"rclock clock_drive clock_in {CLOCK_OHMS}",
+             "xclockbuf ckw clock_in vbench 0 sg13g2_buf_2",
+             "cwckw ckw 0 5f",
+             "",
+             *count_loads(),
+             f"xcal vddd 0 ckw div_rst cal_gate wd {COUNT_PORTS} cal_count",
+             *deck.transient(name, stop, period / COUNT_STEPS_PER_CYCLE, saved)]
+    return "\n".join(lines), stop
 
 
 def count(folder, corner, case, saved=SAVED):
@@ -95,6 +196,122 @@ def count(folder, corner, case, saved=SAVED):
     return dict(counts=counts, errors=errors, power=power, rise=rise)
 
 
+# CALIBRATION MEASUREMENTS
+
+def gate_edges(t, v, vdd):
+    """Rise and fall of the one gate pulse at vdd/2."""
+    rise = waveform.crossings(t, v, vdd / 2, "rise")
+    fall = waveform.crossings(t, v, vdd / 2, "fall")
+    if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
+        raise waveform.WaveformError(f"{rise.size} rising and {fall.size} falling gate edges, one pulse wanted")
+    return float(rise[0]), float(fall[0])
+
+
+def expected_count(clock_edges, opened, closed, prescale=1):
+    """Clock cycles in the gate from the clock's own mean period, over prescale."""
+    edges = np.asarray(clock_edges, dtype=float)
+    inside = edges[(edges >= opened) & (edges <= closed)]
+    if inside.size < 3:
+        raise waveform.WaveformError(f"{inside.size} clock edges inside the gate")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    return (closed - opened) / period / prescale
+
+
+def excess_error(read, expected):
+    """Whole counts by which a read lies beyond the half count that the gate's phase allows."""
+    return max(0, round(abs(read - expected) - 0.5))
+
+
+def decode_count(t, bits, vdd, start, stop):
+    """Count on bits (least significant first) at vdd/2, which must hold one value at every sample from start to stop.
+
+    A bit between 25% and 75% of vdd at any of those samples is not a logic level and fails.
+    """
+    t = np.asarray(t, dtype=float)
+    if not bits:
+        raise waveform.WaveformError("no count bits")
+    waveform.require_span(t, start, stop, "count")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise waveform.WaveformError("fewer than 2 samples in the read window")
+    value = np.zeros(np.count_nonzero(inside), dtype=int)
+    for bit, v in enumerate(bits):
+        v = np.asarray(v, dtype=float)
+        if v.shape != t.shape:
+            raise waveform.WaveformError(f"bit {bit} has {v.size} samples, time {t.size}")
+        level = v[inside] / vdd
+        if np.any((level > 0.25) & (level < 0.75)):
+            raise waveform.WaveformError(f"bit {bit} is between logic levels in the read window")
+        value += (level > 0.5).astype(int) << bit
+    if np.any(value != value[-1]):
+        raise waveform.WaveformError(f"the count changes from {value[0]} to {value[-1]} in the read window")
+    return int(value[-1])
+
+
+def mean_period(t, v, level, start, least=3):
+    """Mean period of the rising edges after start; a period more than 5% off the median fails."""
+    rise = waveform.crossings(t, v, level, "rise")
+    rise = rise[rise >= start]
+    if rise.size < least:
+        raise waveform.WaveformError(f"{rise.size} rising edges after {start:.4g} s, at least {least} wanted")
+    periods = np.diff(rise)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.05):
+        raise waveform.WaveformError("uneven periods")
+    return float(np.mean(periods))
+
+
+def last_edge(t, bits, vdd, start):
+    """Time from start to the last crossing of vdd/2 by any bit, or 0 if none crosses."""
+    last = start
+    for v in bits:
+        edges = np.concatenate([waveform.crossings(t, v, vdd / 2, edge) for edge in ("rise", "fall")])
+        edges = edges[edges >= start]
+        if edges.size:
+            last = max(last, float(edges.max()))
+    return last - start
+
+
+def read_count(vectors, vdd, clock_edges, prescale):
+    """Count read after the gate, count expected from the clock, and the ripple's settling time after the gate."""
+    t = vectors["time"]
+    opened, closed = gate_edges(t, vectors["v(cal_gate)"], vdd)
+    expected = expected_count(clock_edges, opened, closed, prescale)
+    bits = [vectors[f"v(cnt{bit})"] for bit in range(BITS)]
+    read = decode_count(t, bits, vdd, closed + SETTLED_AFTER, closed + READ_AFTER)
+    return read, expected, last_edge(t, bits, vdd, closed)
+
+
+COUNT_SAVED = "v(cal_gate) v(wd) v(ckw) " + " ".join(f"v(cnt{bit})" for bit in range(BITS))
+
+
+def chain(folder, corner, case=None, saved=COUNT_SAVED):
+    name, frequency, amplitude = case or chain_case()
+    text, stop = chain_deck(name, corner, frequency, amplitude, f"v(outp) v(outn) {saved}")
+    vectors = ngspice.run(folder, name, text)
+    t = vectors["time"]
+    osc = waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
+    read, expected, settle = read_count(vectors, corner.vdd, osc, 2)
+    # the short run holds two rising wd edges, one period
+    period = mean_period(t, vectors["v(wd)"], corner.vdd / 2, GATE_AT, least=2)
+    return dict(name=name, read=read, expected=expected, settle=settle, wd_period=period,
+                wd_cycles=period * frequency / 2)
+
+
+def window(folder, corner, case, saved=COUNT_SAVED):
+    name, frequency = case
+    clock = frequency / 2
+    text, stop = window_deck(name, corner, clock, saved)
+    started = time.time()
+    vectors = ngspice.run(folder, name, text)
+    wall = time.time() - started
+    t = vectors["time"]
+    edges = waveform.crossings(t, vectors["v(ckw)"], corner.vdd / 2)
+    read, expected, settle = read_count(vectors, corner.vdd, edges, 1)
+    period = mean_period(t, vectors["v(wd)"], corner.vdd / 2, GATE_AT)
+    return dict(name=name, read=read, expected=expected, settle=settle, wd_period=period, wd_cycles=period * clock,
+                wall=wall)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Divider counts per feedback period")
     parser.add_argument("--case", action="append", help="run only these cases (development)")
@@ -103,12 +320,18 @@ def main():
     started = time.time()
     corner = Corner.from_environment()
     folder = ngspice.prepare(corner.folder)
-    chosen = [case for case in cases() if not arguments.case or case[0] in arguments.case]
+    process = os.environ.get("SIGNOFF_PROCESS", corner.name)
+    wanted = lambda name: not arguments.case or name in arguments.case  # noqa: E731
+    chosen = [case for case in cases() if wanted(case[0])]
     saved = f"{SAVED} {arguments.save}"
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        # the long counts go first, because they are the longest runs
+        counting = [pool.submit(window, folder, corner, case) for case in count_cases(process) if wanted(case[0])]
+        if wanted(chain_case()[0]):
+            counting.append(pool.submit(chain, folder, corner))
         runs = pool.map(lambda case: count(folder, corner, case, saved), chosen)
         results = dict(zip((case[0] for case in chosen), runs))
-    process = os.environ.get("SIGNOFF_PROCESS", corner.name)
+        calibrated = [future.result() for future in counting]
     figures = {"count_errors": sum(result["errors"] for name, result in results.items() if counted(name, process))}
     for name, result in results.items():
         counts = result["counts"]
@@ -121,6 +344,17 @@ def main():
         if result["power"]:
             figures["prescaler_power_mw"] = result["power"]["a"]
             figures["counter_power_mw"] = result["power"]["d"]
+    if calibrated:
+        figures["cal_count_error"] = max(excess_error(run["read"], run["expected"]) for run in calibrated)
+    for run in calibrated:
+        figures[f"cal_read_{run['name']}"] = run["read"]
+        figures[f"cal_expected_{run['name']}"] = run["expected"]
+        figures[f"cal_settle_ns_{run['name']}"] = run["settle"] * 1e9
+        figures[f"wd_cycles_{run['name']}"] = run["wd_cycles"]
+        if run["name"] == "window_6g4":
+            figures["wd_period_ns"] = run["wd_period"] * 1e9
+        if "wall" in run:
+            figures[f"cal_wall_s_{run['name']}"] = run["wall"]
     figures["divider_wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

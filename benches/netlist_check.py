@@ -6,10 +6,50 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dayguard import ngspice  # noqa: E402
+from dayguard.deck import PLL_PORTS  # noqa: E402
 
-LEAVES = ("vco_bias", "vco_core", "vco_tune", "coil", "prescaler", "counter", "pfd", "cp", "loop_filter",
-          "out_buffer", "vtune_window")
+LEAVES = ("vco_bias", "vco_core", "vco_tune", "coil", "prescaler", "counter", "cal_count", "pfd", "cp",
+          "loop_filter", "out_buffer", "vtune_window")
 LEVELS = ("vco", "divider", "pll")
+COUNT_PORTS = " ".join(f"cnt{bit}" for bit in range(11))
+# name, device, resistor and capacitor corners, supply and temperature
+CORNERS = (("tt", "mos_tt", "res_typ", "cap_typ", 1.2, 27), ("ff", "mos_ff", "res_bcs", "cap_bcs", 1.26, -40))
+
+
+def operating_point(folder, netlist, kit, corner):
+    name, mos, res, cap, vdd, temp = corner
+    deck = [
+        f"operating point of the whole PLL at {name}",
+        f".lib {kit}/cornerMOSlv.lib {mos}",
+        f".lib {kit}/cornerRES.lib {res}",
+        f".lib {kit}/cornerCAP.lib {cap}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".include {netlist}",
+        f".include {ngspice.stdcell_netlist()}",
+        *(f".include {ROOT / 'blocks' / level}.inc" for level in LEVELS),
+        f"vsupa vdda 0 {vdd}",
+        f"vsupd vddd 0 {vdd}",
+        "ivco vdda iref_vco 50u",
+        "icp vdda iref_cp 50u",
+        *(f"r{node} {node} {level} 1k" for node, level in
+          (("band0", 0), ("band1", "vddd"), ("band2", "vddd"), ("band3", 0), ("hard", "vddd"), ("filt", "vddd"),
+           ("vco_en", "vddd"), ("s_sel", "vddd"), ("div_rst", "vddd"), ("cp_en", 0), ("preset", "vddd"), ("ref", 0),
+           ("cal_gate", 0))),
+        "cload clk_out 0 50f",
+        "cload_b clk_out_b 0 50f",
+        f"xpll {PLL_PORTS.replace(' ckw', '')} cal_gate wd {COUNT_PORTS} pll",
+        ".control",
+        "set filetype=binary",
+        "op",
+        f"write {name}.raw v(vtune) v(outp) v(fb) v(wd) v(cnt10) i(vsupa)",
+        ".endc",
+        ".end",
+    ]
+    vectors = ngspice.run(folder, name, "\n".join(deck) + "\n")
+    supply = -float(vectors["i(vsupa)"][0]) * vdd * 1e3
+    print(f"whole PLL at {name} elaborates; operating point with the pump preset: vtune {vectors['v(vtune)'][0]:.3f} V, "
+          f"analog supply {supply:.2f} mW")
 
 
 def main():
@@ -22,37 +62,8 @@ def main():
     folder = ngspice.prepare(target.parent / "netlist_check")
     netlist = folder / "leaves.spice"
     netlist.write_text("\n".join(text))
-    deck = [
-        "operating point of the whole PLL",
-        f".lib {kit}/cornerMOSlv.lib mos_tt",
-        f".lib {kit}/cornerRES.lib res_typ",
-        f".lib {kit}/cornerCAP.lib cap_typ",
-        ".param vdd=1.2",
-        f".include {netlist}",
-        f".include {ngspice.stdcell_netlist()}",
-        *(f".include {ROOT / 'blocks' / level}.inc" for level in LEVELS),
-        "vsupa vdda 0 1.2",
-        "vsupd vddd 0 1.2",
-        "ivco vdda iref_vco 50u",
-        "icp vdda iref_cp 50u",
-        *(f"r{node} {node} {level} 1k" for node, level in
-          (("band0", 0), ("band1", "vddd"), ("band2", "vddd"), ("band3", 0), ("hard", "vddd"), ("filt", "vddd"),
-           ("vco_en", "vddd"), ("s_sel", "vddd"), ("div_rst", "vddd"), ("cp_en", 0), ("preset", "vddd"), ("ref", 0))),
-        "cload clk_out 0 50f",
-        "cload_b clk_out_b 0 50f",
-        "xpll vdda vddd 0 ref iref_vco iref_cp band0 band1 band2 band3 hard filt vco_en s_sel div_rst cp_en preset "
-        "clk_out clk_out_b outp outn vtune fb late vtune_low vtune_high pfd_reset_b pll",
-        ".control",
-        "set filetype=binary",
-        "op",
-        "write check.raw v(vtune) v(outp) v(fb) i(vsupa)",
-        ".endc",
-        ".end",
-    ]
-    vectors = ngspice.run(folder, "check", "\n".join(deck) + "\n")
-    supply = -float(vectors["i(vsupa)"][0]) * 1.2e3
-    print(f"whole PLL elaborates; operating point with the pump preset: vtune {vectors['v(vtune)'][0]:.3f} V, "
-          f"analog supply {supply:.2f} mW")
+    for corner in CORNERS:
+        operating_point(folder, netlist, kit, corner)
     target.write_text(netlist.read_text())
 
 

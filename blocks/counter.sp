@@ -1,4 +1,4 @@
-.subckt counter vddd vss inp inn s_sel rst mc fb
+.subckt counter vddd vss inp inn s_sel rst mc fb ckw
 
 * CML TO CMOS
 xrt ct vss vss rppd w=0.5u l=0.6u b=0  $ tail of about 0.5 mA at the CML common mode
@@ -138,6 +138,14 @@ xmmno mcr ckm wm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4
 xmmnw wm ym vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ drives the mc inverter
 xmm1 mc mcr vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u  $ drives the prescaler mode switch and inverter
 xmm2 mc mcr vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ drives the prescaler mode switch and inverter
+
+* CALIBRATION CLOCK
+* ckw follows ck only while rst holds the counters, so the calibration count and its watchdog divider stand still
+* in lock. ck sees one gate pair more.
+xmw1 ckw ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on ck
+xmw2 ckw rst vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ holds ckw high in lock
+xmw3 ckw ck kw vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on ck
+xmw4 kw rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on ck
 
 * WIRE
 cwmc mc vss 5f  $ wire estimate

@@ -2,12 +2,14 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import divider  # noqa: E402
 from dayguard.corner import Corner  # noqa: E402
+from dayguard.waveform import WaveformError  # noqa: E402
 
 
 def test_exact_counts_are_no_error():
@@ -44,5 +46,127 @@ def test_deck_drives_through_the_source_impedance(tmp_path, monkeypatch):
     text = divider.divider_deck("6g4_32", corner, 6.4e9, 0.5, 32)
     assert f"rsrcp srcp outp {divider.SOURCE_OHMS}" in text
     assert "sin(0.45 0.5 6.400000e+09 0 0 180)" in text
-    assert "xdiv vdda vddd 0 outp outn s_sel div_rst fb divider" in text
+    assert "xdiv vdda vddd 0 outp outn s_sel div_rst fb ckw divider" in text
+    assert f"cckw ckw 0 {divider.CALIBRATION_CLOCK_LOAD}" in text
     assert "vs_sel s_sel_drive 0 1.2" in text
+
+
+# CALIBRATION COUNT
+
+def corner_in(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "ihp-sg13g2").mkdir()
+    return Corner("tt", 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_count_decks_hold_div_rst_and_open_the_gate_once(tmp_path, monkeypatch):
+    corner = corner_in(tmp_path, monkeypatch)
+    text, stop = divider.chain_deck("chain_6g4", corner, 6.45e9, 0.35, "v(wd)")
+    assert "vdiv_rst div_rst_drive 0 1.2" in text
+    assert "xcal vddd 0 ckw div_rst cal_gate wd cnt0 " in text and "cal_count" in text
+    assert "rcal_gate cal_gate_drive cal_gate 1k" in text
+    assert stop > divider.GATE_AT + divider.SHORT_WINDOW + divider.READ_AFTER
+    text, stop = divider.window_deck("window_6g4", corner, 3.2e9, "v(wd)")
+    assert "rclock clock_drive clock_in 50" in text and "sg13g2_buf_2" in text
+    assert "xdiv" not in text
+    assert stop > divider.GATE_AT + divider.WINDOW + divider.READ_AFTER
+
+
+def test_input_lies_half_a_count_above_a_whole_count():
+    name, frequency, amplitude = divider.chain_case()
+    assert divider.SHORT_WINDOW * frequency / 2 == pytest.approx(64.5)
+    assert amplitude == divider.SMALL
+    counts = {name: divider.WINDOW * frequency / 2 for name, frequency in divider.count_cases("ff")}
+    assert counts == {"window_6g4": pytest.approx(1024.5), "window_7g0": pytest.approx(1120.5)}
+    assert [name for name, _ in divider.count_cases("ss")] == ["window_6g4"]
+
+
+def square(t, period, high, start=0.0, vdd=1.2):
+    phase = np.mod(t - start, period)
+    return np.where((t >= start) & (phase < high), vdd, 0.0)
+
+
+def test_gate_edges_at_half_supply():
+    t = np.linspace(0, 400e-9, 40001)
+    v = np.interp(t, [0, 3e-9, 3.1e-9, 323e-9, 323.1e-9, 400e-9], [0, 0, 1.2, 1.2, 0, 0])
+    opened, closed = divider.gate_edges(t, v, 1.2)
+    assert opened == pytest.approx(3.05e-9, abs=1e-12) and closed == pytest.approx(323.05e-9, abs=1e-12)
+
+
+def test_gate_with_two_pulses_or_none_fails():
+    t = np.linspace(0, 100e-9, 10001)
+    with pytest.raises(WaveformError):
+        divider.gate_edges(t, square(t, 40e-9, 10e-9, 5e-9), 1.2)
+    with pytest.raises(WaveformError):
+        divider.gate_edges(t, np.zeros_like(t), 1.2)
+
+
+def test_expected_count_follows_the_clock_and_the_prescale():
+    edges = np.arange(0, 400e-9, 1 / 3.2e9)
+    assert divider.expected_count(edges, 3e-9, 323e-9) == pytest.approx(1024, abs=1e-6)
+    input_edges = np.arange(0, 400e-9, 1 / 6.4e9)
+    assert divider.expected_count(input_edges, 3e-9, 323e-9, prescale=2) == pytest.approx(1024, abs=1e-6)
+    with pytest.raises(WaveformError):
+        divider.expected_count(edges[:2], 3e-9, 323e-9)
+
+
+def test_excess_error_allows_half_a_count_either_way():
+    assert divider.excess_error(1024, 1024.5) == 0 and divider.excess_error(1025, 1024.5) == 0
+    assert divider.excess_error(1023, 1024.5) == 1 and divider.excess_error(1026, 1024.5) == 1
+    assert divider.excess_error(512, 1024.5) == 512 and divider.excess_error(2049, 1024.5) == 1024
+
+
+def count_bits(t, value, change_at=None, later=None, vdd=1.2):
+    bits = []
+    for bit in range(divider.BITS):
+        level = np.full(t.shape, vdd * ((value >> bit) & 1))
+        if change_at is not None:
+            level[t >= change_at] = vdd * ((later >> bit) & 1)
+        bits.append(level)
+    return bits
+
+
+def test_count_decodes_least_significant_first():
+    t = np.linspace(0, 30e-9, 301)
+    assert divider.decode_count(t, count_bits(t, 1025), 1.2, 5e-9, 25e-9) == 1025
+    assert divider.decode_count(t, count_bits(t, 2), 1.2, 5e-9, 25e-9) == 2
+    assert divider.decode_count(t, count_bits(t, 1120), 1.2, 5e-9, 25e-9) == 1120
+
+
+def test_count_that_moves_or_sits_between_levels_fails():
+    t = np.linspace(0, 30e-9, 301)
+    with pytest.raises(WaveformError):
+        divider.decode_count(t, count_bits(t, 1024, 10e-9, 1025), 1.2, 5e-9, 25e-9)
+    bits = count_bits(t, 1024)
+    bits[3] = np.full(t.shape, 0.6)
+    with pytest.raises(WaveformError):
+        divider.decode_count(t, bits, 1.2, 5e-9, 25e-9)
+    with pytest.raises(WaveformError):
+        divider.decode_count(t, count_bits(t, 1024), 1.2, 5e-9, 40e-9)
+    with pytest.raises(WaveformError):
+        divider.decode_count(t, [], 1.2, 5e-9, 25e-9)
+    with pytest.raises(WaveformError):
+        divider.decode_count(t, [bit[:-1] for bit in count_bits(t, 1024)], 1.2, 5e-9, 25e-9)
+
+
+def test_watchdog_period_and_uneven_edges():
+    t = np.linspace(0, 200e-9, 200001)
+    assert divider.mean_period(t, square(t, 20e-9, 10e-9, 1e-9), 0.6, 0.0) == pytest.approx(20e-9, rel=1e-3)
+    assert divider.mean_period(t, square(t, 10e-9, 5e-9, 1e-9), 0.6, 0.0) == pytest.approx(10e-9, rel=1e-3)
+    uneven = square(t, 20e-9, 10e-9, 1e-9)
+    uneven[(t > 100e-9) & (t < 115e-9)] = 0.0
+    with pytest.raises(WaveformError):
+        divider.mean_period(t, uneven, 0.6, 0.0)
+    with pytest.raises(WaveformError):
+        divider.mean_period(t, np.zeros_like(t), 0.6, 0.0)
+    with pytest.raises(WaveformError):
+        divider.mean_period(t, square(t, 20e-9, 10e-9, 1e-9), 0.6, 150e-9)
+
+
+def test_settling_time_is_the_last_bit_edge_after_the_gate():
+    t = np.linspace(0, 30e-9, 30001)
+    early = np.where(t > 11e-9, 1.2, 0.0)
+    late = np.where(t > 14e-9, 0.0, 1.2)
+    for bits in ([early, late], [late, early]):
+        assert divider.last_edge(t, bits, 1.2, 10e-9) == pytest.approx(4e-9, abs=2e-12)
+    assert divider.last_edge(t, [np.zeros_like(t)], 1.2, 10e-9) == 0.0
