@@ -40,3 +40,14 @@ stepping. Not fixed yet, so the draft is kept off the working branch.
   cleared state inside the subcircuit did not help in the whole-PLL check at tt.
 - A cheaper structure. The closed loop holds `cal_gate` low and the controller ignores `wd` there, so the stages do
   nothing in the closed loop and only cost simulation time.
+
+## Answer
+
+The count and `wd` now form their own block, `cal_count`, clocked by `ckw` from one NAND gate in the counter whose
+other input is `rst`. The third converter is gone, so the prescaler output carries no new load and `ck` carries one
+gate pair. Every flop in `cal_count` is a static master-slave flop with keepers on both latches, so each node has a
+driven level when `ckw` or the gated clock stands still. The count's clear is asserted while `rst` is low and for
+one cycle of `ckw` when the synchronised `cal_gate` rises, so the count holds its value through the controller's read
+after `cal_gate` falls. The watchdog divider is cleared while `rst` is low. The closed loop instantiates `pll_core`,
+which leaves `cal_count` out, and the divider bench judges it (notes cal_count-operating-point and
+cal_count-first-stage-speed).
