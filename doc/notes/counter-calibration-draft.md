@@ -49,5 +49,7 @@ gate pair. Every flop in `cal_count` is a static master-slave flop with keepers 
 driven level when `ckw` or the gated clock stands still. The count's clear is asserted while `rst` is low and for
 one cycle of `ckw` when the synchronised `cal_gate` rises, so the count holds its value through the controller's read
 after `cal_gate` falls. The watchdog divider is cleared while `rst` is low. The closed loop instantiates `pll_core`,
-which leaves `cal_count` out, and the divider bench judges it (notes cal_count-operating-point and
-cal_count-first-stage-speed).
+which leaves `cal_count` out, and the divider bench judges it on its own (note cal_count-first-stage-speed).
+
+The operating point is answered only in part. `cal_count` alone and the divider's count deck with it converge, but
+the whole chain and the whole `pll` still miss source stepping (note cal_count-operating-point).
