@@ -16,3 +16,5 @@ The two fastest stages of the count and of the watchdog divider are twice as wid
 clock are driven harder, and the count's two fastest bits reach the controller through their own output inverters.
 The same 12 ns run then gave 12 rising edges of `cnt0` for 25 gated clock edges and 14 of the first watchdog stage
 for 29 clock edges.
+
+The wider stages are still too slow at ss (note cal_count-ss-speed).
