@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LEAVES := vco_bias vco_core vco_tune coil prescaler counter pfd cp loop_filter out_buffer vtune_window
+LEAVES := vco_bias vco_core vco_tune coil prescaler counter cal_count pfd cp loop_filter out_buffer vtune_window
 LEVELS := vco divider pll
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 

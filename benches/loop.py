@@ -97,7 +97,7 @@ def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, sto
              "xrefbuf ref ref_in vbench 0 sg13g2_buf_2",
              ""]
     if behaviour is None:
-        lines += [*deck.tank_start_and_loads(), f"xpll {deck.PLL_PORTS} pll_core"]
+        lines += [*deck.tank_start_and_loads(), f"xpll {deck.PLL_PORTS} pll"]
         saved = SAVED
     else:
         lines += behavioural_stage(modulus, behaviour)

@@ -33,13 +33,10 @@ def operating_point(folder, netlist, kit, corner):
         "icp vdda iref_cp 50u",
         *(f"r{node} {node} {level} 1k" for node, level in
           (("band0", 0), ("band1", "vddd"), ("band2", "vddd"), ("band3", 0), ("hard", "vddd"), ("filt", "vddd"),
-           ("vco_en", "vddd"), ("s_sel", "vddd"), ("div_rst", "vddd"), ("cp_en", 0), ("preset", "vddd"), ("ref", 0),
-           ("cal_gate", 0))),
+           ("vco_en", "vddd"), ("s_sel", "vddd"), ("div_rst", "vddd"), ("cp_en", 0), ("preset", "vddd"), ("ref", 0))),
         "cload clk_out 0 50f",
         "cload_b clk_out_b 0 50f",
-        # pll_core, because the whole pll with cal_count misses source stepping, and the transient operating point
-        # that follows had not ended after 13 minutes (note cal_count-operating-point)
-        f"xpll {PLL_PORTS} pll_core",
+        f"xpll {PLL_PORTS} pll",
         ".control",
         "set filetype=binary",
         "op",
@@ -49,7 +46,7 @@ def operating_point(folder, netlist, kit, corner):
     ]
     vectors = ngspice.run(folder, name, "\n".join(deck) + "\n")
     supply = -float(vectors["i(vsupa)"][0]) * vdd * 1e3
-    print(f"pll_core at {name} elaborates; operating point with the pump preset: vtune {vectors['v(vtune)'][0]:.3f} V, "
+    print(f"whole PLL at {name} elaborates; operating point with the pump preset: vtune {vectors['v(vtune)'][0]:.3f} V, "
           f"analog supply {supply:.2f} mW")
 
 

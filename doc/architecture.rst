@@ -16,7 +16,9 @@ mode bit.
                |                |                          | outp/outn
             counter <--- prescaler <-----------------------+
             (P, S)        (/2, /3)                         +---> out_buffer ---> clk_out, clk_out_b
-               ^  band[3:0] hard filt s_sel cp_en preset cal_gate div_rst       v cnt[10:0] late
+               |  ckw
+               +--> cal_count (not yet in pll) --> cnt[10:0], wd
+               ^  band[3:0] hard filt s_sel cp_en preset cal_gate div_rst       v cnt[10:0] wd late
             pll_ctrl (100 MHz) <--- register bus;  locked, ref_lost pins --->
 
 Hardening and the fallback mode
@@ -92,8 +94,11 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - vdda vss inp inn mc outp outn
      - CML 2/3, divides by 3 while ``mc`` is high; ``mc`` is read in the second flip-flop's master latch, so a late edge can only shift a swallow
    * - counter
-     - vddd vss inp inn s_sel rst mc fb
-     - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters, ``mc`` registered one prescaler cycle ahead, ``fb`` through a taper so that its edge at the PFD is as fast as the reference's; cal_gate, cnt[10:0] and the watchdog's free-running bit ``wd`` are not built yet
+     - vddd vss inp inn s_sel rst mc fb ckw
+     - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters, ``mc`` registered one prescaler cycle ahead, ``fb`` through a taper so that its edge at the PFD is as fast as the reference's; ``ckw``, a NAND of ``ck`` and ``rst``, clocks the calibration count while ``rst`` holds the counters and stands high in lock
+   * - cal_count
+     - vddd vss ckw rst cal_gate wd cnt0..cnt10
+     - ``cal_gate`` synchronised by three static flops on ``ckw``, a NAND-gated clock, an 11-bit ripple count of static toggle flops cleared while ``rst`` is low and for one cycle as the gate rises, and ``wd`` from six toggle stages on ``ckw``; not yet placed in ``pll``
    * - pfd
      - vddd vss ref fb up upb dn dnb late reset_b
      - kit flip-flops with a 150 ps reset delay; ``late`` for an ``up`` or ``dn`` pulse over 1 ns, stretched to three reference cycles; ``reset_b``, a buffered copy of the flops' reset (low for about 420 ps, 500 ps after the later input edge), for the feedback watchdog
@@ -113,8 +118,11 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - clk_ref rst_n fb late cnt[10:0] wd vtune_low vtune_high pfd_reset_b reg_addr[1:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[3:0] hard filt s_sel cp_en preset cal_gate div_rst vco_en locked ref_lost
      - controller and registers, on the reference divided by two
 
-The counter's calibration count and free-running bit are not built yet. The controller's bench models them in its
-plant, and the transistor loop holds ``cal_gate`` out of the netlist until they are.
+The calibration count and ``wd`` are built as the block ``cal_count`` and measured alone in the divider bench, where
+they read 1024 at tt and ff for 6.4 GHz and 1121 for 7.0 GHz at ff. They are not yet placed in ``pll``. At ss the
+first toggle stages miss one toggle in three at 3.2 GHz, and the whole PLL with ``cal_count`` beside the divider does
+not reach an operating point. The controller's bench models ``cnt`` and ``wd`` in its plant, and the counter's gate on
+``ck`` that feeds ``ckw`` is in the loop already, so the closed loop carries its load.
 
 Loop
 ----
@@ -189,8 +197,10 @@ preset sits 7 to 28 mV above the vtune that holds the 27 C frequency at the temp
 tolerance of 30 mV. A code found at one end locks at the preset plus that error, plus (half a step + 6 MHz)/K_vco and
 the 0.05 V mode shift, and that must stay inside the pump's matched range. We therefore widen the pump's matched range
 to 0.25 V to vdd - 0.25 V (0.64 V wide at 1.14 V) and hold K_vco at 250 MHz/V or more at the two targets. At
-250 MHz/V the error is 0.195 V against 0.237 V available. ``make temperature-crossing`` keeps the code found at one
-temperature extreme and finds the lock vtune at the other, in both modes and at both targets.
+250 MHz/V the error is 0.222 V with the 28 mV tracking error, against 0.268 V available when the preset sits at
+mid-range (half the 0.64 V range less half the 103 mV travel). ``make temperature-crossing`` keeps the code found at one
+temperature extreme and finds the lock vtune at the other, in both modes and at both targets, and its 32 cases left
+at least 0.18 V of room (doc/temperature.md).
 
 Lock detector. ``locked`` rises after 64 consecutive reference cycles without ``late`` and with equal feedback and
 reference counts, and only while vtune lies inside its tuning range, as sensed by two comparators (``vtune_low`` below
@@ -228,7 +238,7 @@ returns. Gaps of 60 ns or more then always trip, often after the reference is ba
 trip in the cases. That divider is not gated by ``cal_gate``, so an outage in the settle gap between windows is seen
 too.
 
-The search watchdog is held in reset while ``vco_en`` is low, while the loop is closed, after ``cal_fail`` and while
+The search watchdog is held in reset while ``rst_n`` is low, while ``vco_en`` is low, while the loop is closed, after ``cal_fail`` and while
 the controller clears a trip. The reset is asserted at once and released through two ``wd`` flops, and after the
 release the first trip needs eight edges, because the synchroniser fills first. ``vco_en`` is high from reset, so with
 no reference at reset the oscillator still starts, the watchdog trips about ten ``wd`` edges later, and the
@@ -363,8 +373,9 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        feedback edge; run by ``make pfd-reset``, because the sign-off leaves out a bench that no row uses
      - 7 CPU-minutes a corner
    * - divider
-     - both N at the band top and 0.35 V, 6.2 and 6.4 GHz, and 7.2 GHz
-     - 3 min
+     - both N at the band top and 0.35 V, 6.2 and 6.4 GHz, and 7.2 GHz; ``cal_count`` alone from a buffered clock at
+       the prescaler's rate for 6.4 GHz over a 320 ns gate, and for 7.0 GHz at ff
+     - 3 min, and 5 to 7 CPU-minutes a long count
    * - model
      - block measurements, ``.noise``, impulse sensitivity, then the model and the controller's sequence around it
      - 7 min

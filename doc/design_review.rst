@@ -22,7 +22,7 @@ First review
      - The search count over 64 reference cycles is exactly 1024 at 6.4 GHz, so a 10-bit count wraps to 0 and the search walks to the wrong end at N = 32.
      - serious
      - 11-bit ripple count ``cnt[10:0]``, cleared as ``cal_gate`` rises
-     - pending ``review_R1`` (counter calibration count and ``pll_ctrl``)
+     - divider bench, ``cal_count`` alone over 64 reference cycles (schematic): 1024 for 6.4 GHz at tt and ff, 1121 for 7.0 GHz at ff; at ss it reads 683 and is pending ``review_R1`` and ``calibration_count``
    * - R2
      - With C1 = 23 pF, a 250 ps step leaves 20 to 24% after 40 cycles at 200 MHz/V, and phase margin falls to 54.4 degrees at ff with the pump 10% low.
      - serious
@@ -165,7 +165,7 @@ of the PFD's events. No circuit was simulated for this review.
      - During the settle gap between search windows neither ``fb`` nor the gated ripple bit moves, so an outage there is never seen.
      - minor
      - watchdog counts a free-running divider bit that ``cal_gate`` does not gate
-     - pending ``review_D4`` (``pll_ctrl`` and the counter's free-running bit)
+     - controller case ``ref_lost_settle_gap``; ``wd`` on transistors in ``cal_count`` has a 64-cycle period at tt and ff (divider bench, ``wd_period_ns``) and 96 at ss, pending ``review_D4``
    * - D5
      - Bypassing the well resistor on ``filt`` alone could tie vtune to the quiet bias in fallback, 12.5 ps a uA.
      - minor
@@ -489,3 +489,55 @@ cycle-level plant (logic bench, 46 cases, 0 failures).
      - minor
      - cases at both ``wd`` periods, as above
      - the flow's constraints are pending ``review_H7`` with ``flow_bench``
+
+Review of the capped search, the tracking preset and the calibration count
+--------------------------------------------------------------------------
+
+The plan changed again with the answers to H1 to H7, the pump's tracking preset and the calibration count built as
+its own block. A fresh review read only the specification and the changed plan. It found the lock budget's
+arithmetic, the missing-edge bands, the search watchdog's timing and restarts, the generator's power, the count's
+range and read timing, and the new gate's effect on the divider's clock sound. Its cases and their state follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - With ``vco_en`` high from reset nothing is said to reset the search watchdog while ``rst_n`` is low, so a long reset with a healthy reference would trip it and leave ``ref_lost`` set at boot.
+     - serious
+     - none needed in the RTL: the watchdog's reset input is ``rst_n`` and the arming flop, so it is held in reset throughout ``rst_n``; the plan now says so
+     - Icarus reset test (0 unknown outputs) and controller case ``ref_absent_at_reset``; a case with a long reset and a healthy reference is pending ``review_J1``
+   * - J2
+     - At ss ``cal_count``'s first stages miss one toggle in three, so every decision reads slow, the search ends in the fastest band and the loop can't lock; the bench drives the block from a buffer, not from the counter's ``ckw``, and stops at 7.0 GHz.
+     - serious
+     - TSPC first stages for the count and ``wd``, the gate retimed on the opposite phase, the bench driven from the counter's ``ckw`` up to 7.2 GHz, then the block placed in ``pll``
+     - pending ``counter_calibration`` and ``calibration_count``
+   * - J3
+     - The margin sentence kept the old 0.195 V against 0.237 V; with the 28 mV tracking error the error is 0.222 V against 0.268 V, and the preset's level over supply ends and mismatch is not stated.
+     - minor
+     - the plan states the new arithmetic and the measured room of 0.18 V at least
+     - ``make temperature-crossing`` (doc/temperature.md); the preset level at both supply ends and under mismatch is pending ``review_J3``
+   * - J4
+     - The row that keeps the code from one temperature extreme and checks vtune at the other became a make target outside CI.
+     - minor
+     - not changed: the sweep runs the oscillator at both temperature extremes in both modes and at both targets, and the specification makes such longer sweeps make targets whose results are recorded
+     - ``make temperature-crossing`` and doc/temperature.md
+   * - J5
+     - The plan does not say what happens when the search-wide repeat limit runs out while a decision still has windows left; a restart for missing edges sets ``lost`` rather than ``ref_lost``; the restart bound contradicts "restarts acquisition by itself", and after ``cal_fail`` a later loss goes unreported until ``recal``.
+     - minor
+     - not changed yet
+     - pending ``review_J5``
+   * - J6
+     - The bias and preset times against the 0.6 us step were measured before the new preset generator.
+     - minor
+     - the pump bench measures the preset with the generator: 0.28, 0.45 and 0.17 us at tt, ss and ff in the worse mode
+     - pump bench ``preset_time_us``; the cold 1.14 V crossing is pending ``review_J6``
+   * - J7
+     - The plan's diagram drew ``cnt[10:0]`` from the counter, the controller's clear cycle acts on nothing in ``cal_count``, and the plant's modelling of the gate's three-cycle delay and clear is not stated.
+     - minor
+     - the diagram shows ``cal_count``
+     - the controller's clear cycle and the plant's model of ``cal_count`` are pending ``review_J7``
