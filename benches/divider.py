@@ -82,25 +82,29 @@ def counted(name, process):
     return not name.startswith("7g2") or process in FULL_SPEED
 
 
+def oscillator_source(frequency, amplitude):
+    return ["* OSCILLATOR: SINE THROUGH THE TANK'S PARALLEL LOSS",
+            f"vsrcp srcp 0 sin({COMMON_MODE} {amplitude} {frequency:.6e} 0 0 0)",
+            f"vsrcn srcn 0 sin({COMMON_MODE} {amplitude} {frequency:.6e} 0 0 180)",
+            f"rsrcp srcp outp {SOURCE_OHMS}",
+            f"rsrcn srcn outn {SOURCE_OHMS}",
+            ""]
+
+
+def tank_and_fb_loads():
+    return ["cwoutp outp 0 8f", "cwoutn outn 0 8f", "xbuf vbuf 0 outp outn clk_out clk_out_b out_buffer",
+            "cload clk_out 0 50f", "cload_b clk_out_b 0 50f", "cwfb fb 0 4f"]
+
+
 def divider_deck(name, corner, frequency, amplitude, modulus, stop=STOP, saved=SAVED):
     vdd = corner.vdd
     lines = [f"divider {name}", *deck.includes(corner, ("divider.inc",)),
              f".include {ROOT / 'blocks' / 'out_buffer.sp'}", "",
              *deck.supplies(vdd, ()), f"vsupb vbuf 0 {vdd}",
              *deck.controls({"s_sel": int(modulus == 32)}, vdd, {"div_rst": (RELEASE, 1, 0)}),
-             "* OSCILLATOR: SINE THROUGH THE TANK'S PARALLEL LOSS",
-             f"vsrcp srcp 0 sin({COMMON_MODE} {amplitude} {frequency:.6e} 0 0 0)",
-             f"vsrcn srcn 0 sin({COMMON_MODE} {amplitude} {frequency:.6e} 0 0 180)",
-             f"rsrcp srcp outp {SOURCE_OHMS}",
-             f"rsrcn srcn outn {SOURCE_OHMS}",
-             "",
+             *oscillator_source(frequency, amplitude),
              "* LOADS AS IN THE PLL: WIRE, OUTPUT BUFFER INTO 50 FF, PFD FLOP ON FB",
-             "cwoutp outp 0 8f",
-             "cwoutn outn 0 8f",
-             "xbuf vbuf 0 outp outn clk_out clk_out_b out_buffer",
-             "cload clk_out 0 50f",
-             "cload_b clk_out_b 0 50f",
-             "cwfb fb 0 4f",
+             *tank_and_fb_loads(),
              "xfbload fbq fbqn fb vbench vbench vbench 0 sg13g2_dfrbp_1",
              "",
              f"cckw ckw 0 {CALIBRATION_CLOCK_LOAD}",
@@ -131,20 +135,10 @@ def chain_deck(name, corner, frequency, amplitude, saved):
              f".include {ROOT / 'blocks' / 'out_buffer.sp'}", "",
              *deck.supplies(vdd, ()), f"vsupb vbuf 0 {vdd}",
              *deck.controls({"s_sel": 1, "div_rst": 1}, vdd), *gate_source(vdd, SHORT_WINDOW),
-             "* OSCILLATOR: SINE THROUGH THE TANK'S PARALLEL LOSS",
-             f"vsrcp srcp 0 sin({COMMON_MODE} {amplitude} {frequency:.6e} 0 0 0)",
-             f"vsrcn srcn 0 sin({COMMON_MODE} {amplitude} {frequency:.6e} 0 0 180)",
-             f"rsrcp srcp outp {SOURCE_OHMS}",
-             f"rsrcn srcn outn {SOURCE_OHMS}",
-             "",
+             *oscillator_source(frequency, amplitude),
              # fb is held by div_rst, so its flop would only add devices
              "* LOADS AS IN THE PLL: WIRE, OUTPUT BUFFER INTO 50 FF, WIRE ON FB AND CKW",
-             "cwoutp outp 0 8f",
-             "cwoutn outn 0 8f",
-             "xbuf vbuf 0 outp outn clk_out clk_out_b out_buffer",
-             "cload clk_out 0 50f",
-             "cload_b clk_out_b 0 50f",
-             "cwfb fb 0 4f",
+             *tank_and_fb_loads(),
              "cwckw ckw 0 5f",
              *count_loads(),
              "xdiv vdda vddd 0 outp outn s_sel div_rst fb ckw divider",
