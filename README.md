@@ -47,7 +47,9 @@ cycle-level plant.
 | Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | -6.7 ps | -9.4 ps | 15.2 ps | pump, schematic |
 | Reference spur | -42 dBc at most (ss) | -62.8 dBc | -61.0 dBc | -62.2 dBc | pump, schematic gain |
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
-| Rise of `fb` at the PFD, 20 to 80% | | 25.4 ps | 35.2 ps | 19.0 ps | divider, schematic |
+| Rise of `fb` at the PFD, 20 to 80% | | 25.3 ps | 35.2 ps | 18.9 ps | divider, schematic |
+| Calibration count of `cal_count` alone over a 320 ns gate, clock for 6.4 GHz (and 7.0 GHz at ff) | 1024 (1120) within half a count (project) | 1024 | 683, missed | 1024 (1121) | divider, schematic |
+| Period of `wd` at 6.4 GHz | 64 clock cycles | 19.99 ns | 29.99 ns, missed | 19.99 ns | divider, schematic |
 | Least phase margin of the pump's matching loop | 50 deg at least (project) | 57.2 deg | 57.1 deg | 57.0 deg | pump, schematic |
 | Preset voltage, hardened / fallback | | 0.600 / 0.600 V | 0.554 / 0.550 V | 0.623 / 0.622 V | pump, schematic |
 | Preset above the tuning curve at -40 or 125 C, worst mode | 30 mV at most (project aim) | 21 mV | 20 mV | 28 mV | `make temperature-drift`, schematic |
