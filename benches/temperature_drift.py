@@ -18,7 +18,7 @@ MAX_STEP = 3e-12
 COLD, ROOM, HOT = -40, 27, 125
 HEADROOM = 0.25                         # matched range of the pump from each rail
 
-# Process corners with their passives and supply, and the band that holds 6.4 GHz near mid-supply
+# Process corners with their passives and supply, and the pump bench's band, which holds 6.4 GHz near 0.42 V of vtune
 CORNERS = {"tt": ("typ", 1.2, 7), "ss": ("wcs", 1.14, 4), "ff": ("bcs", 1.26, 10)}
 
 # Band search as pll_ctrl makes it: the prescaler's cycles in 64 reference cycles of 5 ns

@@ -358,7 +358,7 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        hardened mode beside a step-free twin with the same edges, 10 cycles in fallback mode at tt for its count and power; the
        settling run at tt (transistor PFD, pump and filter around a behavioural oscillator of the measured gain, 160 cycles
        with its own twin); the model's step response from this corner's pump and filter
-     - 65 to 74 min a corner in the whole sign-off (``loop_wall_s``), two whole-loop runs of about 39 CPU-minutes each
+     - 61 to 72 min a corner in the whole sign-off (``loop_wall_s``), two whole-loop runs of about 39 CPU-minutes each
    * - vco
      - 16 bands x 3 vtune points x 2 modes at 100 steps a cycle from a warm start, gain, pushing, ripple on vtune,
        well leakage, mode change and bias settling

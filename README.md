@@ -43,8 +43,9 @@ cycle-level plant.
 | Phase margin, worst mode, N and band | 55 deg at least | 63.1 deg | 57.2 deg | 65.1 deg | model |
 | Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.69 / 0.65 ps | 0.74 / 0.68 ps | 0.56 / 0.57 ps | model |
 | Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 1.98 ps | 1.98 ps | 2.02 ps | model |
-| Lock from reset / relock after a mode change | 8 / 2 us at most | 3.30 / 0.35 us | 3.34 / 0.35 us | 3.19 / 0.35 us | model and pll_ctrl |
+| Lock from reset / relock after a mode change | 8 / 2 us at most | 5.21 / 0.35 us | 5.25 / 0.35 us | 5.10 / 0.35 us | model and pll_ctrl |
 | Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | -6.7 ps | -9.4 ps | 15.2 ps | pump, schematic |
+| Static phase error over 20 mismatch samples at the top of the range, hardened | 20 ps at most each | 19 measured, -19.7 to 86.4 ps; sample 12 not measured, missed | | | pump, schematic |
 | Reference spur | -42 dBc at most (ss) | -62.8 dBc | -61.0 dBc | -62.2 dBc | pump, schematic gain |
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
 | Rise of `fb` at the PFD, 20 to 80% | | 25.3 ps | 35.2 ps | 18.9 ps | divider, schematic |
@@ -61,13 +62,13 @@ The closed loop on transistors, schematic, from the last whole sign-off run (`ba
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Step left after 40 cycles, against the twin | 20% at most | 6.44% | 3.75% | 10.2% | loop, schematic |
+| Step left after 40 cycles, against the twin | 20% at most | 6.32% | 3.77% | 10.3% | loop, schematic |
 | Divider periods not counting N = 32 | 0 | 0 of 106 | 0 of 104 | 0 of 106 | loop, schematic |
 | Model against transistors on the same step | 20% of the step at most | 6.2% | 19.4% | 1.9% | loop |
-| Static error of the twin | 20 ps at most (project) | -6.1 ps | -7.6 ps | -6.9 ps | loop, schematic |
+| Static error of the twin | 20 ps at most (project) | -5.9 ps | -7.7 ps | -7.1 ps | loop, schematic |
 | Output duty cycle into 50 fF | 40 to 60% | 52.0% | 54.2% | 50.7% | loop, schematic |
 | Power in lock, hardened / fallback | 36 mW at most (tt) | 15.9 / 15.7 mW | 12.5 mW | 19.4 mW | loop, schematic |
-| Settling run, cycles to 2% of the step | | 110 | | | loop, behavioural oscillator |
+| Settling run, cycles to 2% of the step | | 119 | | | loop, behavioural oscillator |
 
 Before the taper the twin settled 31 to 52 ps early, because the PFD's flip-flop answered the slow edge of `fb` late
 (see the note on the loop's static offset). At ss the transistor step rings more than the model after the pump's
@@ -102,9 +103,10 @@ every bench and corner at once, and each ngspice run takes one core from a pool 
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes well over the 30 minutes that CI aims at, because each
 corner's forty-cycle step and its twin are two whole-loop runs of about 39 CPU-minutes each, and each corner's
 chain of search, warm run, open runs and closed runs takes about an hour on its own. The last whole run, `bash .ci/run` on a clean
-clone of this change (8 cores, empty HOME), passed in 6190 s (103 minutes), with two development ngspice runs sharing
-the machine for its first 20 minutes; its spec check ended OPEN after 90 minutes (28 of 32 items passed, the other
-four on the pending list) and its four faults were caught. The CI run of the previous change took 5616 s. The specification lets a behavioural settling run and
+clone of commit ceec50c (8 cores, empty HOME, nothing else running), passed in 5712 s (95 minutes). Its spec check
+ended OPEN after 82 minutes (28 of 33 items passed, the other five on the pending list), its four faults were caught
+in 12 minutes, and the loop bench took 61, 61 and 72 minutes at tt, ss and ff. The CI run of the previous landing took
+5684 s. The specification lets a behavioural settling run and
 ten transistor cycles started in lock stand in for a closed loop that takes over 30 minutes a corner. The loop bench
 still runs the forty transistor cycles at every corner, because only the whole transistor loop showed the 32 ps that
 the slow edge of `fb` cost (see the note on the loop's static offset).

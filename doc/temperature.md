@@ -26,8 +26,8 @@ against 5 uA for the divider that it replaces. It runs all the time, so it needs
 
 We hold the preset to within 30 mV of the vtune that gives, at each temperature, the same frequency as the preset
 gives at 27 C. The run is `make temperature-drift` (`python3 benches/temperature_drift.py build/pll.spice
-tracking`), on the schematic, with each corner's transistors, passives and supply, in the band that holds 6.4 GHz
-near mid-supply. The preset comes from an operating point of `cp`, the loop filter and the tuning port.
+tracking`), on the schematic, with each corner's transistors, passives and supply, in the pump bench's band for each corner
+(the band that holds 6.4 GHz near 0.42 V of vtune). The preset comes from an operating point of `cp`, the loop filter and the tuning port.
 
 | Corner | Mode | Band | Preset at -40 / 27 / 125 C (V) | vtune for the 27 C frequency at -40 / 125 C (V) | Error at -40 / 125 C (mV) |
 |---|---|---|---|---|---|
