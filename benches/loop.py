@@ -540,7 +540,8 @@ def main():
                              open_loop_runs=found["runs"], oscillator_runs=found["points"],
                              loop_wall_s=time.time() - started)
     elif arguments.behavioural:
-        result, saved = behavioural_only(corner, arguments.modulus, Behaviour(kvco=arguments.kvco, vcentre=arguments.vcentre))
+        behaviour = Behaviour(kvco=arguments.kvco, vcentre=arguments.vcentre)
+        result, saved = behavioural_only(corner, arguments.modulus, behaviour)
     else:
         result, saved = transistor_loop(corner, arguments.modulus, started)
 

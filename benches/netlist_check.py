@@ -46,8 +46,8 @@ def operating_point(folder, netlist, kit, corner):
     ]
     vectors = ngspice.run(folder, name, "\n".join(deck) + "\n")
     supply = -float(vectors["i(vsupa)"][0]) * vdd * 1e3
-    print(f"whole PLL at {name} elaborates; operating point with the pump preset: vtune {vectors['v(vtune)'][0]:.3f} V, "
-          f"analog supply {supply:.2f} mW")
+    print(f"whole PLL at {name} elaborates; operating point with the pump preset: "
+          f"vtune {vectors['v(vtune)'][0]:.3f} V, analog supply {supply:.2f} mW")
 
 
 def main():

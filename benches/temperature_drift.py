@@ -248,8 +248,8 @@ def main():
                      for vdd in arguments.vdd for mode in arguments.modes for target in arguments.targets
                      for found, locked in ((COLD, HOT), (HOT, COLD))]
             jobs = {case: pool.submit(crossing, folder / "crossing", netlist, *case) for case in cases}
-            print("| Corner | vdd (V) | Mode | Target (GHz) | Band found at (C) | Band | Preset there (V) | Locked at (C) "
-                  "| Preset there (V) | Lock vtune (V) | Matched range (V) | Inside |")
+            print("| Corner | vdd (V) | Mode | Target (GHz) | Band found at (C) | Band | Preset there (V) "
+                  "| Locked at (C) | Preset there (V) | Lock vtune (V) | Matched range (V) | Inside |")
             print("|---|---|---|---|---|---|---|---|---|---|---|---|")
             for (process, vdd, mode, target, found, locked), job in jobs.items():
                 try:
@@ -260,12 +260,12 @@ def main():
                 low, high = HEADROOM, vdd - HEADROOM
                 inside = vtune is not None and low <= vtune <= high
                 if not inside:
-                    failures.append(f"{process} {vdd} V {mode} {target / 1e9} GHz, band {band} found at {found} C locks "
-                                    f"{'at ' + format(vtune, '.3f') + ' V' if vtune is not None else 'nowhere'} "
+                    failures.append(f"{process} {vdd} V {mode} {target / 1e9} GHz, band {band} found at {found} C "
+                                    f"locks {'at ' + format(vtune, '.3f') + ' V' if vtune is not None else 'nowhere'} "
                                     f"at {locked} C {error}".rstrip())
                 shown = f"{vtune:.3f}" if vtune is not None else "none"
-                print(f"| {process} | {vdd:.2f} | {mode} | {target / 1e9:.1f} | {found} | {band} | {preset:.3f} | {locked} "
-                      f"| {start:.3f} | {shown} | {low:.2f} to {high:.2f} | {'yes' if inside else 'no'} |")
+                print(f"| {process} | {vdd:.2f} | {mode} | {target / 1e9:.1f} | {found} | {band} | {preset:.3f} "
+                      f"| {locked} | {start:.3f} | {shown} | {low:.2f} to {high:.2f} | {'yes' if inside else 'no'} |")
     for failure in failures:
         print(f"failed, {failure}", file=sys.stderr)
     if failures:
