@@ -18,6 +18,7 @@ RELEASE_LEAD_PS = 75          # state flops released one buffer delay before pfd
 FB_WIDTH_PS = 2000
 WD_HALF_CYCLES = 64           # bit 5 of the prescaler count toggles every 64 oscillator cycles
 COUNT_MODULUS = 2048          # 11-bit ripple count
+SYNC_STAGES = 3               # ckw flops from cal_gate to the count's gated clock
 PRESET_TIME_CONSTANTS = 5     # preset_time_s is five time constants
 SIMPSON_INTERVALS = 8
 
@@ -169,9 +170,14 @@ class Plant:
         self.late_left = 0
         self.late_forced = False
 
-        # counter
-        self.gate_origin = None
+        # calibration count, in ckw edges (every second oscillator cycle, at even phases)
         self.count = 0
+        self.count_before = 0         # shown until the first synchroniser flop takes a rising cal_gate
+        self.gate_seen = None         # ckw edge that takes the rise
+        self.gate_dropped = None      # ckw edge that takes the fall
+        self.window_count = None      # the last window's whole count, known once the gate falls
+        self.count_marks = []         # phases at which cnt changes between reference edges
+        self.wd_origin = 0.0          # phase at which the watchdog divider left its clear
         self.status_ps = None
 
         # pins of pll_ctrl
@@ -290,7 +296,10 @@ class Plant:
 
         state = self._trajectory()
         horizon_s = (nearest - now) * 1e-12
-        gains = [WD_HALF_CYCLES * (math.floor(self.phase / WD_HALF_CYCLES) + 1) - self.phase]
+        gains = [mark - self.phase for mark in self.count_marks[:1]]
+        if self.div_rst:
+            divided = self.phase - self.wd_origin
+            gains.append(WD_HALF_CYCLES * (math.floor(divided / WD_HALF_CYCLES) + 1) - divided)
         if self.fb_next is not None:
             gains.append(self.fb_next - self.phase)
         for gain in gains:
@@ -332,8 +341,14 @@ class Plant:
             self.pins["fb"] = 0
         if self.fb_next is not None and self.phase >= self.fb_next - 1e-6:
             self._feedback_edge()
-        if self.running:
-            self.pins["wd"] = math.floor(self.phase / WD_HALF_CYCLES + 1e-9) % 2
+        if not self.div_rst:
+            self.pins["wd"] = 0
+        elif self.running:
+            self.pins["wd"] = math.floor((self.phase - self.wd_origin) / WD_HALF_CYCLES + 1e-9) % 2
+        self.count = self._count_value()
+        while self.count_marks and self.phase >= self.count_marks[0] - 1e-6:
+            self.count_marks.pop(0)
+            self.pins["cnt"] = self.count % COUNT_MODULUS
         if self.status_ps is not None and time_ps >= self.status_ps:
             self.status_ps = None
             self._outputs()
@@ -400,9 +415,23 @@ class Plant:
             high ^= 1
         self.pins["vtune_low"], self.pins["vtune_high"] = low, high
         self.pins["late"] = int(self.late_left > 0)
-        if self.gate_origin is not None:
-            self.count = math.floor(self.phase / 2) - math.floor(self.gate_origin / 2)
         self.pins["cnt"] = self.count % COUNT_MODULUS
+
+    # CALIBRATION COUNT
+    # cal_gate passes three flops on ckw. The count is cleared while the first has taken a rising gate and the
+    # second has not, and it counts while the third is high, so both ends of a window come three ckw edges late
+    # and the count holds from the third flop's fall until the next window is taken.
+
+    def _ckw_edge(self):
+        return math.floor(self.phase / 2 + 1e-6)
+
+    def _count_value(self):
+        edge = self._ckw_edge()
+        if self.gate_seen is None or edge < self.gate_seen:
+            return self.count_before
+        start = self.gate_seen + SYNC_STAGES - 1
+        stop = edge if self.gate_dropped is None else min(edge, self.gate_dropped + SYNC_STAGES - 1)
+        return max(stop - start, 0)
 
     # CONTROLLER OUTPUTS
 
@@ -426,9 +455,22 @@ class Plant:
             self.up_since = None
         elif old["div_rst"]:
             self.fb_next = self.phase + self.modulus
+
+        # ckw stands high while the loop is closed, with the count and the watchdog divider cleared
+        if not self.div_rst:
+            if old["div_rst"]:
+                self.count = self.count_before = 0
+                self.gate_seen = self.gate_dropped = self.window_count = None
+                self.count_marks = [self.phase]
+            return
+        if not old["div_rst"]:
+            self.wd_origin = 2 * math.floor(self.phase / 2)
         if self.cal_gate and not old["cal_gate"]:
-            self.gate_origin = self.phase
-            self.count = 0
-        elif not self.cal_gate and old["cal_gate"] and self.gate_origin is not None:
-            self.count = math.floor(self.phase / 2) - math.floor(self.gate_origin / 2)
-            self.gate_origin = None
+            self.count_before = self.count
+            self.gate_seen = self._ckw_edge() + 1
+            self.gate_dropped = self.window_count = None
+            self.count_marks = [2 * self.gate_seen]
+        elif not self.cal_gate and old["cal_gate"] and self.gate_seen is not None:
+            self.gate_dropped = self._ckw_edge() + 1
+            self.window_count = max(self.gate_dropped - self.gate_seen, 0)
+            self.count_marks.append(2 * (self.gate_dropped + SYNC_STAGES - 1))

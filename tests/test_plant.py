@@ -1,9 +1,10 @@
 import json
+import math
 from dataclasses import fields, replace
 
 import pytest
 
-from dayguard.plant import (RELEASE_LEAD_PS, RESET_DELAY_PS, RESET_WIDTH_PS, Plant, PlantError,
+from dayguard.plant import (RELEASE_LEAD_PS, RESET_DELAY_PS, RESET_WIDTH_PS, SYNC_STAGES, Plant, PlantError,
                             PlantParameters)
 
 US = 1_000_000
@@ -33,7 +34,7 @@ def gate_count(plant, cycles=64):
     plant.set_controls(cal_gate=1)
     run(plant, plant.time_ps + cycles * plant.period_ps)
     plant.set_controls(cal_gate=0)
-    run(plant, plant.time_ps + 200)
+    run(plant, plant.time_ps + 2000)
     return plant.count, plant.pins["cnt"]
 
 
@@ -54,6 +55,64 @@ def test_count_over_64_reference_cycles(frequency, expected):
     count, pins = gate_count(started(flat(frequency)))
     assert count == expected
     assert pins == expected
+
+
+def ckw_edge_ps(plant, edges):
+    """Time of the ckw edge that lies edges after the present phase, at a steady frequency."""
+    target = 2 * (math.floor(plant.phase / 2 + 1e-6) + edges)
+    return plant.time_ps + math.ceil((target - plant.phase) / plant.frequency_hz() * 1e12)
+
+
+def test_count_clears_on_the_first_ckw_edge_after_the_gate():
+    plant = started(flat(6.4e9))
+    gate_count(plant)
+    run(plant, plant.ref_rise_ps)
+    plant.set_controls(cal_gate=1)
+    seen = ckw_edge_ps(plant, 1)
+    run(plant, seen - 2)
+    assert plant.pins["cnt"] == 1024
+    run(plant, seen + 2)
+    assert plant.count == 0 and plant.pins["cnt"] == 0
+
+
+def test_count_starts_and_ends_three_ckw_edges_late():
+    plant = started(flat(6.4e9))
+    run(plant, plant.ref_rise_ps)
+    plant.set_controls(cal_gate=1)
+    run(plant, ckw_edge_ps(plant, 2) + 2)
+    assert plant.count == 0
+    run(plant, ckw_edge_ps(plant, 2) + 2)
+    assert plant.count == 1
+    run(plant, plant.ref_rise_ps + 63 * plant.period_ps)
+    plant.set_controls(cal_gate=0)
+    assert plant.window_count == 1024
+    final = ckw_edge_ps(plant, SYNC_STAGES)
+    run(plant, final - 2)
+    assert plant.count == 1023 and plant.pins["cnt"] != 1024
+    run(plant, final + 2)
+    assert plant.count == 1024 and plant.pins["cnt"] == 1024
+    run(plant, plant.time_ps + 100_000)
+    assert plant.pins["cnt"] == 1024
+
+
+def test_count_cleared_while_the_loop_is_closed():
+    plant = started(flat(6.4e9))
+    gate_count(plant)
+    close_loop(plant)
+    run(plant, plant.time_ps + 1000)
+    assert plant.count == 0 and plant.pins["cnt"] == 0 and plant.window_count is None
+
+
+def test_watchdog_bit_stops_in_the_closed_loop_and_restarts_from_its_clear():
+    plant = started(flat(6.4e9))
+    close_loop(plant)
+    changes = pin_changes(plant, plant.time_ps + 200_000, "wd")
+    assert all(level == 0 for _, level in changes) and plant.pins["wd"] == 0
+    plant.set_controls(div_rst=1, cp_en=0, preset=1)
+    released = plant.time_ps
+    rises = [time for time, level in pin_changes(plant, released + 50_000, "wd") if level]
+    assert 9_600 < rises[0] - released <= 10_002
+    assert all(abs(later - earlier - 20_000) <= 2 for earlier, later in zip(rises, rises[1:]))
 
 
 def test_count_is_eleven_bits():

@@ -57,7 +57,9 @@ class Bench:
 
     # RUN
 
-    async def reset(self, params=None):
+    async def reset(self, params=None, held_ps=0):
+        """Reset the controller and a fresh plant. With held_ps the plant runs that long with rst_n low, and its
+        clock keeps counting from there."""
         if params is not None:
             self.params = params
         await Timer(1, unit="ps")
@@ -85,9 +87,13 @@ class Bench:
         await Timer(20 * NS, unit="ps")
         await ReadOnly()
         self._sample()
+        if held_ps:
+            await Timer(1, unit="ps")
+            await self.run(held_ps)
         await Timer(1, unit="ps")
         dut.rst_n.value = 1
-        self.plant.time_ps = 0
+        if not held_ps:
+            self.plant.time_ps = 0
         await ReadOnly()
 
     @property
@@ -153,7 +159,7 @@ class Bench:
         if controls:
             self.plant.set_controls(**controls)
         if gate == 1 and values["cal_gate"] == 0:
-            self.window_counts.append((values["band"], self.plant.count))
+            self.window_counts.append((values["band"], self.plant.window_count))
 
     async def wait_for(self, name, value, timeout_ps):
         return await self.run(timeout_ps, until=lambda: self.outputs[name] == value)

@@ -141,8 +141,8 @@ Note that `cp_en` is combinational from two clock domains. A glitch on it can on
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 946 cells, 146 of them flip-flops, with no
-latch, no warning and no error.
+`yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 1051 cells, 161 of them flip-flops, with no
+latch and no error. The only warning is ABC's note that a network is combinational.
 
 ## Plant
 
@@ -168,8 +168,14 @@ The plant makes these simplifications:
   (75 ps) before `pfd_reset_b` rises, and ignore both inputs until then. An edge in that last 75 ps is seen by the
   PFD but not counted by the watchdog, which can only delay a gate or a trip by one edge.
 - A reference edge can be left out on its own (`drop_reference_edge`), and the later edges keep their grid.
-- `late`, `cnt` and the comparators change 100 ps after a reference edge.
-- `wd` is bit 5 of a count of half the oscillator cycles (20 ns at 6.4 GHz), also when the divider runs.
+- `late` and the comparators change 100 ps after a reference edge.
+- `cal_count` is modelled on `ckw` edges, one every second oscillator cycle. `cal_gate` is taken on the first edge
+  after it changes and reaches the count two edges later. The count is cleared on the first edge after the gate
+  rises, is whole three edges after the gate falls, and holds until the next rise is taken. `cnt` changes at those
+  edges and, while the count runs, 100 ps after each reference edge. Delays through the flops and the ripple are
+  left out.
+- `wd` is bit 5 of a count of half the oscillator cycles (20 ns at 6.4 GHz). While `div_rst` is low the count and
+  `wd` are held clear, because `ckw` stands high, and the divider starts from zero when `div_rst` rises.
 - The vtune node stops at the supply rails, and the oscillator follows it only within the tuning range.
 
 ## Bench
