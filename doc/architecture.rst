@@ -168,14 +168,26 @@ and swallow counters in reset, which keeps ``mc`` low and the prescaler at /2. F
 A missing reference edge stretches a window by one period and adds 14 to 17 counts, which one window can't tell from
 a frequency step. Each decision therefore measures its code in windows back to back until two in a row agree within
 one count, and the later of the two decides. One count is the quantisation of a steady oscillator at any phase of the
-gate. Between windows on one code the gate stays low for three controller cycles, two to read the ripple count and one
-to clear it. A decision takes at most four windows, and a search adds at most four windows beyond two a decision. A
-decision that runs out of windows looks at its last disagreement. A disagreement of 12 to 19 counts, or of 25 or more,
-is taken as missing reference edges, so the controller sets ``lost`` and starts the search again. A smaller one means
-that the oscillator drifts under a held code, and the search ends in ``cal_fail`` with the pump off. Two windows
-stretched alike still agree, so a reference that drops one edge in every 16 cycles is not seen. After the last
-decision the band is held with the loop open for 160 ns, because a gap in the last window can trip the search watchdog
-after that window has closed.
+gate.
+
+``cal_count`` takes ``cal_gate`` through three ``ckw`` flops. The count is cleared on the first ``ckw`` edge after the
+gate rises and counts while the third flop is high, so both ends of a window come three ``ckw`` cycles late (about 1 ns)
+and the count holds until the next window's gate is taken. The controller's bench models the count so in its plant.
+Between windows on one code the gate stays low for three controller cycles. The count is whole long before the read at
+the end of the second cycle, and the gate rises one cycle after the read. That cycle is kept, because without it the
+edge that samples ``cnt`` would also raise the gate, and the count's clear would follow that edge by one ``ckw`` flop
+and a few gates (as little as 23 ps in the plant, which has no gate delays). That hold path runs through the ``ckw``
+domain, where no timing constraint covers it. The cycle costs 10 ns a window.
+
+A decision takes at most four windows, and a search adds at most four windows beyond two a decision. A decision
+stops without agreement after its fourth window, and also at its next disagreement once the search has used its four
+repeats, even with windows of its own left. It then looks at its last disagreement. A disagreement of 12 to 19
+counts, or of 25 or more, is taken as missing reference edges, so the controller sets ``ref_lost`` and starts the
+search again. A smaller one means that the oscillator drifts under a held code, and the search ends in ``cal_fail``
+with the pump off. The missing-edge restart is reported in ``ref_lost`` and not in ``lost``, because the fault lies in
+the reference, while ``lost`` means that a locked loop has lost its lock. Two windows stretched alike still agree, so a
+reference that drops one edge in every 16 cycles is not seen. After the last decision the band is held with the loop
+open for 160 ns, because a gap in the last window can trip the search watchdog after that window has closed.
 
 In hardened mode ``filt`` rises at the end of the bias time, so the search runs with the bias filter and the well
 network in circuit. The first window opens one settling time (64 ns) after both the bias time and the preset have
@@ -238,8 +250,9 @@ returns. Gaps of 60 ns or more then always trip, often after the reference is ba
 trip in the cases. That divider is not gated by ``cal_gate``, so an outage in the settle gap between windows is seen
 too.
 
-The search watchdog is held in reset while ``rst_n`` is low, while ``vco_en`` is low, while the loop is closed, after ``cal_fail`` and while
-the controller clears a trip. The reset is asserted at once and released through two ``wd`` flops, and after the
+The search watchdog is held in reset while ``rst_n`` is low, while ``vco_en`` is low, while the loop is closed and while
+the controller clears a trip. A long reset with a healthy reference therefore never trips it, although the oscillator
+runs. The reset is asserted at once and released through two ``wd`` flops, and after the
 release the first trip needs eight edges, because the synchroniser fills first. ``vco_en`` is high from reset, so with
 no reference at reset the oscillator still starts, the watchdog trips about ten ``wd`` edges later, and the
 ``ref_lost`` pin rises although the controller's clock has not run.
@@ -251,9 +264,14 @@ and holds the clear until the synchronised trip has fallen, so no ``wd`` or ``fb
 without a lock are allowed, counting trips and searches restarted for missing edges. The fourth ends acquisition in
 ``cal_fail`` with the pump off and vtune preset.
 
+``cal_fail`` holds until ``recal``, a change of ``n32`` or of ``enable``, and the controller never leaves it by itself.
+Both watchdogs stay armed after it, the search watchdog while ``div_rst`` is high and the feedback watchdog while the
+loop is closed. A later reference loss therefore raises the ``ref_lost`` pin at once and sets the register bit when
+the clock returns, and ``cal_fail`` is kept.
+
 ``locked`` and ``ref_lost`` are pins of ``pll_ctrl`` as well as register bits, because the register bus is clocked
 from the lost reference. When reference edges return, the controller restarts acquisition by itself (bias kept, band
-search and lock again), and ``ref_lost`` stays set until it is written with 1.
+search and lock again) within the restart bound above, and ``ref_lost`` stays set until it is written with 1.
 
 A search whose closed loop does not lock within 2 us sets ``cal_fail`` and stops with the pump off.
 
@@ -280,7 +298,7 @@ The register bus is synchronous to the controller's 100 MHz clock. A master in t
      - Budget
    * - Bias and oscillator start, filter bypassed, vtune preset (0.59 us bias measured at ss in the last whole run)
      - 0.6 us
-   * - Band search, 5 x (64 ns settle + 2 x (0.32 us window + 20 ns read) + 10 ns clear)
+   * - Band search, 5 x (64 ns settle + 2 x (0.32 us window + 20 ns read) + 10 ns after the read)
      - 3.8 us
    * - Up to four repeated windows a search, 0.35 us each
      - 1.4 us

@@ -509,8 +509,8 @@ range and read timing, and the new gate's effect on the divider's clock sound. I
    * - J1
      - With ``vco_en`` high from reset nothing is said to reset the search watchdog while ``rst_n`` is low, so a long reset with a healthy reference would trip it and leave ``ref_lost`` set at boot.
      - serious
-     - none needed in the RTL: the watchdog's reset input is ``rst_n`` and the arming flop, so it is held in reset throughout ``rst_n``; the plan now says so
-     - Icarus reset test (0 unknown outputs) and controller case ``ref_absent_at_reset``; a case with a long reset and a healthy reference is pending ``review_J1``
+     - none needed in the RTL: the watchdog's reset input is ``rst_n`` and the arming flop, so it is held in reset throughout ``rst_n``; the plan now says so. A case holds ``rst_n`` low for 3 us with the reference and the oscillator running (599 reference and 109 ``wd`` edges): no trip and no ``ref_lost`` during or after it, and lock 5.625 us after the release on the nearest band
+     - Icarus reset test (0 unknown outputs) and controller cases ``ref_absent_at_reset`` and ``long_reset_healthy_reference``
    * - J2
      - At ss ``cal_count``'s first stages miss one toggle in three, so every decision reads slow, the search ends in the fastest band and the loop can't lock; the bench drives the block from a buffer, not from the counter's ``ckw``, and stops at 7.0 GHz.
      - serious
@@ -529,8 +529,8 @@ range and read timing, and the new gate's effect on the divider's clock sound. I
    * - J5
      - The plan does not say what happens when the search-wide repeat limit runs out while a decision still has windows left; a restart for missing edges sets ``lost`` rather than ``ref_lost``; the restart bound contradicts "restarts acquisition by itself", and after ``cal_fail`` a later loss goes unreported until ``recal``.
      - minor
-     - not changed yet
-     - pending ``review_J5``
+     - once the search has used its four repeats, a decision stops at its next disagreement even with windows left, and that disagreement is judged as after a fourth window; a restart for missing edges sets ``ref_lost`` (pin and bit), not ``lost``, because the fault lies in the reference; ``cal_fail`` holds until ``recal``, a change of ``n32`` or ``enable``, with both watchdogs armed, so a later loss raises the ``ref_lost`` pin at once and sets the bit when the clock returns; the controller restarts by itself only within the restart bound, as the plan now says
+     - controller cases ``search_repeats_out_inside_decision`` (two windows on the fifth code, 1025 and 1029, then ``cal_fail``), ``search_retry_reports_ref_lost``, ``ref_lost_after_cal_fail`` (pin 19.0 ns after the last edge with the loop closed, 82.7 ns after a search's ``cal_fail``), with ``search_repeats_over_cap`` and ``search_gap_alternate_windows``
    * - J6
      - The bias and preset times against the 0.6 us step were measured before the new preset generator.
      - minor
@@ -539,5 +539,5 @@ range and read timing, and the new gate's effect on the divider's clock sound. I
    * - J7
      - The plan's diagram drew ``cnt[10:0]`` from the counter, the controller's clear cycle acts on nothing in ``cal_count``, and the plant's modelling of the gate's three-cycle delay and clear is not stated.
      - minor
-     - the diagram shows ``cal_count``
-     - the controller's clear cycle and the plant's model of ``cal_count`` are pending ``review_J7``
+     - the diagram shows ``cal_count``. The plant takes ``cal_gate`` through three ``ckw`` edges, clears the count on the first edge after the rise, and holds the count and ``wd`` clear while ``div_rst`` is low. The controller's cycle between the read and the next gate stays, because it keeps the count's clear, which follows the gate by one ``ckw`` flop, off the edge that samples ``cnt``
+     - controller case ``search_count_read_whole`` (every window read whole, the count whole 0.67 to 0.90 ns after the gate's fall, cleared 23 to 271 ps after the next rise) and the plant's unit tests; the count itself on transistors is pending ``counter_calibration``

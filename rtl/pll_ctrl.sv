@@ -232,10 +232,12 @@ module pll_ctrl #(
     // counts, or of 25 or more, is taken as a reference event and smaller ones as a drifting oscillator.
     wire [10:0]            difference = distance(cnt, count_last);
     wire                   edge_like = difference >= 11'd12 && difference <= 11'd19 || difference >= 11'd25;
+    // Once the search has used its repeats, a disagreement ends the decision as its fourth window would.
     wire                   out_of_windows = windows_done == 2'(WINDOWS_MAX - 1) || repeats == 3'(REPEATS_MAX);
 
+    // cal_fail holds until recal, so a trip after it is only reported.
     wire restart = recal || n32_q != n32_seen;
-    wire fault_restart = trip_seen || retry;
+    wire fault_restart = (trip_seen || retry) && state != FAIL;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -269,7 +271,7 @@ module pll_ctrl #(
             n32_seen <= 1'b1;
         end else begin
             trip_ack <= trip_s[1];
-            wd_armed <= vco_en_q && div_rst_q && state != FAIL && !trip_s[1];
+            wd_armed <= vco_en_q && div_rst_q && !trip_s[1];
             retry <= 1'b0;
             hard_seen <= hard_q;
             n32_seen <= n32_q;
@@ -279,6 +281,7 @@ module pll_ctrl #(
             // write 1 to clear, a new event wins
             if (write_status && reg_wdata[1]) lost_q <= 1'b0;
             if (write_status && reg_wdata[4]) ref_lost_q <= 1'b0;
+            if (trip_seen) ref_lost_q <= 1'b1;
 
             if (!enable_q) begin
                 state <= OFF;
@@ -304,7 +307,6 @@ module pll_ctrl #(
                 cal_done_q <= 1'b0;
                 cal_fail_q <= 1'b0;
                 restarts <= fault_restart ? restarts + 2'd1 : 2'd0;
-                if (trip_seen) ref_lost_q <= 1'b1;
 
                 // a reference that keeps failing ends in cal_fail, with the pump off and vtune preset
                 if (fault_restart && restarts == 2'(RESTARTS_MAX)) begin
@@ -373,15 +375,18 @@ module pll_ctrl #(
                                 // A decision is taken only from two windows in a row that agree, because a
                                 // missing reference edge stretches a window and reads as 100 MHz fast.
                                 if (windows_done != 2'd0 && out_of_windows) begin
+                                    // missing reference edges are a reference fault, not a loss of lock
                                     if (edge_like) begin
                                         retry <= 1'b1;
-                                        lost_q <= 1'b1;
+                                        ref_lost_q <= 1'b1;
                                     end else begin
                                         state <= FAIL;
                                         cal_fail_q <= 1'b1;
                                     end
                                 end else begin
-                                    // no settling on the same code, and cnt is read a cycle before it clears
+                                    // No settling on the same code. The gate rises a cycle after the read, so
+                                    // the count's own clear, which follows the gate through the first ckw flop,
+                                    // never meets the edge that samples cnt.
                                     if (windows_done != 2'd0) repeats <= repeats + 3'd1;
                                     timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
                                     state <= SETTLE;

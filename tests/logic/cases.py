@@ -13,6 +13,7 @@ PLACEMENT_MARGIN_HZ = 8e6       # beyond one count of the prescaler over 64 refe
 SEARCH_WINDOWS = 10             # five decisions, two agreeing windows each
 TOGGLE_EDGES = 8                # reference edges between changes of the search watchdog's toggle
 ALIGNED_CODE = 6                # the code nearest 6.4 GHz, first measured in the third decision
+LONG_RESET_PS = 3 * US          # about twenty times what the search watchdog needs to trip
 
 
 def shifted_reach(params, mode, target, short_hz):
@@ -353,6 +354,58 @@ async def ref_lost_pins_restart(dut):
     bench.finish()
 
 
+async def drift_to_cal_fail(bench):
+    """The oscillator drifts 3 counts a window from the first decision, so the search ends in cal_fail."""
+    base = bench.params
+    await next_window(bench)
+    opened = bench.now
+    rate = 3 * 6.25e6 / (35 * 10 * NS)
+    while bench.outputs["cal_gate"] == 1 or len(bench.window_counts) < 4:
+        bench.plant.params = base.shifted(offset_hz=rate * (bench.now - opened))
+        await bench.run(10 * NS)
+        if bench.now - opened > 3 * US:
+            break
+    await bench.run(1 * US)
+
+
+@cocotb.test()
+async def ref_lost_after_cal_fail(dut):
+    """The reference stops for 400 ns after cal_fail, once with the loop closed on a band that can't reach the
+    target (the feedback watchdog) and once after a search that ended in cal_fail on drift (the search watchdog).
+    Each loss must raise the ref_lost pin at once and set the register bit when the clock returns, and cal_fail
+    holds until recal."""
+    bench = Bench(dut, "ref_lost_after_cal_fail")
+    base = bench.params
+    for name in ("closed loop", "search"):
+        if name == "closed loop":
+            await start(bench, params=base.shifted(offset_hz=-1e9))
+            await bench.run(9 * US)
+        else:
+            await start(bench, params=base)
+            await drift_to_cal_fail(bench)
+        before = await status(bench)
+        bench.check(f"{name}: cal_fail and no ref_lost before the outage", before & CAL_FAIL
+                    and not before & REF_LOST, f"STATUS {before:05b}")
+        since = bench.now
+        last = await outage(bench, 400 * NS)
+        back = bench.now
+        flag = bench.first("ref_lost", 1, since)
+        bench.check(f"{name}: ref_lost pin set while the reference is away", flag is not None and flag < back,
+                    f"{(flag - last) / NS:.1f} ns after the last reference edge" if flag else "never")
+        await bench.run(2 * US)
+        word = await status(bench)
+        bench.check(f"{name}: status cal_fail and ref_lost after the return", word == 0b11000,
+                    f"STATUS {word:05b}")
+        bench.check(f"{name}: trip cleared, no new search, pump off, never locked",
+                    bench.internal["trip"] == 0 and not bench.changes("cal_gate", 1, since)
+                    and bench.outputs["cp_en"] == 0 and not bench.changes("locked", 1))
+    bench.plant.params = base
+    await bench.write(CTRL, ctrl(recal=1))
+    relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+    bench.check("search: recal starts acquisition again and locks", relocked)
+    bench.finish()
+
+
 async def search_outage_case(dut, name, when):
     bench = Bench(dut, name)
     await start(bench)
@@ -547,7 +600,7 @@ async def search_gap_case(dut, name, decision, edges, windows, taken):
     """Reference edges left out 100 ns into some windows of one decision of the search.
 
     taken is the number of windows that the decision should take on its code, or "retry" where the fourth window
-    still disagrees and the search should set lost and start again.
+    still disagrees and the search should set ref_lost and start again.
     """
     bench = Bench(dut, name)
     await start(bench)
@@ -577,8 +630,9 @@ async def search_gap_case(dut, name, decision, edges, windows, taken):
     bench.check("no trip", not bench.changes("trip", 1))
     if taken == "retry":
         restart = bench.window_counts[first - 1 + on_code:][:1]
-        bench.check("four windows that never agree, then lost and a search from the top", on_code == 4
-                    and word & LOST and not word & CAL_FAIL and restart and restart[0][0] == 8,
+        bench.check("four windows that never agree, then ref_lost and a search from the top", on_code == 4
+                    and word & REF_LOST and not word & LOST and not word & CAL_FAIL and restart
+                    and restart[0][0] == 8,
                     f"{on_code} windows on code {code}, STATUS {word:05b}; windows {counts}")
         bench.check("locked after the second search", time is not None and word & CAL_DONE,
                     f"{time / US:.3f} us from reset" if time else "never")
@@ -918,7 +972,7 @@ async def search_repeats_at_cap(dut):
 @cocotb.test()
 async def search_repeats_over_cap(dut):
     """A fifth stretched first window finds the repeats used up. Its disagreement is one edge's worth of counts,
-    so the search sets lost and starts again."""
+    so the search sets ref_lost and starts again."""
     bench = Bench(dut, "search_repeats_over_cap")
     await start(bench)
     stretched = await stretch_first_windows(bench, (1, 2, 3, 4, 5))
@@ -928,10 +982,72 @@ async def search_repeats_over_cap(dut):
     bench.check("edges left out in five decisions", stretched)
     bench.check("search from the top after the fifth decision's second window",
                 len(codes) > 14 and codes[12:15] == [codes[12], codes[12], 8], f"windows {search_windows(bench)}")
-    bench.check("lost set, no cal_fail", word & LOST and not word & CAL_FAIL, f"STATUS {word:05b}")
+    bench.check("ref_lost set, no lost and no cal_fail", word & REF_LOST and not word & LOST
+                and not word & CAL_FAIL, f"STATUS {word:05b}")
     bench.check("locked after the second search", time is not None, f"{time / US:.3f} us" if time else "never")
     bench.check("band nearest the target", bench.outputs["band"] in bench.expected_code("hardened",
                 target_hz(bench, 1)), f"code {bench.outputs['band']}")
+    bench.finish()
+
+
+@cocotb.test()
+async def search_repeats_out_inside_decision(dut):
+    """One edge is left out of the first window of decisions 1 to 4, which spends the search's four repeats. The
+    oscillator then steps up 25 MHz (4 counts) between the fifth decision's first and second windows. That
+    decision still has two windows of its own, but the search has none left, so the disagreement is judged at
+    once. Four counts is drift, not a missing edge, so the search ends in cal_fail."""
+    bench = Bench(dut, "search_repeats_out_inside_decision")
+    base = bench.params
+    await start(bench)
+    stretched = await stretch_first_windows(bench, (1, 2, 3, 4))
+    first = False
+    while first is False:
+        first = await next_window(bench)
+    code = bench.outputs["band"]
+    await bench.run(1 * US, until=lambda: bench.outputs["cal_gate"] == 0)
+    bench.plant.params = base.shifted(offset_hz=25e6)
+    await bench.run(3 * US)
+    word = await status(bench)
+    counts = [count for band, count in bench.window_counts[12:]]
+    bench.check("edges left out in four decisions, then the fifth decision opened", stretched and first)
+    bench.check("fourteen windows, two on the fifth decision's code", len(bench.window_counts) == 14
+                and [band for band, _ in bench.window_counts[12:]] == [code, code],
+                f"windows {search_windows(bench)}")
+    bench.check("the two differ by 3 to 5 counts", len(counts) == 2 and 3 <= counts[1] - counts[0] <= 5,
+                f"{counts}")
+    bench.check("cal_fail, no lost and no ref_lost, pump off, never locked", word & CAL_FAIL
+                and not word & (LOST | REF_LOST) and bench.outputs["cp_en"] == 0
+                and not bench.changes("locked", 1) and not bench.changes("trip", 1), f"STATUS {word:05b}")
+    bench.finish()
+
+
+@cocotb.test()
+async def search_retry_reports_ref_lost(dut):
+    """One edge is left out of the first and third windows of decision 3, so its four windows never agree, each
+    by one edge's worth of counts. The restart is reported in ref_lost, at the pin as well, and never in lost."""
+    bench = Bench(dut, "search_retry_reports_ref_lost")
+    await start(bench)
+    for window in (5, 7):
+        await bench.run(8 * US, until=lambda: len(bench.changes("cal_gate", 1)) >= window)
+        await bench.run(100 * NS)
+        bench.plant.drop_reference_edge()
+    relocked = await bench.wait_for("locked", 1, 3 * LOCK_LIMIT)
+    opens = bench.changes("cal_gate", 1)
+    closes = bench.changes("cal_gate", 0)
+    flag = bench.first("ref_lost", 1)
+    bench.check("ref_lost pin rises between decision 3's fourth window and the search from the top",
+                flag is not None and len(opens) > 8 and closes[7] < flag < opens[8]
+                and bench.window_counts[8][0] == 8,
+                f"{(flag - closes[7]) / NS:.0f} ns after the fourth window; windows {search_windows(bench)}"
+                if flag and len(closes) > 7 else "never")
+    word = await status(bench)
+    bench.check("no trip", not bench.changes("trip", 1))
+    bench.check("locked again, status locked, cal_done and ref_lost, never lost", relocked
+                and word == 0b10101, f"STATUS {word:05b}")
+    await bench.write(STATUS, REF_LOST)
+    word = await status(bench)
+    bench.check("ref_lost clears on a write of 1", not word & REF_LOST and bench.outputs["ref_lost"] == 0,
+                f"STATUS {word:05b}")
     bench.finish()
 
 
@@ -987,6 +1103,62 @@ async def search_quantisation(dut):
     bench.check("back-to-back windows within one count", max(pairs, default=9) <= 1,
                 f"largest difference {max(pairs, default=None)}")
     bench.figure("largest_window_difference", max(pairs, default=-1))
+    bench.finish()
+
+
+@cocotb.test()
+async def search_count_read_whole(dut):
+    """A search from reset with one edge left out of decision 2's first window, so that it takes a repeated
+    window. Every window after the first of its decision opens one cycle after the read. The count ends three ckw
+    edges after the gate falls and clears on the first ckw edge after the next rise, and the controller must read
+    every window whole."""
+    bench = Bench(dut, "search_count_read_whole")
+    controller = dut.dut
+    pins = []
+    reads = []
+
+    def gate_falls():
+        opens = bench.changes("cal_gate", 1)
+        return bench.changes("cal_gate", 0, opens[0]) if opens else []
+
+    def watch():
+        value = bench.plant.pins["cnt"]
+        if not pins or pins[-1][1] != value:
+            pins.append((bench.now, value))
+        falls = gate_falls()
+        if falls and len(reads) < len(falls) and bench.now >= falls[len(reads)] + 20 * NS:
+            reads.append((bench.now, int(controller.count_last.value)))
+        return False
+
+    await start(bench)
+    await bench.run(8 * US, until=lambda: watch() or len(bench.changes("cal_gate", 1)) >= 3)
+    await bench.run(100 * NS, until=watch)
+    bench.plant.drop_reference_edge()
+    await bench.run(8 * US, until=lambda: watch() or bench.outputs["div_rst"] == 0)
+    opens = bench.changes("cal_gate", 1)
+    falls = gate_falls()
+    counts = [count for _, count in bench.window_counts]
+    taken = [value for _, value in reads]
+    bench.check("eleven windows, each read once", len(counts) == 11 and len(reads) == 11,
+                f"windows {search_windows(bench)}")
+    bench.check("the controller read every window whole", taken == counts, f"read {taken}")
+    whole = []
+    for fall, count in zip(falls, counts):
+        after = [time for time, value in pins if time > fall and value == count % 2048]
+        whole.append((after[0] - fall) / NS if after else None)
+    bench.check("every count whole within 1.5 ns of the gate's fall", all(delay is not None and delay <= 1.5
+                for delay in whole), f"{whole} ns")
+    gaps = [(rise - read) / NS for rise, (read, _) in zip(opens[1:], reads)]
+    bench.check("the next gate rises a cycle or more after the read", all(gap >= 10 for gap in gaps)
+                and min(gaps, default=0) == 10, f"{gaps} ns")
+    clears = []
+    for rise in opens[1:]:
+        after = [time for time, value in pins if time > rise]
+        clears.append((after[0] - rise) / NS if after else None)
+    bench.check("cnt holds until the next gate has risen", all(clear is not None and clear > 0
+                for clear in clears), f"cleared {clears} ns after the rise")
+    if whole and all(delay is not None for delay in whole):
+        bench.figure("latest_whole_count_ns", max(whole))
     bench.finish()
 
 
@@ -1068,6 +1240,36 @@ async def ref_absent_at_reset(dut):
     bench.check("ref_lost pin held", bench.outputs["ref_lost"] == 1)
     if trip is not None:
         bench.figure("trip_us", trip / US)
+    bench.finish()
+
+
+@cocotb.test()
+async def long_reset_healthy_reference(dut):
+    """rst_n is held low for 3 us with the reference running. The oscillator starts from reset, so the search
+    watchdog sees about a hundred wd edges and no toggle while rst_n holds it, which it must not take as a lost
+    reference. After the release the loop must lock as from a short reset."""
+    bench = Bench(dut, "long_reset_healthy_reference")
+    await bench.reset(held_ps=LONG_RESET_PS)
+    released = bench.now
+    references = [edge for edge in bench.ref_edges if edge < released]
+    dividers = [edge for edge in bench.wd_edges if edge < released]
+    bench.check("reference and wd running through the reset", len(references) >= 590 and len(dividers) >= 90,
+                f"{len(references)} reference edges and {len(dividers)} wd edges before the release")
+    bench.check("no trip and ref_lost pin low through the reset", not bench.changes("trip", 1)
+                and not bench.changes("ref_lost", 1) and bench.outputs["ref_lost"] == 0)
+    relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+    time = bench.now - released
+    bench.check("locked within 8 us of the release", relocked and time <= LOCK_LIMIT,
+                f"{time / US:.3f} us" if relocked else "never")
+    windows = len(bench.changes("cal_gate", 1))
+    bench.check("five decisions in ten windows", windows == SEARCH_WINDOWS, f"{windows}")
+    bench.check("band nearest the target", bench.outputs["band"] in bench.expected_code("hardened",
+                target_hz(bench, 1)), f"code {bench.outputs['band']}")
+    word = await status(bench)
+    bench.check("never a trip or ref_lost, status locked and cal_done only", not bench.changes("trip", 1)
+                and not bench.changes("ref_lost", 1) and word == 0b00101, f"STATUS {word:05b}")
+    if relocked:
+        bench.figure("lock_after_release_us", time / US)
     bench.finish()
 
 
