@@ -252,10 +252,10 @@ too.
 
 The search watchdog is held in reset while ``rst_n`` is low, while ``vco_en`` is low, while the loop is closed and while
 the controller clears a trip. A long reset with a healthy reference therefore never trips it, although the oscillator
-runs. The reset is asserted at once and released through two ``wd`` flops, and after the
-release the first trip needs eight edges, because the synchroniser fills first. ``vco_en`` is high from reset, so with
-no reference at reset the oscillator still starts, the watchdog trips about ten ``wd`` edges later, and the
-``ref_lost`` pin rises although the controller's clock has not run.
+runs. The reset is asserted at once and released through two ``wd`` flops, and after the release the first trip needs
+eight edges, because the synchroniser fills first. ``vco_en`` is high from reset, so with no reference at reset the
+oscillator still starts, the watchdog trips about ten ``wd`` edges later, and the ``ref_lost`` pin rises although the
+controller's clock has not run.
 
 Either watchdog's trip sets the ``ref_lost`` pin at once, clears ``locked`` and turns the pump off. The controller
 synchronises the trip into its own clock with two flops, sets the ``ref_lost`` register bit and starts acquisition
