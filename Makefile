@@ -34,10 +34,11 @@ check: netlist test
 loop:
 	signoff sim signoff/pll.toml loop --corner tt
 
-# The development deck at one corner: make dev-loop CORNER=ss KVCO=-480.6e6 VCENTRE=0.545
+# The development deck at one corner: make dev-loop CORNER=ss KVCO=-480.6e6 VCENTRE=0.545 BAND=6
 CORNER ?= tt
 KVCO ?= -300e6
 VCENTRE ?= 0.6
+BAND ?= 6
 DEV_MOS_tt := mos_tt
 DEV_RES_tt := res_typ
 DEV_CAP_tt := cap_typ
@@ -54,13 +55,13 @@ DEV_CAP_ff := cap_bcs
 DEV_TEMP_ff := -40
 DEV_VDD_ff := 1.26
 
-dev-loop: blocks/pfd.sp blocks/cp.sp blocks/loop_filter.sp
+dev-loop: blocks/pfd.sp blocks/cp.sp blocks/loop_filter.sp blocks/vco_tune.sp blocks/vtune_window.sp
 	mkdir -p build/dev/$(CORNER)
 	cat $^ > build/dev/$(CORNER)/leaves.spice
 	printf '* $(CORNER)\n.lib $(MODELS)/cornerMOSlv.lib $(DEV_MOS_$(CORNER))\n.lib $(MODELS)/cornerRES.lib $(DEV_RES_$(CORNER))\n.lib $(MODELS)/cornerCAP.lib $(DEV_CAP_$(CORNER))\n.option seed=1 method=trap\n.temp $(DEV_TEMP_$(CORNER))\n.param vdd=$(DEV_VDD_$(CORNER))\n' > build/dev/$(CORNER)/header.spice
 	SIGNOFF_HEADER=$(CURDIR)/build/dev/$(CORNER)/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/dev/$(CORNER)/leaves.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/dev/$(CORNER) SIGNOFF_VDD=$(DEV_VDD_$(CORNER)) SIGNOFF_CORNER=$(CORNER) \
-	$(PYTHON) benches/loop.py --behavioural --kvco $(KVCO) --vcentre $(VCENTRE)
+	$(PYTHON) benches/loop.py --behavioural --kvco=$(KVCO) --vcentre=$(VCENTRE) --band=$(BAND)
 
 clean:
 	rm -rf build

@@ -19,16 +19,25 @@ from dayguard.corner import Corner  # noqa: E402
 REFERENCE = 200e6
 PERIOD = 1 / REFERENCE
 STEP = 250e-12
-BEFORE_STEP = 8             # reference cycles from pump enable to the step
-AFTER = 40
 LAST = 8                    # cycles of the twin that give the static error and its drift
 MAX_DRIFT = 0.2e-12         # ps a cycle; a twin that still moves more has not settled
-FALLBACK_CYCLES = 10
-FALLBACK_CORNERS = ("tt",)  # the fallback run serves the power row, stated at tt, and CI's time holds it there
-SETTLING_CORNERS = ("tt",)  # settling belongs to the model at every corner, and CI's time holds this run at tt
 MAX_STEP = 3e-12            # about 50 steps a cycle at 6.4 GHz, in the search and the closed loop alike
-BEHAVIOURAL_STEP = 20e-12
+
+# Settling pair, PFD, pump and filter on transistors around the fitted oscillator and divider
+SETTLING_BEFORE = 8         # reference cycles from pump enable to the step
+AFTER = 40
 SETTLING_CYCLES = 160       # the 2% settling takes about 120 cycles at 300 MHz/V
+BEHAVIOURAL_STEP = 20e-12
+DIGITAL_GRID = 1.0          # ohm; at the 20 ps step trap stalled on an ideal digital supply at a PFD edge (ss)
+
+# Ten cycles on transistors alone, started in lock at the settling twin's static error. The first transistor lock,
+# at tt, covers forty cycles after the step, started at zero phase error. At ss the pump's enable kick (about 3 mV on
+# vtune) and its matching loop's ringing outlast ten cycles, so the forty cycles run there too.
+LOCKED_BEFORE = 2
+LOCKED_AFTER = 8
+FORTY_CYCLE_CORNERS = ("tt", "ss")
+SETTLING_CORNERS = ("tt", "ff")     # at tt for the settling time and the fallback's start, at ff for the ten cycles
+FALLBACK_CORNERS = ("tt",)          # the fallback run serves the power row, stated at tt
 WARM_STOP = 400e-9          # five time constants of the varactor gate-bias node
 WARM_STEP = 5e-12
 WARM_WINDOW = 20e-9
@@ -37,8 +46,8 @@ SEARCH_FROM = 6e-9          # oscillator amplitude and divider settled
 PRESET_STOP = 30e-9
 PRESET_FROM = 20e-9         # the start kick's dip on vtune relaxes through R into C2 in about 10 ns
 CLOSE_AFTER = 25e-9         # the pump is enabled at the first feedback edge after this
-PRESET_TOLERANCE = 1e6
-PRESET_RUNS = 3             # whole-loop open runs, the first and at most two corrections
+PRESET_TOLERANCE = 0.1e6    # 0.08 ps a cycle of phase drift at 6.4 GHz, so that ten cycles start in lock
+PRESET_RUNS = 4             # whole-loop open runs, the first and at most three corrections
 GAIN_GUESS = -350e6         # first secant step of the vtune search
 GAIN_PROBE = 0.03           # V, each side of the found vtune
 BAND_CODES = 16
@@ -55,20 +64,22 @@ SAVED = "v(ref) v(fb) v(outp) v(outn) v(vtune) v(clk_out) i(vsupa) i(vsupd)"
 
 @dataclass
 class Behaviour:
-    """Oscillator and divider as equations, for the development deck."""
+    """Oscillator and divider as equations, fitted to the gain and vtune of the open-loop runs."""
     kvco: float = -300e6
     vcentre: float = 0.6
-    varactor: float = 0.3e-12
+    band: int = 6
 
 
 # DECKS
 
 def behavioural_stage(modulus, behaviour):
-    # Phase of fb in cycles beyond a 200 MHz clock, integrated on a 1 F node.
+    # Phase of fb in cycles beyond a 200 MHz clock, integrated on a 1 F node. The tuning port is the oscillator's own
+    # vco_tune with the tank held at its mean voltage, as the model bench measures it, beside the comparators, and the
+    # frequency follows the varactors' node behind its feed resistor.
     frequency = modulus * REFERENCE
     return [
         "* BEHAVIOURAL OSCILLATOR AND DIVIDER",
-        f"bphase 0 excess i = ({frequency:.6e} + {behaviour.kvco:.6e}*(v(vtune)-{behaviour.vcentre}))/{modulus}"
+        f"bphase 0 excess i = ({frequency:.6e} + {behaviour.kvco:.6e}*(v(xtune.vvar)-{behaviour.vcentre}))/{modulus}"
         f" - {REFERENCE:.6e}",
         "cphase excess 0 1",
         "rphase excess 0 1e15",
@@ -76,10 +87,18 @@ def behavioural_stage(modulus, behaviour):
         f" + v(excess)))))",
         "rfb fb_ideal fb_in 50",
         "xfbbuf fb fb_in vbench 0 sg13g2_buf_2",
-        f"cvaractor vtune 0 {behaviour.varactor:.3e}",
         "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
         "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune cp",
         "xlf vtune 0 vdda preset loop_filter",
+        f"vtank tank 0 {model_bench.TANK_MEAN}",
+        "xtune vdda 0 tank tank vtune band0 band1 band2 band3 hard filt vco_tune",
+        "xwindow vdda vddd 0 vtune vtune_low vtune_high vtune_window",
+        "cwtune vtune 0 15f",
+        "cwfb fb 0 4f",
+        "cwlow vtune_low 0 4f",
+        "cwhigh vtune_high 0 4f",
+        "cwlate late 0 4f",
+        "cwreset pfd_reset_b 0 4f",
     ]
 
 
@@ -89,7 +108,7 @@ def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, sto
     vdd = corner.vdd
     levels = dict(deck.band_levels(band), hard=hard, filt=filt, vco_en=1, s_sel=int(modulus == 32), preset=0)
     lines = [f"closed loop {name}", *deck.includes(corner, () if behaviour else ("vco.inc", "divider.inc", "pll.inc")),
-             "", *deck.supplies(vdd, ("iref_cp",) if behaviour else ("iref_vco", "iref_cp")),
+             "", *(deck.supplies(vdd, ("iref_cp",), DIGITAL_GRID) if behaviour else deck.supplies(vdd)),
              *deck.controls(levels, vdd, {"div_rst": (RELEASE, 1, 0), "cp_en": (enable_at, 0, 1)}),
              "* REFERENCE THROUGH 50 OHM AND A KIT BUFFER",
              f"vref ref_drive 0 {deck.pwl(deck.clock_points(ref_edges, PERIOD, vdd))}",
@@ -202,7 +221,7 @@ class Preset:
     def band(self):
         """Successive approximation over the code at mid-supply, then the nearer of the last two codes."""
         if self.behaviour is not None:
-            return 0, {}
+            return self.behaviour.band, {}
         self.start_state()
         middle = self.corner.vdd / 2
         seen = {}
@@ -274,13 +293,20 @@ class Preset:
         if not np.isfinite(gain) or gain == 0:
             raise waveform.WaveformError(f"no oscillator gain at {vtune:.3f} V in band {band}")
 
+        # The first correction uses the oscillator's own gain, later ones the secant of the last two whole-loop runs,
+        # whose gain differs from the oscillator's by a few percent.
         runs = []
         for _ in range(PRESET_RUNS):
             frequency, vectors = self.measure(band, vtune)
             runs.append((vtune, frequency, vectors))
             if abs(frequency - self.target) < PRESET_TOLERANCE:
                 break
-            vtune = float(np.clip(vtune + (self.target - frequency) / gain, low, high))
+            slope = gain
+            if len(runs) > 1:
+                (v0, f0, _), (v1, f1, _) = runs[-2], runs[-1]
+                if v1 != v0 and (f1 - f0) / (v1 - v0) * gain > 0:
+                    slope = (f1 - f0) / (v1 - v0)
+            vtune = float(np.clip(vtune + (self.target - frequency) / slope, low, high))
         return min(runs, key=lambda run: abs(run[1] - self.target)), gain
 
 
@@ -304,24 +330,26 @@ def alignment(fb_edges, ref_edges, nominal, after):
     return fb[0] - delay, fb[0]
 
 
-def step_edges(first, anchor, cycles_after):
+def step_edges(first, cycles_before, cycles_after):
     """Reference edges of a closed run: the nominal train up to the anchor, then the cycles of the run."""
     before = int(np.floor((first - 0.5e-9) / PERIOD))
-    count = before + 1 + BEFORE_STEP + cycles_after + 1
+    count = before + 1 + cycles_before + cycles_after + 1
     edges = first + (np.arange(count) - before) * PERIOD
-    return edges, before + 1 + BEFORE_STEP, before
+    return edges, before + 1 + cycles_before, before
 
 
-def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles_after, step, behaviour=None, ics=(),
-                max_step=None):
+def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles, step, behaviour=None, ics=(),
+                max_step=None, start_error=0.0):
+    """Closed run of (cycles before the step, cycles after it), with the loop closed at start_error (feedback minus
+    reference) and the reference moved by STEP from the step on when step is set."""
     vdd = corner.vdd
     first, anchor = alignment(open_vectors["fb_edges"], rising(open_vectors, "ref", vdd), NOMINAL, CLOSE_AFTER)
-    edges, step_index, before = step_edges(first, anchor, cycles_after)
+    edges, step_index, before = step_edges(first - start_error, *cycles)
     if step:
         edges[step_index:] += STEP
     enable_at = anchor + PERIOD / 2
     stop = edges[-1] + PERIOD / 2
-    name = f"closed_{mode}_{'step' if step else 'twin'}{'_fine' if max_step else ''}"
+    name = f"closed_{mode}_{sum(cycles)}_{'step' if step else 'twin'}{'_fine' if max_step else ''}"
     vectors = ngspice.run(folder, name, pll_deck(name, corner, mode, modulus, band, vtune, edges, enable_at, stop,
                                                  behaviour, ics, max_step))
     ref = rising(vectors, "ref", vdd)
@@ -344,9 +372,9 @@ def preset(corner, mode, modulus, behaviour=None):
                 runs=search.runs, points=search.points, open_vectors=open_vectors, ics=search.ics)
 
 
-def closed(corner, mode, modulus, found, cycles_after, step, behaviour=None, max_step=None):
+def closed(corner, mode, modulus, found, cycles, step, behaviour=None, max_step=None, start_error=0.0):
     return closed_loop(corner, mode, modulus, found["band"], found["vtune"], found["open_vectors"], found["folder"],
-                       cycles_after, step, behaviour, found["ics"], max_step)
+                       cycles, step, behaviour, found["ics"], max_step, start_error)
 
 
 def settling_pair(corner, modulus, found, behaviour):
@@ -355,8 +383,8 @@ def settling_pair(corner, modulus, found, behaviour):
     still shares one time step."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         for max_step in (None, BEHAVIOURAL_STEP / 2):
-            jobs = [pool.submit(closed, corner, "hardened", modulus, found, SETTLING_CYCLES, step, behaviour, max_step)
-                    for step in (True, False)]
+            jobs = [pool.submit(closed, corner, "hardened", modulus, found, (SETTLING_BEFORE, SETTLING_CYCLES), step,
+                                behaviour, max_step) for step in (True, False)]
             try:
                 step_run, twin_run = (job.result() for job in jobs)
                 return dict(step=step_run, twin=twin_run, fine=max_step is not None)
@@ -380,14 +408,18 @@ class Figures:
             self.failures.append(f"{what}: {error}")
 
 
-def step_figures(figures, step_run, twin_run, prefix=""):
-    """Residual against the twin, the twin's static error and drift, and the peak of the step response."""
-    errors = waveform.phase_errors(step_run["ref"], step_run["fb"], PERIOD)
-    twin = waveform.phase_errors(twin_run["ref"], twin_run["fb"], PERIOD)
-    index = step_run["step_index"]
+def pair_errors(pair):
+    """Phase errors of a step run and its twin, cut to the same cycles, and the step's index among them."""
+    errors = waveform.phase_errors(pair["step"]["ref"], pair["step"]["fb"], PERIOD)
+    twin = waveform.phase_errors(pair["twin"]["ref"], pair["twin"]["fb"], PERIOD)
     size = min(errors.size, twin.size)
-    errors, twin = errors[:size], twin[:size]
-    residual = waveform.twin_residual(errors, twin, index, -STEP, AFTER)
+    return errors[:size], twin[:size], pair["step"]["step_index"]
+
+
+def step_figures(figures, pair, after, prefix=""):
+    """Residual against the twin, the twin's static error and drift, and the peak of the step response."""
+    errors, twin, index = pair_errors(pair)
+    residual = waveform.twin_residual(errors, twin, index, -STEP, after)
     figures[f"{prefix}residual_signed_pct"] = residual * 100
     figures[f"{prefix}residual_pct"] = abs(residual) * 100
     figures[f"{prefix}peak_error_ps"] = float(np.max(np.abs(errors[index:] - twin[index:]))) * 1e12
@@ -397,11 +429,22 @@ def step_figures(figures, step_run, twin_run, prefix=""):
     return errors, twin, index
 
 
+def model_gap(loop, pair, after):
+    """Largest gap between the model's step response and a run's step minus its twin, as a share of the step."""
+    errors, twin, index = pair_errors(pair)
+    response = model.step_response(loop, STEP, after)
+    measured = (errors - twin)[index:index + after + 1]
+    if measured.size != response.size:
+        raise waveform.WaveformError(f"{measured.size} cycles after the step, {response.size} wanted")
+    return float(np.max(np.abs(measured - response))) / STEP * 100, float(response[after] / -STEP) * 100
+
+
 def report(corner, modulus, hardened, fallback, runs, started):
+    """Count, correction, static error, duty and power from the transistor pair, the residual from it or from the
+    settling pair, and the model's gap to them."""
     vdd = corner.vdd
     result = Figures()
     figures = result.values
-    saved = {}
 
     presets = (("", hardened),) if fallback is None else (("", hardened), ("fallback_", fallback))
     for tag, found in presets:
@@ -413,68 +456,79 @@ def report(corner, modulus, hardened, fallback, runs, started):
         figures[f"{tag}open_loop_runs"] = found["runs"]
         figures[f"{tag}oscillator_runs"] = found["points"]
 
-    step_run, twin_run, fallback_run = runs["step"], runs["twin"], runs.get("fallback")
+    settling, locked, fallback_run = runs.get("settling"), runs["locked"], runs.get("fallback")
+    if "start_error" in runs:
+        figures["start_error_ps"] = runs["start_error"] * 1e12
+    for failure in runs.get("failures", ()):
+        result.failures.append(failure)
 
-    def phase():
-        saved["step"], saved["twin"], _ = step_figures(figures, step_run, twin_run)
+    # The forty cycles on transistors give the residual where they run, the settling pair elsewhere.
+    forty = locked["after"] >= AFTER
+
+    def settling_phase():
+        errors, twin, index = step_figures(figures, settling, AFTER, "settling_")
+        if not forty:
+            figures["residual_pct"] = figures["settling_residual_pct"]
+        figures["settling_cycles"] = waveform.settling_cycles(errors, twin, index, -STEP)
+        figures["settling_half_step"] = int(settling["fine"])
+
+    def locked_phase():
+        step_figures(figures, locked, locked["after"], "locked_")
+        if forty:
+            figures["residual_pct"] = figures["locked_residual_pct"]
+        figures["static_error_ps"] = figures["locked_static_error_ps"]
+        figures["correction_pct"] = 100 - figures["locked_residual_signed_pct"]
+        figures["locked_cycles_after_step"] = locked["after"]
 
     def agreement():
-        # The model is built from this corner's pump and filter around the gain found by the open-loop runs.
-        loop = runs["model"]
-        response = model.step_response(loop, STEP, AFTER)
-        index = step_run["step_index"]
-        measured = (saved["step"] - saved["twin"])[index:index + AFTER + 1]
-        if measured.size != response.size:
-            raise waveform.WaveformError(f"{measured.size} cycles after the step, {response.size} wanted")
-        figures["model_error_pct"] = float(np.max(np.abs(measured - response))) / STEP * 100
-        figures["model_residual_signed_pct"] = float(response[AFTER] / -STEP) * 100
-
-    def settling():
-        pair = runs["settling"]
-        errors, twin, index = step_figures(figures, pair["step"], pair["twin"], "settling_")
-        figures["settling_cycles"] = waveform.settling_cycles(errors, twin, index, -STEP)
-        figures["settling_half_step"] = int(pair["fine"])
+        # The model is built from this corner's pump and filter around the gain found by the open-loop runs. It is
+        # held to the forty transistor cycles where they run, and elsewhere to both the settling pair and the ten.
+        pairs = [("locked", locked, locked["after"])]
+        if settling is not None:
+            pairs.append(("settling", settling, AFTER))
+        gaps = {tag: model_gap(runs["model"], pair, after) for tag, pair, after in pairs}
+        for tag, (gap, _) in gaps.items():
+            figures[f"model_error_{tag}_pct"] = gap
+        figures["model_error_pct"] = gaps["locked"][0] if forty else max(gap for gap, _ in gaps.values())
+        figures["model_residual_signed_pct"] = gaps["locked" if forty else "settling"][1]
 
     def power():
-        # The twin has no step, so its window from the hold on is lock alone.
-        window = (twin_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2), twin_run["stop"] - PERIOD / 4)
-        figures["power_hardened_mw"] = supply_power(twin_run["vectors"], vdd, *window) * 1e3
-        if fallback_run is not None:
-            fallback_window = (fallback_run["anchor"] + PERIOD * (1 + BEFORE_STEP // 2),
-                               fallback_run["stop"] - PERIOD / 4)
-            figures["power_fallback_mw"] = supply_power(fallback_run["vectors"], vdd, *fallback_window) * 1e3
+        # The twin has no step, so its window from two cycles after the pump's enable is lock alone.
+        for key, run in (("power_hardened_mw", locked["twin"]), ("power_fallback_mw", fallback_run)):
+            if run is not None:
+                window = (run["anchor"] + PERIOD * (1 + run["before"]), run["stop"] - PERIOD / 4)
+                figures[key] = supply_power(run["vectors"], vdd, *window) * 1e3
 
     def counts():
         total = periods = 0
-        for run in (step_run, twin_run):
+        for tag, run in (("hardened", locked["step"]), ("hardened", locked["twin"]), ("fallback", fallback_run)):
+            if run is None:
+                continue
             fb = rising_after(rising(run["vectors"], "fb", vdd), SEARCH_FROM)
             counted = waveform.cycle_counts(oscillator_edges(run["vectors"]), fb)
-            total += waveform.count_errors(counted, modulus)
+            errors = waveform.count_errors(counted, modulus)
+            figures[f"{tag}_count_errors"] = figures.get(f"{tag}_count_errors", 0) + errors
+            total += errors
             periods += counted.size
         figures["count_errors"] = total
         figures["counted_periods"] = periods
-        if fallback_run is not None:
-            fallback_fb = rising_after(rising(fallback_run["vectors"], "fb", vdd), SEARCH_FROM)
-            fallback_counts = waveform.cycle_counts(oscillator_edges(fallback_run["vectors"]), fallback_fb)
-            figures["fallback_count_errors"] = waveform.count_errors(fallback_counts, modulus)
 
     def duty():
-        vectors = step_run["vectors"]
-        t = vectors["time"]
-        inside = (t >= step_run["anchor"] + PERIOD) & (t <= step_run["stop"] - PERIOD / 4)
-        cycles = waveform.duty_cycles(t[inside], vector(vectors, "v(clk_out)")[inside], vdd / 2)
+        run = locked["step"]
+        t = run["vectors"]["time"]
+        inside = (t >= run["anchor"] + PERIOD) & (t <= run["stop"] - PERIOD / 4)
+        cycles = waveform.duty_cycles(t[inside], vector(run["vectors"], "v(clk_out)")[inside], vdd / 2)
         figures["out_duty_pct"] = waveform.worst_from_half(cycles) * 100
 
-    result.measure("phase error", phase)
-    if "step" in saved:
-        result.measure("model agreement", agreement)
-    if "settling" in runs:
-        result.measure("settling run", settling)
+    if settling is not None:
+        result.measure("settling run", settling_phase)
+    result.measure("ten transistor cycles", locked_phase)
+    result.measure("model agreement", agreement)
     result.measure("power", power)
     result.measure("divider counts", counts)
     result.measure("output duty cycle", duty)
     figures["loop_wall_s"] = time.time() - started
-    return result, saved
+    return result
 
 
 def behavioural_only(corner, modulus, behaviour):
@@ -482,41 +536,76 @@ def behavioural_only(corner, modulus, behaviour):
     found = preset(corner, "hardened", modulus, behaviour)
     pair = settling_pair(corner, modulus, found, behaviour)
     result = Figures()
-    saved = {}
 
     def phase():
-        errors, twin_errors, index = step_figures(result.values, pair["step"], pair["twin"])
-        result.values["settling_cycles"] = waveform.settling_cycles(errors, twin_errors, index, -STEP)
+        errors, twin, index = step_figures(result.values, pair, AFTER)
+        result.values["settling_cycles"] = waveform.settling_cycles(errors, twin, index, -STEP)
         result.values["settling_half_step"] = int(pair["fine"])
-        saved["step"], saved["twin"] = errors, twin_errors
 
     result.measure("phase error", phase)
-    return result, saved
+    return result, {"settling": pair}
+
+
+def locked_pair(corner, mode, modulus, found, start_error, cycles=(LOCKED_BEFORE, LOCKED_AFTER), twin_only=False):
+    """Transistor runs from the found preset, closed at the given phase error: (cycles before, after the step)."""
+    steps = (False,) if twin_only else (True, False)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {step: pool.submit(closed, corner, mode, modulus, found, cycles, step, start_error=start_error)
+                for step in steps}
+        done = {step: dict(job.result(), before=cycles[0], after=cycles[1]) for step, job in jobs.items()}
+    return done[False] if twin_only else dict(step=done[True], twin=done[False], before=cycles[0], after=cycles[1])
 
 
 def transistor_loop(corner, modulus, started):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+    """Preset, then forty transistor cycles after the step from zero phase error (tt and ss), or the settling pair
+    around the fitted oscillator and ten transistor cycles started in lock at the settling twin's static error."""
+    runs = {"failures": []}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         hardened = pool.submit(preset, corner, "hardened", modulus)
         fallback = pool.submit(preset, corner, "fallback", modulus) if corner.name in FALLBACK_CORNERS else None
         hardened = hardened.result()
-        jobs = {
-            "step": pool.submit(closed, corner, "hardened", modulus, hardened, AFTER, True),
-            "twin": pool.submit(closed, corner, "hardened", modulus, hardened, AFTER, False),
-        }
-        # The settling run puts an oscillator of the measured gain at the found vtune.
         if not np.isfinite(hardened["gain"]):
             raise waveform.WaveformError("no oscillator gain from the open-loop runs")
-        jobs["model"] = pool.submit(model_bench.measure_loop, corner, hardened["folder"] / "model", "hardened",
-                                    modulus, hardened["gain"], hardened["vtune"])
+        model_job = pool.submit(model_bench.measure_loop, corner, hardened["folder"] / "model", "hardened", modulus,
+                                hardened["gain"], hardened["vtune"])
+
+        if corner.name in FORTY_CYCLE_CORNERS:
+            forty_job = pool.submit(locked_pair, corner, "hardened", modulus, hardened, 0.0, (SETTLING_BEFORE, AFTER))
+        start_error = 0.0
         if corner.name in SETTLING_CORNERS:
-            fitted = Behaviour(kvco=hardened["gain"], vcentre=hardened["vtune"])
-            behavioural = preset(corner, "hardened", modulus, fitted)
-            jobs["settling"] = pool.submit(settling_pair, corner, modulus, behavioural, fitted)
+            fitted = Behaviour(kvco=hardened["gain"], vcentre=hardened["vtune"], band=hardened["band"])
+            runs["settling"] = settling_pair(corner, modulus, preset(corner, "hardened", modulus, fitted), fitted)
+            try:
+                twin = pair_errors(runs["settling"])[1]
+                start_error = waveform.settled_error(twin, LAST, MAX_DRIFT)[0]
+            except waveform.WaveformError as error:
+                runs["failures"].append(f"start of the ten transistor cycles: settling twin {error}")
+            runs["start_error"] = start_error
+
         if fallback is not None:
             fallback = fallback.result()
-            jobs["fallback"] = pool.submit(closed, corner, "fallback", modulus, fallback, FALLBACK_CYCLES, False)
-        runs = {name: job.result() for name, job in jobs.items()}
-    return report(corner, modulus, hardened, fallback, runs, started)
+            fallback_job = pool.submit(locked_pair, corner, "fallback", modulus, fallback, start_error, twin_only=True)
+        if corner.name in FORTY_CYCLE_CORNERS:
+            runs["locked"] = forty_job.result()
+        else:
+            runs["locked"] = locked_pair(corner, "hardened", modulus, hardened, start_error)
+        runs["model"] = model_job.result()
+        if fallback is not None:
+            runs["fallback"] = fallback_job.result()
+    return report(corner, modulus, hardened, fallback, runs, started), runs
+
+
+def save_errors(folder, runs):
+    header = ("feedback minus reference edge at the PFD, ps, one line a reference cycle: step run, step-free twin "
+              "({})")
+    for key, name, what in (("settling", "phase_error_ps.txt", "PFD, pump and filter around the fitted oscillator"),
+                            ("locked", "locked_phase_error_ps.txt", "every block on transistors")):
+        if key in runs:
+            try:
+                errors, twin, _ = pair_errors(runs[key])
+            except waveform.WaveformError:
+                continue
+            np.savetxt(folder / name, np.column_stack([errors, twin]) * 1e12, fmt="%.3f", header=header.format(what))
 
 
 def main():
@@ -526,6 +615,7 @@ def main():
                         help="oscillator and divider as equations, pump and filter as transistors")
     parser.add_argument("--kvco", type=float, default=-300e6, help="behavioural gain in Hz/V")
     parser.add_argument("--vcentre", type=float, default=0.6, help="behavioural vtune at the target in V")
+    parser.add_argument("--band", type=int, default=6, help="band code of the behavioural run's tuning port")
     parser.add_argument("--preset", action="store_true", help="the open-loop preset alone, in hardened mode")
     arguments = parser.parse_args()
 
@@ -534,21 +624,18 @@ def main():
     ngspice.PRIORITY = 1
     if arguments.preset:
         found = preset(corner, "hardened", arguments.modulus)
-        result, saved = Figures(), {}
+        result, runs = Figures(), {}
         result.values.update(band_code=found["band"], preset_vtune_v=found["vtune"],
                              preset_offset_mhz=found["offset"] / 1e6, kvco_mhz_per_v=found["gain"] / 1e6,
                              open_loop_runs=found["runs"], oscillator_runs=found["points"],
                              loop_wall_s=time.time() - started)
     elif arguments.behavioural:
-        behaviour = Behaviour(kvco=arguments.kvco, vcentre=arguments.vcentre)
-        result, saved = behavioural_only(corner, arguments.modulus, behaviour)
+        behaviour = Behaviour(kvco=arguments.kvco, vcentre=arguments.vcentre, band=arguments.band)
+        result, runs = behavioural_only(corner, arguments.modulus, behaviour)
     else:
-        result, saved = transistor_loop(corner, arguments.modulus, started)
+        result, runs = transistor_loop(corner, arguments.modulus, started)
 
-    if saved:
-        np.savetxt(corner.folder / "phase_error_ps.txt", np.column_stack([saved["step"], saved["twin"]]) * 1e12,
-                   fmt="%.3f", header="feedback minus reference edge at the PFD, ps, one line a reference cycle: "
-                                      "step run, step-free twin")
+    save_errors(corner.folder, runs)
     ngspice.finish(result.values, result.failures)
 
 

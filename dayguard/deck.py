@@ -32,10 +32,12 @@ def includes(corner, levels=("vco.inc", "divider.inc", "pll.inc")):
             *(f".include {ROOT / 'blocks' / level}" for level in levels)]
 
 
-def supplies(vdd, references=("iref_vco", "iref_cp")):
+def supplies(vdd, references=("iref_vco", "iref_cp"), digital_grid=None):
     # ngspice crashes while reading a deck whose current source drives a node with nothing else on it, so a
     # reference current is only placed where its block is.
-    return ["* SUPPLIES AND REFERENCE CURRENTS", f"vsupa vdda 0 {vdd}", f"vsupd vddd 0 {vdd}", f"vbench vbench 0 {vdd}",
+    digital = [f"vsupd vddd 0 {vdd}"] if digital_grid is None else [f"vsupd vddd_grid 0 {vdd}",
+                                                                   f"rgrid vddd_grid vddd {digital_grid}"]
+    return ["* SUPPLIES AND REFERENCE CURRENTS", f"vsupa vdda 0 {vdd}", *digital, f"vbench vbench 0 {vdd}",
             *(f"i{node} vdda {node} 50u" for node in references), ""]
 
 

@@ -370,13 +370,19 @@ never outnumber the cores. The loop bench's runs are served first, because its c
    * - loop
      - band and vtune search on the oscillator with its loads (2 ns points from a warm state at the loop's 3 ps
        step), then the whole transistor deck open, its slow bias nodes preset from a 400 ns warm run, in at most
-       three runs until it lands within 1 MHz, measured after the start kick's dip has relaxed (20 to 30 ns); the
-       reference edges are placed from that run's feedback edges so that the loop closes near zero phase error, the
-       pump is enabled after 25 ns, then 8 cycles, a 250 ps reference step and 40 cycles in
-       hardened mode beside a step-free twin with the same edges, 10 cycles in fallback mode at tt for its count and power; the
-       settling run at tt (transistor PFD, pump and filter around a behavioural oscillator of the measured gain, 160 cycles
-       with its own twin); the model's step response from this corner's pump and filter
-     - 61 to 72 min a corner in the whole sign-off (``loop_wall_s``), two whole-loop runs of about 39 CPU-minutes each
+       four runs until it lands within 0.1 MHz, measured after the start kick's dip has relaxed (20 to 30 ns). The
+       reference edges are placed from that run's feedback edges, so the loop closes at a chosen phase error, and
+       the pump is enabled after 25 ns. At tt and ss every block runs on transistors for 8 cycles, a 250 ps
+       reference step and 40 cycles in hardened mode, beside a step-free twin with the same edges. At ff two runs
+       stand in for that, as the specification allows. The settling pair puts the transistor PFD, pump, filter,
+       comparators and the oscillator's own ``vco_tune`` (tank held at its mean voltage) around a behavioural
+       oscillator and divider of the measured gain and vtune, for 8 cycles, the step and 160 cycles beside its own
+       twin. Then ten cycles run on every transistor, closed at the settling twin's static error, with the step two
+       cycles after the pump's enable, beside their own twin. At ss the stand-in does not start in lock, because the
+       pump's enable kick (about 3 mV on vtune) still moved its twin by 0.43 ps a cycle. The settling pair also runs
+       at tt, and the fallback mode runs ten cycles without a step at tt for its count and power. The model's step
+       response uses this corner's pump and filter around the same gain
+     - 30 to 40 min a corner, 50 to 75 CPU-minutes
    * - vco
      - 16 bands x 3 vtune points x 2 modes at 100 steps a cycle from a warm start, gain, pushing, ripple on vtune,
        well leakage, mode change and bias settling

@@ -319,8 +319,8 @@ circuit was simulated for this review.
    * - F3
      - The loop bench takes about 35 minutes a corner with the other corners running, over the 30 minutes after which the specification lets a ten-cycle transistor run and the settling run stand in.
      - serious
-     - not changed: the locked rows judge forty cycles on transistors, so the forty-cycle run stays, beside its twin and the settling run. The bench's wall time is printed (``loop_wall_s``) and the README states the CI time
-     - loop bench ``loop_wall_s``; the README's CI time
+     - changed after the CI of a later landing ran out of its two hours: forty transistor cycles run at tt, where the specification places the first transistor lock, and at ss, where the pump's enable kick outlasts ten cycles; at ff the settling pair (transistor PFD, pump, filter, comparators and ``vco_tune`` around the fitted oscillator and divider) and ten transistor cycles closed at the settling twin's static error stand in
+     - loop bench ``loop_wall_s``, ``residual_pct``, ``correction_pct`` and ``static_error_ps``; the README's CI time
    * - F4
      - The budget table still matched the pump over 0.3 V to vdd - 0.3 V, which leaves 0.187 V beside the preset at 1.14 V against the 0.195 V that the temperature margin needs.
      - minor
@@ -419,7 +419,7 @@ specification and the changed plan. Its cases and their state follow.
    * - G9
      - The fallback closed loop was run at tt alone, where the specification's closed loop holds every corner.
      - serious
-     - not changed yet: a fallback run at ss and ff adds about 64 CPU-minutes, which the CI's two hours can't hold beside the forty-cycle hardened runs; the fallback runs 10 cycles at tt (counts and power) and its loop dynamics at every corner come from the model bench
+     - not changed yet: a fallback run at ss and ff adds about 20 CPU-minutes a corner, and the CI's time is spent on the forty cycles at tt and ss; the fallback runs 10 cycles at tt (counts and power), its periods count in ``count_errors``, and its loop dynamics at every corner come from the model bench
      - pending ``review_G9``; loop bench ``fallback_count_errors`` at tt
    * - G10
      - The loop chain takes about 35 minutes a corner and the plan states no core count or core-minutes.
@@ -541,3 +541,61 @@ range and read timing, and the new gate's effect on the divider's clock sound. I
      - minor
      - the diagram shows ``cal_count``. The plant takes ``cal_gate`` through three ``ckw`` edges, clears the count on the first edge after the rise, and holds the count and ``wd`` clear while ``div_rst`` is low. The controller's cycle between the read and the next gate stays, because it keeps the count's clear, which follows the gate by one ``ckw`` flop, off the edge that samples ``cnt``
      - controller case ``search_count_read_whole`` (every window read whole, the count whole 0.67 to 0.90 ns after the gate's fall, cleared 23 to 271 ps after the next rise) and the plant's unit tests; the count itself on transistors is pending ``counter_calibration``
+
+Review of the ten-cycle stand-in and the held cal_fail
+------------------------------------------------------
+
+The plan changed with the answers to J1, J5 and J7 and with a loop bench that let the settling pair and ten
+transistor cycles stand in for the forty at every corner. A fresh review read only the specification, the changed
+plan and its difference. Its cases and their state follow. The bench was changed again after the review and before
+landing, because the specification places a transistor run of about forty cycles at typical (K3) and the ten cycles
+at ss did not start in lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by
+   * - K1
+     - The settling pair's oscillator and the model share one gain, so the forty-cycle gap can't see a gain error, and eight transistor cycles leave a model 26% low in gain about 11% of the step off, inside the 20% row.
+     - serious
+     - at tt and ss the model is held to forty transistor cycles, as before; at ff the eight-cycle gap stays the only transistor check of the gain
+     - loop bench ``model_error_locked_pct``; a gain check at ff is pending ``review_K1``
+   * - K2
+     - Open runs that close in on one frequency end less than 1 mV apart, so their secant gain can be a third off, and 0.1 MHz is near the trapezoidal error's change between runs.
+     - minor
+     - the first correction uses the oscillator's own gain from points 30 mV either side, the secant only later; a run that does not land leaves the closest one, and the twin's drift check then fails the bench
+     - loop bench ``preset_offset_mhz`` and ``twin_drift_ps_per_cycle``; tests of the secant on a known gain
+   * - K3
+     - The specification places the first lock on transistors at typical over about forty cycles, and the ten cycles start two cycles after the pump's enable, inside its settling.
+     - serious
+     - forty transistor cycles run at tt and ss; at ss the ten-cycle twin moved 0.43 ps a cycle after the pump's 3 mV enable kick (the pump bench shows the same kick, 3.8 mV at tt)
+     - loop bench ``locked_cycles_after_step``; the kick is pending ``pump_enable_kick``
+   * - K4
+     - The behavioural oscillator follows vtune with the tank held at its mean voltage, so the varactors' gate-bias doublet and their charge at twice the oscillator frequency are not in the settling pair, and its static error is not the transistor loop's.
+     - minor
+     - the frequency follows the varactors' node ``vvar`` behind its feed resistor; the ten cycles start at the settling twin's static error and their own twin must settle within 0.2 ps a cycle, or the bench fails
+     - loop bench ``start_error_ps`` and ``locked_twin_drift_ps_per_cycle`` at ff; the gate-bias doublet is pending ``review_K4``
+   * - K5
+     - The plan keeps ``cal_fail`` after a reference loss but elsewhere says that a trip starts acquisition again, and does not say whether recal clears the trip and the restart count.
+     - serious
+     - not answered yet
+     - pending ``review_K5``
+   * - K6
+     - A ``cal_fail`` from the lock timeout leaves ``div_rst`` low with the pump off, where neither watchdog is said to be armed.
+     - minor
+     - not answered yet
+     - pending ``review_K6``
+   * - K7
+     - Disagreements of 20 to 24 counts have no verdict, and a count fault hundreds of counts wide is reported as a lost reference.
+     - minor
+     - not answered yet
+     - pending ``review_K7``
+   * - K8
+     - Four open runs, the settling pair and the ten cycles in a row can't fit 25 minutes a corner.
+     - minor
+     - the plan states the measured wall and CPU time of each corner, and the README the time of the last whole run
+     - loop bench ``loop_wall_s``

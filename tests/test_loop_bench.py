@@ -31,12 +31,41 @@ def test_alignment_fails_without_a_late_feedback_edge():
 
 def test_step_edges_put_the_step_after_the_hold():
     first = 27.92e-9
-    edges, step_index, before = loop.step_edges(first, first + 80e-12, 40)
+    edges, step_index, before = loop.step_edges(first, 8, 40)
     assert before == 5
     assert edges[before] == pytest.approx(first)
     assert np.allclose(np.diff(edges), PERIOD)
-    assert step_index - before == 1 + loop.BEFORE_STEP
-    assert edges.size - step_index == loop.AFTER + 1
+    assert step_index - before == 1 + 8
+    assert edges.size - step_index == 40 + 1
+    edges, step_index, before = loop.step_edges(first, 2, 8)
+    assert step_index - before == 3 and edges.size - step_index == 9
+
+
+def test_the_closing_error_moves_every_reference_edge(monkeypatch):
+    nominal = loop.NOMINAL
+    open_vectors = {"fb_edges": nominal + 0.3e-9}
+    monkeypatch.setattr(loop, "rising", lambda vectors, node, vdd: nominal + 90e-12)
+    edges = {}
+
+    def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, *rest, **options):
+        edges[name] = ref_edges
+        raise loop.ngspice.SimulationError("stop")
+
+    monkeypatch.setattr(loop, "pll_deck", pll_deck)
+
+    class Corner:
+        vdd = 1.2
+
+    for start_error, step in ((0.0, False), (-6e-12, True)):
+        with pytest.raises(loop.ngspice.SimulationError):
+            loop.closed_loop(Corner, "hardened", 32, 6, 0.5, open_vectors, Path("."), (2, 8), step,
+                             start_error=start_error)
+    twin, step = edges["closed_hardened_10_twin"], edges["closed_hardened_10_step"]
+    assert twin.size == step.size
+    moved = step - twin
+    assert np.allclose(moved[moved < 100e-12], 6e-12)
+    assert np.count_nonzero(moved > 100e-12) == 9
+    assert np.allclose(moved[moved > 100e-12], 6e-12 + loop.STEP)
 
 
 def test_open_frequency_counts_oscillator_cycles_after_the_start():
@@ -60,7 +89,7 @@ def test_open_frequency_of_the_behavioural_divider():
 def fake_closed(failures):
     calls = []
 
-    def closed(corner, mode, modulus, found, cycles_after, step, behaviour=None, max_step=None):
+    def closed(corner, mode, modulus, found, cycles, step, behaviour=None, max_step=None, start_error=0.0):
         calls.append((step, max_step))
         if max_step is None and step in failures:
             raise loop.ngspice.SimulationError(failures[step])
@@ -90,3 +119,62 @@ def test_a_settling_pair_fails_on_any_other_error(monkeypatch):
     monkeypatch.setattr(loop, "closed", closed)
     with pytest.raises(loop.ngspice.SimulationError, match="singular"):
         loop.settling_pair(None, 32, {}, None)
+
+
+def pair_from(difference, twin_level=-6e-12, before=3):
+    """Step and twin runs whose phase errors differ by `difference` from the step on, at 200 MHz."""
+    twin = np.full(before + difference.size, twin_level)
+    errors = twin.copy()
+    errors[before:] += difference
+    ref = 50e-9 + np.arange(twin.size) * PERIOD
+    return dict(step=dict(ref=ref, fb=ref + errors, step_index=before), twin=dict(ref=ref, fb=ref + twin))
+
+
+def test_the_model_gap_is_the_largest_distance_to_the_response():
+    base = dict(kvco_hz_per_v=-380e6, icp_a=400e-6, r_ohm=5.5e3, c1_f=60e-12, c2_f=2.1e-12, modulus=32,
+                reference_hz=200e6, delay_s=0.0)
+    response = loop.model.step_response(loop.model.Loop(**base), loop.STEP, 8)
+    gap, residual = loop.model_gap(loop.model.Loop(**base), pair_from(response.copy()), 8)
+    assert gap == pytest.approx(0, abs=1e-6)
+    assert residual == pytest.approx(response[8] / -loop.STEP * 100)
+    moved = response.copy()
+    moved[5] += 10e-12
+    assert loop.model_gap(loop.model.Loop(**base), pair_from(moved), 8)[0] == pytest.approx(4.0)
+    with pytest.raises(WaveformError, match="cycles after the step"):
+        loop.model_gap(loop.model.Loop(**base), pair_from(response[:6].copy()), 8)
+
+
+def test_step_figures_read_the_residual_against_the_twin():
+    difference = -loop.STEP * np.linspace(1, 0.4, 9)
+    figures = {}
+    loop.step_figures(figures, pair_from(difference), 8, "locked_")
+    assert figures["locked_residual_signed_pct"] == pytest.approx(40)
+    assert figures["locked_static_error_ps"] == pytest.approx(-6)
+    overshoot = difference.copy()
+    overshoot[-1] = 0.1 * loop.STEP
+    loop.step_figures(figures, pair_from(overshoot), 8, "locked_")
+    assert figures["locked_residual_signed_pct"] == pytest.approx(-10)
+    assert figures["locked_residual_pct"] == pytest.approx(10)
+
+
+def test_the_open_loop_preset_lands_within_its_tolerance_through_the_secant(monkeypatch):
+    class Corner:
+        vdd = 1.2
+
+    search = loop.Preset.__new__(loop.Preset)
+    search.corner, search.target, search.behaviour = Corner, 6.4e9, None
+    search.runs = search.points = 0
+    # The oscillator alone reads -450 MHz/V, the whole loop -480 MHz/V and 30 MHz lower.
+    monkeypatch.setattr(search, "point", lambda band, vtune: 6.4e9 - 450e6 * (vtune - 0.52), raising=False)
+    measured = []
+
+    def measure(band, vtune):
+        measured.append(vtune)
+        return 6.37e9 - 480e6 * (vtune - 0.52), {"vtune": vtune}
+
+    monkeypatch.setattr(search, "measure", measure, raising=False)
+    (vtune, frequency, vectors), gain = search.vtune(6)
+    assert gain == pytest.approx(-450e6)
+    assert abs(frequency - 6.4e9) < loop.PRESET_TOLERANCE
+    assert vectors["vtune"] == vtune and len(measured) <= loop.PRESET_RUNS
+    assert measured[1] - measured[0] == pytest.approx(-30e6 / 450e6, rel=1e-3)

@@ -76,14 +76,18 @@ change, with a second rise of about 20 ps between cycles 22 and 30, so the model
 12.0% before. The same rise shows at ss with the transistor PFD, pump and filter around a behavioural oscillator of
 -480 MHz/V (`make dev-loop CORNER=ss`), and the same deck with the earlier pump does not ring, so it comes from the dummy branch kicking the slower matching loop (note pump-matching-margin). Rows that the sign-off does not meet are in `signoff/pending`.
 
-The closed loop (`loop`) runs every block as transistors and kit passives. It searches the band and vtune on the
-oscillator with its loads alone, sets the whole loop open within 1 MHz, measured after the start-up dip on vtune has
-relaxed, closes the loop, runs 8 reference cycles, steps the reference by
-250 ps and runs 40 more cycles. A step-free twin with the same edges runs beside it, and every loop figure is read as
-the step run minus the twin. The twin's last eight cycles give the static error, and the bench fails if they still
-move by more than 0.2 ps a cycle. The settling run, at tt alone, puts the transistor PFD, pump and filter around a behavioural
-oscillator of the gain that the open-loop runs measured, with its own twin, for 160 cycles. The model's step response
-uses the same corner's pump and filter around the same gain.
+The closed loop (`loop`) searches the band and vtune on the oscillator with its loads alone and sets the whole
+transistor loop open within 0.1 MHz, measured after the start-up dip on vtune has relaxed. At tt and ss every block
+then runs on transistors for 8 reference cycles, a 250 ps reference step and 40 more cycles, beside a step-free twin
+with the same edges, and every figure is read as the step run minus the twin. At ff two runs stand in for the forty
+cycles, as the specification allows. The settling pair puts the transistor PFD, pump, filter, comparators and the
+oscillator's own `vco_tune` (tank held at its mean voltage) around a behavioural oscillator and divider of the gain
+and vtune that the open runs measured, for the same step and 160 cycles beside its own twin. Ten cycles then run on
+every transistor, closed at the settling twin's static error, with the step two cycles after the pump's enable. The
+twins' last eight cycles give the static errors, and the bench fails if either still moves by more than 0.2 ps a
+cycle. At ss the ten cycles did not start in lock, because the pump's enable kick moved their twin by 0.43 ps a cycle,
+so the forty cycles run there as well. The settling pair also runs at tt, and the fallback mode runs ten cycles at tt.
+The model's step response uses the same corner's pump and filter around the same gain.
 
 ![Phase error of the closed loop at tt through the 250 ps reference step](doc/plots/loop_step_tt.png)
 
