@@ -177,6 +177,8 @@ class Plant:
         self.gate_dropped = None      # ckw edge that takes the fall
         self.window_count = None      # the last window's whole count, known once the gate falls
         self.count_marks = []         # phases at which cnt changes between reference edges
+        self.count_keep = 1.0         # share of ckw edges counted, for a count that misses toggles
+        self.window_keep = 1.0        # count_keep as the window's gate was taken
         self.wd_origin = 0.0          # phase at which the watchdog divider left its clear
         self.status_ps = None
 
@@ -431,7 +433,7 @@ class Plant:
             return self.count_before
         start = self.gate_seen + SYNC_STAGES - 1
         stop = edge if self.gate_dropped is None else min(edge, self.gate_dropped + SYNC_STAGES - 1)
-        return max(stop - start, 0)
+        return math.floor(max(stop - start, 0) * self.window_keep + 1e-9)
 
     # CONTROLLER OUTPUTS
 
@@ -469,8 +471,9 @@ class Plant:
             self.count_before = self.count
             self.gate_seen = self._ckw_edge() + 1
             self.gate_dropped = self.window_count = None
+            self.window_keep = self.count_keep
             self.count_marks = [2 * self.gate_seen]
         elif not self.cal_gate and old["cal_gate"] and self.gate_seen is not None:
             self.gate_dropped = self._ckw_edge() + 1
-            self.window_count = max(self.gate_dropped - self.gate_seen, 0)
+            self.window_count = math.floor(max(self.gate_dropped - self.gate_seen, 0) * self.window_keep + 1e-9)
             self.count_marks.append(2 * (self.gate_dropped + SYNC_STAGES - 1))

@@ -181,13 +181,27 @@ domain, where no timing constraint covers it. The cycle costs 10 ns a window.
 
 A decision takes at most four windows, and a search adds at most four windows beyond two a decision. A decision
 stops without agreement after its fourth window, and also at its next disagreement once the search has used its four
-repeats, even with windows of its own left. It then looks at its last disagreement. A disagreement of 12 to 19
-counts, or of 25 or more, is taken as missing reference edges, so the controller sets ``ref_lost`` and starts the
-search again. A smaller one means that the oscillator drifts under a held code, and the search ends in ``cal_fail``
-with the pump off. The missing-edge restart is reported in ``ref_lost`` and not in ``lost``, because the fault lies in
-the reference, while ``lost`` means that a locked loop has lost its lock. Two windows stretched alike still agree, so a
-reference that drops one edge in every 16 cycles is not seen. After the last decision the band is held with the loop
-open for 160 ns, because a gap in the last window can trip the search watchdog after that window has closed.
+repeats, even with windows of its own left. It then judges its last disagreement. Each missing edge adds 13 to 18
+counts between 5.2 and 7.2 GHz, and the two counts carry one count of quantisation, so the verdicts are:
+
+- 12 to 19 counts (one edge) and 25 to 152 counts (two edges or more) are missing reference edges. The controller
+  sets ``ref_lost`` and starts the search again.
+- Less than 12 counts means that the oscillator drifts under a held code.
+- 20 to 24 counts lies between one and two edges' worth at every band, so it can't come from missing edges and is
+  taken as drift too.
+- More than 152 counts is a count fault. A gap lengthens one 40 ns level of the toggle, and a level of four ``wd``
+  periods or more always trips the search watchdog, so a gap that it lets pass is shorter than 4T - 40 ns. That is
+  less than 256 - 20 f counts (f in GHz), and at most 149 with the quantisation (eleven edges at 5.39 GHz).
+
+Drift and a count fault end the search in ``cal_fail`` with the pump off and without ``ref_lost``, after the same
+160 ns hold as before the loop closes, so the late trip of a long gap at the end of the window still wins and restarts
+the search. The missing-edge restart is reported in ``ref_lost`` and not in ``lost``, because the fault lies in the
+reference, while ``lost`` means that a locked loop has lost its lock. Two windows stretched alike still agree, so a
+reference that drops one edge in every 16 cycles is not seen, and a reference that drops several short gaps into one
+window can read as a count fault. A faulty count whose windows differ by 12 to 19 or 25 to 152 counts reads as missing
+edges, and it ends in ``cal_fail`` with ``ref_lost`` after the restart bound below. After the last decision the band is
+held with the loop open for 160 ns, because a gap in the last window can trip the search watchdog after that window has
+closed.
 
 In hardened mode ``filt`` rises at the end of the bias time, so the search runs with the bias filter and the well
 network in circuit. The first window opens one settling time (64 ns) after both the bias time and the preset have
@@ -258,22 +272,32 @@ oscillator still starts, the watchdog trips about ten ``wd`` edges later, and th
 controller's clock has not run.
 
 Either watchdog's trip sets the ``ref_lost`` pin at once, clears ``locked`` and turns the pump off. The controller
-synchronises the trip into its own clock with two flops, sets the ``ref_lost`` register bit and starts acquisition
-again with the bias kept. A trip in a search discards the open window. The controller clears the trip asynchronously
-and holds the clear until the synchronised trip has fallen, so no ``wd`` or ``fb`` edge is needed. Three restarts
-without a lock are allowed, counting trips and searches restarted for missing edges. The fourth ends acquisition in
-``cal_fail`` with the pump off and vtune preset.
+synchronises the trip into its own clock with two flops and sets the ``ref_lost`` register bit. Outside ``cal_fail``
+it then starts acquisition again with the bias kept, and a trip in a search discards the open window. The controller
+clears the trip asynchronously and holds the clear until the synchronised trip has fallen, so no ``wd`` or ``fb`` edge
+is needed. Three restarts without a lock are allowed, counting trips and searches restarted for missing edges. The
+fourth ends acquisition in ``cal_fail`` with the pump off and vtune preset.
+
+A search whose closed loop does not lock within 2 us sets ``cal_fail`` and stops with the pump off. ``div_rst`` stays
+low there, so ``fb`` keeps running.
 
 ``cal_fail`` holds until ``recal``, a change of ``n32`` or of ``enable``, and the controller never leaves it by itself.
-Both watchdogs stay armed after it, the search watchdog while ``div_rst`` is high and the feedback watchdog while the
-loop is closed. A later reference loss therefore raises the ``ref_lost`` pin at once and sets the register bit when
-the clock returns, and ``cal_fail`` is kept.
+A trip seen in ``cal_fail`` is synchronised, sets ``ref_lost`` and is cleared as anywhere else, and the state is kept.
+One watchdog is armed in every ``cal_fail``. The search watchdog runs while ``div_rst`` is high (after a verdict of
+drift or a count fault, and after the restart bound). The feedback watchdog has no enable and runs whenever ``fb``
+does, that is whenever ``div_rst`` is low, whatever ``cp_en`` is (after the lock timeout). A later reference loss
+therefore raises the ``ref_lost`` pin at once and sets the register bit when the clock returns, and ``cal_fail`` is
+kept.
+
+``recal``, a change of ``n32`` and a low ``enable`` clear the restart count. No trip is left set across them, because
+a register write needs the clock, and with the clock running every trip is cleared within a few cycles of rising. A
+trip seen after the ``recal`` comes from a gap after or just before it and counts as the new acquisition's first
+restart.
 
 ``locked`` and ``ref_lost`` are pins of ``pll_ctrl`` as well as register bits, because the register bus is clocked
 from the lost reference. When reference edges return, the controller restarts acquisition by itself (bias kept, band
-search and lock again) within the restart bound above, and ``ref_lost`` stays set until it is written with 1.
-
-A search whose closed loop does not lock within 2 us sets ``cal_fail`` and stops with the pump off.
+search and lock again) within the restart bound above, except in ``cal_fail``, and ``ref_lost`` stays set until it is
+written with 1.
 
 .. list-table::
    :header-rows: 1

@@ -541,3 +541,34 @@ range and read timing, and the new gate's effect on the divider's clock sound. I
      - minor
      - the diagram shows ``cal_count``. The plant takes ``cal_gate`` through three ``ckw`` edges, clears the count on the first edge after the rise, and holds the count and ``wd`` clear while ``div_rst`` is low. The controller's cycle between the read and the next gate stays, because it keeps the count's clear, which follows the gate by one ``ckw`` flop, off the edge that samples ``cnt``
      - controller case ``search_count_read_whole`` (every window read whole, the count whole 0.67 to 0.90 ns after the gate's fall, cleared 23 to 271 ps after the next rise) and the plant's unit tests; the count itself on transistors is pending ``counter_calibration``
+
+Review of the ten-cycle stand-in and the held cal_fail
+------------------------------------------------------
+
+The plan changed with the answers to J1, J5 and J7, which hold ``cal_fail`` until ``recal`` with the watchdogs armed
+and report missing-edge restarts in ``ref_lost``. A fresh review read the changed plan. Its cases and their state
+follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K5
+     - The plan keeps ``cal_fail`` after a reference loss but still says that a trip starts acquisition again and that the controller restarts by itself when edges return, and does not say whether the trip and the restart count are cleared in ``cal_fail`` and by ``recal``. A search that ends in ``cal_fail`` on drift, loses the reference for 100 ns and is then given ``recal`` would, with a latched trip or count, start with the pump gated and end in ``cal_fail`` again.
+     - serious
+     - none needed in the RTL: in ``cal_fail`` a trip is synchronised, sets ``ref_lost`` and is cleared as anywhere else, and the state is kept, while ``recal``, ``n32`` and ``enable`` clear the restart count. The plan now defines that branch, excludes ``cal_fail`` from the automatic restart wherever it is described, and says that a trip seen after ``recal`` counts as the new acquisition's first restart
+     - controller case ``cal_fail_outage_then_recal``: one restart counted before a drift ``cal_fail``, a 100 ns outage that trips 109 ns into it, STATUS 11000 with the trip cleared and no search, then ``recal`` 1 us after the return clears the count and locks 4.93 us later; with ``recal`` at the return the trip is seen 30 ns after the write, costs one restart, and the loop still locks
+   * - K6
+     - After the 2 us lock timeout ``div_rst`` stays low with the pump off, the search watchdog is disarmed and the plan arms the feedback watchdog only while the loop is closed, so a later reference loss might raise nothing.
+     - minor
+     - none needed in the RTL: the feedback watchdog has no enable and counts whenever ``fb`` runs, which is whenever ``div_rst`` is low, whatever ``cp_en`` is. The plan now says so and names the watchdog armed in each kind of ``cal_fail``
+     - controller case ``railed_fast_then_ref_lost`` (band table moved so that the loop rails at the top of vtune 10 MHz fast, as at a fast corner; ``cal_fail`` by the timeout, then a 400 ns outage raises the ``ref_lost`` pin 11.8 ns after the last reference edge, STATUS 11000, and ``recal`` locks), with ``ref_lost_after_cal_fail``
+   * - K7
+     - The missing-edge verdict gives no meaning to 20 to 24 counts, has no upper end, and has no watchdog to confirm it, so a count that misses one toggle in three restarts three times and ends with ``ref_lost`` on a clean reference.
+     - minor
+     - 20 to 24 counts fit no whole number of edges and are judged as drift. A gap that the search watchdog lets pass adds at most 149 counts, so a disagreement over 152 counts is a count fault, and drift and count faults end in ``cal_fail`` without ``ref_lost``. Those verdicts wait the same 160 ns as the close, so the late trip of a long gap at a window's end still restarts the search
+     - controller cases ``search_verdict_between_edges`` (23 counts, ``cal_fail``), ``search_verdict_three_edges`` (49 counts, ``ref_lost`` and a new search), ``search_verdict_count_fault`` (334 counts, ``cal_fail`` in one search, no ``ref_lost``), ``search_verdict_late_trip`` (188 counts, trip 42 ns after the gate fell, new search and lock), with ``search_drift_ramp`` and ``search_retry_reports_ref_lost`` for drift and one edge

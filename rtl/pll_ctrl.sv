@@ -48,11 +48,12 @@ module pll_ctrl #(
     localparam int REPEATS_MAX = 4;       // windows a search may add beyond two a decision
     localparam int RESTARTS_MAX = 3;      // restarts without a lock before cal_fail
     localparam int WAIT_CYCLES = 16;      // last window to closing, longer than the latest search-time trip
+    localparam int EDGE_COUNTS_MAX = 152; // most counts one gap can add unseen by wd, 5.2 to 7.2 GHz
     localparam int WINDOW_CYCLES = 32;    // 64 reference cycles
     localparam int TIMER_BITS = 16;
 
     typedef enum logic [3:0] {
-        OFF, START, PRESET, SETTLE, GATE, READ, WAIT, CLOSE, LOCKED, TRACK, FAIL
+        OFF, START, PRESET, SETTLE, GATE, READ, WAIT, HOLD, CLOSE, LOCKED, TRACK, FAIL
     } state_t;
 
     // REFERENCE EDGES
@@ -176,7 +177,7 @@ module pll_ctrl #(
     logic                  window_end, window_equal;
     wire                   closed = state == CLOSE || state == LOCKED || state == TRACK;
     wire                   searching = state == START || state == PRESET || state == SETTLE || state == GATE
-                                       || state == READ || state == WAIT;
+                                       || state == READ || state == WAIT || state == HOLD;
     wire                   clean = ~late_s[1] & ~low_s[1] & ~high_s[1];
     wire [6:0]             fb_now = gray_to_binary(fb_gray_s2);
 
@@ -228,14 +229,16 @@ module pll_ctrl #(
         return a > b ? a - b : b - a;
     endfunction
 
-    // Each missing reference edge adds 13 to 18 counts between 5.2 and 7.2 GHz, so a disagreement of 12 to 19
-    // counts, or of 25 or more, is taken as a reference event and smaller ones as a drifting oscillator.
+    // Each missing reference edge adds 13 to 18 counts between 5.2 and 7.2 GHz, so one edge reads 12 to 19 and
+    // two or more read 25 or more. A gap worth more than EDGE_COUNTS_MAX always trips the search watchdog, so a
+    // larger disagreement comes from the count. 20 to 24 counts fit no whole number of edges.
     wire [10:0]            difference = distance(cnt, count_last);
-    wire                   edge_like = difference >= 11'd12 && difference <= 11'd19 || difference >= 11'd25;
+    wire                   edge_like = difference >= 11'd12 && difference <= 11'd19
+                                       || difference >= 11'd25 && difference <= 11'(EDGE_COUNTS_MAX);
     // Once the search has used its repeats, a disagreement ends the decision as its fourth window would.
     wire                   out_of_windows = windows_done == 2'(WINDOWS_MAX - 1) || repeats == 3'(REPEATS_MAX);
 
-    // cal_fail holds until recal, so a trip after it is only reported.
+    // cal_fail holds until recal, n32 or enable, so a trip seen there sets ref_lost and is cleared, nothing more
     wire restart = recal || n32_q != n32_seen;
     wire fault_restart = (trip_seen || retry) && state != FAIL;
 
@@ -380,8 +383,9 @@ module pll_ctrl #(
                                         retry <= 1'b1;
                                         ref_lost_q <= 1'b1;
                                     end else begin
-                                        state <= FAIL;
-                                        cal_fail_q <= 1'b1;
+                                        // Drift and count faults wait as long as the loop would before
+                                        // closing, so the late trip of a long gap still restarts the search.
+                                        state <= HOLD;
                                     end
                                 end else begin
                                     // No settling on the same code. The gate rises a cycle after the read, so
@@ -431,6 +435,12 @@ module pll_ctrl #(
                             preset_q <= 1'b0;
                             div_rst_q <= 1'b0;
                             cp_en_q <= 1'b1;
+                        end
+                    end
+                    HOLD: begin
+                        if (timer == TIMER_BITS'(WAIT_CYCLES - 1)) begin
+                            state <= FAIL;
+                            cal_fail_q <= 1'b1;
                         end
                     end
                     CLOSE: begin

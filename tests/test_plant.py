@@ -57,6 +57,16 @@ def test_count_over_64_reference_cycles(frequency, expected):
     assert pins == expected
 
 
+def test_count_that_misses_toggles_is_fixed_for_each_window():
+    plant = started(flat(6.4e9))
+    plant.count_keep = 2 / 3
+    assert gate_count(plant) == (682, 682)
+    assert plant.window_count == 682
+    plant.count_keep = 1.0
+    assert plant.pins["cnt"] == 682
+    assert gate_count(plant) == (1024, 1024)
+
+
 def ckw_edge_ps(plant, edges):
     """Time of the ckw edge that lies edges after the present phase, at a steady frequency."""
     target = 2 * (math.floor(plant.phase / 2 + 1e-6) + edges)

@@ -357,10 +357,11 @@ async def ref_lost_pins_restart(dut):
 async def drift_to_cal_fail(bench):
     """The oscillator drifts 3 counts a window from the first decision, so the search ends in cal_fail."""
     base = bench.params
+    counted = len(bench.window_counts)
     await next_window(bench)
     opened = bench.now
     rate = 3 * 6.25e6 / (35 * 10 * NS)
-    while bench.outputs["cal_gate"] == 1 or len(bench.window_counts) < 4:
+    while bench.outputs["cal_gate"] == 1 or len(bench.window_counts) - counted < 4:
         bench.plant.params = base.shifted(offset_hz=rate * (bench.now - opened))
         await bench.run(10 * NS)
         if bench.now - opened > 3 * US:
@@ -1416,3 +1417,205 @@ async def search_watchdog_22p3ns_gap_60ns(dut):
 @cocotb.test()
 async def search_watchdog_22p3ns_gap_130ns(dut):
     await watchdog_gap_case(dut, 22.3, 130)
+
+
+# CAL_FAIL AFTER A REFERENCE LOSS
+
+@cocotb.test()
+async def cal_fail_outage_then_recal(dut):
+    """A trip in the first search leaves one restart counted, and the second search ends in cal_fail on drift. The
+    reference then drops for 100 ns and returns, and recal is written 1 us later, or in a second run at once. The
+    trip must be cleared in cal_fail with the state kept, recal must clear the restart count, and the search it
+    starts must lock with the pump on."""
+    bench = Bench(dut, "cal_fail_outage_then_recal")
+    base = bench.params
+    for delay in (1 * US, 0):
+        name = f"recal {delay / US:.0f} us after the return"
+        await start(bench, params=base)
+        await bench.run(8 * US, until=lambda: bench.outputs["cal_gate"] == 1)
+        await bench.run(100 * NS)
+        await outage(bench, 300 * NS)
+        await bench.run(200 * NS)
+        await drift_to_cal_fail(bench)
+        before = await status(bench)
+        bench.check(f"{name}: cal_fail with one restart counted", before & CAL_FAIL
+                    and bench.internal["restarts"] == 1, f"STATUS {before:05b}, restarts {bench.internal['restarts']}")
+        await bench.write(STATUS, REF_LOST)
+        since = bench.now
+        await outage(bench, 100 * NS)
+        back = bench.now
+        bench.plant.params = base
+        await bench.run(delay)
+        trip = bench.first("trip", 1, since)
+        if delay:
+            word = await status(bench)
+            bench.check(f"{name}: trip seen and cleared in cal_fail", trip is not None
+                        and bench.internal["trip"] == 0 and bench.first("trip_ack", 1, trip) is not None,
+                        f"trip {(trip - since) / NS:.1f} ns into the outage" if trip else "no trip")
+            bench.check(f"{name}: status cal_fail and ref_lost, no search, pump off", word == 0b11000
+                        and not bench.changes("cal_gate", 1, since) and bench.outputs["cp_en"] == 0,
+                        f"STATUS {word:05b}")
+        written = bench.now
+        await bench.write(CTRL, ctrl(recal=1))
+        relocked = await bench.wait_for("locked", 1, LOCK_LIMIT)
+        cleared = bench.first("restarts", 0, written)
+        opened = bench.first("cal_gate", 1, written)
+        word = await status(bench)
+        bench.check(f"{name}: recal clears the restart count before the search", cleared is not None
+                    and opened is not None and cleared < opened)
+        bench.check(f"{name}: locked with the pump on, status locked, cal_done and ref_lost", relocked
+                    and bench.outputs["cp_en"] == 1 and word == 0b10101,
+                    f"{(bench.now - back) / US:.3f} us after the return, STATUS {word:05b}")
+        seen = bench.first("trip_ack", 1, since)
+        bench.dut._log.info("%s: trip seen %s ns after the write, restarts %s", name,
+                            None if seen is None else (seen - written) / NS, bench.changes("restarts", None, since))
+        bench.figure(f"lock_after_recal_{delay // US}_us", (bench.now - written) / US if relocked else None)
+    bench.finish()
+
+
+@cocotb.test()
+async def railed_fast_then_ref_lost(dut):
+    """The band table sits so high that the lowest band at the top of vtune still runs 10 MHz above the target, as
+    at a fast corner. The loop rails, the 2 us timeout sets cal_fail with div_rst low and the pump off, and then the
+    reference stops for 400 ns. The feedback watchdog must still see it."""
+    bench = Bench(dut, "railed_fast_then_ref_lost")
+    base = bench.params
+    target = target_hz(bench, 1)
+    await start(bench, params=base.shifted(offset_hz=target + 10e6 - base.reach_hz("hardened", 15)[0]))
+    await bench.run(9 * US)
+    before = await status(bench)
+    bench.check("cal_fail by the timeout, loop left closed with the pump off, vtune railed high",
+                before == CAL_FAIL and bench.outputs["div_rst"] == 0 and bench.outputs["cp_en"] == 0
+                and bench.plant.pins["vtune_high"] == 1 and not bench.changes("trip", 1),
+                f"STATUS {before:05b}, vtune {bench.plant.vtune:.3f} V")
+    since = bench.now
+    last = await outage(bench, 400 * NS)
+    back = bench.now
+    flag = bench.first("ref_lost", 1, since)
+    bench.check("ref_lost pin set while the reference is away", flag is not None and flag < back,
+                f"{(flag - last) / NS:.1f} ns after the last reference edge" if flag else "never")
+    await bench.run(2 * US)
+    word = await status(bench)
+    bench.check("status cal_fail and ref_lost, trip cleared, no search, pump off", word == 0b11000
+                and bench.internal["trip"] == 0 and not bench.changes("cal_gate", 1, since)
+                and bench.outputs["cp_en"] == 0, f"STATUS {word:05b}")
+    bench.plant.params = base
+    await bench.write(CTRL, ctrl(recal=1))
+    bench.check("recal locks on a reachable table", await bench.wait_for("locked", 1, LOCK_LIMIT))
+    bench.finish()
+
+
+# VERDICT OF A DECISION OUT OF WINDOWS
+
+async def spend_repeats(bench):
+    """Leave one edge out of the first window of decisions 1 to 4, then run until the fifth decision's first
+    window has closed; return whether it got there."""
+    stretched = await stretch_first_windows(bench, (1, 2, 3, 4))
+    first = False
+    while first is False:
+        first = await next_window(bench)
+    await bench.run(1 * US, until=lambda: bench.outputs["cal_gate"] == 0)
+    return stretched and first is True
+
+
+@cocotb.test()
+async def search_verdict_between_edges(dut):
+    """With the repeats spent, the oscillator steps up 137.5 MHz (22 counts) between the fifth decision's two
+    windows. 20 to 24 counts fit no whole number of missing edges at any band, so the search ends in cal_fail
+    without ref_lost, 160 ns after the read."""
+    bench = Bench(dut, "search_verdict_between_edges")
+    base = bench.params
+    await start(bench)
+    spent = await spend_repeats(bench)
+    bench.plant.params = base.shifted(offset_hz=22 * 6.25e6)
+    await bench.run(3 * US)
+    word = await status(bench)
+    counts = [count for _, count in bench.window_counts[12:]]
+    bench.check("repeats spent, then the fifth decision opened", spent)
+    bench.check("fourteen windows, the last two 21 to 23 counts apart", len(bench.window_counts) == 14
+                and 21 <= counts[1] - counts[0] <= 23, f"windows {search_windows(bench)}")
+    bench.check("cal_fail, no lost and no ref_lost, pump off, no trip", word & CAL_FAIL
+                and not word & (LOST | REF_LOST) and bench.outputs["cp_en"] == 0
+                and not bench.changes("trip", 1) and not bench.changes("locked", 1), f"STATUS {word:05b}")
+    bench.finish()
+
+
+@cocotb.test()
+async def search_verdict_three_edges(dut):
+    """With the repeats spent, three reference edges are left out 100 ns into the fifth decision's second window.
+    About 48 counts is three edges' worth, too short a gap for the search watchdog, so the search sets ref_lost
+    and starts again."""
+    bench = Bench(dut, "search_verdict_three_edges")
+    await start(bench)
+    spent = await spend_repeats(bench)
+    await next_window(bench)
+    await bench.run(100 * NS)
+    bench.plant.drop_reference_edge(3)
+    relocked = await bench.wait_for("locked", 1, 2 * LOCK_LIMIT)
+    word = await status(bench)
+    counts = [count for _, count in bench.window_counts[12:14]]
+    codes = [band for band, _ in bench.window_counts]
+    bench.check("repeats spent, then the fifth decision opened", spent)
+    bench.check("the fifth decision's windows 38 to 55 counts apart, then a search from the top",
+                len(counts) == 2 and 38 <= counts[1] - counts[0] <= 55 and len(codes) > 14 and codes[14] == 8,
+                f"windows {search_windows(bench)}")
+    bench.check("no trip", not bench.changes("trip", 1))
+    bench.check("locked again, status locked, cal_done and ref_lost", relocked and word == 0b10101,
+                f"STATUS {word:05b}")
+    bench.finish()
+
+
+@cocotb.test()
+async def search_verdict_count_fault(dut):
+    """The count misses one toggle in three in every second window of the first decision, on a clean reference.
+    Its four windows disagree by about 330 counts, more than a gap that the search watchdog lets pass can add, so
+    the search ends in cal_fail without ref_lost and without a restart."""
+    bench = Bench(dut, "search_verdict_count_fault")
+    await start(bench)
+    for index in range(4):
+        if await next_window(bench) is None:
+            break
+        bench.plant.count_keep = 2 / 3 if index % 2 == 0 else 1.0
+    bench.plant.count_keep = 1.0
+    await bench.run(3 * US)
+    word = await status(bench)
+    counts = [count for _, count in bench.window_counts]
+    steps = [abs(later - earlier) for earlier, later in zip(counts, counts[1:])]
+    bench.check("four windows on code 8, each over 152 counts from the last", len(counts) == 4
+                and all(band == 8 for band, _ in bench.window_counts) and all(step > 152 for step in steps),
+                f"windows {search_windows(bench)}")
+    bench.check("cal_fail, no lost and no ref_lost, pump off, no trip", word & CAL_FAIL
+                and not word & (LOST | REF_LOST) and bench.outputs["cp_en"] == 0 and bench.outputs["ref_lost"] == 0
+                and not bench.changes("trip", 1) and not bench.changes("locked", 1), f"STATUS {word:05b}")
+    bench.finish()
+
+
+@cocotb.test()
+async def search_verdict_late_trip(dut):
+    """The first decision's second window loses one edge, and its fourth loses 12 in one 65 ns gap that starts on a
+    change of the toggle and ends one to seven edges before the gate's close. That disagreement reads as a count
+    fault, but the gap trips the search watchdog after the read. The trip must win, so the search starts again
+    and locks, and cal_fail is never set."""
+    bench = Bench(dut, "search_verdict_late_trip")
+    await start(bench)
+    for index in range(4):
+        await next_window(bench)
+        if index == 1:
+            await bench.run(100 * NS)
+            bench.plant.drop_reference_edge()
+    opened = bench.plant.ref_edges
+    await run_to_edge(bench, (opened + 63) // TOGGLE_EDGES * TOGGLE_EDGES)
+    last = bench.ref_edges[-1]
+    bench.plant.drop_reference_edge(12)
+    relocked = await bench.wait_for("locked", 1, 2 * LOCK_LIMIT)
+    word = await status(bench)
+    closed = bench.first("cal_gate", 0, last)
+    trip = bench.first("trip", 1, last)
+    counts = [count for _, count in bench.window_counts[:4]]
+    bench.check("four windows on code 8, the last over 152 counts from the third", len(counts) == 4
+                and abs(counts[3] - counts[2]) > 152, f"windows {search_windows(bench)}")
+    bench.check("trip after the read", trip is not None and closed is not None and trip > closed + 20 * NS,
+                f"{(trip - closed) / NS:.1f} ns after the gate fell" if trip and closed else "no trip")
+    bench.check("search from the top, locked, status locked, cal_done and ref_lost, never cal_fail", relocked
+                and word == 0b10101 and bench.window_counts[4][0] == 8, f"STATUS {word:05b}")
+    bench.finish()

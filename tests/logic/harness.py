@@ -9,7 +9,7 @@ from dayguard.plant import OUTPUT_DELAY_PS, Plant, PlantParameters
 OUTPUTS = (("band", 4), ("hard", 1), ("filt", 1), ("s_sel", 1), ("cp_en", 1), ("preset", 1), ("cal_gate", 1),
            ("div_rst", 1), ("vco_en", 1), ("locked", 1), ("ref_lost", 1))
 CONTROLS = set(Plant.CONTROLS)
-INTERNAL = ("trip", "trip_ack")   # watchdog trip and the controller's own clear of it, inside pll_ctrl
+INTERNAL = ("trip", "trip_ack", "restarts")   # inside pll_ctrl: watchdog trip, its clear, restart count
 
 # REGISTERS
 CTRL, BAND, STATUS = 0, 1, 2

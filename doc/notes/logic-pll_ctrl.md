@@ -50,8 +50,10 @@ The bus is synchronous to the 100 MHz clock, which is not a port. A master in th
 - `recal` and a change of `n32` start acquisition again with the bias kept.
 - A change of `hard` while the loop is closed keeps the band and requalifies lock within the 2 us timeout. It is not
   reported as `lost`. During a search it restarts the search.
-- `cal_done` is set when a search's closed loop first locks, and `cal_fail` when it does not lock within the timeout.
-  Both clear when acquisition starts again.
+- `cal_done` is set when a search's closed loop first locks. `cal_fail` is set when it does not lock within the
+  timeout, when a decision ends on drift or a count fault, and on the fourth restart without a lock. Both clear when
+  acquisition starts again.
+- `cal_fail` holds until `recal`, a change of `n32` or a low `enable`, and each of these clears the restart count.
 - With `band_manual` set, the search is skipped and the loop closes on the BAND code.
 
 ## Sequence
@@ -62,18 +64,30 @@ is preset. After `BIAS_NS`, `filt` follows `hard`. The search begins once both t
 The band search is a successive approximation with `div_rst` and `preset` high and the pump off. Each trial waits
 `SETTLE_NS` (7 cycles), opens `cal_gate` for 32 cycles and reads `cnt` two cycles after the gate closes. The next
 window on the same code follows one cycle later, with no settling. A decision is taken only when two windows in a row
-agree within 3 counts, because a missing reference edge stretches a window and adds 15 or 16 counts. A window that
-disagrees with the one before is followed by another, and a fourth that still disagrees ends the search in `cal_fail`
-with the pump off. A count at or above 32·N (1024 or 992) keeps the bit. After four decisions the neighbour not yet
-measured gets a fifth decision, and the code whose count lies nearer 32·N is chosen. The search takes ten windows and
-3.8 us.
+agree within one count, because a missing reference edge stretches a window and adds 13 to 18 counts. A window that
+disagrees with the one before is followed by another. A decision stops after its fourth window, or at its next
+disagreement once the search has added four windows, and its last disagreement is then judged:
+
+| Disagreement (counts) | Taken as | Result |
+|---|---|---|
+| 2 to 11 | drift under a held code | `cal_fail` 160 ns after the read, pump off |
+| 12 to 19 | one missing reference edge | `ref_lost`, search again |
+| 20 to 24 | no whole number of edges | `cal_fail` 160 ns after the read, pump off |
+| 25 to 152 | two or more missing edges | `ref_lost`, search again |
+| over 152 | a count fault, more than a gap the search watchdog lets pass | `cal_fail` 160 ns after the read, pump off |
+
+The 160 ns before `cal_fail` are the same hold as before the loop closes, and a trip in them restarts the search,
+because a long gap at the end of a window can trip the search watchdog after the read. A count at or above 32·N (1024
+or 992) keeps the bit. After four decisions the neighbour not yet measured gets a fifth decision, and the code whose
+count lies nearer 32·N is chosen. The search takes ten windows and 3.8 us.
 
 | Search figure | Value |
 |---|---|
 | Windows a decision | 2, or up to 4 when counts disagree |
-| Agreement | 3 counts (about 19 MHz) |
+| Windows a search adds beyond two a decision | 4 |
+| Agreement | 1 count (6.25 MHz) |
 | Cycles from one window's end to the next on the same code | 3 |
-| Search time without repeats | 3.8 us (2.05 us with one window a decision) |
+| Search time without repeats | 3.8 us |
 
 The loop then closes. Lock is qualified over windows of 32 cycles (64 reference cycles), restarted by every cycle
 with `late`, `vtune_low` or `vtune_high`. A window qualifies when the feedback count has grown by exactly 64. The
@@ -129,8 +143,10 @@ That is the acquisition case where `fb` leads by about 4.1 to 4.6 ns, and such a
 which can only move a gate or a trip by one edge. No reset in any walk left a count bit set.
 
 A trip clears `locked` and sets `ref_lost` at the pins and turns the pump off. When the clock returns, the controller
-sees the trip through a synchroniser, records `ref_lost`, clears the trip and starts acquisition again with the bias
-kept.
+sees the trip through a synchroniser, records `ref_lost`, clears the trip and, outside `cal_fail`, starts acquisition
+again with the bias kept. In `cal_fail` the state is kept. One watchdog is armed in every `cal_fail`: the search
+watchdog while `div_rst` is high, and the feedback watchdog, which has no enable, whenever `fb` runs, that is while
+`div_rst` is low after the lock timeout.
 
 The returning reference's first reset pulse clears the feedback count and with it the gate, but not the trip flag.
 Only the controller's own clear (`trip_ack`) releases the flag, one clock cycle after the controller has restarted
@@ -141,7 +157,7 @@ Note that `cp_en` is combinational from two clock domains. A glitch on it can on
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 1051 cells, 161 of them flip-flops, with no
+`yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"` gives 1071 cells, 162 of them flip-flops, with no
 latch and no error. The only warning is ABC's note that a network is combinational.
 
 ## Plant
@@ -168,6 +184,8 @@ The plant makes these simplifications:
   (75 ps) before `pfd_reset_b` rises, and ignore both inputs until then. An edge in that last 75 ps is seen by the
   PFD but not counted by the watchdog, which can only delay a gate or a trip by one edge.
 - A reference edge can be left out on its own (`drop_reference_edge`), and the later edges keep their grid.
+- The count can be made to miss ckw edges (`count_keep`, the share counted), fixed for each window as its gate is
+  taken.
 - `late` and the comparators change 100 ps after a reference edge.
 - `cal_count` is modelled on `ckw` edges, one every second oscillator cycle. `cal_gate` is taken on the first edge
   after it changes and reaches the count two edges later. The count is cleared on the first edge after the gate
@@ -182,8 +200,9 @@ The plant makes these simplifications:
 
 `python3 benches/logic.py` runs the reset test (tests/logic/reset_tb.sv, Icarus) and the cocotb cases
 (tests/logic/cases.py) around the plant with its default parameters, and prints `failures`, `cases` and
-`unknown_outputs`. Besides the pins, the bench records the watchdog's trip flag and the controller's clear of it
-(`trip` and `trip_ack` inside `pll_ctrl`), which the pins can't tell apart from the sticky `ref_lost`. A failed check
+`unknown_outputs`. Besides the pins, the bench records the watchdog's trip flag, the controller's clear of it and the restart
+count (`trip`, `trip_ack` and `restarts` inside `pll_ctrl`), which the pins can't tell apart from the sticky
+`ref_lost`. A failed check
 is counted and listed, never dropped. The bench exits non-zero only when a simulation can't run. It takes under a
 minute. `python3 benches/logic.py --sequence PARAMS.json` runs only the lock sequence (both modes and both N from
 reset, then a mode change each way) and prints `lock_time_us` and `relock_time_us`. A sequence that never locks prints
@@ -194,36 +213,57 @@ drift of about 1 mV/K. The tracking preset moves with it by 45 MHz/|K_vco|. The 
 band step from the band centre, on the side that the drift adds to. Nearer the midpoint the count's resolution
 (6.25 MHz) may choose the other band, which is the easier case.
 
-| Case | Review | Result |
+| Case | Review | Purpose |
 |---|---|---|
-| lock_hardened_n32, lock_hardened_n31, lock_fallback_n32, lock_fallback_n31 | | locked 5.465 to 5.485 us from reset, five decisions in ten windows, nearest band, frequency on target, vtune 0.54 to 0.63 V |
-| search_impossible (bands 1 GHz low) | | `cal_fail`, never `locked`, pump off |
-| railed_10mhz_short (from reset) | C2 | `cal_fail`, never `locked`, vtune railed |
-| railed_after_lock (band drifts until the reach ends 10 MHz short) | C2 | `locked` never rises again, although runs of up to 409 late-free reference cycles occur near and at the rail |
-| reach_10mhz_short, reach_20mhz_short, reach_40mhz_short (fallback) | R6 | `cal_fail`, `cal_done` never set |
-| ref_lost_locked (400 ns outage, fb 1 ps ahead) | R9, C3, G5 | `locked` falls at the third fb edge after the PFD's last reset (15.2 ns after the last reference edge), pump gated at the second (10.1 ns), vtune drift 29.3 mV; the trip holds through the returning reference's first four edges and reset pulses and clears 25 ns after the return by the controller's own clear; pump off and `locked` low until the loop closes again 4.125 us later; search and lock again |
-| ref_missing_one_edge_locked (one reference edge left out, fb 300 ps behind, then 300 ps ahead) | G5 | no trip and `ref_lost` never set; pump gated once from the fb edge beside the next reference edge (0.376 ns after it, or 0.18 ns before it) until that edge's reset pulse (0.5 ns after it); the 5 ns `dn` pulse raises `late`, which clears `locked` 25 ns later and sets `lost`; lock again 0.370 us after the gap on the same band with no search |
-| ref_lost_fb_lagging (fb 299 ps behind the last reference edge) | F7 | `locked` falls at the third fb edge after the PFD's last reset (15.5 ns), pump gated at the second (10.4 ns), vtune drift 27.5 mV |
-| ref_lost_pins_restart (2 us outage) | C3 | pins low and high with the clock stopped, lock again with no write, `ref_lost` held until written |
-| ref_lost_third_window | R10 | trip through `wd`, search from the top and lock |
-| ref_lost_settle_gap | D4 | trip through `wd` in the settle gap between the first and second decisions, search from the top and lock |
-| ref_returns_during_search (100 ns outage 100 ns into the fourth window) | G5 | trip through `wd` 100.3 ns into the outage, held through four returning reference edges and cleared 25 ns after the return by the controller's own clear; the open window closed at that edge and discarded, pump off until the loop closes; search from code 8 with ten windows, locked 7.176 us from reset (4.775 us after the return) on the nearest band |
-| fb_fast_acquisition (fb 10.2% fast) | C1 | never a trip; the extra fb edge always falls inside the PFD's reset, so the pump is never gated |
-| fb_fast_30pct (fb 30.2% fast) | C1 | pump gated 67 times, never a trip |
-| fb_lag_then_lead (fb 4, 99 and 398 ps behind a reference edge, then 7, 107 and 427 ps ahead of the next) | F7 | pump never gated, no trip, `locked` held |
-| late_both_phases | C5 | `locked` cleared and `lost` set for a `late` on and between clock edges |
-| search_watchdog_aligned (code 6 at exactly 6.4 GHz, and 4 ppm either way) | G4 | no trip in any search with `wd` rising 0, 1 and -1 ps from a change of the toggle or 10 ns from it; a 300 ns outage in the same window trips 90 ns after the last reference edge, and the search runs again and locks |
-| search_watchdog_start (oscillator started at 16 phases of the toggle, 2.5 ns apart) | G4 | no trip as `wd` starts |
-| search_gap_1_edge_decision_1, search_gap_1_edge_decision_4, search_gap_6_edges_decision_5, search_gap_6_edges_decision_1 | | the stretched window disagrees, a third agrees with the second, code 6, locked 5.820 to 5.845 us from reset, no trip (see the note on missing reference edges) |
-| search_gap_second_window | | four windows on the code, code 6, locked 6.170 us from reset |
-| search_gap_alternate_windows | | `cal_fail` after four windows that never agree, pump off |
-| mode_change | | relock 0.35 us each way, no new search |
-| bands_2pct_up | R1 | counts up to 1070 taken whole, nearest band at N = 32 and 31 |
-| temperature_hardened, temperature_fallback | C4 | vtune 0.445 to 0.755 V at the other extreme, locked, code kept |
+| lock_hardened_n32, lock_hardened_n31, lock_fallback_n32, lock_fallback_n31 |  | lock from reset in each mode and ratio within 8 us, ten windows, nearest band, vtune inside the window |
+| search_impossible |  | bands 1 GHz low: `cal_fail`, never `locked`, pump off |
+| railed_10mhz_short | C2 | reach 10 MHz short from reset: `cal_fail` with vtune railed, never `locked` |
+| railed_after_lock | C2 | the band drifts under a locked loop until the reach ends 10 MHz short: `locked` never rises again |
+| reach_10mhz_short, reach_20mhz_short, reach_40mhz_short | R6 | fallback reach short of the target: `cal_fail`, never `cal_done` |
+| ref_lost_locked | R9, C3, G5 | 400 ns outage in lock: pump gated at the second fb edge, trip at the third, drift within 60 mV, trip held until the controller's clear, search and lock again |
+| ref_lost_fb_lagging | F7 | outage with fb lagging the last reference edge: the same bounds from the PFD's last reset |
+| ref_missing_one_edge_locked | G5 | one reference edge missing in lock: no trip, `late` sets `lost`, lock again on the same band |
+| ref_lost_pins_restart | C3 | 2 us outage: pins right with the clock stopped, lock again with no write, `ref_lost` held until written |
+| ref_lost_after_cal_fail | J5, K6 | 400 ns outage after a lock timeout and after a drift `cal_fail`: `ref_lost` pin at once, STATUS 11000, no search, `recal` locks |
+| ref_returns_during_search | G5, H6 | 100 ns outage inside the fourth window: trip, window discarded, search from the top and lock |
+| ref_lost_third_window | R10 | 300 ns outage in the third window: trip through `wd`, search from the top and lock |
+| ref_lost_settle_gap | D4 | 300 ns outage in the settle gap between decisions: trip, search from the top and lock |
+| search_watchdog_aligned | G4 | `wd` at exactly four reference periods and a few ppm off, rising on and beside a toggle change: no trip, and a 300 ns outage still trips |
+| search_watchdog_start | G4, H5 | oscillator started at 16 phases of the toggle: no trip while the synchroniser fills |
+| search_gap_1_edge_decision_1, search_gap_1_edge_decision_4 | G12 | one edge missing in a decision's first window: a third window agrees with the second, nearest band, no trip |
+| search_gap_6_edges_decision_5, search_gap_6_edges_decision_1 | G12 | six edges missing in a decision's first window: the same |
+| search_gap_second_window | G12 | the stretched window is the second, so four windows on the code |
+| search_gap_alternate_windows | G12, H3, J5 | every other window of a decision stretched by one edge: `ref_lost` and a new search |
+| fb_fast_acquisition | C1, G1 | fb 10.2% fast in acquisition: the extra edge falls inside the PFD's reset, no gate and no trip |
+| fb_fast_30pct | C1, G1 | fb 30.2% fast: the pump is gated at times, never a trip |
+| fb_lag_then_lead | F7 | fb behind one reference edge and ahead of the next: no gate, no trip, `locked` held |
+| late_both_phases | C5 | `late` on and between clock edges clears `locked` and sets `lost` |
+| mode_change |  | a change of `hard` in lock each way: relock within 2 us with no new search |
+| bands_2pct_up | R1 | band table 2% up: counts up to 1070 taken whole, nearest band at N = 32 and 31 |
+| temperature_hardened, temperature_fallback | C4 | band found at one temperature extreme still locks at the other with the code kept |
+| search_repeats_at_cap | H1 | one edge missing in four decisions: fourteen windows and lock within 8 us |
+| search_repeats_over_cap | H1, J5 | a fifth stretched decision finds the repeats used: one edge's worth, `ref_lost` and a new search |
+| search_repeats_out_inside_decision | J5 | repeats used, then a 4-count step inside the fifth decision: judged at once as drift, `cal_fail` |
+| search_retry_reports_ref_lost | J5, K7 | four windows one edge apart: the restart raises the `ref_lost` pin and bit, never `lost` |
+| search_drift_ramp | H2, H3, K7 | 3 counts of drift a window under a held code: `cal_fail` without `lost` |
+| search_quantisation | H2 | a steady oscillator at 16 gate phases reads within one count |
+| search_count_read_whole | J7 | every window read whole, one cycle between the read and the next gate |
+| search_later_window_decides | H2 | two agreeing windows on either side of 1024: the later one decides |
+| search_enable_cycled | H5 | `enable` cycled in a window at eight phases of the toggle: no trip, search again and lock |
+| ref_absent_at_reset | H5, J1 | no reference from reset: the search watchdog trips and the `ref_lost` pin rises with the clock stopped |
+| long_reset_healthy_reference | J1 | 3 us reset with the reference running: no trip and no `ref_lost`, lock after the release |
+| search_restarts_bounded | H6 | an outage in every search: three restarts, then `cal_fail` with the pump off and vtune preset |
+| search_late_trip_last_window | H6 | a 65 ns gap at the end of the last window trips after it closed: the loop never closes before the trip is seen |
+| search_watchdog_18p7ns_gap_60ns, search_watchdog_18p7ns_gap_130ns, search_watchdog_22p3ns_gap_60ns, search_watchdog_22p3ns_gap_130ns | H4 | gaps of 60 and 130 ns after each edge of a toggle period, at the shortest and longest `wd` periods: a trip only 5T - 35 ns to 6T after the last edge and always beyond that, then lock |
+| cal_fail_outage_then_recal | K5 | drift `cal_fail` with one restart counted, 100 ns outage, then `recal` 1 us later or at the return: trip cleared in `cal_fail`, count cleared by `recal`, lock with the pump on |
+| railed_fast_then_ref_lost | K6 | loop railed 10 MHz fast ends in `cal_fail` by the timeout with `div_rst` low, then a 400 ns outage: the feedback watchdog raises `ref_lost` |
+| search_verdict_between_edges | K7 | repeats used, then a 137.5 MHz step (23 counts): between one and two edges, `cal_fail` without `ref_lost` |
+| search_verdict_three_edges | K7 | repeats used, then three edges missing (49 counts): `ref_lost` and a new search |
+| search_verdict_count_fault | K7 | the count misses one toggle in three in every second window: over 152 counts, `cal_fail` in one search without `ref_lost` |
+| search_verdict_late_trip | K7 | a 12-edge gap at a window's end reads as a count fault, but its late trip in the 160 ns hold restarts the search |
 
-These are from `signoff sim signoff/pll.toml logic --corner tt`, which printed failures 0, cases 33 and
-unknown_outputs 0. The sequence with the default plant (`python3 benches/logic.py --sequence` on a file written by
-`PlantParameters().to_json`) gave lock_time_us 5.485 and relock_time_us 0.350.
+The case list was last run with `python3 benches/logic.py`, which printed failures 0, cases 57 and
+unknown_outputs 0.
 
 The comparator and vtune figures come from the plant, not from circuits. The counter's `cnt` and `wd`, the PFD's
 `late` and the comparators are not built yet, so the bench holds the controller against the behaviour that the architecture
