@@ -116,6 +116,13 @@ async def lock_case(dut, hard, n32):
     bench.finish()
 
 
+def check_quiet_cal_fail(bench, word):
+    """A search that ends in cal_fail on its own: no lost, no ref_lost, no trip, never locked, the pump off."""
+    bench.check("cal_fail, no lost and no ref_lost, pump off, no trip, never locked", word & CAL_FAIL
+                and not word & (LOST | REF_LOST) and bench.outputs["cp_en"] == 0
+                and not bench.changes("trip", 1) and not bench.changes("locked", 1), f"STATUS {word:05b}")
+
+
 @cocotb.test()
 async def lock_hardened_n32(dut):
     await lock_case(dut, 1, 1)
@@ -1016,9 +1023,7 @@ async def search_repeats_out_inside_decision(dut):
                 f"windows {search_windows(bench)}")
     bench.check("the two differ by 3 to 5 counts", len(counts) == 2 and 3 <= counts[1] - counts[0] <= 5,
                 f"{counts}")
-    bench.check("cal_fail, no lost and no ref_lost, pump off, never locked", word & CAL_FAIL
-                and not word & (LOST | REF_LOST) and bench.outputs["cp_en"] == 0
-                and not bench.changes("locked", 1) and not bench.changes("trip", 1), f"STATUS {word:05b}")
+    check_quiet_cal_fail(bench, word)
     bench.finish()
 
 
@@ -1534,9 +1539,7 @@ async def search_verdict_between_edges(dut):
     bench.check("repeats spent, then the fifth decision opened", spent)
     bench.check("fourteen windows, the last two 21 to 23 counts apart", len(bench.window_counts) == 14
                 and 21 <= counts[1] - counts[0] <= 23, f"windows {search_windows(bench)}")
-    bench.check("cal_fail, no lost and no ref_lost, pump off, no trip", word & CAL_FAIL
-                and not word & (LOST | REF_LOST) and bench.outputs["cp_en"] == 0
-                and not bench.changes("trip", 1) and not bench.changes("locked", 1), f"STATUS {word:05b}")
+    check_quiet_cal_fail(bench, word)
     bench.finish()
 
 
