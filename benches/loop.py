@@ -48,6 +48,7 @@ PRESET_FROM = 20e-9         # the start kick's dip on vtune relaxes through R in
 CLOSE_AFTER = 25e-9         # the pump is enabled at the first feedback edge after this
 PRESET_TOLERANCE = 0.1e6    # 0.08 ps a cycle of phase drift at 6.4 GHz, so that ten cycles start in lock
 PRESET_RUNS = 4             # whole-loop open runs, the first and at most three corrections
+NUDGE = 0.2e-3              # V, about 0.1 MHz, for an open run made again after a stall
 GAIN_GUESS = -350e6         # first secant step of the vtune search
 GAIN_PROBE = 0.03           # V, each side of the found vtune
 BAND_CODES = 16
@@ -198,6 +199,17 @@ class Preset:
         vectors["fb_edges"] = rising(vectors, "fb", self.corner.vdd)
         return open_frequency(vectors, self.modulus, start, self.behaviour is not None), vectors
 
+    def landed(self, band, vtune):
+        """Open run at vtune. A run that stalls on a time step too small (seen once at ff, at the first time point)
+        is made again 0.2 mV above and then below, and the vtune that ran is returned with its frequency."""
+        for nudge in (0.0, NUDGE, -NUDGE):
+            try:
+                frequency, vectors = self.measure(band, vtune + nudge)
+                return vtune + nudge, frequency, vectors
+            except ngspice.SimulationError as error:
+                if "timestep too small" not in str(error) or nudge == -NUDGE:
+                    raise
+
     def point(self, band, vtune):
         """Oscillator-only run from the warm state and its frequency after the kick has settled."""
         name = f"point_{self.mode}_{self.points}"
@@ -297,7 +309,7 @@ class Preset:
         # whose gain differs from the oscillator's by a few percent.
         runs = []
         for _ in range(PRESET_RUNS):
-            frequency, vectors = self.measure(band, vtune)
+            vtune, frequency, vectors = self.landed(band, vtune)
             runs.append((vtune, frequency, vectors))
             if abs(frequency - self.target) < PRESET_TOLERANCE:
                 break

@@ -178,3 +178,34 @@ def test_the_open_loop_preset_lands_within_its_tolerance_through_the_secant(monk
     assert abs(frequency - 6.4e9) < loop.PRESET_TOLERANCE
     assert vectors["vtune"] == vtune and len(measured) <= loop.PRESET_RUNS
     assert measured[1] - measured[0] == pytest.approx(-30e6 / 450e6, rel=1e-3)
+
+
+def test_a_stalled_open_run_is_made_again_beside_its_vtune(monkeypatch):
+    search = loop.Preset.__new__(loop.Preset)
+    tried = []
+
+    def measure(band, vtune):
+        tried.append(vtune)
+        if len(tried) < 3:
+            raise loop.ngspice.SimulationError("open.sp: exit 1, timestep too small, simulation(s) aborted")
+        return 6.4e9, {"vtune": vtune}
+
+    monkeypatch.setattr(search, "measure", measure, raising=False)
+    vtune, frequency, vectors = search.landed(6, 0.6)
+    assert tried == pytest.approx([0.6, 0.6 + loop.NUDGE, 0.6 - loop.NUDGE])
+    assert vtune == pytest.approx(0.6 - loop.NUDGE) and vectors["vtune"] == vtune
+
+
+def test_an_open_run_that_keeps_stalling_or_fails_otherwise_is_not_retried(monkeypatch):
+    search = loop.Preset.__new__(loop.Preset)
+    for text, runs in (("timestep too small", 3), ("singular matrix", 1)):
+        tried = []
+
+        def measure(band, vtune):
+            tried.append(vtune)
+            raise loop.ngspice.SimulationError(f"open.sp: exit 1, {text}")
+
+        monkeypatch.setattr(search, "measure", measure, raising=False)
+        with pytest.raises(loop.ngspice.SimulationError, match=text):
+            search.landed(6, 0.6)
+        assert len(tried) == runs
