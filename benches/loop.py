@@ -485,12 +485,32 @@ def report(corner, modulus, hardened, fallback, runs, started):
         figures["settling_half_step"] = int(settling["fine"])
 
     def locked_phase():
+        if not forty:
+            ten_cycles()
+            return
         step_figures(figures, locked, locked["after"], "locked_")
         if forty:
             figures["residual_pct"] = figures["locked_residual_pct"]
         figures["static_error_ps"] = figures["locked_static_error_ps"]
         figures["correction_pct"] = 100 - figures["locked_residual_signed_pct"]
         figures["locked_cycles_after_step"] = locked["after"]
+
+    def ten_cycles():
+        # The pump's enable kick can leave the ten cycles' twin still moving. Its static error is then not given,
+        # so that row fails, while the step minus the twin still gives the correction.
+        errors, twin, index = pair_errors(locked)
+        residual = waveform.twin_residual(errors, twin, index, -STEP, locked["after"])
+        figures["locked_residual_signed_pct"] = residual * 100
+        figures["locked_residual_pct"] = abs(residual) * 100
+        figures["correction_pct"] = 100 - residual * 100
+        figures["locked_cycles_after_step"] = locked["after"]
+        figures["locked_twin_drift_ps_per_cycle"] = waveform.tail_drift(twin, LAST) * 1e12
+        try:
+            static, _ = waveform.settled_error(twin, LAST, MAX_DRIFT)
+        except waveform.WaveformError as error:
+            print(f"static error not given, ten transistor cycles: {error}", file=sys.stderr)
+        else:
+            figures["locked_static_error_ps"] = figures["static_error_ps"] = static * 1e12
 
     def agreement():
         # The model is built from this corner's pump and filter around the gain found by the open-loop runs. It is
@@ -502,7 +522,7 @@ def report(corner, modulus, hardened, fallback, runs, started):
         for tag, (gap, _) in gaps.items():
             figures[f"model_error_{tag}_pct"] = gap
         figures["model_error_pct"] = gaps["locked"][0] if forty else max(gap for gap, _ in gaps.values())
-        figures["model_residual_signed_pct"] = gaps["locked" if forty else "settling"][1]
+        figures["model_residual_signed_pct"] = gaps["settling" if "settling" in gaps and not forty else "locked"][1]
 
     def power():
         # The twin has no step, so its window from two cycles after the pump's enable is lock alone.

@@ -111,16 +111,22 @@ def twin_residual(errors, twin, step_index, step, after=40):
     return float((errors[step_index + after] - twin[step_index + after]) / step)
 
 
+def tail_drift(twin, last=8):
+    """Drift per cycle of the last cycles of a run, from a straight-line fit."""
+    twin = np.asarray(twin, dtype=float)
+    if twin.size < last or last < 3:
+        raise WaveformError(f"{twin.size} cycles, at least {max(last, 3)} wanted")
+    return float(np.polyfit(np.arange(last), twin[-last:], 1)[0])
+
+
 def settled_error(twin, last=8, max_drift=0.2e-12):
     """Mean error of the last cycles of a run, and its drift per cycle from a straight-line fit.
 
     A run whose error still moves by more than max_drift a cycle has not settled and fails.
     """
     twin = np.asarray(twin, dtype=float)
-    if twin.size < last or last < 3:
-        raise WaveformError(f"{twin.size} cycles, at least {max(last, 3)} wanted")
+    drift = tail_drift(twin, last)
     tail = twin[-last:]
-    drift = float(np.polyfit(np.arange(last), tail, 1)[0])
     if abs(drift) > max_drift:
         raise WaveformError(f"not settled: the error still moves {drift * 1e12:.3g} ps a cycle over the last {last} "
                             f"cycles, more than {max_drift * 1e12:.3g}")

@@ -209,3 +209,22 @@ def test_an_open_run_that_keeps_stalling_or_fails_otherwise_is_not_retried(monke
         with pytest.raises(loop.ngspice.SimulationError, match=text):
             search.landed(6, 0.6)
         assert len(tried) == runs
+
+
+def test_ten_cycles_with_a_moving_twin_give_the_correction_but_no_static_error():
+    base = dict(kvco_hz_per_v=-380e6, icp_a=400e-6, r_ohm=5.5e3, c1_f=60e-12, c2_f=2.1e-12, modulus=32,
+                reference_hz=200e6, delay_s=0.0)
+    response = loop.model.step_response(loop.model.Loop(**base), loop.STEP, 8)
+    locked = pair_from(response.copy())
+    drift = np.arange(12) * 0.4e-12
+    for run in (locked["step"], locked["twin"]):
+        run["fb"] = run["fb"] + drift
+        run.update(vectors={"time": np.arange(10) * 1e-9}, anchor=0.0, stop=1e-8, before=2, after=8)
+    locked.update(before=2, after=8)
+    runs = {"locked": locked, "model": loop.model.Loop(**base), "failures": []}
+    result = loop.report(type("Corner", (), {"vdd": 1.2, "name": "ff"}), 32, dict(band=6, vtune=0.6, offset=0.0,
+                         gain=-380e6, runs=2, points=9), None, runs, 0.0)
+    assert "static_error_ps" not in result.values
+    assert result.values["locked_twin_drift_ps_per_cycle"] == pytest.approx(0.4)
+    assert result.values["correction_pct"] == pytest.approx(100 - response[8] / -loop.STEP * 100)
+    assert not any("ten transistor cycles" in failure for failure in result.failures)

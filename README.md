@@ -84,8 +84,9 @@ cycles, as the specification allows. The settling pair puts the transistor PFD, 
 oscillator's own `vco_tune` (tank held at its mean voltage) around a behavioural oscillator and divider of the gain
 and vtune that the open runs measured, for the same step and 160 cycles beside its own twin. Ten cycles then run on
 every transistor, closed at the settling twin's static error, with the step two cycles after the pump's enable. The
-twins' last eight cycles give the static errors, and the bench fails if either still moves by more than 0.2 ps a
-cycle. At ss the ten cycles did not start in lock, because the pump's enable kick moved their twin by 0.43 ps a cycle,
+twins' last eight cycles give the static errors, and the bench fails if the forty-cycle or settling twin still
+moves by more than 0.2 ps a cycle. The ten cycles' twin at ff still moved 0.22 ps a cycle after the pump's enable
+kick, so no static error is given there and that row stays open. At ss the ten cycles did not start in lock, because the pump's enable kick moved their twin by 0.43 ps a cycle,
 so the forty cycles run there as well. The settling pair also runs at tt, and the fallback mode runs ten cycles at tt.
 The model's step response uses the same corner's pump and filter around the same gain.
 
