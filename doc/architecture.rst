@@ -403,7 +403,9 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        oscillator and divider of the measured gain and vtune, for 8 cycles, the step and 160 cycles beside its own
        twin. Then ten cycles run on every transistor, closed at the settling twin's static error, with the step two
        cycles after the pump's enable, beside their own twin. At ss the stand-in does not start in lock, because the
-       pump's enable kick (about 3 mV on vtune) still moved its twin by 0.43 ps a cycle. The settling pair also runs
+       pump's enable kick (about 3 mV on vtune) still moved its twin by 0.43 ps a cycle. At ff it moved 0.22 ps a
+       cycle, so the ten cycles give the counts, the correction, the duty cycle and the power there, and no static
+       error. The settling pair also runs
        at tt, and the fallback mode runs ten cycles without a step at tt for its count and power. The model's step
        response uses this corner's pump and filter around the same gain
      - 30 to 40 min a corner, 50 to 75 CPU-minutes

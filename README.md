@@ -58,17 +58,20 @@ cycle-level plant.
 | Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 46 / 0 | | | logic, RTL |
 
-The closed loop on transistors, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone):
+The closed loop, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone of commit 227f833).
+At tt and ss the figures come from forty cycles with every block on transistors. At ff the residual comes from the
+settling pair (behavioural oscillator and divider) and the rest from ten cycles on transistors:
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Step left after 40 cycles, against the twin | 20% at most | 6.32% | 3.77% | 10.3% | loop, schematic |
-| Divider periods not counting N = 32 | 0 | 0 of 106 | 0 of 104 | 0 of 106 | loop, schematic |
-| Model against transistors on the same step | 20% of the step at most | 6.2% | 19.4% | 1.9% | loop |
-| Static error of the twin | 20 ps at most (project) | -5.9 ps | -7.7 ps | -7.1 ps | loop, schematic |
+| Step left after 40 cycles, against the twin | 20% at most | 6.41% | 3.77% | 11.9% (settling pair) | loop, schematic |
+| Step corrected at the end of the transistor run | 10% at least (project) | 106% (40 cycles) | 104% (40 cycles) | 62.5% (8 cycles) | loop, schematic |
+| Divider periods not counting N = 32 | 0 | 0 of 121 | 0 of 104 | 0 of 30 | loop, schematic |
+| Model against transistors on the same step | 20% of the step at most | 6.1% | 19.4% | 6.4% (2.0% to the ten cycles) | loop |
+| Static error of the transistor twin | 20 ps at most (project) | -7.8 ps | -7.7 ps | not given, the twin still moved 0.22 ps a cycle | loop, schematic |
 | Output duty cycle into 50 fF | 40 to 60% | 52.0% | 54.2% | 50.7% | loop, schematic |
-| Power in lock, hardened / fallback | 36 mW at most (tt) | 15.9 / 15.7 mW | 12.5 mW | 19.4 mW | loop, schematic |
-| Settling run, cycles to 2% of the step | | 119 | | | loop, behavioural oscillator |
+| Power in lock, hardened / fallback | 36 mW at most (tt) | 15.9 / 15.7 mW | 12.5 mW | 19.5 mW | loop, schematic |
+| Settling pair, cycles to 2% of the step, and its twin's static error | | 134, -6.8 ps | | 121, -1.1 ps | loop, behavioural oscillator |
 
 Before the taper the twin settled 31 to 52 ps early, because the PFD's flip-flop answered the slow edge of `fb` late
 (see the note on the loop's static offset). At ss the transistor step rings more than the model after the pump's
@@ -105,19 +108,20 @@ The tests, the sign-off run of every configuration in `signoff/` and the pending
 `make check` assembles the netlist from `blocks/` and elaborates the whole PLL, runs the unit tests, runs
 `signoff run` on each configuration, and prints `signoff/pending`, also when the sign-off fails. The sign-off starts
 every bench and corner at once, and each ngspice run takes one core from a pool that all benches share (a lock file a
-core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes well over the 30 minutes that CI aims at, because each
-corner's forty-cycle step and its twin are two whole-loop runs of about 39 CPU-minutes each, and each corner's
-chain of search, warm run, open runs and closed runs takes about an hour on its own. The last whole run, `bash .ci/run` on a clean
-clone of commit ceec50c (8 cores, empty HOME, nothing else running), passed in 5712 s (95 minutes). Its spec check
-ended OPEN after 82 minutes (28 of 33 items passed, the other five on the pending list), its four faults were caught
-in 12 minutes, and the loop bench took 61, 61 and 72 minutes at tt, ss and ff. The CI run of the previous landing took
-5684 s. The specification lets a behavioural settling run and
-ten transistor cycles started in lock stand in for a closed loop that takes over 30 minutes a corner. The loop bench
-still runs the forty transistor cycles at every corner, because only the whole transistor loop showed the 32 ps that
-the slow edge of `fb` cost (see the note on the loop's static offset).
+core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes well over the 30 minutes that CI aims at,
+because the forty transistor cycles at tt and ss are two whole-loop runs of about 40 CPU-minutes each a corner,
+after a search and open-loop preset of about 20 minutes. The last whole run, `bash .ci/run` on a clean clone of
+commit 227f833 (8 cores, empty HOME, nothing else running), started at 00:28 UTC. Its loop bench took 59, 53 and 52
+minutes at tt, ss and ff, and the vco, model, divider and pump benches, whose runs the loop bench's runs go before,
+were still running after 67 minutes, when this was written. The run before it, of commit ceec50c with forty cycles
+at every corner, passed here in 5712 s, and the project's CI stopped the next landing at its 7200 s limit (see the
+note on that). The specification lets a behavioural settling run and ten transistor cycles started in lock stand in
+for a closed loop that takes over 30 minutes a corner, and the loop bench uses them at ff alone, because the pump's
+enable kick kept the ten cycles from starting in lock at ss.
 
-`make dev-loop` runs the step and its twin with the PFD, pump and filter on transistors around a behavioural
-oscillator and divider (`CORNER`, `KVCO` and `VCENTRE` choose the corner and the fitted gain and vtune). `make pfd-reset` runs the `pfd_reset` bench at tt, ss and ff. The sign-off run leaves that bench out, because no row
+`make dev-loop` runs the settling pair, the PFD, pump, filter, comparators and `vco_tune` on transistors around a
+behavioural oscillator and divider (`CORNER`, `KVCO`, `VCENTRE` and `BAND` choose the corner, the fitted gain and
+vtune and the band). `make pfd-reset` runs the `pfd_reset` bench at tt, ss and ff. The sign-off run leaves that bench out, because no row
 uses it, and its figures above come from those runs. `make crossings` runs the divider, vco, pump and pfd_reset benches at the crossings of the
 specification's ranges (slow and cold, fast and hot at 1.14 V, and passives against transistors) outside CI.
 `make temperature-drift` compares the preset with the vtune that holds the 27 C frequency at -40, 27 and 125 C, at
