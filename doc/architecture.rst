@@ -408,7 +408,7 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        error. The settling pair also runs
        at tt, and the fallback mode runs ten cycles without a step at tt for its count and power. The model's step
        response uses this corner's pump and filter around the same gain
-     - 30 to 40 min a corner, 50 to 75 CPU-minutes
+     - 59, 53 and 52 min at tt, ss and ff in the whole sign-off (``loop_wall_s``)
    * - vco
      - 16 bands x 3 vtune points x 2 modes at 100 steps a cycle from a warm start, gain, pushing, ripple on vtune,
        well leakage, mode change and bias settling
