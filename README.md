@@ -112,8 +112,8 @@ core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A wh
 because the forty transistor cycles at tt and ss are two whole-loop runs of about 40 CPU-minutes each a corner,
 after a search and open-loop preset of about 20 minutes. The last whole run, `bash .ci/run` on a clean clone of
 commit 227f833 (8 cores, empty HOME, nothing else running), started at 00:28 UTC. Its loop bench took 59, 53 and 52
-minutes at tt, ss and ff, and the vco, model, divider and pump benches, whose runs the loop bench's runs go before,
-were still running after 67 minutes, when this was written. The run before it, of commit ceec50c with forty cycles
+minutes at tt, ss and ff. Its spec check ended OPEN after 4246 s (28 of 34 items passed, the other six on the
+pending list), and its four faults were still running when this was written. The run before it, of commit ceec50c with forty cycles
 at every corner, passed here in 5712 s, and the project's CI stopped the next landing at its 7200 s limit (see the
 note on that). The specification lets a behavioural settling run and ten transistor cycles started in lock stand in
 for a closed loop that takes over 30 minutes a corner, and the loop bench uses them at ff alone, because the pump's
