@@ -111,9 +111,9 @@ every bench and corner at once, and each ngspice run takes one core from a pool 
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes well over the 30 minutes that CI aims at,
 because the forty transistor cycles at tt and ss are two whole-loop runs of about 40 CPU-minutes each a corner,
 after a search and open-loop preset of about 20 minutes. The last whole run, `bash .ci/run` on a clean clone of
-commit 227f833 (8 cores, empty HOME, nothing else running), started at 00:28 UTC. Its loop bench took 59, 53 and 52
-minutes at tt, ss and ff. Its spec check ended OPEN after 4246 s (28 of 34 items passed, the other six on the
-pending list), and its four faults were still running when this was written. The run before it, of commit ceec50c with forty cycles
+commit 227f833 (8 cores, empty HOME, nothing else running), passed in 4846 s (81 minutes). Its loop bench took 59,
+53 and 52 minutes at tt, ss and ff, its spec check ended OPEN after 4246 s (28 of 34 items passed, the other six on
+the pending list), and its four faults were caught in 562 s. The run before it, of commit ceec50c with forty cycles
 at every corner, passed here in 5712 s, and the project's CI stopped the next landing at its 7200 s limit (see the
 note on that). The specification lets a behavioural settling run and ten transistor cycles started in lock stand in
 for a closed loop that takes over 30 minutes a corner, and the loop bench uses them at ff alone, because the pump's
