@@ -428,16 +428,25 @@ def pair_errors(pair):
     return errors[:size], twin[:size], pair["step"]["step_index"]
 
 
-def step_figures(figures, pair, after, prefix=""):
-    """Residual against the twin, the twin's static error and drift, and the peak of the step response."""
+def step_figures(figures, pair, after, prefix="", settled=True):
+    """Residual against the twin, the twin's static error and drift, and the peak of the step response.
+
+    With settled false, a twin that still moves gives no static error and no failure, and the reason goes to stderr.
+    """
     errors, twin, index = pair_errors(pair)
     residual = waveform.twin_residual(errors, twin, index, -STEP, after)
     figures[f"{prefix}residual_signed_pct"] = residual * 100
     figures[f"{prefix}residual_pct"] = abs(residual) * 100
     figures[f"{prefix}peak_error_ps"] = float(np.max(np.abs(errors[index:] - twin[index:]))) * 1e12
-    static, drift = waveform.settled_error(twin, LAST, MAX_DRIFT)
-    figures[f"{prefix}static_error_ps"] = static * 1e12
-    figures[f"{prefix}twin_drift_ps_per_cycle"] = drift * 1e12
+    figures[f"{prefix}twin_drift_ps_per_cycle"] = waveform.tail_drift(twin, LAST) * 1e12
+    try:
+        static, _ = waveform.settled_error(twin, LAST, MAX_DRIFT)
+    except waveform.WaveformError as error:
+        if settled:
+            raise
+        print(f"static error not given, {prefix}twin: {error}", file=sys.stderr)
+    else:
+        figures[f"{prefix}static_error_ps"] = static * 1e12
     return errors, twin, index
 
 
@@ -485,32 +494,15 @@ def report(corner, modulus, hardened, fallback, runs, started):
         figures["settling_half_step"] = int(settling["fine"])
 
     def locked_phase():
-        if not forty:
-            ten_cycles()
-            return
-        step_figures(figures, locked, locked["after"], "locked_")
-        if forty:
-            figures["residual_pct"] = figures["locked_residual_pct"]
-        figures["static_error_ps"] = figures["locked_static_error_ps"]
-        figures["correction_pct"] = 100 - figures["locked_residual_signed_pct"]
-        figures["locked_cycles_after_step"] = locked["after"]
-
-    def ten_cycles():
         # The pump's enable kick can leave the ten cycles' twin still moving. Its static error is then not given,
         # so that row fails, while the step minus the twin still gives the correction.
-        errors, twin, index = pair_errors(locked)
-        residual = waveform.twin_residual(errors, twin, index, -STEP, locked["after"])
-        figures["locked_residual_signed_pct"] = residual * 100
-        figures["locked_residual_pct"] = abs(residual) * 100
-        figures["correction_pct"] = 100 - residual * 100
+        step_figures(figures, locked, locked["after"], "locked_", settled=forty)
+        if forty:
+            figures["residual_pct"] = figures["locked_residual_pct"]
+        if "locked_static_error_ps" in figures:
+            figures["static_error_ps"] = figures["locked_static_error_ps"]
+        figures["correction_pct"] = 100 - figures["locked_residual_signed_pct"]
         figures["locked_cycles_after_step"] = locked["after"]
-        figures["locked_twin_drift_ps_per_cycle"] = waveform.tail_drift(twin, LAST) * 1e12
-        try:
-            static, _ = waveform.settled_error(twin, LAST, MAX_DRIFT)
-        except waveform.WaveformError as error:
-            print(f"static error not given, ten transistor cycles: {error}", file=sys.stderr)
-        else:
-            figures["locked_static_error_ps"] = figures["static_error_ps"] = static * 1e12
 
     def agreement():
         # The model is built from this corner's pump and filter around the gain found by the open-loop runs. It is
@@ -525,7 +517,7 @@ def report(corner, modulus, hardened, fallback, runs, started):
         figures["model_residual_signed_pct"] = gaps["settling" if "settling" in gaps and not forty else "locked"][1]
 
     def power():
-        # The twin has no step, so its window from two cycles after the pump's enable is lock alone.
+        # The twin has no step, so its window from the step's cycle on is lock alone.
         for key, run in (("power_hardened_mw", locked["twin"]), ("power_fallback_mw", fallback_run)):
             if run is not None:
                 window = (run["anchor"] + PERIOD * (1 + run["before"]), run["stop"] - PERIOD / 4)
