@@ -322,7 +322,7 @@ def main():
     wanted = lambda name: not arguments.case or name in arguments.case  # noqa: E731
     chosen = [case for case in cases() if wanted(case[0])]
     saved = f"{SAVED} {arguments.save}"
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         # the long counts go first, because they are the longest runs
         counting = [pool.submit(window, folder, corner, case) for case in count_cases(process) if wanted(case[0])]
         if arguments.chain and wanted(chain_case()[0]):

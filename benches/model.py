@@ -25,7 +25,7 @@ PERIOD = 1 / REFERENCE
 TARGETS = {31: 6.2e9, 32: 6.4e9}
 MODES = ("hardened", "fallback")
 BAND_CODES = 16
-WORKERS = 2
+WORKERS = 4
 
 # Oscillator runs
 STEPS_PER_CYCLE = 50

@@ -20,7 +20,7 @@ TARGET = 6.4e9
 BANDS = {"tt": 7, "ss": 4, "ff": 10}    # band that holds 6.4 GHz near 0.42 V of vtune (see kvco_lock_vtune_v)
 EDGE_RAMP = 30e-12
 HEADROOM = 0.25                         # matched range of the pump from each rail
-WORKERS = 2
+WORKERS = 4
 
 # Tank drive. The oscillator swings 0.6 to 0.9 V peak differential across the corners, and the largest swing gives
 # the largest ripple at twice its frequency, so every corner is driven with 0.9 V through 10 ohm a side. The tank's

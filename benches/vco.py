@@ -431,7 +431,7 @@ def main():
     vdd = corner.vdd
     figures, failures = {}, []
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         jobs = {mode: pool.submit(sweep_mode, corner, ngspice.prepare(folder / mode), mode, arguments.bands)
                 for mode in deck.MODES}
         side = {"startup": pool.submit(startup_drift, corner, ngspice.prepare(folder / "startup")),
