@@ -96,7 +96,7 @@ def tank_and_fb_loads():
             "cload clk_out 0 50f", "cload_b clk_out_b 0 50f", "cwfb fb 0 4f"]
 
 
-def divider_deck(name, corner, frequency, amplitude, modulus, stop=STOP, saved=SAVED):
+def divider_deck(name, corner, frequency, amplitude, modulus, stop=STOP, saved=SAVED, nodeset=None):
     vdd = corner.vdd
     lines = [f"divider {name}", *deck.includes(corner, ("divider.inc",)),
              f".include {ROOT / 'blocks' / 'out_buffer.sp'}", "",
@@ -110,8 +110,13 @@ def divider_deck(name, corner, frequency, amplitude, modulus, stop=STOP, saved=S
              f"cckw ckw 0 {CALIBRATION_CLOCK_LOAD}",
              "",
              "xdiv vdda vddd 0 outp outn s_sel div_rst fb ckw divider",
-             *deck.transient(name, stop, 1 / frequency / STEPS_PER_CYCLE, saved)]
-    return "\n".join(lines)
+             *(f".nodeset v({node})={value:.9g}" for node, value in (nodeset or {}).items())]
+    if stop is None:
+        analysis = [".options method=trap", ".control", "set filetype=binary", "op", f"write {name}.raw all",
+                    ".endc", ".end", ""]
+    else:
+        analysis = deck.transient(name, stop, 1 / frequency / STEPS_PER_CYCLE, saved)
+    return "\n".join(lines + analysis)
 
 
 def gate_source(vdd, window):
@@ -169,9 +174,22 @@ def window_deck(name, corner, clock, saved):
     return "\n".join(lines), stop
 
 
-def count(folder, corner, case, saved=SAVED):
+def operating_point(folder, corner, modulus):
+    """Node voltages at t = 0 of every count deck of one modulus.
+
+    Both sine sources start at their common mode, so the cases of one modulus share one operating point. It takes
+    gmin and source stepping, about 4 CPU-seconds at tt, so it is found once and handed to each case as a nodeset.
+    """
+    name = f"op_{modulus}"
+    vectors = ngspice.run(folder, name, divider_deck(name, corner, TOP, SMALL, modulus, stop=None))
+    # device-internal nodes of the compact models can't be named in a nodeset
+    return {key[2:-1]: float(value[0]) for key, value in vectors.items() if key.startswith("v(") and "#" not in key}
+
+
+def count(folder, corner, case, saved=SAVED, nodeset=None):
     name, frequency, amplitude, modulus = case
-    vectors = ngspice.run(folder, name, divider_deck(name, corner, frequency, amplitude, modulus, saved=saved))
+    vectors = ngspice.run(folder, name, divider_deck(name, corner, frequency, amplitude, modulus, saved=saved,
+                                                     nodeset=nodeset))
     t = vectors["time"]
     osc = waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
     fb = waveform.crossings(t, vectors["v(fb)"], corner.vdd / 2)
@@ -327,7 +345,10 @@ def main():
         counting = [pool.submit(window, folder, corner, case) for case in count_cases(process) if wanted(case[0])]
         if arguments.chain and wanted(chain_case()[0]):
             counting.append(pool.submit(chain, folder, corner))
-        runs = pool.map(lambda case: count(folder, corner, case, saved), chosen)
+        starts = {modulus: pool.submit(operating_point, folder, corner, modulus)
+                  for modulus in sorted({case[3] for case in chosen})}
+        nodesets = {modulus: job.result() for modulus, job in starts.items()}
+        runs = pool.map(lambda case: count(folder, corner, case, saved, nodesets[case[3]]), chosen)
         results = dict(zip((case[0] for case in chosen), runs))
         calibrated = [future.result() for future in counting]
     figures = {"count_errors": sum(result["errors"] for name, result in results.items() if counted(name, process))}

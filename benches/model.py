@@ -80,7 +80,7 @@ PRESET_STOP = 3e-6
 PRESET_TOLERANCE = 0.01
 BIAS_STOP = 1.5e-6
 BIAS_TOLERANCE = 2e-3
-PFD_CYCLES = 3
+PFD_CYCLES = 2             # one reference edge to settle from the operating point, then the edge that is read
 LOGIC = ROOT / "benches" / "logic.py"
 PLANT = ROOT / "dayguard" / "plant.py"
 
@@ -613,7 +613,7 @@ def pfd_timing(vectors, vdd):
     slope."""
     t = vectors["time"]
     half = vdd / 2
-    start = (PFD_CYCLES - 2) * PERIOD + PERIOD / 2
+    start = (PFD_CYCLES - 0.5) * PERIOD
     ref = waveform.crossings(t, vectors["v(ref)"], half)
     ref = ref[ref > start]
     sink_on = waveform.crossings(t, vectors["v(xcp.gate_up)"], half, "rise")

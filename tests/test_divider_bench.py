@@ -51,6 +51,26 @@ def test_deck_drives_through_the_source_impedance(tmp_path, monkeypatch):
     assert "vs_sel s_sel_drive 0 1.2" in text
 
 
+def test_count_deck_starts_from_the_shared_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "ihp-sg13g2").mkdir()
+    corner = Corner("tt", 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text = divider.divider_deck("6g2_31", corner, 6.2e9, 0.5, 31, nodeset={"xdiv.ck": 1.2, "fb": 0.0})
+    assert ".nodeset v(xdiv.ck)=1.2\n.nodeset v(fb)=0\n.options" in text
+    assert "tran 1p 3.600000e-08" in text
+
+
+def test_operating_point_deck_writes_every_node(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "ihp-sg13g2").mkdir()
+    corner = Corner("tt", 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text = divider.divider_deck("op_31", corner, divider.TOP, divider.SMALL, 31, stop=None)
+    assert "\nop\nwrite op_31.raw all\n" in text
+    assert "tran " not in text and ".nodeset" not in text
+    # phases of 0 and 180 degrees put both sources at the common mode at t = 0, so every case shares the point
+    assert f"sin({divider.COMMON_MODE} {divider.SMALL}" in text and " 0 0 180)" in text
+
+
 # CALIBRATION COUNT
 
 def corner_in(tmp_path, monkeypatch):
