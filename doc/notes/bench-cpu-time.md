@@ -66,15 +66,24 @@ took 41.1 and 46.7 CPU-s), which is more than either cut below saves, so the cut
   stepping, which took 3.8 CPU-s in 6g2_31. Both sine sources sit at their common mode at t = 0, so the cases of
   one modulus share that point. It is now found once per modulus (`op_31` and `op_32`, 3.9 and 3.3 CPU-s) and
   handed to the cases as a nodeset, after which a case's operating point takes 0.01 s. That removes about 23 CPU-s
-  a corner. The nodeset led to the same point within 1.5 uV on every node, device-internal nodes included.
+  a corner. The nodeset led to the same point within 1.5 uV on every node, device-internal nodes included. Run
+  side by side twice with `rusage`, 6g2_31 took 33.2 and 34.1 CPU-s before and 31.9 and 29.5 after, and ngspice
+  gave its operating point 3.1 s before and 0.01 s after.
 - Model: the PFD run went on for a third reference cycle that nothing read. It now runs two cycles and reads the
   second, as before, so it stops at 12.5 ns instead of 17.5 ns and takes 2531 steps instead of 3543.
 
-We allowed 1e-4 relative on every printed figure. At tt the divider printed the baseline's figures exactly, apart
-from `prescaler_power_mw` (3.8949 against 3.89489 mW) and its wall times. Besides its CPU and wall times, the model
-printed its 85 figures exactly as the baseline did (six significant digits). Cutting the baseline's saved
-PFD waveform at 12.5 ns gives the same result: both switch widths and the delay unchanged, and the up edge's largest
-slope 4 ppm lower.
+We allowed 1e-4 relative on every printed figure, and each changed bench was run once before and once after its change at
+tt, ss and ff.
+
+- At tt the divider printed the baseline's figures exactly, apart from `prescaler_power_mw` (3.8949 against
+  3.89489 mW) and its wall times. At ss and ff it printed every figure but its wall times exactly as before,
+  including the known misses at ss (`cal_count_error` 341 and six errors in each 7.2 GHz case). The whole bench took
+  457 and 462 CPU-s at ss and 643 and 672 CPU-s at ff, before and after, on the same numbers of steps, which shows
+  the load's spread rather than the cut.
+- Besides its CPU and wall times, the model printed its 85 figures exactly as the baseline did (six significant
+  digits) at all three corners. Its PFD run took 15.7 and 13.8 CPU-s at tt, 17.7 and 14.4 at ss and 17.0 and 12.7
+  at ff. Cutting the baseline's saved PFD waveform at 12.5 ns gives the same result, with both switch widths and
+  the delay unchanged and the up edge's largest slope 4 ppm lower.
 
 ## What was not cut, and why
 
