@@ -72,8 +72,8 @@ took 41.1 and 46.7 CPU-s), which is more than either cut below saves, so the cut
 - Model: the PFD run went on for a third reference cycle that nothing read. It now runs two cycles and reads the
   second, as before, so it stops at 12.5 ns instead of 17.5 ns and takes 2531 steps instead of 3543.
 
-We allowed 1e-4 relative on every printed figure, and each changed bench was run once before and once after its change at
-tt, ss and ff.
+We allowed 1e-4 relative on every printed figure, and each changed bench was run once before and once after its
+change at tt, ss and ff.
 
 - At tt the divider printed the baseline's figures exactly, apart from `prescaler_power_mw` (3.8949 against
   3.89489 mW) and its wall times. At ss and ff it printed every figure but its wall times exactly as before,
