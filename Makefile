@@ -4,7 +4,7 @@ LEAVES := vco_bias vco_core vco_tune coil prescaler counter cal_count pfd cp loo
 LEVELS := vco divider pll
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-.PHONY: check netlist test signoff loop dev-loop temperature-drift temperature-crossing plot-loop crossings pfd-reset pending clean
+.PHONY: check netlist test signoff loop dev-loop loop-forty temperature-drift temperature-crossing plot-loop crossings pfd-reset pending clean
 
 # BUILD
 netlist: build/pll.spice
@@ -39,29 +39,43 @@ CORNER ?= tt
 KVCO ?= -300e6
 VCENTRE ?= 0.6
 BAND ?= 6
-DEV_MOS_tt := mos_tt
 DEV_RES_tt := res_typ
 DEV_CAP_tt := cap_typ
+DEV_HBT_tt := hbt_typ
 DEV_TEMP_tt := 27
 DEV_VDD_tt := 1.2
-DEV_MOS_ss := mos_ss
 DEV_RES_ss := res_wcs
 DEV_CAP_ss := cap_wcs
+DEV_HBT_ss := hbt_wcs
 DEV_TEMP_ss := 125
 DEV_VDD_ss := 1.14
-DEV_MOS_ff := mos_ff
 DEV_RES_ff := res_bcs
 DEV_CAP_ff := cap_bcs
+DEV_HBT_ff := hbt_bcs
 DEV_TEMP_ff := -40
 DEV_VDD_ff := 1.26
+
+define corner_header
+	printf '* $(CORNER)\n.lib $(MODELS)/cornerMOSlv.lib mos_$(CORNER)\n.lib $(MODELS)/cornerMOShv.lib mos_$(CORNER)\n.lib $(MODELS)/cornerRES.lib $(DEV_RES_$(CORNER))\n.lib $(MODELS)/cornerCAP.lib $(DEV_CAP_$(CORNER))\n.lib $(MODELS)/cornerHBT.lib $(DEV_HBT_$(CORNER))\n.lib $(MODELS)/cornerDIO.lib dio_$(CORNER)\n.include $(MODELS)/sg13g2_bondpad.lib\n.option seed=1 method=trap\n.temp $(DEV_TEMP_$(CORNER))\n.param vdd=$(DEV_VDD_$(CORNER))\n' > $(1)/header.spice
+endef
+corner_environment = SIGNOFF_HEADER=$(CURDIR)/$(1)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(1)/leaves.spice \
+	SIGNOFF_DIR=$(CURDIR)/$(1) SIGNOFF_VDD=$(DEV_VDD_$(CORNER)) SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(DEV_TEMP_$(CORNER))
 
 dev-loop: blocks/pfd.sp blocks/cp.sp blocks/loop_filter.sp blocks/vco_tune.sp blocks/vtune_window.sp
 	mkdir -p build/dev/$(CORNER)
 	cat $^ > build/dev/$(CORNER)/leaves.spice
-	printf '* $(CORNER)\n.lib $(MODELS)/cornerMOSlv.lib $(DEV_MOS_$(CORNER))\n.lib $(MODELS)/cornerRES.lib $(DEV_RES_$(CORNER))\n.lib $(MODELS)/cornerCAP.lib $(DEV_CAP_$(CORNER))\n.option seed=1 method=trap\n.temp $(DEV_TEMP_$(CORNER))\n.param vdd=$(DEV_VDD_$(CORNER))\n' > build/dev/$(CORNER)/header.spice
-	SIGNOFF_HEADER=$(CURDIR)/build/dev/$(CORNER)/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/dev/$(CORNER)/leaves.spice \
-	SIGNOFF_DIR=$(CURDIR)/build/dev/$(CORNER) SIGNOFF_VDD=$(DEV_VDD_$(CORNER)) SIGNOFF_CORNER=$(CORNER) \
+	$(call corner_header,build/dev/$(CORNER))
+	$(call corner_environment,build/dev/$(CORNER)) \
 	$(PYTHON) benches/loop.py --behavioural --kvco=$(KVCO) --vcentre=$(VCENTRE) --band=$(BAND)
+
+# Forty transistor cycles after a 250 ps step, with their twin, at one corner, as the sign-off runs them at tt.
+LOOP_LEAVES := vco_bias vco_core vco_tune coil prescaler counter pfd cp loop_filter out_buffer vtune_window
+loop-forty: $(LOOP_LEAVES:%=blocks/%.sp)
+	mkdir -p build/forty/$(CORNER)
+	cat $^ > build/forty/$(CORNER)/leaves.spice
+	$(call corner_header,build/forty/$(CORNER))
+	$(call corner_environment,build/forty/$(CORNER)) \
+	$(PYTHON) benches/loop.py --forty > build/forty/$(CORNER)/figures.txt; status=$$?; cat build/forty/$(CORNER)/figures.txt; exit $$status
 
 clean:
 	rm -rf build

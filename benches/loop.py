@@ -30,13 +30,12 @@ SETTLING_CYCLES = 160       # the 2% settling takes about 120 cycles at 300 MHz/
 BEHAVIOURAL_STEP = 20e-12
 DIGITAL_GRID = 1.0          # ohm; at the 20 ps step trap stalled on an ideal digital supply at a PFD edge (ss)
 
-# Ten cycles on transistors alone, started in lock at the settling twin's static error. The first transistor lock,
-# at tt, covers forty cycles after the step, started at zero phase error. At ss the pump's enable kick (about 3 mV on
-# vtune) and its matching loop's ringing outlast ten cycles, so the forty cycles run there too.
+# Ten cycles on every transistor, started in lock at the settling twin's static error, stand in at ss and ff. At tt,
+# where the first transistor lock is judged, forty transistor cycles follow the step from zero phase error; they
+# take two whole-loop runs of about 40 CPU-minutes each, so at ss and ff they run outside CI (make loop-forty).
+FORTY_CYCLE_CORNERS = ("tt",)
 LOCKED_BEFORE = 2
 LOCKED_AFTER = 8
-FORTY_CYCLE_CORNERS = ("tt", "ss")
-SETTLING_CORNERS = ("tt", "ff")     # at tt for the settling time and the fallback's start, at ff for the ten cycles
 FALLBACK_CORNERS = ("tt",)          # the fallback run serves the power row, stated at tt
 WARM_STOP = 400e-9          # five time constants of the varactor gate-bias node
 WARM_STEP = 5e-12
@@ -280,12 +279,16 @@ class Preset:
     def vtune(self, band):
         """Secant search of vtune on the oscillator alone, the gain across the found point, and the whole loop set
         on the target by that gain."""
-        vdd = self.corner.vdd
-        low, high = 0.15, vdd - 0.15
         if self.behaviour is not None:
             frequency, vectors = self.measure(band, self.behaviour.vcentre)
             return (self.behaviour.vcentre, frequency, vectors), self.behaviour.kvco
+        vtune, gain = self.oscillator_vtune(band)
+        return self.land(band, vtune, gain), gain
 
+    def oscillator_vtune(self, band):
+        """vtune of the target on the oscillator with its loads alone, and the gain across it."""
+        vdd = self.corner.vdd
+        low, high = 0.15, vdd - 0.15
         points = []
         vtune = vdd / 2
         for _ in range(POINT_RUNS):
@@ -304,9 +307,15 @@ class Preset:
         gain = (self.point(band, vtune + GAIN_PROBE) - self.point(band, vtune - GAIN_PROBE)) / (2 * GAIN_PROBE)
         if not np.isfinite(gain) or gain == 0:
             raise waveform.WaveformError(f"no oscillator gain at {vtune:.3f} V in band {band}")
+        return vtune, gain
 
-        # The first correction uses the oscillator's own gain, later ones the secant of the last two whole-loop runs,
-        # whose gain differs from the oscillator's by a few percent.
+    def land(self, band, vtune, gain):
+        """Whole-loop open runs from the oscillator's vtune until one lands within PRESET_TOLERANCE of the target.
+
+        The first correction uses the oscillator's own gain, later ones the secant of the last two whole-loop runs,
+        whose gain differs from the oscillator's by a few percent. The run closest to the target is returned.
+        """
+        low, high = 0.15, self.corner.vdd - 0.15
         runs = []
         for _ in range(PRESET_RUNS):
             vtune, frequency, vectors = self.landed(band, vtune)
@@ -319,7 +328,7 @@ class Preset:
                 if v1 != v0 and (f1 - f0) / (v1 - v0) * gain > 0:
                     slope = (f1 - f0) / (v1 - v0)
             vtune = float(np.clip(vtune + (self.target - frequency) / slope, low, high))
-        return min(runs, key=lambda run: abs(run[1] - self.target)), gain
+        return min(runs, key=lambda run: abs(run[1] - self.target))
 
 
 # CLOSED LOOP
@@ -374,14 +383,30 @@ def closed_loop(corner, mode, modulus, band, vtune, open_vectors, folder, cycles
     return dict(vectors=vectors, ref=ref, fb=fb, step_index=step_index - before, anchor=anchor, stop=stop)
 
 
-def preset(corner, mode, modulus, behaviour=None):
+def oscillator_search(corner, mode, modulus, behaviour=None):
+    """Band, warm state, and the oscillator's own vtune and gain at the target."""
     folder = ngspice.prepare(corner.folder / (mode if behaviour is None else f"{mode}_behavioural"))
     search = Preset(corner, mode, modulus, folder, behaviour)
     band, table = search.band()
     search.warm(band)
-    (vtune, frequency, open_vectors), gain = search.vtune(band)
-    return dict(folder=folder, band=band, table=table, vtune=vtune, offset=frequency - search.target, gain=gain,
-                runs=search.runs, points=search.points, open_vectors=open_vectors, ics=search.ics)
+    if behaviour is not None:
+        return search, dict(folder=folder, band=band, table=table, vtune=behaviour.vcentre, gain=behaviour.kvco)
+    vtune, gain = search.oscillator_vtune(band)
+    return search, dict(folder=folder, band=band, table=table, vtune=vtune, gain=gain)
+
+
+def land(search, point):
+    """The whole loop's open runs from the oscillator's point, and the preset that they give."""
+    if search.behaviour is not None:
+        (vtune, frequency, open_vectors), _ = search.vtune(point["band"])
+    else:
+        vtune, frequency, open_vectors = search.land(point["band"], point["vtune"], point["gain"])
+    return dict(point, vtune=vtune, offset=frequency - search.target, runs=search.runs, points=search.points,
+                open_vectors=open_vectors, ics=search.ics)
+
+
+def preset(corner, mode, modulus, behaviour=None):
+    return land(*oscillator_search(corner, mode, modulus, behaviour))
 
 
 def closed(corner, mode, modulus, found, cycles, step, behaviour=None, max_step=None, start_error=0.0):
@@ -580,36 +605,44 @@ def locked_pair(corner, mode, modulus, found, start_error, cycles=(LOCKED_BEFORE
     return done[False] if twin_only else dict(step=done[True], twin=done[False], before=cycles[0], after=cycles[1])
 
 
-def transistor_loop(corner, modulus, started):
-    """Preset, then forty transistor cycles after the step from zero phase error (tt and ss), or the settling pair
-    around the fitted oscillator and ten transistor cycles started in lock at the settling twin's static error."""
-    runs = {"failures": []}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        hardened = pool.submit(preset, corner, "hardened", modulus)
-        fallback = pool.submit(preset, corner, "fallback", modulus) if corner.name in FALLBACK_CORNERS else None
-        hardened = hardened.result()
-        if not np.isfinite(hardened["gain"]):
-            raise waveform.WaveformError("no oscillator gain from the open-loop runs")
-        model_job = pool.submit(model_bench.measure_loop, corner, hardened["folder"] / "model", "hardened", modulus,
-                                hardened["gain"], hardened["vtune"])
+def settling_run(corner, modulus, behaviour):
+    return settling_pair(corner, modulus, preset(corner, "hardened", modulus, behaviour), behaviour)
 
-        if corner.name in FORTY_CYCLE_CORNERS:
+
+def transistor_loop(corner, modulus, started, forty=False):
+    """Preset, the settling pair around the oscillator fitted to the search's gain and vtune, and ten transistor
+    cycles started in lock at the settling twin's static error. At tt, or with forty, forty transistor cycles after
+    the step from zero phase error take the ten's place."""
+    forty = forty or corner.name in FORTY_CYCLE_CORNERS
+    runs = {"failures": []}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+        fallback = pool.submit(preset, corner, "fallback", modulus) if corner.name in FALLBACK_CORNERS else None
+        search, point = oscillator_search(corner, "hardened", modulus)
+
+        # The settling pair and the model need only the oscillator's gain and vtune, so they run beside the whole
+        # loop's open runs.
+        landing = pool.submit(land, search, point)
+        model_job = pool.submit(model_bench.measure_loop, corner, point["folder"] / "model", "hardened", modulus,
+                                point["gain"], point["vtune"])
+        fitted = Behaviour(kvco=point["gain"], vcentre=point["vtune"], band=point["band"])
+        settling_job = pool.submit(settling_run, corner, modulus, fitted)
+
+        hardened = landing.result()
+        if forty:
             forty_job = pool.submit(locked_pair, corner, "hardened", modulus, hardened, 0.0, (SETTLING_BEFORE, AFTER))
+        runs["settling"] = settling_job.result()
         start_error = 0.0
-        if corner.name in SETTLING_CORNERS:
-            fitted = Behaviour(kvco=hardened["gain"], vcentre=hardened["vtune"], band=hardened["band"])
-            runs["settling"] = settling_pair(corner, modulus, preset(corner, "hardened", modulus, fitted), fitted)
-            try:
-                twin = pair_errors(runs["settling"])[1]
-                start_error = waveform.settled_error(twin, LAST, MAX_DRIFT)[0]
-            except waveform.WaveformError as error:
-                runs["failures"].append(f"start of the ten transistor cycles: settling twin {error}")
-            runs["start_error"] = start_error
+        try:
+            twin = pair_errors(runs["settling"])[1]
+            start_error = waveform.settled_error(twin, LAST, MAX_DRIFT)[0]
+        except waveform.WaveformError as error:
+            runs["failures"].append(f"start of the ten transistor cycles: settling twin {error}")
+        runs["start_error"] = start_error
 
         if fallback is not None:
             fallback = fallback.result()
             fallback_job = pool.submit(locked_pair, corner, "fallback", modulus, fallback, start_error, twin_only=True)
-        if corner.name in FORTY_CYCLE_CORNERS:
+        if forty:
             runs["locked"] = forty_job.result()
         else:
             runs["locked"] = locked_pair(corner, "hardened", modulus, hardened, start_error)
@@ -641,6 +674,8 @@ def main():
     parser.add_argument("--vcentre", type=float, default=0.6, help="behavioural vtune at the target in V")
     parser.add_argument("--band", type=int, default=6, help="band code of the behavioural run's tuning port")
     parser.add_argument("--preset", action="store_true", help="the open-loop preset alone, in hardened mode")
+    parser.add_argument("--forty", action="store_true",
+                        help="forty transistor cycles after the step from zero phase error, in place of the ten")
     arguments = parser.parse_args()
 
     started = time.time()
@@ -657,7 +692,7 @@ def main():
         behaviour = Behaviour(kvco=arguments.kvco, vcentre=arguments.vcentre, band=arguments.band)
         result, runs = behavioural_only(corner, arguments.modulus, behaviour)
     else:
-        result, runs = transistor_loop(corner, arguments.modulus, started)
+        result, runs = transistor_loop(corner, arguments.modulus, started, arguments.forty)
 
     save_errors(corner.folder, runs)
     ngspice.finish(result.values, result.failures)

@@ -141,7 +141,7 @@ Loop
      - 
    * - R, C1
      - 5.5 kohm (rppd), 60 pF (twelve 5 pF cap_cmim)
-     - crossover 4 to 5 MHz at 300 to 470 MHz/V. With 7.1 kohm and 40 pF the varactor node's branch left about 48 degrees at 470 MHz/V at ss, and cutting the filter's own C2 instead halved the pump's gain at the top of its range
+     - crossover 3.2, 4.4 and 4.9 MHz at 300, 420 and 480 MHz/V, from the model with the pump and filter that the model bench measures at ss (6.2 kohm, 66 pF, 377 uA), so the 4 MHz of the specification holds near 400 MHz/V and the closed loop's bandwidth lies above its crossover. With 7.1 kohm and 40 pF the varactor node's branch left about 48 degrees at 470 MHz/V at ss, and cutting the filter's own C2 instead halved the pump's gain at the top of its range
    * - C2
      - 1.1 pF in the filter, about 0.1 pF of pump and wire, the varactor node's 0.8 to 1 pF behind 0.82 kohm, and 0.3 pF of switch parasitics behind about 11 kohm
      - the model bench fits the measured tuning port with both branches
@@ -396,18 +396,22 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        step), then the whole transistor deck open, its slow bias nodes preset from a 400 ns warm run, in at most
        four runs until it lands within 0.1 MHz, measured after the start kick's dip has relaxed (20 to 30 ns). The
        reference edges are placed from that run's feedback edges, so the loop closes at a chosen phase error, and
-       the pump is enabled after 25 ns. At tt and ss every block runs on transistors for 8 cycles, a 250 ps
-       reference step and 40 cycles in hardened mode, beside a step-free twin with the same edges. At ff two runs
-       stand in for that, as the specification allows. The settling pair puts the transistor PFD, pump, filter,
+       the pump is enabled after 25 ns. At tt, where the first transistor lock is judged, every block runs on
+       transistors for 8 cycles, a 250 ps reference step and 40 cycles in hardened mode, beside a step-free twin with
+       the same edges, as soon as the open runs have landed. At ss and ff two runs stand in for a transistor loop
+       run until it settles, as the specification allows. The settling pair puts the transistor PFD, pump, filter,
        comparators and the oscillator's own ``vco_tune`` (tank held at its mean voltage) around a behavioural
-       oscillator and divider of the measured gain and vtune, for 8 cycles, the step and 160 cycles beside its own
-       twin. Then ten cycles run on every transistor, closed at the settling twin's static error, with the step two
-       cycles after the pump's enable, beside their own twin. At ss the stand-in does not start in lock, because the
-       pump's enable kick (about 3 mV on vtune) still moved its twin by 0.43 ps a cycle. At ff it moved 0.22 ps a
-       cycle, so the ten cycles give the counts, the correction, the duty cycle and the power there, and no static
-       error. The settling pair also runs
-       at tt, and the fallback mode runs ten cycles without a step at tt for its count and power. The model's step
-       response uses this corner's pump and filter around the same gain
+       oscillator and divider of the gain and vtune that the oscillator search measured, for 8 cycles, the step and
+       160 cycles beside its own twin, and runs beside the whole loop's open runs. It does not follow the
+       varactors' gate-bias doublet or their charge at twice the oscillator frequency. Then ten cycles run on every
+       transistor, closed at the settling twin's static error, with the step two cycles after the pump's enable,
+       beside their own twin. Every figure is read as the step run minus its twin. A twin's static error is given
+       only where it moves by less than 0.2 ps a cycle over its last eight cycles. The pump's enable kick (about 3 mV
+       on vtune) moved the ten-cycle twin by 0.43 ps a cycle at ss and 0.22 at ff. The settling pair also runs at
+       tt, for the settling time and the fallback's start, and the fallback mode runs ten cycles without a step at
+       tt for its count and power. The model's step response uses this corner's pump and filter around the same
+       gain, and is held to the forty transistor cycles at tt and to both the settling pair and the eight cycles
+       after the step elsewhere. The forty transistor cycles at ss and ff run outside CI (``make loop-forty``)
      - 59, 53 and 52 min at tt, ss and ff in the whole sign-off (``loop_wall_s``)
    * - vco
      - 16 bands x 3 vtune points x 2 modes at 100 steps a cycle from a warm start, gain, pushing, ripple on vtune,
