@@ -20,7 +20,7 @@ TARGETS = {"6g2": 6.2e9, "6g4": 6.4e9}
 BANDS = tuple(range(16))
 WARM_BAND = 8
 RANGE_MARGIN = 0.25             # the pump's matched range is 0.25 V to vdd - 0.25 V
-STEPS = 100                     # trapezoidal frequency error about 0.03% (2 MHz), against the 8 MHz of 50 steps
+STEPS = 200                     # trapezoidal frequency error about 0.01% (0.5 MHz); 100 steps gave 2 MHz, 50 gave 8 MHz
 KICK = 15e-3                    # differential start current for 40 ps, near the settled swing
 
 WARM_STOP = 30e-9

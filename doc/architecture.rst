@@ -414,7 +414,7 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        after the step elsewhere. The forty transistor cycles at ss and ff run outside CI (``make loop-forty``)
      - 59, 53 and 52 min at tt, ss and ff in the whole sign-off (``loop_wall_s``)
    * - vco
-     - 16 bands x 3 vtune points x 2 modes at 100 steps a cycle from a warm start, gain, pushing, ripple on vtune,
+     - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, gain, pushing, ripple on vtune,
        well leakage, mode change and bias settling
      - 10 min
    * - pump
