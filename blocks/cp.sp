@@ -78,9 +78,15 @@ xm_sw_up vtune gate_up sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=0.9p as=1.35p 
 xm_sw_up_dummy dummy gate_up_dummy sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=0.9p as=1.35p pd=4.2u ps=6.3u $ copy of the output switch
 xm_sw_dn vtune gate_dn source vdda sg13_lv_pmos w=12u l=0.13u ng=8 ad=1.8p as=2.25p pd=8.4u ps=10.5u $ twice the NMOS width for a similar drop
 xm_sw_dn_dummy dummy gate_dn_dummy source vdda sg13_lv_pmos w=12u l=0.13u ng=8 ad=1.8p as=2.25p pd=8.4u ps=10.5u $ copy of the output switch
-xc_dummy dummy vss cap_cmim w=63u l=63u $ 6 pF, second integrator of the matching loop, crossover 16 to 52 MHz
-xc_comp vbp comp_zero cap_cmim w=81.6u l=81.6u $ 10 pF, dominant pole of the matching loop
-xr_comp comp_zero vdda vss rppd w=1u l=5.6u b=0 $ 1.5 kohm, zero at 11 MHz, 57 degrees of margin or more
+* The dummy node follows vtune, and the source current that moves it also reaches vtune while both output
+* switches conduct, about a tenth of each cycle. The dummy capacitor is kept small for that reason, and the
+* resistor and capacitor below are scaled with it to keep the crossover and the zero. The larger compensation
+* capacitor slows the loop's return of steered charge, which lowers the pump gain read at the ends of the range.
+xc_dummy dummy vss cap_cmim w=36.4u l=36.4u $ 2 pF, second integrator of the matching loop
+xc_comp1 vbp comp_zero cap_cmim w=81.6u l=81.6u $ 30 pF as three 10 pF plates, dominant pole of the matching loop
+xc_comp2 vbp comp_zero cap_cmim w=81.6u l=81.6u
+xc_comp3 vbp comp_zero cap_cmim w=81.6u l=81.6u
+xr_comp comp_zero vdda vss rppd w=3u l=5.6u b=0 $ 0.5 kohm, zero at 11 MHz, crossover 16 to 53 MHz
 
 * OTA, NMOS PAIR
 * Both pairs work into diodes and reach the output only through mirrors, so
@@ -89,7 +95,7 @@ xm_na_in1 sum_p plus tail_n vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd
 xm_na_in2 na2 vtune tail_n vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ matched to in1
 xm_na_ld2 na2 na2 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ wide, leaves drain headroom for the NMOS pair
 xm_na_cp2 sum_n na2 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u $ folds the inverting half down
-xm_na_tail tail_n iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=4.6u ps=4.6u $ 40 uA slews vbp at 4 mV/ns and drives the preset
+xm_na_tail tail_n iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=4.6u ps=4.6u $ 40 uA slews vbp at 1.3 mV/ns and drives the preset
 
 * OTA, PMOS PAIR
 xm_pa_in1 sum_n plus tail_p vdda sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=4.6u ps=4.6u $ matches the NMOS pair gm

@@ -23,6 +23,9 @@ over the matched range. The pump bench measures the margin at five points of vtu
 zero than it gained, and gave 52 to 55 degrees. The larger capacitor halves the OTA's slew on the source gate, to
 4 mV/ns.
 
+The dummy capacitor was later cut to 2 pF, with 30 pF and 0.5 kohm for the compensation (note on the pump's
+enable kick).
+
 ## Ringing in the closed loop at ss
 
 With the larger capacitors the loop's step at ss rings more than the model. The whole sign-off run gave a second
