@@ -29,9 +29,9 @@ vtune already moves. Enabled after 12 cycles, when vtune had settled, the same p
 version of the run (12 cycles, extra charge against the run's own last cycles, tt, 0.6 V), the earlier pump's 2 pF
 dummy and 5 pF compensation left about 0.3 fC where the 6 pF pump left 3.4 fC.
 
-Near the top of the range at ss a smaller part remains, which starts with about 0.5 fC in the first cycle and falls by
-about half each cycle, as vtune's own relaxation does. It is about the same with 6 pF and with 2 pF, and we did not
-find its cause.
+At the ends of the range at ss a smaller part remains, which starts with 0.3 to 0.6 fC in the first cycle and falls by
+about half each cycle, as vtune's own relaxation does. The dummy capacitor does not set it, and it is larger with the
+new pump (table below). We did not find its cause.
 
 ## Fix
 
@@ -43,16 +43,17 @@ The kick before and after, peak over the ten cycles after the enable, with the e
 
 | Corner, mode, vtune | Kick before (mV) | Kick after (mV) | Extra charge before (fC) | Extra charge after (fC) |
 |---|---|---|---|---|
+| tt, hardened, 0.25 V | 0.04 | 0.05 | -0.2 | -0.1 |
 | tt, hardened, 0.6 V | 0.75 | 0.14 | 2.9 | 0.5 |
 | tt, hardened, 0.95 V | not run | 0.10 | not run | 0.3 |
 | tt, fallback, 0.6 V | not run | 0.10 | not run | 0.4 |
+| ss, hardened, 0.25 V | 0.06 | 0.19 | -0.1 | 0.6 |
 | ss, hardened, 0.57 V | 0.72 | 0.09 | 2.8 | 0.0 |
 | ss, hardened, 0.89 V | 0.25 | 0.32 | 1.0 | 1.4 |
 | ff, hardened, 0.63 V | 0.35 | 0.07 | 1.2 | 0.2 |
 | ff, hardened, 1.01 V | 0.01 | 0.01 | 0.0 | 0.0 |
 
-The kick is below 0.3 mV in every case run except near the top of the range at ss, where the part that the dummy
-capacitor does not set remains (0.32 mV).
+The kick is below 0.3 mV in every case run except at ss and 0.89 V (0.32 mV), where it was 0.25 mV before.
 
 Figures of `signoff sim signoff/pll.toml pump --corner C` before and after, schematic (`--samples 0` at ss and ff):
 
