@@ -30,8 +30,8 @@ version of the run (12 cycles, extra charge against the run's own last cycles, t
 dummy and 5 pF compensation left about 0.3 fC where the 6 pF pump left 3.4 fC.
 
 At the ends of the range at ss a smaller part remains, which starts with 0.3 to 0.6 fC in the first cycle and falls by
-about half each cycle, as vtune's own relaxation does. The dummy capacitor does not set it, and it is larger with the
-new pump (table below). We did not find its cause.
+about half each cycle, as vtune's own relaxation does. It did not shrink with the dummy capacitor and is larger with
+the new pump (table below). We did not find its cause.
 
 ## Fix
 
