@@ -30,11 +30,14 @@ SETTLING_CYCLES = 160       # the 2% settling takes about 120 cycles at 300 MHz/
 BEHAVIOURAL_STEP = 20e-12
 DIGITAL_GRID = 1.0          # ohm; at the 20 ps step trap stalled on an ideal digital supply at a PFD edge (ss)
 
-# Ten cycles on every transistor, started in lock at the settling twin's static error, stand in at ss and ff. At tt,
+# Sixteen cycles on every transistor, closed at the settling twin's static error, stand in at ss and ff. At tt,
 # where the first transistor lock is judged, forty transistor cycles follow the step from zero phase error; they
 # take two whole-loop runs of about 40 CPU-minutes each, so at ss and ff they run outside CI (make loop-forty).
 FORTY_CYCLE_CORNERS = ("tt",)
-LOCKED_BEFORE = 2
+# The whole transistor loop's own static error differs from the settling twin's by a few ps, and the start-up dip on
+# vtune is still relaxing at the enable, so the twin moved 0.5 ps a cycle over the two cycles before and eight after
+# the step at ss. Eight cycles before the step let it settle first.
+LOCKED_BEFORE = 8
 LOCKED_AFTER = 8
 FALLBACK_CORNERS = ("tt",)          # the fallback run serves the power row, stated at tt
 WARM_STOP = 400e-9          # five time constants of the varactor gate-bias node
@@ -45,7 +48,7 @@ SEARCH_FROM = 6e-9          # oscillator amplitude and divider settled
 PRESET_STOP = 30e-9
 PRESET_FROM = 20e-9         # the start kick's dip on vtune relaxes through R into C2 in about 10 ns
 CLOSE_AFTER = 25e-9         # the pump is enabled at the first feedback edge after this
-PRESET_TOLERANCE = 0.1e6    # 0.08 ps a cycle of phase drift at 6.4 GHz, so that ten cycles start in lock
+PRESET_TOLERANCE = 0.1e6    # 0.08 ps a cycle of phase drift at 6.4 GHz, so that the transistor cycles start in lock
 PRESET_RUNS = 4             # whole-loop open runs, the first and at most three corrections
 NUDGE = 0.2e-3              # V, about 0.1 MHz, for an open run made again after a stall
 GAIN_GUESS = -350e6         # first secant step of the vtune search
@@ -519,7 +522,7 @@ def report(corner, modulus, hardened, fallback, runs, started):
         figures["settling_half_step"] = int(settling["fine"])
 
     def locked_phase():
-        # The pump's enable kick can leave the ten cycles' twin still moving. Its static error is then not given,
+        # The short run's twin can still move at its end. Its static error is then not given,
         # so that row fails, while the step minus the twin still gives the correction.
         step_figures(figures, locked, locked["after"], "locked_", settled=forty)
         if forty:
@@ -531,7 +534,7 @@ def report(corner, modulus, hardened, fallback, runs, started):
 
     def agreement():
         # The model is built from this corner's pump and filter around the gain found by the open-loop runs. It is
-        # held to the forty transistor cycles where they run, and elsewhere to both the settling pair and the ten.
+        # held to the forty transistor cycles where they run, and elsewhere to both the settling pair and the short run.
         pairs = [("locked", locked, locked["after"])]
         if settling is not None:
             pairs.append(("settling", settling, AFTER))
@@ -571,7 +574,7 @@ def report(corner, modulus, hardened, fallback, runs, started):
 
     if settling is not None:
         result.measure("settling run", settling_phase)
-    result.measure("ten transistor cycles", locked_phase)
+    result.measure("transistor cycles", locked_phase)
     result.measure("model agreement", agreement)
     result.measure("power", power)
     result.measure("divider counts", counts)
@@ -610,9 +613,9 @@ def settling_run(corner, modulus, behaviour):
 
 
 def transistor_loop(corner, modulus, started, forty=False):
-    """Preset, the settling pair around the oscillator fitted to the search's gain and vtune, and ten transistor
-    cycles started in lock at the settling twin's static error. At tt, or with forty, forty transistor cycles after
-    the step from zero phase error take the ten's place."""
+    """Preset, the settling pair around the oscillator fitted to the search's gain and vtune, and sixteen transistor
+    cycles at the settling twin's static error. At tt, or with forty, forty transistor cycles after
+    the step from zero phase error take their place."""
     forty = forty or corner.name in FORTY_CYCLE_CORNERS
     runs = {"failures": []}
     with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
@@ -636,7 +639,7 @@ def transistor_loop(corner, modulus, started, forty=False):
             twin = pair_errors(runs["settling"])[1]
             start_error = waveform.settled_error(twin, LAST, MAX_DRIFT)[0]
         except waveform.WaveformError as error:
-            runs["failures"].append(f"start of the ten transistor cycles: settling twin {error}")
+            runs["failures"].append(f"start of the transistor cycles: settling twin {error}")
         runs["start_error"] = start_error
 
         if fallback is not None:
@@ -675,7 +678,7 @@ def main():
     parser.add_argument("--band", type=int, default=6, help="band code of the behavioural run's tuning port")
     parser.add_argument("--preset", action="store_true", help="the open-loop preset alone, in hardened mode")
     parser.add_argument("--forty", action="store_true",
-                        help="forty transistor cycles after the step from zero phase error, in place of the ten")
+                        help="forty transistor cycles after the step from zero phase error, in place of the sixteen")
     arguments = parser.parse_args()
 
     started = time.time()

@@ -403,16 +403,19 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        comparators and the oscillator's own ``vco_tune`` (tank held at its mean voltage) around a behavioural
        oscillator and divider of the gain and vtune that the oscillator search measured, for 8 cycles, the step and
        160 cycles beside its own twin, and runs beside the whole loop's open runs. It does not follow the
-       varactors' gate-bias doublet or their charge at twice the oscillator frequency. Then ten cycles run on every
-       transistor, closed at the settling twin's static error, with the step two cycles after the pump's enable,
-       beside their own twin. Every figure is read as the step run minus its twin. A twin's static error is given
-       only where it moves by less than 0.2 ps a cycle over its last eight cycles. The pump's enable kick (about 3 mV
-       on vtune) moved the ten-cycle twin by 0.43 ps a cycle at ss and 0.22 at ff. The settling pair also runs at
-       tt, for the settling time and the fallback's start, and the fallback mode runs ten cycles without a step at
-       tt for its count and power. The model's step response uses this corner's pump and filter around the same
-       gain, and is held to the forty transistor cycles at tt and to both the settling pair and the eight cycles
-       after the step elsewhere. The forty transistor cycles at ss and ff run outside CI (``make loop-forty``)
-     - 59, 53 and 52 min at tt, ss and ff in the whole sign-off (``loop_wall_s``)
+       varactors' gate-bias doublet or their charge at twice the oscillator frequency. Then sixteen cycles run on every
+       transistor (8 from the pump's enable to the step and 8 after it, where the specification asks for ten
+       started in lock), closed at the settling twin's static error, beside their own twin. The eight cycles before
+       the step let the twin settle,
+       because the whole transistor loop's static error lies a few ps from the settling twin's and the start-up dip
+       on vtune still relaxes at the enable (with two cycles before the step the twin moved 0.5 ps a cycle at ss).
+       Every figure is read as the step run minus its twin, and a twin's static error is given only where it moves
+       by less than 0.2 ps a cycle over its last eight cycles. The settling pair also runs at tt, for the settling
+       time and the fallback's start, and the fallback mode runs the same cycles without a step at tt for its count
+       and power. The model's step response uses this corner's pump and filter around the same gain, and is held to
+       the forty transistor cycles at tt and to both the settling pair and the eight transistor cycles after the step
+       elsewhere. The forty transistor cycles at ss and ff run outside CI (``make loop-forty``)
+     - 33, 18 and 19 min at tt, ss and ff, each corner run alone beside other benches (``loop_wall_s``; tt before the 2 pF dummy)
    * - vco
      - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, gain, pushing, ripple on vtune,
        well leakage, mode change and bias settling

@@ -600,3 +600,56 @@ not start in lock.
      - minor
      - the plan states the measured wall and CPU time of each corner, and the README the time of the last whole run
      - loop bench ``loop_wall_s``
+
+Review of the stand-in at ss and the smaller dummy
+--------------------------------------------------
+
+The CI of a later landing again ran past its two hours, so the loop bench was changed: the stand-in pair runs at ss
+as well as ff, the settling pair starts beside the whole loop's open runs, and the forty transistor cycles at ss and
+ff run from a make target. A fresh review read only the specification, the changed plan and its difference, before
+the answers below. The pump's dummy capacitor was cut afterwards (note on the pump's enable kick), which that review
+did not see.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The reviewed change ran ten transistor cycles at tt too, so the first lock on transistors at typical, which the specification places over about forty cycles and judges in its own row, had no transistor run in CI. A linear estimate puts the error eight cycles after the step at 38% to 53% of it, before its first zero crossing.
+     - serious
+     - the forty transistor cycles stay at tt in CI and start as soon as the open runs have landed; the short pair runs at ss and ff alone
+     - loop bench at tt, ``locked_cycles_after_step`` 40 and ``lock_typical``
+   * - M2
+     - The ten cycles at ss and ff did not start in lock. Their twin moved 0.43 ps a cycle at ss and 0.22 at ff, which a start 4 to 6 ps off lock explains, and the step came inside that move.
+     - serious
+     - the pump's own part of the enable kick was cut from 0.7 mV to about 0.1 mV at mid-supply (2 pF dummy), but most of the move was the start-up dip on vtune and the whole loop's own static error, a few ps from the settling twin's. The short pair now closes eight cycles before the step, so sixteen cycles run where the specification asks for ten
+     - loop bench ``locked_twin_drift_ps_per_cycle`` at ss and ff; the twin's static error is given only below 0.2 ps a cycle
+   * - M3
+     - The settling pair's oscillator and the model share one gain, and eight transistor cycles end before the first zero crossing, so a loop whose margin or gain is off can stay inside the 20% agreement at ss and ff. With C1 cut from 60 to 20 pF the estimate moves the error at cycle 8 by 7% but the undershoot from 12% to 27%.
+     - serious
+     - not changed in CI: a pair of 25 cycles after the step at ss would add about 20 CPU-minutes to a CI run that ran out of time. The settling pair carries the transistor PFD, pump and filter, so a margin lost in them shows there, and the phase margin row holds every corner in the model. A gain error of the oscillator in closed loop is seen only by the eight transistor cycles
+     - loop bench ``model_error_locked_pct`` and ``model_error_settling_pct``; the forty cycles at ss and ff are ``make loop-forty``; pending ``review_K1``
+   * - M4
+     - The plan's wall times were those of the old run plan, and the CI time of the new one was not shown.
+     - minor
+     - the plan and the README give the loop bench's wall time and the last whole run's time, each naming its run
+     - loop bench ``loop_wall_s``; README
+   * - M5
+     - ``make loop-forty`` kept its figures in the build folder only, and its header lacked the kit's HV MOS, HBT, diode and bond-pad models that the sign-off's header loads.
+     - minor
+     - its header now loads the same model sections. The loop bench adds the vco, divider and pll levels itself, so the leaves suffice. Its results go into the README when it is run; the last forty transistor cycles at ss are those of the whole run of commit 227f833
+     - README, closed-loop table
+   * - M6
+     - The changed plan dropped the pump's enable kick and the settling pair's missing gate-bias doublet.
+     - minor
+     - both are back in the plan's loop row
+     - pending ``pump_enable_kick`` and ``review_K4``
+   * - M7
+     - The plan claimed a crossover of 4 to 5 MHz at 300 to 470 MHz/V, where 400 uA, 5.5 kohm and 300 MHz/V over 32 give about 3.3 MHz.
+     - minor
+     - the plan gives the model's crossover at ss, 3.2, 4.4 and 4.9 MHz at 300, 420 and 480 MHz/V, and says that the 4 MHz holds near 400 MHz/V
+     - model bench ``crossover_mhz``

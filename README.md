@@ -74,24 +74,25 @@ settling pair (behavioural oscillator and divider) and the rest from ten cycles 
 | Settling pair, cycles to 2% of the step, and its twin's static error | | 134, -6.8 ps | | 121, -1.1 ps | loop, behavioural oscillator |
 
 Before the taper the twin settled 31 to 52 ps early, because the PFD's flip-flop answered the slow edge of `fb` late
-(see the note on the loop's static offset). At ss the transistor step rings more than the model after the pump's
-change, with a second rise of about 20 ps between cycles 22 and 30, so the model's agreement there is 19.4% against
-12.0% before. The same rise shows at ss with the transistor PFD, pump and filter around a behavioural oscillator of
--480 MHz/V (`make dev-loop CORNER=ss`), and the same deck with the earlier pump does not ring, so it comes from the dummy branch kicking the slower matching loop (note pump-matching-margin). Rows that the sign-off does not meet are in `signoff/pending`.
+(see the note on the loop's static offset). With the pump's earlier 6 pF dummy, the step at ss rang at the matching
+loop's crossover and the model's agreement there was 19.4% to the forty transistor cycles and 20.1% to the settling
+pair. The 2 pF dummy removed the ringing (note pump-matching-margin). Rows that the sign-off does not meet are in
+`signoff/pending`.
 
 The closed loop (`loop`) searches the band and vtune on the oscillator with its loads alone and sets the whole
-transistor loop open within 0.1 MHz, measured after the start-up dip on vtune has relaxed. At tt and ss every block
-then runs on transistors for 8 reference cycles, a 250 ps reference step and 40 more cycles, beside a step-free twin
-with the same edges, and every figure is read as the step run minus the twin. At ff two runs stand in for the forty
-cycles, as the specification allows. The settling pair puts the transistor PFD, pump, filter, comparators and the
-oscillator's own `vco_tune` (tank held at its mean voltage) around a behavioural oscillator and divider of the gain
-and vtune that the open runs measured, for the same step and 160 cycles beside its own twin. Ten cycles then run on
-every transistor, closed at the settling twin's static error, with the step two cycles after the pump's enable. The
-twins' last eight cycles give the static errors, and the bench fails if the forty-cycle or settling twin still
-moves by more than 0.2 ps a cycle. The ten cycles' twin at ff still moved 0.22 ps a cycle after the pump's enable
-kick, so no static error is given there and that row stays open. At ss the ten cycles did not start in lock, because the pump's enable kick moved their twin by 0.43 ps a cycle,
-so the forty cycles run there as well. The settling pair also runs at tt, and the fallback mode runs ten cycles at tt.
-The model's step response uses the same corner's pump and filter around the same gain.
+transistor loop open within 0.1 MHz, measured after the start-up dip on vtune has relaxed. At tt every block then
+runs on transistors for 8 reference cycles, a 250 ps reference step and 40 more cycles, beside a step-free twin with
+the same edges, and every figure is read as the step run minus the twin. At ss and ff two runs stand in for the
+forty cycles, as the specification allows. The settling pair puts the transistor PFD, pump, filter, comparators and
+the oscillator's own `vco_tune` (tank held at its mean voltage) around a behavioural oscillator and divider of the
+gain and vtune that the oscillator search measured, for the same step and 160 cycles beside its own twin, while the
+whole loop's open runs go on beside it. Sixteen cycles then run on every transistor, closed at the settling twin's
+static error, with the step eight cycles after the pump's enable, so that their twin has settled before the step.
+The twins' last eight cycles give the static errors, which are given only where the twin moves by less than 0.2 ps a
+cycle, and the bench fails if the forty-cycle or settling twin moves more. The settling pair also runs at tt, and the
+fallback mode runs sixteen cycles without a step at tt. The model's step response uses the same corner's pump and
+filter around the same gain. `make loop-forty CORNER=ss` runs the forty transistor cycles at another corner, outside
+CI.
 
 ![Phase error of the closed loop at tt through the 250 ps reference step](doc/plots/loop_step_tt.png)
 

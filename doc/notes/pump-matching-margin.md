@@ -51,7 +51,20 @@ vbp, and the source then carries the correction into vtune during the next pulse
 The faster earlier loop returned it within a few cycles, where it merged with the step response. The slow one at ss
 returns it over about 16 cycles, with the overshoot of its 57 degrees.
 
-Not fixed yet. Capacitor values alone can't both speed the loop at ss and keep 50 degrees at ff, because the
+We first left it, judging that capacitor values alone can't both speed the loop at ss and keep 50 degrees at ff, because the
 crossover spreads over 16 to 52 MHz across corners and vtune and the earlier 2 pF and 5 pF gave 33 degrees at ff. The
-fix we would make is an always-on replica branch (a copy of the source, sink and closed switches at a fraction of
+fix we then had in mind was an always-on replica branch (a copy of the source, sink and closed switches at a fraction of
 the current) for the OTA to match against, so that the steered pulses no longer reach the matching loop's input.
+
+With the 2 pF dummy and the 30 pF compensation of the note on the pump's enable kick, the ringing is gone from the
+settling pair at ss (`signoff sim signoff/pll.toml loop --corner ss`, schematic, transistor PFD, pump and filter
+around the oscillator fitted to the search's -481 MHz/V). Step minus twin, in ps:
+
+| Cycles after the step | 4 | 8 | 12 | 16 | 20 | 24 | 30 | 40 |
+|---|---|---|---|---|---|---|---|---|
+| 6 pF dummy, 10 pF compensation | -146.8 | -12.0 | 32.5 | 11.6 | -0.2 | 8.4 | 17.3 | 9.0 |
+| 2 pF dummy, 30 pF compensation | -156.1 | -37.9 | 32.2 | 35.4 | 24.2 | 13.8 | 10.5 | 10.3 |
+
+The response now follows the model's shape, and the model's largest gap to the settling pair fell from 20.1% to
+9.7% of the step (the eight transistor cycles after the step: 19.0% to 8.4%). The smaller dummy takes less of the
+steered charge, so the matching loop has less to return. The replica branch was not built.
