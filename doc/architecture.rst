@@ -415,7 +415,7 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        and power. The model's step response uses this corner's pump and filter around the same gain, and is held to
        the forty transistor cycles at tt and to both the settling pair and the eight transistor cycles after the step
        elsewhere. The forty transistor cycles at ss and ff run outside CI (``make loop-forty``)
-     - 33, 18 and 19 min at tt, ss and ff, each corner run alone beside other benches (``loop_wall_s``; tt before the 2 pF dummy)
+     - 34, 18 and 23 min at tt, ss and ff in the whole sign-off of commit a53f0e2 (``loop_wall_s``), which took 42 min
    * - vco
      - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, gain, pushing, ripple on vtune,
        well leakage, mode change and bias settling

@@ -38,40 +38,41 @@ cycle-level plant.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 96 / 83 MHz | 84 / 80 MHz | 80 / 90 MHz | vco, schematic |
+| Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 95 / 81 MHz | 85 / 82 MHz | 79 / 89 MHz | vco, schematic |
 | Least overlap of adjacent bands | 20% of a step at least | 251% | 192% | 310% | vco, schematic |
 | Phase margin, worst mode, N and band | 55 deg at least | 63.1 deg | 57.2 deg | 65.1 deg | model |
 | Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.69 / 0.65 ps | 0.74 / 0.68 ps | 0.56 / 0.57 ps | model |
 | Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 1.98 ps | 1.98 ps | 2.02 ps | model |
 | Lock from reset / relock after a mode change | 8 / 2 us at most | 5.21 / 0.35 us | 5.25 / 0.35 us | 5.10 / 0.35 us | model and pll_ctrl |
-| Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | -6.7 ps | -9.4 ps | 15.2 ps | pump, schematic |
-| Static phase error over 20 mismatch samples at the top of the range, hardened | 20 ps at most each | 19 measured, -19.7 to 86.4 ps; sample 12 not measured, missed | | | pump, schematic |
-| Reference spur | -42 dBc at most (ss) | -62.8 dBc | -61.0 dBc | -62.2 dBc | pump, schematic gain |
+| Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | -7.4 ps | -9.5 ps | 13.8 ps | pump, schematic |
+| Static phase error over 20 mismatch samples at the top of the range, hardened | 20 ps at most each | 18 measured, -15.0 to 41.5 ps; samples 11 and 15 not measured, missed | | | pump, schematic |
+| Reference spur | -42 dBc at most (ss) | -63.2 dBc | -60.9 dBc | -62.6 dBc | pump, schematic gain |
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
 | Rise of `fb` at the PFD, 20 to 80% | | 25.3 ps | 35.2 ps | 18.9 ps | divider, schematic |
 | Calibration count of `cal_count` alone over a 320 ns gate, clock for 6.4 GHz (and 7.0 GHz at ff) | 1024 (1120) within half a count (project) | 1024 | 683, missed | 1024 (1121) | divider, schematic |
 | Period of `wd` at 6.4 GHz | 64 clock cycles | 19.99 ns | 29.99 ns, missed | 19.99 ns | divider, schematic |
-| Least phase margin of the pump's matching loop | 50 deg at least (project) | 57.2 deg | 57.1 deg | 57.0 deg | pump, schematic |
+| Least phase margin of the pump's matching loop | 50 deg at least (project) | 67.4 deg | 71.6 deg | 68.2 deg | pump, schematic |
 | Preset voltage, hardened / fallback | | 0.600 / 0.600 V | 0.554 / 0.550 V | 0.623 / 0.622 V | pump, schematic |
 | Preset above the tuning curve at -40 or 125 C, worst mode | 30 mV at most (project aim) | 21 mV | 20 mV | 28 mV | `make temperature-drift`, schematic |
 | Least room of the lock vtune in the matched range, band searched at the other temperature extreme | 0 V at least | 0.18 V | 0.23 V | 0.25 V | `make temperature-crossing`, schematic |
 | Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
-| Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 46 / 0 | | | logic, RTL |
+| Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 57 / 0 | | | logic, RTL |
 
-The closed loop, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone of commit 227f833).
-At tt and ss the figures come from forty cycles with every block on transistors. At ff the residual comes from the
-settling pair (behavioural oscillator and divider) and the rest from ten cycles on transistors:
+The closed loop, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone of commit a53f0e2).
+At tt the figures come from forty cycles with every block on transistors. At ss and ff the residual comes from the
+settling pair (behavioural oscillator and divider) and the rest from sixteen cycles on transistors, eight of them
+after the step:
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Step left after 40 cycles, against the twin | 20% at most | 6.41% | 3.77% | 11.9% (settling pair) | loop, schematic |
-| Step corrected at the end of the transistor run | 10% at least (project) | 106% (40 cycles) | 104% (40 cycles) | 62.5% (8 cycles) | loop, schematic |
-| Divider periods not counting N = 32 | 0 | 0 of 121 | 0 of 104 | 0 of 30 | loop, schematic |
-| Model against transistors on the same step | 20% of the step at most | 6.1% | 19.4% | 6.4% (2.0% to the ten cycles) | loop |
-| Static error of the transistor twin | 20 ps at most (project) | -7.8 ps | -7.7 ps | not given, the twin still moved 0.22 ps a cycle | loop, schematic |
-| Output duty cycle into 50 fF | 40 to 60% | 52.0% | 54.2% | 50.7% | loop, schematic |
-| Power in lock, hardened / fallback | 36 mW at most (tt) | 15.9 / 15.7 mW | 12.5 mW | 19.5 mW | loop, schematic |
-| Settling pair, cycles to 2% of the step, and its twin's static error | | 134, -6.8 ps | | 121, -1.1 ps | loop, behavioural oscillator |
+| Step left after 40 cycles, against the twin | 20% at most | 6.06% | 4.11% (settling pair) | 11.2% (settling pair) | loop, schematic |
+| Step corrected at the end of the transistor run | 10% at least (project) | 106% (40 cycles) | 83.4% (8 cycles) | 64.8% (8 cycles) | loop, schematic |
+| Divider periods not counting N = 32 | 0 | 0 of 127 | 0 of 40 | 0 of 42 | loop, schematic |
+| Model against transistors on the same step | 20% of the step at most | 1.8% | 9.7% (8.3% to the transistor cycles) | 2.4% (1.7% to the transistor cycles) | loop |
+| Static error of the transistor twin | 20 ps at most (project) | -8.0 ps | -6.1 ps | not given, the twin still moved -0.33 ps a cycle | loop, schematic |
+| Output duty cycle into 50 fF | 40 to 60% | 51.9% | 54.1% | 50.7% | loop, schematic |
+| Power in lock, hardened / fallback | 36 mW at most (tt) | 15.9 / 15.7 mW | 12.5 mW | 19.4 mW | loop, schematic |
+| Settling pair, cycles to 2% of the step, and its twin's static error | | 123, -8.4 ps | 124, -10.5 ps | 115, -0.9 ps | loop, behavioural oscillator |
 
 Before the taper the twin settled 31 to 52 ps early, because the PFD's flip-flop answered the slow edge of `fb` late
 (see the note on the loop's static offset). With the pump's earlier 6 pF dummy, the step at ss rang at the matching
@@ -109,16 +110,14 @@ The tests, the sign-off run of every configuration in `signoff/` and the pending
 `make check` assembles the netlist from `blocks/` and elaborates the whole PLL, runs the unit tests, runs
 `signoff run` on each configuration, and prints `signoff/pending`, also when the sign-off fails. The sign-off starts
 every bench and corner at once, and each ngspice run takes one core from a pool that all benches share (a lock file a
-core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes well over the 30 minutes that CI aims at,
-because the forty transistor cycles at tt and ss are two whole-loop runs of about 40 CPU-minutes each a corner,
-after a search and open-loop preset of about 20 minutes. The last whole run, `bash .ci/run` on a clean clone of
-commit 227f833 (8 cores, empty HOME, nothing else running), passed in 4846 s (81 minutes). Its loop bench took 59,
-53 and 52 minutes at tt, ss and ff, its spec check ended OPEN after 4246 s (28 of 34 items passed, the other six on
-the pending list), and its four faults were caught in 562 s. The run before it, of commit ceec50c with forty cycles
-at every corner, passed here in 5712 s, and the project's CI stopped the next landing at its 7200 s limit (see the
-note on that). The specification lets a behavioural settling run and ten transistor cycles started in lock stand in
-for a closed loop that takes over 30 minutes a corner, and the loop bench uses them at ff alone, because the pump's
-enable kick kept the ten cycles from starting in lock at ss.
+core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes longer than
+the 30 minutes that CI aims at, because the forty transistor cycles at tt are two whole-loop runs of about 40
+CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a
+clean clone of commit a53f0e2 (8 cores, empty HOME, nothing else running), passed in 2515 s (42 minutes). Its loop
+bench took 34, 18 and 23 minutes at tt, ss and ff, its spec check ended OPEN after 2252 s (28 of 34 items passed, the
+other six on the pending list), and its four faults were caught in 240 s. The run before it with forty cycles at tt
+and ss, of commit 227f833, took 81 minutes here, and the project's CI stopped an earlier landing at its 7200 s limit
+(see the note on that).
 
 `make dev-loop` runs the settling pair, the PFD, pump, filter, comparators and `vco_tune` on transistors around a
 behavioural oscillator and divider (`CORNER`, `KVCO`, `VCENTRE` and `BAND` choose the corner, the fitted gain and

@@ -34,3 +34,15 @@ So forty transistor cycles stay at tt, where the specification places the first 
 the two stand-in runs replace them at ff. The settling pair also runs at tt. The settling pair at ss stalled twice on
 a time step too small at the ideal digital supply, and 1 ohm of grid on that supply let it run at its 20 ps step. The
 pump's enable kick is on the pending list.
+
+## Second fix
+
+The project's CI stopped a later landing at its 7200 s limit as well, in the fault runs after the spec check, so the
+stand-in pair now runs at ss too and only tt keeps the forty transistor cycles, where the specification judges the
+first transistor lock. The settling pair starts beside the whole loop's open runs, because it needs only the
+oscillator search's gain and vtune, and the short transistor pair closes eight cycles before the step, which let its
+twin settle at ss (-0.02 ps a cycle). The pump's 2 pF dummy (note on the pump's enable kick) removed the ss ringing
+that had held the model's agreement there near its limit. Every bench keeps four runs going, so the tails of the
+spec check and the fault runs fill the cores. `bash .ci/run` on a clean clone of commit a53f0e2 (8 cores, empty HOME)
+passed in 2515 s: the loop bench took 34, 18 and 23 minutes at tt, ss and ff, the spec check 2252 s and the faults
+240 s.
