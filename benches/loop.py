@@ -288,10 +288,13 @@ class Preset:
         vtune, gain = self.oscillator_vtune(band)
         return self.land(band, vtune, gain), gain
 
+    def vtune_limits(self):
+        return 0.15, self.corner.vdd - 0.15
+
     def oscillator_vtune(self, band):
         """vtune of the target on the oscillator with its loads alone, and the gain across it."""
         vdd = self.corner.vdd
-        low, high = 0.15, vdd - 0.15
+        low, high = self.vtune_limits()
         points = []
         vtune = vdd / 2
         for _ in range(POINT_RUNS):
@@ -318,7 +321,7 @@ class Preset:
         The first correction uses the oscillator's own gain, later ones the secant of the last two whole-loop runs,
         whose gain differs from the oscillator's by a few percent. The run closest to the target is returned.
         """
-        low, high = 0.15, self.corner.vdd - 0.15
+        low, high = self.vtune_limits()
         runs = []
         for _ in range(PRESET_RUNS):
             vtune, frequency, vectors = self.landed(band, vtune)
