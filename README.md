@@ -32,7 +32,8 @@ watches the reference.
 
 Corners: tt is 1.2 V at 27 C, ss is 1.14 V at 125 C with slow passives, ff is 1.26 V at -40 C with fast passives.
 Every circuit figure comes from the schematic (no layout is drawn yet) in ngspice 45 with the IHP SG13G2 0.3.0 models,
-run with `signoff sim signoff/pll.toml BENCH --corner CORNER`. Model figures come from the z-domain model with its
+from the last whole sign-off run (`bash .ci/run` on a clean clone of commit a53f0e2), except the rows whose source
+names a make target or the `pfd_reset` bench, which come from those runs. Model figures come from the z-domain model with its
 parameters measured by the model bench at the same corner, and logic figures from `pll_ctrl` in Icarus around the
 cycle-level plant.
 
