@@ -46,7 +46,7 @@ cycle-level plant.
 | Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 1.98 ps | 1.98 ps | 2.02 ps | model |
 | Lock from reset / relock after a mode change | 8 / 2 us at most | 5.21 / 0.35 us | 5.25 / 0.35 us | 5.10 / 0.35 us | model and pll_ctrl |
 | Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | -7.4 ps | -9.5 ps | 13.8 ps | pump, schematic |
-| Static phase error over 20 mismatch samples at the top of the range, hardened | 20 ps at most each | 18 measured, -15.0 to 41.5 ps; samples 11 and 15 not measured, missed | | | pump, schematic |
+| Static phase error under mismatch at the top of the range, hardened, mean + 3 sigma of 20 samples | 20 ps at most | 64 ps (8.5 + 3 x 18.6 ps over 18 samples, samples 11 and 15 did not settle), missed | | | pump, schematic |
 | Reference spur | -42 dBc at most (ss) | -63.2 dBc | -60.9 dBc | -62.6 dBc | pump, schematic gain |
 | Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
 | Rise of `fb` at the PFD, 20 to 80% | | 25.3 ps | 35.2 ps | 18.9 ps | divider, schematic |
@@ -58,6 +58,13 @@ cycle-level plant.
 | Least room of the lock vtune in the matched range, band searched at the other temperature extreme | 0 V at least | 0.18 V | 0.23 V | 0.25 V | `make temperature-crossing`, schematic |
 | Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 57 / 0 | | | logic, RTL |
+
+The mismatch row is judged on the mean plus and minus three sigma, so it is missed by a wide margin although most
+samples lie inside 20 ps. The error is the pump's overlap time times its current mismatch. The OTA's offset (5.3 mV
+sigma, set by its 1 um by 0.5 um NMOS output mirror) acts across the triode source's 2.3 mS at vdd - 0.25 V, which
+is about 3% of the pump current, for the 0.49 ns overlap at tt (0.8 ns at ss) that the flip-flop's reset-to-Q, a NAND
+and two buffers make. Its repair waits until the whole specification stands, after three recorded attempts (note on
+the top-of-range samples).
 
 The closed loop, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone of commit a53f0e2).
 At tt the figures come from forty cycles with every block on transistors. At ss and ff the residual comes from the
