@@ -13,21 +13,24 @@ sys.path.insert(0, str(ROOT))
 from dayguard import ngspice  # noqa: E402
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
-# (name, MOS corner, supply, temperature, passives)
+# (name, MOS corner, vdda, temperature, passives, vddd where it differs from vdda)
 CROSSINGS = {
-    "slow_cold": ("ss", 1.14, -40, "wcs"),
-    "fast_hot_low": ("ff", 1.14, 125, "bcs"),
-    "slow_fast_passives": ("ss", 1.14, 125, "bcs"),
-    "fast_slow_passives": ("ff", 1.26, -40, "wcs"),
+    "slow_cold": ("ss", 1.14, -40, "wcs", None),
+    "fast_hot_low": ("ff", 1.14, 125, "bcs", None),
+    "slow_fast_passives": ("ss", 1.14, 125, "bcs", None),
+    "fast_slow_passives": ("ff", 1.26, -40, "wcs", None),
+    "analog_low_digital_high": ("tt", 1.14, 27, "typ", 1.26),
+    "analog_high_digital_low": ("tt", 1.26, 27, "typ", 1.14),
 }
+CORNERS = ("slow_cold", "fast_hot_low", "slow_fast_passives", "fast_slow_passives")
 BENCHES = ("divider", "vco", "pump", "pfd_reset")
-LIBRARY = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 
-def header(process, vdd, temp, passives):
+def header(process, vdd, temp, passives, vddd=None):
     models = ngspice.kit_root() / "libs.tech" / "ngspice" / "models"
+    supply = f"{vdd} V" if vddd is None else f"vdda {vdd} V, vddd {vddd} V"
     return "\n".join([
-        f"* {process} at {vdd} V and {temp} C, passives {passives}",
+        f"* {process} at {supply} and {temp} C, passives {passives}",
         f".lib {models}/cornerMOSlv.lib mos_{process}",
         f".lib {models}/cornerMOShv.lib mos_{process}",
         f".lib {models}/cornerRES.lib res_{passives}",
@@ -49,16 +52,21 @@ def commands():
 
 
 def run(crossing, bench, command):
-    process, vdd, temp, passives = CROSSINGS[crossing]
+    process, vdd, temp, passives, vddd = CROSSINGS[crossing]
     folder = ROOT / "build" / "crossings" / crossing / bench
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(process, vdd, temp, passives))
+    (folder / "header.spice").write_text(header(process, vdd, temp, passives, vddd))
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / "blocks" / f"{cell}.sp").read_text()
                                  for cell in sorted(p.stem for p in (ROOT / "blocks").glob("*.sp"))))
+    # No SIGNOFF_SEED here, because the pump bench takes it for a mismatch sample and then runs one point alone.
     env = {**os.environ, "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": crossing, "SIGNOFF_PROCESS": process,
-           "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp), "SIGNOFF_SEED": "1"}
+           "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)}
+    env.pop("SIGNOFF_SEED", None)
+    env.pop("DAYGUARD_VDDD", None)
+    if vddd is not None:
+        env["DAYGUARD_VDDD"] = str(vddd)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(command, shell=True, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
     return crossing, bench, result.returncode, (folder / "run.log").read_text()
@@ -67,7 +75,7 @@ def run(crossing, bench, command):
 def main():
     parser = argparse.ArgumentParser(description="Block benches at the crossings of process, supply and temperature")
     parser.add_argument("--benches", nargs="+", default=BENCHES)
-    parser.add_argument("--crossings", nargs="+", default=list(CROSSINGS), choices=list(CROSSINGS))
+    parser.add_argument("--crossings", nargs="+", default=list(CORNERS), choices=list(CROSSINGS))
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args()
 

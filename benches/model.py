@@ -284,6 +284,7 @@ class Sensitivity:
     buffer_s_per_v: float
     ct_v: float
     tank_v: float
+    buffer_error: str = ""     # why buffer_s_per_v was not measured
 
 
 def robust_fit(matrix, values):
@@ -325,13 +326,18 @@ def sensitivities(vectors, mode, stop):
     period = np.diff(edges)[valid]
     delay = np.unwrap(2 * np.pi * (clock[position[valid]] - edges[:-1][valid]) / period) * period / (2 * np.pi)
     delay_matrix = np.column_stack([np.ones_like(middle), middle * 1e9, supply, tail])[valid & quiet]
-    delay_solution, _ = robust_fit(delay_matrix, delay[quiet[valid]])
+    # clk_out drops edges at ss and -40 C. The buffer's figure is then left out, and the loop's figures go on.
+    try:
+        delay_solution, _ = robust_fit(delay_matrix, delay[quiet[valid]])
+        buffer, buffer_error = float(delay_solution[2]), ""
+    except waveform.WaveformError as error:
+        buffer, buffer_error = float("nan"), f"clk_out delay: {error}"
 
     late = (middle > back - 2e-9) & (middle < back)
     return Sensitivity(
         supply_hz_per_v=float(solution[2]), tail_hz_per_a=float(solution[3]), gate_hz_per_v=float(solution[4]),
         well_hz_per_v=float(solution[5]) if mode == "hardened" else 0.0,
-        buffer_s_per_v=float(delay_solution[2]),
+        buffer_s_per_v=buffer, buffer_error=buffer_error,
         ct_v=float(np.mean(cycle_means(vectors, "v(xvco.ct)", edges)[late])),
         tank_v=float(np.mean(0.5 * (cycle_means(vectors, "v(outp)", edges) +
                                     cycle_means(vectors, "v(outn)", edges))[late]))), residual
@@ -969,7 +975,10 @@ def main():
         figures[f"{tag}gate_bias_mhz_per_v"] = s.gate_hz_per_v / 1e6
         if mode == "hardened":
             figures["well_mhz_per_v"] = s.well_hz_per_v / 1e6
-        figures[f"{tag}buffer_ps_per_mv"] = s.buffer_s_per_v * 1e9
+        if s.buffer_error:
+            failures.append(f"{mode} sensitivity, {s.buffer_error}")
+        else:
+            figures[f"{tag}buffer_ps_per_mv"] = s.buffer_s_per_v * 1e9
         figures[f"{tag}sensitivity_fit_mhz"] = result.sensitivity_residual / 1e6
         figures[f"{tag}preset_v"] = result.preset_v
         figures[f"{tag}preset_time_us"] = result.preset_time * 1e6
@@ -1014,6 +1023,9 @@ def main():
             for source, value in rms.items():
                 if source != "total":
                     figures[f"rj_{mode}_{source}_ps"] = value * 1e12
+        if result.sensitivity.buffer_error:
+            failures.append(f"{mode} ripple jitter: no buffer delay to add")
+            continue
         total, oscillator, buffer, pushing = ripple_jitter(result, loop)
         tag = "" if mode == "hardened" else "fallback_"
         if mode == "hardened":

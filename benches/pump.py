@@ -17,7 +17,10 @@ from dayguard.corner import Corner  # noqa: E402
 REFERENCE = 200e6
 PERIOD = 1 / REFERENCE
 TARGET = 6.4e9
-BANDS = {"tt": 7, "ss": 4, "ff": 10}    # band that holds 6.4 GHz near 0.42 V of vtune (see kvco_lock_vtune_v)
+# Band that holds 6.4 GHz near 0.42 V of vtune (see kvco_lock_vtune_v). The tank's capacitors place the band more
+# than its transistors do, so the crossings of passives against transistors have their own. In the band of their
+# transistors' corner they would lock at 1.25 and -0.75 V.
+BANDS = {"tt": 7, "ss": 4, "ff": 10, "slow_fast_passives": 11, "fast_slow_passives": 3}
 EDGE_RAMP = 30e-12
 HEADROOM = 0.25                         # matched range of the pump from each rail
 WORKERS = 4
@@ -33,10 +36,17 @@ TANK_SOURCE = 10                        # ohm a side
 # straight-line fit. The filter's R and ripple capacitance settle with about 13 ns, so each segment lasts at least
 # three of those, and the charge of its last two cycles must agree within SETTLED_CHARGE (about 1 ps of error left).
 SEGMENTS = ((0.0, 12), (10e-12, 8))
+# A point whose charge has not settled is run once more on this schedule. At ss and -40 C the mid-range point moved
+# 0.23 fC in its last cycle at 12 and 8 cycles, and 0.02 fC at 24 and 16, where its error changed by 0.14 ps.
+SEGMENTS_LONG = ((0.0, 24), (10e-12, 16))
 ENABLE = 2 * PERIOD
 USED = 3
 SETTLED_CHARGE = 0.2e-15
 STATIC_STEP = 10e-12                    # agrees with 3 ps within 0.05 fC a cycle at tt
+
+# At ss and -40 C the reset and late decks find no operating point, and the window deck's comparator trip stops on
+# too small a timestep, until every node has a 1e12 ohm shunt. The shunt draws about 1 pA and moves no edge.
+SHUNT_OPTIONS = "method=trap rshunt=1e12"
 
 # Up and down currents, vtune held by a source
 CURRENT_FIRST = 2e-9
@@ -69,9 +79,6 @@ RESET_WALK_FROM = 3.2e-9
 RESET_WALK = 150e-12
 RESET_WALK_STEPS = 11
 RESET_STEP = 10e-12
-# At ss and -40 C the deck finds no operating point, even without the pump, until every node has a 1e12 ohm shunt,
-# which moves no edge.
-RESET_OPTIONS = "method=trap rshunt=1e12"
 RESET_CELL = "sg13g2_dfrbp_1"
 CLEARED = 0.1                           # share of vdd below which a count flop counts as clear
 
@@ -93,20 +100,21 @@ KVCO_STEP = 3e-12
 
 # DECKS
 
-def static_deck(name, corner, mode, vtune, band):
-    """PFD, pump, filter and the oscillator's tuning port near lock, with the phase schedule of SEGMENTS."""
+def static_deck(name, corner, mode, vtune, band, segments=SEGMENTS):
+    """PFD, pump, filter and the oscillator's tuning port near lock, with a schedule of (phase, cycles) segments."""
     vdd = corner.vdd
+    vddd = deck.digital_supply(vdd)
     hard, filt = deck.MODES[mode]
     levels = dict(deck.band_levels(band), hard=hard, filt=filt, preset=0)
-    offsets = np.concatenate([np.full(cycles, offset) for offset, cycles in SEGMENTS])
+    offsets = np.concatenate([np.full(cycles, offset) for offset, cycles in segments])
     ref_edges = PERIOD / 2 + np.arange(offsets.size) * PERIOD
     fb_edges = ref_edges + offsets
     stop = ref_edges[-1] + PERIOD / 2 + 0.5e-9
     # The operating point may leave either state flop set. The pump is enabled after two clean cycles, as the
     # controller enables it, so that a random first state never unbalances the matching loop.
     lines = [f"pump near lock {name}", *deck.includes(corner, ()), "",
-             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(levels, vdd, {"cp_en": (ENABLE, 0, 1)}),
-             *clock_drivers(ref_edges, fb_edges, vdd),
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(levels, vddd, {"cp_en": (ENABLE, 0, 1)}),
+             *clock_drivers(ref_edges, fb_edges, vddd),
              *tank_drive(),
              "* BLOCKS",
              "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
@@ -158,17 +166,17 @@ def wire_loads(feedback=True):
 
 def current_deck(name, corner, vtune):
     """Pump alone with vtune held by a source, its inputs from kit inverters: both switches on, then up alone."""
-    vdd = corner.vdd
+    vddd = deck.digital_supply(corner.vdd)
     starts = CURRENT_FIRST + np.arange(CURRENT_BOTH + 1) * PERIOD
     both = [(start, start + CURRENT_PULSE) for start in starts[:-1]]
     alone = [(starts[-1], starts[-1] + CURRENT_PULSE / 2)]
     stop = starts[-1] + PERIOD
     lines = [f"pump currents {name}", *deck.includes(corner, ()), "",
-             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1), vdd),
+             *deck.supplies(corner.vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1), vddd),
              "* SWITCH INPUTS THROUGH 50 OHM AND KIT INVERTERS"]
     for signal, pulses, high in (("up", both + alone, True), ("upb", both + alone, False), ("dn", both, True),
                                  ("dnb", both, False)):
-        lines += [f"v{signal} {signal}_drive 0 {deck.pwl(pulse_points(pulses, vdd, not high))}",
+        lines += [f"v{signal} {signal}_drive 0 {deck.pwl(pulse_points(pulses, vddd, not high))}",
                   f"r{signal} {signal}_drive {signal}_in 50",
                   f"xinv_{signal} {signal} {signal}_in vddd 0 sg13g2_inv_2"]
     lines += ["", "* BLOCKS",
@@ -204,9 +212,10 @@ def opened_pump():
 
 def matching_deck(name, corner, points):
     vdd = corner.vdd
+    vddd = deck.digital_supply(vdd)
     lines = [f"pump matching loop {name}", *deck.includes(corner, ()), *opened_pump(), "",
              *deck.supplies(vdd, ("iref_cp",)),
-             *deck.controls(dict(cp_en=1, preset=0, hard=1, up=0, upb=1, dn=0, dnb=1), vdd),
+             *deck.controls(dict(cp_en=1, preset=0, hard=1, up=0, upb=1, dn=0, dnb=1), vddd),
              f"vhold vtune 0 {points[0]:.4f}",
              "vinject inject 0 dc 0 ac 1",
              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune inject cp_opened",
@@ -274,7 +283,7 @@ def preset_deck(name, corner, band, mode):
     levels = dict(deck.band_levels(band), hard=hard, filt=filt, cp_en=0, up=0, upb=1, dn=0, dnb=1)
     lines = [f"preset {name}", *deck.includes(corner, ()), "",
              *deck.supplies(vdd, ("iref_cp",)),
-             *deck.controls(levels, vdd, {"preset": (PRESET_AT, 0, 1)}),
+             *deck.controls(levels, deck.digital_supply(vdd), {"preset": (PRESET_AT, 0, 1)}),
              "* STILL TANK",
              f"vtankp outp 0 {TANK_COMMON}",
              f"vtankn outn 0 {TANK_COMMON}",
@@ -308,6 +317,7 @@ def preset(corner, folder, band, mode):
 def late_deck(name, corner):
     """PFD into the pump and filter, and single cycles of phase error among cycles in phase."""
     vdd = corner.vdd
+    vddd = deck.digital_supply(vdd)
     offsets = [0.0] * LATE_FIRST
     for event in LATE_EVENTS:
         offsets += [event] + [0.0] * LATE_QUIET
@@ -315,8 +325,8 @@ def late_deck(name, corner):
     ref_edges = PERIOD / 2 + np.arange(offsets.size) * PERIOD
     stop = ref_edges[-1] + PERIOD / 2
     lines = [f"late events {name}", *deck.includes(corner, ()), "",
-             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1), vdd),
-             *clock_drivers(ref_edges, ref_edges + offsets, vdd),
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1), vddd),
+             *clock_drivers(ref_edges, ref_edges + offsets, vddd),
              "* BLOCKS",
              "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune cp",
@@ -325,7 +335,7 @@ def late_deck(name, corner):
              "cload_reset pfd_reset_b 0 5f",
              f".ic v(vtune)={vdd / 2:.4f} v(xlf.zero)={vdd / 2:.4f}",
              *wire_loads(),
-             *deck.transient(name, stop, LATE_STEP, "v(ref) v(late)")]
+             *deck.transient(name, stop, LATE_STEP, "v(ref) v(late)", SHUNT_OPTIONS)]
     return "\n".join(lines), ref_edges, offsets
 
 
@@ -335,7 +345,7 @@ def late_errors(corner, folder):
     text, ref_edges, offsets = late_deck(name, corner)
     vectors = ngspice.run(folder, name, text)
     t = vectors["time"]
-    pulses = pump.high_intervals(t, vectors["v(late)"], corner.vdd / 2)
+    pulses = pump.high_intervals(t, vectors["v(late)"], deck.digital_supply(corner.vdd) / 2)
     # The operating point may start with late set, which clears within three cycles before the first event.
     pulses = [pulse for pulse in pulses if pulse[0] >= ref_edges[LATE_FIRST] - PERIOD / 2]
     events = [(ref_edges[index], offsets[index]) for index in range(offsets.size) if offsets[index] != 0]
@@ -348,13 +358,14 @@ def late_errors(corner, folder):
 def reset_deck(name, corner, fb_offsets, missing=()):
     """PFD into the pump and filter, its reset_b into the watchdog's count flops, fb at its own offset each cycle."""
     vdd = corner.vdd
+    vddd = deck.digital_supply(vdd)
     ref_edges = PERIOD / 2 + np.arange(len(fb_offsets)) * PERIOD
     fb_edges = ref_edges + np.asarray(fb_offsets)
     stop = max(ref_edges[-1], fb_edges[-1]) + PERIOD / 2
     ref_edges = np.delete(ref_edges, list(missing))
     lines = [f"reset into the watchdog {name}", *deck.includes(corner, ()), "",
-             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1, rst_n=1), vdd),
-             *clock_drivers(ref_edges, fb_edges, vdd),
+             *deck.supplies(vdd, ("iref_cp",)), *deck.controls(dict(cp_en=1, preset=0, hard=1, rst_n=1), vddd),
+             *clock_drivers(ref_edges, fb_edges, vddd),
              "* BLOCKS",
              "xpfd vddd 0 ref fb up upb dn dnb late pfd_reset_b pfd",
              "xcp vdda 0 iref_cp up upb dn dnb cp_en preset hard vtune cp",
@@ -381,7 +392,7 @@ def reset_deck(name, corner, fb_offsets, missing=()):
              f".ic v(vtune)={vdd / 2:.4f} v(xlf.zero)={vdd / 2:.4f}",
              *wire_loads(),
              *deck.transient(name, stop, RESET_STEP, "v(ref) v(fb) v(pfd_reset_b) v(count_reset_b) v(count_clock) "
-                                                     "v(count0) v(count1)", RESET_OPTIONS)]
+                                                     "v(count0) v(count1)", SHUNT_OPTIONS)]
     return "\n".join(lines), ref_edges
 
 
@@ -402,7 +413,7 @@ def reset_pulses(corner, folder, run):
     text, ref_edges = reset_deck(name, corner, offsets, missing)
     vectors = ngspice.run(folder, name, text)
     t = vectors["time"]
-    vdd = corner.vdd
+    vdd = deck.digital_supply(corner.vdd)
     pin = vectors["v(count_reset_b)"]
     clock = waveform.crossings(t, vectors["v(count_clock)"], vdd / 2, "rise")
     begin = ref_edges[RESET_FIRST - 1]
@@ -458,7 +469,8 @@ def window_deck(name, corner):
              "xwindow vdda vddd 0 vtune vtune_low vtune_high vtune_window",
              "cload_low vtune_low 0 5f",
              "cload_high vtune_high 0 5f",
-             *deck.transient(name, stop, WINDOW_STEP, "v(vtune) v(vtune_low) v(vtune_high) i(vsupa)")]
+             *deck.transient(name, stop, WINDOW_STEP, "v(vtune) v(vtune_low) v(vtune_high) i(vsupa)",
+                             SHUNT_OPTIONS)]
     return "\n".join(lines)
 
 
@@ -467,7 +479,7 @@ def window(corner, folder):
     name = "window"
     vectors = ngspice.run(folder, name, window_deck(name, corner))
     t, vtune = vectors["time"], vectors["v(vtune)"]
-    level = corner.vdd / 2
+    level = deck.digital_supply(corner.vdd) / 2
     result = {}
     for signal in ("vtune_low", "vtune_high"):
         output = vectors[f"v({signal})"]
@@ -483,15 +495,22 @@ def window(corner, folder):
 
 # STATIC PHASE ERROR
 
-def static_point(corner, folder, mode, vtune, band):
-    """Zero-charge phase, pump gain and the spur phasors of one run."""
-    name = f"static_{mode}_{vtune:.3f}".replace(".", "p")
-    text, ref_nominal = static_deck(name, corner, mode, vtune, band)
+def static_point(corner, folder, mode, vtune, band, retry=True):
+    """Zero-charge phase, pump gain and the spur phasors, from the long schedule if the short one did not settle."""
+    result = static_run(corner, folder, mode, vtune, band, SEGMENTS)
+    if retry and abs(result["unsettled"]) > SETTLED_CHARGE:
+        result = static_run(corner, folder, mode, vtune, band, SEGMENTS_LONG)
+    return result
+
+
+def static_run(corner, folder, mode, vtune, band, segments):
+    name = f"static_{mode}_{vtune:.3f}".replace(".", "p") + ("_long" if segments is SEGMENTS_LONG else "")
+    text, ref_nominal = static_deck(name, corner, mode, vtune, band, segments)
     vectors = ngspice.run(folder, name, text)
     t = vectors["time"]
-    vdd = corner.vdd
-    ref = waveform.crossings(t, vectors["v(ref)"], vdd / 2)
-    fb = waveform.crossings(t, vectors["v(fb)"], vdd / 2)
+    vddd = deck.digital_supply(corner.vdd)
+    ref = waveform.crossings(t, vectors["v(ref)"], vddd / 2)
+    fb = waveform.crossings(t, vectors["v(fb)"], vddd / 2)
     if ref.size != ref_nominal.size or fb.size != ref_nominal.size:
         raise waveform.WaveformError(f"{name}: {ref.size} reference and {fb.size} feedback edges, "
                                      f"{ref_nominal.size} expected")
@@ -499,7 +518,7 @@ def static_point(corner, folder, mode, vtune, band):
     # Each cycle is centred on its reference edge, so that the pulses lie well inside it.
     boundaries = np.append(ref - PERIOD / 2, ref[-1] + PERIOD / 2)
     charges = pump.cycle_charges(t, vector(vectors, "i(vfilter)", "vfilter#branch"), boundaries)
-    ends = np.cumsum([cycles for _, cycles in SEGMENTS])
+    ends = np.cumsum([cycles for _, cycles in segments])
     used, tones, unsettled = [], [], []
     for end in ends:
         cycles = np.arange(end - USED, end)
@@ -509,7 +528,8 @@ def static_point(corner, folder, mode, vtune, band):
         unsettled.append(float(charges[end - 1] - charges[end - 2]))
     used = np.array(used)
     zero, slope = pump.zero_charge_phase(phases[used], charges[used])
-    return dict(zero=zero, slope=slope, unsettled=max(unsettled, key=abs), tones=tones)
+    return dict(zero=zero, slope=slope, unsettled=max(unsettled, key=abs), tones=tones,
+                long=segments is SEGMENTS_LONG)
 
 
 def tone_at(tones, phase):
@@ -550,7 +570,8 @@ def main():
     corner = Corner.from_environment()
     folder = ngspice.prepare(corner.folder)
     vdd = corner.vdd
-    band = BANDS[corner.name] if corner.name in BANDS else BANDS["tt"]
+    # A crossing takes the band of its transistors' corner.
+    band = BANDS.get(corner.name, BANDS.get(os.environ.get("SIGNOFF_PROCESS", "tt"), BANDS["tt"]))
     # The reset into the watchdog is its own bench (pfd_reset), run with --only reset.
     parts = set(arguments.only or ("static", "kvco", "current", "preset", "late", "window", "matching"))
     points = tuple(arguments.points) if arguments.points else (HEADROOM, vdd / 2, vdd - HEADROOM)
@@ -559,6 +580,8 @@ def main():
         # A mismatch sample runs only the static error at the top of the range in hardened mode, where the
         # nominal error is largest, so that a sample takes about three minutes.
         parts, points, modes = {"static"}, (vdd - HEADROOM,), ("hardened",)
+    # Mismatch samples keep the short schedule, because the long one was not tried on their drifting points.
+    retry = not os.environ.get("SIGNOFF_SEED")
     figures, failures = {}, []
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.workers) as pool:
@@ -566,7 +589,7 @@ def main():
         if "static" in parts:
             for mode in modes:
                 for vtune in points:
-                    jobs["static", mode, vtune] = pool.submit(static_point, corner, folder, mode, vtune, band)
+                    jobs["static", mode, vtune] = pool.submit(static_point, corner, folder, mode, vtune, band, retry)
         if "kvco" in parts:
             for vtune in (vdd / 2 - KVCO_SPAN / 2, vdd / 2 + KVCO_SPAN / 2):
                 jobs["kvco", vtune] = pool.submit(oscillator_frequency, corner, folder, band, vtune)
@@ -686,6 +709,7 @@ def main():
                 figures[f"static_{tag}_ps"] = result["zero"] * 1e12
                 figures[f"pump_gain_{tag}_ua"] = -result["slope"] * 1e6
                 figures[f"unsettled_{tag}_fc"] = result["unsettled"] * 1e15
+                figures[f"long_schedule_{tag}"] = int(result["long"])
                 if abs(result["unsettled"]) > SETTLED_CHARGE:
                     failures.append(f"{tag}: the charge a cycle still moved by {result['unsettled'] * 1e15:.2f} fC "
                                     f"at the end of a segment, so the start-up is not over")

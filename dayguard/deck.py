@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 from dayguard import ngspice
@@ -32,12 +33,28 @@ def includes(corner, levels=("vco.inc", "divider.inc", "pll.inc")):
             *(f".include {ROOT / 'blocks' / level}" for level in levels)]
 
 
+def digital_supply(vdd):
+    """vddd, which DAYGUARD_VDDD sets apart from vdda for the split-supply crossings, and vdd otherwise."""
+    value = os.environ.get("DAYGUARD_VDDD", "").strip()
+    if not value:
+        return vdd
+    try:
+        digital = float(value)
+    except ValueError:
+        raise ValueError(f"DAYGUARD_VDDD is {value!r}, not a voltage") from None
+    if not 0.5 < digital < 2.0:
+        raise ValueError(f"DAYGUARD_VDDD is {digital} V, outside 0.5 to 2 V")
+    return digital
+
+
 def supplies(vdd, references=("iref_vco", "iref_cp"), digital_grid=None):
     # ngspice crashes while reading a deck whose current source drives a node with nothing else on it, so a
     # reference current is only placed where its block is.
-    digital = [f"vsupd vddd 0 {vdd}"] if digital_grid is None else [f"vsupd vddd_grid 0 {vdd}",
-                                                                   f"rgrid vddd_grid vddd {digital_grid}"]
-    return ["* SUPPLIES AND REFERENCE CURRENTS", f"vsupa vdda 0 {vdd}", *digital, f"vbench vbench 0 {vdd}",
+    # The bench's own clock buffers stand for logic on vddd, so they follow it.
+    vddd = digital_supply(vdd)
+    digital = [f"vsupd vddd 0 {vddd}"] if digital_grid is None else [f"vsupd vddd_grid 0 {vddd}",
+                                                                    f"rgrid vddd_grid vddd {digital_grid}"]
+    return ["* SUPPLIES AND REFERENCE CURRENTS", f"vsupa vdda 0 {vdd}", *digital, f"vbench vbench 0 {vddd}",
             *(f"i{node} vdda {node} 50u" for node in references), ""]
 
 

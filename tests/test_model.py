@@ -366,3 +366,45 @@ def test_plant_parameters_carry_exactly_the_plant_keys():
     assert len(parameters["band_hz"]["hardened"]) == 16
     assert parameters["kvco_hz_per_v"]["fallback"] < 0
     assert parameters["tuning_low_v"] < 0.6 < parameters["tuning_high_v"]
+
+
+# SENSITIVITIES WITH A FAILING BUFFER
+
+def sensed(erratic=False, pushing=-50e6, delay_per_v=0.2e-9, step=1.5e-12):
+    """A fallback sensitivity run: the tank follows vdda with a known pushing, clk_out lags each tank edge by a
+    delay that follows vdda, and moves a third of its edges at random by up to a quarter period if asked."""
+    stop = bench.GATE_AT + 2 * bench.TRIANGLE + bench.SUPPLY_BACK + bench.SENSE_TAIL
+    t = np.arange(0, stop, step)
+    vdd = 1.2 + bench.SUPPLY_STEP * np.clip((t - bench.SUPPLY_AT) / bench.SUPPLY_RISE, 0, 1)
+    back = stop - bench.SENSE_TAIL
+    vdd = np.where(t > back, 1.2 + bench.SUPPLY_STEP * np.clip(1 - (t - back) / bench.SUPPLY_RISE, 0, 1), vdd)
+    gate = 0.4 + 0.01 * np.sin(2 * np.pi * t / 7e-9)
+    frequency = 6.4e9 + pushing * (vdd - 1.2) + 80e6 * (gate - 0.4)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))))
+    tank = 0.3 * np.sin(phase)
+    delay = 40e-12 + delay_per_v * (vdd - 1.2)
+    if erratic:
+        cycle = (t * 6.4e9).astype(int)
+        rng = np.random.default_rng(5)
+        jumps = np.where(rng.random(cycle.max() + 1) < 0.35, rng.uniform(-40e-12, 40e-12, cycle.max() + 1), 0.0)
+        delay = delay + jumps[cycle]
+    clock_phase = np.interp(t - delay, t, phase)
+    clock = np.where(np.sin(clock_phase) > 0, 1.2, 0.0)
+    vectors = {"time": t, "v(outp)": 0.6 + tank, "v(outn)": 0.6 - tank, "v(vdda)": vdd, "v(xvco.xtune.gp)": gate,
+               "v(xvco.xtune.gn)": gate, "v(xvco.xtune.well)": np.full_like(t, 0.6),
+               "v(xvco.ct)": np.full_like(t, 0.45), "v(clk_out)": clock}
+    return bench.sensitivities(vectors, "fallback", stop)
+
+
+def test_sensitivities_read_the_pushing_and_the_buffer_delay():
+    found, _ = sensed()
+    assert found.buffer_error == ""
+    assert found.supply_hz_per_v == pytest.approx(-50e6, rel=0.1)
+    assert found.buffer_s_per_v == pytest.approx(0.2e-9, rel=0.2)
+
+
+def test_a_buffer_that_stops_leaves_its_delay_out_and_the_oscillator_in():
+    found, _ = sensed(erratic=True)
+    assert "clk_out delay" in found.buffer_error
+    assert math.isnan(found.buffer_s_per_v)
+    assert found.supply_hz_per_v == pytest.approx(-50e6, rel=0.1)
