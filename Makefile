@@ -90,7 +90,11 @@ pfd-reset:
 	@set -e; for corner in tt ss ff; do signoff sim signoff/pll.toml pfd_reset --corner $$corner; done
 
 crossings:
+	mkdir -p build
 	$(PYTHON) benches/crossings.py | tee build/crossings.log
+	$(PYTHON) benches/crossings.py --benches pump pfd_reset --crossings analog_low_digital_high analog_high_digital_low \
+		| tee -a build/crossings.log
+	$(PYTHON) benches/crossings.py --benches model --crossings slow_cold | tee -a build/crossings.log
 
 plot-loop:
 	$(PYTHON) benches/plot_loop.py build/signoff/pll.sim.loop/spec/loop/tt/phase_error_ps.txt doc/plots/loop_step_tt.png \

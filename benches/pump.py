@@ -469,13 +469,13 @@ def window_deck(name, corner):
              "xwindow vdda vddd 0 vtune vtune_low vtune_high vtune_window",
              "cload_low vtune_low 0 5f",
              "cload_high vtune_high 0 5f",
-             *deck.transient(name, stop, WINDOW_STEP, "v(vtune) v(vtune_low) v(vtune_high) i(vsupa)",
+             *deck.transient(name, stop, WINDOW_STEP, "v(vtune) v(vtune_low) v(vtune_high) i(vsupa) i(vsupd)",
                              SHUNT_OPTIONS)]
     return "\n".join(lines)
 
 
 def window(corner, folder):
-    """Trip and release levels of both comparators, and the analog supply current at rest."""
+    """Trip and release levels of both comparators, and the supply currents at rest."""
     name = "window"
     vectors = ngspice.run(folder, name, window_deck(name, corner))
     t, vtune = vectors["time"], vectors["v(vtune)"]
@@ -490,6 +490,7 @@ def window(corner, folder):
         result[signal] = (float(rises[0]), float(falls[0]))
     rest = t < 0.9e-6
     result["current"] = -float(np.mean(vector(vectors, "i(vsupa)", "vsupa#branch")[rest]))
+    result["digital_current"] = -float(np.mean(vector(vectors, "i(vsupd)", "vsupd#branch")[rest]))
     return result
 
 
@@ -668,6 +669,7 @@ def main():
         figures["window_high_from_vdd_v"] = vdd - figures["window_high_v"]
         figures["window_high_hysteresis_mv"] = (high_trip - high_release) * 1e3
         figures["window_current_ua"] = results["window"]["current"] * 1e6
+        figures["window_digital_current_ua"] = results["window"]["digital_current"] * 1e6
 
     presets = {mode: results[key] for mode in deck.MODES if (key := ("preset", mode)) in results}
     for mode, (settle, final, reference) in presets.items():
