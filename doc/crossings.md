@@ -1,26 +1,130 @@
 # Crossings
 
-The specification's ranges allow corners that the sign-off run does not visit. Each block's shortest bench was run
-once at two of them, outside CI, on the schematic:
+The specification's ranges allow corners that the sign-off run does not visit. We run the block benches outside CI
+at four crossings of process, passives, supply and temperature, and at tt with vdda and vddd at opposite ends of
+their range. Every figure here is from the schematic.
 
-- slow and cold: mos_ss, res_wcs, cap_wcs, 1.14 V, -40 C;
-- fast and hot at low supply: mos_ff, res_bcs, cap_bcs, 1.14 V, 125 C.
+| Case | Transistors | Passives | vdda | vddd | Temperature |
+|---|---|---|---|---|---|
+| `slow_cold` | mos_ss | res_wcs, cap_wcs | 1.14 V | 1.14 V | -40 C |
+| `fast_hot_low` | mos_ff | res_bcs, cap_bcs | 1.14 V | 1.14 V | 125 C |
+| `slow_fast_passives` | mos_ss | res_bcs, cap_bcs | 1.14 V | 1.14 V | 125 C |
+| `fast_slow_passives` | mos_ff | res_wcs, cap_wcs | 1.26 V | 1.26 V | -40 C |
+| `analog_low_digital_high` | mos_tt | res_typ, cap_typ | 1.14 V | 1.26 V | 27 C |
+| `analog_high_digital_low` | mos_tt | res_typ, cap_typ | 1.26 V | 1.14 V | 27 C |
 
-The runs were `signoff sim signoff/pll.toml BENCH --corner ss --at temp=-40` and `signoff sim signoff/pll.toml BENCH
---corner ff --at temp=125 --at vdd=1.14`. Passives against transistors (ss transistors with fast passives and the
-reverse) were not run yet. `make crossings` runs the divider, vco and pump benches at all four crossings with the
-corner header written by `benches/crossings.py`.
+`benches/crossings.py` writes each case's corner header and runs a bench's command from `signoff/pll.toml` in
+`build/crossings/CASE/BENCH`. `make crossings` runs the divider, vco, pump and `pfd_reset` benches at the four
+crossings, the pump and `pfd_reset` benches at both split supplies, and the model bench at `slow_cold`.
 
-## Divider
+In the split cases the script sets `DAYGUARD_VDDD`, and the decks place vddd and the benches' own clock buffers at
+that level, with vdda and the header's `vdd` at the other. The pump bench then drives `ref`, `fb` and the control
+inputs at vddd, as the counter and the controller do, so the PFD (vddd) drives the pump's switch drivers (vdda) and
+the window comparators (vdda) drive their output inverters (vddd). Without the variable vddd equals vdda.
 
-| Case | ss, -40 C | ff, 125 C, 1.14 V |
+## Pump
+
+The runs were `python3 benches/crossings.py --benches pump pfd_reset --crossings slow_cold fast_hot_low
+slow_fast_passives fast_slow_passives --workers 2` and the same with `--crossings analog_low_digital_high
+analog_high_digital_low`. Every run passed. The static error and spur are the worst of both modes and of vtune at
+0.25 V, mid-supply and vdd - 0.25 V, and the spur uses the gain measured in the band given.
+
+| Figure | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives | vdda 1.14, vddd 1.26 | vdda 1.26, vddd 1.14 |
+|---|---|---|---|---|---|---|---|
+| Static phase error (ps) | -20 to 20 | -15.6 | 19.7 | -9.9 | 13.9 | 5.8 | -12.8 |
+| Hardened at 0.25 V / mid / top (ps) | | -7.6 / -15.6 / -13.8 | 9.5 / 2.2 / 19.7 | -6.2 / -9.9 / -8.0 | 6.0 / -2.5 / 13.9 | 5.8 / -0.9 / 4.8 | -6.6 / -12.8 / 2.2 |
+| Fallback at 0.25 V / mid / top (ps) | | -7.8 / -15.5 / -13.5 | 8.7 / 2.4 / 19.3 | -6.2 / -9.7 / -7.5 | 6.2 / -2.2 / 13.7 | 5.8 / -0.9 / 5.0 | -6.6 / -12.5 / 2.3 |
+| Reference spur (dBc) | -42 at most | -61.5 | -60.8 | -60.0 | -62.7 | -62.6 | -60.5 |
+| Band, K_vco (MHz/V) | | 4, -476 | 10, -401 | 11, -443 | 3, -460 | 7, -485 | 7, -440 |
+| Lock vtune for 6.4 GHz in that band (V) | | 0.489 | 0.316 | 0.485 | 0.403 | 0.413 | 0.419 |
+| Matching loop margin (deg) | 50 at least (project) | 58.5 | 73.1 | 65.2 | 70.6 | 65.8 | 68.9 |
+| Matching loop crossover (MHz) | | 22.6 | 25.1 | 17.2 | 51.9 | 26.8 | 33.9 |
+| Sink current at mid-supply (uA) | | 373 | 407 | 379 | 417 | 392 | 408 |
+| Worst up/down mismatch (%) | | -0.83 | 0.90 | -1.46 | 0.68 | 0.26 | 0.59 |
+| Preset, hardened / fallback (V) | | 0.630 / 0.643 | 0.506 / 0.492 | 0.549 / 0.544 | 0.624 / 0.623 | 0.579 / 0.581 | 0.621 / 0.619 |
+| Preset settling (us) | | 0.66 | 0.24 | 0.36 | 0.21 | 0.27 | 0.31 |
+| Late events wrong | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Late pulse width (ns) | | 13.7 to 15.6 | 13.7 to 15.7 | 13.3 to 15.3 | 14.1 to 16.1 | 13.9 to 15.9 | 13.7 to 15.7 |
+| Low comparator level / hysteresis (V, mV) | | 0.188 / 26.1 | 0.189 / 23.0 | 0.189 / 23.4 | 0.209 / 27.6 | 0.189 / 24.4 | 0.209 / 26.6 |
+| High comparator below vdda / hysteresis (V, mV) | | 0.189 / 26.8 | 0.188 / 23.4 | 0.188 / 23.4 | 0.208 / 29.2 | 0.189 / 25.0 | 0.209 / 27.6 |
+| Comparators' vdda current (uA) | | 4.0 | 11.3 | 9.7 | 5.1 | 6.1 | 6.9 |
+
+Notes on the table:
+
+- At `fast_hot_low` the error at the top of the range (0.89 V) is 19.7 ps, 0.3 ps inside the limit. The same point
+  is where mismatch moves the error most (`static_phase_error_mismatch`), and no mismatch sample was run at any
+  crossing.
+- At `slow_cold` the mid-range points had not settled in 12 and 8 cycles and were run again in 24 and 16 (note
+  pump-crossings-settling). No other case needed the longer schedule.
+- The static error at tt is -7.4 ps. With the supplies apart it reads 5.8 ps (vdda low, vddd high) and -12.8 ps
+  (vdda high, vddd low), both inside the limit. Which of the two supplies moves it was not separated.
+- In the split cases the comparators' vddd current at rest (vtune at 0.12 V) was 1.3 nA with vddd high and 0.13 nA
+  with vddd low, against 0.2 nA at tt, from `python3 benches/pump.py --only window` in the same cases. The inverters
+  that take the comparators' vdda levels onto vddd draw no crowbar current worth noting.
+
+The first run at these crossings missed three things, which are mended in the bench and described in their notes:
+
+- at `slow_cold` the late and window decks stopped (pump-crossings-operating-point);
+- at `slow_cold` the mid-range static points failed the settling check (pump-crossings-settling);
+- at the passives crossings the bench took the transistors' band and read the lock vtune at 1.25 V and -0.75 V
+  (crossings-pump-band).
+
+Before these runs the script also set `SIGNOFF_SEED`, which the pump bench reads as a mismatch sample, so it would
+have run the top hardened point alone. The script no longer sets it.
+
+## PFD reset into the watchdog
+
+The `pfd_reset` bench ran in the same two commands. The kit has no library for the crossings, so the pulse is held to
+the library of the transistors' corner (slow 1.08 V 125 C for mos_ss, fast 1.32 V -40 C for mos_ff, typical for tt).
+The decks carry the 1e12 ohm shunt on every node, without which they found no operating point at `slow_cold`. The
+passives crossings repeat the ss and ff figures of the controller's note, because the reset path holds no passive
+device and these crossings share the supply and temperature of ss and ff.
+
+| Figure at the count flops' RESET_B | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives | vdda 1.14, vddd 1.26 | vdda 1.26, vddd 1.14 |
+|---|---|---|---|---|---|---|
+| Narrowest reset pulse (ps) | 593.1 | 400.1 | 611.5 | 315.6 | 394.3 | 485.3 |
+| Kit's minimum width (ps) | 212.3 | 114.4 | 221.2 | 96.3 | 139.9 | 149.1 |
+| Resets that left a count bit set | 0 | 0 | 0 | 0 | 0 | 0 |
+| Least recovery in tracking / kit's (ns) | 2.78 / 0.195 | 3.19 / 0.077 | 2.76 / 0.195 | 3.36 / 0.077 | 3.20 / 0.117 | 3.01 / 0.117 |
+| Least removal in tracking / kit's (ns) | 1.18 / -0.166 | 0.78 / -0.068 | 1.20 / -0.167 | 0.62 / -0.067 | 0.78 / -0.101 | 0.96 / -0.100 |
+
+## Model at slow_cold
+
+The run was `python3 benches/crossings.py --benches model --crossings slow_cold`, on the oscillator of this branch.
+The oscillator is being changed, so these figures will move.
+
+| Figure | Limit | slow_cold |
+|---|---|---|
+| Phase margin, worst mode, N and band (deg) | 55 at least | 59.8 (hardened, N = 32, vtune 0.678 V) |
+| K_vco at that point (MHz/V) | | -508 |
+| K_vco at the 6.4 GHz lock point, hardened / fallback (MHz/V) | | -508 / -442 (band 3) |
+| K_vco at the 6.2 GHz lock point, hardened / fallback (MHz/V) | | -470 / -400 (band 6) |
+| Loop crossover (MHz) | | 5.15 |
+| Random jitter, hardened / fallback (estimate, ps) | | 0.83 / 0.81 |
+| Lock from reset / relock (us) | 8 / 2 at most | 5.51 / 0.35 |
+| Ripple jitter | 3 ps at most | not measured |
+
+The bench exits non-zero at this crossing, because `clk_out` drops edges there (`out_buffer_ss_cold`) and the
+buffer's delay and so the ripple jitter can't be measured (note crossings-model-buffer-delay). Note that the margin
+holds 59.8 degrees at -508 MHz/V, which is more gain than the 443 MHz/V of the earlier vco bench run at 6.4 GHz. The
+two come from different runs and fits, and the difference was not traced.
+
+## Divider (earlier run)
+
+These columns come from the earlier run (`signoff sim signoff/pll.toml divider --corner ss --at temp=-40` and the
+same at ff with `--at temp=125 --at vdd=1.14`). The passives crossings and the split supplies were not run.
+
+| Case | slow_cold | fast_hot_low |
 |---|---|---|
 | count_errors (both N, band top at 0.35 V, 6.2 and 6.4 GHz) | 0 | 0 |
 | 7.2 GHz, N = 31 / 32 | 31 / 32 | 31 / 32 |
 
-## Oscillator (band sweep)
+## Oscillator, band sweep (earlier run)
 
-| Figure | ss, -40 C | ff, 125 C, 1.14 V |
+These columns come from the earlier run (`signoff sim signoff/pll.toml vco --corner ss --at temp=-40` and the same
+at ff with `--at temp=125 --at vdd=1.14`). The passives crossings and the split supplies were not run.
+
+| Figure | slow_cold | fast_hot_low |
 |---|---|---|
 | inside_6g2 / inside_6g4 (MHz) | 74.7 / 85.8 | 78.6 / 86.7 |
 | least band overlap | 204% | 242% |
@@ -31,20 +135,9 @@ corner header written by `benches/crossings.py`.
 | out_buffer pushing (ps/mV) | no output edges | -0.08 |
 | well leakage, hardened / fallback (nA) | 0.23 / 0.23 | 22.3 / 4.6 |
 
-Two failures were found and are listed in `signoff/pending`:
+Two failures were found there and are listed in `signoff/pending`:
 
 - At ss and -40 C `clk_out` stops toggling, so the buffer's pushing can't be measured and the bench exits there
   (`out_buffer_ss_cold`).
 - At ss and -40 C the gain at 6.4 GHz reaches 443 MHz/V, over the 420 MHz/V that the phase margin was planned for
-  (`vco_kvco_ss_cold`). The model was not run at this crossing.
-
-## Pump
-
-Not run at the crossings yet.
-
-## PFD reset into the watchdog
-
-The `pfd_reset` bench ran at both crossings (`signoff sim signoff/pll.toml pfd_reset --corner ss --at temp=-40`, and
-the same at ff with `--at temp=125 --at vdd=1.14`). Its figures are in the table of the controller's note, beside the
-three corners. At ss and -40 C its decks found no operating point, even with the pump left out, until every node was
-given a 1e12 ohm shunt (`rshunt`). The pump bench's own decks carry the same cells and were not tried there.
+  (`vco_kvco_ss_cold`). The model now gives 59.8 degrees there (above).
