@@ -41,7 +41,8 @@ STARTUP_STEP = 10e-12
 STARTUP_WINDOW = 10e-9
 
 PUSH_V = 0.03
-PUSH_TIMES = (2e-9, 6e-9, 10e-9, 14e-9)    # up, down, up again, stop
+PUSH_TIMES = (4e-9, 8e-9, 12e-9, 16e-9)    # up, down, up again, stop
+PUSH_EDGE = 100e-12
 PUSH_SETTLE = 1.5e-9
 
 RIPPLE_STOP = 2.5e-9
@@ -218,47 +219,77 @@ def startup_drift(corner, folder):
 
 
 def pushing(corner, folder, ics, band, vtune):
-    """Oscillator frequency and buffer delay with vdda stepped up, down and up again, so that a slow drift cancels."""
+    """Oscillator frequency and buffer delay with vdda stepped up by 30 mV, down by 60 mV and up by 60 mV again.
+
+    Both signs of a 60 mV step within 100 ps are met around the nominal supply, and a slow drift cancels in the
+    pushing figures. The first step waits 4 ns, because the buffer's AC-coupled nodes start from the operating point.
+    """
     vdd = corner.vdd
     up, down, again, stop = PUSH_TIMES
     high, low = vdd + PUSH_V, vdd - PUSH_V
-    supply = [(0, vdd), (up, vdd), (up + 100e-12, high), (down, high), (down + 100e-12, low), (again, low),
-              (again + 100e-12, high)]
+    supply = [(0, vdd), (up, vdd), (up + PUSH_EDGE, high), (down, high), (down + PUSH_EDGE, low), (again, low),
+              (again + PUSH_EDGE, high)]
     name = "pushing"
     text = deck.oscillator(name, corner, "hardened", band, [(0, vtune)], stop, 1 / 6.4e9 / STEPS,
                            saved="v(outp) v(outn) v(clk_out) v(vdda)", ics=ics, kick=KICK, supply_points=supply)
     return push_figures(ngspice.run(folder, name, text))
 
 
+def cycle_delays(tank, output):
+    """Delay from each rising tank crossing to the rising output crossing of its own cycle, NaN where there is none.
+
+    A cycle's window is one tank period wide and centred on the median delay, so a delay longer than a period or a
+    slow drift of delay is not read as a missed edge. Without any output edge every cycle is NaN.
+    """
+    tank, output = np.asarray(tank, float), np.asarray(output, float)
+    if tank.size < 4 or not np.all(np.isfinite(tank)) or np.any(np.diff(tank) <= 0):
+        raise waveform.WaveformError(f"{tank.size} tank edges, at least 4 rising in order wanted")
+    if not np.all(np.isfinite(output)) or np.any(np.diff(output) <= 0):
+        raise waveform.WaveformError("output edges are not finite and in order")
+    delays = np.full(tank.size, np.nan)
+    if output.size == 0:
+        return delays
+    period = float(np.median(np.diff(tank)))
+    following = np.searchsorted(output, tank)
+    inside = following < output.size
+    if not inside.any():
+        return delays
+    typical = float(np.median((output[following[inside]] - tank[inside]) % period))
+    for index, edge in enumerate(tank):
+        found = output[(output >= edge + typical - period / 2) & (output < edge + typical + period / 2)]
+        if found.size == 1:
+            delays[index] = found[0] - edge
+    return delays
+
+
 def push_figures(vectors):
     """Frequency and buffer delay change per volt of vdda from the three plateaus of the pushing run, and the number
-    of tank cycles for which the output gave no edge.
+    of tank cycles without an output edge from the first step to the end of the run.
 
-    The delay is taken from each tank crossing to the next output crossing. A delay over one period means a missed
-    output edge, which is counted and left out of the mean.
+    A cycle with no output edge or with more than one counts as missed. The delay is averaged over the settled part
+    of each plateau and leaves out missed cycles.
     """
     up, down, again, stop = PUSH_TIMES
     t = vectors["time"]
     tank = waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
     output = waveform.crossings(t, vectors["v(clk_out)"] - vectors["v(vdda)"] / 2, 0.0)
-    frequencies, delays, missed = [], [], 0
+    delays = cycle_delays(tank, output)
+    period = float(np.median(np.diff(tank)))
+    counted = (tank >= up) & (tank + period < t[-1])
+    missed = int(np.count_nonzero(counted & np.isnan(delays)))
+    frequencies, means = [], []
     for start, end in ((up + PUSH_SETTLE, down), (down + PUSH_SETTLE, again), (again + PUSH_SETTLE, stop)):
-        edges = tank[(tank >= start) & (tank <= end - 0.3e-9)]
+        inside = (tank >= start) & (tank <= end - 0.3e-9)
+        edges = tank[inside]
         if edges.size < 4:
             raise waveform.WaveformError(f"{edges.size} oscillator edges between {start:.3g} and {end:.3g} s")
-        period = (edges[-1] - edges[0]) / (edges.size - 1)
-        found = np.searchsorted(output, edges)
-        if found[-1] >= output.size:
-            raise waveform.WaveformError(f"no output edge after the tank edge at {edges[-1]:.4g} s")
-        delay = output[found] - edges
-        kept = delay < period
-        if np.count_nonzero(kept) < 3:
+        kept = delays[inside][np.isfinite(delays[inside])]
+        if kept.size < 3:
             raise waveform.WaveformError(f"the output gave fewer than 3 edges between {start:.3g} and {end:.3g} s")
-        missed += int(np.count_nonzero(~kept))
-        frequencies.append(1 / period)
-        delays.append(float(np.mean(delay[kept])))
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+        means.append(float(np.mean(kept)))
     frequency = (frequencies[0] + frequencies[2]) / 2 - frequencies[1]
-    change = (delays[0] + delays[2]) / 2 - delays[1]
+    change = (means[0] + means[2]) / 2 - means[1]
     return frequency / (2 * PUSH_V), change / (2 * PUSH_V * 1e3), missed
 
 

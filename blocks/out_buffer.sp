@@ -1,33 +1,67 @@
 .subckt out_buffer vdda vss inp inn clk_out clk_out_b
 
-* INPUT COUPLING AND SELF-BIAS
-xcc_p inp gate_p cap_cmim w=9u l=9u $ 120 fF, six times the first gate, passes 85% of the swing
-xcc_n inn gate_n cap_cmim w=9u l=9u $ 120 fF, six times the first gate, passes 85% of the swing
-xrf_p gate_p first_p vss rhigh w=0.5u l=10u b=0 $ 30 kohm, light load on the tank
-xrf_n gate_n first_n vss rhigh w=0.5u l=10u b=0 $ 30 kohm, light load on the tank
+* BIAS
+* The tail copies a reference set by rppd like the loads, so the swing tracks the resistor corner.
+xra vdda bias vss rppd w=0.5u l=2.4u b=0 $ 1.4 kohm, with xrb about 0.17 mA at tt
+xrb bias nb vss rppd w=0.5u l=2u b=0 $ 1.2 kohm, puts the pair's gate bias 0.2 V above the mirror gate for tail headroom
+xmb nb nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ mirror reference, 1:9 to the tail
+xcbias bias vss cap_cmim w=10u l=10u $ 150 fF, keeps the input swing off the gate bias
+xcnb nb vss cap_cmim w=10u l=10u $ 150 fF, keeps the input swing off the tail gate
+
+* INPUT COUPLING
+xcc_p inp gate_p cap_cmim w=8u l=8u $ 95 fF, passes about 75% of the tank swing into the pair
+xcc_n inn gate_n cap_cmim w=8u l=8u $ 95 fF, passes about 75% of the tank swing into the pair
+xrg_p bias gate_p vss rhigh w=0.5u l=6u b=0 $ 20 kohm, 2 ns, light load on the tank
+xrg_n bias gate_n vss rhigh w=0.5u l=6u b=0 $ 20 kohm, 2 ns, light load on the tank
+
+* PRE-AMPLIFIER
+xmt tail nb vss vss sg13_lv_nmos w=18u l=0.13u ng=9 ad=2.4p as=3p pd=18.4u ps=23u $ 1.5 mA at tt; 16 um missed an edge after a step at ss, -40 C
+xma_p drain_p gate_p tail vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.2p pd=9.2u ps=9.2u $ steers the tail on 0.45 V differential, about 10 fF at the tank
+xma_n drain_n gate_n tail vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.2p pd=9.2u ps=9.2u $ steers the tail on 0.45 V differential, about 10 fF at the tank
+xrl_p vdda drain_p vss rppd w=1u l=4.4u b=0 $ 1.2 kohm, 0.6 to 0.7 V per side, 25 ps into the first stage's gates
+xrl_n vdda drain_n vss rppd w=1u l=4.4u b=0 $ 1.2 kohm, 0.6 to 0.7 V per side, 25 ps into the first stage's gates
+cwd_p drain_p vss 2f $ wire estimate
+cwd_n drain_n vss 2f $ wire estimate
+
+* FIRST STAGE BIAS
+* Each output's mean is fed back to the first stage's gates, which sit 0.3 V apart about that level. The first stage
+* then draws current at its trip point at every corner (at ss and -40 C both thresholds meet near vdda/2, where a
+* plain self-biased inverter has no gain at 6.4 GHz), and the loop holds the output duty near 50%. Note that with
+* the oscillator stopped the loop rings, and the outputs run near 2 GHz.
+xrf_p clk_out sense_p vss rhigh w=0.5u l=3u b=0 $ 10 kohm, duty loop settles within about 1 ns
+xrsn_p sense_p ngate_p vss rhigh w=0.5u l=2u b=0 $ 6.5 kohm, with xrup_p sets the gate split
+xrsp_p sense_p pgate_p vss rhigh w=0.5u l=2u b=0 $ 6.5 kohm, with xrdn_p sets the gate split
+xrup_p vdda ngate_p vss rhigh w=0.5u l=5.3u b=0 $ 17 kohm, lifts the NMOS gate about 0.15 V above sense_p
+xrdn_p pgate_p vss vss rhigh w=0.5u l=5.3u b=0 $ 17 kohm, drops the PMOS gate about 0.15 V below sense_p
+xcn_p drain_p ngate_p cap_cmim w=8u l=8u $ 95 fF, ten times the NMOS gate
+xcp_p drain_p pgate_p cap_cmim w=8u l=8u $ 95 fF, five times the PMOS gate
+xrf_n clk_out_b sense_n vss rhigh w=0.5u l=3u b=0 $ 10 kohm, duty loop settles within about 1 ns
+xrsn_n sense_n ngate_n vss rhigh w=0.5u l=2u b=0 $ 6.5 kohm, with xrup_n sets the gate split
+xrsp_n sense_n pgate_n vss rhigh w=0.5u l=2u b=0 $ 6.5 kohm, with xrdn_n sets the gate split
+xrup_n vdda ngate_n vss rhigh w=0.5u l=5.3u b=0 $ 17 kohm, lifts the NMOS gate about 0.15 V above sense_n
+xrdn_n pgate_n vss vss rhigh w=0.5u l=5.3u b=0 $ 17 kohm, drops the PMOS gate about 0.15 V below sense_n
+xcn_n drain_n ngate_n cap_cmim w=8u l=8u $ 95 fF, ten times the NMOS gate
+xcp_n drain_n pgate_n cap_cmim w=8u l=8u $ 95 fF, five times the PMOS gate
 
 * FIRST STAGE
-xmn1_p first_p gate_p vss vss sg13_lv_nmos w=5u l=0.13u ng=3 ad=1p as=1p pd=4.53u ps=4.53u $ largest first stage within 20 fF input at ff
-xmp1_p first_p gate_p vdda vdda sg13_lv_pmos w=10u l=0.13u ng=5 ad=1.8p as=1.8p pd=7.8u ps=7.8u $ twice the NMOS, trip point near vdda/2
-xmn1_n first_n gate_n vss vss sg13_lv_nmos w=5u l=0.13u ng=3 ad=1p as=1p pd=4.53u ps=4.53u $ largest first stage within 20 fF input at ff
-xmp1_n first_n gate_n vdda vdda sg13_lv_pmos w=10u l=0.13u ng=5 ad=1.8p as=1.8p pd=7.8u ps=7.8u $ twice the NMOS, trip point near vdda/2
+xmn1_p first_p ngate_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u $ fan-out 2, keeps the pre-amplifier's load near 25 fF
+xmp1_p first_p pgate_p vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=9.2u ps=13.8u $ twice the NMOS
+xmn1_n first_n ngate_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u $ fan-out 2, keeps the pre-amplifier's load near 25 fF
+xmp1_n first_n pgate_n vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=9.2u ps=13.8u $ twice the NMOS
 
 * SECOND STAGE
-xmn2_p second_p first_p vss vss sg13_lv_nmos w=9u l=0.13u ng=5 ad=1.62p as=1.62p pd=7.2u ps=7.2u $ fan-out 1.8, keeps some gain at ss
-xmp2_p second_p first_p vdda vdda sg13_lv_pmos w=18u l=0.13u ng=9 ad=3p as=3p pd=13u ps=13u $ same ratio as the first stage, so the trip points match
-xmn2_n second_n first_n vss vss sg13_lv_nmos w=9u l=0.13u ng=5 ad=1.62p as=1.62p pd=7.2u ps=7.2u $ fan-out 1.8, keeps some gain at ss
-xmp2_n second_n first_n vdda vdda sg13_lv_pmos w=18u l=0.13u ng=9 ad=3p as=3p pd=13u ps=13u $ same ratio as the first stage, so the trip points match
+xmn2_p second_p first_p vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.2p as=1.2p pd=9.2u ps=9.2u $ fan-out 1.7 into the output stage; 8 um missed edges at ss, -40 C and 1.11 V
+xmp2_p second_p first_p vdda vdda sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.8p as=2.4p pd=13.8u ps=18.4u $ twice the NMOS
+xmn2_n second_n first_n vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.2p as=1.2p pd=9.2u ps=9.2u $ fan-out 1.7 into the output stage; 8 um missed edges at ss, -40 C and 1.11 V
+xmp2_n second_n first_n vdda vdda sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.8p as=2.4p pd=13.8u ps=18.4u $ twice the NMOS
 
 * OUTPUT STAGE
-xmn3_p clk_out_b second_p vss vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.4p as=2.4p pd=10.4u ps=10.4u $ 20 ps edges into 50 fF at tt
-xmp3_p clk_out_b second_p vdda vdda sg13_lv_pmos w=28u l=0.13u ng=14 ad=4.2p as=4.8p pd=18.2u ps=20.8u $ twice the NMOS for equal edges
-xmn3_n clk_out second_n vss vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.4p as=2.4p pd=10.4u ps=10.4u $ 20 ps edges into 50 fF at tt
-xmp3_n clk_out second_n vdda vdda sg13_lv_pmos w=28u l=0.13u ng=14 ad=4.2p as=4.8p pd=18.2u ps=20.8u $ twice the NMOS for equal edges
-
-* OUTPUT CROSS-COUPLING
-xmn4_p clk_out_b clk_out vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ one seventh of the driver, aligns the outputs without latching
-xmp4_p clk_out_b clk_out vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u $ one seventh of the driver, aligns the outputs without latching
-xmn4_n clk_out clk_out_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u $ one seventh of the driver, aligns the outputs without latching
-xmp4_n clk_out clk_out_b vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u $ one seventh of the driver, aligns the outputs without latching
+* No cross-coupling between the outputs. A pair there held the state when the first stage lost its gain.
+xmn3_p clk_out second_p vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ad=1.8p as=2.4p pd=13.8u ps=18.4u $ 50 fF plus its own drains in a quarter period at ss and -40 C
+xmp3_p clk_out second_p vdda vdda sg13_lv_pmos w=20u l=0.13u ng=10 ad=3p as=3.6p pd=23u ps=27.6u $ twice the NMOS for equal edges
+xmn3_n clk_out_b second_n vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ad=1.8p as=2.4p pd=13.8u ps=18.4u $ 50 fF plus its own drains in a quarter period at ss and -40 C
+xmp3_n clk_out_b second_n vdda vdda sg13_lv_pmos w=20u l=0.13u ng=10 ad=3p as=3.6p pd=23u ps=27.6u $ twice the NMOS for equal edges
+cwo_p clk_out vss 2f $ wire estimate
+cwo_n clk_out_b vss 2f $ wire estimate
 
 .ends out_buffer
