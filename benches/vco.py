@@ -238,8 +238,9 @@ def pushing(corner, folder, ics, band, vtune):
 def cycle_delays(tank, output):
     """Delay from each rising tank crossing to the rising output crossing of its own cycle, NaN where there is none.
 
-    A cycle's window is one tank period wide and centred on the median delay, so a delay longer than a period or a
-    slow drift of delay is not read as a missed edge. Without any output edge every cycle is NaN.
+    A cycle's window is one tank period wide and centred on the median delay modulo the period, so a delay longer than
+    a period is read modulo the period and a slow drift of delay is not read as a missed edge. Without any output edge
+    every cycle is NaN.
     """
     tank, output = np.asarray(tank, float), np.asarray(output, float)
     if tank.size < 4 or not np.all(np.isfinite(tank)) or np.any(np.diff(tank) <= 0):

@@ -126,3 +126,57 @@ def test_a_missed_output_edge_is_counted_and_left_out():
     _, change, missed = vco.push_figures(pushing_vectors((80e-12, 86e-12, 80e-12), skip=8e-9))
     assert missed == 1
     assert change == pytest.approx(-6e-12 / 60, rel=0.02)
+
+
+def test_an_edge_missed_just_after_a_step_is_counted():
+    up, down, again, stop = vco.PUSH_TIMES
+    _, _, missed = vco.push_figures(pushing_vectors((80e-12, 86e-12, 80e-12), skip=down + 0.3e-9))
+    assert missed == 1
+    _, _, missed = vco.push_figures(pushing_vectors((80e-12, 86e-12, 80e-12), skip=again + 0.3e-9))
+    assert missed == 1
+
+
+def test_a_delay_longer_than_a_period_is_not_a_missed_edge():
+    frequency, change, missed = vco.push_figures(pushing_vectors((200e-12, 206e-12, 200e-12)))
+    assert missed == 0
+    assert change == pytest.approx(-6e-12 / 60, rel=0.02)
+
+
+def test_an_output_that_stops_after_a_step_misses_every_later_cycle():
+    vectors = pushing_vectors((80e-12, 86e-12, 80e-12))
+    up, down, again, stop = vco.PUSH_TIMES
+    t = vectors["time"]
+    vectors["v(clk_out)"][t > again] = 1.2
+    with pytest.raises(WaveformError):
+        vco.push_figures(vectors)
+    cycles = (stop - again) * 6.4e9
+    delays = vco.cycle_delays(vco.waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0),
+                              vco.waveform.crossings(t, vectors["v(clk_out)"] - 0.6, 0.0))
+    tank = vco.waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
+    assert np.count_nonzero(np.isnan(delays) & (tank > again)) == pytest.approx(cycles, abs=1)
+
+
+def test_cycle_delays_of_known_edges():
+    period = 156.25e-12
+    tank = np.arange(20) * period
+    output = tank + 90e-12
+    assert np.allclose(vco.cycle_delays(tank, output), 90e-12)
+    late = vco.cycle_delays(tank, output + period)
+    assert np.isnan(late[0]) and np.allclose(late[1:], 90e-12)
+    gapped = np.delete(output, [5, 6])
+    delays = vco.cycle_delays(tank, gapped)
+    assert list(np.nonzero(np.isnan(delays))[0]) == [5, 6]
+    doubled = np.sort(np.append(output, output[9] + 30e-12))
+    assert list(np.nonzero(np.isnan(vco.cycle_delays(tank, doubled)))[0]) == [9]
+    assert np.all(np.isnan(vco.cycle_delays(tank, np.array([]))))
+
+
+@pytest.mark.parametrize("tank, output", [
+    (np.arange(3) * 1e-10, np.arange(3) * 1e-10),
+    (np.array([0, 1e-10, np.nan, 3e-10, 4e-10]), np.arange(5) * 1e-10),
+    (np.array([0, 2e-10, 1e-10, 3e-10, 4e-10]), np.arange(5) * 1e-10),
+    (np.arange(5) * 1e-10, np.array([1e-10, 0, 2e-10])),
+])
+def test_cycle_delays_refuse_garbled_edges(tank, output):
+    with pytest.raises(WaveformError):
+        vco.cycle_delays(tank, output)

@@ -5,3 +5,7 @@ Seen in the schematic runs of the duty bench at tt, ss and ff, 6.4 GHz, on a var
 
 ## Fix
 The CML front end was dropped in favour of the self-biased inverter chain, which meets the duty cycle at every corner with less than 4.5 mW at tt.
+
+The CML front end came back to cure the failure at ss and -40 C. With 1.2 kohm loads and a 1.5 mA tail it gives 0.6
+to 0.7 V per side, and its first inverter's gates are biased apart so that the stage conducts at every corner (note
+out_buffer-first-stage-bias).

@@ -5,3 +5,6 @@ Seen in two schematic runs of the duty bench at tt and ss, 6.4 GHz, 0.35 V ampli
 
 ## Fix
 Cross-coupling is used only on the outputs, with 2/4 um inverters against 14/28 um drivers. It still pulls the two outputs together (skew at most 3 ps) and no longer holds a state.
+
+The output pair still held the state at ss and -40 C, where the first stage lost its gain (note out_buffer-ss-cold).
+It was removed with the CML pre-amplifier, and the two outputs now come from separate chains.

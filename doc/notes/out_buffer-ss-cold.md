@@ -14,5 +14,12 @@ longer crosses the trip point. This was not checked by a separate run of the buf
 
 ## Fix
 
-Not fixed yet. The buffer needs a bench of its own at this crossing with the oscillator's swing, and probably more
-input swing at the first stage or a self-bias that tracks its trip point.
+A buffer-alone deck at this crossing confirmed the cause. At ss and -40 C the NMOS and PMOS thresholds meet near
+vdda/2, so a self-biased inverter draws about 11 uA at its trip point and has no gain at 6.4 GHz for the 0.5 V peak
+to peak left after the coupling capacitor. A CML pre-amplifier alone did not cure it (see the note on the first
+stage's bias). The buffer now has a resistively loaded NMOS pair from the tank, and its first inverter's gates are
+biased 0.3 V apart about the output's mean, so the stage conducts at its trip point at every corner.
+
+The crossing run (`python3 benches/crossings.py --benches vco --crossings slow_cold`, schematic) now completes.
+The pushing run counts no missed edge (`buffer_missed_edges` 0) and reads -0.18 ps/mV of buffer pushing, with
+inside_6g2 / inside_6g4 at 70.1 / 80.7 MHz and an overlap of 203%.
