@@ -19,6 +19,11 @@ the ripple jitter read 18 ps at ss.
 ## Fix
 
 The bench now leaves out the 3.5 ns after each step and refits without cycles that the first fit misses by far. The
-settled delay is what a 20 MHz ripple sees. The buffer itself is not changed. A 10 mV ripple at 20 MHz rises at about
-1.3 mV/ns, far slower than these steps, but a fast supply step from the digital lanes would cost a few output edges
-at ss. Not fixed yet.
+settled delay is what a 20 MHz ripple sees. A 10 mV ripple at 20 MHz rises at about 1.3 mV/ns, far slower than these
+steps.
+
+The buffer itself was then changed (CML pre-amplifier, first inverter biased to conduct at its trip point, note
+out_buffer-first-stage-bias), and the vco bench's pushing run counts no missed edge after 60 mV steps at tt, ss, ff
+and ss with -40 C. The same model run at ss (`signoff sim signoff/pll.toml model --corner ss`, schematic) reads
+`buffer_ps_per_mv` -0.132 and a ripple jitter `dj_ripple_ps` of 2.51 ps in hardened mode (2.55 ps in fallback),
+against 3 ps. The buffer's share (`dj_buffer_ps`) is 2.65 ps.

@@ -14,6 +14,21 @@ those gates leaves too little margin for the shift. This was not confirmed by a 
 
 ## Fix
 
-Not fixed yet. The bench counts missed edges as `buffer_missed_edges` and leaves them out of
-`buffer_pushing_ps_per_mv`, which at ss reads -0.41 ps/mV against the 0.05 ps/mV budget. A 60 mV step in 100 ps is
-far harsher than the 10 mV, 20 MHz ripple of the specification, which the pushing bench of the model has to judge.
+The cause was confirmed with a buffer-alone deck at ss and at ss with -40 C. A fast supply step shifts the first
+inverter off its trip point, and its attenuated input (0.25 to 0.34 V peak) left no margin for the shift. The buffer
+now has a CML pre-amplifier and a first inverter whose gates are biased apart about the output's mean, so that stage
+keeps its gain through the step (note out_buffer-first-stage-bias).
+
+The pushing run now waits 4 ns before its first step, so the buffer's AC-coupled nodes settle from the operating
+point, and it counts every tank cycle from the first step to the end of the run, including the 1.5 ns after each step
+that the delay figure leaves out. The project row `buffer_supply_step` holds the count at 0. Schematic results of
+`signoff sim signoff/pll.toml vco --corner CORNER`, and of the crossing run for ss at -40 C:
+
+| Corner | buffer_missed_edges | buffer_pushing_ps_per_mv |
+|---|---|---|
+| tt | 0 | -0.123 |
+| ss | 0 | -0.119 |
+| ff | FF_MISSED | FF_PUSH |
+| ss, -40 C | 0 | -0.180 |
+
+The buffer's pushing stays above the 0.05 ps/mV budget (note out_buffer-supply-pushing).
