@@ -7,5 +7,5 @@ Seen in the schematic run of the pushing bench at tt, with a 10 mV, 20 MHz tone 
 No fix was found inside the block. A CML front end and a current-starved middle stage were tried and both failed, as their own notes describe. Sizing changes between 3.6 and 4.8 mW at tt kept the delay near 85 ps and the pushing near -83 fs/mV. Meeting 0.05 ps/mV needs either a budget change at loop level or a quieter supply for this block.
 
 The buffer with the CML pre-amplifier (note out_buffer-first-stage-bias) is still over budget. Its delay is 93 ps at
-tt and 115 ps at ss, and the vco bench's step run reads -0.12 ps/mV at tt and ss and -0.18 ps/mV at ss with -40 C
-(schematic). The model bench at ss reads -0.13 ps/mV, which gives 2.5 ps of ripple jitter against the 3 ps limit.
+tt and 115 ps at ss in a buffer-alone deck, and the vco bench's step run reads -0.12 ps/mV at tt and ss, -0.10 ps/mV
+at ff and -0.18 ps/mV at ss with -40 C (schematic). The model bench at ss reads -0.13 ps/mV, which gives 2.5 ps of ripple jitter against the 3 ps limit.

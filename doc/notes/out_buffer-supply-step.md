@@ -28,7 +28,7 @@ that the delay figure leaves out. The project row `buffer_supply_step` holds the
 |---|---|---|
 | tt | 0 | -0.123 |
 | ss | 0 | -0.119 |
-| ff | FF_MISSED | FF_PUSH |
+| ff | 0 | -0.097 |
 | ss, -40 C | 0 | -0.180 |
 
 The buffer's pushing stays above the 0.05 ps/mV budget (note out_buffer-supply-pushing).
