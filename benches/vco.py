@@ -55,6 +55,10 @@ BIAS_STEP = 0.2e-9
 BIAS_OFFSET = 0.01
 FREQUENCY_TOLERANCE = 1e6
 LOOP_BANDWIDTH = 4e6
+ADMITTANCE_SPAN = (4.5e9, 8.5e9)
+ADMITTANCE_POINTS = 401             # 10 MHz apart
+SWING_SETTLED = 0.03
+TAIL_GATE = "vbp"               # the 12 mA source's gate, driven straight from the bias block
 
 # Nodes preset from the warm run. Bias nodes that are set by DC alone (gbias, vbp, the well network) start from the
 # operating point, and bank nodes follow the band code, so neither is listed.
@@ -130,12 +134,37 @@ def sweep_mode(corner, folder, mode, bands):
     name = f"points_{mode}"
     ngspice.run(folder, name, point_deck(name, corner, mode, ics, points, warm_frequency))
     table = np.zeros((len(bands), len(vtunes)))
+    swings = np.zeros_like(table)
     for index, (band, vtune) in enumerate(points):
         raw = folder / f"{name}_{index}.raw"
         if not raw.exists():
             raise ngspice.SimulationError(f"{raw}: missing")
-        table[bands.index(band), vtunes.index(vtune)] = frequency_after(read_raw(raw), POINT_SETTLE)
-    return dict(ics=ics, vtunes=np.array(vtunes), table=table, bands=bands, warm_frequency=warm_frequency)
+        vectors = read_raw(raw)
+        cell = bands.index(band), vtunes.index(vtune)
+        table[cell] = frequency_after(vectors, POINT_SETTLE)
+        swings[cell] = peak_swing(vectors, POINT_SETTLE)
+    return dict(ics=ics, vtunes=np.array(vtunes), table=table, swings=swings, bands=bands,
+                warm_frequency=warm_frequency)
+
+
+def peak_swing(vectors, start):
+    """Peak differential swing, half the peak-to-peak of outp - outn, averaged over the whole cycles after start. A
+    swing that still moves by more than SWING_SETTLED between the first and last of them is not read."""
+    t = vectors["time"]
+    difference = vectors["v(outp)"] - vectors["v(outn)"]
+    edges = waveform.crossings(t, difference, 0.0)
+    edges = edges[edges >= start]
+    if edges.size < 4:
+        raise waveform.WaveformError(f"{edges.size} oscillator edges after {start:.3g} s, 4 wanted for the swing")
+    peaks = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (t >= first) & (t <= last)
+        if np.count_nonzero(inside) < 8:
+            raise waveform.WaveformError(f"fewer than 8 samples in the cycle at {first:.4g} s")
+        peaks.append(float(np.ptp(difference[inside])) / 2)
+    if abs(peaks[-1] - peaks[0]) > SWING_SETTLED * peaks[-1]:
+        raise waveform.WaveformError(f"swing moves from {peaks[0]:.3f} to {peaks[-1]:.3f} V after {start:.3g} s")
+    return float(np.mean(peaks))
 
 
 def band_edges(table):
@@ -346,7 +375,7 @@ def bias_settling(corner, folder, ics, vbp_op):
     found = []
     for sign in (1, -1):
         name = f"vbp_{'up' if sign > 0 else 'down'}"
-        offset = (("xvco.vbp", vbp_op + sign * BIAS_OFFSET), ("xvco.xcore.gate", vbp_op + sign * BIAS_OFFSET))
+        offset = (("xvco.vbp", vbp_op + sign * BIAS_OFFSET),)
         vectors = ngspice.run(folder, name, deck.oscillator(name, corner, "hardened", WARM_BAND, [(0, vdd / 2)],
                                                             POINT_STOP, 1 / 6.4e9 / STEPS, ics=ics + offset,
                                                             kick=KICK))
@@ -381,7 +410,8 @@ def bias_settling(corner, folder, ics, vbp_op):
 
 
 def bypass_resistance(corner, folder):
-    """Resistance seen at vbp in fallback mode, from a 10 uA test current, the bias block loaded by the core."""
+    """Resistance seen at vbp and at the current source's gate in fallback mode, from a 10 uA test current into
+    each in turn, the bias block loaded by the core."""
     vdd = corner.vdd
     name = "bypass"
     lines = [f"bias bypass {name}", *deck.includes(corner, ()), "", *deck.supplies(vdd, ("iref_vco",)),
@@ -390,13 +420,125 @@ def bypass_resistance(corner, folder):
              "xcore vdda 0 vbp ct outp outn vco_en vco_core",
              "xcoil outp outn ct coil",
              "itest 0 vbp dc 0",
-             ".options method=trap", ".control", "set filetype=binary", "dc itest 0 10u 10u",
-             f"write {name}.raw v(vbp)", ".endc", ".end", ""]
+             f"itest_gate 0 {TAIL_GATE} dc 0",
+             ".options method=trap", ".control", "set filetype=binary",
+             "dc itest 0 10u 10u", f"write {name}.raw v(vbp)",
+             "dc itest_gate 0 10u 10u", f"write {name}_gate.raw v({TAIL_GATE})", ".endc", ".end", ""]
     vectors = ngspice.run(folder, name, "\n".join(lines))
-    vbp = vectors["v(vbp)"]
-    if vbp.size != 2:
-        raise waveform.WaveformError(f"{name}: {vbp.size} points, 2 expected")
-    return float((vbp[1] - vbp[0]) / 10e-6)
+    gate = folder / f"{name}_gate.raw"
+    if not gate.exists():
+        raise ngspice.SimulationError(f"{gate}: missing")
+    return (test_resistance(vectors, "v(vbp)"), test_resistance(read_raw(gate), f"v({TAIL_GATE})"))
+
+
+def test_resistance(vectors, node):
+    """Resistance from a two-point DC sweep of a 10 uA test current."""
+    voltage = vectors.get(node)
+    if voltage is None or voltage.size != 2:
+        raise waveform.WaveformError(f"{node}: {0 if voltage is None else voltage.size} points, 2 expected")
+    resistance = float((voltage[1] - voltage[0]) / 10e-6)
+    if not np.isfinite(resistance) or resistance <= 0:
+        raise waveform.WaveformError(f"{node}: {resistance:.4g} ohm")
+    return resistance
+
+
+# START-UP MARGIN
+
+def admittance_deck(name, corner, mode, points):
+    """The oscillator at its balanced operating point beside a copy of its tank and loads without the core, whose
+    centre tap follows the oscillator's. A differential AC current of 1 A drives each, at every (band, vtune) point."""
+    vdd = corner.vdd
+    hard, filt = deck.MODES[mode]
+    levels = dict(deck.band_levels(WARM_BAND), hard=hard, filt=filt, vco_en=1, mc=0)
+    tanks = []
+    for suffix in ("", "_loss"):
+        tanks += [f"xtune{suffix} vdda 0 outp{suffix} outn{suffix} vtune band0 band1 band2 band3 hard filt vco_tune",
+                  f"xcoil{suffix} outp{suffix} outn{suffix} ct{suffix} coil",
+                  f"xpre{suffix} vdda 0 outp{suffix} outn{suffix} mc pre_p{suffix} pre_n{suffix} prescaler",
+                  f"xbuf{suffix} vdda 0 outp{suffix} outn{suffix} clk_out{suffix} clk_out_b{suffix} out_buffer",
+                  f"cpre_p{suffix} pre_p{suffix} 0 {deck.PRESCALER_LOAD}",
+                  f"cpre_n{suffix} pre_n{suffix} 0 {deck.PRESCALER_LOAD}",
+                  f"cload{suffix} clk_out{suffix} 0 50f",
+                  f"cload_b{suffix} clk_out_b{suffix} 0 50f",
+                  f"itest{suffix} outn{suffix} outp{suffix} dc 0 ac 1"]
+    analysis = []
+    for index, (band, vtune) in enumerate(points):
+        for bit in range(4):
+            analysis.append(f"alter @vband{bit}[dc] = {((band >> bit) & 1) * vdd:.4f}")
+        analysis += [f"alter @vtune[dc] = {vtune:.5f}",
+                     f"ac lin {ADMITTANCE_POINTS} {ADMITTANCE_SPAN[0]:.4e} {ADMITTANCE_SPAN[1]:.4e}",
+                     f"wrdata {name}_{index}.txt real(v(outp)-v(outn)) imag(v(outp)-v(outn)) "
+                     f"real(v(outp_loss)-v(outn_loss)) imag(v(outp_loss)-v(outn_loss))",
+                     "destroy all"]
+    analysis += ["op", f"write {name}.raw v(vtune)"]
+    return "\n".join([
+        f"oscillator admittance {name}", *deck.includes(corner, ("vco.inc",)), "",
+        *deck.supplies(vdd, ("iref_vco",)), *deck.controls(levels, vdd),
+        "* TUNING VOLTAGE",
+        f"vtune vtune 0 dc {vdd / 2:.4f}",
+        "",
+        "* OSCILLATOR",
+        "xbias vdda 0 iref_vco filt vbp vco_bias",
+        "xcore vdda 0 vbp ct outp outn vco_en vco_core",
+        "",
+        "* TANKS AND LOADS",
+        # The loss copy has no core, so its centre tap is held at the oscillator's to keep the same bias on the
+        # bank and the varactors.
+        "ect ct_loss 0 ct 0 1",
+        *tanks,
+        ".options method=trap", ".control", "set filetype=binary", *analysis, ".endc", ".end", ""])
+
+
+def read_admittance(path):
+    """Frequency and the differential admittances of the oscillator and of its tank without the core."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise waveform.WaveformError(f"{path}: {error}") from error
+    if table.shape[1] != 8 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+        raise waveform.WaveformError(f"{path}: {table.shape} table, 8 finite columns of 10 rows or more wanted")
+    if np.any(table[:, 2::2] != table[:, :1]) or np.any(np.diff(table[:, 0]) <= 0):
+        raise waveform.WaveformError(f"{path}: frequency columns differ or do not rise")
+    frequency = table[:, 0]
+    whole = 1 / (table[:, 1] + 1j * table[:, 3])
+    loss = 1 / (table[:, 5] + 1j * table[:, 7])
+    return frequency, whole, loss
+
+
+def startup_figures(frequency, whole, loss):
+    """Resonance of the whole oscillator (its susceptance rising through zero) and, there, the core's negative
+    conductance over the tank's loss. Where several resonances are found, the one with the largest impedance counts."""
+    rising = np.nonzero((whole.imag[:-1] < 0) & (whole.imag[1:] >= 0))[0]
+    if rising.size == 0:
+        raise waveform.WaveformError("no resonance in the admittance sweep")
+    index = rising[np.argmax(np.abs(1 / whole[rising]))]
+    share = -whole.imag[index] / (whole.imag[index + 1] - whole.imag[index])
+    resonance = frequency[index] + share * (frequency[index + 1] - frequency[index])
+    lossy = np.interp(resonance, frequency, loss.real)
+    core = np.interp(resonance, frequency, whole.real) - lossy
+    if lossy <= 0:
+        raise waveform.WaveformError(f"tank without the core shows {lossy:.3g} S at {resonance / 1e9:.3f} GHz")
+    return float(resonance), float(-core / lossy)
+
+
+def startup_margin(corner, folder, mode, bands):
+    """Least start-up ratio over the bands and the ends and middle of the matched range, with its band and vtune."""
+    vdd = corner.vdd
+    vtunes = (RANGE_MARGIN, vdd / 2, vdd - RANGE_MARGIN)
+    points = [(band, vtune) for band in bands for vtune in vtunes]
+    name = f"admittance_{mode}"
+    ngspice.run(folder, name, admittance_deck(name, corner, mode, points))
+    found = []
+    for index, (band, vtune) in enumerate(points):
+        resonance, ratio = startup_figures(*read_admittance(folder / f"{name}_{index}.txt"))
+        found.append((ratio, band, vtune, resonance))
+    return least_ratio(found)
+
+
+def least_ratio(found):
+    if not found:
+        raise BenchError("no start-up ratio measured")
+    return min(found, key=lambda entry: entry[0])
 
 
 # REPORT
@@ -440,6 +582,9 @@ def main():
                 **{f"leak_{mode}": pool.submit(well_leakage, corner, ngspice.prepare(folder / "leak"), mode)
                    for mode in deck.MODES},
                 **{f"pole_{mode}": pool.submit(tuning_pole, corner, ngspice.prepare(folder / "pole"), mode)
+                   for mode in deck.MODES},
+                **{f"startup_{mode}": pool.submit(startup_margin, corner, ngspice.prepare(folder / "startup_margin"),
+                                                  mode, arguments.bands)
                    for mode in deck.MODES}}
         sweeps = {mode: job.result() for mode, job in jobs.items()}
         ics = sweeps["hardened"]["ics"]
@@ -512,7 +657,19 @@ def main():
         figures["vbp_sensitivity_mhz_per_v"] = sensitivity / 1e6
         figures["vbp_kick_mv"] = kick * 1e3
     if "bypass" in results:
-        figures["vbp_source_ohm"] = results["bypass"]
+        figures["vbp_source_ohm"], figures["tail_gate_source_ohm"] = results["bypass"]
+    least = []
+    for mode in deck.MODES:
+        if f"startup_{mode}" in results:
+            least.append(results[f"startup_{mode}"])
+    if least:
+        ratio, band, vtune, _ = least_ratio(least)
+        figures["startup_ratio_min"] = ratio
+        figures["startup_band"] = band
+        figures["startup_vtune_v"] = vtune
+    swings = np.concatenate([sweep["swings"].ravel() for sweep in sweeps.values()])
+    figures["swing_min_v"] = float(np.min(swings))
+    figures["swing_max_v"] = float(np.max(swings))
     figures["vco_wall_s"] = time.time() - started
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["vco_cpu_s"] = used.ru_utime + used.ru_stime

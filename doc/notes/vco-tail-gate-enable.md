@@ -1,0 +1,36 @@
+# Fallback tail gate was driven through the enable switch
+
+This came from the design review of `vco_core` and was measured with the vco bench's bias test
+(`bypass_resistance` in benches/vco.py, fallback mode, schematic) at tt, ss, ff and ss at 1.14 V and -40 C, with the
+test current moved from vbp to the current source's gate (`xcore.gate`).
+
+## Cause
+
+The bias filter's bypass makes vbp a low-impedance node in fallback mode, but the 4 mA source's gate hung on vbp
+through one sg13_lv_nmos pass switch. With vbp at 0.5 to 0.65 V its gate drive is the supply less vbp, which comes
+close to the threshold at ss and -40 C. The gate therefore saw more than the 1 kohm that the bypass was built for.
+
+| Corner | At vbp | At the source gate, enable switch |
+|---|---|---|
+| tt | 663 ohm | 1627 ohm |
+| ss | 714 ohm | 1562 ohm |
+| ff | 585 ohm | 1890 ohm |
+| ss, 1.14 V, -40 C | 815 ohm | 2114 ohm |
+
+## Fix
+
+The pass switch is gone. The source gate is vbp itself, and the enable is a 16 um sg13_lv_pmos pull-up from vdda to
+vbp that turns the source off while `en` is low. In fallback mode the pull-up also carries the reference diode's
+0.5 mA through the bypass, which leaves the off source with less than 0.15 V of gate drive. The bench now injects
+its test current at the source gate and prints `tail_gate_source_ohm`, which the project row
+`tail_gate_source_fallback` holds below 1 kohm.
+
+| Corner | Source gate, fallback |
+|---|---|
+| tt | 661 ohm |
+| ss | 712 ohm |
+| ff | 584 ohm |
+| slow_cold (ss, 1.14 V, -40 C) | 812 ohm |
+| fast_hot_low (ff, 1.14 V, 125 C) | 589 ohm |
+| slow_fast_passives | 710 ohm |
+| fast_slow_passives | 585 ohm |
