@@ -1,11 +1,57 @@
-# Start-up gm is below 2.5 times the tank loss in the low bands and at ss
+# Start-up gm fell to 1.3 times the loss once the coil ran hot
 
-This came from schematic AC runs of the oscillator at its balanced operating point (codes 0 to 15, vtune 0.3, 0.6 and 0.9 V, tt, ss and ff), where the tank loss is the real part of the differential admittance with the pair's negative conductance taken back out.
+This came from the vco bench's admittance runs at ss (`signoff sim signoff/pll.toml vco --corner ss`, schematic,
+`startup_ratio_min`), after the coil's series resistors were given the TopMetal2 temperature coefficient of
+3800 ppm/K (SG13G2 Process Specification, section 2.13 Resistances, Line Width Deltas, Temperature Coefficients).
+
+## Measurement
+
+The bench places the oscillator at its balanced operating point beside a copy of its tank and loads (`vco_tune`,
+coil, prescaler and output buffer) without the core, whose centre tap follows the oscillator's. A differential AC
+current of 1 A drives each copy from 4.5 to 8.5 GHz in 10 MHz steps. The start-up ratio is read where the
+oscillator's susceptance rises through zero:
+
+- the tank's loss is the real part of the copy's differential admittance,
+- the core's negative conductance is the oscillator's real part less the copy's,
+- the ratio is the second over the first.
+
+The pair's own output conductance therefore counts against the core. The bench runs every band at 0.25 V, vdd/2
+and vdd - 0.25 V of vtune in both modes and prints the least ratio with its band and vtune.
 
 ## Cause
 
-The coil alone has a parallel loss of 3.8 mS (differential) at 6.3 GHz and 4.6 mS at 5.75 GHz, because its series resistance is fixed. The bank switches, the pair's output conductance and the varactor add another 1.0 to 1.5 mS. With 2 mA in each device, the pair's gm is 23.8 mS at tt and only 20.6 mS at ss (125 °C), and the negative conductance it shows the tank is half of that. Widening the pair raises gm only slowly in this region and costs swing (see the note on the differential swing), and the bank switches are already near their best width.
+The coil's series resistance rises by 37% at 125 C, and with it most of the tank's loss, since the coil is about
+nine tenths of the loss in the low bands. With the 4 mA source the least ratio at ss was 1.32 (band 15,
+vtune 0.89 V), 1.5 to 1.6 in the bands that hold the targets, and 2.20 at tt. The gm of the pair has to come from
+current, because a wider pair adds capacitance and moves the band plan down.
+
+| Source current, pair width | Least ratio at ss | Band 0 resonance at ss, small signal |
+|---|---|---|
+| 4 mA, 160 um | 1.32 | 6.69 GHz |
+| 6 mA, 240 um | 1.85 | 6.35 GHz |
+| 8 mA, 240 um | 2.25 | 6.33 GHz |
+| 8 mA, 320 um | 2.33 | 6.05 GHz |
+| 10 mA, 160 um | 2.39 | 6.64 GHz |
+| 12 mA, 160 um | 2.66 | 6.64 GHz |
 
 ## Fix
 
-None within the 4 mA tail. The ratio of gm/2 to the tank loss is 2.1 to 2.9 at tt, 1.7 to 2.4 at ss and 2.5 to 3.3 at ff, lowest in band 15. In the bands that hold 6.2 and 6.4 GHz it is 2.3 to 2.5 at tt and 2.0 to 2.1 at ss. Every band starts and settles at every corner in the transient runs, including the slow-cold and fast-hot crossings. Reaching 2.5 everywhere would need about 25% more tail current or a complementary pair.
+The current source now gives 12 mA, 24 times the bias diode, and the pair stays at 160 um. The source's width was
+then doubled against supply pushing (note vco-tail-supply-pushing). The figures below are from the vco bench at each
+corner and from `python3 benches/crossings.py --benches vco` at the crossings (schematic, least over both modes,
+16 bands and three vtune points).
+
+| Corner | Least ratio | Band, vtune | Before, 4 mA and hot coil |
+|---|---|---|---|
+| tt | 4.66 | 15, 0.95 V | 2.20 |
+| ss | 2.72 | 15, 0.89 V | 1.32 |
+| ff | 7.21 | 15, 1.01 V | not run |
+| slow_cold | 5.90 | 15 | not run |
+| fast_hot_low | 3.23 | 15 | not run |
+| slow_fast_passives | 3.13 | 15 | not run |
+| fast_slow_passives | 6.30 | 15 | not run |
+
+The source raised the oscillator's own supply current at tt from 4.75 mA to 11.9 mA (bias, core and `vco_tune`,
+band 8, a scratch run with the prescaler and buffer on their own supply), which adds about 9 mW to the 15.9 mW of
+the last whole run. The larger current also raised the swing, with side effects that are listed in the note on the
+swing.

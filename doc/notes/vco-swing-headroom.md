@@ -1,11 +1,39 @@
-# Differential swing stays below 1 V peak
+# Differential swing now passes 1 V but reaches 2.4 V when cold
 
-This came from the schematic transient runs of the oscillator over 16 codes at tt, ss and ff (50 fF load on each side), and from an earlier run with a 300 um cross-coupled pair at ss.
+The swing is read from the vco bench's band sweep (`signoff sim signoff/pll.toml vco --corner CORNER`, and
+`python3 benches/crossings.py --benches vco` at the crossings, schematic). For every band at 0.25 V, vdd/2 and
+vdd - 0.25 V of vtune in both modes, the bench takes half the peak-to-peak of outp - outn over the settled cycles
+of each point and prints the least (`swing_min_v`) and the largest (`swing_max_v`).
 
 ## Cause
 
-The swing is limited by headroom, not by the 4 mA tail. The centre tap settles where the pair's average current equals the tail current, which is about 0.44 V while oscillating. Each drain then swings from near 0 V to about twice that level, so the peak differential swing cannot pass about 0.9 V. A wider pair (300 um) gives more gm but pulls the centre tap down to 0.37 V and the swing down to 0.67 V at ss. A narrower pair (80 um) lifts the centre tap to 0.53 V but leaves too little gm for start-up in the low bands. The low bands also lose swing to the bank and coil loss, since the pair is not fully switched there.
+With the 4 mA source the swing was limited by headroom. The centre tap settled near 0.44 V, and the swing was 0.70
+to 0.86 V at tt, 0.59 to 0.80 V at ss and 0.76 to 0.90 V at ff (peak differential). The 12 mA source that the
+start-up margin needs lifts the centre tap to about 0.65 V and the swing with it.
 
 ## Fix
 
-None within the block's ports and current. The pair was kept at 160 um as the compromise. The swing is 0.70 to 0.86 V at tt, 0.59 to 0.80 V at ss and 0.76 to 0.90 V at ff (peak differential, low to high band), and the prescaler and buffer must be designed for it. A PMOS cross-coupled pair on top, or a larger tail current, would be needed to reach 1 V.
+No change was made for the swing itself. The 1 V budget is met at every corner and crossing, lowest in band 15.
+
+| Corner | Least swing | Largest swing |
+|---|---|---|
+| tt | 1.34 V | 1.80 V |
+| ss | 1.06 V | 1.35 V |
+| ff | 1.70 V | 2.36 V |
+| slow_cold | 1.49 V | 2.02 V |
+| fast_hot_low | 1.11 V | 1.45 V |
+| slow_fast_passives | 1.16 V | 1.47 V |
+| fast_slow_passives | 1.47 V | 2.12 V |
+
+## Open points
+
+- At ff and in the cold crossings the swing passes 2 V peak differential. Each drain then goes below vss on one half
+  cycle and the pair's gate-drain voltage reaches the whole swing, which is well beyond the 1.2 V class of the thin
+  gate oxide. The stress has not been checked against the kit's reliability rules. Holding the swing near 1.2 V
+  would take an amplitude limit, or a source current that rises with temperature so that the cold corners run on
+  less.
+- The larger swing flattened the fallback varactor curves. Fallback K_vco at the targets is 224 and 227 MHz/V at tt,
+  228 and 201 MHz/V at ff and 182 MHz/V at 6.2 GHz in the slow_cold crossing, below the 250 MHz/V aim. Hardened
+  K_vco stays within 250 to 420 MHz/V everywhere.
+- At ff the vco bench gives `step_gain_pct` -5.9% and `startup_drift_mhz` 13.2 MHz, against 97 to 103% and 0.5 to
+  4.9 MHz at tt and ss. The cause was not looked into.
