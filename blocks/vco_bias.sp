@@ -13,8 +13,8 @@ xc1 vbp vdda cap_cmim w=164u l=164u  $ 40 pF, holds vbp to vdda against the sour
 * vbp sits near 0.5 V, where a lone PMOS barely conducts at ss, so the bypass is a transmission gate.
 xm5p filt_b filt vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xm5n filt_b filt vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xm4n ref filt_b vbp vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=18.4u ps=23u  $ about 0.3 kohm at ss
-xm4p ref filt vbp vdda sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=9.2u ps=13.8u  $ cancels part of the NMOS charge as filt rises
+xm4n ref filt_b vbp vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=9.6p as=10.2p pd=73.6u ps=78.2u  $ keeps the source gate below 0.7 kohm at ss and -40 C with the low-density diode
+xm4p ref filt vbp vdda sg13_lv_pmos w=32u l=0.13u ng=16 ad=4.8p as=5.4p pd=36.8u ps=41.4u  $ cancels part of the NMOS charge as filt rises
 cw1 vbp vss 10f  $ wire estimate
 
 .ends vco_bias

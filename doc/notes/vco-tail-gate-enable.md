@@ -25,12 +25,18 @@ vbp that turns the source off while `en` is low. In fallback mode the pull-up al
 its test current at the source gate and prints `tail_gate_source_ohm`, which the project row
 `tail_gate_source_fallback` holds below 1 kohm.
 
+The 12 mA source (note vco-startup-margin) then came with a bias diode of half the current density, which lifts
+vbp and starves the bypass's NMOS. The vco bench read 1098 ohm at ss and the crossings run 2491 ohm in slow_cold
+(`tail_gate_source_ohm`). Both halves of the bypass were widened four times, to 64 um and 32 um. The figures below
+come from the bench's own `bypass_resistance` run by hand at each corner and crossing after that change. The whole
+vco bench was not run again with it.
+
 | Corner | Source gate, fallback |
 |---|---|
-| tt | 661 ohm |
-| ss | 712 ohm |
-| ff | 584 ohm |
-| slow_cold (ss, 1.14 V, -40 C) | 812 ohm |
-| fast_hot_low (ff, 1.14 V, 125 C) | 589 ohm |
-| slow_fast_passives | 710 ohm |
-| fast_slow_passives | 585 ohm |
+| tt | 376 ohm |
+| ss | 461 ohm |
+| ff | 285 ohm |
+| slow_cold (ss, 1.14 V, -40 C) | 682 ohm |
+| fast_hot_low (ff, 1.14 V, 125 C) | 332 ohm |
+| slow_fast_passives | 459 ohm |
+| fast_slow_passives | 285 ohm |
