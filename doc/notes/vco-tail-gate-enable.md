@@ -21,7 +21,7 @@ close to the threshold at ss and -40 C. The gate therefore saw more than the 1 k
 
 The pass switch is gone. The source gate is vbp itself, and the enable is a 16 um sg13_lv_pmos pull-up from vdda to
 vbp that turns the source off while `en` is low. In fallback mode the pull-up also carries the reference diode's
-0.5 mA through the bypass, which leaves the off source with less than 0.15 V of gate drive. The bench now injects
+0.5 mA through the bypass, which leaves the off source with less than 0.1 V of gate drive. The bench now injects
 its test current at the source gate and prints `tail_gate_source_ohm`, which the project row
 `tail_gate_source_fallback` holds below 1 kohm.
 

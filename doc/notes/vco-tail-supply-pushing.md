@@ -27,3 +27,11 @@ We tried two changes, each run through the model bench at tt.
 The last row was kept. The source and the bias diode now run at half the current density, with the same 24 to 1
 ratio, and the filter capacitor is 40 pF. The filter resistor was cut to about 15 kohm, so the filter's time
 constant stays near 1 us with the larger gate. The 40 pF cap_cmim covers about 164 um by 164 um.
+
+With the kept source, the model bench (`signoff sim signoff/pll.toml model --corner tt,ss`, schematic, before the
+bias bypass was widened) gave these figures.
+
+| Corner | Fast pushing | `dj_ripple_ps`, hardened / fallback | Phase margin | Random jitter, hardened / fallback |
+|---|---|---|---|---|
+| tt | +58 MHz/V | 2.52 / 2.22 ps | 65.6 deg | 0.66 / 0.69 ps |
+| ss | +30 MHz/V | 2.39 / 2.31 ps | 59.4 deg | 0.72 / 0.71 ps |
