@@ -51,7 +51,8 @@ corner and from `python3 benches/crossings.py --benches vco` at the crossings (s
 | slow_fast_passives | 3.13 | 15 | not run |
 | fast_slow_passives | 6.30 | 15 | not run |
 
-The source raised the oscillator's own supply current at tt from 4.75 mA to 11.9 mA (bias, core and `vco_tune`,
-band 8, a scratch run with the prescaler and buffer on their own supply), which adds about 9 mW to the 15.9 mW of
-the last whole run. The larger current also raised the swing, with side effects that are listed in the note on the
+The source raised the oscillator's own supply current at tt from 4.75 mA to 14.2 mA (bias, core and `vco_tune`,
+band 8, a scratch run with the prescaler and buffer on their own supply, whose current rose from 6.35 to 6.90 mA).
+That adds about 12 mW to the 15.9 mW of the last whole run, so the loop should draw about 28 mW in lock at tt
+against the 36 mW limit. The loop bench was not run. The larger current also raised the swing, with side effects that are listed in the note on the
 swing.
