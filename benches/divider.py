@@ -300,14 +300,16 @@ COUNT_SAVED = "v(cal_gate) v(wd) v(ckw) " + " ".join(f"v(cnt{bit})" for bit in r
 def chain(folder, corner, case=None, saved=COUNT_SAVED):
     name, frequency, amplitude = case or chain_case()
     text, stop = chain_deck(name, corner, frequency, amplitude, f"v(outp) v(outn) {saved}")
+    started = time.time()
     vectors = ngspice.run(folder, name, text)
+    wall = time.time() - started
     t = vectors["time"]
     osc = waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
     read, expected, settle = read_count(vectors, corner.vdd, osc, 2, CHAIN_READ)
     # too short for a whole wd period, so wd is only seen to toggle
     if waveform.crossings(t, vectors["v(wd)"], corner.vdd / 2, "rise").size < 1:
         raise waveform.WaveformError("wd does not rise in the whole chain")
-    return dict(name=name, read=read, expected=expected, settle=settle)
+    return dict(name=name, read=read, expected=expected, settle=settle, wall=wall)
 
 
 def window(folder, corner, case, saved=COUNT_SAVED):
@@ -329,9 +331,6 @@ def main():
     parser = argparse.ArgumentParser(description="Divider counts per feedback period")
     parser.add_argument("--case", action="append", help="run only these cases (development)")
     parser.add_argument("--save", default="", help="more vectors to write (development)")
-    # The whole chain's operating point falls back to a transient one that takes over 10 CPU-minutes, so the run is
-    # left out of the sign-off until it converges (note cal_count-operating-point).
-    parser.add_argument("--chain", action="store_true", help="add the whole chain's short count")
     arguments = parser.parse_args()
     started = time.time()
     corner = Corner.from_environment()
@@ -343,7 +342,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         # the long counts go first, because they are the longest runs
         counting = [pool.submit(window, folder, corner, case) for case in count_cases(process) if wanted(case[0])]
-        if arguments.chain and wanted(chain_case()[0]):
+        if wanted(chain_case()[0]):
             counting.append(pool.submit(chain, folder, corner))
         starts = {modulus: pool.submit(operating_point, folder, corner, modulus)
                   for modulus in sorted({case[3] for case in chosen})}

@@ -110,6 +110,8 @@ def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, sto
     hard, filt = deck.MODES[mode]
     vdd = corner.vdd
     levels = dict(deck.band_levels(band), hard=hard, filt=filt, vco_en=1, s_sel=int(modulus == 32), preset=0)
+    if behaviour is None:
+        levels["cal_gate"] = 0
     lines = [f"closed loop {name}", *deck.includes(corner, () if behaviour else ("vco.inc", "divider.inc", "pll.inc")),
              "", *(deck.supplies(vdd, ("iref_cp",), DIGITAL_GRID) if behaviour else deck.supplies(vdd)),
              *deck.controls(levels, vdd, {"div_rst": (RELEASE, 1, 0), "cp_en": (enable_at, 0, 1)}),

@@ -17,6 +17,7 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import divider as divider_bench  # noqa: E402
 from dayguard import deck, model, ngspice, waveform  # noqa: E402
 from dayguard.corner import Corner  # noqa: E402
 
@@ -862,7 +863,14 @@ def ripple_jitter(result, loop):
     return total, oscillator, buffer, abs(pushing)
 
 
-def plant_parameters(corner, results, pump, bias_settle):
+def count_share(corner, folder):
+    """Share of its clock that cal_count alone counts over the controller's gate at 6.4 GHz, read over expected."""
+    case = ("count", divider_bench.offset_frequency(TARGETS[32], divider_bench.WINDOW))
+    run = divider_bench.window(ngspice.prepare(folder), corner, case)
+    return run["read"] / run["expected"]
+
+
+def plant_parameters(corner, results, pump, bias_settle, count_keep=1.0):
     vdd = corner.vdd
     volts, current = pump
     lows, highs, gains = [], [], {}
@@ -894,6 +902,7 @@ def plant_parameters(corner, results, pump, bias_settle):
         "preset_v": {mode: result.preset_v for mode, result in results.items()},
         "preset_time_s": max(result.preset_time for result in results.values()),
         "bias_settle_s": bias_settle,
+        "count_keep": count_keep,
     }
 
 
@@ -927,6 +936,7 @@ def main():
         pump_job = pool.submit(measure_pump, corner, root / "pump", vdd / 2)
         pfd_job = pool.submit(measure_pfd, corner, root / "pfd")
         bias_job = pool.submit(ngspice.run, ngspice.prepare(root / "bias"), "bias", bias_deck("bias", corner))
+        count_job = pool.submit(count_share, corner, root / "count")
         hardened = hardened_job.result()
         WELL_GAIN["hardened"] = hardened.sensitivity.well_hz_per_v
         band, vtune, _ = hardened.lock[32]
@@ -938,6 +948,11 @@ def main():
         widths, delay, pfd_slope = pfd_job.result()
         bias = bias_job.result()
         isf = isf_job.result()
+        try:
+            share = count_job.result()
+        except (ngspice.SimulationError, waveform.WaveformError) as error:
+            failures.append(f"count share: {error}")
+            share = None
 
     # Block figures
     pump = (volts, current)
@@ -1031,13 +1046,15 @@ def main():
         final = float(np.mean(bias[node][t > BIAS_STOP - 50e-9]))
         settle = max(settle, settle_time(t, bias[node], final, BIAS_TOLERANCE))
     figures["bias_settle_us"] = settle * 1e6
-    parameters = plant_parameters(corner, results, pump, settle)
-    path = corner.folder / "plant_parameters.json"
-    path.write_text(json.dumps(parameters, indent=1))
-    try:
-        figures.update(sequence_times(path))
-    except (MeasurementError, subprocess.TimeoutExpired) as error:
-        failures.append(f"lock and relock: {error}")
+    if share is not None:
+        figures["count_share"] = share
+        parameters = plant_parameters(corner, results, pump, settle, share)
+        path = corner.folder / "plant_parameters.json"
+        path.write_text(json.dumps(parameters, indent=1))
+        try:
+            figures.update(sequence_times(path))
+        except (MeasurementError, subprocess.TimeoutExpired) as error:
+            failures.append(f"lock and relock: {error}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["model_cpu_s"] = usage.ru_utime + usage.ru_stime

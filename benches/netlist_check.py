@@ -33,7 +33,8 @@ def operating_point(folder, netlist, kit, corner):
         "icp vdda iref_cp 50u",
         *(f"r{node} {node} {level} 1k" for node, level in
           (("band0", 0), ("band1", "vddd"), ("band2", "vddd"), ("band3", 0), ("hard", "vddd"), ("filt", "vddd"),
-           ("vco_en", "vddd"), ("s_sel", "vddd"), ("div_rst", "vddd"), ("cp_en", 0), ("preset", "vddd"), ("ref", 0))),
+           ("vco_en", "vddd"), ("s_sel", "vddd"), ("div_rst", "vddd"), ("cp_en", 0), ("preset", "vddd"), ("ref", 0),
+           ("cal_gate", 0))),
         "cload clk_out 0 50f",
         "cload_b clk_out_b 0 50f",
         f"xpll {PLL_PORTS} pll",

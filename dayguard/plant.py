@@ -47,6 +47,7 @@ class PlantParameters:
     preset_v: dict = field(default_factory=lambda: {"hardened": 0.6, "fallback": 0.6})
     preset_time_s: float = 0.3e-6
     bias_settle_s: float = 1e-6
+    count_keep: float = 1.0         # share of ckw edges that cal_count counts, as its own run reads it
 
     def __post_init__(self):
         self.validate()
@@ -101,6 +102,7 @@ class PlantParameters:
             number(name, getattr(self, name), 0)
         for mode, value in per_mode("preset_v", self.preset_v).items():
             number(f"preset_v[{mode}]", value, 0, self.vdd)
+        number("count_keep", self.count_keep, 0, 2)
 
     def frequency(self, mode, band, vtune):
         clipped = min(max(vtune, self.tuning_low_v), self.tuning_high_v)
@@ -177,8 +179,8 @@ class Plant:
         self.gate_dropped = None      # ckw edge that takes the fall
         self.window_count = None      # the last window's whole count, known once the gate falls
         self.count_marks = []         # phases at which cnt changes between reference edges
-        self.count_keep = 1.0         # share of ckw edges counted, for a count that misses toggles
-        self.window_keep = 1.0        # count_keep as the window's gate was taken
+        self.count_keep = params.count_keep
+        self.window_keep = params.count_keep      # count_keep as the window's gate was taken
         self.wd_origin = 0.0          # phase at which the watchdog divider left its clear
         self.status_ps = None
 

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ from dayguard import model
 from dayguard.model import Loop
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
@@ -360,9 +362,35 @@ def test_plant_parameters_carry_exactly_the_plant_keys():
         vdd = 1.2
 
     pump = (np.linspace(0.25, 0.95, 71), np.full(71, 400e-6))
-    parameters = bench.plant_parameters(Corner, results, pump, 0.48e-6)
+    parameters = bench.plant_parameters(Corner, results, pump, 0.48e-6, 0.99)
     assert set(parameters) == {"vdd", "reference_hz", "band_hz", "kvco_hz_per_v", "tuning_low_v", "tuning_high_v",
-                               "icp_a", "r_ohm", "c1_f", "c2_f", "preset_v", "preset_time_s", "bias_settle_s"}
+                               "icp_a", "r_ohm", "c1_f", "c2_f", "preset_v", "preset_time_s", "bias_settle_s",
+                               "count_keep"}
+    assert parameters["count_keep"] == 0.99
     assert len(parameters["band_hz"]["hardened"]) == 16
     assert parameters["kvco_hz_per_v"]["fallback"] < 0
     assert parameters["tuning_low_v"] < 0.6 < parameters["tuning_high_v"]
+
+
+@pytest.mark.parametrize("read, expected, share", [(683, 1024.5, 683 / 1024.5), (1025, 1024.5, 1025 / 1024.5)])
+def test_count_share_is_read_over_expected(tmp_path, monkeypatch, read, expected, share):
+    seen = {}
+
+    def window(folder, corner, case):
+        seen["case"] = case
+        return dict(read=read, expected=expected)
+
+    monkeypatch.setattr(bench.divider_bench, "window", window)
+    monkeypatch.setattr(bench.ngspice, "prepare", lambda folder: folder)
+    assert bench.count_share(None, tmp_path) == pytest.approx(share)
+    assert seen["case"][1] * bench.divider_bench.WINDOW / 2 == pytest.approx(1024.5)
+
+
+def test_count_share_without_a_count_fails(tmp_path, monkeypatch):
+    def window(folder, corner, case):
+        raise bench.waveform.WaveformError("fewer than 2 samples in the read window")
+
+    monkeypatch.setattr(bench.divider_bench, "window", window)
+    monkeypatch.setattr(bench.ngspice, "prepare", lambda folder: folder)
+    with pytest.raises(bench.waveform.WaveformError):
+        bench.count_share(None, tmp_path)

@@ -57,6 +57,19 @@ def test_count_over_64_reference_cycles(frequency, expected):
     assert pins == expected
 
 
+def test_count_share_comes_from_the_parameters():
+    plant = started(replace(flat(6.4e9), count_keep=2 / 3))
+    assert gate_count(plant) == (682, 682)
+    plant = started(replace(flat(6.4e9), count_keep=1023 / 1024.5))
+    assert gate_count(plant) == (1022, 1022)
+
+
+@pytest.mark.parametrize("share", [0.0, -0.5, 2.0, "1", float("nan")])
+def test_count_share_out_of_range_fails(share):
+    with pytest.raises(PlantError):
+        PlantParameters(count_keep=share)
+
+
 def test_count_that_misses_toggles_is_fixed_for_each_window():
     plant = started(flat(6.4e9))
     plant.count_keep = 2 / 3
