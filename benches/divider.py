@@ -40,6 +40,7 @@ GATE_AT = 3e-9              # prescaler and converters running
 SETTLED_AFTER = 10e-9       # ripple through the eleven stages, read before the controller does
 READ_AFTER = 20e-9          # the controller reads two of its 10 ns cycles after the gate falls
 CHAIN_READ = 2e-9           # the whole chain's read window, kept short for its run time
+TAIL = 0.5e-9               # run past the read window, which starts from the gate edge's midpoint
 COUNT_STEPS_PER_CYCLE = 10  # logic levels only, the count needs no frequency precision
 CLOCK_EDGE = 30e-12
 CLOCK_OHMS = 50
@@ -55,12 +56,9 @@ def chain_case():
     return ("chain_6g4", offset_frequency(6.4e9, SHORT_WINDOW), SMALL)
 
 
-def count_cases(process):
-    """Name and input frequency of the long counts of cal_count alone: 6.4 GHz, and the top band at ff."""
-    found = [("window_6g4", offset_frequency(6.4e9, WINDOW))]
-    if process == "ff":
-        found.append(("window_7g0", offset_frequency(7.0e9, WINDOW)))
-    return found
+def count_cases():
+    """Name and input frequency of the long counts of cal_count alone: 6.4 GHz, and 7.0 GHz that the top band reaches."""
+    return [("window_6g4", offset_frequency(6.4e9, WINDOW)), ("window_7g0", offset_frequency(7.0e9, WINDOW))]
 
 
 def cases():
@@ -135,7 +133,7 @@ def count_loads():
 def chain_deck(name, corner, frequency, amplitude, saved):
     """Prescaler, counter and cal_count from the oscillator's source with div_rst high, gate open for SHORT_WINDOW."""
     vdd = corner.vdd
-    stop = GATE_AT + SHORT_WINDOW + SETTLED_AFTER + CHAIN_READ
+    stop = GATE_AT + SHORT_WINDOW + SETTLED_AFTER + CHAIN_READ + TAIL
     lines = [f"calibration chain {name}", *deck.includes(corner, ("divider.inc",)),
              f".include {ROOT / 'blocks' / 'out_buffer.sp'}", "",
              *deck.supplies(vdd, ()), f"vsupb vbuf 0 {vdd}",
@@ -156,7 +154,7 @@ def window_deck(name, corner, clock, saved):
     """cal_count alone on a clock at the prescaler's rate, through 50 ohm and a kit buffer, gate open for WINDOW."""
     vdd = corner.vdd
     period = 1 / clock
-    stop = GATE_AT + WINDOW + READ_AFTER + 0.5e-9
+    stop = GATE_AT + WINDOW + READ_AFTER + TAIL
     lines = [f"calibration count {name}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {ngspice.stdcell_netlist()}", "",
              *deck.supplies(vdd, ()),
@@ -341,7 +339,7 @@ def main():
     saved = f"{SAVED} {arguments.save}"
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         # the long counts go first, because they are the longest runs
-        counting = [pool.submit(window, folder, corner, case) for case in count_cases(process) if wanted(case[0])]
+        counting = [pool.submit(window, folder, corner, case) for case in count_cases() if wanted(case[0])]
         if wanted(chain_case()[0]):
             counting.append(pool.submit(chain, folder, corner))
         starts = {modulus: pool.submit(operating_point, folder, corner, modulus)

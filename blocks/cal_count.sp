@@ -1,8 +1,14 @@
 .subckt cal_count vddd vss ckw rst cal_gate wd cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10
 
 * CLOCK PHASES
-xphase1n phase_b ckw vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ sized for the counter's 1 um ckw gate
-xphase1p phase_b ckw vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ sized for the counter's 1 um ckw gate
+* ckw comes from the counter's 1 um NAND gate, which could not swing a 2 um inverter at 3.2 GHz at ss (ckw stayed
+* above 0.33 V), so a small inverter takes it and a taper drives the phases.
+xclock1n clock_b ckw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ light load on ckw
+xclock1p clock_b ckw vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on ckw
+xclock2n clock clock_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ taper
+xclock2p clock clock_b vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ taper
+xphase1n phase_b clock vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ six synchroniser gates and the second phase
+xphase1p phase_b clock vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u  $ six synchroniser gates and the second phase
 xphase2n phase phase_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ six synchroniser gates, the gated clock and the watchdog clock
 xphase2p phase phase_b vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u  $ six synchroniser gates, the gated clock and the watchdog clock
 xphase3n wd_clock phase vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ four clock gates of the first watchdog stage
@@ -11,6 +17,8 @@ xphase3p wd_clock phase vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p
 * CAL_GATE SYNCHRONISER
 * Static flops with keepers on both latches, twice the count's minimum, so that they settle within a 156 ps
 * phase at ss. Their keepers are 0.5 um long, short enough to regenerate a late cal_gate edge within the phase.
+* Their slaves are cleared while rst is low, when ckw stands high and the slaves are shut, so that the block has
+* one operating point in lock.
 xsync1_mtn sync1_master phase cal_gate vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xsync1_mtp sync1_master phase_b cal_gate vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xsync1_min sync1_master_b sync1_master vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -23,6 +31,7 @@ xsync1_sin sync1 sync1_slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0
 xsync1_sip sync1 sync1_slave vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xsync1_skn sync1_slave sync1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ keeper
 xsync1_skp sync1_slave sync1 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ keeper
+xsync1_sc sync1_slave rst vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ clear
 xsync2_mtn sync2_master phase sync1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xsync2_mtp sync2_master phase_b sync1 vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xsync2_min sync2_master_b sync2_master vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -35,6 +44,7 @@ xsync2_sin sync2 sync2_slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0
 xsync2_sip sync2 sync2_slave vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xsync2_skn sync2_slave sync2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ keeper
 xsync2_skp sync2_slave sync2 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ keeper
+xsync2_sc sync2_slave rst vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ clear
 xsync3_mtn sync3_master phase sync2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xsync3_mtp sync3_master phase_b sync2 vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xsync3_min sync3_master_b sync3_master vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -47,6 +57,7 @@ xsync3_sin sync3 sync3_slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0
 xsync3_sip sync3 sync3_slave vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xsync3_skn sync3_slave sync3 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ keeper
 xsync3_skp sync3_slave sync3 vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ keeper
+xsync3_sc sync3_slave rst vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ clear
 
 * CLEAR
 * Asserted while rst is low and for one ckw cycle after sync1 sees cal_gate rise. It forces every latch of the

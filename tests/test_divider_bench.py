@@ -85,20 +85,20 @@ def test_count_decks_hold_div_rst_and_open_the_gate_once(tmp_path, monkeypatch):
     assert "vdiv_rst div_rst_drive 0 1.2" in text
     assert "xcal vddd 0 ckw div_rst cal_gate wd cnt0 " in text and "cal_count" in text
     assert "rcal_gate cal_gate_drive cal_gate 1k" in text
-    assert stop > divider.GATE_AT + divider.SHORT_WINDOW + divider.SETTLED_AFTER
+    assert stop > divider.GATE_AT + divider.GATE_EDGE + divider.SHORT_WINDOW + divider.SETTLED_AFTER + divider.CHAIN_READ
     text, stop = divider.window_deck("window_6g4", corner, 3.2e9, "v(wd)")
     assert "rclock clock_drive clock_in 50" in text and "sg13g2_buf_2" in text
     assert "xdiv" not in text
-    assert stop > divider.GATE_AT + divider.WINDOW + divider.READ_AFTER
+    assert stop > divider.GATE_AT + divider.GATE_EDGE + divider.WINDOW + divider.READ_AFTER
 
 
 def test_input_lies_half_a_count_above_a_whole_count():
     name, frequency, amplitude = divider.chain_case()
     assert divider.SHORT_WINDOW * frequency / 2 == pytest.approx(32.5)
     assert amplitude == divider.SMALL
-    counts = {name: divider.WINDOW * frequency / 2 for name, frequency in divider.count_cases("ff")}
+    counts = {name: divider.WINDOW * frequency / 2 for name, frequency in divider.count_cases()}
     assert counts == {"window_6g4": pytest.approx(1024.5), "window_7g0": pytest.approx(1120.5)}
-    assert [name for name, _ in divider.count_cases("ss")] == ["window_6g4"]
+    assert [name for name, _ in divider.count_cases()] == ["window_6g4", "window_7g0"]
 
 
 def square(t, period, high, start=0.0, vdd=1.2):
