@@ -1,12 +1,11 @@
 .subckt cal_count vddd vss ckw rst cal_gate wd cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10
 
 * CLOCK PHASES
-* ckw comes from the counter's 1 um NAND gate, which could not swing a 2 um inverter at 3.2 GHz at ss (ckw stayed
-* above 0.33 V), so a small inverter takes it and a taper drives the phases.
-xclock1n clock_b ckw vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ light load on ckw
-xclock1p clock_b ckw vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on ckw
-xclock2n clock clock_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ taper
-xclock2p clock clock_b vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ taper
+* ckw comes from a NAND gate in the counter, so a small inverter takes it and a taper drives the phases.
+xclock1n clock_b ckw vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on ckw
+xclock1p clock_b ckw vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ light load on ckw
+xclock2n clock clock_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ taper
+xclock2p clock clock_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ taper
 xphase1n phase_b clock vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ six synchroniser gates and the second phase
 xphase1p phase_b clock vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u  $ six synchroniser gates and the second phase
 xphase2n phase phase_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ six synchroniser gates, the gated clock and the watchdog clock

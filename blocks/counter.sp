@@ -141,11 +141,11 @@ xmm2 mc mcr vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.
 
 * CALIBRATION CLOCK
 * ckw follows ck only while rst holds the counters, so the calibration count and its watchdog divider stand still
-* in lock. ck sees one gate pair more.
-xmw1 ckw ck vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on ck
-xmw2 ckw rst vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ holds ckw high in lock
-xmw3 ckw ck kw vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on ck
-xmw4 kw rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ light load on ck
+* in lock. ck sees one gate pair more. With 1 um devices ckw fell only to 0.2 V at 3.2 GHz at ss.
+xmw1 ckw ck vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
+xmw2 ckw rst vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ holds ckw high in lock
+xmw3 ckw ck kw vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
+xmw4 kw rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
 
 * WIRE
 cwmc mc vss 5f  $ wire estimate

@@ -13,5 +13,13 @@ transmission gates and three inverters each cycle, and at ss it does not settle 
 
 ## Fix
 
-Not fixed yet. A toggle stage with fewer inverters in its loop, or a TSPC first stage with a static keeper, would
-shorten it.
+Both first stages are now TSPC toggles sized as the counter's divide-by-3 stages, whose loop is three clocked stages.
+The state node drives its own stage, a weak keeper and one inverter, and `cnt0` and the next stage's clocks are
+buffered after that inverter. The count's toggle runs on a NAND of `phase`, `sync3` and `rst`, and the watchdog's on
+its own inverter from `phase`. Both clocks stand low whenever `ckw` stands high, so only the state node is left
+undriven while a clock stands still. The keeper holds it through the read, and the clear pulls it low while `rst` is
+low.
+
+The same window at ss read 1024 against 1024.5 with a `wd` period of 64.00 cycles (scratch run of `window_deck`).
+On the way, the slower stages stuck at ss and -40 C (note cal_count-cold-keepers) and the counter's `ckw` gate could
+not drive the wider input (note cal_count-ckw-drive).
