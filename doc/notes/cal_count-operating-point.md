@@ -19,14 +19,26 @@ gate's clock input is low. The first watchdog stage is cleared on its slave node
 and the later stages on their master nodes. After this change the divider's own count deck with `cal_count` added
 converged by source stepping.
 
+## With the TSPC first stages
+
+The whole PLL and the whole chain were run again after the TSPC change, schematic:
+
+| Deck | Corner | Operating point | CPU time of the operating point |
+| --- | --- | --- | --- |
+| whole chain, `op` only, before the `ckw` input taper | tt | source stepping | 10.8 s |
+| `make netlist` deck, `op` only, before the taper | tt | transient operating point | 39 s |
+| loop bench's own deck, hardened, band 7, 4 ns transient, before the taper | tt | transient operating point | 35 s |
+| the same, after the taper and the synchroniser's clear | tt | transient operating point | 36 s |
+| the same, 2 ns, after the taper and the synchroniser's clear | ss | source stepping | 22 s |
+| the same, 2 ns, after the taper and the synchroniser's clear | ff | transient operating point | 37 s |
+
+Before the input taper and the synchroniser's clear, the loop deck's transient operating point failed at ss and ff
+("timestep too small"), also with `div_rst` held low from the start. Nodesets of the cleared count made it worse at
+ss (source stepping failed and the transient operating point took 58 s), so none are used. The loop deck without
+`cal_count` finds its operating point by source stepping in about 14 s at tt.
+
 ## Not fixed yet
 
-Two decks still miss source stepping and fall back to ngspice's transient operating point, which then takes most of
-their run time:
-
-- the whole-chain deck of the divider bench (no `fb` flop, `cal_gate` from a PWL source), where a 6 ns run had not
-  finished after 10 CPU-minutes at tt;
-- the whole `pll` of `make netlist` at tt, stopped after 13 minutes without an operating point.
-
-Which latch or loop stops the source stepping is not known yet. Node sets and deck options were not tried on these
-two decks.
+Source stepping still fails at tt and ff, so each whole-loop run spends about 20 s more on its operating point. Every
+row above was run before the counter's `ckw` gate was widened to 2 um (note cal_count-ckw-drive), and none was
+repeated after it.
