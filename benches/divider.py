@@ -325,6 +325,17 @@ def window(folder, corner, case, saved=COUNT_SAVED):
                 wall=wall)
 
 
+def collect(futures):
+    """Results of the calibration runs that finished, and a line for each that could not be measured."""
+    runs, failures = [], []
+    for future in futures:
+        try:
+            runs.append(future.result())
+        except (ngspice.SimulationError, waveform.WaveformError) as error:
+            failures.append(str(error))
+    return runs, failures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Divider counts per feedback period")
     parser.add_argument("--case", action="append", help="run only these cases (development)")
@@ -347,7 +358,7 @@ def main():
         nodesets = {modulus: job.result() for modulus, job in starts.items()}
         runs = pool.map(lambda case: count(folder, corner, case, saved, nodesets[case[3]]), chosen)
         results = dict(zip((case[0] for case in chosen), runs))
-        calibrated = [future.result() for future in counting]
+        calibrated, failures = collect(counting)
     figures = {"count_errors": sum(result["errors"] for name, result in results.items() if counted(name, process))}
     for name, result in results.items():
         counts = result["counts"]
@@ -360,7 +371,9 @@ def main():
         if result["power"]:
             figures["prescaler_power_mw"] = result["power"]["a"]
             figures["counter_power_mw"] = result["power"]["d"]
-    if calibrated:
+    # A calibration run that fails leaves cal_count_error out, so its row is not measured, while the divider's own
+    # counts are still given.
+    if calibrated and not failures:
         figures["cal_count_error"] = max(excess_error(run["read"], run["expected"]) for run in calibrated)
     for run in calibrated:
         figures[f"cal_read_{run['name']}"] = run["read"]
@@ -375,6 +388,8 @@ def main():
     figures["divider_wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for failure in failures:
+        print(f"not measured, {failure}", file=sys.stderr)
 
 
 if __name__ == "__main__":

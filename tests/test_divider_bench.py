@@ -190,3 +190,20 @@ def test_settling_time_is_the_last_bit_edge_after_the_gate():
     for bits in ([early, late], [late, early]):
         assert divider.last_edge(t, bits, 1.2, 10e-9) == pytest.approx(4e-9, abs=2e-12)
     assert divider.last_edge(t, [np.zeros_like(t)], 1.2, 10e-9) == 0.0
+
+
+def test_a_failed_calibration_run_is_listed_and_the_others_kept():
+    import concurrent.futures
+    from dayguard import ngspice
+
+    done = concurrent.futures.Future()
+    done.set_result({"name": "window_6g4", "read": 1024, "expected": 1024.5})
+    failed = concurrent.futures.Future()
+    failed.set_exception(ngspice.SimulationError("chain_6g4.sp: exit 1, timestep too small"))
+    runs, failures = divider.collect([done, failed])
+    assert [run["name"] for run in runs] == ["window_6g4"]
+    assert failures == ["chain_6g4.sp: exit 1, timestep too small"]
+    broken = concurrent.futures.Future()
+    broken.set_exception(ValueError("a bug"))
+    with pytest.raises(ValueError):
+        divider.collect([broken])
