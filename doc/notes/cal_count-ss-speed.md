@@ -20,6 +20,7 @@ its own inverter from `phase`. Both clocks stand low whenever `ckw` stands high,
 undriven while a clock stands still. The keeper holds it through the read, and the clear pulls it low while `rst` is
 low.
 
-The same window at ss read 1024 against 1024.5 with a `wd` period of 64.00 cycles (scratch run of `window_deck`).
-On the way, the slower stages stuck at ss and -40 C (note cal_count-cold-keepers) and the counter's `ckw` gate could
-not drive the wider input (note cal_count-ckw-drive).
+`signoff sim signoff/pll.toml divider --corner ss` then read 1024 against 1024.5 for 6.4 GHz and 1120 against
+1120.5 for 7.0 GHz, with a `wd` period of 64.00 cycles (19.99 ns). On the way, the slower stages stuck at ss and
+-40 C (note cal_count-cold-keepers) and the counter's `ckw` gate could not drive the wider input (note
+cal_count-ckw-drive). The whole chain still loses counts at ss (note cal_count-chain-duty).
