@@ -41,4 +41,11 @@ ss (source stepping failed and the transient operating point took 58 s), so none
 
 Source stepping still fails at tt and ff, so each whole-loop run spends about 20 s more on its operating point. Every
 row above was run before the counter's `ckw` gate was widened to 2 um (note cal_count-ckw-drive), and none was
-repeated after it.
+repeated after it. After that change:
+
+- the whole chain found its operating point by source stepping at tt and ss (`signoff sim signoff/pll.toml divider`),
+  but at ff source stepping and the transient operating point both failed ("timestep too small");
+- `make netlist` at tt missed source stepping again, and its transient operating point had not finished after
+  8 CPU-minutes.
+
+Which latch stops the source stepping is still not known.
