@@ -45,7 +45,9 @@ repeated after it. After that change:
 
 - the whole chain found its operating point by source stepping at tt and ss (`signoff sim signoff/pll.toml divider`),
   but at ff source stepping and the transient operating point both failed ("timestep too small");
-- `make netlist` at tt missed source stepping again, and its transient operating point had not finished after
-  8 CPU-minutes.
+- `make netlist` at tt missed source stepping again, and its transient operating point was stopped unfinished
+  after 25 CPU-minutes;
+- the whole chain at ss and -40 C (`python3 benches/crossings.py --benches divider --crossings slow_cold`) was
+  stopped unfinished after 15 CPU-minutes.
 
 Which latch stops the source stepping is still not known.
