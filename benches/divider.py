@@ -40,6 +40,7 @@ GATE_AT = 3e-9              # prescaler and converters running
 SETTLED_AFTER = 10e-9       # ripple through the eleven stages, read before the controller does
 READ_AFTER = 20e-9          # the controller reads two of its 10 ns cycles after the gate falls
 CHAIN_READ = 2e-9           # the whole chain's read window, kept short for its run time
+TAIL = 0.5e-9               # run past the read window, which starts from the gate edge's midpoint
 COUNT_STEPS_PER_CYCLE = 10  # logic levels only, the count needs no frequency precision
 CLOCK_EDGE = 30e-12
 CLOCK_OHMS = 50
@@ -55,12 +56,9 @@ def chain_case():
     return ("chain_6g4", offset_frequency(6.4e9, SHORT_WINDOW), SMALL)
 
 
-def count_cases(process):
-    """Name and input frequency of the long counts of cal_count alone: 6.4 GHz, and the top band at ff."""
-    found = [("window_6g4", offset_frequency(6.4e9, WINDOW))]
-    if process == "ff":
-        found.append(("window_7g0", offset_frequency(7.0e9, WINDOW)))
-    return found
+def count_cases():
+    """Name and input frequency of the long counts of cal_count alone: 6.4 GHz, and 7.0 GHz that the top band reaches."""
+    return [("window_6g4", offset_frequency(6.4e9, WINDOW)), ("window_7g0", offset_frequency(7.0e9, WINDOW))]
 
 
 def cases():
@@ -135,7 +133,7 @@ def count_loads():
 def chain_deck(name, corner, frequency, amplitude, saved):
     """Prescaler, counter and cal_count from the oscillator's source with div_rst high, gate open for SHORT_WINDOW."""
     vdd = corner.vdd
-    stop = GATE_AT + SHORT_WINDOW + SETTLED_AFTER + CHAIN_READ
+    stop = GATE_AT + SHORT_WINDOW + SETTLED_AFTER + CHAIN_READ + TAIL
     lines = [f"calibration chain {name}", *deck.includes(corner, ("divider.inc",)),
              f".include {ROOT / 'blocks' / 'out_buffer.sp'}", "",
              *deck.supplies(vdd, ()), f"vsupb vbuf 0 {vdd}",
@@ -156,7 +154,7 @@ def window_deck(name, corner, clock, saved):
     """cal_count alone on a clock at the prescaler's rate, through 50 ohm and a kit buffer, gate open for WINDOW."""
     vdd = corner.vdd
     period = 1 / clock
-    stop = GATE_AT + WINDOW + READ_AFTER + 0.5e-9
+    stop = GATE_AT + WINDOW + READ_AFTER + TAIL
     lines = [f"calibration count {name}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {ngspice.stdcell_netlist()}", "",
              *deck.supplies(vdd, ()),
@@ -300,14 +298,16 @@ COUNT_SAVED = "v(cal_gate) v(wd) v(ckw) " + " ".join(f"v(cnt{bit})" for bit in r
 def chain(folder, corner, case=None, saved=COUNT_SAVED):
     name, frequency, amplitude = case or chain_case()
     text, stop = chain_deck(name, corner, frequency, amplitude, f"v(outp) v(outn) {saved}")
+    started = time.time()
     vectors = ngspice.run(folder, name, text)
+    wall = time.time() - started
     t = vectors["time"]
     osc = waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
     read, expected, settle = read_count(vectors, corner.vdd, osc, 2, CHAIN_READ)
     # too short for a whole wd period, so wd is only seen to toggle
     if waveform.crossings(t, vectors["v(wd)"], corner.vdd / 2, "rise").size < 1:
         raise waveform.WaveformError("wd does not rise in the whole chain")
-    return dict(name=name, read=read, expected=expected, settle=settle)
+    return dict(name=name, read=read, expected=expected, settle=settle, wall=wall)
 
 
 def window(folder, corner, case, saved=COUNT_SAVED):
@@ -325,13 +325,21 @@ def window(folder, corner, case, saved=COUNT_SAVED):
                 wall=wall)
 
 
+def collect(futures):
+    """Results of the calibration runs that finished, and a line for each that could not be measured."""
+    runs, failures = [], []
+    for future in futures:
+        try:
+            runs.append(future.result())
+        except (ngspice.SimulationError, waveform.WaveformError) as error:
+            failures.append(str(error))
+    return runs, failures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Divider counts per feedback period")
     parser.add_argument("--case", action="append", help="run only these cases (development)")
     parser.add_argument("--save", default="", help="more vectors to write (development)")
-    # The whole chain's operating point falls back to a transient one that takes over 10 CPU-minutes, so the run is
-    # left out of the sign-off until it converges (note cal_count-operating-point).
-    parser.add_argument("--chain", action="store_true", help="add the whole chain's short count")
     arguments = parser.parse_args()
     started = time.time()
     corner = Corner.from_environment()
@@ -342,15 +350,15 @@ def main():
     saved = f"{SAVED} {arguments.save}"
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         # the long counts go first, because they are the longest runs
-        counting = [pool.submit(window, folder, corner, case) for case in count_cases(process) if wanted(case[0])]
-        if arguments.chain and wanted(chain_case()[0]):
+        counting = [pool.submit(window, folder, corner, case) for case in count_cases() if wanted(case[0])]
+        if wanted(chain_case()[0]):
             counting.append(pool.submit(chain, folder, corner))
         starts = {modulus: pool.submit(operating_point, folder, corner, modulus)
                   for modulus in sorted({case[3] for case in chosen})}
         nodesets = {modulus: job.result() for modulus, job in starts.items()}
         runs = pool.map(lambda case: count(folder, corner, case, saved, nodesets[case[3]]), chosen)
         results = dict(zip((case[0] for case in chosen), runs))
-        calibrated = [future.result() for future in counting]
+        calibrated, failures = collect(counting)
     figures = {"count_errors": sum(result["errors"] for name, result in results.items() if counted(name, process))}
     for name, result in results.items():
         counts = result["counts"]
@@ -363,7 +371,9 @@ def main():
         if result["power"]:
             figures["prescaler_power_mw"] = result["power"]["a"]
             figures["counter_power_mw"] = result["power"]["d"]
-    if calibrated:
+    # A calibration run that fails leaves cal_count_error out, so its row is not measured, while the divider's own
+    # counts are still given.
+    if calibrated and not failures:
         figures["cal_count_error"] = max(excess_error(run["read"], run["expected"]) for run in calibrated)
     for run in calibrated:
         figures[f"cal_read_{run['name']}"] = run["read"]
@@ -378,6 +388,8 @@ def main():
     figures["divider_wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for failure in failures:
+        print(f"not measured, {failure}", file=sys.stderr)
 
 
 if __name__ == "__main__":

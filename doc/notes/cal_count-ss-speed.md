@@ -13,5 +13,14 @@ transmission gates and three inverters each cycle, and at ss it does not settle 
 
 ## Fix
 
-Not fixed yet. A toggle stage with fewer inverters in its loop, or a TSPC first stage with a static keeper, would
-shorten it.
+Both first stages are now TSPC toggles sized as the counter's divide-by-3 stages, whose loop is three clocked stages.
+The state node drives its own stage, a weak keeper and one inverter, and `cnt0` and the next stage's clocks are
+buffered after that inverter. The count's toggle runs on a NAND of `phase`, `sync3` and `rst`, and the watchdog's on
+its own inverter from `phase`. Both clocks stand low whenever `ckw` stands high, so only the state node is left
+undriven while a clock stands still. The keeper holds it through the read, and the clear pulls it low while `rst` is
+low.
+
+`signoff sim signoff/pll.toml divider --corner ss` then read 1024 against 1024.5 for 6.4 GHz and 1120 against
+1120.5 for 7.0 GHz, with a `wd` period of 64.00 cycles (19.99 ns). On the way, the slower stages stuck at ss and
+-40 C (note cal_count-cold-keepers) and the counter's `ckw` gate could not drive the wider input (note
+cal_count-ckw-drive). The whole chain still loses counts at ss (note cal_count-chain-duty).
