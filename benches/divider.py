@@ -17,7 +17,7 @@ from dayguard.corner import Corner  # noqa: E402
 SOURCE_OHMS = 130           # each side: the tank's parallel loss, 261 ohm differential (Q = 11, 0.6 nH, 6.3 GHz)
 COMMON_MODE = 0.45          # oscillator outputs sit near the centre tap
 NOMINAL = 0.5               # single-ended amplitude, the 1 V peak differential budget of the oscillator
-SMALL = 0.35                # single-ended amplitude, the smallest the prescaler must divide
+SMALL = 0.15                # single-ended amplitude, half the oscillator's least swing (0.60 V peak differential)
 TOP = 6.6e9                 # top of the chosen band with margin, the highest the counters see
 RELEASE = 1e-9
 COUNT_FROM = 6e-9
@@ -63,11 +63,12 @@ def count_cases(process):
     return found
 
 
-def cases():
+def cases(small=SMALL):
     """Name, input frequency, single-ended amplitude and modulus of each counted case."""
     found = []
     for modulus in (31, 32):
-        found += [(f"top_{modulus}", TOP, SMALL, modulus), (f"6g2_{modulus}", 6.2e9, NOMINAL, modulus),
+        found += [(f"top_{modulus}", TOP, small, modulus), (f"6g2_small_{modulus}", 6.2e9, small, modulus),
+                  (f"6g4_small_{modulus}", 6.4e9, small, modulus), (f"6g2_{modulus}", 6.2e9, NOMINAL, modulus),
                   (f"6g4_{modulus}", 6.4e9, NOMINAL, modulus), (f"7g2_{modulus}", 7.2e9, NOMINAL, modulus)]
     return found
 
@@ -329,6 +330,7 @@ def main():
     parser = argparse.ArgumentParser(description="Divider counts per feedback period")
     parser.add_argument("--case", action="append", help="run only these cases (development)")
     parser.add_argument("--save", default="", help="more vectors to write (development)")
+    parser.add_argument("--small", type=float, default=SMALL, help="single-ended amplitude of the small cases (development)")
     # The whole chain's operating point falls back to a transient one that takes over 10 CPU-minutes, so the run is
     # left out of the sign-off until it converges (note cal_count-operating-point).
     parser.add_argument("--chain", action="store_true", help="add the whole chain's short count")
@@ -338,7 +340,7 @@ def main():
     folder = ngspice.prepare(corner.folder)
     process = os.environ.get("SIGNOFF_PROCESS", corner.name)
     wanted = lambda name: not arguments.case or name in arguments.case  # noqa: E731
-    chosen = [case for case in cases() if wanted(case[0])]
+    chosen = [case for case in cases(arguments.small) if wanted(case[0])]
     saved = f"{SAVED} {arguments.save}"
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         # the long counts go first, because they are the longest runs

@@ -35,8 +35,23 @@ def test_full_speed_case_counts_only_at_tt_and_ff():
 def test_cases_cover_both_moduli_and_the_small_input():
     cases = divider.cases()
     assert {modulus for _, _, _, modulus in cases} == {31, 32}
-    assert {(name.split("_")[0], amplitude) for name, _, amplitude, _ in cases} >= {("top", divider.SMALL)}
-    assert {frequency for _, frequency, _, _ in cases} >= {6.2e9, 6.4e9, 7.2e9, divider.TOP}
+    small = {(frequency, modulus) for _, frequency, amplitude, modulus in cases if amplitude == divider.SMALL}
+    assert small == {(frequency, modulus) for frequency in (6.2e9, 6.4e9, divider.TOP) for modulus in (31, 32)}
+    nominal = {(frequency, modulus) for _, frequency, amplitude, modulus in cases if amplitude == divider.NOMINAL}
+    assert nominal == {(frequency, modulus) for frequency in (6.2e9, 6.4e9, 7.2e9) for modulus in (31, 32)}
+    assert len({name for name, _, _, _ in cases}) == len(cases) == 12
+
+
+def test_small_input_is_half_the_least_oscillator_swing():
+    # 0.60 V peak differential at ss in the low bands, and 6 dB of sensitivity margin below it
+    assert 0.60 / 4 < 2 * divider.SMALL <= 0.60 / 2
+
+
+def test_search_amplitude_moves_the_small_cases_alone():
+    moved = {name: amplitude for name, _, amplitude, _ in divider.cases(0.1)}
+    assert moved["top_31"] == moved["6g2_small_32"] == moved["6g4_small_31"] == 0.1
+    assert moved["6g4_32"] == moved["7g2_31"] == divider.NOMINAL
+    assert not divider.counted("7g2_31", "ss") and divider.counted("6g2_small_31", "ss")
 
 
 def test_deck_drives_through_the_source_impedance(tmp_path, monkeypatch):
