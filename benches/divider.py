@@ -175,14 +175,14 @@ def window_deck(name, corner, clock, saved):
     return "\n".join(lines), stop
 
 
-def operating_point(folder, corner, modulus):
+def operating_point(folder, corner, modulus, nodeset=None):
     """Node voltages at t = 0 of every count deck of one modulus.
 
     Both sine sources start at their common mode, so the cases of one modulus share one operating point. It takes
     gmin and source stepping, about 4 CPU-seconds at tt, so it is found once and handed to each case as a nodeset.
     """
     name = f"op_{modulus}"
-    vectors = ngspice.run(folder, name, divider_deck(name, corner, TOP, SMALL, modulus, stop=None))
+    vectors = ngspice.run(folder, name, divider_deck(name, corner, TOP, SMALL, modulus, stop=None, nodeset=nodeset))
     # device-internal nodes of the compact models can't be named in a nodeset
     return {key[2:-1]: float(value[0]) for key, value in vectors.items() if key.startswith("v(") and "#" not in key}
 
@@ -347,9 +347,11 @@ def main():
         counting = [pool.submit(window, folder, corner, case) for case in count_cases(process) if wanted(case[0])]
         if arguments.chain and wanted(chain_case()[0]):
             counting.append(pool.submit(chain, folder, corner))
-        starts = {modulus: pool.submit(operating_point, folder, corner, modulus)
-                  for modulus in sorted({case[3] for case in chosen})}
-        nodesets = {modulus: job.result() for modulus, job in starts.items()}
+        # N = 32 starts from the point of N = 31, because alone it found none at ff with slow passives
+        moduli = sorted({case[3] for case in chosen})
+        nodesets = {}
+        for modulus in moduli:
+            nodesets[modulus] = operating_point(folder, corner, modulus, nodesets.get(moduli[0]))
         runs = pool.map(lambda case: count(folder, corner, case, saved, nodesets[case[3]]), chosen)
         results = dict(zip((case[0] for case in chosen), runs))
         calibrated = [future.result() for future in counting]

@@ -205,3 +205,9 @@ def test_settling_time_is_the_last_bit_edge_after_the_gate():
     for bits in ([early, late], [late, early]):
         assert divider.last_edge(t, bits, 1.2, 10e-9) == pytest.approx(4e-9, abs=2e-12)
     assert divider.last_edge(t, [np.zeros_like(t)], 1.2, 10e-9) == 0.0
+
+
+def test_operating_point_deck_can_start_from_another_point(tmp_path, monkeypatch):
+    corner = corner_in(tmp_path, monkeypatch)
+    text = divider.divider_deck("op_32", corner, divider.TOP, divider.SMALL, 32, stop=None, nodeset={"xdiv.mc": 0.0})
+    assert ".nodeset v(xdiv.mc)=0\n.options method=trap\n.control" in text and "\nop\n" in text

@@ -12,3 +12,6 @@ With the divide-by-3 stage in complement form, the 0.5 mA converter and the regi
 modulus control read by the second master latch), 0.35 V counts N exactly at ss up to 6.6 GHz, the highest frequency
 the loop can visit there (see the note on the highest frequency the counters see). At ss and 7.2 GHz N = 32 still
 counts 31 (see the note on the swallow lost at ss and 7.2 GHz), and 7.2 GHz is required at tt and ff only.
+
+The small cases have since moved to 0.15 V, which needed larger prescaler loads (see the note on the divider at half
+the oscillator's least swing).

@@ -1,6 +1,6 @@
 # Highest frequency the counters see
 
-The divider bench counts at `TOP` = 6.6 GHz with 0.35 V single-ended input, at every corner. This note gives the basis.
+The divider bench counts at `TOP` = 6.6 GHz from its small input, at every corner. This note gives the basis.
 
 ## Basis
 
@@ -19,8 +19,10 @@ The divider bench counts at `TOP` = 6.6 GHz with 0.35 V single-ended input, at e
 
 6.53 GHz + 70 MHz is 6.6 GHz. The 6.2 GHz target lies a band or more lower and never comes near it.
 
-The oscillator itself gives 0.34 (ss) to 0.40 V (ff) single-ended amplitude at a 0.43 to 0.45 V common mode, so 0.35 V
-is the smallest swing the divider sees; the 0.5 V of the nominal cases is the oscillator's 1 V differential budget.
+The oscillator's least swing is 0.60 V peak differential (ss, low bands), at a 0.43 to 0.45 V common mode. The small
+cases run at half of it, 0.15 V single-ended, for 6 dB of sensitivity margin, at 6.2 and 6.4 GHz as well as at `TOP`
+(see the note on the divider at half the oscillator's least swing). The 0.5 V of the nominal cases is the
+oscillator's 1 V differential budget.
 
 ## 7.2 GHz
 
