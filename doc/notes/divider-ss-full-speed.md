@@ -3,8 +3,10 @@
 Seen with `signoff sim signoff/pll.toml divider --corner ss` (schematic, 125 C, 1.14 V): at 7.2 GHz and 0.5 V input
 the counter counts 30 for N = 31 and 31 for N = 32. In single runs of the bench's deck at ss, N = 32 counts exactly up
 to 7.1 GHz and N = 31 counts 30 from 7.0 GHz up. Every case up to 6.6 GHz counts exactly at ss, and 7.2 GHz counts at
-tt, ff, ss at -40 C and ff at 125 C and 1.14 V. Not fixed; 7.2 GHz is required at tt and ff only, because the loop
-never takes the oscillator above 6.6 GHz (see the note on the highest frequency the counters see).
+tt, ff and ff at 125 C and 1.14 V. It counted at ss and -40 C too until the prescaler's loads went from 1 to
+1.26 kohm (see the note on the divider at half the oscillator's least swing). Not fixed; 7.2 GHz is required at tt
+and ff only, because the loop never takes the oscillator above 6.6 GHz (see the note on the highest frequency the
+counters see).
 
 ## Cause
 
