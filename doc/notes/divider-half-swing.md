@@ -47,4 +47,18 @@ slow_fast_passives fast_slow_passives` gave these results (schematic):
 
 The fast passives lower the loads to about 1.15 kohm at ss, where the decks with 1.15 kohm loads (rppd 2.0 um) also
 lost the swallow of N = 31 at 6.6 GHz. A stronger modulus converter (0.5 mA tail, 4 um pair) made it worse (N = 32
-counted 31 as well). The operating point of N = 32 now starts from that of N = 31, which finds it at fast_slow_passives.
+counted 31 as well). Loads of 1.41 kohm (rppd 2.5 um) counted N = 31 at 6.6 GHz at slow_fast_passives, but at ff
+the bench's top_32 deck stopped with a time step too small, so they were not kept. The operating point of N = 32 now
+starts from that of N = 31, which finds it at fast_slow_passives.
+
+## Least amplitude
+
+A bisection over 0.05, 0.075, 0.10, 0.125 and 0.15 V single-ended, three runs at most a corner, ran the six small cases
+(`python3 benches/divider.py --small A --case top_31 ...` with the corner's header, 1.26 kohm loads):
+
+| Corner | Least amplitude that counts every small case | Next amplitude down |
+|---|---|---|
+| tt | 0.05 V or less, the bottom of the grid | not searched |
+| ss | 0.125 V | 0.10 V, top_31 counts 30 in 2 periods |
+
+The other corners and the crossings were not searched.
