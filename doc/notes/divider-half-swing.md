@@ -36,14 +36,15 @@ do not move. The prescaler takes 3.55 mW at tt against its 8 mW budget.
 ## Crossings
 
 With 1.26 kohm loads, `python3 benches/crossings.py --benches divider --crossings slow_cold fast_hot_low
-slow_fast_passives fast_slow_passives` gave these results (schematic):
+slow_fast_passives fast_slow_passives` gave these results (schematic). At first the operating point of N = 32 was not
+found at fast_slow_passives.
 
 | Crossing | count_errors | Misses |
 |---|---|---|
 | slow_cold | 0 | 7.2 GHz counts 30 / 31 for N = 31 / 32 (not required at ss) |
 | fast_hot_low | 0 | none |
 | slow_fast_passives | 6 | top_31 counts 30 in every period, 7.2 GHz counts 30 / 31 (not required) |
-| fast_slow_passives | not run | the operating point for N = 32 was not found |
+| fast_slow_passives | 0 | none, once the operating point of N = 32 started from that of N = 31 |
 
 The fast passives lower the loads to about 1.15 kohm at ss, where the decks with 1.15 kohm loads (rppd 2.0 um) also
 lost the swallow of N = 31 at 6.6 GHz. A stronger modulus converter (0.5 mA tail, 4 um pair) made it worse (N = 32
