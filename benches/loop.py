@@ -110,8 +110,6 @@ def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, sto
     hard, filt = deck.MODES[mode]
     vdd = corner.vdd
     levels = dict(deck.band_levels(band), hard=hard, filt=filt, vco_en=1, s_sel=int(modulus == 32), preset=0)
-    if behaviour is None:
-        levels["cal_gate"] = 0
     lines = [f"closed loop {name}", *deck.includes(corner, () if behaviour else ("vco.inc", "divider.inc", "pll.inc")),
              "", *(deck.supplies(vdd, ("iref_cp",), DIGITAL_GRID) if behaviour else deck.supplies(vdd)),
              *deck.controls(levels, vdd, {"div_rst": (RELEASE, 1, 0), "cp_en": (enable_at, 0, 1)}),
@@ -121,7 +119,9 @@ def pll_deck(name, corner, mode, modulus, band, vtune, ref_edges, enable_at, sto
              "xrefbuf ref ref_in vbench 0 sg13g2_buf_2",
              ""]
     if behaviour is None:
-        lines += [*deck.tank_start_and_loads(), f"xpll {deck.PLL_PORTS} pll"]
+        # cal_count stands still in lock (ckw high, its count cleared by div_rst), so the loop runs pll_core and
+        # loads ckw with the count's input inverter alone.
+        lines += [*deck.tank_start_and_loads(), f"xpll {deck.CORE_PORTS} ckw pll_core", "cckw_count ckw 0 3f"]
         saved = SAVED
     else:
         lines += behavioural_stage(modulus, behaviour)

@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dayguard import ngspice  # noqa: E402
-from dayguard.deck import PLL_PORTS  # noqa: E402
+from dayguard.deck import CORE_PORTS, PLL_PORTS  # noqa: E402
 
 LEAVES = ("vco_bias", "vco_core", "vco_tune", "coil", "prescaler", "counter", "cal_count", "pfd", "cp",
           "loop_filter", "out_buffer", "vtune_window")
@@ -15,10 +15,10 @@ LEVELS = ("vco", "divider", "pll")
 CORNERS = (("tt", "mos_tt", "res_typ", "cap_typ", 1.2, 27),)
 
 
-def operating_point(folder, netlist, kit, corner):
+def pll_deck(title, netlist, kit, corner, instance, analysis):
     name, mos, res, cap, vdd, temp = corner
-    deck = [
-        f"operating point of the whole PLL at {name}",
+    return "\n".join([
+        f"{title} at {name}",
         f".lib {kit}/cornerMOSlv.lib {mos}",
         f".lib {kit}/cornerRES.lib {res}",
         f".lib {kit}/cornerCAP.lib {cap}",
@@ -37,18 +37,36 @@ def operating_point(folder, netlist, kit, corner):
            ("cal_gate", 0))),
         "cload clk_out 0 50f",
         "cload_b clk_out_b 0 50f",
-        f"xpll {PLL_PORTS} pll",
+        instance,
         ".control",
         "set filetype=binary",
-        "op",
-        f"write {name}.raw v(vtune) v(outp) v(fb) i(vsupa)",
+        *analysis,
         ".endc",
         ".end",
-    ]
-    vectors = ngspice.run(folder, name, "\n".join(deck) + "\n")
+        "",
+    ])
+
+
+def operating_point(folder, netlist, kit, corner):
+    """Operating point of pll_core with the pump preset, and the whole pll with cal_count expanded.
+
+    With cal_count's latches beside the divider the whole PLL's operating point falls back to a transient one that
+    ran for over 15 CPU-minutes unfinished, so the whole pll is only expanded and stepped once from zero.
+    """
+    name, vdd = corner[0], corner[4]
+    core = f"core_{name}"
+    vectors = ngspice.run(folder, core, pll_deck("operating point of pll_core", netlist, kit, corner,
+                                                 f"xpll {CORE_PORTS} ckw pll_core", [
+                                                     "op", f"write {core}.raw v(vtune) v(outp) v(fb) i(vsupa)"]))
     supply = -float(vectors["i(vsupa)"][0]) * vdd * 1e3
-    print(f"whole PLL at {name} elaborates; operating point with the pump preset: "
-          f"vtune {vectors['v(vtune)'][0]:.3f} V, analog supply {supply:.2f} mW")
+    print(f"pll_core at {name}: operating point with the pump preset, vtune {vectors['v(vtune)'][0]:.3f} V, "
+          f"analog supply {supply:.2f} mW")
+    whole = f"pll_{name}"
+    vectors = ngspice.run(folder, whole, pll_deck("whole PLL expanded", netlist, kit, corner, f"xpll {PLL_PORTS} pll",
+                                                  ["tran 1p 2p uic", f"write {whole}.raw v(cnt0) v(wd)"]))
+    if vectors["time"].size < 2:
+        raise ngspice.SimulationError(f"{whole}: the whole pll took no time step")
+    print(f"pll at {name}: elaborates with cal_count")
 
 
 def main():

@@ -6,9 +6,9 @@ from dayguard import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 EDGE = 30e-12
 MODES = {"hardened": (1, 1), "fallback": (0, 0)}
-PLL_PORTS = ("vdda vddd 0 ref iref_vco iref_cp band0 band1 band2 band3 hard filt vco_en s_sel div_rst cp_en preset "
-             "clk_out clk_out_b outp outn vtune fb late vtune_low vtune_high pfd_reset_b cal_gate wd "
-             + " ".join(f"cnt{bit}" for bit in range(11)))
+CORE_PORTS = ("vdda vddd 0 ref iref_vco iref_cp band0 band1 band2 band3 hard filt vco_en s_sel div_rst cp_en preset "
+              "clk_out clk_out_b outp outn vtune fb late vtune_low vtune_high pfd_reset_b")
+PLL_PORTS = f"{CORE_PORTS} cal_gate wd " + " ".join(f"cnt{bit}" for bit in range(11))
 
 
 def pwl(points):
