@@ -17,7 +17,7 @@ mode bit.
             counter <--- prescaler <-----------------------+
             (P, S)        (/2, /3)                         +---> out_buffer ---> clk_out, clk_out_b
                |  ckw
-               +--> cal_count (not yet in pll) --> cnt[10:0], wd
+               +--> cal_count --> cnt[10:0], wd
                ^  band[3:0] hard filt s_sel cp_en preset cal_gate div_rst       v cnt[10:0] wd late
             pll_ctrl (100 MHz) <--- register bus;  locked, ref_lost pins --->
 
@@ -25,9 +25,10 @@ Hardening and the fallback mode
 -------------------------------
 
 The supply is shared with digital lanes, so the oscillator bias is filtered. A PMOS mirror copies a 0.5 mA reference
-eight times into the oscillator's centre tap. Its reference node feeds the mirror gates through an 85 kohm rhigh
-resistor, and a 5 pF cap_cmim holds the filtered gate node to vdda. With the 5 pF tail gate beside it the corner lies
-near 0.2 MHz (about 0.8 us). The gate then follows the supply, and the filter removes strikes and reference noise above
+24 times (12 mA) into the oscillator's centre tap. Its reference node feeds the source's gate through a 15 kohm rhigh
+resistor, and a 40 pF cap_cmim holds the filtered gate node to vdda. With the source's own gate capacitance beside it
+the time constant is about 1 us. The large capacitor also holds the gate against the source's gate-drain capacitance,
+which couples the centre tap's ripple into it. The gate then follows the supply, and the filter removes strikes and reference noise above
 that corner. In fallback mode a transmission gate shorts the filter resistor, so the mirror gate sees well under
 1 kohm, as a plain mirror would. The filter capacitor stays in circuit, where it only holds the gate to vdda.
 
@@ -83,22 +84,22 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - 0.5 mA reference from 50 uA into ``iref``, RC filter bypassed while ``filt`` is low
    * - vco_core
      - vdda vss vbp ct outp outn en
-     - PMOS source (x8) into the centre tap, NMOS pair
+     - PMOS source (x24, 12 mA) into the centre tap, NMOS pair; ``en`` low pulls the source's gate to vdda, so in fallback mode the bias bypass drives that gate directly
    * - vco_tune
      - vdda vss outp outn vtune band0..band3 hard filt
      - 4-bit cap_cmim bank (a set bit adds capacitance), split PMOS varactors on their own decoupled node, well network and break-before-make mode switches
    * - coil
      - outp outn ct
-     - pi model, 0.6 nH differential, Q = 11 at 6.3 GHz
+     - pi model, 0.6 nH differential, Q = 11 at 6.3 GHz and 27 C; its series resistance follows the top metal's temperature coefficient (3800 ppm/K)
    * - prescaler
      - vdda vss inp inn mc outp outn
      - CML 2/3, divides by 3 while ``mc`` is high; ``mc`` is read in the second flip-flop's master latch, so a late edge can only shift a swallow
    * - counter
      - vddd vss inp inn s_sel rst mc fb ckw
-     - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters, ``mc`` registered one prescaler cycle ahead, ``fb`` through a taper so that its edge at the PFD is as fast as the reference's; ``ckw``, a NAND of ``ck`` and ``rst``, clocks the calibration count while ``rst`` holds the counters and stands high in lock
+     - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters, ``mc`` registered one prescaler cycle ahead, ``fb`` through a taper so that its edge at the PFD is as fast as the reference's; ``ckw``, a NAND of ``ck`` and ``rst`` with 2 um devices, clocks the calibration count while ``rst`` holds the counters and stands high in lock
    * - cal_count
      - vddd vss ckw rst cal_gate wd cnt0..cnt10
-     - ``cal_gate`` synchronised by three static flops on ``ckw``, a NAND-gated clock, an 11-bit ripple count of static toggle flops cleared while ``rst`` is low and for one cycle as the gate rises, and ``wd`` from six toggle stages on ``ckw``; not yet placed in ``pll``
+     - ``cal_gate`` synchronised by three static flops on ``ckw``, a clock gated by a NAND of the clock phase, the synchronised gate and ``rst``, an 11-bit ripple count whose first stage is a TSPC toggle and the others static toggle flops, cleared while ``rst`` is low and for one cycle as the gate rises, and ``wd`` from six toggle stages on ``ckw``, the first a TSPC toggle
    * - pfd
      - vddd vss ref fb up upb dn dnb late reset_b
      - kit flip-flops with a 150 ps reset delay; ``late`` for an ``up`` or ``dn`` pulse over 1 ns, stretched to three reference cycles; ``reset_b``, a buffered copy of the flops' reset (low for about 420 ps, 500 ps after the later input edge), for the feedback watchdog
@@ -113,16 +114,18 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - two comparators, ``vtune_low`` below 0.2 V and ``vtune_high`` above vdd - 0.2 V, 20 mV of hysteresis
    * - out_buffer
      - vdda vss inp inn clk_out clk_out_b
-     - CML-to-CMOS into 50 fF on each output
+     - AC-coupled CML pre-amplifier (NMOS pair, rppd loads, 1.5 mA tail mirrored from an rppd reference), a first inverter whose NMOS and PMOS gates sit 0.3 V apart about its output's mean, and two inverters into 50 fF on each output; no cross-coupling between the outputs
    * - pll_ctrl
      - clk_ref rst_n fb late cnt[10:0] wd vtune_low vtune_high pfd_reset_b reg_addr[1:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[3:0] hard filt s_sel cp_en preset cal_gate div_rst vco_en locked ref_lost
      - controller and registers, on the reference divided by two
 
-The calibration count and ``wd`` are built as the block ``cal_count`` and measured alone in the divider bench, where
-they read 1024 at tt and ff for 6.4 GHz and 1121 for 7.0 GHz at ff. They are not yet placed in ``pll``. At ss the
-first toggle stages miss one toggle in three at 3.2 GHz, and the whole PLL with ``cal_count`` beside the divider does
-not reach an operating point. The controller's bench models ``cnt`` and ``wd`` in its plant, and the counter's gate on
-``ck`` that feeds ``ckw`` is in the loop already, so the closed loop carries its load.
+``cal_count`` is placed in ``pll``. The upper level ``pll_core`` holds every other block, and ``pll`` adds the count
+and its wires. In lock ``ckw`` stands high and ``rst`` is low, so every clock in the count stands low and every latch
+is cleared, and the closed-loop bench runs ``pll_core`` with the count's input inverter as the load on ``ckw``. The
+divider bench measures the count alone from a buffered clock over the controller's 320 ns gate at 6.4 and 7.0 GHz at
+every corner, and the model bench runs the same window at its own corner and gives the plant the share of ``ckw``
+edges counted. Fed from the counter's own ``ckw`` at ss, whose low phase is 133 ps of its 308 ps, the count's TSPC
+toggle misses edges, so the whole chain from the oscillator's source is not yet in the sign-off.
 
 Loop
 ----
@@ -347,8 +350,8 @@ Budgets
      - Typical power
      - Budget at every corner
    * - vco_core and vco_bias
-     - 6 mW
-     - tail 4 mA, differential swing 1 V or more, start-up gm 2.5 x loss
+     - 17 mW
+     - source 12 mA, differential swing 1 V or more, start-up gm 2.5 x loss in every band
    * - prescaler
      - 8 mW
      - divides correctly up to 7.2 GHz at tt and ff, and up to 6.6 GHz (the highest frequency the loop visits) at ss
@@ -362,14 +365,15 @@ Budgets
      - 1.5 mW
      - up/down mismatch under 2% over 0.25 V to vdd - 0.25 V
    * - Total (limit 36 mW)
-     - 23 mW
+     - 34 mW
      - 
 
 Random jitter is budgeted at 0.8 ps (pump and PFD 0.6 ps, oscillator 0.3 ps, filter and bias 0.4 ps). Supply pushing
 in hardened mode is budgeted at 40 MHz/V for the oscillator and 0.05 ps/mV for the output buffer, which with the
 loop's peaking of about 1.2 at 20 MHz gives 2 ps peak to peak for 10 mV. The varactor gate divider passes 2.6% of a
-20 MHz ripple behind its 10 pF, which adds 0.5 to 0.7 ps at 600 to 750 MHz/V. The first-cut blocks measure 27 to
-53 MHz/V for the oscillator and 0.085 ps/mV for the buffer, so this budget is not yet met. The static phase error is budgeted at 10 ps
+20 MHz ripple behind its 10 pF, which adds 0.5 to 0.7 ps at 600 to 750 MHz/V. With the 12 mA source the oscillator
+measures +49 to +120 MHz/V and the CML buffer 0.10 to 0.18 ps/mV (vco bench at tt, ss and ff), so this budget is not
+yet met, and the ripple row judges the sum. The static phase error is budgeted at 10 ps
 and the reference spur at slow at -55 dBc.
 
 The strike is a double-exponential current of 0.5 pC with 20 ps rise and 200 ps fall time constants, on the bias
@@ -417,8 +421,9 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        elsewhere. The forty transistor cycles at ss and ff run outside CI (``make loop-forty``)
      - 34, 18 and 23 min at tt, ss and ff in the whole sign-off of commit a53f0e2 (``loop_wall_s``), which took 42 min
    * - vco
-     - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, gain, pushing, ripple on vtune,
-       well leakage, mode change and bias settling
+     - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, with the least swing; AC runs of
+       the start-up ratio in every band; gain, pushing and the buffer's missed edges after 60 mV vdda steps of
+       100 ps, ripple on vtune, well leakage, mode change, bias settling and the source gate's fallback resistance
      - 10 min
    * - pump
      - PFD, pump and filter near lock with the tuning port as load, static error over the matched range in both
@@ -430,11 +435,13 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        feedback edge; run by ``make pfd-reset``, because the sign-off leaves out a bench that no row uses
      - 7 CPU-minutes a corner
    * - divider
-     - both N at the band top and 0.35 V, 6.2 and 6.4 GHz, and 7.2 GHz; ``cal_count`` alone from a buffered clock at
-       the prescaler's rate for 6.4 GHz over a 320 ns gate, and for 7.0 GHz at ff
+     - both N at 6.6, 6.4 and 6.2 GHz from 0.25 V a side (under half the oscillator's least swing), at 6.2 and
+       6.4 GHz from 0.5 V, and 7.2 GHz; ``cal_count`` alone from a buffered clock at the prescaler's rate for 6.4 and
+       7.0 GHz over a 320 ns gate; the whole chain behind ``--chain``
      - 3 min, and 5 to 7 CPU-minutes a long count
    * - model
-     - block measurements, ``.noise``, impulse sensitivity, then the model and the controller's sequence around it
+     - block measurements, ``.noise``, impulse sensitivity, ``cal_count``'s share of edges counted, then the model and
+       the controller's sequence around it
      - 7 min
    * - strike
      - 5 nodes x 2 modes on the bias, well and gate networks, oscillator sensitivities, model
