@@ -653,3 +653,44 @@ did not see.
      - minor
      - the plan gives the model's crossover at ss, 3.2, 4.4 and 4.9 MHz at 300, 420 and 480 MHz/V, and says that the 4 MHz holds near 400 MHz/V
      - model bench ``crossover_mhz``
+
+Review of the landed loop at every corner
+-----------------------------------------
+
+A review of the landed loop with its logic, model and corners found the faults below, before the bank is drawn. The
+repairs changed the oscillator's source, the output buffer and the upper levels, so the changed plan had a fresh
+review of its own (the next table). The IDs of this table are its own, apart from those of the stand-in's review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The mismatch row is judged on the mean plus and minus three sigma, 8.5 + 3 x 18.6 = 64 ps against 20 ps at tt, with two of twenty samples dropped as unsettled. The OTA's 5.3 mV offset (its 1 um by 0.5 um NMOS output mirror) across the triode source's 2.3 mS at vdd - 0.25 V acts for the 0.49 ns overlap (0.8 ns at ss).
+     - serious
+     - none yet, after three recorded attempts; the README states the row as its 3-sigma figure, and the repair waits until the whole specification stands
+     - pump bench, 20 mismatch samples at tt; pending ``static_phase_error_mismatch``
+   * - M2
+     - ``cal_count`` read 683 for 1024 at ss and ``wd`` ran at 96 cycles for 64, because its static first toggle missed one toggle in three at 3.2 GHz, so a band search on transistors at ss would read every band a third slow.
+     - serious
+     - TSPC first stages for the count and ``wd``, ``cnt0`` buffered outside the loop, a 2 um ``ckw`` gate in the counter and an inverter taper into the count. Alone it reads 1024 or 1025 for 6.4 GHz and 1120 or 1121 for 7.0 GHz with a 64-cycle ``wd`` at tt, ss, ff and ss at -40 C. It is placed in ``pll``, and the model bench gives the plant the share that its own run of the count reads. Fed from the counter's own ``ckw`` at ss the count gets a 133 ps low phase and the whole chain read 20 for 32.5, and at ff the chain's deck found no operating point
+     - divider bench ``cal_count_error`` and ``wd_cycles_window_6g4`` at every corner, model bench ``count_share``; the chain is pending ``calibration_chain`` and ``review_R1``
+   * - M3
+     - At ss and -40 C ``clk_out`` stopped, and at ss a 30 to 60 mV fast vdda step cost about five output edges, because the self-biased first inverter had almost no gain near its trip point and the output cross-coupled pair held the state.
+     - serious
+     - an AC-coupled CML pre-amplifier (NMOS pair, 1.2 kohm rppd loads, 1.5 mA tail) gives 0.6 to 0.7 V a side, the first inverter's NMOS and PMOS gates sit 0.3 V apart about its output's mean, and the cross-coupled pair is removed. No edge is missed after 60 mV steps of 100 ps at tt, ss, ff and ss at -40 C
+     - vco bench ``buffer_missed_edges`` (row ``buffer_supply_step``), loop bench ``out_duty_pct``; the buffer's pushing stays over its budget (``review_R7_budgets``)
+   * - M4
+     - The coil's 1.08 ohm had no temperature coefficient, so Q stayed 11 at 125 C. With the top metal's coefficient the start-up ratio of the 4 mA source fell to 1.32 in band 15 at ss, against 2.5, and the divider's small case started at 0.7 V peak differential, above the oscillator's least swing of 0.60 V.
+     - serious
+     - the coil's resistors carry 3800 ppm/K (the kit's process specification, section on resistances and temperature coefficients), and the source is 12 mA from a diode at half the old current density. The least start-up ratio is 2.72 (ss, band 15) and the least swing 1.06 V peak differential, and the divider counts N from 0.25 V a side, under half that swing. The swing reaches 2.36 V peak differential at ff, which overstresses the pair's thin oxide
+     - vco bench ``startup_ratio_min`` and ``swing_min_v`` (rows ``vco_startup_ratio``, ``vco_swing``), divider bench ``count_errors``, crossings in ``doc/crossings.md``; pending ``vco_swing_stress`` and ``review_D1``
+   * - M5
+     - The source's enable was one NMOS passing vbp to the 5 pF source gate, and at ss and -40 C its gate drive neared threshold, so the fallback mode's source gate was still filtered through tens of kohm.
+     - serious
+     - the enable is a 16 um PMOS pull-up on the source gate, which is vbp itself, and the bypass transmission gate is four times wider. The fallback resistance at the source gate is 285 to 682 ohm at every corner and crossing
+     - vco bench ``tail_gate_source_ohm`` (row ``tail_gate_source_fallback``)
