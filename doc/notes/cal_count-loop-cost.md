@@ -16,9 +16,9 @@ evaluates each of the block's 340 transistors at every iteration, which more tha
 forty transistor cycles at tt are two whole-loop runs of about 40 CPU-minutes each, so at this rate they would take
 about 80 CPU-minutes each, and a whole sign-off run would grow by about 40 minutes of wall time.
 
-## Not fixed yet
+## Fix
 
-The count is still in lock, with every clock standing and every latch cleared, but that does not make it cheaper to
-evaluate. Fewer devices would, for instance TSPC toggles for the later stages, which need no keepers but hold their
-state only dynamically through the controller's read. Neither this nor keeping the loop bench on a `pll` without
-the count was tried.
+The count is still in lock, with every clock standing and every latch cleared, so it does not act during the closed
+loop's run. The upper level is split: `pll_core` holds every block that acts in lock, and `pll` adds `cal_count` and
+its wires. The loop bench runs `pll_core` and loads `ckw` with 3 fF for the count's input inverter, so its steps cost
+what they did before the count was placed. The divider and model benches measure the count itself.

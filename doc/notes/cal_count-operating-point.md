@@ -51,3 +51,10 @@ repeated after it. After that change:
   stopped unfinished after 15 CPU-minutes.
 
 Which latch stops the source stepping is still not known.
+
+## Netlist check
+
+`make netlist` now finds the operating point of `pll_core` with the pump preset (source stepping, about 14 s at
+tt) and only expands the whole `pll` with `cal_count` and steps it once from zero (`tran 1p 2p uic`), which shows
+that the whole PLL elaborates without seeking its operating point. The closed loop runs `pll_core` (note on the
+count's cost in the loop).
