@@ -435,7 +435,8 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        feedback edge; run by ``make pfd-reset``, because the sign-off leaves out a bench that no row uses
      - 7 CPU-minutes a corner
    * - divider
-     - both N at 6.6, 6.4 and 6.2 GHz from 0.25 V a side (under half the oscillator's least swing), at 6.2 and
+     - both N at 6.6, 6.4 and 6.2 GHz from 0.25 V a side (0.50 V peak differential, under half the
+       oscillator's least swing of 1.06 V peak differential), at 6.2 and
        6.4 GHz from 0.5 V, and 7.2 GHz; ``cal_count`` alone from a buffered clock at the prescaler's rate for 6.4 and
        7.0 GHz over a 320 ns gate; the whole chain behind ``--chain``
      - 3 min, and 5 to 7 CPU-minutes a long count

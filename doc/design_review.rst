@@ -694,3 +694,48 @@ review of its own (the next table). The IDs of this table are its own, apart fro
      - serious
      - the enable is a 16 um PMOS pull-up on the source gate, which is vbp itself, and the bypass transmission gate is four times wider. The fallback resistance at the source gate is 285 to 682 ohm at every corner and crossing
      - vco bench ``tail_gate_source_ohm`` (row ``tail_gate_source_fallback``)
+
+Review of the 12 mA oscillator, the CML buffer and the placed count
+-------------------------------------------------------------------
+
+The repairs above changed the plan, so a fresh review read only the specification, the changed plan and its
+difference, and worked its cases by hand. Its findings and our answers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The measured pushing (+49 to +120 MHz/V for the oscillator, 0.10 to 0.18 ps/mV for the buffer), scaled as the plan scales its budgets and added to the varactor gate's 0.5 to 0.7 ps, gives 4.0 to 7.9 ps peak to peak for 10 mV at 20 MHz against 3 ps. A tank fed at its centre tap is voltage-limited near twice the centre tap, so more source current buys little swing.
+     - serious
+     - not shown by the model, which the row judges: it takes the pushing at 20 MHz behind the bias filter with the loop's own transfer, and gave 2.39 to 2.52 ps at tt and ss in single-corner runs. The budgets stay unmet and pending, and the source is not resized in this change
+     - model bench ``dj_ripple_ps`` at every corner (row ``ripple_jitter``); pending ``review_R7_budgets``
+   * - N2
+     - With 3800 ppm/K the coil's Q runs from 14.8 at -40 C to 8.0 at 125 C, which pulls the frequency by about 0.55% (35 MHz at 6.4 GHz) over the range. The preset's replica does not follow it, and the temperature margin (a band searched at one extreme, locked at the other) was measured before the coefficient existed.
+     - serious
+     - ``make temperature-drift`` and ``make temperature-crossing`` must be run again on the new coil; not run in this change
+     - pending ``review_N2``
+   * - N3
+     - Fed from the counter's own ``ckw`` at ss (133 ps low of 308 ps) the count misses edges, but the divider and model benches clock it from a 50% buffered clock, so the plant's share is about 1.0 and the search and lock rows at ss pass on a count that the chain does not give. One count is 6.25 MHz and a band step about 9.6 counts, so a 1% miss can pick the wrong band.
+     - serious
+     - the share must come from the count fed by the real counter; the chain stays out of the sign-off until it counts at ss and ff
+     - pending ``calibration_chain`` and ``review_R1``
+   * - N4
+     - ``wd``'s first stage is a TSPC toggle on the same ``ckw``, so misses at ss stretch its period, and above a 16% miss rate at 5.75 GHz the latest search-watchdog trip passes the 160 ns hold before a ``cal_fail`` verdict.
+     - minor
+     - to be measured from the real ``ckw`` at ss with the chain
+     - pending ``review_D4``
+   * - N5
+     - The 40 pF stays in circuit in fallback mode, so the fallback bias node has a corner of a few MHz rather than a plain mirror's, and a strike on the filtered node moves the source current alike in both modes, held about 1 us in hardened mode and 14 to 69 ns in fallback.
+     - minor
+     - the strike bench must strike the filtered node in both modes and print it as its own figure, and the mode table must say that the capacitor stays
+     - pending ``review_F6`` and ``strike_bench``
+   * - N6
+     - The divider's small case at 0.25 V a side is not under half of a 1 V swing floor.
+     - minor
+     - none needed: every swing figure is peak differential, the least is 1.06 V at ss, and 0.25 V a side is 0.50 V peak differential, under its half (0.53 V); the plan now names the unit
+     - divider bench ``count_errors`` at every corner and crossing
