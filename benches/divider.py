@@ -17,7 +17,7 @@ from dayguard.corner import Corner  # noqa: E402
 SOURCE_OHMS = 130           # each side: the tank's parallel loss, 261 ohm differential (Q = 11, 0.6 nH, 6.3 GHz)
 COMMON_MODE = 0.45          # oscillator outputs sit near the centre tap
 NOMINAL = 0.5               # single-ended amplitude, the 1 V peak differential budget of the oscillator
-SMALL = 0.25                # single-ended amplitude, under half the oscillator's least swing (1.06 V peak differential at ss)
+SMALL = 0.15                # single-ended amplitude, half the oscillator's least swing (0.60 V peak differential at ss)
 TOP = 6.6e9                 # top of the chosen band with margin, the highest the counters see
 RELEASE = 1e-9
 COUNT_FROM = 6e-9

@@ -25,10 +25,9 @@ Hardening and the fallback mode
 -------------------------------
 
 The supply is shared with digital lanes, so the oscillator bias is filtered. A PMOS mirror copies a 0.5 mA reference
-24 times (12 mA) into the oscillator's centre tap. Its reference node feeds the source's gate through a 15 kohm rhigh
-resistor, and a 40 pF cap_cmim holds the filtered gate node to vdda. With the source's own gate capacitance beside it
-the time constant is about 1 us. The large capacitor also holds the gate against the source's gate-drain capacitance,
-which couples the centre tap's ripple into it. The gate then follows the supply, and the filter removes strikes and reference noise above
+eight times into the oscillator's centre tap. Its reference node feeds the mirror gates through an 85 kohm rhigh
+resistor, and a 5 pF cap_cmim holds the filtered gate node to vdda. With the 5 pF tail gate beside it the corner lies
+near 0.2 MHz (about 0.8 us). The gate then follows the supply, and the filter removes strikes and reference noise above
 that corner. In fallback mode a transmission gate shorts the filter resistor, so the mirror gate sees well under
 1 kohm, as a plain mirror would. The filter capacitor stays in circuit, where it only holds the gate to vdda.
 
@@ -84,13 +83,13 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - 0.5 mA reference from 50 uA into ``iref``, RC filter bypassed while ``filt`` is low
    * - vco_core
      - vdda vss vbp ct outp outn en
-     - PMOS source (x24, 12 mA) into the centre tap, NMOS pair; ``en`` low pulls the source's gate to vdda, so in fallback mode the bias bypass drives that gate directly
+     - PMOS source (x8) into the centre tap, NMOS pair
    * - vco_tune
      - vdda vss outp outn vtune band0..band3 hard filt
      - 4-bit cap_cmim bank (a set bit adds capacitance), split PMOS varactors on their own decoupled node, well network and break-before-make mode switches
    * - coil
      - outp outn ct
-     - pi model, 0.6 nH differential, Q = 11 at 6.3 GHz and 27 C; its series resistance follows the top metal's temperature coefficient (3800 ppm/K)
+     - pi model, 0.6 nH differential, Q = 11 at 6.3 GHz
    * - prescaler
      - vdda vss inp inn mc outp outn
      - CML 2/3, divides by 3 while ``mc`` is high; ``mc`` is read in the second flip-flop's master latch, so a late edge can only shift a swallow
@@ -350,8 +349,8 @@ Budgets
      - Typical power
      - Budget at every corner
    * - vco_core and vco_bias
-     - 17 mW
-     - source 12 mA, differential swing 1 V or more, start-up gm 2.5 x loss in every band
+     - 6 mW
+     - tail 4 mA, differential swing 1 V or more, start-up gm 2.5 x loss in every band
    * - prescaler
      - 8 mW
      - divides correctly up to 7.2 GHz at tt and ff, and up to 6.6 GHz (the highest frequency the loop visits) at ss
@@ -365,15 +364,15 @@ Budgets
      - 1.5 mW
      - up/down mismatch under 2% over 0.25 V to vdd - 0.25 V
    * - Total (limit 36 mW)
-     - 34 mW
+     - 23 mW
      - 
 
 Random jitter is budgeted at 0.8 ps (pump and PFD 0.6 ps, oscillator 0.3 ps, filter and bias 0.4 ps). Supply pushing
 in hardened mode is budgeted at 40 MHz/V for the oscillator and 0.05 ps/mV for the output buffer, which with the
 loop's peaking of about 1.2 at 20 MHz gives 2 ps peak to peak for 10 mV. The varactor gate divider passes 2.6% of a
-20 MHz ripple behind its 10 pF, which adds 0.5 to 0.7 ps at 600 to 750 MHz/V. With the 12 mA source the oscillator
-measures +49 to +120 MHz/V and the CML buffer 0.10 to 0.18 ps/mV (vco bench at tt, ss and ff), so this budget is not
-yet met, and the ripple row judges the sum. The static phase error is budgeted at 10 ps
+20 MHz ripple behind its 10 pF, which adds 0.5 to 0.7 ps at 600 to 750 MHz/V. The oscillator measures 27 to
+53 MHz/V and the CML buffer 0.10 to 0.18 ps/mV (vco bench at tt, ss and ff), so this budget is not yet met, and the
+ripple row judges the sum. The static phase error is budgeted at 10 ps
 and the reference spur at slow at -55 dBc.
 
 The strike is a double-exponential current of 0.5 pC with 20 ps rise and 200 ps fall time constants, on the bias
@@ -435,8 +434,8 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        feedback edge; run by ``make pfd-reset``, because the sign-off leaves out a bench that no row uses
      - 7 CPU-minutes a corner
    * - divider
-     - both N at 6.6, 6.4 and 6.2 GHz from 0.25 V a side (0.50 V peak differential, under half the
-       oscillator's least swing of 1.06 V peak differential), at 6.2 and
+     - both N at 6.6, 6.4 and 6.2 GHz from 0.15 V a side (0.30 V peak differential, half the oscillator's
+       least swing of 0.60 V peak differential), at 6.2 and
        6.4 GHz from 0.5 V, and 7.2 GHz; ``cal_count`` alone from a buffered clock at the prescaler's rate for 6.4 and
        7.0 GHz over a 320 ns gate; the whole chain behind ``--chain``
      - 3 min, and 5 to 7 CPU-minutes a long count

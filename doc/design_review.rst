@@ -658,7 +658,7 @@ Review of the landed loop at every corner
 -----------------------------------------
 
 A review of the landed loop with its logic, model and corners found the faults below, before the bank is drawn. The
-repairs changed the oscillator's source, the output buffer and the upper levels, so the changed plan had a fresh
+repairs changed the output buffer and the upper levels, and a 12 mA source was tried, so the changed plan had a fresh
 review of its own (the next table). The IDs of this table are its own, apart from those of the stand-in's review.
 
 .. list-table::
@@ -687,19 +687,20 @@ review of its own (the next table). The IDs of this table are its own, apart fro
    * - M4
      - The coil's 1.08 ohm had no temperature coefficient, so Q stayed 11 at 125 C. With the top metal's coefficient the start-up ratio of the 4 mA source fell to 1.32 in band 15 at ss, against 2.5, and the divider's small case started at 0.7 V peak differential, above the oscillator's least swing of 0.60 V.
      - serious
-     - the coil's resistors carry 3800 ppm/K (the kit's process specification, section on resistances and temperature coefficients), and the source is 12 mA from a diode at half the old current density. The least start-up ratio is 2.72 (ss, band 15) and the least swing 1.06 V peak differential, and the divider counts N from 0.25 V a side, under half that swing. The swing reaches 2.36 V peak differential at ff, which overstresses the pair's thin oxide
-     - vco bench ``startup_ratio_min`` and ``swing_min_v`` (rows ``vco_startup_ratio``, ``vco_swing``), divider bench ``count_errors``, crossings in ``doc/crossings.md``; pending ``vco_swing_stress`` and ``review_D1``
+     - not fixed. The vco bench now measures the start-up ratio in every band and the least swing, and the divider counts N from 0.15 V a side, half the least swing of 0.60 V peak differential. A 12 mA source with the coil's 3800 ppm/K (the kit's process specification, section on resistances and temperature coefficients) gave a least start-up ratio of 2.73 and a least swing of 1.07 V, but the whole sign-off run then failed the ripple row at tt (3.14 ps) and the model's bias run at ff, and swung 2.37 V at ff, so it was taken out (note vco-twelve-milliamp-source)
+     - vco bench ``startup_ratio_min`` and ``swing_min_v`` (rows ``vco_startup_ratio``, ``vco_swing``, pending), divider bench ``count_errors``; pending ``coil_temperature``
    * - M5
      - The source's enable was one NMOS passing vbp to the 5 pF source gate, and at ss and -40 C its gate drive neared threshold, so the fallback mode's source gate was still filtered through tens of kohm.
      - serious
-     - the enable is a 16 um PMOS pull-up on the source gate, which is vbp itself, and the bypass transmission gate is four times wider. The fallback resistance at the source gate is 285 to 682 ohm at every corner and crossing
+     - the vco bench reads the fallback resistance at the source's gate itself. The enable as a pull-up on the source's gate (285 to 682 ohm at every corner and crossing) came with the 12 mA source and was taken out with it
      - vco bench ``tail_gate_source_ohm`` (row ``tail_gate_source_fallback``)
 
 Review of the 12 mA oscillator, the CML buffer and the placed count
 -------------------------------------------------------------------
 
 The repairs above changed the plan, so a fresh review read only the specification, the changed plan and its
-difference, and worked its cases by hand. Its findings and our answers:
+difference, and worked its cases by hand. It read the plan with the 12 mA source, which was taken out after the whole
+run that N1 predicted. Its findings and our answers:
 
 .. list-table::
    :header-rows: 1
@@ -712,13 +713,13 @@ difference, and worked its cases by hand. Its findings and our answers:
    * - N1
      - The measured pushing (+49 to +120 MHz/V for the oscillator, 0.10 to 0.18 ps/mV for the buffer), scaled as the plan scales its budgets and added to the varactor gate's 0.5 to 0.7 ps, gives 4.0 to 7.9 ps peak to peak for 10 mV at 20 MHz against 3 ps. A tank fed at its centre tap is voltage-limited near twice the centre tap, so more source current buys little swing.
      - serious
-     - not shown by the model, which the row judges: it takes the pushing at 20 MHz behind the bias filter with the loop's own transfer, and gave 2.39 to 2.52 ps at tt and ss in single-corner runs. The budgets stay unmet and pending, and the source is not resized in this change
+     - shown by the whole sign-off run: the model gave 3.14 ps at tt (1.85 ps oscillator, 2.53 ps buffer), so the 12 mA source was taken out. The CML buffer's 0.10 to 0.18 ps/mV stays over its budget
      - model bench ``dj_ripple_ps`` at every corner (row ``ripple_jitter``); pending ``review_R7_budgets``
    * - N2
      - With 3800 ppm/K the coil's Q runs from 14.8 at -40 C to 8.0 at 125 C, which pulls the frequency by about 0.55% (35 MHz at 6.4 GHz) over the range. The preset's replica does not follow it, and the temperature margin (a band searched at one extreme, locked at the other) was measured before the coefficient existed.
      - serious
-     - ``make temperature-drift`` and ``make temperature-crossing`` must be run again on the new coil; not run in this change
-     - pending ``review_N2``
+     - the coefficient went out with the 12 mA source, so the measured margin stands for the coil as it is. It must be run again when the coefficient comes back
+     - pending ``coil_temperature``
    * - N3
      - Fed from the counter's own ``ckw`` at ss (133 ps low of 308 ps) the count misses edges, but the divider and model benches clock it from a 50% buffered clock, so the plant's share is about 1.0 and the search and lock rows at ss pass on a count that the chain does not give. One count is 6.25 MHz and a band step about 9.6 counts, so a 1% miss can pick the wrong band.
      - serious
@@ -737,5 +738,5 @@ difference, and worked its cases by hand. Its findings and our answers:
    * - N6
      - The divider's small case at 0.25 V a side is not under half of a 1 V swing floor.
      - minor
-     - none needed: every swing figure is peak differential, the least is 1.06 V at ss, and 0.25 V a side is 0.50 V peak differential, under its half (0.53 V); the plan now names the unit
+     - the plan now names the unit: every swing figure is peak differential, and with the 4 mA source the small case runs at 0.15 V a side, 0.30 V peak differential, half the least swing of 0.60 V
      - divider bench ``count_errors`` at every corner and crossing

@@ -44,7 +44,7 @@ def test_cases_cover_both_moduli_and_the_small_input():
 
 def test_small_input_is_half_the_least_oscillator_swing():
     # 0.60 V peak differential at ss in the low bands, and 6 dB of sensitivity margin below it
-    assert 1.06 / 4 < 2 * divider.SMALL <= 1.06 / 2
+    assert 0.60 / 4 < 2 * divider.SMALL <= 0.60 / 2
 
 
 def test_search_amplitude_moves_the_small_cases_alone():

@@ -56,3 +56,9 @@ band 8, a scratch run with the prescaler and buffer on their own supply, whose c
 That adds about 12 mW to the 15.9 mW of the last whole run, so the loop should draw about 28 mW in lock at tt
 against the 36 mW limit. The loop bench was not run. The larger current also raised the swing, with side effects that are listed in the note on the
 swing.
+
+## Taken out
+
+The 12 mA source, its bias filter and its enable were taken out again after the whole sign-off run of commit
+480d58b, where the ripple row failed at tt and the model's bias run failed at ff (note vco-twelve-milliamp-source).
+The blocks are the 4 mA design again, and the figures above describe the design that was taken out.

@@ -37,3 +37,9 @@ No change was made for the swing itself. The 1 V budget is met at every corner a
   K_vco stays within 250 to 420 MHz/V everywhere.
 - At ff the vco bench gives `step_gain_pct` -5.9% and `startup_drift_mhz` 13.2 MHz, against 97 to 103% and 0.5 to
   4.9 MHz at tt and ss. The cause was not looked into.
+
+## Taken out
+
+The 12 mA source, its bias filter and its enable were taken out again after the whole sign-off run of commit
+480d58b, where the ripple row failed at tt and the model's bias run failed at ff (note vco-twelve-milliamp-source).
+The blocks are the 4 mA design again, and the figures above describe the design that was taken out.

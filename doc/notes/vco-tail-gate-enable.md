@@ -40,3 +40,9 @@ vco bench was not run again with it.
 | fast_hot_low (ff, 1.14 V, 125 C) | 332 ohm |
 | slow_fast_passives | 459 ohm |
 | fast_slow_passives | 285 ohm |
+
+## Taken out
+
+The 12 mA source, its bias filter and its enable were taken out again after the whole sign-off run of commit
+480d58b, where the ripple row failed at tt and the model's bias run failed at ff (note vco-twelve-milliamp-source).
+The blocks are the 4 mA design again, and the figures above describe the design that was taken out.

@@ -35,3 +35,9 @@ bias bypass was widened) gave these figures.
 |---|---|---|---|---|
 | tt | +58 MHz/V | 2.52 / 2.22 ps | 65.6 deg | 0.66 / 0.69 ps |
 | ss | +30 MHz/V | 2.39 / 2.31 ps | 59.4 deg | 0.72 / 0.71 ps |
+
+## Taken out
+
+The 12 mA source, its bias filter and its enable were taken out again after the whole sign-off run of commit
+480d58b, where the ripple row failed at tt and the model's bias run failed at ff (note vco-twelve-milliamp-source).
+The blocks are the 4 mA design again, and the figures above describe the design that was taken out.
