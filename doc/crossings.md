@@ -26,7 +26,8 @@ the window comparators (vdda) drive their output inverters (vddd). Without the v
 
 The runs were `python3 benches/crossings.py --benches pump pfd_reset --crossings slow_cold fast_hot_low
 slow_fast_passives fast_slow_passives --workers 2` and the same with `--crossings analog_low_digital_high
-analog_high_digital_low`. Every run passed. The static error and spur are the worst of both modes and of vtune at
+analog_high_digital_low`, on the blocks before the CML buffer and the prescaler's 1.26 kohm loads, which the pump
+bench carries only as the oscillator's loads. They were not repeated after those changes. Every run passed. The static error and spur are the worst of both modes and of vtune at
 0.25 V, mid-supply and vdd - 0.25 V, and the spur uses the gain measured in the band given.
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives | vdda 1.14, vddd 1.26 | vdda 1.26, vddd 1.14 |
@@ -90,54 +91,44 @@ device and these crossings share the supply and temperature of ss and ff.
 
 ## Model at slow_cold
 
-The run was `python3 benches/crossings.py --benches model --crossings slow_cold`, on the oscillator of this branch.
-The oscillator is being changed, so these figures will move.
+The run was `python3 benches/crossings.py --benches model --crossings slow_cold` on commit 53fa929 (4 mA source, CML
+buffer).
 
 | Figure | Limit | slow_cold |
 |---|---|---|
-| Phase margin, worst mode, N and band (deg) | 55 at least | 59.8 (hardened, N = 32, vtune 0.678 V) |
+| Phase margin, worst mode, N and band (deg) | 55 at least | 59.8 (N = 32, hardened) |
 | K_vco at that point (MHz/V) | | -508 |
-| K_vco at the 6.4 GHz lock point, hardened / fallback (MHz/V) | | -508 / -442 (band 3) |
-| K_vco at the 6.2 GHz lock point, hardened / fallback (MHz/V) | | -470 / -400 (band 6) |
+| K_vco at the 6.2 / 6.4 GHz lock points, hardened (MHz/V) | | -410 / -506 |
 | Loop crossover (MHz) | | 5.15 |
 | Random jitter, hardened / fallback (estimate, ps) | | 0.83 / 0.81 |
+| Ripple jitter, hardened / fallback (ps) | 3 at most | 3.65 / 3.67, missed |
+| Buffer delay pushing (ps/mV) | 0.05 (budget) | -0.186 |
 | Lock from reset / relock (us) | 8 / 2 at most | 5.51 / 0.35 |
-| Ripple jitter | 3 ps at most | not measured |
+| Share of ckw edges counted by cal_count | | 1.0005 |
 
-The bench exits non-zero at this crossing, because `clk_out` drops edges there (`out_buffer_ss_cold`) and the
-buffer's delay and so the ripple jitter can't be measured (note crossings-model-buffer-delay). Note that the margin
-holds 59.8 degrees at -508 MHz/V, which is more gain than the 443 MHz/V of the earlier vco bench run at 6.4 GHz. The
-two come from different runs and fits, and the difference was not traced.
+The phase margin holds 59.8 degrees at -508 MHz/V, more gain than the 443 MHz/V that the vco bench read there
+before (the two come from different fits). The ripple row is missed at this crossing: the CML buffer's delay moves
+0.186 ps/mV when cold and slow, so the buffer alone gives about 3.7 ps for 10 mV at 20 MHz. It is listed as
+`crossing_ripple_slow_cold`. With the old buffer this run gave no ripple figure, because `clk_out` dropped edges.
 
-## Divider (earlier run)
+## Divider
 
-These columns come from the earlier run (`signoff sim signoff/pll.toml divider --corner ss --at temp=-40` and the
-same at ff with `--at temp=125 --at vdd=1.14`). The passives crossings and the split supplies were not run.
+The runs were `python3 benches/crossings.py --benches divider --crossings slow_cold fast_hot_low slow_fast_passives
+fast_slow_passives`, with the prescaler's 1.26 kohm loads and the small cases at 0.15 V a side (note
+divider-half-swing), before the counter's ckw gate was widened to 2 um; they were not repeated after it.
 
-| Case | slow_cold | fast_hot_low |
-|---|---|---|
-| count_errors (both N, band top at 0.35 V, 6.2 and 6.4 GHz) | 0 | 0 |
-| 7.2 GHz, N = 31 / 32 | 31 / 32 | 31 / 32 |
+| Case | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|---|
+| count_errors (both N, 6.2, 6.4 and 6.6 GHz at 0.15 V a side, 6.2 and 6.4 GHz at 0.5 V) | 0 | 0 | 6, missed (N = 31 at 6.6 GHz counts 30) | 0 |
+| 7.2 GHz, N = 31 / 32 (required at tt and ff only) | 30 / 31 | 31 / 32 | 30 / 31 | 31 / 32 |
+| `fb` rise (ps) | 30.3 | 25.7 | 35.2 | 18.9 |
+| Prescaler / counter power (mW) | 2.63 / 1.23 | 3.38 / 1.55 | 2.86 / 1.33 | 4.06 / 1.76 |
 
-## Oscillator, band sweep (earlier run)
+The miss with fast passives at ss is listed as `divider_half_swing`.
 
-These columns come from the earlier run (`signoff sim signoff/pll.toml vco --corner ss --at temp=-40` and the same
-at ff with `--at temp=125 --at vdd=1.14`). The passives crossings and the split supplies were not run.
+## Oscillator
 
-| Figure | slow_cold | fast_hot_low |
-|---|---|---|
-| inside_6g2 / inside_6g4 (MHz) | 74.7 / 85.8 | 78.6 / 86.7 |
-| least band overlap | 204% | 242% |
-| least band span (steps) | 2.67 | 2.90 |
-| K_vco at 6.2 / 6.4 GHz, hardened (MHz/V) | -402 / -443 | -366 / -400 |
-| K_vco at 6.2 / 6.4 GHz, fallback (MHz/V) | -334 / -359 | -311 / -340 |
-| oscillator pushing (MHz/V) | not measured | -47 |
-| out_buffer pushing (ps/mV) | no output edges | -0.08 |
-| well leakage, hardened / fallback (nA) | 0.23 / 0.23 | 22.3 / 4.6 |
+The runs were `python3 benches/crossings.py --benches vco --crossings ...` on commit 53fa929 (4 mA source, CML
+buffer).
 
-Two failures were found there and are listed in `signoff/pending`:
-
-- At ss and -40 C `clk_out` stops toggling, so the buffer's pushing can't be measured and the bench exits there
-  (`out_buffer_ss_cold`).
-- At ss and -40 C the gain at 6.4 GHz reaches 443 MHz/V, over the 420 MHz/V that the phase margin was planned for
-  (`vco_kvco_ss_cold`). The model now gives 59.8 degrees there (above).
+@VCO@
