@@ -131,4 +131,19 @@ The miss with fast passives at ss is listed as `divider_half_swing`.
 The runs were `python3 benches/crossings.py --benches vco --crossings ...` on commit 53fa929 (4 mA source, CML
 buffer).
 
-@VCO@
+| Figure | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|---|
+| inside_6g2 / inside_6g4 (MHz) | 69.6 / 80.3 | 72.9 / 81.7 | 77.3 / 83.7 | 92.8 / 88.3 |
+| Least band overlap (%) | 202 | 242 | 240 | 253 |
+| K_vco at 6.2 / 6.4 GHz, hardened (MHz/V) | -402 / -266 | -366 / -400 | -298 / -322 | -337 / -362 |
+| K_vco at 6.2 / 6.4 GHz, fallback (MHz/V) | -335 / -360 | -311 / -341 | -252 / -272 | -317 / -344 |
+| Start-up ratio, least (2.5 at least, project) | 2.21 | 2.05 | 2.02 | 2.32 |
+| Least / largest swing, peak differential (V) | 0.58 / 0.86 | 0.61 / 0.76 | 0.63 / 0.83 | 0.63 / 0.83 |
+| Fallback resistance at vbp / source gate (ohm) | 815 / 2114 | 590 / 1404 | 713 / 1561 | 586 / 1890 |
+| Buffer edges missed after 60 mV steps | 0 | 0 | 0 | 0 |
+| Buffer delay pushing (ps/mV) | -0.179 | -0.096 | -0.106 | -0.104 |
+| Oscillator pushing (MHz/V) | -4 | -48 | -16 | -58 |
+| Well leakage, hardened / fallback (nA) | 0.23 / 0.23 | 22.25 / 4.63 | 18.28 / 0.85 | 3.25 / 3.35 |
+
+The band rows hold at every case run, and the buffer misses no edge. The start-up ratio, swing and fallback
+resistance at the source's gate miss their project rows as they do at ss (pending).
