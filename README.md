@@ -32,28 +32,34 @@ watches the reference.
 
 Corners: tt is 1.2 V at 27 C, ss is 1.14 V at 125 C with slow passives, ff is 1.26 V at -40 C with fast passives.
 Every circuit figure comes from the schematic (no layout is drawn yet) in ngspice 45 with the IHP SG13G2 0.3.0 models,
-from the last whole sign-off run (`bash .ci/run` on a clean clone of commit a53f0e2), except the rows whose source
-names a make target or the `pfd_reset` bench, which come from those runs. Model figures come from the z-domain model with its
-parameters measured by the model bench at the same corner, and logic figures from `pll_ctrl` in Icarus around the
-cycle-level plant.
+from the last whole sign-off run (`bash .ci/run` on a clean clone of commit 53fa929), except the rows whose source
+names a make target, another run or the `pfd_reset` bench, which come from those. Model figures come from the
+z-domain model with its parameters measured by the model bench at the same corner, and logic figures from `pll_ctrl`
+in Icarus around the cycle-level plant.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 95 / 81 MHz | 85 / 82 MHz | 79 / 89 MHz | vco, schematic |
-| Least overlap of adjacent bands | 20% of a step at least | 251% | 192% | 310% | vco, schematic |
-| Phase margin, worst mode, N and band | 55 deg at least | 63.1 deg | 57.2 deg | 65.1 deg | model |
-| Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.69 / 0.65 ps | 0.74 / 0.68 ps | 0.56 / 0.57 ps | model |
-| Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 1.98 ps | 1.98 ps | 2.02 ps | model |
-| Lock from reset / relock after a mode change | 8 / 2 us at most | 5.21 / 0.35 us | 5.25 / 0.35 us | 5.10 / 0.35 us | model and pll_ctrl |
+| Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 90 / 77 MHz | 86 / 88 MHz | 76 / 84 MHz | vco, schematic |
+| Least overlap of adjacent bands | 20% of a step at least | 251% | 191% | 310% | vco, schematic |
+| Start-up ratio, core gm over tank loss, least of bands, vtune and modes | 2.5 at least (project) | 2.22 | 1.76 | 2.65 | vco, schematic |
+| Least / largest swing, peak differential | 1.0 V at least (project budget) | 0.64 / 0.84 V | 0.54 / 0.79 V | 0.71 / 0.87 V | vco, schematic |
+| Fallback resistance at vbp / at the source's gate | 1 kohm at most at the gate (project) | 663 / 1627 ohm | 714 / 1562 ohm | 585 / 1890 ohm | vco, schematic |
+| Buffer edges missed after 60 mV vdda steps of 100 ps | 0 (project) | 0 | 0 | 0 | vco, schematic |
+| Buffer delay pushing | 0.05 ps/mV (budget) | -0.123 ps/mV | -0.119 ps/mV | -0.097 ps/mV | vco, schematic |
+| Phase margin, worst mode, N and band | 55 deg at least | 63.1 deg | 57.1 deg | 65.3 deg | model |
+| Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.69 / 0.65 ps | 0.74 / 0.71 ps | 0.56 / 0.57 ps | model |
+| Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 2.39 ps | 2.51 ps | 2.32 ps | model |
+| Lock from reset / relock after a mode change | 8 / 2 us at most | 5.21 / 0.35 us | 5.25 / 0.35 us | 5.09 / 0.35 us | model and pll_ctrl |
+| Share of ckw edges counted by cal_count, given to the plant |  | 1.0005 | 0.9995 | 1.0005 | model, cal_count schematic |
 | Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | -7.4 ps | -9.5 ps | 13.8 ps | pump, schematic |
-| Static phase error under mismatch at the top of the range, hardened, mean + 3 sigma of 20 samples | 20 ps at most | 64 ps (8.5 + 3 x 18.6 ps over 18 samples, samples 11 and 15 did not settle), missed | | | pump, schematic |
-| Reference spur | -42 dBc at most (ss) | -63.2 dBc | -60.9 dBc | -62.6 dBc | pump, schematic gain |
-| Divider periods not counting N, every case | 0 | 0 | 0 | 0 | divider, schematic |
-| Rise of `fb` at the PFD, 20 to 80% | | 25.3 ps | 35.2 ps | 18.9 ps | divider, schematic |
-| Calibration count of `cal_count` alone over a 320 ns gate, clock for 6.4 GHz (and 7.0 GHz at ff) | 1024 (1120) within half a count (project) | 1024 | 683, missed | 1024 (1121) | divider, schematic |
-| Period of `wd` at 6.4 GHz | 64 clock cycles | 19.99 ns | 29.99 ns, missed | 19.99 ns | divider, schematic |
+| Static phase error under mismatch at the top of the range, hardened, mean + 3 sigma of 20 samples | 20 ps at most | 64 ps (8.5 + 3 x 18.6 ps over 18 samples, samples 11 and 15 did not settle), missed | | | pump, schematic, 20 samples at tt |
+| Reference spur | -42 dBc at most (ss) | -63.1 dBc | -60.9 dBc | -62.6 dBc | pump, schematic gain |
+| Divider periods not counting N, every case (0.30 V and 1 V peak differential) | 0 | 0 | 0 | 0 | divider, schematic |
+| Rise of `fb` at the PFD, 20 to 80% |  | 25.4 ps | 35.3 ps | 18.9 ps | divider, schematic |
+| Count of `cal_count` alone over a 320 ns gate, clock for 6.4 / 7.0 GHz | 1024.5 / 1120.5 within half a count (project) | 1025 / 1121 | 1024 / 1120 | 1025 / 1121 | divider, schematic |
+| Period of `wd` at 6.4 GHz | 64 clock cycles (20 ns) | 19.99 ns | 19.99 ns | 19.99 ns | divider, schematic |
 | Least phase margin of the pump's matching loop | 50 deg at least (project) | 67.4 deg | 71.6 deg | 68.2 deg | pump, schematic |
-| Preset voltage, hardened / fallback | | 0.600 / 0.600 V | 0.554 / 0.550 V | 0.623 / 0.622 V | pump, schematic |
+| Preset voltage, hardened / fallback |  | 0.600 / 0.600 V | 0.554 / 0.550 V | 0.623 / 0.622 V | pump, schematic |
 | Preset above the tuning curve at -40 or 125 C, worst mode | 30 mV at most (project aim) | 21 mV | 20 mV | 28 mV | `make temperature-drift`, schematic |
 | Least room of the lock vtune in the matched range, band searched at the other temperature extreme | 0 V at least | 0.18 V | 0.23 V | 0.25 V | `make temperature-crossing`, schematic |
 | Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
@@ -66,27 +72,32 @@ is about 3% of the pump current, for the 0.49 ns overlap at tt (0.8 ns at ss) th
 and two buffers make. Its repair waits until the whole specification stands, after three recorded attempts (note on
 the top-of-range samples).
 
-The closed loop, schematic, from the last whole sign-off run (`bash .ci/run` on a clean clone of commit a53f0e2).
-At tt the figures come from forty cycles with every block on transistors. At ss and ff the residual comes from the
-settling pair (behavioural oscillator and divider) and the rest from sixteen cycles on transistors, eight of them
-after the step:
+The closed loop, schematic, from the same run. At tt the figures come from forty cycles with every block on
+transistors. At ss and ff the residual comes from the settling pair (behavioural oscillator and divider) and the rest
+from sixteen cycles on transistors, eight of them after the step:
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Step left after 40 cycles, against the twin | 20% at most | 6.06% | 4.11% (settling pair) | 11.2% (settling pair) | loop, schematic |
-| Step corrected at the end of the transistor run | 10% at least (project) | 106% (40 cycles) | 83.4% (8 cycles) | 64.8% (8 cycles) | loop, schematic |
-| Divider periods not counting N = 32 | 0 | 0 of 127 | 0 of 40 | 0 of 42 | loop, schematic |
-| Model against transistors on the same step | 20% of the step at most | 1.8% | 9.7% (8.3% to the transistor cycles) | 2.4% (1.7% to the transistor cycles) | loop |
-| Static error of the transistor twin | 20 ps at most (project) | -8.0 ps | -6.1 ps | not given, the twin still moved -0.33 ps a cycle | loop, schematic |
-| Output duty cycle into 50 fF | 40 to 60% | 51.9% | 54.1% | 50.7% | loop, schematic |
-| Power in lock, hardened / fallback | 36 mW at most (tt) | 15.9 / 15.7 mW | 12.5 mW | 19.4 mW | loop, schematic |
-| Settling pair, cycles to 2% of the step, and its twin's static error | | 123, -8.4 ps | 124, -10.5 ps | 115, -0.9 ps | loop, behavioural oscillator |
+| Step left after 40 cycles, against the twin | 20% at most | 5.97% | 4.30% | 8.28% | loop, schematic |
+| Step corrected at the end of the transistor run | 10% at least (project) | 106.0% | 82.7% | 73.4% | loop, schematic |
+| Divider periods not counting N = 32 | 0 | 0 | 0 | 0 | loop, schematic |
+| Model against transistors on the same step | 20% of the step at most | 1.9% | 9.3% | 3.3% | loop |
+| Static error of the transistor twin | 20 ps at most (project) | -8.7 ps | -6.2 ps | 4.8 ps | loop, schematic |
+| Output duty cycle into 50 fF | 40 to 60% | 51.2% | 50.3% | 52.4% | loop, schematic |
+| Power in lock, hardened | 36 mW at most (tt) | 16.5 mW | 13.3 mW | 19.8 mW | loop, schematic |
+| Power in lock, fallback | 36 mW at most (tt) | 16.3 mW | | | loop, schematic |
+| Loop bench wall time |  | 2785 s | 2344 s | 1863 s | loop |
 
 Before the taper the twin settled 31 to 52 ps early, because the PFD's flip-flop answered the slow edge of `fb` late
 (see the note on the loop's static offset). With the pump's earlier 6 pF dummy, the step at ss rang at the matching
 loop's crossover and the model's agreement there was 19.4% to the forty transistor cycles and 20.1% to the settling
 pair. The 2 pF dummy removed the ringing (note pump-matching-margin). Rows that the sign-off does not meet are in
 `signoff/pending`.
+
+The oscillator is still the 4 mA design, so its start-up ratio (least in band 15 at ss), swing and fallback
+resistance at the source's gate miss their project rows. A 12 mA source with the coil's top-metal temperature
+coefficient met all three at every corner and crossing, but the whole run of commit 480d58b then gave 3.14 ps of
+ripple jitter at tt and no model figures at ff, so it was taken out again (note vco-twelve-milliamp-source).
 
 The closed loop (`loop`) searches the band and vtune on the oscillator with its loads alone and sets the whole
 transistor loop open within 0.1 MHz, measured after the start-up dip on vtune has relaxed. At tt every block then
@@ -120,18 +131,19 @@ The tests, the sign-off run of every configuration in `signoff/` and the pending
 every bench and corner at once, and each ngspice run takes one core from a pool that all benches share (a lock file a
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes longer than
 the 30 minutes that CI aims at, because the forty transistor cycles at tt are two whole-loop runs of about 40
-CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a
-clean clone of commit a53f0e2 (8 cores, empty HOME, nothing else running), passed in 2515 s (42 minutes). Its loop
-bench took 34, 18 and 23 minutes at tt, ss and ff, its spec check ended OPEN after 2252 s (28 of 34 items passed, the
-other six on the pending list), and its four faults were caught in 240 s. The run before it with forty cycles at tt
-and ss, of commit 227f833, took 81 minutes here, and the project's CI stopped an earlier landing at its 7200 s limit
-(see the note on that).
+CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a clean clone of
+commit 53fa929 (8 cores, empty HOME, with the crossings' vco runs beside it on two of the cores), ended its spec
+check OPEN after 3256 s (31 of 38 items passed, the other seven on the pending list), and its faults then ran. The
+run before it, of commit 480d58b with the 12 mA source, took 3713 s in all (faults 4 of 4 caught in 385 s) and
+failed its spec check. The vco bench takes 10 to 12 CPU-minutes a corner and the model 8.
 
 `make dev-loop` runs the settling pair, the PFD, pump, filter, comparators and `vco_tune` on transistors around a
 behavioural oscillator and divider (`CORNER`, `KVCO`, `VCENTRE` and `BAND` choose the corner, the fitted gain and
 vtune and the band). `make pfd-reset` runs the `pfd_reset` bench at tt, ss and ff. The sign-off run leaves that bench out, because no row
-uses it, and its figures above come from those runs. `make crossings` runs the divider, vco, pump and pfd_reset benches at the crossings of the
-specification's ranges (slow and cold, fast and hot at 1.14 V, and passives against transistors) outside CI.
+uses it, and its figures above come from those runs. `make crossings` runs the divider, vco, pump and pfd_reset benches at the four crossings of the
+specification's ranges (slow and cold, fast and hot at 1.14 V, and passives against transistors), the pump and
+pfd_reset benches at tt with vdda and vddd at opposite ends (1.14 and 1.26 V, both ways), and the model bench at slow
+and cold, outside CI. Its results are in `doc/crossings.md`.
 `make temperature-drift` compares the preset with the vtune that holds the 27 C frequency at -40, 27 and 125 C, at
 tt, ss and ff in both modes. `make temperature-crossing` searches the band at one temperature extreme and finds the
 lock vtune at the other (tt at 1.14 and 1.26 V; ss and ff were run with `--corners ss --vdd 1.14` and
