@@ -418,7 +418,7 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        and power. The model's step response uses this corner's pump and filter around the same gain, and is held to
        the forty transistor cycles at tt and to both the settling pair and the eight transistor cycles after the step
        elsewhere. The forty transistor cycles at ss and ff run outside CI (``make loop-forty``)
-     - 34, 18 and 23 min at tt, ss and ff in the whole sign-off of commit a53f0e2 (``loop_wall_s``), which took 42 min
+     - 46, 39 and 31 min at tt, ss and ff in the whole sign-off of commit 53fa929 (``loop_wall_s``), whose spec check took 54 min
    * - vco
      - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, with the least swing; AC runs of
        the start-up ratio in every band; gain, pushing and the buffer's missed edges after 60 mV vdda steps of
