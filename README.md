@@ -132,8 +132,9 @@ every bench and corner at once, and each ngspice run takes one core from a pool 
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes longer than
 the 30 minutes that CI aims at, because the forty transistor cycles at tt are two whole-loop runs of about 40
 CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a clean clone of
-commit 53fa929 (8 cores, empty HOME, with the crossings' vco runs beside it on two of the cores), ended its spec
-check OPEN after 3256 s (31 of 38 items passed, the other seven on the pending list), and its faults then ran. The
+commit 53fa929 (8 cores, empty HOME, with the crossings' vco runs beside it on two of the cores), passed in 3573 s
+(59 minutes). Its spec check ended OPEN after 3256 s (31 of 38 items passed, the other seven on the pending
+list), and its four faults were caught in 292 s. The
 run before it, of commit 480d58b with the 12 mA source, took 3713 s in all (faults 4 of 4 caught in 385 s) and
 failed its spec check. The vco bench takes 10 to 12 CPU-minutes a corner and the model 8.
 
