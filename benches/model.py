@@ -81,6 +81,10 @@ PRESET_STOP = 3e-6
 PRESET_TOLERANCE = 0.01
 BIAS_STOP = 1.5e-6
 BIAS_TOLERANCE = 2e-3
+BIAS_RAMP = 10e-9
+STILL_LOAD = 10.0           # ohm across the tank in the bias run
+STILL_LIMIT = 1e-3          # largest tank differential voltage allowed in the bias run
+STILL_FLOOR = 10e-6         # tank differential voltage below this is numerical residue
 PFD_CYCLES = 2             # one reference edge to settle from the operating point, then the edge that is read
 LOGIC = ROOT / "benches" / "logic.py"
 PLANT = ROOT / "dayguard" / "plant.py"
@@ -651,13 +655,52 @@ def bias_deck(name, corner):
     return "\n".join([
         *header(f"bias start {name}", corner, ("vco.inc",)),
         "* SUPPLY RAMPED IN 10 NS",
-        f"vsupa vdda 0 {deck.pwl([(0, 0), (10e-9, vdd)])}",
-        f"iiref_vco vdda iref_vco {deck.pwl([(0, 0), (10e-9, 50e-6)])}",
+        f"vsupa vdda 0 {deck.pwl([(0, 0), (BIAS_RAMP, vdd)])}",
+        f"iiref_vco vdda iref_vco {deck.pwl([(0, 0), (BIAS_RAMP, 50e-6)])}",
         *control_lines(corner, levels),
         f"vtune vtune 0 {vdd / 2:.4f}",
         "xvco vdda 0 iref_vco filt vco_en vtune band0 band1 band2 band3 hard outp outn vco",
+        "* TANK HELD STILL",
+        # A core of high gain starts from numerical noise within the run and drags the bias nodes. The resistor
+        # carries no current while outp and outn are balanced, so the operating point stays as it is, and it adds
+        # 100 mS of differential loss against the core's 26.5 mS at ff with a 12 mA source.
+        f"rstill outp outn {STILL_LOAD:g}",
         ".ic v(xvco.xtune.gbias)=0 v(xvco.xtune.wfilt)=0 v(xvco.xtune.well)=0 v(xvco.vbp)=0",
-        *deck.transient(name, BIAS_STOP, 2e-9, "v(xvco.vbp) v(xvco.xtune.gbias) v(xvco.xtune.well)")])
+        *deck.transient(name, BIAS_STOP, 2e-9,
+                        "v(outp) v(outn) v(xvco.vbp) v(xvco.xtune.gbias) v(xvco.xtune.well)")])
+
+
+def tank_still(vectors, start=BIAS_RAMP):
+    """Peak differential tank voltage after the supply ramp, which must stay under STILL_LIMIT and must not grow
+    from the middle to the last third of the run unless both are numerical residue."""
+    try:
+        t, outp, outn = vectors["time"], vectors["v(outp)"], vectors["v(outn)"]
+    except KeyError as error:
+        raise MeasurementError(f"bias run without {error.args[0]}, so the tank can't be checked") from None
+    if not (t.size == outp.size == outn.size) or not np.all(np.isfinite(outp - outn)):
+        raise MeasurementError("bias run with a garbled tank waveform")
+    late = t > start
+    if late.sum() < 30:
+        raise MeasurementError(f"{late.sum()} tank points after {start:.3g} s, 30 wanted")
+    difference = np.abs(outp - outn)
+    peak = float(np.max(difference[late]))
+    if peak > STILL_LIMIT:
+        raise MeasurementError(f"the tank moved {peak * 1e3:.3g} mV apart in the bias run")
+    third = (t[-1] - start) / 3
+    middle = float(np.max(difference[(t > start + third) & (t <= start + 2 * third)], initial=0.0))
+    last = float(np.max(difference[t > start + 2 * third], initial=0.0))
+    if last > STILL_FLOOR and last > middle:
+        raise MeasurementError(f"the tank grew from {middle * 1e6:.3g} to {last * 1e6:.3g} uV in the bias run")
+    return peak
+
+
+def bias_settling(vectors):
+    t = vectors["time"]
+    settle = 0.0
+    for node in ("v(xvco.vbp)", "v(xvco.xtune.gbias)", "v(xvco.xtune.well)"):
+        final = float(np.mean(vectors[node][t > BIAS_STOP - 50e-9]))
+        settle = max(settle, settle_time(t, vectors[node], final, BIAS_TOLERANCE))
+    return settle
 
 
 # LOOP OPERATING POINTS
@@ -1052,14 +1095,16 @@ def main():
         figures[f"{tag}pushing_20mhz_mhz_per_v"] = pushing / 1e6
 
     # Start-up figures and the controller's sequence
-    t = bias["time"]
-    settle = 0.0
-    for node in ("v(xvco.vbp)", "v(xvco.xtune.gbias)", "v(xvco.xtune.well)"):
-        final = float(np.mean(bias[node][t > BIAS_STOP - 50e-9]))
-        settle = max(settle, settle_time(t, bias[node], final, BIAS_TOLERANCE))
-    figures["bias_settle_us"] = settle * 1e6
+    try:
+        figures["bias_tank_uv"] = tank_still(bias) * 1e6
+        settle = bias_settling(bias)
+        figures["bias_settle_us"] = settle * 1e6
+    except (MeasurementError, waveform.WaveformError) as error:
+        failures.append(f"bias run: {error}")
+        settle = None
     if share is not None:
         figures["count_share"] = share
+    if share is not None and settle is not None:
         parameters = plant_parameters(corner, results, pump, settle, share)
         path = corner.folder / "plant_parameters.json"
         path.write_text(json.dumps(parameters, indent=1))

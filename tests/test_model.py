@@ -328,6 +328,58 @@ def test_settle_time_and_a_run_that_never_settles():
         bench.settle_time(t, v, 0.7, 0.006)
 
 
+# TANK HELD STILL IN THE BIAS RUN
+
+def tank_run(envelope):
+    t = np.linspace(0, bench.BIAS_STOP, 751)
+    swing = envelope(t) * np.sin(2 * np.pi * 6.4e9 * t + 0.3)
+    return {"time": t, "v(outp)": 0.4 + swing / 2, "v(outn)": 0.4 - swing / 2}
+
+
+@pytest.mark.parametrize("start", [2e-6, 0.5e-3])
+def test_still_tank_passes_with_its_peak(start):
+    vectors = tank_run(lambda t: start * np.exp(-t / 0.4e-6))
+    assert 0.5 * start < bench.tank_still(vectors) <= start
+
+
+def test_residue_below_the_floor_passes_even_when_it_rises():
+    assert bench.tank_still(tank_run(lambda t: 1e-6 + 2e-6 * t / bench.BIAS_STOP)) < bench.STILL_FLOOR
+
+
+def test_growing_tank_fails_below_the_limit():
+    vectors = tank_run(lambda t: 1e-6 * np.exp(t / 0.25e-6))
+    assert np.max(np.abs(vectors["v(outp)"] - vectors["v(outn)"])) < bench.STILL_LIMIT
+    with pytest.raises(bench.MeasurementError, match="grew"):
+        bench.tank_still(vectors)
+
+
+def test_tank_over_the_limit_fails_even_when_it_decays():
+    with pytest.raises(bench.MeasurementError, match="moved"):
+        bench.tank_still(tank_run(lambda t: 5e-3 * np.exp(-t / 0.3e-6)))
+
+
+@pytest.mark.parametrize("spoil", ["missing", "nan", "short"])
+def test_garbled_tank_run_fails(spoil):
+    vectors = tank_run(lambda t: 1e-6 * np.ones_like(t))
+    if spoil == "missing":
+        del vectors["v(outn)"]
+    elif spoil == "nan":
+        vectors["v(outp)"][400] = np.nan
+    else:
+        vectors = {name: value[:20] for name, value in vectors.items()}
+    with pytest.raises(bench.MeasurementError):
+        bench.tank_still(vectors)
+
+
+def test_bias_deck_loads_the_tank_and_saves_it(monkeypatch):
+    monkeypatch.setattr(bench.deck.ngspice, "stdcell_netlist", lambda: Path("cells.spice"))
+    corner = bench.Corner("tt", 1.2, Path("header.spice"), Path("netlist.spice"), Path("."))
+    text = bench.bias_deck("bias", corner)
+    assert f"\nrstill outp outn {bench.STILL_LOAD:g}\n" in text
+    assert "write bias.raw v(outp) v(outn) " in text
+    assert "ikick" not in text
+
+
 def test_missing_sequence_runner_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "LOGIC", tmp_path / "logic.py")
     with pytest.raises(bench.MeasurementError, match="not found"):
