@@ -35,6 +35,9 @@ at 200 steps a cycle (scratch runs of `deck.oscillator` at slow_cold):
 | Band 3, 0.680 V (worst margin) | -521 | -508 | -444 (upper half) |
 | Band 4, 0.552 V (vco bench's 6.4 GHz point) | -425 | | -266 (lower half) |
 
+The same pair at tt (band 6, 0.598 and 0.618 V, no warm state, read over 40 to 60 ns) gives -486 MHz/V against the
+model's -477 MHz/V at its worst point (0.608 V).
+
 ## Result
 
 Both figures are right for what they measure, and the phase margin needs the model's. The loop's gain is the local
@@ -43,8 +46,10 @@ point within the drift. The vco bench's chord is the mean gain over half the ran
 the temperature margin use (K_vco at least 250 MHz/V at the targets, for the vtune travel of a band found at the
 other temperature extreme).
 
-The model's swept slope reads 2.5% under the static runs at the worst point. With the pump and filter that the model
-bench measures at mid-supply, -508 MHz/V gives 60.4 deg and -521 MHz/V gives 60.0 deg, so the static slope would
-take about 0.4 deg off the 59.8 deg at slow_cold. The largest local gain in the swept bands is -509 MHz/V (band 3)
-and -471 MHz/V (band 7) in hardened mode and -444 MHz/V in fallback mode, all at 0.61 to 0.67 V, so the margin is
-already read near the steepest point that any band in use can give.
+The model's swept slope reads 2.5% (slow_cold) and 1.8% (tt) under the static runs at the worst point. Without the
+sweep's correction for the dragged varactor gates it would read 6 to 9% under, so the correction is right in sign and
+leaves a small part, whose cause we did not trace. With the pump and filter that the model bench measures at mid-
+supply, -508 MHz/V gives 60.4 deg and -521 MHz/V gives 60.0 deg, so the static slope would take about 0.4 deg off the
+59.8 deg at slow_cold. The largest local gain in the swept bands is -509 MHz/V (band 3) and -471 MHz/V (band 7) in
+hardened mode and -444 MHz/V in fallback mode, all at 0.61 to 0.67 V, so the margin is already read near the steepest
+point that any band in use can give.
