@@ -48,8 +48,8 @@ other temperature extreme).
 
 The model's swept slope reads 2.5% (slow_cold) and 1.8% (tt) under the static runs at the worst point. Without the
 sweep's correction for the dragged varactor gates it would read 6 to 9% under, so the correction is right in sign and
-leaves a small part, whose cause we did not trace. With the pump and filter that the model bench measures at mid-
-supply, -508 MHz/V gives 60.4 deg and -521 MHz/V gives 60.0 deg, so the static slope would take about 0.4 deg off the
-59.8 deg at slow_cold. The largest local gain in the swept bands is -509 MHz/V (band 3) and -471 MHz/V (band 7) in
+leaves a small part, whose cause we did not trace. With the pump and filter that the model bench measures at
+mid-supply, -508 MHz/V gives 60.4 deg and -521 MHz/V gives 60.0 deg, so the static slope would take about 0.4 deg off
+the 59.8 deg at slow_cold. The largest local gain in the swept bands is -509 MHz/V (band 3) and -471 MHz/V (band 7) in
 hardened mode and -444 MHz/V in fallback mode, all at 0.61 to 0.67 V, so the margin is already read near the steepest
 point that any band in use can give.
