@@ -22,10 +22,10 @@ curve:
   gives the local slope of a curve swept up and down in 25 ns on a 10 mV grid, and the phase margin takes every
   point within 0.09 V of the lock vtune inside the pump's matched range.
 
-The split varactor's curve is S-shaped. In band 3 the local slope is -79 MHz/V at 0.25 V and -509 MHz/V at 0.67 V,
-so the vco bench's chord over the lower half (-273 MHz/V) is about half the largest local gain. At 6.4 GHz the vco bench reads that
-lower-half chord in band 4. At 6.2 GHz both benches sit near 0.58 V in band 7, where the upper-half chord
-(-402 MHz/V) happens to lie close to the local slope (-410 MHz/V).
+The tuning curve of the split varactor is S-shaped. In band 3 the local slope is -79 MHz/V at 0.25 V and -509 MHz/V at
+0.67 V, so the vco bench's chord over the lower half (-273 MHz/V) is about half the largest local gain. At 6.4 GHz the
+vco bench reads that lower-half chord in band 4. At 6.2 GHz both benches sit near 0.58 V in band 7, where the
+upper-half chord (-402 MHz/V) happens to lie close to the local slope (-410 MHz/V).
 
 We checked the local slopes on transistors with two static runs each, 20 mV apart, from the vco bench's warm state
 at 200 steps a cycle (scratch runs of `deck.oscillator` at slow_cold):
@@ -35,7 +35,7 @@ at 200 steps a cycle (scratch runs of `deck.oscillator` at slow_cold):
 | Band 3, 0.680 V (worst margin) | -521 | -508 | -444 (upper half) |
 | Band 4, 0.552 V (vco bench's 6.4 GHz point) | -425 | | -266 (lower half) |
 
-The same pair at tt (band 6, 0.598 and 0.618 V, no warm state, read over 40 to 60 ns) gives -486 MHz/V against the
+The same pair at tt (band 6, 0.598 and 0.618 V, no warm state, read over 50 to 60 ns) gives -486 MHz/V against the
 model's -477 MHz/V at its worst point (0.608 V).
 
 ## Result
