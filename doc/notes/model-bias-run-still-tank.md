@@ -37,8 +37,8 @@ of that run was the same to the printed digits, among them the phase margin (63.
 (5.205 and 0.35 us), `dj_ripple_ps` (2.392) and the random jitter (0.687 and 0.652 ps). The 0.8 ns move of the settling
 time is below the run's 2 ns largest step.
 
-At ff (`signoff sim signoff/pll.toml model --corner ff`, after the change) the run gave 65.28 deg, 5.095 us and
-2.32 ps of ripple jitter, as in the last whole run (65.3 deg, 5.09 us, 2.32 ps). The whole model bench on the 12 mA copy
-at ff (`python3 benches/model.py` in the copy, with the SIGNOFF_ variables set to its ff header) now gives every figure: 65.9 deg of phase margin, 5.085 us to
-lock, and 3.14 ps (hardened) and 3.12 ps (fallback) of ripple jitter, which misses the 3 ps limit there as it did at
-tt.
+At ff (`signoff sim signoff/pll.toml model --corner ff`, after the change) the run gave 65.28 deg, 5.095 us and 2.32
+ps of ripple jitter, as in the last whole run (65.3 deg, 5.09 us, 2.32 ps). The whole model bench on the 12 mA copy at
+ff (`python3 benches/model.py` in the copy, with the SIGNOFF_ variables set to its ff header) now gives every figure:
+65.9 deg of phase margin, 5.085 us to lock, and 3.14 ps (hardened) and 3.12 ps (fallback) of ripple jitter, which
+misses the 3 ps limit there as it did at tt.
