@@ -137,7 +137,7 @@ Loop
      - Basis
    * - K_vco
      - 250 to 420 MHz/V over the pump's matched range in the bands that hold the targets
-     - band span of at least 2.2 band steps, the temperature margin below, and phase margin at the highest gain. The split varactor gives 260 to 420 MHz/V there at tt and ss (vco bench, schematic); the model holds phase margin over the measured gains
+     - band span of at least 2.2 band steps, the temperature margin below, and phase margin at the highest gain. The split varactor gives 260 to 420 MHz/V there at tt and ss (vco bench, schematic); the model holds phase margin over the measured gains. The 250 to 420 MHz/V is the chord over half the range; the local slope reaches 477 MHz/V at tt and 509 MHz/V at ss and -40 C near 0.67 V, and the model takes its phase margin over that local slope
    * - I_cp
      - 400 uA
      - 

@@ -106,8 +106,11 @@ buffer).
 | Lock from reset / relock (us) | 8 / 2 at most | 5.51 / 0.35 |
 | Share of ckw edges counted by cal_count | | 1.0005 |
 
-The phase margin holds 59.8 degrees at -508 MHz/V, more gain than the 443 MHz/V that the vco bench read there
-before (the two come from different fits). The ripple row is missed at this crossing: the CML buffer's delay moves
+The phase margin holds 59.8 degrees at -508 MHz/V, the local slope in band 3 at 0.68 V. The vco bench's K_vco in
+the oscillator table is the chord over the half of the range that holds the target, in the band that holds it
+farthest from its ends, so at 6.4 GHz it reads -266 MHz/V over the lower half of band 4. The tuning curves of both
+benches agree within 7 MHz, and two static transistor runs 20 mV apart give -521 MHz/V at the model's worst point,
+about 0.4 degrees less margin (note model-kvco-slow-cold). The ripple row is missed at this crossing: the CML buffer's delay moves
 0.186 ps/mV when cold and slow, so the buffer alone gives about 3.7 ps for 10 mV at 20 MHz. It is listed as
 `crossing_ripple_slow_cold`. With the old buffer this run gave no ripple figure, because `clk_out` dropped edges.
 
@@ -135,8 +138,8 @@ buffer).
 |---|---|---|---|---|
 | inside_6g2 / inside_6g4 (MHz) | 69.6 / 80.3 | 72.9 / 81.7 | 77.3 / 83.7 | 92.8 / 88.3 |
 | Least band overlap (%) | 202 | 242 | 240 | 253 |
-| K_vco at 6.2 / 6.4 GHz, hardened (MHz/V) | -402 / -266 | -366 / -400 | -298 / -322 | -337 / -362 |
-| K_vco at 6.2 / 6.4 GHz, fallback (MHz/V) | -335 / -360 | -311 / -341 | -252 / -272 | -317 / -344 |
+| K_vco at 6.2 / 6.4 GHz, hardened, chord over half the range (MHz/V) | -402 / -266 | -366 / -400 | -298 / -322 | -337 / -362 |
+| K_vco at 6.2 / 6.4 GHz, fallback, chord over half the range (MHz/V) | -335 / -360 | -311 / -341 | -252 / -272 | -317 / -344 |
 | Start-up ratio, least (2.5 at least, project) | 2.21 | 2.05 | 2.02 | 2.32 |
 | Least / largest swing, peak differential (V) | 0.58 / 0.86 | 0.61 / 0.76 | 0.63 / 0.83 | 0.63 / 0.83 |
 | Fallback resistance at vbp / source gate (ohm) | 815 / 2114 | 590 / 1404 | 713 / 1561 | 586 / 1890 |
