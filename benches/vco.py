@@ -59,7 +59,7 @@ LOOP_BANDWIDTH = 4e6
 ADMITTANCE_SPAN = (4.5e9, 8.5e9)
 ADMITTANCE_POINTS = 401             # 10 MHz apart
 SWING_SETTLED = 0.03
-TAIL_GATE = "xcore.gate"        # the source's gate behind the enable switch
+TAIL_GATE = "vbp"               # the source's gate, driven straight from the bias block
 
 # Nodes preset from the warm run. Bias nodes that are set by DC alone (gbias, vbp, the well network) start from the
 # operating point, and bank nodes follow the band code, so neither is listed.

@@ -1,11 +1,13 @@
 .subckt vco_core vdda vss vbp ct outp outn en
 
 * ENABLE
-xm1 gate en vbp vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=9.2u ps=13.8u  $ charges the 5 pF source gate within 0.1 us
-xm2 gate en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ minimum size, pulls the gate to vdda while en is low
+* The source gate is vbp itself, so the bias filter or its bypass drives it with no switch in between. With en low
+* the pull-up lifts vbp to vdda, which turns the source off and, in fallback mode, carries the reference diode's
+* 0.5 mA through the bypass.
+xm2 vbp en vdda vdda sg13_lv_pmos w=16u l=0.13u ng=8 ad=2.4p as=3p pd=18.4u ps=23u  $ about 0.2 kohm, leaves the off source below 0.1 V of gate drive
 
 * CURRENT SOURCE
-xm3 ct gate vdda vdda sg13_lv_pmos w=768u l=0.6u ng=384 ad=115.2p as=115.8p pd=883.2u ps=887.8u  $ eight times the bias diode, 4 mA
+xm3 ct vbp vdda vdda sg13_lv_pmos w=768u l=0.6u ng=384 ad=115.2p as=115.8p pd=883.2u ps=887.8u  $ eight times the bias diode, 4 mA
 
 * CROSS-COUPLED PAIR
 xm4 outp outn vss vss sg13_lv_nmos w=160u l=0.13u ng=80 ad=24p as=24.6p pd=184u ps=188.6u  $ about 24 mS each at 2 mA
