@@ -62,3 +62,20 @@ swing.
 The 12 mA source, its bias filter and its enable were taken out again after the whole sign-off run of commit
 480d58b, where the ripple row failed at tt and the model's bias run failed at ff (note vco-twelve-milliamp-source).
 The blocks are the 4 mA design again, and the figures above describe the design that was taken out.
+
+## Where it stands
+
+The coil's temperature coefficient is in again on the 4 mA source with the pull-up enable. Two further attempts on
+this row failed (notes vco-complementary-pair and vco-temperature-source). The vco bench and the slow_cold crossing
+give these figures for the kept design (schematic, least over both modes, 16 bands and three vtune points).
+
+| Corner | Least ratio | Band, vtune |
+|---|---|---|
+| tt | 2.21 | 15, 0.95 V |
+| ss | 1.32 | 15, 0.89 V |
+| ff | 3.46 | 15, 1.01 V |
+| slow_cold | 2.88 | 15, 0.89 V |
+
+The row is met at ff and slow_cold alone. The oscillator's own supply current at tt is 4.70 mA (bias, core and
+`vco_tune`, band 8, vtune 0.6 V, hardened mode, a scratch transient with the prescaler and buffer on their own
+supply).

@@ -43,3 +43,18 @@ No change was made for the swing itself. The 1 V budget is met at every corner a
 The 12 mA source, its bias filter and its enable were taken out again after the whole sign-off run of commit
 480d58b, where the ripple row failed at tt and the model's bias run failed at ff (note vco-twelve-milliamp-source).
 The blocks are the 4 mA design again, and the figures above describe the design that was taken out.
+
+## Where it stands
+
+The coil's temperature coefficient is in again on the 4 mA source with the pull-up enable. Two further attempts on
+this row failed (notes vco-complementary-pair and vco-temperature-source). The vco bench and the slow_cold crossing
+give these figures for the kept design (schematic, least over both modes, 16 bands and three vtune points).
+
+| Corner | Least swing | Largest swing |
+|---|---|---|
+| tt | 0.64 V | 0.84 V |
+| ss | 0.36 V | 0.63 V |
+| ff | 0.83 V | 0.98 V |
+| slow_cold | 0.77 V | 1.00 V |
+
+The hot coil took the least swing at ss from 0.54 V to 0.36 V. The 1 V budget is met nowhere.

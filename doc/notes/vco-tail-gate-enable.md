@@ -41,8 +41,23 @@ vco bench was not run again with it.
 | slow_fast_passives | 459 ohm |
 | fast_slow_passives | 285 ohm |
 
-## Taken out
+## Taken out and put back
 
-The 12 mA source, its bias filter and its enable were taken out again after the whole sign-off run of commit
-480d58b, where the ripple row failed at tt and the model's bias run failed at ff (note vco-twelve-milliamp-source).
-The blocks are the 4 mA design again, and the figures above describe the design that was taken out.
+The 12 mA source, its bias filter and its enable were taken out after the whole sign-off run of commit 480d58b,
+where the ripple row failed at tt and the model's bias run failed at ff (note vco-twelve-milliamp-source). The
+table above describes that design.
+
+The pull-up enable then came back alone on the 4 mA source, whose bias diode runs at the old density, so the bypass
+kept its 16 um and 8 um halves. The vco bench (`signoff sim signoff/pll.toml vco --corner tt`, then ss and ff, and
+`python3 benches/crossings.py --benches vco --crossings slow_cold`, schematic) gave these figures.
+
+| Corner | Source gate, fallback |
+|---|---|
+| tt | 663 ohm |
+| ss | 714 ohm |
+| ff | 585 ohm |
+| slow_cold (ss, 1.14 V, -40 C) | 815 ohm |
+
+The resistance at the source gate is now the one at vbp. The model bench put the oscillator's pushing at 20 MHz at
+8.4 MHz/V at tt (24 MHz/V with the enable switch) and 66.5 MHz/V at ff, with 2.35 and 2.51 ps of ripple jitter
+(`signoff sim signoff/pll.toml model --corner tt`, then ff).

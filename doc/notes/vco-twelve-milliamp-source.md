@@ -29,6 +29,7 @@ CML output buffer.
 ## Fix
 
 The coil, `vco_core` and `vco_bias` went back to the 4 mA design, so the start-up ratio, swing and source-gate rows are
-unmet and pending again. The next attempt needs a source that gives the start-up ratio at ss and 125 C without the
-excess at ff, for example a source current that falls with temperature or an amplitude loop, and a buffer whose delay
-follows vdda less.
+unmet and pending again. The coil's coefficient and the pull-up enable were later put back on the 4 mA source (notes
+vco-startup-margin and vco-tail-gate-enable). The next attempt needs a source that gives the start-up ratio at ss
+and 125 C without the excess at ff, for example a source current that rises with temperature or an amplitude loop,
+and a buffer whose delay follows vdda less.
