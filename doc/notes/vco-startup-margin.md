@@ -66,7 +66,7 @@ The blocks are the 4 mA design again, and the figures above describe the design 
 ## Where it stands
 
 The coil's temperature coefficient is in again on the 4 mA source with the pull-up enable. Two further attempts on
-this row failed (notes vco-complementary-pair and vco-temperature-source). The vco bench and the slow_cold crossing
+this row failed (notes vco-complementary-pair and vco-temperature-source). The vco bench and the four crossings
 give these figures for the kept design (schematic, least over both modes, 16 bands and three vtune points).
 
 | Corner | Least ratio | Band, vtune |
@@ -75,7 +75,10 @@ give these figures for the kept design (schematic, least over both modes, 16 ban
 | ss | 1.32 | 15, 0.89 V |
 | ff | 3.46 | 15, 1.01 V |
 | slow_cold | 2.88 | 15, 0.89 V |
+| fast_hot_low | 1.50 | 15, 0.89 V |
+| slow_fast_passives | 1.52 | 15, 0.89 V |
+| fast_slow_passives | 3.02 | 15, 1.01 V |
 
-The row is met at ff and slow_cold alone. The oscillator's own supply current at tt is 4.70 mA (bias, core and
-`vco_tune`, band 8, vtune 0.6 V, hardened mode, a scratch transient with the prescaler and buffer on their own
-supply).
+The row is met only at the cold corners (ff, slow_cold and fast_slow_passives). The oscillator's own supply
+current at tt is 4.70 mA (bias, core and `vco_tune`, band 8, vtune 0.6 V, hardened mode, a scratch transient with
+the prescaler and buffer on their own supply).

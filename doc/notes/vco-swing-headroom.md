@@ -1,4 +1,4 @@
-# Differential swing now passes 1 V but reaches 2.4 V when cold
+# Differential swing stays below 1 V on the 4 mA source with the hot coil
 
 The swing is read from the vco bench's band sweep (`signoff sim signoff/pll.toml vco --corner CORNER`, and
 `python3 benches/crossings.py --benches vco` at the crossings, schematic). For every band at 0.25 V, vdd/2 and
@@ -47,7 +47,7 @@ The blocks are the 4 mA design again, and the figures above describe the design 
 ## Where it stands
 
 The coil's temperature coefficient is in again on the 4 mA source with the pull-up enable. Two further attempts on
-this row failed (notes vco-complementary-pair and vco-temperature-source). The vco bench and the slow_cold crossing
+this row failed (notes vco-complementary-pair and vco-temperature-source). The vco bench and the four crossings
 give these figures for the kept design (schematic, least over both modes, 16 bands and three vtune points).
 
 | Corner | Least swing | Largest swing |
@@ -56,5 +56,12 @@ give these figures for the kept design (schematic, least over both modes, 16 ban
 | ss | 0.36 V | 0.63 V |
 | ff | 0.83 V | 0.98 V |
 | slow_cold | 0.77 V | 1.00 V |
+| fast_hot_low | 0.43 V | 0.63 V |
+| slow_fast_passives | 0.45 V | 0.68 V |
+| fast_slow_passives | 0.77 V | 0.95 V |
 
 The hot coil took the least swing at ss from 0.54 V to 0.36 V. The 1 V budget is met nowhere.
+
+K_vco at the targets stays within 250 to 420 MHz/V at tt, ss and ff in both modes. Two crossings lie just outside.
+Hardened K_vco at 6.4 GHz reads 420.4 MHz/V at fast_hot_low, and fallback K_vco at 6.2 GHz reads 248.3 MHz/V at
+fast_slow_passives.

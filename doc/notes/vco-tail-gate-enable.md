@@ -49,7 +49,7 @@ table above describes that design.
 
 The pull-up enable then came back alone on the 4 mA source, whose bias diode runs at the old density, so the bypass
 kept its 16 um and 8 um halves. The vco bench (`signoff sim signoff/pll.toml vco --corner tt`, then ss and ff, and
-`python3 benches/crossings.py --benches vco --crossings slow_cold`, schematic) gave these figures.
+`python3 benches/crossings.py --benches vco` at the four crossings, schematic) gave these figures.
 
 | Corner | Source gate, fallback |
 |---|---|
@@ -57,6 +57,9 @@ kept its 16 um and 8 um halves. The vco bench (`signoff sim signoff/pll.toml vco
 | ss | 714 ohm |
 | ff | 585 ohm |
 | slow_cold (ss, 1.14 V, -40 C) | 815 ohm |
+| fast_hot_low (ff, 1.14 V, 125 C) | 590 ohm |
+| slow_fast_passives | 713 ohm |
+| fast_slow_passives | 586 ohm |
 
 The resistance at the source gate is now the one at vbp. The model bench put the oscillator's pushing at 20 MHz at
 8.4 MHz/V at tt (24 MHz/V with the enable switch) and 66.5 MHz/V at ff, with 2.35 and 2.51 ps of ripple jitter
