@@ -83,13 +83,13 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - 0.5 mA reference from 50 uA into ``iref``, RC filter bypassed while ``filt`` is low
    * - vco_core
      - vdda vss vbp ct outp outn en
-     - PMOS source (x8) into the centre tap, NMOS pair
+     - PMOS source (x8) into the centre tap with vbp on its gate, NMOS pair; ``en`` low pulls vbp to vdda through a PMOS, so in fallback mode the bias bypass alone drives the source's gate
    * - vco_tune
      - vdda vss outp outn vtune band0..band3 hard filt
      - 4-bit cap_cmim bank (a set bit adds capacitance), split PMOS varactors on their own decoupled node, well network and break-before-make mode switches
    * - coil
      - outp outn ct
-     - pi model, 0.6 nH differential, Q = 11 at 6.3 GHz
+     - pi model, 0.6 nH differential, Q = 11 at 6.3 GHz and 27 C, series resistance with the top metal's 3800 ppm/K
    * - prescaler
      - vdda vss inp inn mc outp outn
      - CML 2/3, divides by 3 while ``mc`` is high; ``mc`` is read in the second flip-flop's master latch, so a late edge can only shift a swallow
