@@ -37,6 +37,7 @@ WINDOW = 64 / 200e6         # the controller's gate, 64 reference cycles
 SHORT_WINDOW = 10e-9
 GATE_EDGE = 50e-12
 GATE_AT = 3e-9              # prescaler and converters running
+CHAIN_GATE_AT = COUNT_FROM  # the prescaler started from its balanced point runs evenly only after 4 ns at ss
 SETTLED_AFTER = 10e-9       # ripple through the eleven stages, read before the controller does
 READ_AFTER = 20e-9          # the controller reads two of its 10 ns cycles after the gate falls
 CHAIN_READ = 2e-9           # the whole chain's read window, kept short for its run time
@@ -118,10 +119,9 @@ def divider_deck(name, corner, frequency, amplitude, modulus, stop=STOP, saved=S
     return "\n".join(lines + analysis)
 
 
-def gate_source(vdd, window):
-    """cal_gate through 1 kohm, opened at GATE_AT for the window."""
-    points = [(0.0, 0.0), (GATE_AT, 0.0), (GATE_AT + GATE_EDGE, vdd), (GATE_AT + window, vdd),
-              (GATE_AT + window + GATE_EDGE, 0.0)]
+def gate_source(vdd, window, at=GATE_AT):
+    """cal_gate through 1 kohm, opened at at for the window."""
+    points = [(0.0, 0.0), (at, 0.0), (at + GATE_EDGE, vdd), (at + window, vdd), (at + window + GATE_EDGE, 0.0)]
     return ["* CAL_GATE THROUGH 1 KOHM", f"vcal_gate cal_gate_drive 0 {deck.pwl(points)}",
             "rcal_gate cal_gate_drive cal_gate 1k", ""]
 
@@ -131,14 +131,23 @@ def count_loads():
             *(f"ccnt{bit} cnt{bit} 0 6f" for bit in range(BITS)), ""]
 
 
-def chain_deck(name, corner, frequency, amplitude, saved):
-    """Prescaler, counter and cal_count from the oscillator's source with div_rst high, gate open for SHORT_WINDOW."""
+def analog_start(point):
+    """Initial conditions for the chain: the tank, prescaler and output buffer nodes from the divider's own
+    operating point. The prescaler's input bias settles through 20 kohm and would take most of the gate otherwise."""
+    analog = ("outp", "outn", "clk_out", "clk_out_b", "xdiv.xprescaler.", "xbuf.")
+    return {node: value for node, value in point.items() if node.startswith(analog)}
+
+
+def chain_deck(name, corner, frequency, amplitude, saved, start):
+    """Prescaler, counter and cal_count from the oscillator's source, div_rst high from RELEASE, gate open for
+    SHORT_WINDOW, started with uic from the nodes in start and every other node at 0 V."""
     vdd = corner.vdd
-    stop = GATE_AT + SHORT_WINDOW + SETTLED_AFTER + CHAIN_READ + TAIL
+    stop = CHAIN_GATE_AT + SHORT_WINDOW + SETTLED_AFTER + CHAIN_READ + TAIL
     lines = [f"calibration chain {name}", *deck.includes(corner, ("divider.inc",)),
              f".include {ROOT / 'blocks' / 'out_buffer.sp'}", "",
              *deck.supplies(vdd, ()), f"vsupb vbuf 0 {vdd}",
-             *deck.controls({"s_sel": 1, "div_rst": 1}, vdd), *gate_source(vdd, SHORT_WINDOW),
+             *deck.controls({"s_sel": 1}, vdd, {"div_rst": (RELEASE, 0, 1)}),
+             *gate_source(vdd, SHORT_WINDOW, CHAIN_GATE_AT),
              *oscillator_source(frequency, amplitude),
              # fb is held by div_rst, so its flop would only add devices
              "* LOADS AS IN THE PLL: WIRE, OUTPUT BUFFER INTO 50 FF, WIRE ON FB AND CKW",
@@ -147,8 +156,19 @@ def chain_deck(name, corner, frequency, amplitude, saved):
              *count_loads(),
              "xdiv vdda vddd 0 outp outn s_sel div_rst fb ckw divider",
              f"xcal vddd 0 ckw div_rst cal_gate wd {COUNT_PORTS} cal_count",
-             *deck.transient(name, stop, 1 / frequency / COUNT_STEPS_PER_CYCLE, saved)]
+             *(f".ic v({node})={value:.9g}" for node, value in start.items()),
+             *uic_transient(name, stop, 1 / frequency / COUNT_STEPS_PER_CYCLE, saved)]
     return "\n".join(lines), stop
+
+
+def uic_transient(name, stop, max_step, saved):
+    """A transient from the .ic lines and 0 V elsewhere, with no operating point.
+
+    With cal_count beside the divider Newton did not converge at tt or ff. Every state that the read depends on is forced
+    while div_rst is low and again by the gate's own clear, so where the logic powers up does not matter.
+    """
+    lines = deck.transient(name, stop, max_step, saved)
+    return [f"{line} uic" if line.startswith("tran ") else line for line in lines]
 
 
 def window_deck(name, corner, clock, saved):
@@ -210,10 +230,11 @@ def count(folder, corner, case, saved=SAVED, nodeset=None):
 
 # CALIBRATION MEASUREMENTS
 
-def gate_edges(t, v, vdd):
-    """Rise and fall of the one gate pulse at vdd/2."""
+def gate_edges(t, v, vdd, after=0.0):
+    """Rise and fall of the one gate pulse at vdd/2, from after on."""
     rise = waveform.crossings(t, v, vdd / 2, "rise")
     fall = waveform.crossings(t, v, vdd / 2, "fall")
+    rise, fall = rise[rise > after], fall[fall > after]
     if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
         raise waveform.WaveformError(f"{rise.size} rising and {fall.size} falling gate edges, one pulse wanted")
     return float(rise[0]), float(fall[0])
@@ -283,10 +304,10 @@ def last_edge(t, bits, vdd, start):
     return last - start
 
 
-def read_count(vectors, vdd, clock_edges, prescale, read_for=READ_AFTER - SETTLED_AFTER):
+def read_count(vectors, vdd, clock_edges, prescale, read_for=READ_AFTER - SETTLED_AFTER, after=0.0):
     """Count read after the gate, count expected from the clock, and the ripple's settling time after the gate."""
     t = vectors["time"]
-    opened, closed = gate_edges(t, vectors["v(cal_gate)"], vdd)
+    opened, closed = gate_edges(t, vectors["v(cal_gate)"], vdd, after)
     expected = expected_count(clock_edges, opened, closed, prescale)
     bits = [vectors[f"v(cnt{bit})"] for bit in range(BITS)]
     read = decode_count(t, bits, vdd, closed + SETTLED_AFTER, closed + SETTLED_AFTER + read_for)
@@ -296,19 +317,70 @@ def read_count(vectors, vdd, clock_edges, prescale, read_for=READ_AFTER - SETTLE
 COUNT_SAVED = "v(cal_gate) v(wd) v(ckw) " + " ".join(f"v(cnt{bit})" for bit in range(BITS))
 
 
-def chain(folder, corner, case=None, saved=COUNT_SAVED):
+def high_fraction(t, v, level, start, stop):
+    """Share of each period that v spends above level, over the whole periods from start to stop."""
+    rise = waveform.crossings(t, v, level, "rise")
+    fall = waveform.crossings(t, v, level, "fall")
+    rise = rise[(rise >= start) & (rise <= stop)]
+    if rise.size < 3:
+        raise waveform.WaveformError(f"{rise.size} rising edges from {start:.4g} to {stop:.4g} s, at least 3 wanted")
+    highs = []
+    for edge, following in zip(rise[:-1], rise[1:]):
+        after = fall[(fall > edge) & (fall < following)]
+        if after.size != 1:
+            raise waveform.WaveformError(f"{after.size} falling edges in the period from {edge:.4g} s")
+        highs.append(after[0] - edge)
+    return float(np.mean(highs) / np.mean(np.diff(rise)))
+
+
+def steady_clock(t, v, level, start, stop, period):
+    """Fail unless every period of v from start to stop lies within 5% of period."""
+    rise = waveform.crossings(t, v, level, "rise")
+    rise = rise[(rise >= start) & (rise <= stop)]
+    if rise.size < 3:
+        raise waveform.WaveformError(f"{rise.size} clock edges from {start:.4g} to {stop:.4g} s, at least 3 wanted")
+    if np.any(np.abs(np.diff(rise) / period - 1) > 0.05):
+        raise waveform.WaveformError(f"clock not steady from {start:.4g} to {stop:.4g} s")
+
+
+def half_period_cycles(t, v, level, clock_period, after=0.0):
+    """Clock cycles from the first rise of v after after to its next fall."""
+    rise = waveform.crossings(t, v, level, "rise")
+    rise = rise[rise > after]
+    if rise.size < 1:
+        raise waveform.WaveformError("no rising edge")
+    fall = waveform.crossings(t, v, level, "fall")
+    fall = fall[fall > rise[0]]
+    if fall.size < 1:
+        raise waveform.WaveformError("no falling edge after the first rise")
+    return float((fall[0] - rise[0]) / clock_period)
+
+
+def chain(folder, corner, point, case=None, saved=COUNT_SAVED):
     name, frequency, amplitude = case or chain_case()
-    text, stop = chain_deck(name, corner, frequency, amplitude, f"v(outp) v(outn) {saved}")
+    text, stop = chain_deck(name, corner, frequency, amplitude, f"v(outp) v(outn) {saved}", analog_start(point))
     started = time.time()
     vectors = ngspice.run(folder, name, text)
     wall = time.time() - started
     t = vectors["time"]
+    vdd = corner.vdd
+    clock_period = 2 / frequency
+
+    # start-up over before the gate opens: ckw steady and the count cleared by div_rst
+    before = (CHAIN_GATE_AT - 1e-9, CHAIN_GATE_AT)
+    steady_clock(t, vectors["v(ckw)"], vdd / 2, *before, clock_period)
+    bits = [vectors[f"v(cnt{bit})"] for bit in range(BITS)]
+    if decode_count(t, bits, vdd, *before) != 0:
+        raise waveform.WaveformError("the count is not cleared before the gate opens")
+
     osc = waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
-    read, expected, settle = read_count(vectors, corner.vdd, osc, 2, CHAIN_READ)
-    # too short for a whole wd period, so wd is only seen to toggle
-    if waveform.crossings(t, vectors["v(wd)"], corner.vdd / 2, "rise").size < 1:
-        raise waveform.WaveformError("wd does not rise in the whole chain")
-    return dict(name=name, read=read, expected=expected, settle=settle, wall=wall)
+    # the uic start kicks cal_gate through the synchroniser's gate capacitance at t = 0
+    read, expected, settle = read_count(vectors, vdd, osc, 2, CHAIN_READ, RELEASE)
+    duty = high_fraction(t, vectors["v(ckw)"], vdd / 2, CHAIN_GATE_AT, CHAIN_GATE_AT + SHORT_WINDOW)
+    # wd is cleared while div_rst is low, so its first high half is the first whole half period in the run
+    wd_half = half_period_cycles(t, vectors["v(wd)"], vdd / 2, clock_period, RELEASE)
+    return dict(name=name, read=read, expected=expected, settle=settle, wall=wall, ckw_high=duty,
+                wd_half_cycles=wd_half)
 
 
 def window(folder, corner, case, saved=COUNT_SAVED):
@@ -342,9 +414,6 @@ def main():
     parser.add_argument("--case", action="append", help="run only these cases (development)")
     parser.add_argument("--save", default="", help="more vectors to write (development)")
     parser.add_argument("--small", type=float, default=SMALL, help="single-ended amplitude of the small cases (development)")
-    # The whole chain's operating point falls back to a transient one that takes over 10 CPU-minutes, so the run is
-    # left out of the sign-off until it converges (note cal_count-operating-point).
-    parser.add_argument("--chain", action="store_true", help="add the whole chain's short count")
     arguments = parser.parse_args()
     started = time.time()
     corner = Corner.from_environment()
@@ -356,16 +425,19 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         # the long counts go first, because they are the longest runs
         counting = [pool.submit(window, folder, corner, case) for case in count_cases() if wanted(case[0])]
-        if arguments.chain and wanted(chain_case()[0]):
-            counting.append(pool.submit(chain, folder, corner))
         # N = 32 starts from the point of N = 31, because alone it found none at ff with slow passives
         moduli = sorted({case[3] for case in chosen})
         nodesets = {}
         for modulus in moduli:
             nodesets[modulus] = operating_point(folder, corner, modulus, nodesets.get(moduli[0]))
+        chained = []
+        if wanted(chain_case()[0]):
+            point = nodesets[moduli[0]] if moduli else operating_point(folder, corner, 31)
+            chained.append(pool.submit(chain, folder, corner, point))
         runs = pool.map(lambda case: count(folder, corner, case, saved, nodesets[case[3]]), chosen)
         results = dict(zip((case[0] for case in chosen), runs))
         calibrated, failures = collect(counting)
+        whole, chain_failures = collect(chained)
     figures = {"count_errors": sum(result["errors"] for name, result in results.items() if counted(name, process))}
     for name, result in results.items():
         counts = result["counts"]
@@ -378,11 +450,13 @@ def main():
         if result["power"]:
             figures["prescaler_power_mw"] = result["power"]["a"]
             figures["counter_power_mw"] = result["power"]["d"]
-    # A calibration run that fails leaves cal_count_error out, so its row is not measured, while the divider's own
+    # A calibration run that fails leaves its error figure out, so its row is not measured, while the divider's own
     # counts are still given.
     if calibrated and not failures:
         figures["cal_count_error"] = max(excess_error(run["read"], run["expected"]) for run in calibrated)
-    for run in calibrated:
+    if whole and not chain_failures:
+        figures["chain_count_error"] = excess_error(whole[0]["read"], whole[0]["expected"])
+    for run in calibrated + whole:
         figures[f"cal_read_{run['name']}"] = run["read"]
         figures[f"cal_expected_{run['name']}"] = run["expected"]
         figures[f"cal_settle_ns_{run['name']}"] = run["settle"] * 1e9
@@ -390,12 +464,14 @@ def main():
             figures[f"wd_cycles_{run['name']}"] = run["wd_cycles"]
         if run["name"] == "window_6g4":
             figures["wd_period_ns"] = run["wd_period"] * 1e9
-        if "wall" in run:
-            figures[f"cal_wall_s_{run['name']}"] = run["wall"]
+        if "ckw_high" in run:
+            figures["chain_ckw_high_pct"] = run["ckw_high"] * 100
+            figures["chain_wd_half_cycles"] = run["wd_half_cycles"]
+        figures[f"cal_wall_s_{run['name']}"] = run["wall"]
     figures["divider_wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for failure in failures:
+    for failure in failures + chain_failures:
         print(f"not measured, {failure}", file=sys.stderr)
 
 

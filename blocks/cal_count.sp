@@ -75,14 +75,13 @@ xrstn rst_b rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.
 xrstp rst_b rst vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
 
 * GATED CLOCK
-* sync3 changes only while phase is low, so a gate edge never cuts a pulse. rst holds gated_b low in lock
-* whatever state the synchroniser powered up in.
-xgate1n gated phase gated_g vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u
-xgate2n gated_g sync3 gated_h vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u
-xgate3n gated_h rst vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u
-xgate1p gated phase vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* sync3 changes only while phase is low, so a gate edge never cuts a pulse. In lock the synchroniser's clear holds
+* sync3 low, which holds gated_b low. The phase pull-up is 6 um because with 2 um the NAND's slow rise left gated_b
+* high for 83% of the period at ss, and the first count stage missed its precharge.
+xgate1n gated phase gated_g vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ two-high stack, fast fall
+xgate2n gated_g sync3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ two-high stack, fast fall
+xgate1p gated phase vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u
 xgate2p gated sync3 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xgate3p gated rst vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xgate4n gated_b gated vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ four clock gates of the first count stage
 xgate4p gated_b gated vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u  $ four clock gates of the first count stage
 

@@ -94,14 +94,26 @@ def corner_in(tmp_path, monkeypatch):
     return Corner("tt", 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
-def test_count_decks_hold_div_rst_and_open_the_gate_once(tmp_path, monkeypatch):
+def test_chain_deck_clears_with_div_rst_and_starts_from_the_divider_point(tmp_path, monkeypatch):
     corner = corner_in(tmp_path, monkeypatch)
-    text, stop = divider.chain_deck("chain_6g4", corner, 6.45e9, 0.35, "v(wd)")
-    assert "vdiv_rst div_rst_drive 0 1.2" in text
+    point = {"xdiv.xprescaler.nb": 0.84, "outp": 0.45, "xdiv.xcounter.ck": 0.0, "xdiv.fb": 0.0}
+    text, stop = divider.chain_deck("chain_6g4", corner, 6.45e9, 0.15, "v(wd)", divider.analog_start(point))
+    # low first, so every latch of cal_count is cleared, then high from RELEASE
+    assert "vdiv_rst div_rst_drive 0 pwl(0.000000e+00 0 1.000000e-09 0 1.050000e-09 1.2)" in text
     assert "xcal vddd 0 ckw div_rst cal_gate wd cnt0 " in text and "cal_count" in text
     assert "rcal_gate cal_gate_drive cal_gate 1k" in text
-    assert stop > divider.GATE_AT + divider.GATE_EDGE + divider.SHORT_WINDOW + divider.SETTLED_AFTER + divider.CHAIN_READ
+    assert ".ic v(xdiv.xprescaler.nb)=0.84" in text and ".ic v(outp)=0.45" in text
+    assert "xcounter.ck)" not in text.split(".ic", 1)[1].split("tran")[0] and "v(xdiv.fb)" not in text
+    assert "\ntran 1p " in text and text.split("\ntran ")[1].split("\n")[0].endswith(" uic")
+    opened = 6e-9 + divider.GATE_EDGE / 2
+    assert f"{divider.CHAIN_GATE_AT:.6e} 0" in text and divider.CHAIN_GATE_AT > divider.RELEASE + 4e-9
+    assert stop > opened + divider.SHORT_WINDOW + divider.SETTLED_AFTER + divider.CHAIN_READ
+
+
+def test_window_deck_holds_div_rst_and_opens_the_gate_once(tmp_path, monkeypatch):
+    corner = corner_in(tmp_path, monkeypatch)
     text, stop = divider.window_deck("window_6g4", corner, 3.2e9, "v(wd)")
+    assert "vdiv_rst div_rst_drive 0 1.2" in text and " uic" not in text
     assert "rclock clock_drive clock_in 50" in text and "sg13g2_buf_2" in text
     assert "xdiv" not in text
     assert stop > divider.GATE_AT + divider.GATE_EDGE + divider.WINDOW + divider.READ_AFTER
@@ -228,3 +240,45 @@ def test_operating_point_deck_can_start_from_another_point(tmp_path, monkeypatch
     corner = corner_in(tmp_path, monkeypatch)
     text = divider.divider_deck("op_32", corner, divider.TOP, divider.SMALL, 32, stop=None, nodeset={"xdiv.mc": 0.0})
     assert ".nodeset v(xdiv.mc)=0\n.options method=trap\n.control" in text and "\nop\n" in text
+
+
+def test_high_fraction_of_a_known_clock():
+    t = np.linspace(0, 20e-9, 200001)
+    assert divider.high_fraction(t, square(t, 308e-12, 120e-12), 0.6, 1e-9, 19e-9) == pytest.approx(120 / 308, abs=2e-3)
+    assert divider.high_fraction(t, square(t, 308e-12, 188e-12), 0.6, 1e-9, 19e-9) == pytest.approx(188 / 308, abs=2e-3)
+    with pytest.raises(WaveformError):
+        divider.high_fraction(t, np.zeros_like(t), 0.6, 1e-9, 19e-9)
+
+
+def test_clock_must_be_steady_before_the_gate():
+    t = np.linspace(0, 10e-9, 100001)
+    clock = square(t, 308e-12, 154e-12)
+    divider.steady_clock(t, clock, 0.6, 4e-9, 6e-9, 308e-12)
+    with pytest.raises(WaveformError):
+        divider.steady_clock(t, clock, 0.6, 4e-9, 6e-9, 616e-12)
+    late = clock.copy()
+    late[(t > 4.9e-9) & (t < 5.3e-9)] = 0.0
+    with pytest.raises(WaveformError):
+        divider.steady_clock(t, late, 0.6, 4e-9, 6e-9, 308e-12)
+    with pytest.raises(WaveformError):
+        divider.steady_clock(t, np.zeros_like(t), 0.6, 4e-9, 6e-9, 308e-12)
+
+
+def test_watchdog_half_period_in_clock_cycles():
+    t = np.linspace(0, 40e-9, 400001)
+    wd = np.where((t > 12e-9) & (t < 21.856e-9), 1.2, 0.0)
+    assert divider.half_period_cycles(t, wd, 0.6, 308e-12) == pytest.approx(32, abs=0.01)
+    assert divider.half_period_cycles(t, wd, 0.6, 154e-12) == pytest.approx(64, abs=0.02)
+    with pytest.raises(WaveformError):
+        divider.half_period_cycles(t, np.where(t > 30e-9, 1.2, 0.0), 0.6, 308e-12)
+    with pytest.raises(WaveformError):
+        divider.half_period_cycles(t, np.zeros_like(t), 0.6, 308e-12)
+
+
+def test_gate_edges_before_the_release_are_ignored():
+    t = np.linspace(0, 30e-9, 30001)
+    v = np.interp(t, [0, 0.01e-9, 0.02e-9, 6e-9, 6.05e-9, 16e-9, 16.05e-9, 30e-9], [0.7, 0.7, 0, 0, 1.2, 1.2, 0, 0])
+    with pytest.raises(WaveformError):
+        divider.gate_edges(t, v, 1.2)
+    opened, closed = divider.gate_edges(t, v, 1.2, 1e-9)
+    assert opened == pytest.approx(6.025e-9, abs=2e-12) and closed == pytest.approx(16.025e-9, abs=2e-12)

@@ -19,8 +19,43 @@ short phase. The watchdog's toggle runs on the opposite phase, and `wd` toggled 
   (source stepping and the transient operating point failed). Without the keeper the chain at ss read 305 against
   32.5, and the window case with the keeper read 1022 against 1024.5. The change was taken out.
 
-## Not fixed yet
+## Where the duty comes from
 
-The count's toggle must either work from the 133 ps phase at ss or take the longer phase without a new latch in the
-operating point. The duty of `ckw` itself (the counter's CML converter at 0.35 V and its NAND gate) was not measured
-apart from the chain.
+A later chain run at ss with the small input (0.15 V a side) measured each node of the clock path:
+
+| Node | High, of 308 ps |
+| --- | --- |
+| prescaler output, differential | 155 ps |
+| `ca`, the converter's output, at its mid level | 144 ps |
+| `cb`, its first inverter | 184 ps |
+| `ck` | 121 ps |
+| `ckw` | 189 ps |
+
+The converter's output swings only from 0.08 to 1.03 V with slow edges, and the trip of `cb`'s inverter lies above
+its mid level, so the duty error is born there. At tt `ckw` was high for 154 ps. With `ckw` high for 189 ps the
+count read 1 at ss.
+
+## What was tried
+
+- `ckw` from `cb` through a 2 um and 0.5 um inverter. `ckw` was high 47% of the period at ss but 35% at tt and at
+  ss and -40 C, where the clock taper in `cal_count` swallowed the short high phase and `wd` never rose.
+- The same with a 1 um NMOS. `ckw` was high 74% at ss.
+- An inverter on `ca` itself (1 um and 0.5 um). Its trip lies above `ca`'s mid level as well, and `ckw` was high
+  81% at ss.
+
+## Fix
+
+`ckw` comes from `cb` through a 2 um and 0.6 um inverter whose high trip lengthens `ckw`'s low phase on `cb`'s
+slow edges. `ck` no longer carries the gate. The gated clock in `cal_count` was also made faster (note
+cal_count-gated-clock). Scratch runs of the chain deck with both changes (schematic):
+
+| Corner | `ckw` high | Read, against 32.5 |
+| --- | --- | --- |
+| tt | 39% | 32 |
+| ss | 57% | 31 |
+| ss, -40 C | 44% | 32 |
+| ff | 43% | 32 |
+
+The duty now depends on the process and temperature in both directions, so the `ckw` gate is a trim and not a cure.
+A converter with matched edges for `ckw` (both edges taken from the fast pull-down of two converters) would need an
+SR latch in the counter, which was not tried.

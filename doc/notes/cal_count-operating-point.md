@@ -58,3 +58,13 @@ Which latch stops the source stepping is still not known.
 tt) and only expands the whole `pll` with `cal_count` and steps it once from zero (`tran 1p 2p uic`), which shows
 that the whole PLL elaborates without seeking its operating point. The closed loop runs `pll_core` (note on the
 count's cost in the loop).
+
+## Whole chain
+
+The divider bench's chain deck no longer seeks an operating point. Its transient starts with `uic` from the divider's
+own operating point for the tank, prescaler and output buffer, and from 0 V for every logic node, with `div_rst` low
+until 1 ns. That start is fair because `div_rst` low clears every latch of `cal_count` and the watchdog divider, and
+the gate's own clear pulse clears the count again when the gate opens. The bench checks that `ckw` runs evenly and
+that the count reads 0 over the nanosecond before the gate opens at 6 ns (note cal_count-chain-start). The deck runs
+at tt, ss, ff and ss at -40 C. The same deck had failed to find an operating point at tt as well with the small
+input. `make netlist` still only expands the whole `pll` and steps it once.
