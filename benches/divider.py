@@ -378,9 +378,12 @@ def chain(folder, corner, point, case=None, saved=COUNT_SAVED):
     read, expected, settle = read_count(vectors, vdd, osc, 2, CHAIN_READ, RELEASE)
     duty = high_fraction(t, vectors["v(ckw)"], vdd / 2, CHAIN_GATE_AT, CHAIN_GATE_AT + SHORT_WINDOW)
     # wd is cleared while div_rst is low, so its first high half is the first whole half period in the run
-    wd_half = half_period_cycles(t, vectors["v(wd)"], vdd / 2, clock_period, RELEASE)
+    try:
+        wd_half, wd_failure = half_period_cycles(t, vectors["v(wd)"], vdd / 2, clock_period, RELEASE), None
+    except waveform.WaveformError as error:
+        wd_half, wd_failure = None, f"{name}: wd, {error}"
     return dict(name=name, read=read, expected=expected, settle=settle, wall=wall, ckw_high=duty,
-                wd_half_cycles=wd_half)
+                wd_half_cycles=wd_half, wd_failure=wd_failure)
 
 
 def window(folder, corner, case, saved=COUNT_SAVED):
@@ -466,7 +469,10 @@ def main():
             figures["wd_period_ns"] = run["wd_period"] * 1e9
         if "ckw_high" in run:
             figures["chain_ckw_high_pct"] = run["ckw_high"] * 100
-            figures["chain_wd_half_cycles"] = run["wd_half_cycles"]
+            if run["wd_half_cycles"] is None:
+                chain_failures.append(run["wd_failure"])
+            else:
+                figures["chain_wd_half_cycles"] = run["wd_half_cycles"]
         figures[f"cal_wall_s_{run['name']}"] = run["wall"]
     figures["divider_wall_s"] = time.time() - started
     for name, value in figures.items():

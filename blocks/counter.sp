@@ -140,15 +140,11 @@ xmm1 mc mcr vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=
 xmm2 mc mcr vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ drives the prescaler mode switch and inverter
 
 * CALIBRATION CLOCK
-* ckw follows the converter only while rst holds the counters, so the calibration count and its watchdog divider
-* stand still in lock. The gate takes cb through its own inverter with a strong pull-up rather than ck. At ss and
-* 125 C cb is high for 60% of the period, and ckw from ck was low for only 119 of 308 ps, too short for cal_count's
-* clock taper and first stage. The inverter's high trip on cb's slow edges moves ckw to about 57% high there.
-xmk1p cbi cb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ high trip, lengthens ckw's low phase at ss
-xmk1n cbi cb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ high trip, lengthens ckw's low phase at ss
-xmw1 ckw cbi vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
+* ckw follows ck only while rst holds the counters, so the calibration count and its watchdog divider stand still
+* in lock. ck sees one gate pair more. With 1 um devices ckw fell only to 0.2 V at 3.2 GHz at ss.
+xmw1 ckw ck vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
 xmw2 ckw rst vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ holds ckw high in lock
-xmw3 ckw cbi kw vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
+xmw3 ckw ck kw vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
 xmw4 kw rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
 
 * WIRE

@@ -42,20 +42,15 @@ count read 1 at ss.
 - The same with a 1 um NMOS. `ckw` was high 74% at ss.
 - An inverter on `ca` itself (1 um and 0.5 um). Its trip lies above `ca`'s mid level as well, and `ckw` was high
   81% at ss.
+- The same with a 0.6 um NMOS, together with the faster gated clock (note cal_count-gated-clock). `ckw` was high
+  39% at tt, 55 to 57% at ss, 44% at ss and -40 C and 43% at ff, and the chain read 32 at tt, ss and -40 C and ff
+  but 30 at ss. It cost the divider five wrong periods of N = 31 at 6.6 GHz at ss, so it was taken out (note
+  counter-ckw-trim).
 
-## Fix
+## Where it stands
 
-`ckw` comes from `cb` through a 2 um and 0.6 um inverter whose high trip lengthens `ckw`'s low phase on `cb`'s
-slow edges. `ck` no longer carries the gate. The gated clock in `cal_count` was also made faster (note
-cal_count-gated-clock). Scratch runs of the chain deck with both changes (schematic):
-
-| Corner | `ckw` high | Read, against 32.5 |
-| --- | --- | --- |
-| tt | 39% | 32 |
-| ss | 57% | 31 |
-| ss, -40 C | 44% | 32 |
-| ff | 43% | 32 |
-
-The duty now depends on the process and temperature in both directions, so the `ckw` gate is a trim and not a cure.
-A converter with matched edges for `ckw` (both edges taken from the fast pull-down of two converters) would need an
-SR latch in the counter, which was not tried.
+The counter is as before, and `cal_count` has the faster gated clock. The chain now runs in every sign-off run
+(row `calibration_chain`). It reads 32 against 32.5 at tt, ff and ss at -40 C, where `ckw` is high for at most 57%
+of the period. At ss (125 C) `ckw` is high for 62%, the clock taper and the first stages miss the short low phase,
+and the chain misses. A duty that does not depend on the corner needs both of `ckw`'s edges from the converters'
+fast pull-downs, which takes an SR latch in the counter and was not tried.

@@ -1,0 +1,18 @@
+# Trimmed ckw gate breaks N = 31 at 6.6 GHz at ss
+
+Seen with `signoff sim signoff/pll.toml divider --corner ss` (schematic), after `ckw` was taken from `cb` through
+a 2 um and 0.6 um inverter instead of from `ck`: case `top_31` (6.6 GHz, 0.15 V a side) counted 5 of its periods
+wrong, and `divider.count_errors` was 5. Every other counted case still counted N. The chain read 30 against 32.5
+in the same run.
+
+## Cause
+
+The new inverter put 2.6 um of gate on `cb`, which drives `ck`'s 18 um inverter, and took the gate's 4 um off `ck`.
+That moves `ck`'s edges by a few picoseconds against `ckm`, and N = 31 at the top frequency at ss has little margin
+left in the modulus path (notes divider-ss-modulus-margin and divider-ss-modulus-fix). Which of the two loads
+mattered was not separated.
+
+## Fix
+
+The change was taken out, so `ck` and `cb` carry the loads with which every divider case was met. A trim of `ckw`
+must leave `ck` and `cb` as they are (note cal_count-chain-duty).
