@@ -35,22 +35,34 @@ The converter's output swings only from 0.08 to 1.03 V with slow edges, and the 
 its mid level, so the duty error is born there. At tt `ckw` was high for 154 ps. With `ckw` high for 189 ps the
 count read 1 at ss.
 
-## What was tried
+## Trims of ckw that were tried
 
 - `ckw` from `cb` through a 2 um and 0.5 um inverter. `ckw` was high 47% of the period at ss but 35% at tt and at
   ss and -40 C, where the clock taper in `cal_count` swallowed the short high phase and `wd` never rose.
 - The same with a 1 um NMOS. `ckw` was high 74% at ss.
 - An inverter on `ca` itself (1 um and 0.5 um). Its trip lies above `ca`'s mid level as well, and `ckw` was high
   81% at ss.
-- The same with a 0.6 um NMOS, together with the faster gated clock (note cal_count-gated-clock). `ckw` was high
-  39% at tt, 55 to 57% at ss, 44% at ss and -40 C and 43% at ff, and the chain read 32 at tt, ss and -40 C and ff
-  but 30 at ss. It cost the divider five wrong periods of N = 31 at 6.6 GHz at ss, so it was taken out (note
-  counter-ckw-trim).
+- `ckw` from `cb` through a 2 um and 0.6 um inverter, with the faster gated clock (note cal_count-gated-clock).
+  `ckw` was high 39% at tt, 55 to 57% at ss, 44% at ss and -40 C and 43% at ff, and the chain read 32 at tt, ss and
+  -40 C and ff but 30 at ss. It cost the divider five wrong periods of N = 31 at 6.6 GHz at ss, so it was taken out
+  (note counter-ckw-trim).
 
-## Where it stands
+## Fix
 
-The counter is as before, and `cal_count` has the faster gated clock. The chain now runs in every sign-off run
-(row `calibration_chain`). It reads 32 against 32.5 at tt, ff and ss at -40 C, where `ckw` is high for at most 57%
-of the period. At ss (125 C) `ckw` is high for 62%, the clock taper and the first stages miss the short low phase,
-and the chain misses. A duty that does not depend on the corner needs both of `ckw`'s edges from the converters'
-fast pull-downs, which takes an SR latch in the counter and was not tried.
+The counter's `ckw` gate keeps its 4 um of gate on `ck` but splits it 1.5 um PMOS and 2.5 um NMOS, with a 2.5 um
+NMOS on `rst`. The slow rise lengthens `ckw`'s low phase, more at ss than at tt, and `ck` and `cb` carry the loads
+with which every divider case was met. With the faster gated clock in `cal_count` (note cal_count-gated-clock),
+scratch runs of the bench's chain deck gave (schematic):
+
+| Corner | `ckw` high | Read, against 32.5 | `wd` high, `ckw` cycles |
+| --- | --- | --- | --- |
+| tt | 45% | 32 | 32.2 |
+| ss | 53% | 33 | 32.2 |
+| ss, -40 C | 49% | 32 | 32.3 |
+| ff | 47% | 32 | 32.1 |
+
+With the gate as it was (2 um and 2 um) and the faster gated clock, the sign-off run at ss read 33 with `ckw` high
+61%, but `wd` never rose in the chain. A 1 um and 3 um split left `ckw` high 41% at ss and 38% at ss and -40 C, and
+the count read 0 at both. The duty still moves with the corner, so the gate is a trim. A duty that does not depend
+on the corner needs both of `ckw`'s edges from the converters' fast pull-downs, which takes an SR latch in the
+counter and was not tried.

@@ -14,5 +14,5 @@ mattered was not separated.
 
 ## Fix
 
-The change was taken out, so `ck` and `cb` carry the loads with which every divider case was met. A trim of `ckw`
-must leave `ck` and `cb` as they are (note cal_count-chain-duty).
+The change was taken out. The trim now lies in the `ckw` gate's own split of its 4 um on `ck` (1.5 um PMOS and
+2.5 um NMOS), so `ck` and `cb` carry the loads with which every divider case was met (note cal_count-chain-duty).
