@@ -141,13 +141,11 @@ xmm2 mc mcr vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.
 
 * CALIBRATION CLOCK
 * ckw follows ck only while rst holds the counters, so the calibration count and its watchdog divider stand still
-* in lock. ck sees one gate pair more, 4 um in all. With 1 um devices ckw fell only to 0.2 V at 3.2 GHz at ss.
-* The pull-up is weaker than the pull-down to lengthen ckw's low phase, because at ss ck is high for only 121 of
-* 308 ps and cal_count's first stages missed the short phase. The split keeps ck's load as it was.
-xmw1 ckw ck vddd vddd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ slow rise, ckw high 53% at ss and 45% at tt
+* in lock. ck sees one gate pair more. With 1 um devices ckw fell only to 0.2 V at 3.2 GHz at ss.
+xmw1 ckw ck vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
 xmw2 ckw rst vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ holds ckw high in lock
-xmw3 ckw ck kw vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.75p as=0.75p pd=5.6u ps=5.6u  $ fast fall into cal_count's input and 60 um of wire at ss
-xmw4 kw rst vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.75p as=0.75p pd=5.6u ps=5.6u  $ fast fall into cal_count's input and 60 um of wire at ss
+xmw3 ckw ck kw vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
+xmw4 kw rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ full swing into cal_count's input and 60 um of wire at ss
 
 * WIRE
 cwmc mc vss 5f  $ wire estimate

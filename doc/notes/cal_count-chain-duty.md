@@ -47,12 +47,14 @@ count read 1 at ss.
   -40 C and ff but 30 at ss. It cost the divider five wrong periods of N = 31 at 6.6 GHz at ss, so it was taken out
   (note counter-ckw-trim).
 
-## Fix
+## Where it stands
 
-The counter's `ckw` gate keeps its 4 um of gate on `ck` but splits it 1.5 um PMOS and 2.5 um NMOS, with a 2.5 um
-NMOS on `rst`. The slow rise lengthens `ckw`'s low phase, more at ss than at tt, and `ck` and `cb` carry the loads
-with which every divider case was met. With the faster gated clock in `cal_count` (note cal_count-gated-clock),
-scratch runs of the bench's chain deck gave (schematic):
+The counter is as it was, and `cal_count` has the faster gated clock (note cal_count-gated-clock). In the sign-off
+run at ss the chain read 33 against 32.5 with `ckw` high for 61% of the period, but `wd` did not rise within the
+chain's run, so its first stage still misses the short phase there.
+
+A split of the `ckw` gate's 4 um on `ck` (1.5 um PMOS, 2.5 um NMOS, and 2.5 um NMOS on `rst`) gave a longer low
+phase, and scratch runs of the bench's chain deck gave (schematic):
 
 | Corner | `ckw` high | Read, against 32.5 | `wd` high, `ckw` cycles |
 | --- | --- | --- | --- |
@@ -61,8 +63,9 @@ scratch runs of the bench's chain deck gave (schematic):
 | ss, -40 C | 49% | 32 | 32.3 |
 | ff | 47% | 32 | 32.1 |
 
-With the gate as it was (2 um and 2 um) and the faster gated clock, the sign-off run at ss read 33 with `ckw` high
-61%, but `wd` never rose in the chain. A 1 um and 3 um split left `ckw` high 41% at ss and 38% at ss and -40 C, and
-the count read 0 at both. The duty still moves with the corner, so the gate is a trim. A duty that does not depend
-on the corner needs both of `ckw`'s edges from the converters' fast pull-downs, which takes an SR latch in the
-counter and was not tried.
+The divider bench at ss then counted every case, but at ff the divider's own operating point for N = 32 failed
+(gmin and source stepping and the transient operating point, with and without the nodeset from N = 31), so the
+split was taken out (note counter-ckw-trim). A 1 um and 3 um split left `ckw` high 41% at ss and 38% at ss and
+-40 C, and the count read 0 at both. The duty moves with the corner, so any such gate is a trim. A duty that does
+not depend on the corner needs both of `ckw`'s edges from the converters' fast pull-downs, which takes an SR latch
+in the counter and was not tried.

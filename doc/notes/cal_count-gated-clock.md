@@ -30,5 +30,5 @@ toggles. The window cases pass because their kit buffer gives `phase` a 50% duty
 
 The gate is a two-input NAND of `phase` and `sync3`, with 4 um NMOS and a 6 um PMOS on `phase`. `rst` is no longer
 needed there, because the synchroniser's clear holds `sync3` low while `rst` is low, which holds `gated_b` low in
-lock. With the counter's `ckw` gate split for a longer low phase the chain reads within half a count at tt, ss,
-ss and -40 C and ff (note cal_count-chain-duty).
+lock. With the counter as it stands the chain then read 33 against 32.5 at ss, although `wd` did not rise in its
+run there (note cal_count-chain-duty).

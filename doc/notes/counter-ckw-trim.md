@@ -12,7 +12,14 @@ That moves `ck`'s edges by a few picoseconds against `ckm`, and N = 31 at the to
 left in the modulus path (notes divider-ss-modulus-margin and divider-ss-modulus-fix). Which of the two loads
 mattered was not separated.
 
+## Second attempt
+
+The trim was then put into the `ckw` gate's own split of its 4 um on `ck` (1.5 um PMOS and 2.5 um NMOS), which
+leaves the loads of `ck` and `cb` as they were. `signoff sim signoff/pll.toml divider --corner ss` then counted every
+case, and the chain read 33 with `wd`'s first half period at 32.2 cycles. With `--corner ff` the divider's operating
+point for N = 32 failed ("timestep too small" after gmin and source stepping), also without the nodeset from N = 31.
+
 ## Fix
 
-The change was taken out. The trim now lies in the `ckw` gate's own split of its 4 um on `ck` (1.5 um PMOS and
-2.5 um NMOS), so `ck` and `cb` carry the loads with which every divider case was met (note cal_count-chain-duty).
+Both trims were taken out and the counter is as it was. A trim of `ckw` must be run against the divider's operating
+points at every corner as well as its counts (note cal_count-chain-duty).
