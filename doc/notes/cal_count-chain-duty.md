@@ -51,7 +51,15 @@ count read 1 at ss.
 
 The counter is as it was, and `cal_count` has the faster gated clock (note cal_count-gated-clock). In the sign-off
 run at ss the chain read 33 against 32.5 with `ckw` high for 61% of the period, but `wd` did not rise within the
-chain's run, so its first stage still misses the short phase there.
+chain's run, so its first stage still misses the short phase there. The sign-off runs of the divider bench
+(`signoff sim signoff/pll.toml divider --corner tt`, then ss, ff and `--corner ss --at temp=-40`, schematic) gave:
+
+| Corner | `ckw` high | Read, against 32.5 | `wd` high, `ckw` cycles | Chain's CPU time |
+| --- | --- | --- | --- | --- |
+| tt | 50% | 32 | 32.2 | 24 s |
+| ss | 61% | 33 | no rise | 25 s |
+| ss, -40 C | 57% | 32 | 32.3 | 19 s |
+| ff | 50% | 32 | 32.1 | 42 s |
 
 A split of the `ckw` gate's 4 um on `ck` (1.5 um PMOS, 2.5 um NMOS, and 2.5 um NMOS on `rst`) gave a longer low
 phase, and scratch runs of the bench's chain deck gave (schematic):
