@@ -677,8 +677,8 @@ review of its own (the next table). The IDs of this table are its own, apart fro
    * - M2
      - ``cal_count`` read 683 for 1024 at ss and ``wd`` ran at 96 cycles for 64, because its static first toggle missed one toggle in three at 3.2 GHz, so a band search on transistors at ss would read every band a third slow.
      - serious
-     - TSPC first stages for the count and ``wd``, ``cnt0`` buffered outside the loop, a 2 um ``ckw`` gate in the counter and an inverter taper into the count. Alone it reads 1024 or 1025 for 6.4 GHz and 1120 or 1121 for 7.0 GHz with a 64-cycle ``wd`` at tt, ss, ff and ss at -40 C. It is placed in ``pll``, and the model bench gives the plant the share that its own run of the count reads. Fed from the counter's own ``ckw`` at ss the count gets a 133 ps low phase and the whole chain read 20 for 32.5, and at ff the chain's deck found no operating point
-     - divider bench ``cal_count_error`` and ``wd_cycles_window_6g4`` at every corner, model bench ``count_share``; the chain is pending ``calibration_chain`` and ``review_R1``
+     - TSPC first stages for the count and ``wd``, ``cnt0`` buffered outside the loop, a 2 um ``ckw`` gate in the counter and an inverter taper into the count. Alone it reads 1024 or 1025 for 6.4 GHz and 1120 or 1121 for 7.0 GHz with a 64-cycle ``wd`` at tt, ss, ff and ss at -40 C. It is placed in ``pll``, and the model bench gives the plant the share that its own run of the count reads. Fed from the counter's own ``ckw`` the count's gated clock is now a two-input NAND of ``phase`` and ``sync3``, and the whole chain, started by ``uic`` from the divider's own operating point with every latch cleared by ``div_rst``, reads 32, 33, 32 and 32 for 32.5 at tt, ss, ff and ss at -40 C. At ss ``wd`` does not rise within the chain's 28.5 ns run
+     - divider bench ``cal_count_error``, ``wd_cycles_window_6g4`` and ``chain_count_error`` (row ``calibration_chain``) at every corner, model bench ``count_share``; pending ``review_R1`` (the model's share still comes from the count alone) and ``review_D4``
    * - M3
      - At ss and -40 C ``clk_out`` stopped, and at ss a 30 to 60 mV fast vdda step cost about five output edges, because the self-biased first inverter had almost no gain near its trip point and the output cross-coupled pair held the state.
      - serious
@@ -687,12 +687,12 @@ review of its own (the next table). The IDs of this table are its own, apart fro
    * - M4
      - The coil's 1.08 ohm had no temperature coefficient, so Q stayed 11 at 125 C. With the top metal's coefficient the start-up ratio of the 4 mA source fell to 1.32 in band 15 at ss, against 2.5, and the divider's small case started at 0.7 V peak differential, above the oscillator's least swing of 0.60 V.
      - serious
-     - not fixed. The vco bench now measures the start-up ratio in every band and the least swing, and the divider counts N from 0.15 V a side, half the least swing of 0.60 V peak differential. A 12 mA source with the coil's 3800 ppm/K (the kit's process specification, section on resistances and temperature coefficients) gave a least start-up ratio of 2.73 and a least swing of 1.07 V, but the whole sign-off run then failed the ripple row at tt (3.14 ps) and the model's bias run at ff, and swung 2.37 V at ff, so it was taken out (note vco-twelve-milliamp-source)
-     - vco bench ``startup_ratio_min`` and ``swing_min_v`` (rows ``vco_startup_ratio``, ``vco_swing``, pending), divider bench ``count_errors``; pending ``coil_temperature``
+     - the coil now carries the top metal's 3800 ppm/K (the kit's process specification, section on resistances and temperature coefficients), and the vco bench measures the start-up ratio in every band and the least swing. Three attempts on the ratio failed and are recorded: a 12 mA source (2.73 least, but 3.14 ps of ripple at tt and 2.37 V of swing at ff, note vco-twelve-milliamp-source), a complementary pair (1.50 at ss, its source in triode at 1.14 V, note vco-complementary-pair) and a source current that follows the coil's metal (flat over the corners in operating points, note vco-temperature-source). With the 4 mA source the least ratio is 1.32 and the least swing 0.36 V at ss in band 15. The model bench's still-tank bias run now carries a 10 ohm bench resistor across the tank, so a core with more gain can no longer start it
+     - vco bench ``startup_ratio_min`` and ``swing_min_v`` (rows ``vco_startup_ratio``, ``vco_swing``, pending with three attempts), divider bench ``count_errors`` (pending ``divider_half_swing``), model bench ``bias_tank_uv``
    * - M5
      - The source's enable was one NMOS passing vbp to the 5 pF source gate, and at ss and -40 C its gate drive neared threshold, so the fallback mode's source gate was still filtered through tens of kohm.
      - serious
-     - the vco bench reads the fallback resistance at the source's gate itself. The enable as a pull-up on the source's gate (285 to 682 ohm at every corner and crossing) came with the 12 mA source and was taken out with it
+     - the source's gate is vbp itself and the enable is a 16 um PMOS pull-up on vbp, so the bypass alone drives the gate in fallback mode: 663, 714 and 585 ohm at tt, ss and ff and 590 to 815 ohm at the four crossings
      - vco bench ``tail_gate_source_ohm`` (row ``tail_gate_source_fallback``)
 
 Review of the 12 mA oscillator, the CML buffer and the placed count
@@ -718,18 +718,18 @@ run that N1 predicted. Its findings and our answers:
    * - N2
      - With 3800 ppm/K the coil's Q runs from 14.8 at -40 C to 8.0 at 125 C, which pulls the frequency by about 0.55% (35 MHz at 6.4 GHz) over the range. The preset's replica does not follow it, and the temperature margin (a band searched at one extreme, locked at the other) was measured before the coefficient existed.
      - serious
-     - the coefficient went out with the 12 mA source, so the measured margin stands for the coil as it is. It must be run again when the coefficient comes back
-     - pending ``coil_temperature``
+     - run again with the coefficient in place. The preset now sits up to 66 mV (tt), 55 mV (ss) and 104 mV (ff, fallback) above the tuning curve at -40 C, against the 30 mV aim, but every lock of a band searched at the other extreme still lies inside the matched range, with 0.22 V of room at tt and 0.15 V at ss
+     - ``make temperature-drift`` and ``make temperature-crossing`` (doc/temperature.md); pending ``preset_tracking_cold_coil``
    * - N3
      - Fed from the counter's own ``ckw`` at ss (133 ps low of 308 ps) the count misses edges, but the divider and model benches clock it from a 50% buffered clock, so the plant's share is about 1.0 and the search and lock rows at ss pass on a count that the chain does not give. One count is 6.25 MHz and a band step about 9.6 counts, so a 1% miss can pick the wrong band.
      - serious
-     - the share must come from the count fed by the real counter; the chain stays out of the sign-off until it counts at ss and ff
-     - pending ``calibration_chain`` and ``review_R1``
+     - the whole chain from the oscillator's source now counts within half a count at every corner and ss at -40 C, in the sign-off; the model's share still comes from the count alone
+     - divider bench ``chain_count_error`` (row ``calibration_chain``); pending ``review_R1``
    * - N4
      - ``wd``'s first stage is a TSPC toggle on the same ``ckw``, so misses at ss stretch its period, and above a 16% miss rate at 5.75 GHz the latest search-watchdog trip passes the 160 ns hold before a ``cal_fail`` verdict.
      - minor
-     - to be measured from the real ``ckw`` at ss with the chain
-     - pending ``review_D4``
+     - the chain shows ``wd``'s first half period on the real ``ckw`` (32.1 to 32.3 cycles at tt, ff and ss at -40 C); at ss ``wd`` does not rise within the chain's run
+     - divider bench ``chain_wd_half_cycles``; pending ``review_D4``
    * - N5
      - The 40 pF stays in circuit in fallback mode, so the fallback bias node has a corner of a few MHz rather than a plain mirror's, and a strike on the filtered node moves the source current alike in both modes, held about 1 us in hardened mode and 14 to 69 ns in fallback.
      - minor
