@@ -15,3 +15,8 @@ the `filt` edge. At tt, ss and ss with -40 C the same figure reads 0.14, 0.12 an
 
 Not fixed. A smaller input coupling capacitor or a pair biased further into strong inversion would reduce the
 swing-dependent part, at some cost in swing at ss and -40 C.
+
+With the single output inverter behind the pre-amplifier (note out_buffer-pushing-variants) the same run reads
+0.116 MHz at ff, and 0.079 and 0.128 MHz at tt and ss. The pair, its coupling and its bias are unchanged, so the
+earlier 13.5 MHz more likely came from the two inverters that were removed, whose split-gate duty loop rang near
+2 GHz while the tank's swing settled. This was not confirmed by a separate run.

@@ -39,3 +39,8 @@ A capacitor on the sensing node (150 fF) made the buffer skip cycles again at 1.
 sensing node carries some of the output's swing. With the oscillator stopped the loop rings, and the outputs run near
 2 GHz at tt. At ss, -40 C and 1.08 V, 60 mV under the range, the buffer misses edges, so the margin below the slow
 and cold corner is small.
+
+The first and second inverters were later removed, and the pre-amplifier now drives the output inverter's split gates
+directly, with the gates about 0.5 V apart (note out_buffer-pushing-variants). With one inversion from the gates to
+clk_out the duty loop stays negative, and with the oscillator stopped the outputs rest at the trip point instead of
+ringing.

@@ -9,3 +9,25 @@ No fix was found inside the block. A CML front end and a current-starved middle 
 The buffer with the CML pre-amplifier (note out_buffer-first-stage-bias) is still over budget. Its delay is 93 ps at
 tt and 115 ps at ss in a buffer-alone deck, and the vco bench's step run reads -0.12 ps/mV at tt and ss, -0.10 ps/mV
 at ff and -0.18 ps/mV at ss with -40 C (schematic). The model bench at ss reads -0.13 ps/mV, which gives 2.5 ps of ripple jitter against the 3 ps limit.
+
+## Second fix
+
+The two inverters between the pre-amplifier and the output stage were removed. The pre-amplifier (0.5 kohm loads, 32
+um tail) now drives the 8/16 um output inverter through its split gates, and its delay is 39 ps at tt and 46 ps at
+ss in the buffer-alone deck (note out_buffer-pushing-variants, where the variants that failed are listed). Schematic
+results of the vco bench's step run (`signoff sim signoff/pll.toml vco --corner CORNER`, with `--at temp=-40` for
+ss at -40 C) and of the model bench (`signoff sim signoff/pll.toml model --corner CORNER`, and
+`python3 benches/crossings.py --benches model --crossings slow_cold` for ss at -40 C):
+
+| Corner | buffer_pushing_ps_per_mv (vco) | buffer_ps_per_mv (model) | dj_buffer_ps | dj_ripple_ps |
+|---|---|---|---|---|
+| tt | -0.033 | -0.048 | 0.96 | 0.97 |
+| ss | -0.036 | -0.056 | 1.12 | 0.98 |
+| ff | -0.026 | not run | | |
+| ss, -40 C | -0.053 | -0.068 | 1.36 | 1.41 |
+
+The tt row's dj_buffer_ps is twice 10 mV times the model's buffer_ps_per_mv, because that run's other figures were
+not kept. The model's fit reads 40 to 55% more pushing than the vco bench's plateaus. The vco bench is inside the
+0.05 ps/mV budget at tt, ss and ff and just over it at ss with -40 C. The model is inside it at tt only. The
+buffer's ripple share is under 1.5 ps at every corner run, and the ripple row (3 ps) is met there with at least 1.5 ps
+to spare.

@@ -31,4 +31,12 @@ that the delay figure leaves out. The project row `buffer_supply_step` holds the
 | ff | 0 | -0.097 |
 | ss, -40 C | 0 | -0.180 |
 
-The buffer's pushing stays above the 0.05 ps/mV budget (note out_buffer-supply-pushing).
+With the single output inverter behind the pre-amplifier (note out_buffer-pushing-variants) the same runs read as follows,
+with `signoff sim signoff/pll.toml vco --corner ss --at temp=-40` for the last row.
+
+| Corner | buffer_missed_edges | buffer_pushing_ps_per_mv |
+|---|---|---|
+| tt | 0 | -0.033 |
+| ss | 0 | -0.036 |
+| ff | 0 | -0.026 |
+| ss, -40 C | 0 | -0.053 |
