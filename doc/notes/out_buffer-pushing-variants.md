@@ -36,8 +36,9 @@ output inverter whose gates kept the old split of 0.3 V about the output's mean.
 | ff | -0.033 / -0.018 ps/mV | 36 ps | 5.1 mW |
 | ss, -40 C | -0.054 / -0.007 ps/mV | 52 ps | 2.4 mW |
 
-With 0.27 V at each input (half the least tank swing at ss), clk_out swung only from 0.22 to 0.91 V at ss, because
-both output devices stayed on over the whole cycle with the gates' 0.4 V of swing. The pushing was kept as the aim,
+With 0.27 V at each input (half the least tank swing at ss), the same design with 0.5 kohm loads and a 32 um tail
+swung clk_out only from 0.22 to 0.91 V at ss. The output gates carried about 0.37 V of swing there, too little to
+turn either device hard on. The pushing was kept as the aim,
 and the swing was taken up in attempt 12.
 
 ## 8. A lower PMOS gate to even out the edges
@@ -50,11 +51,12 @@ improve. The duty cycle rose to 57% at tt, 61% at ss and 63% at the slow and col
 
 ## 9. Two inverters with the duty loop on the first
 
-A small split-gate inverter (3/6 or 4/8 um) ahead of a 10/20 or 12/24 um output inverter, with 0.5 kohm loads and the
-duty loop sensing the first inverter's output (sensing clk_out would close a positive loop through two inversions).
-At tt the duty cycle was 53 to 56% and the rising edge read -0.02 to +0.03 ps/mV against -0.09 to -0.12 on the
-falling edge. At ss and at the slow and cold crossing the first inverter could not swing the output stage's gate,
-and the outputs missed 10 to 28 of the counted cycles with duty cycles of 64 to 88%. It was dropped.
+A small split-gate inverter (2/4 to 4/8 um) ahead of an 8/16 to 12/24 um output inverter, with 0.5 to 0.7 kohm
+loads and the duty loop sensing the first inverter's output (sensing clk_out would close a positive loop through two
+inversions). At tt the duty cycle was 53 to 58% and the rising edge read -0.02 to +0.08 ps/mV against -0.09 to -0.16
+on the falling edge. At ss and at the slow and cold crossing the first inverter could not swing the output stage's
+gate. Three of the four sizes missed 11 to 28 of the counted cycles at both, the fourth missed 10 at the slow and
+cold crossing, and the duty cycles there were 59 to 88%. It was dropped.
 
 ## 10. No gate split, or a split the other way
 
@@ -65,8 +67,8 @@ dropped. The output inverter needs both devices conducting at its trip point.
 
 ## 11. A wider input pair
 
-A 12 um pair raised the swing at ss only from 0.17 to 0.95 V to 0.15 to 0.97 V, and it added 4 fF to each tank node
-(15 fF against 11 fF). It was dropped, to keep the bands where they are.
+A 12 um pair widened the swing at ss with 0.27 V inputs only from about 0.19 to 0.93 V to 0.15 to 0.97 V, and it
+added about 4 fF to each tank node (15 fF against 11 fF). It was dropped, to keep the bands where they are.
 
 ## 12. Landed design
 
