@@ -29,17 +29,32 @@ gives at 27 C. The run is `make temperature-drift` (`python3 benches/temperature
 tracking`), on the schematic, with each corner's transistors, passives and supply, in the pump bench's band for each corner
 (the band that holds 6.4 GHz near 0.42 V of vtune). The preset comes from an operating point of `cp`, the loop filter and the tuning port.
 
-| Corner | Mode | Band | Preset at -40 / 27 / 125 C (V) | vtune for the 27 C frequency at -40 / 125 C (V) | Error at -40 / 125 C (mV) |
-|---|---|---|---|---|---|
-| tt, 1.20 V | hardened | 7 | 0.627 / 0.600 / 0.552 | 0.615 / 0.537 | +13 / +15 |
-| tt, 1.20 V | fallback | 7 | 0.633 / 0.600 / 0.541 | 0.616 / 0.520 | +16 / +21 |
-| ss, 1.14 V | hardened | 4 | 0.630 / 0.603 / 0.554 | 0.613 / 0.548 | +17 / +7 |
-| ss, 1.14 V | fallback | 4 | 0.643 / 0.610 / 0.550 | 0.623 / 0.539 | +20 / +11 |
-| ff, 1.26 V | hardened | 10 | 0.623 / 0.596 / 0.549 | 0.612 / 0.533 | +11 / +16 |
-| ff, 1.26 V | fallback | 10 | 0.622 / 0.589 / 0.532 | 0.607 / 0.504 | +15 / +28 |
+| Corner | Mode | Band | Temperature (C) | Preset (V) | vtune at the 27 C frequency (V) | Error (mV) |
+|---|---|---|---|---|---|---|
+| tt | hardened | 7 | -40 | 0.627 | 0.561 | +66 |
+| tt | hardened | 7 | 27 | 0.600 | 0.600 | +0 |
+| tt | hardened | 7 | 125 | 0.552 | 0.532 | +20 |
+| tt | fallback | 7 | -40 | 0.633 | 0.561 | +72 |
+| tt | fallback | 7 | 27 | 0.600 | 0.600 | +0 |
+| tt | fallback | 7 | 125 | 0.541 | 0.515 | +26 |
+| ss | hardened | 4 | -40 | 0.630 | 0.575 | +55 |
+| ss | hardened | 4 | 27 | 0.603 | 0.603 | +0 |
+| ss | hardened | 4 | 125 | 0.554 | 0.530 | +25 |
+| ss | fallback | 4 | -40 | 0.643 | 0.589 | +53 |
+| ss | fallback | 4 | 27 | 0.610 | 0.610 | +0 |
+| ss | fallback | 4 | 125 | 0.550 | 0.514 | +36 |
+| ff | hardened | 10 | -40 | 0.623 | 0.536 | +87 |
+| ff | hardened | 10 | 27 | 0.596 | 0.596 | +0 |
+| ff | hardened | 10 | 125 | 0.549 | 0.557 | -8 |
+| ff | fallback | 10 | -40 | 0.622 | 0.517 | +104 |
+| ff | fallback | 10 | 27 | 0.589 | 0.589 | +0 |
+| ff | fallback | 10 | 125 | 0.532 | 0.527 | +4 |
 
-The tuning curve's own drift from -40 to 125 C is -65 to -79 mV in hardened mode and -84 to -103 mV in fallback mode.
-Every error is positive because the curve bends more than the replica (see the note on the preset's curvature).
+These figures come from runs on the commit that gave the coil its top metal's 3800 ppm/K. The cold tank's higher
+Q and swing pull the cold tuning curve toward the hot one, so the curve now drifts by -75 to +21 mV from -40 to
+125 C (before, -65 to -103 mV), while the preset still drifts by -74 to -93 mV. The preset is therefore 53 to 104 mV
+above the curve at -40 C, against the 30 mV aim, and within -8 to +36 mV at 125 C. This miss is listed as `preset_tracking_cold_coil`. Every lock
+below still lies inside the matched range.
 
 ## Band found at one end, lock at the other
 
@@ -49,42 +64,41 @@ then finds the vtune that gives the target in that band at the other extreme. Ev
 the tt run covers both supply ends. The ss and ff rows come from the same script with `--corners ss --vdd 1.14`
 and `--corners ff --vdd 1.26`.
 
-| Corner | vdd (V) | Mode | Target (GHz) | Searched at (C) | Band | Preset there (V) | Locked at (C) | Preset there (V) | Lock vtune (V) | Matched range (V) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.14 | hardened | 6.2 | -40 | 9 | 0.606 | 125 | 0.530 | 0.539 | 0.25 to 0.89 |
-| tt | 1.14 | hardened | 6.2 | 125 | 9 | 0.530 | -40 | 0.606 | 0.616 | 0.25 to 0.89 |
-| tt | 1.14 | hardened | 6.4 | -40 | 5 | 0.606 | 125 | 0.530 | 0.594 | 0.25 to 0.89 |
-| tt | 1.14 | hardened | 6.4 | 125 | 5 | 0.530 | -40 | 0.606 | 0.664 | 0.25 to 0.89 |
-| tt | 1.14 | fallback | 6.2 | -40 | 8 | 0.614 | 125 | 0.521 | 0.617 | 0.25 to 0.89 |
-| tt | 1.14 | fallback | 6.2 | 125 | 8 | 0.521 | -40 | 0.614 | 0.708 | 0.25 to 0.89 |
-| tt | 1.14 | fallback | 6.4 | -40 | 5 | 0.614 | 125 | 0.521 | 0.518 | 0.25 to 0.89 |
-| tt | 1.14 | fallback | 6.4 | 125 | 5 | 0.521 | -40 | 0.614 | 0.611 | 0.25 to 0.89 |
-| tt | 1.26 | hardened | 6.2 | -40 | 9 | 0.648 | 125 | 0.573 | 0.561 | 0.25 to 1.01 |
-| tt | 1.26 | hardened | 6.2 | 125 | 9 | 0.573 | -40 | 0.648 | 0.638 | 0.25 to 1.01 |
-| tt | 1.26 | hardened | 6.4 | -40 | 5 | 0.648 | 125 | 0.573 | 0.623 | 0.25 to 1.01 |
-| tt | 1.26 | hardened | 6.4 | 125 | 5 | 0.573 | -40 | 0.648 | 0.692 | 0.25 to 1.01 |
-| tt | 1.26 | fallback | 6.2 | -40 | 8 | 0.652 | 125 | 0.561 | 0.638 | 0.25 to 1.01 |
-| tt | 1.26 | fallback | 6.2 | 125 | 8 | 0.561 | -40 | 0.652 | 0.730 | 0.25 to 1.01 |
-| tt | 1.26 | fallback | 6.4 | -40 | 5 | 0.652 | 125 | 0.561 | 0.531 | 0.25 to 1.01 |
-| tt | 1.26 | fallback | 6.4 | 125 | 5 | 0.561 | -40 | 0.652 | 0.627 | 0.25 to 1.01 |
-| ss | 1.14 | hardened | 6.2 | -40 | 6 | 0.630 | 125 | 0.554 | 0.582 | 0.25 to 0.89 |
-| ss | 1.14 | hardened | 6.2 | 125 | 6 | 0.554 | -40 | 0.630 | 0.647 | 0.25 to 0.89 |
-| ss | 1.14 | hardened | 6.4 | -40 | 3 | 0.630 | 125 | 0.554 | 0.561 | 0.25 to 0.89 |
-| ss | 1.14 | hardened | 6.4 | 125 | 3 | 0.554 | -40 | 0.630 | 0.625 | 0.25 to 0.89 |
-| ss | 1.14 | fallback | 6.2 | -40 | 6 | 0.643 | 125 | 0.550 | 0.500 | 0.25 to 0.89 |
-| ss | 1.14 | fallback | 6.2 | 125 | 6 | 0.550 | -40 | 0.643 | 0.589 | 0.25 to 0.89 |
-| ss | 1.14 | fallback | 6.4 | -40 | 2 | 0.643 | 125 | 0.550 | 0.658 | 0.25 to 0.89 |
-| ss | 1.14 | fallback | 6.4 | 125 | 3 | 0.550 | -40 | 0.643 | 0.562 | 0.25 to 0.89 |
-| ff | 1.26 | hardened | 6.2 | -40 | 12 | 0.623 | 125 | 0.549 | 0.595 | 0.25 to 1.01 |
-| ff | 1.26 | hardened | 6.2 | 125 | 12 | 0.549 | -40 | 0.623 | 0.671 | 0.25 to 1.01 |
-| ff | 1.26 | hardened | 6.4 | -40 | 8 | 0.623 | 125 | 0.549 | 0.594 | 0.25 to 1.01 |
-| ff | 1.26 | hardened | 6.4 | 125 | 8 | 0.549 | -40 | 0.623 | 0.666 | 0.25 to 1.01 |
-| ff | 1.26 | fallback | 6.2 | -40 | 12 | 0.622 | 125 | 0.532 | 0.497 | 0.25 to 1.01 |
-| ff | 1.26 | fallback | 6.2 | 125 | 12 | 0.532 | -40 | 0.622 | 0.603 | 0.25 to 1.01 |
-| ff | 1.26 | fallback | 6.4 | -40 | 8 | 0.622 | 125 | 0.532 | 0.495 | 0.25 to 1.01 |
-| ff | 1.26 | fallback | 6.4 | 125 | 8 | 0.532 | -40 | 0.622 | 0.598 | 0.25 to 1.01 |
+| Corner | vdd (V) | Mode | Target (GHz) | Band found at (C) | Band | Preset there (V) | Locked at (C) | Preset there (V) | Lock vtune (V) | Matched range (V) | Inside |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.14 | hardened | 6.2 | -40 | 9 | 0.606 | 125 | 0.530 | 0.528 | 0.25 to 0.89 | yes |
+| tt | 1.14 | hardened | 6.2 | 125 | 9 | 0.530 | -40 | 0.606 | 0.587 | 0.25 to 0.89 | yes |
+| tt | 1.14 | hardened | 6.4 | -40 | 5 | 0.606 | 125 | 0.530 | 0.606 | 0.25 to 0.89 | yes |
+| tt | 1.14 | hardened | 6.4 | 125 | 5 | 0.530 | -40 | 0.606 | 0.624 | 0.25 to 0.89 | yes |
+| tt | 1.14 | fallback | 6.2 | -40 | 8 | 0.614 | 125 | 0.521 | 0.604 | 0.25 to 0.89 | yes |
+| tt | 1.14 | fallback | 6.2 | 125 | 8 | 0.521 | -40 | 0.614 | 0.671 | 0.25 to 0.89 | yes |
+| tt | 1.14 | fallback | 6.4 | -40 | 5 | 0.614 | 125 | 0.521 | 0.532 | 0.25 to 0.89 | yes |
+| tt | 1.14 | fallback | 6.4 | 125 | 5 | 0.521 | -40 | 0.614 | 0.564 | 0.25 to 0.89 | yes |
+| tt | 1.26 | hardened | 6.2 | -40 | 9 | 0.648 | 125 | 0.573 | 0.561 | 0.25 to 1.01 | yes |
+| tt | 1.26 | hardened | 6.2 | 125 | 9 | 0.573 | -40 | 0.648 | 0.601 | 0.25 to 1.01 | yes |
+| tt | 1.26 | hardened | 6.4 | -40 | 5 | 0.648 | 125 | 0.573 | 0.650 | 0.25 to 1.01 | yes |
+| tt | 1.26 | hardened | 6.4 | 125 | 5 | 0.573 | -40 | 0.648 | 0.642 | 0.25 to 1.01 | yes |
+| tt | 1.26 | fallback | 6.2 | -40 | 8 | 0.652 | 125 | 0.561 | 0.640 | 0.25 to 1.01 | yes |
+| tt | 1.26 | fallback | 6.2 | 125 | 8 | 0.561 | -40 | 0.652 | 0.680 | 0.25 to 1.01 | yes |
+| tt | 1.26 | fallback | 6.4 | -40 | 4 | 0.652 | 125 | 0.561 | 0.747 | 0.25 to 1.01 | yes |
+| tt | 1.26 | fallback | 6.4 | 125 | 5 | 0.561 | -40 | 0.652 | 0.571 | 0.25 to 1.01 | yes |
+| ss | 1.14 | hardened | 6.2 | -40 | 6 | 0.630 | 125 | 0.554 | 0.554 | 0.25 to 0.89 | yes |
+| ss | 1.14 | hardened | 6.2 | 125 | 6 | 0.554 | -40 | 0.630 | 0.628 | 0.25 to 0.89 | yes |
+| ss | 1.14 | hardened | 6.4 | -40 | 3 | 0.630 | 125 | 0.554 | 0.553 | 0.25 to 0.89 | yes |
+| ss | 1.14 | hardened | 6.4 | 125 | 3 | 0.554 | -40 | 0.630 | 0.587 | 0.25 to 0.89 | yes |
+| ss | 1.14 | fallback | 6.2 | -40 | 5 | 0.643 | 125 | 0.550 | 0.650 | 0.25 to 0.89 | yes |
+| ss | 1.14 | fallback | 6.2 | 125 | 5 | 0.550 | -40 | 0.643 | 0.736 | 0.25 to 0.89 | yes |
+| ss | 1.14 | fallback | 6.4 | -40 | 2 | 0.643 | 125 | 0.550 | 0.646 | 0.25 to 0.89 | yes |
+| ss | 1.14 | fallback | 6.4 | 125 | 2 | 0.550 | -40 | 0.643 | 0.690 | 0.25 to 0.89 | yes |
+| ff | 1.26 | hardened | 6.2 | -40 | 12 | 0.623 | 125 | 0.549 | 0.630 | 0.25 to 1.01 | yes |
+| ff | 1.26 | hardened | 6.2 | 125 | 12 | 0.549 | -40 | 0.623 | 0.613 | 0.25 to 1.01 | yes |
+| ff | 1.26 | hardened | 6.4 | -40 | 8 | 0.623 | 125 | 0.549 | 0.646 | 0.25 to 1.01 | yes |
+| ff | 1.26 | hardened | 6.4 | 125 | 9 | 0.549 | -40 | 0.623 | 0.482 | 0.25 to 1.01 | yes |
+| ff | 1.26 | fallback | 6.2 | -40 | 11 | 0.622 | 125 | 0.532 | 0.695 | 0.25 to 1.01 | yes |
+| ff | 1.26 | fallback | 6.2 | 125 | 12 | 0.532 | -40 | 0.622 | 0.540 | 0.25 to 1.01 | yes |
+| ff | 1.26 | fallback | 6.4 | -40 | 7 | 0.622 | 125 | 0.532 | 0.712 | 0.25 to 1.01 | yes |
+| ff | 1.26 | fallback | 6.4 | 125 | 8 | 0.532 | -40 | 0.622 | 0.526 | 0.25 to 1.01 | yes |
 
-Every lock lies inside the matched range. The least room is 0.18 V, below the top of the range at tt and 1.14 V in
-fallback mode, for 6.2 GHz searched at 125 C and locked at -40 C. The search picked the same band at both ends in
-every case but one (ss, fallback, 6.4 GHz, bands 2 and 3). The ss and ff corners were run at their own supply
-alone, and 1.2 V was not run.
+Every lock lies inside the matched range. The least room is 0.22 V at tt (fallback, 1.14 V, 6.2 GHz locked at
+125 C), 0.15 V at ss (fallback, 6.2 GHz locked at 125 C) and 0.23 V at ff. The ss and ff corners were run at their
+own supply alone, and 1.2 V was not run.
