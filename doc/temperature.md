@@ -50,7 +50,7 @@ tracking`), on the schematic, with each corner's transistors, passives and suppl
 | ff | fallback | 10 | 27 | 0.589 | 0.589 | +0 |
 | ff | fallback | 10 | 125 | 0.532 | 0.527 | +4 |
 
-These figures come from runs on the commit that gave the coil its top metal's 3800 ppm/K. The cold tank's higher
+These figures come from runs on commit cbfbbf1, the first with the coil's top-metal 3800 ppm/K. The cold tank's higher
 Q and swing pull the cold tuning curve toward the hot one, so the curve now drifts by -75 to +21 mV from -40 to
 125 C (before, -65 to -103 mV), while the preset still drifts by -74 to -93 mV. The preset is therefore 53 to 104 mV
 above the curve at -40 C, against the 30 mV aim, and within -8 to +36 mV at 125 C. This miss is listed as `preset_tracking_cold_coil`. Every lock
@@ -99,6 +99,6 @@ and `--corners ff --vdd 1.26`.
 | ff | 1.26 | fallback | 6.4 | -40 | 7 | 0.622 | 125 | 0.532 | 0.712 | 0.25 to 1.01 | yes |
 | ff | 1.26 | fallback | 6.4 | 125 | 8 | 0.532 | -40 | 0.622 | 0.526 | 0.25 to 1.01 | yes |
 
-Every lock lies inside the matched range. The least room is 0.22 V at tt (fallback, 1.14 V, 6.2 GHz locked at
+The runs were on commit cbfbbf1. Every lock lies inside the matched range. The least room is 0.22 V at tt (fallback, 1.14 V, 6.2 GHz locked at
 125 C), 0.15 V at ss (fallback, 6.2 GHz locked at 125 C) and 0.23 V at ff. The ss and ff corners were run at their
 own supply alone, and 1.2 V was not run.
