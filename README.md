@@ -60,8 +60,8 @@ in Icarus around the cycle-level plant.
 | Period of `wd` at 6.4 GHz | 64 clock cycles (20 ns) | 19.99 ns | 19.99 ns | 19.99 ns | divider, schematic |
 | Least phase margin of the pump's matching loop | 50 deg at least (project) | 67.4 deg | 71.6 deg | 68.2 deg | pump, schematic |
 | Preset voltage, hardened / fallback |  | 0.600 / 0.600 V | 0.554 / 0.550 V | 0.623 / 0.622 V | pump, schematic |
-| Preset above the tuning curve at -40 or 125 C, worst mode | 30 mV at most (project aim) | 21 mV | 20 mV | 28 mV | `make temperature-drift`, schematic |
-| Least room of the lock vtune in the matched range, band searched at the other temperature extreme | 0 V at least | 0.18 V | 0.23 V | 0.25 V | `make temperature-crossing`, schematic |
+| Preset above the tuning curve at -40 or 125 C, worst mode | 30 mV at most (project aim) | 72 mV, missed | 55 mV, missed | 104 mV, missed | `make temperature-drift` on commit cbfbbf1, schematic |
+| Least room of the lock vtune in the matched range, band searched at the other temperature extreme | 0 V at least | 0.22 V | 0.15 V | 0.23 V | `make temperature-crossing` on commit cbfbbf1, schematic |
 | Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 57 / 0 | | | logic, RTL |
 
@@ -94,10 +94,14 @@ loop's crossover and the model's agreement there was 19.4% to the forty transist
 pair. The 2 pF dummy removed the ringing (note pump-matching-margin). Rows that the sign-off does not meet are in
 `signoff/pending`.
 
-The oscillator is still the 4 mA design, so its start-up ratio (least in band 15 at ss), swing and fallback
-resistance at the source's gate miss their project rows. A 12 mA source with the coil's top-metal temperature
-coefficient met all three at every corner and crossing, but the whole run of commit 480d58b then gave 3.14 ps of
-ripple jitter at tt and no model figures at ff, so it was taken out again (note vco-twelve-milliamp-source).
+The oscillator is the 4 mA design with the coil's top-metal temperature coefficient, so its start-up ratio (least
+in band 15 at ss) and swing miss their project rows. Three attempts failed and are recorded: a 12 mA source (3.14 ps
+of ripple jitter at tt in the whole run of commit 480d58b, note vco-twelve-milliamp-source), a complementary pair
+(its source in triode at 1.14 V, note vco-complementary-pair) and a source current that follows the coil's metal
+(flat over the corners, note vco-temperature-source). The source's gate is now vbp itself, with the enable as a
+pull-up on vbp, so the fallback bypass alone drives it. The output buffer's CML pre-amplifier drives one inverter
+into each output, which cut its delay from 93 to 39 ps at tt and its share of the ripple jitter by about two thirds,
+but `clk_out` no longer reaches the rails at ss (0.17 to 0.95 V, listed as `out_buffer_rail_swing`).
 
 The closed loop (`loop`) searches the band and vtune on the oscillator with its loads alone and sets the whole
 transistor loop open within 0.1 MHz, measured after the start-up dip on vtune has relaxed. At tt every block then
