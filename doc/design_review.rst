@@ -713,7 +713,7 @@ run that N1 predicted. Its findings and our answers:
    * - N1
      - The measured pushing (+49 to +120 MHz/V for the oscillator, 0.10 to 0.18 ps/mV for the buffer), scaled as the plan scales its budgets and added to the varactor gate's 0.5 to 0.7 ps, gives 4.0 to 7.9 ps peak to peak for 10 mV at 20 MHz against 3 ps. A tank fed at its centre tap is voltage-limited near twice the centre tap, so more source current buys little swing.
      - serious
-     - shown by the whole sign-off run: the model gave 3.14 ps at tt (1.85 ps oscillator, 2.53 ps buffer), so the 12 mA source was taken out. The CML buffer's 0.10 to 0.18 ps/mV stays over its budget
+     - shown by the whole sign-off run: the model gave 3.14 ps at tt (1.85 ps oscillator, 2.53 ps buffer), so the 12 mA source was taken out. The buffer's pre-amplifier now drives one inverter into each output, whose delay moves 0.026 to 0.036 ps/mV at tt, ss and ff and 0.053 ps/mV at ss and -40 C (vco bench), and the model gives 1.30 ps of ripple jitter at ss and -40 C, where the earlier buffer gave 3.65 ps
      - model bench ``dj_ripple_ps`` at every corner (row ``ripple_jitter``); pending ``review_R7_budgets``
    * - N2
      - With 3800 ppm/K the coil's Q runs from 14.8 at -40 C to 8.0 at 125 C, which pulls the frequency by about 0.55% (35 MHz at 6.4 GHz) over the range. The preset's replica does not follow it, and the temperature margin (a band searched at one extreme, locked at the other) was measured before the coefficient existed.
