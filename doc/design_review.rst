@@ -22,7 +22,7 @@ First review
      - The search count over 64 reference cycles is exactly 1024 at 6.4 GHz, so a 10-bit count wraps to 0 and the search walks to the wrong end at N = 32.
      - serious
      - 11-bit ripple count ``cnt[10:0]``, cleared as ``cal_gate`` rises
-     - divider bench, ``cal_count`` alone over 64 reference cycles (schematic): 1024 for 6.4 GHz at tt and ff, 1121 for 7.0 GHz at ff; at ss it reads 683 and is pending ``review_R1`` and ``calibration_count``
+     - divider bench, ``cal_count`` alone over 64 reference cycles (schematic): 1024 or 1025 for 6.4 GHz and 1120 or 1121 for 7.0 GHz at tt, ss, ff and ss at -40 C (row ``calibration_count``), and the whole chain from the oscillator's source within half a count at every corner (row ``calibration_chain``)
    * - R2
      - With C1 = 23 pF, a 250 ps step leaves 20 to 24% after 40 cycles at 200 MHz/V, and phase margin falls to 54.4 degrees at ff with the pump 10% low.
      - serious
@@ -165,7 +165,7 @@ of the PFD's events. No circuit was simulated for this review.
      - During the settle gap between search windows neither ``fb`` nor the gated ripple bit moves, so an outage there is never seen.
      - minor
      - watchdog counts a free-running divider bit that ``cal_gate`` does not gate
-     - controller case ``ref_lost_settle_gap``; ``wd`` on transistors in ``cal_count`` has a 64-cycle period at tt and ff (divider bench, ``wd_period_ns``) and 96 at ss, pending ``review_D4``
+     - controller case ``ref_lost_settle_gap``; ``wd`` on transistors in ``cal_count`` has a 64-cycle period on a clean clock at every corner (divider bench, ``wd_period_ns``), and on the counter's own ``ckw`` its first half period is 32 cycles at tt, ff and ss at -40 C, but at ss it does not rise within the chain's run, pending ``review_D4``
    * - D5
      - Bypassing the well resistor on ``filt`` alone could tie vtune to the quiet bias in fallback, 12.5 ps a uA.
      - minor
