@@ -682,7 +682,7 @@ review of its own (the next table). The IDs of this table are its own, apart fro
    * - M3
      - At ss and -40 C ``clk_out`` stopped, and at ss a 30 to 60 mV fast vdda step cost about five output edges, because the self-biased first inverter had almost no gain near its trip point and the output cross-coupled pair held the state.
      - serious
-     - an AC-coupled CML pre-amplifier (NMOS pair, rppd loads, mirrored tail) drives one inverter into each output, whose NMOS and PMOS gates sit 0.5 V apart about its output's mean, and the cross-coupled pair is removed. No edge is missed after 60 mV steps of 100 ps at tt, ss, ff and ss at -40 C. The output reaches 0.17 to 0.95 V at ss, short of the rails (pending ``out_buffer_rail_swing``)
+     - an AC-coupled CML pre-amplifier (NMOS pair, 1.2 kohm rppd loads, 1.5 mA tail) gives 0.6 to 0.7 V a side, the first inverter's NMOS and PMOS gates sit 0.3 V apart about its output's mean, and the cross-coupled pair is removed. No edge is missed after 60 mV steps of 100 ps at tt, ss, ff and ss at -40 C
      - vco bench ``buffer_missed_edges`` (row ``buffer_supply_step``), loop bench ``out_duty_pct``; the buffer's pushing stays over its budget (``review_R7_budgets``)
    * - M4
      - The coil's 1.08 ohm had no temperature coefficient, so Q stayed 11 at 125 C. With the top metal's coefficient the start-up ratio of the 4 mA source fell to 1.32 in band 15 at ss, against 2.5, and the divider's small case started at 0.7 V peak differential, above the oscillator's least swing of 0.60 V.
@@ -713,7 +713,7 @@ run that N1 predicted. Its findings and our answers:
    * - N1
      - The measured pushing (+49 to +120 MHz/V for the oscillator, 0.10 to 0.18 ps/mV for the buffer), scaled as the plan scales its budgets and added to the varactor gate's 0.5 to 0.7 ps, gives 4.0 to 7.9 ps peak to peak for 10 mV at 20 MHz against 3 ps. A tank fed at its centre tap is voltage-limited near twice the centre tap, so more source current buys little swing.
      - serious
-     - shown by the whole sign-off run: the model gave 3.14 ps at tt (1.85 ps oscillator, 2.53 ps buffer), so the 12 mA source was taken out. The buffer's pre-amplifier now drives one inverter into each output, whose delay moves 0.026 to 0.036 ps/mV at tt, ss and ff and 0.053 ps/mV at ss and -40 C (vco bench), and the model gives 1.30 ps of ripple jitter at ss and -40 C, where the earlier buffer gave 3.65 ps
+     - shown by the whole sign-off run: the model gave 3.14 ps at tt (1.85 ps oscillator, 2.53 ps buffer), so the 12 mA source was taken out. The CML buffer's 0.10 to 0.18 ps/mV stays over its budget. A buffer with one inverter after its pre-amplifier moved 0.026 to 0.036 ps/mV at tt, ss and ff, but it moved the whole chain's count at ss and left the output short of the rails there, so it was taken out (note out_buffer-pushing-variants)
      - model bench ``dj_ripple_ps`` at every corner (row ``ripple_jitter``); pending ``review_R7_budgets``
    * - N2
      - With 3800 ppm/K the coil's Q runs from 14.8 at -40 C to 8.0 at 125 C, which pulls the frequency by about 0.55% (35 MHz at 6.4 GHz) over the range. The preset's replica does not follow it, and the temperature margin (a band searched at one extreme, locked at the other) was measured before the coefficient existed.

@@ -99,9 +99,10 @@ in band 15 at ss) and swing miss their project rows. Three attempts failed and a
 of ripple jitter at tt in the whole run of commit 480d58b, note vco-twelve-milliamp-source), a complementary pair
 (its source in triode at 1.14 V, note vco-complementary-pair) and a source current that follows the coil's metal
 (flat over the corners, note vco-temperature-source). The source's gate is now vbp itself, with the enable as a
-pull-up on vbp, so the fallback bypass alone drives it. The output buffer's CML pre-amplifier drives one inverter
-into each output, which cut its delay from 93 to 39 ps at tt and its share of the ripple jitter by about two thirds,
-but `clk_out` no longer reaches the rails at ss (0.17 to 0.95 V, listed as `out_buffer_rail_swing`).
+pull-up on vbp, so the fallback bypass alone drives it. A buffer with one inverter after the CML pre-amplifier cut
+the buffer's share of the ripple jitter by about two thirds, but in the whole run of commit 783daa0 the whole chain's
+count at ss read 36 against 32.5 with it on the tank, and its output fell short of the rails at ss, so it was taken
+out again (note out_buffer-pushing-variants).
 
 The closed loop (`loop`) searches the band and vtune on the oscillator with its loads alone and sets the whole
 transistor loop open within 0.1 MHz, measured after the start-up dip on vtune has relaxed. At tt every block then

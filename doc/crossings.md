@@ -91,26 +91,28 @@ device and these crossings share the supply and temperature of ss and ff.
 
 ## Model at slow_cold
 
-The run was `python3 benches/crossings.py --benches model --crossings slow_cold` on commit 2ba7c7d (4 mA source with
-the hot coil and the pull-up enable, single-inverter buffer).
+The runs were `python3 benches/crossings.py --benches model --crossings slow_cold`, on commit 53fa929 (4 mA source,
+two-inverter CML buffer) and on commit 2ba7c7d (the same with the hot coil and the pull-up enable, and a buffer with
+one inverter after its pre-amplifier, which was taken out again, note out_buffer-pushing-variants).
 
-| Figure | Limit | slow_cold |
-|---|---|---|
-| Phase margin, worst mode, N and band (deg) | 55 at least | 62.0 |
-| K_vco at that point (MHz/V) | | -442 |
-| Loop crossover (MHz) | | 4.55 |
-| Random jitter, hardened / fallback (estimate, ps) | | 0.81 / 0.79 |
-| Ripple jitter, hardened / fallback (ps) | 3 at most | 1.30 / 1.35 |
-| Buffer delay pushing (ps/mV) | 0.05 (budget) | -0.070 |
-| Lock from reset / relock (us) | 8 / 2 at most | 5.51 / 0.35 |
-| Share of ckw edges counted by cal_count | | 1.0005 |
+| Figure | Limit | 53fa929 | 2ba7c7d |
+|---|---|---|---|
+| Phase margin, worst mode, N and band (deg) | 55 at least | 59.8 (N = 32, hardened) | 62.0 |
+| K_vco at that point (MHz/V) | | -508 | -442 |
+| Loop crossover (MHz) | | 5.15 | 4.55 |
+| Random jitter, hardened / fallback (estimate, ps) | | 0.83 / 0.81 | 0.81 / 0.79 |
+| Ripple jitter, hardened / fallback (ps) | 3 at most | 3.65 / 3.67, missed | 1.30 / 1.35 |
+| Buffer delay pushing (ps/mV) | 0.05 (budget) | -0.186 | -0.070 |
+| Lock from reset / relock (us) | 8 / 2 at most | 5.51 / 0.35 | 5.51 / 0.35 |
+| Share of ckw edges counted by cal_count | | 1.0005 | 1.0005 |
 
-With the earlier buffer (commit 53fa929, two inverters after the first) this crossing gave 3.65 ps of ripple jitter,
-because that buffer's delay moved 0.186 ps/mV when cold and slow. It gave 59.8 degrees at -508 MHz/V, the local
-slope in band 3 at 0.68 V. The vco bench's K_vco in the oscillator table is the chord over the half of the range
-that holds the target, in the band that holds it farthest from its ends, so at 6.4 GHz it reads -266 MHz/V over the
-lower half of band 4. The tuning curves of both benches agree within 7 MHz, and two static transistor runs 20 mV
-apart give -521 MHz/V at that point, about 0.4 degrees less margin (note model-kvco-slow-cold).
+The ripple row is missed at this crossing with the two-inverter buffer that is in place, because its delay moves
+0.186 ps/mV when cold and slow, so the buffer alone gives about 3.7 ps for 10 mV at 20 MHz. It is listed as
+`crossing_ripple_slow_cold`. The phase margin of 59.8 degrees is taken at -508 MHz/V, the local slope in band 3 at
+0.68 V. The vco bench's K_vco in the oscillator table is the chord over the half of the range that holds the target,
+in the band that holds it farthest from its ends, so at 6.4 GHz it reads -266 MHz/V over the lower half of band 4.
+The tuning curves of both benches agree within 7 MHz, and two static transistor runs 20 mV apart give -521 MHz/V at
+that point, about 0.4 degrees less margin (note model-kvco-slow-cold).
 
 ## Divider
 

@@ -70,7 +70,7 @@ dropped. The output inverter needs both devices conducting at its trip point.
 A 12 um pair widened the swing at ss with 0.27 V inputs only from about 0.19 to 0.93 V to 0.15 to 0.97 V, and it
 added about 4 fF to each tank node (15 fF against 11 fF). It was dropped, to keep the bands where they are.
 
-## 12. Landed design
+## 12. Single output inverter (taken out)
 
 The pre-amplifier drives a single output inverter (8/16 um) through its own coupling capacitors, with 0.5 kohm loads,
 a 32 um tail and the gates split by about 0.5 V about the output's mean. Figures with 0.3 V at each input, from the
@@ -89,3 +89,13 @@ The buffer that was in place read 11.1, 10.4, 11.9 and 10.9 fF of input capacita
 The output does not reach the rails at ss, and the edges there are about twice as slow as before. With the oscillator
 stopped, the output inverters sit at their trip points and the buffer draws 3.8 mA at tt and 5.5 mA at ff, where the
 old chain rang near 2 GHz.
+
+## Taken out
+
+The whole sign-off run of commit 783daa0 (`bash .ci/run` on a clean clone, schematic) met every row that this buffer
+touches: ripple jitter 0.84, 1.44 and 1.82 ps at tt, ss and ff, no missed edge after the supply step, duty 50.6 to
+51.6% in the loop. It failed the whole chain's count at ss, which read 36 against 32.5 with this buffer on the tank.
+The same divider bench at ss with the two-inverter buffer back in place and nothing else changed
+(`signoff sim signoff/pll.toml divider --corner ss`) read 33. The chain at ss runs with `ckw` high 61% of its period
+and is marginal already (note cal_count-chain-duty), and the cause of the buffer's effect on it was not traced. With
+the short output swing at ss as well, the two-inverter buffer went back in and its pushing stays over budget.

@@ -10,7 +10,10 @@ The buffer with the CML pre-amplifier (note out_buffer-first-stage-bias) is stil
 tt and 115 ps at ss in a buffer-alone deck, and the vco bench's step run reads -0.12 ps/mV at tt and ss, -0.10 ps/mV
 at ff and -0.18 ps/mV at ss with -40 C (schematic). The model bench at ss reads -0.13 ps/mV, which gives 2.5 ps of ripple jitter against the 3 ps limit.
 
-## Second fix
+## Second fix, taken out
+
+This buffer was taken out again after the whole sign-off run of commit 783daa0, where the whole chain's count at ss
+read 36 against 32.5 with it in place (note out_buffer-pushing-variants).
 
 The two inverters between the pre-amplifier and the output stage were removed. The pre-amplifier (0.5 kohm loads, 32
 um tail) now drives the 8/16 um output inverter through its split gates, and its delay is 39 ps at tt and 46 ps at
