@@ -418,7 +418,7 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        and power. The model's step response uses this corner's pump and filter around the same gain, and is held to
        the forty transistor cycles at tt and to both the settling pair and the eight transistor cycles after the step
        elsewhere. The forty transistor cycles at ss and ff run outside CI (``make loop-forty``)
-     - 46, 39 and 31 min at tt, ss and ff in the whole sign-off of commit 53fa929 (``loop_wall_s``), whose spec check took 54 min
+     - 28, 16 and 19 min at tt, ss and ff in the whole sign-off of commit 92e0d6a on a machine with nothing else running (``loop_wall_s``), whose spec check took 37 min; 46, 39 and 31 min in that of commit 53fa929, with other runs beside it
    * - vco
      - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, with the least swing; AC runs of
        the start-up ratio in every band; gain, pushing and the buffer's missed edges after 60 mV vdda steps of

@@ -20,3 +20,9 @@ With the single output inverter behind the pre-amplifier (note out_buffer-pushin
 0.116 MHz at ff, and 0.079 and 0.128 MHz at tt and ss. The pair, its coupling and its bias are unchanged, so the
 earlier 13.5 MHz more likely came from the two inverters that were removed, whose split-gate duty loop rang near
 2 GHz while the tank's swing settled. This was not confirmed by a separate run.
+
+The single-inverter buffer was taken out again. The whole sign-off run of commit 92e0d6a, with the two-inverter
+buffer back and the source's gate driven from vbp itself (note vco-tail-gate-enable), reads 0.94 MHz at ff, 1.32 MHz
+at tt and 0.013 MHz at ss, inside the 3 MHz aim, so the item has left the pending list. The two inverters alone
+therefore did not cause the 13.5 MHz. The enable's pass switch, which stood between vbp and the source's gate while
+filt rose, is the likelier cause, but no run compared the two with nothing else changed.
