@@ -678,7 +678,7 @@ review of its own (the next table). The IDs of this table are its own, apart fro
      - ``cal_count`` read 683 for 1024 at ss and ``wd`` ran at 96 cycles for 64, because its static first toggle missed one toggle in three at 3.2 GHz, so a band search on transistors at ss would read every band a third slow.
      - serious
      - TSPC first stages for the count and ``wd``, ``cnt0`` buffered outside the loop, a 2 um ``ckw`` gate in the counter and an inverter taper into the count. Alone it reads 1024 or 1025 for 6.4 GHz and 1120 or 1121 for 7.0 GHz with a 64-cycle ``wd`` at tt, ss, ff and ss at -40 C. It is placed in ``pll``, and the model bench gives the plant the share that its own run of the count reads. Fed from the counter's own ``ckw`` the count's gated clock is now a two-input NAND of ``phase`` and ``sync3``, and the whole chain, started by ``uic`` from the divider's own operating point with every latch cleared by ``div_rst``, reads 32, 33, 32 and 32 for 32.5 at tt, ss, ff and ss at -40 C. At ss ``wd`` does not rise within the chain's 28.5 ns run
-     - divider bench ``cal_count_error``, ``wd_cycles_window_6g4`` and ``chain_count_error`` (row ``calibration_chain``) at every corner, model bench ``count_share``; pending ``review_R1`` (the model's share still comes from the count alone) and ``review_D4``
+     - divider bench ``cal_count_error``, ``wd_cycles_window_6g4`` and ``chain_count_error`` (row ``calibration_chain``) at every corner, model bench ``count_share`` (from the count alone); pending ``review_D4``
    * - M3
      - At ss and -40 C ``clk_out`` stopped, and at ss a 30 to 60 mV fast vdda step cost about five output edges, because the self-biased first inverter had almost no gain near its trip point and the output cross-coupled pair held the state.
      - serious
@@ -724,7 +724,7 @@ run that N1 predicted. Its findings and our answers:
      - Fed from the counter's own ``ckw`` at ss (133 ps low of 308 ps) the count misses edges, but the divider and model benches clock it from a 50% buffered clock, so the plant's share is about 1.0 and the search and lock rows at ss pass on a count that the chain does not give. One count is 6.25 MHz and a band step about 9.6 counts, so a 1% miss can pick the wrong band.
      - serious
      - the whole chain from the oscillator's source now counts within half a count at every corner and ss at -40 C, in the sign-off; the model's share still comes from the count alone
-     - divider bench ``chain_count_error`` (row ``calibration_chain``); pending ``review_R1``
+     - divider bench ``chain_count_error`` (row ``calibration_chain``); the band search on transistors at ss is not run
    * - N4
      - ``wd``'s first stage is a TSPC toggle on the same ``ckw``, so misses at ss stretch its period, and above a 16% miss rate at 5.75 GHz the latest search-watchdog trip passes the 160 ns hold before a ``cal_fail`` verdict.
      - minor
