@@ -434,10 +434,11 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        feedback edge; run by ``make pfd-reset``, because the sign-off leaves out a bench that no row uses
      - 7 CPU-minutes a corner
    * - divider
-     - both N at 6.6, 6.4 and 6.2 GHz from 0.15 V a side (0.30 V peak differential, half the oscillator's
-       least swing of 0.60 V peak differential), at 6.2 and
+     - both N at 6.6, 6.4 and 6.2 GHz from 0.15 V a side (0.30 V peak differential, above half the oscillator's
+       least swing of 0.36 V peak differential at ss with the hot coil, pending ``divider_half_swing``), at 6.2 and
        6.4 GHz from 0.5 V, and 7.2 GHz; ``cal_count`` alone from a buffered clock at the prescaler's rate for 6.4 and
-       7.0 GHz over a 320 ns gate; the whole chain behind ``--chain``
+       7.0 GHz over a 320 ns gate; the whole chain (prescaler, counter and ``cal_count``) from 0.15 V a side over a
+       10 ns gate, started by ``uic`` from the divider's own operating point
      - 3 min, and 5 to 7 CPU-minutes a long count
    * - model
      - block measurements, ``.noise``, impulse sensitivity, ``cal_count``'s share of edges counted, then the model and
