@@ -157,18 +157,11 @@ def chain_deck(name, corner, frequency, amplitude, saved, start):
              "xdiv vdda vddd 0 outp outn s_sel div_rst fb ckw divider",
              f"xcal vddd 0 ckw div_rst cal_gate wd {COUNT_PORTS} cal_count",
              *(f".ic v({node})={value:.9g}" for node, value in start.items()),
-             *uic_transient(name, stop, 1 / frequency / COUNT_STEPS_PER_CYCLE, saved)]
+             # No operating point: with cal_count beside the divider Newton did not converge at tt or ff. Every state
+             # that the read depends on is forced while div_rst is low and again by the gate's own clear, so where the
+             # logic powers up does not matter.
+             *deck.transient(name, stop, 1 / frequency / COUNT_STEPS_PER_CYCLE, saved, uic=True)]
     return "\n".join(lines), stop
-
-
-def uic_transient(name, stop, max_step, saved):
-    """A transient from the .ic lines and 0 V elsewhere, with no operating point.
-
-    With cal_count beside the divider Newton did not converge at tt or ff. Every state that the read depends on is forced
-    while div_rst is low and again by the gate's own clear, so where the logic powers up does not matter.
-    """
-    lines = deck.transient(name, stop, max_step, saved)
-    return [f"{line} uic" if line.startswith("tran ") else line for line in lines]
 
 
 def window_deck(name, corner, clock, saved):
@@ -318,19 +311,12 @@ COUNT_SAVED = "v(cal_gate) v(wd) v(ckw) " + " ".join(f"v(cnt{bit})" for bit in r
 
 
 def high_fraction(t, v, level, start, stop):
-    """Share of each period that v spends above level, over the whole periods from start to stop."""
-    rise = waveform.crossings(t, v, level, "rise")
-    fall = waveform.crossings(t, v, level, "fall")
-    rise = rise[(rise >= start) & (rise <= stop)]
-    if rise.size < 3:
-        raise waveform.WaveformError(f"{rise.size} rising edges from {start:.4g} to {stop:.4g} s, at least 3 wanted")
-    highs = []
-    for edge, following in zip(rise[:-1], rise[1:]):
-        after = fall[(fall > edge) & (fall < following)]
-        if after.size != 1:
-            raise waveform.WaveformError(f"{after.size} falling edges in the period from {edge:.4g} s")
-        highs.append(after[0] - edge)
-    return float(np.mean(highs) / np.mean(np.diff(rise)))
+    """Mean share of each period that v spends above level, over the whole periods from start to stop."""
+    inside = (t >= start) & (t <= stop)
+    duty = waveform.duty_cycles(t[inside], v[inside], level)
+    if duty.size < 2:
+        raise waveform.WaveformError(f"{duty.size} whole periods from {start:.4g} to {stop:.4g} s, at least 2 wanted")
+    return float(np.mean(duty))
 
 
 def steady_clock(t, v, level, start, stop, period):

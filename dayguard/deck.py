@@ -87,12 +87,12 @@ def tank_start_and_loads():
     ]
 
 
-def transient(name, stop, max_step, saved, options="method=trap"):
+def transient(name, stop, max_step, saved, options="method=trap", uic=False):
     return [
         f".options {options}",
         ".control",
         "set filetype=binary",
-        f"tran 1p {stop:.6e} 0 {max_step:.3e}",
+        f"tran 1p {stop:.6e} 0 {max_step:.3e}" + (" uic" if uic else ""),
         f"write {name}.raw {saved}",
         ".endc",
         ".end",
