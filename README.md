@@ -141,7 +141,8 @@ core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A wh
 the 30 minutes that CI aims at, because the forty transistor cycles at tt are two whole-loop runs of about 40
 CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a clean clone of
 commit 92e0d6a (8 cores, empty HOME, nothing else running), passed in 2546 s (42 minutes). Its spec check ended OPEN
-after 2228 s (33 of 39 items passed, the other six on the pending list), and its four faults were caught in 296 s.
+after 2228 s (33 of 39 items passed, the other six on the pending list), and its four faults were caught in 296 s. Its last line was
+`SIGNOFF OPEN pll (not signed off)`.
 The loop bench took 1695 s of wall time at tt. The run before it, of commit 783daa0 with a single-inverter output
 buffer, took about 40 minutes and failed its spec check on the whole chain's count at ss. The vco bench takes 10 to 12 CPU-minutes a corner and the model 8.
 
