@@ -165,7 +165,7 @@ of the PFD's events. No circuit was simulated for this review.
      - During the settle gap between search windows neither ``fb`` nor the gated ripple bit moves, so an outage there is never seen.
      - minor
      - watchdog counts a free-running divider bit that ``cal_gate`` does not gate
-     - controller case ``ref_lost_settle_gap``; ``wd`` on transistors in ``cal_count`` has a 64-cycle period on a clean clock at every corner (divider bench, ``wd_period_ns``), and on the counter's own ``ckw`` its first half period is 32 cycles at tt, ff and ss at -40 C, but at ss it does not rise within the chain's run, pending ``review_D4``
+     - controller case ``ref_lost_settle_gap``; ``wd`` on transistors in ``cal_count`` has a 64-cycle period on a clean clock at every corner (divider bench, ``wd_period_ns``), and on the counter's own ``ckw`` its first half period is 32 cycles at tt, ff and ss at -40 C, but at ss it does not rise within the chain's run; three attempts are recorded (two trims of ``ckw``'s gate, and ``wd`` moved onto the count's phase, which toggled at ss but moved the count there), pending ``review_D4``
    * - D5
      - Bypassing the well resistor on ``filt`` alone could tie vtune to the quiet bias in fallback, 12.5 ps a uA.
      - minor
