@@ -24,22 +24,22 @@ cwd_p drain_p vss 2f $ wire estimate
 cwd_n drain_n vss 2f $ wire estimate
 
 * FIRST STAGE BIAS
-* Each output's mean is fed back to the first stage's gates, which sit 0.3 V apart about that level. The first stage
+* Each output's mean is fed back to the first stage's gates, which sit about 0.6 V apart about that level. The first stage
 * then draws current at its trip point at every corner (at ss and -40 C both thresholds meet near vdda/2, where a
 * plain self-biased inverter has no gain at 6.4 GHz), and the loop holds the output duty near 50%. Note that with
 * the oscillator stopped the loop rings, and the outputs run near 2 GHz.
 xrf_p clk_out sense_p vss rhigh w=0.5u l=3u b=0 $ 10 kohm, duty loop settles within about 1 ns
 xrsn_p sense_p ngate_p vss rhigh w=0.5u l=2u b=0 $ 6.5 kohm, with xrup_p sets the gate split
 xrsp_p sense_p pgate_p vss rhigh w=0.5u l=2u b=0 $ 6.5 kohm, with xrdn_p sets the gate split
-xrup_p vdda ngate_p vss rhigh w=0.5u l=5.3u b=0 $ 17 kohm, lifts the NMOS gate about 0.15 V above sense_p
-xrdn_p pgate_p vss vss rhigh w=0.5u l=5.3u b=0 $ 17 kohm, drops the PMOS gate about 0.15 V below sense_p
+xrup_p vdda ngate_p vss rhigh w=0.5u l=2.2u b=0 $ 7 kohm, lifts the NMOS gate about 0.3 V above sense_p; 17 kohm (0.15 V) missed edges at ss with fast passives and 1.11 V
+xrdn_p pgate_p vss vss rhigh w=0.5u l=2.2u b=0 $ 7 kohm, drops the PMOS gate about 0.3 V below sense_p
 xcn_p drain_p ngate_p cap_cmim w=8u l=8u $ 95 fF, ten times the NMOS gate
 xcp_p drain_p pgate_p cap_cmim w=8u l=8u $ 95 fF, five times the PMOS gate
 xrf_n clk_out_b sense_n vss rhigh w=0.5u l=3u b=0 $ 10 kohm, duty loop settles within about 1 ns
 xrsn_n sense_n ngate_n vss rhigh w=0.5u l=2u b=0 $ 6.5 kohm, with xrup_n sets the gate split
 xrsp_n sense_n pgate_n vss rhigh w=0.5u l=2u b=0 $ 6.5 kohm, with xrdn_n sets the gate split
-xrup_n vdda ngate_n vss rhigh w=0.5u l=5.3u b=0 $ 17 kohm, lifts the NMOS gate about 0.15 V above sense_n
-xrdn_n pgate_n vss vss rhigh w=0.5u l=5.3u b=0 $ 17 kohm, drops the PMOS gate about 0.15 V below sense_n
+xrup_n vdda ngate_n vss rhigh w=0.5u l=2.2u b=0 $ 7 kohm, lifts the NMOS gate about 0.3 V above sense_n; 17 kohm (0.15 V) missed edges at ss with fast passives and 1.11 V
+xrdn_n pgate_n vss vss rhigh w=0.5u l=2.2u b=0 $ 7 kohm, drops the PMOS gate about 0.3 V below sense_n
 xcn_n drain_n ngate_n cap_cmim w=8u l=8u $ 95 fF, ten times the NMOS gate
 xcp_n drain_n pgate_n cap_cmim w=8u l=8u $ 95 fF, five times the PMOS gate
 

@@ -113,7 +113,7 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - two comparators, ``vtune_low`` below 0.2 V and ``vtune_high`` above vdd - 0.2 V, 20 mV of hysteresis
    * - out_buffer
      - vdda vss inp inn clk_out clk_out_b
-     - AC-coupled CML pre-amplifier (NMOS pair, rppd loads, 1.5 mA tail mirrored from an rppd reference), a first inverter whose NMOS and PMOS gates sit 0.3 V apart about its output's mean, and two inverters into 50 fF on each output; no cross-coupling between the outputs
+     - AC-coupled CML pre-amplifier (NMOS pair, rppd loads, 1.5 mA tail mirrored from an rppd reference), a first inverter whose NMOS and PMOS gates sit about 0.6 V apart about its output's mean, and two inverters into 50 fF on each output; no cross-coupling between the outputs
    * - pll_ctrl
      - clk_ref rst_n fb late cnt[10:0] wd vtune_low vtune_high pfd_reset_b reg_addr[1:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[3:0] hard filt s_sel cp_en preset cal_gate div_rst vco_en locked ref_lost
      - controller and registers, on the reference divided by two

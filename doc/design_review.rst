@@ -682,7 +682,7 @@ review of its own (the next table). The IDs of this table are its own, apart fro
    * - M3
      - At ss and -40 C ``clk_out`` stopped, and at ss a 30 to 60 mV fast vdda step cost about five output edges, because the self-biased first inverter had almost no gain near its trip point and the output cross-coupled pair held the state.
      - serious
-     - an AC-coupled CML pre-amplifier (NMOS pair, 1.2 kohm rppd loads, 1.5 mA tail) gives 0.6 to 0.7 V a side, the first inverter's NMOS and PMOS gates sit 0.3 V apart about its output's mean, and the cross-coupled pair is removed. No edge is missed after 60 mV steps of 100 ps at tt, ss, ff and ss at -40 C
+     - an AC-coupled CML pre-amplifier (NMOS pair, 1.2 kohm rppd loads, 1.5 mA tail) gives 0.6 to 0.7 V a side, the first inverter's NMOS and PMOS gates sit about 0.6 V apart about its output's mean (0.3 V missed 16 edges at ss with fast passives, note out_buffer-fast-passives), and the cross-coupled pair is removed. No edge is missed after 60 mV steps of 100 ps at tt, ss, ff and the four crossings
      - vco bench ``buffer_missed_edges`` (row ``buffer_supply_step``), loop bench ``out_duty_pct``; the buffer's pushing stays over its budget (``review_R7_budgets``)
    * - M4
      - The coil's 1.08 ohm had no temperature coefficient, so Q stayed 11 at 125 C. With the top metal's coefficient the start-up ratio of the 4 mA source fell to 1.32 in band 15 at ss, against 2.5, and the divider's small case started at 0.7 V peak differential, above the oscillator's least swing of 0.60 V.
