@@ -32,24 +32,24 @@ watches the reference.
 
 Corners: tt is 1.2 V at 27 C, ss is 1.14 V at 125 C with slow passives, ff is 1.26 V at -40 C with fast passives.
 Every circuit figure comes from the schematic (no layout is drawn yet) in ngspice 45 with the IHP SG13G2 0.3.0 models,
-from the last whole sign-off run (`bash .ci/run` on a clean clone of commit 92e0d6a), except the rows whose source
+from the last whole sign-off run (`bash .ci/run` on a clean clone of commit 9941ae0), except the rows whose source
 names a make target, another run or the `pfd_reset` bench, which come from those. Model figures come from the
 z-domain model with its parameters measured by the model bench at the same corner, and logic figures from `pll_ctrl`
 in Icarus around the cycle-level plant.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 91 / 75 MHz | 77 / 81 MHz | 92 / 96 MHz | vco, schematic |
-| Least overlap of adjacent bands | 20% of a step at least | 249% | 201% | 300% | vco, schematic |
-| Start-up ratio, core gm over tank loss, least of bands, vtune and modes | 2.5 at least (project) | 2.21 | 1.32 | 3.46 | vco, schematic |
+| Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 90 / 75 MHz | 77 / 81 MHz | 92 / 96 MHz | vco, schematic |
+| Least overlap of adjacent bands | 20% of a step at least | 249% | 202% | 300% | vco, schematic |
+| Start-up ratio, core gm over tank loss, least of bands, vtune and modes | 2.5 at least (project) | 2.22 | 1.32 | 3.46 | vco, schematic |
 | Least / largest swing, peak differential | 1.0 V at least (project budget) | 0.64 / 0.84 V | 0.36 / 0.63 V | 0.83 / 0.98 V | vco, schematic |
 | Fallback resistance at vbp / at the source's gate | 1 kohm at most at the gate (project) | 663 / 663 ohm | 714 / 714 ohm | 585 / 585 ohm | vco, schematic |
 | Buffer edges missed after 60 mV vdda steps of 100 ps | 0 (project) | 0 | 0 | 0 | vco, schematic |
-| Buffer delay pushing | 0.05 ps/mV (budget) | -0.123 ps/mV | -0.115 ps/mV | -0.096 ps/mV | vco, schematic |
-| Oscillator supply pushing | 40 MHz/V (budget) | -6.7 MHz/V | 9.8 MHz/V | -61.0 MHz/V | vco, schematic |
-| Phase margin, worst mode, N and band | 55 deg at least | 63.2 deg | 56.9 deg | 65.5 deg | model |
+| Buffer delay pushing | 0.05 ps/mV (budget) | -0.107 ps/mV | -0.112 ps/mV | -0.082 ps/mV | vco, schematic |
+| Oscillator supply pushing | 40 MHz/V (budget) | -7.0 MHz/V | 6.8 MHz/V | -61.2 MHz/V | vco, schematic |
+| Phase margin, worst mode, N and band | 55 deg at least | 63.2 deg | 56.9 deg | 65.6 deg | model |
 | Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.69 / 0.65 ps | 0.74 / 0.70 ps | 0.57 / 0.60 ps | model |
-| Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 2.35 ps | 2.58 ps | 2.51 ps | model |
+| Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 2.10 ps | 2.50 ps | 2.38 ps | model |
 | Lock from reset / relock after a mode change | 8 / 2 us at most | 5.21 / 0.35 us | 5.25 / 0.35 us | 5.09 / 0.35 us | model and pll_ctrl |
 | Share of ckw edges counted by cal_count, given to the plant |  | 1.0005 | 0.9995 | 1.0005 | model, cal_count schematic |
 | Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | -7.4 ps | -9.5 ps | 13.8 ps | pump, schematic |
@@ -58,7 +58,7 @@ in Icarus around the cycle-level plant.
 | Divider periods not counting N, every case (0.30 V and 1 V peak differential) | 0 | 0 | 0 | 0 | divider, schematic |
 | Rise of `fb` at the PFD, 20 to 80% |  | 25.4 ps | 35.3 ps | 18.9 ps | divider, schematic |
 | Count of `cal_count` alone over a 320 ns gate, clock for 6.4 / 7.0 GHz | 1024.5 / 1120.5 within half a count (project) | 1025 / 1121 | 1024 / 1120 | 1025 / 1121 | divider, schematic |
-| Count of the whole chain from the oscillator's source at 0.30 V peak differential, 10 ns gate, against 32.5 | within half a count (project) | 32 | 33 | 32 | divider, schematic |
+| Count of the whole chain from the oscillator's source at 0.30 V peak differential, 10 ns gate, against 32.5 | within half a count (project) | 32 | 32 | 32 | divider, schematic |
 | Duty of `ckw` in the whole chain, high |  | 50% | 61% | 50% | divider, schematic |
 | Period of `wd` at 6.4 GHz | 64 clock cycles (20 ns) | 19.99 ns | 19.99 ns | 19.99 ns | divider, schematic |
 | Least phase margin of the pump's matching loop | 50 deg at least (project) | 67.4 deg | 71.6 deg | 68.2 deg | pump, schematic |
@@ -81,15 +81,15 @@ from sixteen cycles on transistors, eight of them after the step:
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Step left after 40 cycles, against the twin | 20% at most | 6.09% | 4.07% | 9.23% | loop, schematic |
-| Step corrected at the end of the transistor run | 10% at least (project) | 106.1% | 84.7% | 70.4% | loop, schematic |
+| Step left after 40 cycles, against the twin | 20% at most | 6.14% | 4.07% | 9.25% | loop, schematic |
+| Step corrected at the end of the transistor run | 10% at least (project) | 106.1% | 84.6% | 70.3% | loop, schematic |
 | Divider periods not counting N = 32 | 0 | 0 | 0 | 0 | loop, schematic |
 | Model against transistors on the same step | 20% of the step at most | 1.9% | 10.2% | 2.8% | loop |
-| Static error of the transistor twin | 20 ps at most (project) | -7.1 ps | -6.6 ps | 1.0 ps | loop, schematic |
-| Output duty cycle into 50 fF | 40 to 60% | 51.2% | 50.3% | 52.5% | loop, schematic |
-| Power in lock, hardened | 36 mW at most (tt) | 16.5 mW | 13.1 mW | 19.7 mW | loop, schematic |
-| Power in lock, fallback | 36 mW at most (tt) | 16.3 mW | not given | not given | loop, schematic |
-| Loop bench wall time |  | 1695 s | 945 s | 1111 s | loop |
+| Static error of the transistor twin | 20 ps at most (project) | -7.2 ps | -6.7 ps | 1.3 ps | loop, schematic |
+| Output duty cycle into 50 fF | 40 to 60% | 51.3% | 49.5% | 53.0% | loop, schematic |
+| Power in lock, hardened | 36 mW at most (tt) | 16.9 mW | 13.5 mW | 20.3 mW | loop, schematic |
+| Power in lock, fallback | 36 mW at most (tt) | 16.7 mW | not given | not given | loop, schematic |
+| Loop bench wall time |  | 1837 s | 1617 s | 1431 s | loop |
 
 Before the taper the twin settled 31 to 52 ps early, because the PFD's flip-flop answered the slow edge of `fb` late
 (see the note on the loop's static offset). With the pump's earlier 6 pF dummy, the step at ss rang at the matching
@@ -105,7 +105,8 @@ of ripple jitter at tt in the whole run of commit 480d58b, note vco-twelve-milli
 pull-up on vbp, so the fallback bypass alone drives it. A buffer with one inverter after the CML pre-amplifier cut
 the buffer's share of the ripple jitter by about two thirds, but in the whole run of commit 783daa0 the whole chain's
 count at ss read 36 against 32.5 with it on the tank, and its output fell short of the rails at ss, so it was taken
-out again (note out_buffer-pushing-variants).
+out again (note out_buffer-pushing-variants). That count at ss also moves with small changes inside `cal_count`
+(listed as `calibration_chain_ss_margin`, note cal_count-wd-phase).
 
 The closed loop (`loop`) searches the band and vtune on the oscillator with its loads alone and sets the whole
 transistor loop open within 0.1 MHz, measured after the start-up dip on vtune has relaxed. At tt every block then
@@ -140,11 +141,11 @@ every bench and corner at once, and each ngspice run takes one core from a pool 
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes longer than
 the 30 minutes that CI aims at, because the forty transistor cycles at tt are two whole-loop runs of about 40
 CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a clean clone of
-commit 92e0d6a (8 cores, empty HOME, nothing else running), passed in 2546 s (42 minutes). Its spec check ended OPEN
-after 2228 s (33 of 39 items passed, the other six on the pending list), and its four faults were caught in 296 s. Its last line was
-`SIGNOFF OPEN pll (not signed off)`.
-The loop bench took 1695 s of wall time at tt. The run before it, of commit 783daa0 with a single-inverter output
-buffer, took about 40 minutes and failed its spec check on the whole chain's count at ss. The vco bench takes 10 to 12 CPU-minutes a corner and the model 8.
+commit 9941ae0 (8 cores, empty HOME, nothing else running), passed in 2747 s (46 minutes) and took about 350
+CPU-minutes (the machine's busy time, read from `/proc/stat` from about two minutes after the start to the end). Its
+spec check ended OPEN after 2433 s (33 of 39 items passed, the other six on the pending list), and its four faults
+were caught in 284 s. Its last line was `SIGNOFF OPEN pll (not signed off)`. The loop bench took 1837 s of wall time
+at tt. The run before, of commit 92e0d6a, passed in 2546 s with the same items. The vco bench takes 10 to 12 CPU-minutes a corner and the model 8.
 
 `make dev-loop` runs the settling pair, the PFD, pump, filter, comparators and `vco_tune` on transistors around a
 behavioural oscillator and divider (`CORNER`, `KVCO`, `VCENTRE` and `BAND` choose the corner, the fitted gain and
@@ -152,7 +153,10 @@ vtune and the band). `make pfd-reset` runs the `pfd_reset` bench at tt, ss and f
 uses it, and its figures above come from those runs. `make crossings` runs the divider, vco, pump and pfd_reset benches at the four crossings of the
 specification's ranges (slow and cold, fast and hot at 1.14 V, and passives against transistors), the pump and
 pfd_reset benches at tt with vdda and vddd at opposite ends (1.14 and 1.26 V, both ways), and the model bench at slow
-and cold, outside CI. Its results are in `doc/crossings.md`.
+and cold, outside CI. Its results are in `doc/crossings.md`. Its last whole run, on commit 2ec91b7, took 48.5 minutes
+and about 205 CPU-minutes; it found three misses: the output buffer's edges at ss with fast passives (mended by the
+buffer's 7 kohm split resistors), the whole chain's count at ss with fast passives, and the divider's operating point
+at ff with slow passives (both listed in `signoff/pending`).
 `make temperature-drift` compares the preset with the vtune that holds the 27 C frequency at -40, 27 and 125 C, at
 tt, ss and ff in both modes. `make temperature-crossing` searches the band at one temperature extreme and finds the
 lock vtune at the other (tt at 1.14 and 1.26 V; ss and ff were run with `--corners ss --vdd 1.14` and
