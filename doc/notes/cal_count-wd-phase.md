@@ -42,5 +42,5 @@ fault lies in `ckw`'s duty at ss, which the taper worsens, and not in the watchd
 synchroniser and the watchdog all work from the phases that a 50% `ckw` gives them (the window cases, at every
 corner). A repair needs a `ckw` whose duty does not follow the corner, for example both of its edges from the
 converters' fast pull-downs through an SR latch in the counter, or a taper whose stages are sized for equal edges
-at ss. The count at ss reads 33 today, but the table shows how little margin it has there; that is listed as
+at ss. The count at ss reads 32 or 33 in the sign-off runs, but the table shows how little margin it has there; that is listed as
 `calibration_chain_ss_margin`.
