@@ -43,4 +43,5 @@ synchroniser and the watchdog all work from the phases that a 50% `ckw` gives th
 corner). A repair needs a `ckw` whose duty does not follow the corner, for example both of its edges from the
 converters' fast pull-downs through an SR latch in the counter, or a taper whose stages are sized for equal edges
 at ss. The count at ss reads 32 or 33 in the sign-off runs, but the table shows how little margin it has there; that is listed as
-`calibration_chain_ss_margin`.
+`calibration_chain_ss_margin`. At the `slow_fast_passives` crossing (`make crossings` on commit 2ec91b7), where `ckw`
+is high 68% of its period, the chain read 0.
