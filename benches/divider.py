@@ -92,7 +92,7 @@ def oscillator_source(frequency, amplitude):
 
 
 def tank_and_fb_loads():
-    return ["cwoutp outp 0 8f", "cwoutn outn 0 8f", "xbuf vbuf 0 outp outn clk_out clk_out_b out_buffer",
+    return ["cwoutp outp 0 8f", "cwoutn outn 0 8f", "xbuf vbuf 0 outp outn vbuf clk_out clk_out_b out_buffer",
             "cload clk_out 0 50f", "cload_b clk_out_b 0 50f", "cwfb fb 0 4f"]
 
 

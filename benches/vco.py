@@ -487,7 +487,7 @@ def admittance_deck(name, corner, mode, points):
         tanks += [f"xtune{suffix} vdda 0 outp{suffix} outn{suffix} vtune band0 band1 band2 band3 hard filt vco_tune",
                   f"xcoil{suffix} outp{suffix} outn{suffix} ct{suffix} coil",
                   f"xpre{suffix} vdda 0 outp{suffix} outn{suffix} mc pre_p{suffix} pre_n{suffix} prescaler",
-                  f"xbuf{suffix} vdda 0 outp{suffix} outn{suffix} clk_out{suffix} clk_out_b{suffix} out_buffer",
+                  f"xbuf{suffix} vdda 0 outp{suffix} outn{suffix} vco_en clk_out{suffix} clk_out_b{suffix} out_buffer",
                   f"cpre_p{suffix} pre_p{suffix} 0 {deck.PRESCALER_LOAD}",
                   f"cpre_n{suffix} pre_n{suffix} 0 {deck.PRESCALER_LOAD}",
                   f"cload{suffix} clk_out{suffix} 0 50f",

@@ -1,10 +1,16 @@
-.subckt out_buffer vdda vss inp inn clk_out clk_out_b
+.subckt out_buffer vdda vss inp inn en clk_out clk_out_b
+
+* ENABLE
+xmen_p en_b en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xmen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * BIAS
 * The tail copies a reference set by rppd like the loads, so the swing tracks the resistor corner.
-xra vdda bias vss rppd w=0.5u l=2.4u b=0 $ 1.4 kohm, with xrb about 0.17 mA at tt
+xmhead ref_top en_b vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u $ cuts the reference while en is low
+xra ref_top bias vss rppd w=0.5u l=2.4u b=0 $ 1.4 kohm, with xrb about 0.17 mA at tt
 xrb bias nb vss rppd w=0.5u l=2u b=0 $ 1.2 kohm, puts the pair's gate bias 0.2 V above the mirror gate for tail headroom
 xmb nb nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ mirror reference, 1:9 to the tail
+xmoff nb en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ holds the tail off while en is low
 xcbias bias vss cap_cmim w=10u l=10u $ 150 fF, keeps the input swing off the gate bias
 xcnb nb vss cap_cmim w=10u l=10u $ 150 fF, keeps the input swing off the tail gate
 
@@ -42,6 +48,13 @@ xrup_n vdda ngate_n vss rhigh w=0.5u l=2.2u b=0 $ 7 kohm, lifts the NMOS gate ab
 xrdn_n pgate_n vss vss rhigh w=0.5u l=2.2u b=0 $ 7 kohm, drops the PMOS gate about 0.3 V below sense_n
 xcn_n drain_n ngate_n cap_cmim w=8u l=8u $ 95 fF, ten times the NMOS gate
 xcp_n drain_n pgate_n cap_cmim w=8u l=8u $ 95 fF, five times the PMOS gate
+
+* PARKING
+* While en is low the first gates are pulled to one rail, so clk_out rests low and clk_out_b high.
+xmpark_np ngate_p en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xmpark_pp pgate_p en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xmpark_nn ngate_n en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xmpark_pn pgate_n en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * FIRST STAGE
 xmn1_p first_p ngate_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u $ fan-out 2, keeps the pre-amplifier's load near 25 fF

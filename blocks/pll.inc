@@ -14,7 +14,7 @@ xlf vtune vss vdda preset loop_filter
 xwindow vdda vddd vss vtune vtune_low vtune_high vtune_window
 
 * OUTPUT
-xbuf vdda vss outp outn clk_out clk_out_b out_buffer
+xbuf vdda vss outp outn vco_en clk_out clk_out_b out_buffer
 
 * WIRE ESTIMATES
 cwoutp outp vss 8f      $ wire estimate, tank to prescaler and buffer, 100 um on Metal5

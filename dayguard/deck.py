@@ -140,7 +140,7 @@ def oscillator(name, corner, mode, band, vtune_points, stop, max_step, saved="v(
              *start,
              "xvco vdda 0 iref_vco filt vco_en vtune band0 band1 band2 band3 hard outp outn vco",
              "xpre vdda 0 outp outn mc pre_p pre_n prescaler",
-             "xbuf vdda 0 outp outn clk_out clk_out_b out_buffer",
+             "xbuf vdda 0 outp outn vco_en clk_out clk_out_b out_buffer",
              f"cpre_p pre_p 0 {PRESCALER_LOAD}",
              f"cpre_n pre_n 0 {PRESCALER_LOAD}",
              *(f".ic v({node})={value:.6f}" for node, value in ics)]
