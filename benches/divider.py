@@ -17,7 +17,8 @@ from dayguard.corner import Corner  # noqa: E402
 SOURCE_OHMS = 130           # each side: the tank's parallel loss, 261 ohm differential (Q = 11, 0.6 nH, 6.3 GHz)
 COMMON_MODE = 0.45          # oscillator outputs sit near the centre tap
 NOMINAL = 0.5               # single-ended amplitude, the 1 V peak differential budget of the oscillator
-SMALL = 0.15                # single-ended amplitude, half the oscillator's least swing (0.60 V peak differential at ss)
+SMALL = 0.15                # single-ended amplitude, the divider's earlier small case
+HALF = 0.075                # single-ended amplitude, half the oscillator's least settled swing with the bank allowance
 TOP = 6.6e9                 # top of the chosen band with margin, the highest the counters see
 RELEASE = 1e-9
 COUNT_FROM = 6e-9
@@ -62,14 +63,21 @@ def count_cases():
     return [("window_6g4", offset_frequency(6.4e9, WINDOW)), ("window_7g0", offset_frequency(7.0e9, WINDOW))]
 
 
-def cases(small=SMALL):
+def cases(small=SMALL, half=HALF):
     """Name, input frequency, single-ended amplitude and modulus of each counted case."""
     found = []
     for modulus in (31, 32):
         found += [(f"top_{modulus}", TOP, small, modulus), (f"6g2_small_{modulus}", 6.2e9, small, modulus),
                   (f"6g4_small_{modulus}", 6.4e9, small, modulus), (f"6g2_{modulus}", 6.2e9, NOMINAL, modulus),
-                  (f"6g4_{modulus}", 6.4e9, NOMINAL, modulus), (f"7g2_{modulus}", 7.2e9, NOMINAL, modulus)]
+                  (f"6g4_{modulus}", 6.4e9, NOMINAL, modulus), (f"7g2_{modulus}", 7.2e9, NOMINAL, modulus),
+                  (f"half_top_{modulus}", TOP, half, modulus), (f"half_6g2_{modulus}", 6.2e9, half, modulus),
+                  (f"half_6g4_{modulus}", 6.4e9, half, modulus)]
     return found
+
+
+def half_swing(name):
+    """Whether a case runs at half the oscillator's least swing, which divider_half_swing judges apart."""
+    return name.startswith("half_")
 
 
 def period_errors(counts, modulus, expected):
@@ -78,8 +86,9 @@ def period_errors(counts, modulus, expected):
 
 
 def counted(name, process):
-    """Whether a case enters count_errors: 7.2 GHz is required at tt and ff only."""
-    return not name.startswith("7g2") or process in FULL_SPEED
+    """Whether a case enters count_errors: 7.2 GHz is required at tt and ff only, and the half-swing cases count
+    apart."""
+    return not half_swing(name) and (not name.startswith("7g2") or process in FULL_SPEED)
 
 
 def oscillator_source(frequency, amplitude):
@@ -403,13 +412,14 @@ def main():
     parser.add_argument("--case", action="append", help="run only these cases (development)")
     parser.add_argument("--save", default="", help="more vectors to write (development)")
     parser.add_argument("--small", type=float, default=SMALL, help="single-ended amplitude of the small cases (development)")
+    parser.add_argument("--half", type=float, default=HALF, help="single-ended amplitude of the half-swing cases (development)")
     arguments = parser.parse_args()
     started = time.time()
     corner = Corner.from_environment()
     folder = ngspice.prepare(corner.folder)
     process = os.environ.get("SIGNOFF_PROCESS", corner.name)
     wanted = lambda name: not arguments.case or name in arguments.case  # noqa: E731
-    chosen = [case for case in cases(arguments.small) if wanted(case[0])]
+    chosen = [case for case in cases(arguments.small, arguments.half) if wanted(case[0])]
     saved = f"{SAVED} {arguments.save}"
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         # the long counts go first, because they are the longest runs
@@ -427,7 +437,8 @@ def main():
         results = dict(zip((case[0] for case in chosen), runs))
         calibrated, failures = collect(counting)
         whole, chain_failures = collect(chained)
-    figures = {"count_errors": sum(result["errors"] for name, result in results.items() if counted(name, process))}
+    figures = {"count_errors": sum(result["errors"] for name, result in results.items() if counted(name, process)),
+               "half_swing_errors": sum(result["errors"] for name, result in results.items() if half_swing(name))}
     for name, result in results.items():
         counts = result["counts"]
         figures[f"errors_{name}"] = result["errors"]

@@ -59,7 +59,22 @@ LOOP_BANDWIDTH = 4e6
 ADMITTANCE_SPAN = (4.5e9, 8.5e9)
 ADMITTANCE_POINTS = 401             # 10 MHz apart
 SWING_SETTLED = 0.03
+SWING_STOP = 6e-9               # the least swings settle within 4 ns of the kick, then drift by about 0.1% a ns
+SWING_FROM = 4e-9
+SWING_DRIFT = 0.01
+SWING_POINTS = 3                # least swings of each mode's sweep that are run again until settled
 TAIL_GATE = "vbp"               # the source's gate, driven straight from the bias block
+
+# BUFFER DRIVE AND REST
+DRIVE_FREQUENCIES = {"5g5": 5.5e9, "6g4": 6.4e9}
+DRIVE_AMPLITUDES = (0.06, 0.08, 0.10, 0.12, 0.14, 0.16, 0.20, 0.25, 0.30, 0.40, 0.60, 0.80, 1.00, 1.20)
+DRIVE_OHMS = 130                # each side, the tank's parallel loss (Q = 11, 0.6 nH, 6.3 GHz)
+DRIVE_COMMON_MODE = 0.45
+DRIVE_STOP = 40e-9
+DRIVE_FROM = 20e-9              # the first gates' bias settles through 10 ns poles
+DRIVE_STEPS = 50
+REST_STOP = 30e-9
+REST_FROM = 10e-9
 
 # Nodes preset from the warm run. Bias nodes that are set by DC alone (gbias, vbp, the well network) start from the
 # operating point, and bank nodes follow the band code, so neither is listed.
@@ -81,7 +96,7 @@ def band_estimate(corner_frequency, band):
     return 1.05 * corner_frequency * (6.9e9 - 0.073e9 * band) / (6.9e9 - 0.073e9 * WARM_BAND)
 
 
-def point_deck(name, corner, mode, ics, points, warm_frequency):
+def point_deck(name, corner, mode, ics, points, warm_frequency, stop=POINT_STOP):
     """One deck that runs every (band, vtune) point in turn, altering the band and vtune sources between runs."""
     vdd = corner.vdd
     text = deck.oscillator(name, corner, mode, WARM_BAND, [(0, vdd / 2)], 0, 0, ics=ics, kick=KICK,
@@ -92,7 +107,7 @@ def point_deck(name, corner, mode, ics, points, warm_frequency):
         for bit in range(4):
             analysis.append(f"alter @vband{bit}[dc] = {((band >> bit) & 1) * vdd:.4f}")
         step = 1 / (STEPS * band_estimate(warm_frequency, band))
-        analysis += [f"alter @vtune[dc] = {vtune:.5f}", f"tran 1p {POINT_STOP:.4e} 0 {step:.4e}",
+        analysis += [f"alter @vtune[dc] = {vtune:.5f}", f"tran 1p {stop:.4e} 0 {step:.4e}",
                      f"write {name}_{index}.raw v(outp) v(outn)", "destroy all"]
     analysis += ["op", f"write {name}.raw v(vtune)"]
     return text.replace("ANALYSIS", "\n".join(analysis))
@@ -148,9 +163,9 @@ def sweep_mode(corner, folder, mode, bands):
                 warm_frequency=warm_frequency)
 
 
-def peak_swing(vectors, start):
+def peak_swing(vectors, start, settled=SWING_SETTLED):
     """Peak differential swing, half the peak-to-peak of outp - outn, averaged over the whole cycles after start. A
-    swing that still moves by more than SWING_SETTLED between the first and last of them is not read."""
+    swing that still moves by more than the share settled between the first and last of them is not read."""
     t = vectors["time"]
     difference = vectors["v(outp)"] - vectors["v(outn)"]
     edges = waveform.crossings(t, difference, 0.0)
@@ -163,9 +178,31 @@ def peak_swing(vectors, start):
         if np.count_nonzero(inside) < 8:
             raise waveform.WaveformError(f"fewer than 8 samples in the cycle at {first:.4g} s")
         peaks.append(float(np.ptp(difference[inside])) / 2)
-    if abs(peaks[-1] - peaks[0]) > SWING_SETTLED * peaks[-1]:
+    if abs(peaks[-1] - peaks[0]) > settled * peaks[-1]:
         raise waveform.WaveformError(f"swing moves from {peaks[0]:.3f} to {peaks[-1]:.3f} V after {start:.3g} s")
     return float(np.mean(peaks))
+
+
+def least_points(sweep, count=SWING_POINTS):
+    """The (band, vtune) points of the sweep's least swings, least first."""
+    order = np.argsort(sweep["swings"], axis=None)[:count]
+    rows, columns = np.unravel_index(order, sweep["swings"].shape)
+    return [(sweep["bands"][row], float(sweep["vtunes"][column])) for row, column in zip(rows, columns)]
+
+
+def settled_swing(corner, folder, mode, sweep):
+    """Least swing of the sweep's least points, each run again for SWING_STOP and read after SWING_FROM."""
+    points = least_points(sweep)
+    name = f"settled_{mode}"
+    ngspice.run(folder, name, point_deck(name, corner, mode, sweep["ics"], points, sweep["warm_frequency"],
+                                         SWING_STOP))
+    found = []
+    for index, (band, vtune) in enumerate(points):
+        raw = folder / f"{name}_{index}.raw"
+        if not raw.exists():
+            raise ngspice.SimulationError(f"{raw}: missing")
+        found.append((peak_swing(read_raw(raw), SWING_FROM, SWING_DRIFT), band, vtune))
+    return min(found)
 
 
 def band_edges(table):
@@ -321,6 +358,98 @@ def push_figures(vectors):
     frequency = (frequencies[0] + frequencies[2]) / 2 - frequencies[1]
     change = (means[0] + means[2]) / 2 - means[1]
     return frequency / (2 * PUSH_V), change / (2 * PUSH_V * 1e3), missed
+
+
+def drive_deck(name, corner, frequency, amplitudes):
+    """The output buffer with its loads alone, from a sine source of the tank's impedance, one transient for each
+    peak differential amplitude in turn."""
+    vdd = corner.vdd
+    analysis = []
+    for index, amplitude in enumerate(amplitudes):
+        for side, phase in (("p", 0), ("n", 180)):
+            analysis.append(f"alter @vsrc{side}[sin] = [ {DRIVE_COMMON_MODE} {amplitude / 2:.5f} {frequency:.6e} 0 0 "
+                            f"{phase} ]")
+        analysis += [f"tran 1p {DRIVE_STOP:.4e} 0 {1 / frequency / DRIVE_STEPS:.4e}",
+                     f"write {name}_{index}.raw v(outp) v(outn) v(clk_out)", "destroy all"]
+    analysis += ["op", f"write {name}.raw v(outp)"]
+    return "\n".join([
+        f"buffer drive {name}", *deck.includes(corner, ()), "", *deck.supplies(vdd, ()),
+        *deck.controls(dict(vco_en=1), vdd),
+        "* TANK'S SOURCE",
+        f"vsrcp srcp 0 sin({DRIVE_COMMON_MODE} 0 {frequency:.6e} 0 0 0)",
+        f"vsrcn srcn 0 sin({DRIVE_COMMON_MODE} 0 {frequency:.6e} 0 0 180)",
+        f"rsrcp srcp outp {DRIVE_OHMS}",
+        f"rsrcn srcn outn {DRIVE_OHMS}",
+        "",
+        "* BUFFER AND LOADS",
+        "xbuf vdda 0 outp outn vco_en clk_out clk_out_b out_buffer",
+        "cload clk_out 0 50f",
+        "cload_b clk_out_b 0 50f",
+        ".options method=trap", ".control", "set filetype=binary", *analysis, ".endc", ".end", ""])
+
+
+def drive_result(vectors, vdd):
+    """Peak differential amplitude at the buffer's input and the tank cycles after DRIVE_FROM without exactly one
+    rising clk_out edge."""
+    t = vectors["time"]
+    waveform.require_span(t, DRIVE_FROM, DRIVE_STOP - 1e-12, "buffer drive run")
+    difference = vectors["v(outp)"] - vectors["v(outn)"]
+    inside = t >= DRIVE_FROM
+    tank = waveform.crossings(t, difference, 0.0)
+    tank = tank[tank >= DRIVE_FROM]
+    output = waveform.crossings(t, vectors["v(clk_out)"], vdd / 2)
+    output = output[output >= DRIVE_FROM]
+    # the last tank cycle may end after the run
+    delays = cycle_delays(tank[:-1], output)
+    return float(np.ptp(difference[inside]) / 2), int(np.count_nonzero(np.isnan(delays)))
+
+
+def least_drive(results):
+    """The least amplitude from which every larger one gives exactly one clk_out edge a tank cycle."""
+    results = sorted(results)
+    if not results or results[-1][1]:
+        raise BenchError("the buffer misses cycles at the largest amplitude")
+    least = results[-1][0]
+    for amplitude, missed in reversed(results):
+        if missed:
+            break
+        least = amplitude
+    return least
+
+
+def buffer_drive(corner, folder, frequency):
+    name = f"drive_{frequency / 1e9:.1f}".replace(".", "g")
+    ngspice.run(folder, name, drive_deck(name, corner, frequency, DRIVE_AMPLITUDES))
+    results = []
+    for index in range(len(DRIVE_AMPLITUDES)):
+        raw = folder / f"{name}_{index}.raw"
+        if not raw.exists():
+            raise ngspice.SimulationError(f"{raw}: missing")
+        results.append(drive_result(read_raw(raw), corner.vdd))
+    return least_drive(results)
+
+
+def buffer_rest(corner, folder):
+    """Crossings of mid-supply by clk_out and clk_out_b, and their mean levels, after REST_FROM with vco_en low."""
+    vdd = corner.vdd
+    name = "rest"
+    text = deck.oscillator(name, corner, "hardened", WARM_BAND, [(0, vdd / 2)], REST_STOP, 1 / 6.4e9 / DRIVE_STEPS,
+                           saved="v(clk_out) v(clk_out_b)", enable=0)
+    return rest_figures(ngspice.run(folder, name, text), vdd)
+
+
+def rest_figures(vectors, vdd):
+    t = vectors["time"]
+    waveform.require_span(t, REST_FROM, REST_STOP - 1e-12, "rest run")
+    inside = t >= REST_FROM
+    edges = 0
+    levels = []
+    for node in ("v(clk_out)", "v(clk_out_b)"):
+        level = vectors[node][inside]
+        above = level > vdd / 2
+        edges += int(np.count_nonzero(above[1:] != above[:-1]))
+        levels.append(float(np.mean(level)))
+    return edges, *levels
 
 
 def vtune_ripple(corner, folder, ics):
@@ -605,8 +734,11 @@ def main():
     vdd = corner.vdd
     figures, failures = {}, []
 
+    # the band sweep and the start-up ratio see the drawn bank's resistance
+    allowed = deck.with_allowance(corner, folder)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        jobs = {mode: pool.submit(sweep_mode, corner, ngspice.prepare(folder / mode), mode, arguments.bands)
+        jobs = {mode: pool.submit(sweep_mode, allowed, ngspice.prepare(folder / mode), mode, arguments.bands)
                 for mode in deck.MODES}
         side = {"startup": pool.submit(startup_drift, corner, ngspice.prepare(folder / "startup")),
                 "mode": pool.submit(mode_overlap, corner, ngspice.prepare(folder / "mode")),
@@ -615,9 +747,12 @@ def main():
                    for mode in deck.MODES},
                 **{f"pole_{mode}": pool.submit(tuning_pole, corner, ngspice.prepare(folder / "pole"), mode)
                    for mode in deck.MODES},
-                **{f"startup_{mode}": pool.submit(startup_margin, corner, ngspice.prepare(folder / "startup_margin"),
+                **{f"startup_{mode}": pool.submit(startup_margin, allowed, ngspice.prepare(folder / "startup_margin"),
                                                   mode, arguments.bands)
-                   for mode in deck.MODES}}
+                   for mode in deck.MODES},
+                **{f"drive_{tag}": pool.submit(buffer_drive, corner, ngspice.prepare(folder / "drive"), frequency)
+                   for tag, frequency in DRIVE_FREQUENCIES.items()},
+                "rest": pool.submit(buffer_rest, corner, ngspice.prepare(folder / "rest"))}
         sweeps = {mode: job.result() for mode, job in jobs.items()}
         ics = sweeps["hardened"]["ics"]
         table = sweeps["hardened"]["table"]
@@ -632,7 +767,10 @@ def main():
                  "push": pool.submit(pushing, corner, ngspice.prepare(folder / "push"), ics, push_band, push_vtune),
                  "ripple": pool.submit(vtune_ripple, corner, ngspice.prepare(folder / "ripple"), ics),
                  "bias": pool.submit(bias_settling, corner, ngspice.prepare(folder / "bias"), ics,
-                                     float(read_raw(folder / "hardened" / "warm_hardened.raw")["v(xvco.vbp)"][0]))}
+                                     float(read_raw(folder / "hardened" / "warm_hardened.raw")["v(xvco.vbp)"][0])),
+                 **{f"settled_{mode}": pool.submit(settled_swing, allowed, ngspice.prepare(folder / "settled"), mode,
+                                                   sweep)
+                    for mode, sweep in sweeps.items()}}
         results = {}
         for key, job in {**side, **later}.items():
             try:
@@ -700,8 +838,19 @@ def main():
         figures["startup_band"] = band
         figures["startup_vtune_v"] = vtune
     swings = np.concatenate([sweep["swings"].ravel() for sweep in sweeps.values()])
-    figures["swing_min_v"] = float(np.min(swings))
+    figures["swing_sweep_min_v"] = float(np.min(swings))
     figures["swing_max_v"] = float(np.max(swings))
+    settled = [results[f"settled_{mode}"] for mode in deck.MODES if f"settled_{mode}" in results]
+    if len(settled) == len(deck.MODES):
+        figures["swing_min_v"], figures["swing_min_band"], figures["swing_min_vtune_v"] = min(settled)
+    drives = {tag: results[f"drive_{tag}"] for tag in DRIVE_FREQUENCIES if f"drive_{tag}" in results}
+    for tag, least in drives.items():
+        figures[f"buffer_least_amplitude_{tag}_v"] = least
+    if len(drives) == len(DRIVE_FREQUENCIES) and "swing_min_v" in figures:
+        figures["buffer_drive_margin"] = figures["swing_min_v"] / max(drives.values())
+    if "rest" in results:
+        figures["buffer_rest_edges"], figures["buffer_rest_clk_out_v"], figures["buffer_rest_clk_out_b_v"] = \
+            results["rest"]
     figures["vco_wall_s"] = time.time() - started
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["vco_cpu_s"] = used.ru_utime + used.ru_stime

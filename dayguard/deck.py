@@ -1,3 +1,4 @@
+import dataclasses
 import os
 from pathlib import Path
 
@@ -107,16 +108,16 @@ SLOW_NODES = ("xtune.gbias", "xtune.wfilt", "xtune.well", "vbp")
 
 
 def oscillator(name, corner, mode, band, vtune_points, stop, max_step, saved="v(outp) v(outn)", ics=(),
-               filt_at=None, kick=None, supply_points=None, hard_points=None, analysis=None):
+               filt_at=None, kick=None, supply_points=None, hard_points=None, analysis=None, enable=1):
     """Oscillator with its loads (prescaler held at /2 and output buffer) and vtune from a 10 ohm source.
 
     kick is a differential start current (amperes for 40 ps) for runs that start from a warm state, supply_points and
-    hard_points replace the constant vdda and mode level with PWL sources, and analysis replaces the transient's
-    control lines.
+    hard_points replace the constant vdda and mode level with PWL sources, analysis replaces the transient's control
+    lines, and enable sets vco_en (0 or 1).
     """
     vdd = corner.vdd
     hard, filt = MODES[mode]
-    levels = dict(band_levels(band), hard=hard, vco_en=1, mc=0)
+    levels = dict(band_levels(band), hard=hard, vco_en=enable, mc=0)
     steps = {}
     if filt_at is None:
         levels["filt"] = filt
@@ -147,3 +148,73 @@ def oscillator(name, corner, mode, band, vtune_points, stop, max_step, saved="v(
     if analysis is None:
         return "\n".join(lines + transient(name, stop, max_step, saved))
     return "\n".join(lines + [".options method=trap", ".control", "set filetype=binary", *analysis, ".endc", ".end", ""])
+
+
+# DRAWN BANK ALLOWANCE
+# The extraction of the drawn bank carries capacitance only, so the resistance of its plates, feeds and wiring is
+# allowed for in the oscillator's tank. Every cap_cmim in vco_tune gets PLATE_OHMS of plate and feed, which with the
+# model's own 55 mohm makes the 0.55 ohm of the kit's RF MIM model for a 2 um feed, and WIRE_OHMS of switch wiring at
+# bit 0's area, scaled down with the capacitor's area as the bank's wiring is widened with its weight.
+
+PLATE_OHMS = 0.5
+WIRE_OHMS = 1.0
+UNIT_AREA = 5.8e-6 * 5.8e-6
+ALLOWED_CELL = "vco_tune"
+
+
+class NetlistError(ValueError):
+    """A netlist that the allowance can't be placed in."""
+
+
+def _length(text):
+    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
+    value = text.lower()
+    try:
+        return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+    except (ValueError, IndexError):
+        raise NetlistError(f"{text!r} is not a length") from None
+
+
+def allowance_ohms(width, length):
+    return PLATE_OHMS + WIRE_OHMS * UNIT_AREA / (width * length)
+
+
+def bank_allowance(text, cell=ALLOWED_CELL):
+    """The netlist with a resistor of allowance_ohms() ahead of the first pin of every cap_cmim inside cell."""
+    lines = text.split("\n")
+    out, inside, found, seen = [], False, 0, False
+    for line in lines:
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if lowered[:2] == [".subckt", cell]:
+            inside, seen = True, True
+        elif inside and lowered[:1] == [".ends"]:
+            inside = False
+        elif inside and line.startswith("+"):
+            raise NetlistError(f"{cell}: continuation lines are not read")
+        elif inside and "cap_cmim" in lowered:
+            position = lowered.index("cap_cmim")
+            if position != 3 or not lowered[0].startswith("x"):
+                raise NetlistError(f"{cell}: {line.strip()!r} is not an instance with two pins")
+            size = dict(word.split("=", 1) for word in lowered[4:] if "=" in word)
+            if "w" not in size or "l" not in size:
+                raise NetlistError(f"{cell}: {words[0]} has no w and l")
+            name, plus = words[0], words[1]
+            inner = f"{plus}_{name}"
+            out.append(f"r{name}_allowance {plus} {inner} {allowance_ohms(_length(size['w']), _length(size['l'])):.4g}")
+            out.append(" ".join([name, inner, *words[2:]]))
+            found += 1
+            continue
+        out.append(line)
+    if not seen or inside:
+        raise NetlistError(f"no complete subcircuit {cell}")
+    if not found:
+        raise NetlistError(f"{cell} holds no cap_cmim")
+    return "\n".join(out)
+
+
+def with_allowance(corner, folder):
+    """The corner with its netlist replaced by a copy that carries the bank allowance."""
+    path = Path(folder) / "netlist_allowance.spice"
+    path.write_text(bank_allowance(Path(corner.netlist).read_text()))
+    return dataclasses.replace(corner, netlist=path)

@@ -65,6 +65,27 @@ bias has settled. In hardened mode the well network's resistor is bypassed while
 settled before the band search starts. The bypass sits on the network's side of the well switch, so in fallback mode
 it touches nothing that vtune sees. ``filt`` is therefore a port of ``vco_tune`` as well as of ``vco_bias``.
 
+Resistance of the drawn bank
+----------------------------
+
+The switched bank is drawn and extracted for capacitance only, so the resistance of its plates, feeds and wiring is
+allowed for in the oscillator bench's tank, where the start-up ratio, the least swing and the band plan are measured.
+Every cap_cmim in ``vco_tune`` carries two series terms:
+
+- 0.5 ohm of plate and feed, which with the 55 mohm of the kit's ``cap_cmim`` model makes the 0.55 ohm that the
+  kit's RF MIM model (``cap_rfcmim`` in the kit's ngspice capacitor library, its ``rmim`` term) gives a capacitor of
+  these sizes with a 2 um feed;
+- 1 ohm of switch wiring at bit 0's area (5.8 um square), scaled down with the capacitor's area, because the bank's
+  wiring is widened with each bit's weight. 1 ohm is about eleven squares of Metal5 at 88 mohm (SG13G2 Process
+  Specification, section 2.13), or a few Metal5 to Metal4 vias at 9 ohm each (section 2.14).
+
+At ss in band 15 the tank's loss at 5.55 GHz rises 4.8%, from 7.24 to 7.58 mS, the start-up ratio falls from 1.32 to
+1.26, and the least swing settles at 0.312 V peak differential (vco bench at ss, schematic with the allowance). The
+bank must be drawn within this allowance: the plate, feed and wiring of each capacitor, up to its switch or to the
+tank's wire, may add no more series resistance than its two terms. The allowance stays in the bench after the bank
+is extracted, because the extraction carries no resistance. The divider and the output buffer are sized against the
+least settled swing with the allowance.
+
 Blocks and ports
 ----------------
 
@@ -420,9 +441,12 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        elsewhere. The forty transistor cycles at ss and ff run outside CI (``make loop-forty``)
      - 28, 16 and 19 min at tt, ss and ff in the whole sign-off of commit 92e0d6a on a machine with nothing else running (``loop_wall_s``), whose spec check took 37 min; 46, 39 and 31 min in that of commit 53fa929, with other runs beside it
    * - vco
-     - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, with the least swing; AC runs of
-       the start-up ratio in every band; gain, pushing and the buffer's missed edges after 60 mV vdda steps of
-       100 ps, ripple on vtune, well leakage, mode change, bias settling and the source gate's fallback resistance
+     - 16 bands x 3 vtune points x 2 modes at 200 steps a cycle from a warm start, and the three least swings of
+       each mode again for 6 ns, read settled after 4 ns; AC runs of the start-up ratio in every band, both with the
+       bank allowance; gain, pushing and the buffer's missed edges after 60 mV vdda steps of 100 ps; the buffer alone
+       from a source of the tank's impedance at 5.5 and 6.4 GHz over 14 amplitudes from 0.06 to 1.2 V peak
+       differential, and the oscillator with ``vco_en`` low for 30 ns; ripple on vtune, well leakage, mode change,
+       bias settling and the source gate's fallback resistance
      - 10 min
    * - pump
      - PFD, pump and filter near lock with the tuning port as load, static error over the matched range in both
@@ -434,9 +458,9 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        feedback edge; run by ``make pfd-reset``, because the sign-off leaves out a bench that no row uses
      - 7 CPU-minutes a corner
    * - divider
-     - both N at 6.6, 6.4 and 6.2 GHz from 0.15 V a side (0.30 V peak differential, above half the oscillator's
-       least swing of 0.36 V peak differential at ss with the hot coil, pending ``divider_half_swing``), at 6.2 and
-       6.4 GHz from 0.5 V, and 7.2 GHz; ``cal_count`` alone from a buffered clock at the prescaler's rate for 6.4 and
+     - both N at 6.6, 6.4 and 6.2 GHz from 0.15 V a side (0.30 V peak differential) and from 0.075 V a side
+       (0.15 V peak differential, half the oscillator's least settled swing of 0.312 V with the bank allowance at
+       ss, row ``divider_half_swing``), at 6.2 and 6.4 GHz from 0.5 V, and 7.2 GHz; ``cal_count`` alone from a buffered clock at the prescaler's rate for 6.4 and
        7.0 GHz over a 320 ns gate; the whole chain (prescaler, counter and ``cal_count``) from 0.15 V a side over a
        10 ns gate, started by ``uic`` from the divider's own operating point
      - 3 min, and 5 to 7 CPU-minutes a long count

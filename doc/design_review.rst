@@ -731,12 +731,12 @@ run that N1 predicted. Its findings and our answers:
      - the chain shows ``wd``'s first half period on the real ``ckw`` (32.1 to 32.3 cycles at tt, ff and ss at -40 C); at ss ``wd`` does not rise within the chain's run
      - divider bench ``chain_wd_half_cycles``; pending ``review_D4``
    * - N5
-     - The 40 pF stays in circuit in fallback mode, so the fallback bias node has a corner of a few MHz rather than a plain mirror's, and a strike on the filtered node moves the source current alike in both modes, held about 1 us in hardened mode and 14 to 69 ns in fallback.
+     - The filter capacitor (40 pF in the plan with the 12 mA source) stays in circuit in fallback mode, so the fallback bias node has a corner of a few MHz rather than a plain mirror's, and a strike on the filtered node moves the source current alike in both modes, held about 1 us in hardened mode and 14 to 69 ns in fallback.
      - minor
-     - the strike bench must strike the filtered node in both modes and print it as its own figure, and the mode table must say that the capacitor stays
+     - the strike bench must strike the filtered node in both modes and print it as its own figure, and the mode table must say that the capacitor stays. With the 4 mA source the filter is 85 kohm and 5 pF, which with the source's 5 pF gate gives about 0.8 us in hardened mode, and the bypass's 663 ohm at vbp (vco bench at tt, schematic) puts the fallback corner near 24 MHz
      - pending ``review_F6`` and ``strike_bench``
    * - N6
      - The divider's small case at 0.25 V a side is not under half of a 1 V swing floor.
      - minor
-     - the plan now names the unit: every swing figure is peak differential, and with the 4 mA source the small case runs at 0.15 V a side, 0.30 V peak differential, half the least swing of 0.60 V
-     - divider bench ``count_errors`` at every corner and crossing
+     - the plan now names the unit: every swing figure is peak differential. The small cases run at 0.15 V a side (0.30 V peak differential), and the half-swing cases at 0.075 V a side, half the least settled swing of 0.312 V that the 4 mA source gives with the hot coil and the bank allowance at ss (vco bench, schematic)
+     - divider bench ``count_errors`` and ``half_swing_errors`` (row ``divider_half_swing``) at every corner and crossing

@@ -11,6 +11,8 @@ import divider  # noqa: E402
 from dayguard.corner import Corner  # noqa: E402
 from dayguard.waveform import WaveformError  # noqa: E402
 
+LEAST_SETTLED_SWING = 0.312     # V peak differential, vco bench at ss in band 15 with the bank allowance
+
 
 def test_exact_counts_are_no_error():
     assert divider.period_errors(np.array([32, 32, 32]), 32, 3) == 0
@@ -39,18 +41,26 @@ def test_cases_cover_both_moduli_and_the_small_input():
     assert small == {(frequency, modulus) for frequency in (6.2e9, 6.4e9, divider.TOP) for modulus in (31, 32)}
     nominal = {(frequency, modulus) for _, frequency, amplitude, modulus in cases if amplitude == divider.NOMINAL}
     assert nominal == {(frequency, modulus) for frequency in (6.2e9, 6.4e9, 7.2e9) for modulus in (31, 32)}
-    assert len({name for name, _, _, _ in cases}) == len(cases) == 12
+    half = {(frequency, modulus) for _, frequency, amplitude, modulus in cases if amplitude == divider.HALF}
+    assert half == {(frequency, modulus) for frequency in (6.2e9, 6.4e9, divider.TOP) for modulus in (31, 32)}
+    assert len({name for name, _, _, _ in cases}) == len(cases) == 18
 
 
-def test_small_input_is_half_the_least_oscillator_swing():
-    # 0.60 V peak differential at ss in the low bands, and 6 dB of sensitivity margin below it
-    assert 0.60 / 4 < 2 * divider.SMALL <= 0.60 / 2
+def test_half_swing_cases_count_apart_at_every_corner():
+    assert not divider.counted("half_top_31", "tt") and not divider.counted("half_6g2_32", "ss")
+    assert divider.half_swing("half_6g4_31") and not divider.half_swing("6g4_small_31")
+
+
+def test_half_input_is_half_the_least_settled_swing():
+    # least settled swing with the bank allowance, peak differential, over the corners and crossings
+    assert 2 * divider.HALF <= LEAST_SETTLED_SWING / 2 < 2 * divider.HALF * 1.1
 
 
 def test_search_amplitude_moves_the_small_cases_alone():
     moved = {name: amplitude for name, _, amplitude, _ in divider.cases(0.1)}
     assert moved["top_31"] == moved["6g2_small_32"] == moved["6g4_small_31"] == 0.1
     assert moved["6g4_32"] == moved["7g2_31"] == divider.NOMINAL
+    assert moved["half_top_31"] == divider.HALF
     assert not divider.counted("7g2_31", "ss") and divider.counted("6g2_small_31", "ss")
 
 
