@@ -360,12 +360,12 @@ def push_figures(vectors):
     return frequency / (2 * PUSH_V), change / (2 * PUSH_V * 1e3), missed
 
 
-def drive_deck(name, corner, frequency, amplitudes):
+def drive_deck(name, corner, runs):
     """The output buffer with its loads alone, from a sine source of the tank's impedance, one transient for each
-    peak differential amplitude in turn."""
+    (frequency, peak differential amplitude) in turn."""
     vdd = corner.vdd
     analysis = []
-    for index, amplitude in enumerate(amplitudes):
+    for index, (frequency, amplitude) in enumerate(runs):
         for side, phase in (("p", 0), ("n", 180)):
             analysis.append(f"alter @vsrc{side}[sin] = [ {DRIVE_COMMON_MODE} {amplitude / 2:.5f} {frequency:.6e} 0 0 "
                             f"{phase} ]")
@@ -376,8 +376,8 @@ def drive_deck(name, corner, frequency, amplitudes):
         f"buffer drive {name}", *deck.includes(corner, ()), "", *deck.supplies(vdd, ()),
         *deck.controls(dict(vco_en=1), vdd),
         "* TANK'S SOURCE",
-        f"vsrcp srcp 0 sin({DRIVE_COMMON_MODE} 0 {frequency:.6e} 0 0 0)",
-        f"vsrcn srcn 0 sin({DRIVE_COMMON_MODE} 0 {frequency:.6e} 0 0 180)",
+        f"vsrcp srcp 0 sin({DRIVE_COMMON_MODE} 0 {runs[0][0]:.6e} 0 0 0)",
+        f"vsrcn srcn 0 sin({DRIVE_COMMON_MODE} 0 {runs[0][0]:.6e} 0 0 180)",
         f"rsrcp srcp outp {DRIVE_OHMS}",
         f"rsrcn srcn outn {DRIVE_OHMS}",
         "",
@@ -389,8 +389,8 @@ def drive_deck(name, corner, frequency, amplitudes):
 
 
 def drive_result(vectors, vdd):
-    """Peak differential amplitude at the buffer's input and the tank cycles after DRIVE_FROM without exactly one
-    rising clk_out edge."""
+    """Peak differential amplitude at the buffer's input, the tank cycles after DRIVE_FROM without exactly one
+    rising clk_out edge, and clk_out's peak-to-peak swing."""
     t = vectors["time"]
     waveform.require_span(t, DRIVE_FROM, DRIVE_STOP - 1e-12, "buffer drive run")
     difference = vectors["v(outp)"] - vectors["v(outn)"]
@@ -401,32 +401,40 @@ def drive_result(vectors, vdd):
     output = output[output >= DRIVE_FROM]
     # the last tank cycle may end after the run
     delays = cycle_delays(tank[:-1], output)
-    return float(np.ptp(difference[inside]) / 2), int(np.count_nonzero(np.isnan(delays)))
+    return (float(np.ptp(difference[inside]) / 2), int(np.count_nonzero(np.isnan(delays))),
+            float(np.ptp(vectors["v(clk_out)"][inside])))
 
 
 def least_drive(results):
-    """The least amplitude from which every larger one gives exactly one clk_out edge a tank cycle."""
+    """The result of the least amplitude from which every larger one gives exactly one clk_out edge a tank cycle."""
     results = sorted(results)
     if not results or results[-1][1]:
         raise BenchError("the buffer misses cycles at the largest amplitude")
-    least = results[-1][0]
-    for amplitude, missed in reversed(results):
-        if missed:
+    least = results[-1]
+    for result in reversed(results):
+        if result[1]:
             break
-        least = amplitude
+        least = result
     return least
 
 
-def buffer_drive(corner, folder, frequency):
-    name = f"drive_{frequency / 1e9:.1f}".replace(".", "g")
-    ngspice.run(folder, name, drive_deck(name, corner, frequency, DRIVE_AMPLITUDES))
-    results = []
-    for index in range(len(DRIVE_AMPLITUDES)):
-        raw = folder / f"{name}_{index}.raw"
-        if not raw.exists():
-            raise ngspice.SimulationError(f"{raw}: missing")
-        results.append(drive_result(read_raw(raw), corner.vdd))
-    return least_drive(results)
+def buffer_drive(corner, folder):
+    """Least amplitude of least_drive() at each of DRIVE_FREQUENCIES, from one deck."""
+    runs = [(frequency, amplitude) for frequency in DRIVE_FREQUENCIES.values() for amplitude in DRIVE_AMPLITUDES]
+    name = "drive"
+    ngspice.run(folder, name, drive_deck(name, corner, runs))
+    found = {}
+    for tag, frequency in DRIVE_FREQUENCIES.items():
+        results = []
+        for index, run in enumerate(runs):
+            if run[0] != frequency:
+                continue
+            raw = folder / f"{name}_{index}.raw"
+            if not raw.exists():
+                raise ngspice.SimulationError(f"{raw}: missing")
+            results.append(drive_result(read_raw(raw), corner.vdd))
+        found[tag] = least_drive(results)
+    return found
 
 
 def buffer_rest(corner, folder):
@@ -750,8 +758,7 @@ def main():
                 **{f"startup_{mode}": pool.submit(startup_margin, allowed, ngspice.prepare(folder / "startup_margin"),
                                                   mode, arguments.bands)
                    for mode in deck.MODES},
-                **{f"drive_{tag}": pool.submit(buffer_drive, corner, ngspice.prepare(folder / "drive"), frequency)
-                   for tag, frequency in DRIVE_FREQUENCIES.items()},
+                "drive": pool.submit(buffer_drive, corner, ngspice.prepare(folder / "drive")),
                 "rest": pool.submit(buffer_rest, corner, ngspice.prepare(folder / "rest"))}
         sweeps = {mode: job.result() for mode, job in jobs.items()}
         ics = sweeps["hardened"]["ics"]
@@ -843,11 +850,13 @@ def main():
     settled = [results[f"settled_{mode}"] for mode in deck.MODES if f"settled_{mode}" in results]
     if len(settled) == len(deck.MODES):
         figures["swing_min_v"], figures["swing_min_band"], figures["swing_min_vtune_v"] = min(settled)
-    drives = {tag: results[f"drive_{tag}"] for tag in DRIVE_FREQUENCIES if f"drive_{tag}" in results}
-    for tag, least in drives.items():
-        figures[f"buffer_least_amplitude_{tag}_v"] = least
-    if len(drives) == len(DRIVE_FREQUENCIES) and "swing_min_v" in figures:
-        figures["buffer_drive_margin"] = figures["swing_min_v"] / max(drives.values())
+    if "drive" in results:
+        for tag, (least, _, output) in results["drive"].items():
+            figures[f"buffer_least_amplitude_{tag}_v"] = least
+            figures[f"buffer_least_output_{tag}_v"] = output
+        if "swing_min_v" in figures:
+            figures["buffer_drive_margin"] = figures["swing_min_v"] / max(
+                least for least, _, _ in results["drive"].values())
     if "rest" in results:
         figures["buffer_rest_edges"], figures["buffer_rest_clk_out_v"], figures["buffer_rest_clk_out_b_v"] = \
             results["rest"]

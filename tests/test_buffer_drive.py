@@ -25,13 +25,14 @@ def drive_vectors(amplitude, divide=1, stop=vco.DRIVE_STOP):
 # DRIVE
 
 def test_a_clean_output_misses_nothing_and_gives_the_input_amplitude():
-    amplitude, missed = vco.drive_result(drive_vectors(0.3), 1.2)
+    amplitude, missed, output = vco.drive_result(drive_vectors(0.3), 1.2)
     assert amplitude == pytest.approx(0.3, rel=1e-3)
     assert missed == 0
+    assert output == pytest.approx(1.2)
 
 
 def test_an_output_at_a_third_misses_two_cycles_in_three():
-    _, missed = vco.drive_result(drive_vectors(0.3, divide=3), 1.2)
+    _, missed, _ = vco.drive_result(drive_vectors(0.3, divide=3), 1.2)
     cycles = (vco.DRIVE_STOP - vco.DRIVE_FROM) * FREQUENCY
     assert missed == pytest.approx(cycles * 2 / 3, abs=3)
 
@@ -39,7 +40,8 @@ def test_an_output_at_a_third_misses_two_cycles_in_three():
 def test_a_still_output_misses_every_cycle():
     vectors = drive_vectors(0.3)
     vectors["v(clk_out)"] = np.zeros_like(vectors["time"])
-    _, missed = vco.drive_result(vectors, 1.2)
+    _, missed, output = vco.drive_result(vectors, 1.2)
+    assert output == 0
     assert missed == pytest.approx((vco.DRIVE_STOP - vco.DRIVE_FROM) * FREQUENCY, abs=2)
 
 
@@ -49,18 +51,18 @@ def test_a_truncated_drive_run_fails():
 
 
 def test_least_drive_is_the_bottom_of_the_passing_run_from_the_top():
-    results = [(0.10, 50), (0.14, 0), (0.12, 3), (0.20, 0), (0.30, 0)]
-    assert vco.least_drive(results) == 0.14
-    assert vco.least_drive(results[::-1]) == 0.14
+    results = [(0.10, 50, 0.1), (0.14, 0, 0.5), (0.12, 3, 0.2), (0.20, 0, 0.9), (0.30, 0, 1.1)]
+    assert vco.least_drive(results) == (0.14, 0, 0.5)
+    assert vco.least_drive(results[::-1]) == (0.14, 0, 0.5)
 
 
 def test_a_miss_above_a_pass_moves_the_least_drive_up():
-    assert vco.least_drive([(0.10, 0), (0.14, 2), (0.20, 0)]) == 0.20
+    assert vco.least_drive([(0.10, 0, 0.5), (0.14, 2, 0.6), (0.20, 0, 0.9)])[0] == 0.20
 
 
 def test_least_drive_fails_when_the_largest_amplitude_misses():
     with pytest.raises(vco.BenchError):
-        vco.least_drive([(0.10, 0), (0.20, 1)])
+        vco.least_drive([(0.10, 0, 0.5), (0.20, 1, 0.6)])
     with pytest.raises(vco.BenchError):
         vco.least_drive([])
 
