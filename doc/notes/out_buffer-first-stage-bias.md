@@ -44,3 +44,11 @@ The first and second inverters were later removed, and the pre-amplifier now dri
 directly, with the gates about 0.5 V apart (note out_buffer-pushing-variants). With one inversion from the gates to
 clk_out the duty loop stays negative, and with the oscillator stopped the outputs rest at the trip point instead of
 ringing.
+
+The single output inverter was later taken out again and the three inverters came back, with the duty loop sensing
+clk_out through 10 kohm. That loop passes three inversions and locked to a third of a weak input (note
+out_buffer-ring-lock). The first stage's sense node now follows the first stage's own output through 20 kohm, with
+100 fF split between vdda and vss, and the split resistors are about 20 kohm, so the bias settles in about 1 ns and
+has one inversion. The second stage has the same bias, and the output inverter is AC-coupled and biased from
+clk_out, which sets the duty cycle (notes out_buffer-slow-bias-loop, out_buffer-chain-gain and
+out_buffer-output-duty). With the oscillator stopped every stage rests at its own trip point.

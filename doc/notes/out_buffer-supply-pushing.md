@@ -34,3 +34,25 @@ not kept. The model's fit reads 40 to 55% more pushing than the vco bench's plat
 0.05 ps/mV budget at tt, ss and ff and just over it at ss with -40 C. The model is inside it at tt and ff. The
 buffer's ripple share is under 1.5 ps at every corner run, and the ripple row (3 ps) is met there with at least 1.3 ps
 to spare.
+
+## Third fix
+
+The buffer with two split-gate stages, each biased from its own output, and an AC-coupled output inverter (notes
+out_buffer-ring-lock and out_buffer-chain-gain) has less pushing than the three-inverter buffer it replaced at every
+corner. The bias follows a supply step within about 1 ns (note out_buffer-slow-bias-loop). Schematic figures of the
+buffer-alone pushing job in `build/scratch_buffer` (`python3 bench.py DECK TAG push:CORNER:0.6`, 0.6 V peak
+differential through 65 ohm a side, 6.4 GHz, vdda stepped like the vco bench), runs `base` and `today` for the old
+buffer and `fin2` for the new one:
+
+| Corner | Old buffer | New buffer | New delay | Missed edges |
+| --- | --- | --- | --- | --- |
+| tt | -0.108 ps/mV | -0.086 ps/mV | 88 ps | 0 |
+| ss | -0.111 ps/mV | -0.043 ps/mV | 109 ps | 0 |
+| ff | -0.082 ps/mV | -0.069 ps/mV | 69 ps | 0 |
+| ss, -40 C | -0.169 ps/mV | -0.093 ps/mV | 106 ps | 0 |
+| ff, 1.14 V, 125 C | -0.087 ps/mV | -0.064 ps/mV | 81 ps | 0 |
+| ss, fast passives | -0.100 ps/mV | -0.043 ps/mV | 103 ps | 0 |
+| ff, slow passives | -0.087 ps/mV | -0.074 ps/mV | 73 ps | 0 |
+
+The old buffer's figures on this deck lie within 0.002 ps/mV of the vco bench's. The vco and model benches were not
+run on the new buffer. The budget of 0.05 ps/mV is met at ss and at ss with fast passives only.
