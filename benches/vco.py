@@ -79,8 +79,10 @@ REST_FROM = 10e-9
 # Nodes preset from the warm run. Bias nodes that are set by DC alone (gbias, vbp, the well network) start from the
 # operating point, and bank nodes follow the band code, so neither is listed.
 WARM_NODES = ("xvco.xtune.lp", "xvco.xtune.ln", "xbuf.gate_p", "xbuf.gate_n", "xbuf.first_p", "xbuf.first_n",
-              "xbuf.second_p", "xbuf.second_n", "clk_out", "clk_out_b", "xpre.ckp", "xpre.ckn", "xpre.nb", "pre_p",
-              "pre_n", "xpre.q1p", "xpre.q1n", "xpre.q2p", "xpre.q2n", "xpre.m2p", "xpre.m2n")
+              "xbuf.second_p", "xbuf.second_n", "xbuf.sense_p", "xbuf.sense_n", "xbuf.sense2_p", "xbuf.sense2_n",
+              "xbuf.ngate2_p", "xbuf.ngate2_n", "xbuf.pgate2_p", "xbuf.pgate2_n", "xbuf.out_gate_p",
+              "xbuf.out_gate_n", "clk_out", "clk_out_b", "xpre.ckp", "xpre.ckn", "xpre.nb", "pre_p", "pre_n",
+              "xpre.q1p", "xpre.q1n", "xpre.q2p", "xpre.q2n", "xpre.m2p", "xpre.m2n")
 GATE_BIAS = {"xvco.xtune.gp": "xvco.xtune.gbias", "xvco.xtune.gn": "xvco.xtune.gbias"}
 SWITCH_GATES = ("xvco.xtune.hard_ng", "xvco.xtune.hard_pg", "xvco.xtune.fall_ng", "xvco.xtune.fall_pg")
 
