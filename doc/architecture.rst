@@ -133,8 +133,8 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - vdda vddd vss vtune vtune_low vtune_high
      - two comparators, ``vtune_low`` below 0.2 V and ``vtune_high`` above vdd - 0.2 V, 20 mV of hysteresis
    * - out_buffer
-     - vdda vss inp inn clk_out clk_out_b
-     - AC-coupled CML pre-amplifier (NMOS pair, rppd loads, 1.5 mA tail mirrored from an rppd reference), a first inverter whose NMOS and PMOS gates sit about 0.6 V apart about its output's mean, and two inverters into 50 fF on each output; no cross-coupling between the outputs
+     - vdda vss inp inn en clk_out clk_out_b
+     - AC-coupled CML pre-amplifier (NMOS pair, rppd loads, a tail mirrored from an rppd reference), then on each side three AC-coupled inverters, each biased from its own output: two split-gate stages whose NMOS and PMOS gates sit 0.5 to 0.6 V apart about a node that follows the stage's output mean within about 1 ns, and the output inverter, whose gate follows clk_out's mean through 20 kohm (about 6 ns), into 50 fF; no loop spans more than one inversion, and no cross-coupling between the outputs. While ``en`` (``vco_en``) is low the reference and tail are cut and every stage's gates are pulled to a rail, so ``clk_out`` rests low and ``clk_out_b`` high
    * - pll_ctrl
      - clk_ref rst_n fb late cnt[10:0] wd vtune_low vtune_high pfd_reset_b reg_addr[1:0] reg_wdata[7:0] reg_we reg_rdata[7:0] band[3:0] hard filt s_sel cp_en preset cal_gate div_rst vco_en locked ref_lost
      - controller and registers, on the reference divided by two
@@ -392,8 +392,9 @@ Random jitter is budgeted at 0.8 ps (pump and PFD 0.6 ps, oscillator 0.3 ps, fil
 in hardened mode is budgeted at 40 MHz/V for the oscillator and 0.05 ps/mV for the output buffer, which with the
 loop's peaking of about 1.2 at 20 MHz gives 2 ps peak to peak for 10 mV. The varactor gate divider passes 2.6% of a
 20 MHz ripple behind its 10 pF, which adds 0.5 to 0.7 ps at 600 to 750 MHz/V. The oscillator measures 27 to
-53 MHz/V and the CML buffer 0.10 to 0.18 ps/mV (vco bench at tt, ss and ff), so this budget is not yet met, and the
-ripple row judges the sum. The static phase error is budgeted at 10 ps
+53 MHz/V, and the buffer with its stages biased from their own outputs 0.04 to 0.09 ps/mV (the buffer driven alone
+at 0.6 V peak differential and 6.4 GHz, schematic, at tt, ss, ff and the four crossings), so this budget is not yet met
+except at ss, and the ripple row judges the sum. The static phase error is budgeted at 10 ps
 and the reference spur at slow at -55 dBc.
 
 The strike is a double-exponential current of 0.5 pC with 20 ps rise and 200 ps fall time constants, on the bias

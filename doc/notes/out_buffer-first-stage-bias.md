@@ -40,10 +40,10 @@ sensing node carries some of the output's swing. With the oscillator stopped the
 2 GHz at tt. At ss, -40 C and 1.08 V, 60 mV under the range, the buffer misses edges, so the margin below the slow
 and cold corner is small.
 
-The first and second inverters were later removed, and the pre-amplifier now drives the output inverter's split gates
-directly, with the gates about 0.5 V apart (note out_buffer-pushing-variants). With one inversion from the gates to
-clk_out the duty loop stays negative, and with the oscillator stopped the outputs rest at the trip point instead of
-ringing.
+A variant that removed the first and second inverters, with the pre-amplifier driving the output inverter's split
+gates directly (gates about 0.5 V apart), had one inversion from the gates to clk_out, so its loop could not ring
+(note out_buffer-pushing-variants). It left clk_out short of the rails at ss and was taken out, so the ringing loop
+stayed in the buffer until the repair below.
 
 The single output inverter was later taken out again and the three inverters came back, with the duty loop sensing
 clk_out through 10 kohm. That loop passes three inversions and locked to a third of a weak input (note
@@ -51,4 +51,5 @@ out_buffer-ring-lock). The first stage's sense node now follows the first stage'
 100 fF split between vdda and vss, and the split resistors are about 20 kohm, so the bias settles in about 1 ns and
 has one inversion. The second stage has the same bias, and the output inverter is AC-coupled and biased from
 clk_out, which sets the duty cycle (notes out_buffer-slow-bias-loop, out_buffer-chain-gain and
-out_buffer-output-duty). With the oscillator stopped every stage rests at its own trip point.
+out_buffer-output-duty). With en high and the oscillator stopped every stage rests at its own trip point, and with
+en low every stage's gates are pulled to a rail, so clk_out rests low and clk_out_b high.
