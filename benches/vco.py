@@ -67,12 +67,12 @@ TAIL_GATE = "vbp"               # the source's gate, driven straight from the bi
 
 # BUFFER DRIVE AND REST
 DRIVE_FREQUENCIES = {"5g5": 5.5e9, "6g4": 6.4e9}
-DRIVE_AMPLITUDES = (0.06, 0.08, 0.10, 0.12, 0.14, 0.16, 0.20, 0.25, 0.30, 0.40, 0.60, 0.80, 1.00, 1.20)
+DRIVE_AMPLITUDES = (0.06, 0.08, 0.10, 0.12, 0.16, 0.30, 0.60, 1.20)
 DRIVE_OHMS = 130                # each side, the tank's parallel loss (Q = 11, 0.6 nH, 6.3 GHz)
 DRIVE_COMMON_MODE = 0.45
-DRIVE_STOP = 40e-9
-DRIVE_FROM = 20e-9              # the first gates' bias settles through 10 ns poles
-DRIVE_STEPS = 50
+DRIVE_STOP = 30e-9
+DRIVE_FROM = 18e-9              # the output inverter's bias settles within about 6 ns
+DRIVE_STEPS = 25                # edges only, 6 ps apart at 6.4 GHz
 REST_STOP = 30e-9
 REST_FROM = 10e-9
 
@@ -420,23 +420,18 @@ def least_drive(results):
     return least
 
 
-def buffer_drive(corner, folder):
-    """Least amplitude of least_drive() at each of DRIVE_FREQUENCIES, from one deck."""
-    runs = [(frequency, amplitude) for frequency in DRIVE_FREQUENCIES.values() for amplitude in DRIVE_AMPLITUDES]
-    name = "drive"
+def buffer_drive(corner, folder, tag):
+    """The result of least_drive() at one of DRIVE_FREQUENCIES, from one deck."""
+    runs = [(DRIVE_FREQUENCIES[tag], amplitude) for amplitude in DRIVE_AMPLITUDES]
+    name = f"drive_{tag}"
     ngspice.run(folder, name, drive_deck(name, corner, runs))
-    found = {}
-    for tag, frequency in DRIVE_FREQUENCIES.items():
-        results = []
-        for index, run in enumerate(runs):
-            if run[0] != frequency:
-                continue
-            raw = folder / f"{name}_{index}.raw"
-            if not raw.exists():
-                raise ngspice.SimulationError(f"{raw}: missing")
-            results.append(drive_result(read_raw(raw), corner.vdd))
-        found[tag] = least_drive(results)
-    return found
+    results = []
+    for index in range(len(runs)):
+        raw = folder / f"{name}_{index}.raw"
+        if not raw.exists():
+            raise ngspice.SimulationError(f"{raw}: missing")
+        results.append(drive_result(read_raw(raw), corner.vdd))
+    return least_drive(results)
 
 
 def buffer_rest(corner, folder):
@@ -760,7 +755,8 @@ def main():
                 **{f"startup_{mode}": pool.submit(startup_margin, allowed, ngspice.prepare(folder / "startup_margin"),
                                                   mode, arguments.bands)
                    for mode in deck.MODES},
-                "drive": pool.submit(buffer_drive, corner, ngspice.prepare(folder / "drive")),
+                **{f"drive_{tag}": pool.submit(buffer_drive, corner, ngspice.prepare(folder / "drive"), tag)
+                   for tag in DRIVE_FREQUENCIES},
                 "rest": pool.submit(buffer_rest, corner, ngspice.prepare(folder / "rest"))}
         sweeps = {mode: job.result() for mode, job in jobs.items()}
         ics = sweeps["hardened"]["ics"]
@@ -852,13 +848,12 @@ def main():
     settled = [results[f"settled_{mode}"] for mode in deck.MODES if f"settled_{mode}" in results]
     if len(settled) == len(deck.MODES):
         figures["swing_min_v"], figures["swing_min_band"], figures["swing_min_vtune_v"] = min(settled)
-    if "drive" in results:
-        for tag, (least, _, output) in results["drive"].items():
-            figures[f"buffer_least_amplitude_{tag}_v"] = least
-            figures[f"buffer_least_output_{tag}_v"] = output
-        if "swing_min_v" in figures:
-            figures["buffer_drive_margin"] = figures["swing_min_v"] / max(
-                least for least, _, _ in results["drive"].values())
+    drives = {tag: results[f"drive_{tag}"] for tag in DRIVE_FREQUENCIES if f"drive_{tag}" in results}
+    for tag, (least, _, output) in drives.items():
+        figures[f"buffer_least_amplitude_{tag}_v"] = least
+        figures[f"buffer_least_output_{tag}_v"] = output
+    if len(drives) == len(DRIVE_FREQUENCIES) and "swing_min_v" in figures:
+        figures["buffer_drive_margin"] = figures["swing_min_v"] / max(least for least, _, _ in drives.values())
     if "rest" in results:
         figures["buffer_rest_edges"], figures["buffer_rest_clk_out_v"], figures["buffer_rest_clk_out_b_v"] = \
             results["rest"]

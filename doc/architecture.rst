@@ -77,14 +77,22 @@ Every cap_cmim in ``vco_tune`` carries two series terms:
   these sizes with a 2 um feed;
 - 1 ohm of switch wiring at bit 0's area (5.8 um square), scaled down with the capacitor's area, because the bank's
   wiring is widened with each bit's weight. 1 ohm is about eleven squares of Metal5 at 88 mohm (SG13G2 Process
-  Specification, section 2.13), or a few Metal5 to Metal4 vias at 9 ohm each (section 2.14).
+  Specification, section 2.13). Vias count against the same term (section 2.14): a Metal5 to Metal4 via is 9 ohm
+  and a TopVia1 2.2 ohm, so a change of level on bit 0's path needs at least nine Metal5 to Metal4 vias in
+  parallel for its whole 1 ohm, bit 3's 0.125 ohm at least 72, and each plate's 0.5 ohm feed at least five
+  TopVia1, with more where wire squares share the term.
 
 At ss in band 15 the tank's loss at 5.55 GHz rises 4.8%, from 7.24 to 7.58 mS, the start-up ratio falls from 1.32 to
 1.26, and the least swing settles at 0.312 V peak differential (vco bench at ss, schematic with the allowance). The
 bank must be drawn within this allowance: the plate, feed and wiring of each capacitor, up to its switch or to the
 tank's wire, may add no more series resistance than its two terms. The allowance stays in the bench after the bank
-is extracted, because the extraction carries no resistance. The divider and the output buffer are sized against the
-least settled swing with the allowance.
+is extracted, because the extraction carries no resistance, so the drawn bank's paths must be summed against it
+(squares times sheet resistance plus each via level's resistance over its count) when the bank is drawn. The
+allowance covers the capacitors and their switch wiring alone. The tank's wire to the coil, prescaler and buffer and
+the varactors' own feeds are outside it, and at band 15 each ohm a side of tank wire costs about 0.35 mS. The divider
+and the output buffer are sized against the least settled swing with the allowance: the divider's half-swing cases
+and the buffer's drive margin (row ``buffer_drive_margin``, the least settled swing over the buffer's least input for
+one clean edge a cycle, at least two) are rows of the sign-off.
 
 Blocks and ports
 ----------------
@@ -371,7 +379,11 @@ Budgets
      - Budget at every corner
    * - vco_core and vco_bias
      - 6 mW
-     - tail 4 mA, differential swing 1 V or more, start-up gm 2.5 x loss in every band
+     - tail 4 mA, differential swing 1 V or more, start-up gm 2.5 x loss in every band. The 4 mA source can't meet
+       the last two: at ss in band 15 the current limit is (2/pi) x 4 mA over the 7.58 mS loss with the allowance,
+       0.336 V, and the bench measures 0.312 V and a ratio of 1.26, a loss margin of about 2 mS before the oscillator
+       fails to start. Both rows stand pending with three recorded attempts, and the divider and buffer are sized to
+       the measured least swing
    * - prescaler
      - 8 mW
      - divides correctly up to 7.2 GHz at tt and ff, and up to 6.6 GHz (the highest frequency the loop visits) at ss

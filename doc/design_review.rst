@@ -740,3 +740,48 @@ run that N1 predicted. Its findings and our answers:
      - minor
      - the plan now names the unit: every swing figure is peak differential. The small cases run at 0.15 V a side (0.30 V peak differential), and the half-swing cases at 0.075 V a side, half the least settled swing of 0.312 V that the 4 mA source gives with the hot coil and the bank allowance at ss (vco bench, schematic)
      - divider bench ``count_errors`` and ``half_swing_errors`` (row ``divider_half_swing``) at every corner and crossing
+
+Review of the oscillator side
+-----------------------------
+
+The repairs of the corners (the coil's temperature coefficient, the pull-up enable, the CML buffer with its duty loop
+and the TSPC first stages of ``cal_count`` placed in ``pll``) were reviewed from their blocks, the vco bench, the
+chain part of the divider bench, the controller's watchdogs, the pending list, the crossings and the notes, with
+single-thread decks at ss: the vco bench's admittance deck in bands 0, 8 and 15 with and without an estimate of the
+drawn bank's resistance, oscillator transients, runs with ``vco_en`` low, and the buffer alone from a 130 ohm
+differential sine source at 5.55 and 6.4 GHz. The bank resistance was an estimate from the kit's RF MIM model
+terms, not an extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ss, band 15, vtune 0.89 V the start-up ratio is 1.32. With about 0.55 ohm of plate and feed a MIM and 1 ohm of switch wiring scaled by bit weight, the loss rises about 5%, the ratio falls to about 1.25 and the settled least swing from 0.346 to 0.306 V peak differential, which a capacitance-only extraction will not show. The bench read the swing 2 ns after its kick, about 3% above the settled value.
+     - serious
+     - the plan states an allowance (0.5 ohm of plate and feed on every MIM of ``vco_tune``, and 1 ohm of wiring at bit 0's area scaled with the capacitor's area), with its basis in the kit's RF MIM model and process specification, and the bank is to be drawn within it. The vco bench places it in the tank of the band sweep and the start-up ratio, and reads the least swing at the sweep's three least points again for 6 ns, settled after 4 ns. At ss in band 15 the loss rises 4.8%, the ratio is 1.26 and the settled least swing 0.312 V (the sweep's 2 ns read gave 0.328 V). The ratio's own repair waits with its three attempts
+     - vco bench ``startup_ratio_min`` and ``swing_min_v`` at every corner and crossing (rows ``vco_startup_ratio`` and ``vco_swing``, pending with three attempts); divider bench ``half_swing_errors`` (row ``divider_half_swing``)
+   * - P2
+     - The buffer's first-stage bias was fed back from ``clk_out`` through three inversions, a ring oscillator: with ``vco_en`` low at ss it ran at 1.77 GHz rail to rail, and driven weakly it locked to a third of its input (clean only from 0.40 V peak differential at 6.4 GHz at ss, against bands that swing 0.47 to 0.54 V there). The same loop took away the divider bench's operating point at ff with slow passives.
+     - blocking
+     - every stage after the pre-amplifier is AC-coupled and biased from its own output (one inversion a loop), and an enable from ``vco_en`` cuts the reference and tail and pulls every stage's gates to a rail, so ``clk_out`` rests low and ``clk_out_b`` high (notes out_buffer-ring-lock, out_buffer-chain-gain, out_buffer-output-duty). Driven alone the buffer gives one edge a cycle from the lowest amplitude run, 0.06 V peak differential, at tt, ss, ff and the four crossings
+     - vco bench ``buffer_least_amplitude_5g5_v``, ``buffer_least_amplitude_6g4_v`` and ``buffer_drive_margin`` (row ``buffer_drive_margin``), ``buffer_rest_edges`` (row ``buffer_rest``) at every corner and crossing; divider bench operating point at ``fast_slow_passives`` (doc/crossings)
+   * - P3
+     - ``ckw``'s duty follows the corner (high 61% at ss, 68% at ss with fast passives, where the whole chain read 0), ``wd`` never rises at ss on the chain's own ``ckw``, and the chain's 10 ns gate resolves one count in 32.5 against a band step of about 0.94%.
+     - blocking
+     - not repaired yet; the repair follows the drawn bank and the flow
+     - pending ``review_D4`` and ``calibration_chain_ss_margin``
+   * - P4
+     - The mismatch static error leaves out two unsettled samples, so 64 ps at 3 sigma understates it, and at ss no sample has run.
+     - serious
+     - unchanged from M1: the repair waits until the whole specification stands, and unsettled samples will count as failures then
+     - pump bench, 20 samples at tt; pending ``static_phase_error_mismatch``
+   * - P5
+     - Stale figures: ``review_F6`` and N5 still gave the 12 mA design's 40 pF, N6 the least swing as 0.60 V, a note said the buffer's outputs rest at the trip point, and the README gave ``wd``'s period at ss from a clean clock without saying so, and the swing unsettled.
+     - minor
+     - corrected: ``review_F6`` and N5 give 85 kohm and 5 pF with the fallback corner near 24 MHz, N6 the half-swing cases against 0.312 V, the note out_buffer-first-stage-bias the buffer's rest with ``en`` high and low, and the README labels the clean-clock ``wd`` period and gives the settled swing
+     - reading the documents
