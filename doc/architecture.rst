@@ -404,9 +404,9 @@ Random jitter is budgeted at 0.8 ps (pump and PFD 0.6 ps, oscillator 0.3 ps, fil
 in hardened mode is budgeted at 40 MHz/V for the oscillator and 0.05 ps/mV for the output buffer, which with the
 loop's peaking of about 1.2 at 20 MHz gives 2 ps peak to peak for 10 mV. The varactor gate divider passes 2.6% of a
 20 MHz ripple behind its 10 pF, which adds 0.5 to 0.7 ps at 600 to 750 MHz/V. The oscillator measures 27 to
-53 MHz/V, and the buffer with its stages biased from their own outputs 0.04 to 0.09 ps/mV (the buffer driven alone
-at 0.6 V peak differential and 6.4 GHz, schematic, at tt, ss, ff and the four crossings), so this budget is not yet met
-except at ss, and the ripple row judges the sum. The static phase error is budgeted at 10 ps
+53 MHz/V, and the buffer with its stages biased from their own outputs 0.090, 0.035 and 0.074 ps/mV at tt, ss and
+ff (vco bench pushing run on the oscillator's own swing in the band that holds 6.4 GHz, schematic), so this budget is
+met at ss alone, and the ripple row judges the sum with the terms' phases. The static phase error is budgeted at 10 ps
 and the reference spur at slow at -55 dBc.
 
 The strike is a double-exponential current of 0.5 pC with 20 ps rise and 200 ps fall time constants, on the bias

@@ -785,3 +785,70 @@ terms, not an extraction.
      - minor
      - corrected: ``review_F6`` and N5 give 85 kohm and 5 pF with the fallback corner near 24 MHz, N6 the half-swing cases against 0.312 V, the note out_buffer-first-stage-bias the buffer's rest with ``en`` high and low, and the README labels the clean-clock ``wd`` period and gives the settled swing
      - reading the documents
+
+Review of the buffer's enable and the bank allowance
+----------------------------------------------------
+
+The repairs of P1 and P2 changed the plan: ``out_buffer`` gained the port ``en``, its stages are biased from their own
+outputs, and the plan gained the bank's resistance allowance and the benches' new cases. A fresh review read only the
+specification and the changed plan, and worked its cases by hand (about 35 calculations, no simulation). Its
+findings and our answers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The oscillator's budget (1 V of swing, a start-up ratio of 2.5 in every band) can't be met by a 4 mA source: at ss in band 15 the current limit over the 7.58 mS loss with the allowance is 0.336 V, and a ratio of 2.5 needs a gm over current of 19 per volt at 2 mA a side.
+     - serious
+     - the plan's budget row now says so and gives the loss margin left (about 2 mS before the oscillator fails to start at ss). Both rows stand pending with three recorded attempts
+     - vco bench ``startup_ratio_min``, ``swing_min_v``; pending ``vco_startup_ratio`` and ``vco_swing``
+   * - Q2
+     - The allowance's basis said "a few" Metal5 to Metal4 vias for bit 0's 1 ohm, where one is 9 ohm. A route of one Via4 and one TopVia1 on bit 3 (11.2 ohm against its 0.625 ohm) makes the ratio 1.10 and the swing 0.27 V at ss, and nothing checks the drawn paths.
+     - serious
+     - the plan gives the via counts (nine Via4 for bit 0, 72 for bit 3, five TopVia1 for each plate's feed) and asks for each drawn path to be summed against its terms when the bank is drawn
+     - pending ``review_Q2``, with ``bank_layout``
+   * - Q3
+     - At the plan's worst figures the ripple terms (oscillator 1.58 ps, buffer 1.80 ps, gate divider 0.69 ps) add to 4.07 ps in phase against 3 ps.
+     - serious
+     - the ripple row adds the oscillator's and the buffer's terms with their phases in the model at every corner; the buffer's own figure is now 0.090, 0.035 and 0.074 ps/mV in the vco bench at tt, ss and ff (schematic), against 0.107, 0.112 and 0.082 before
+     - model bench ``dj_ripple_ps`` (row ``ripple_jitter``) at every corner; pending ``review_R7_budgets``
+   * - Q4
+     - The plan's buffer pushing came from a 0.6 V drive that the oscillator can't give at ss, and is read from vdda steps, while the output inverter's bias loop (about 6 ns) tracks part of a 20 MHz ripple.
+     - serious
+     - the sign-off's figures come from the oscillator's own swing (vco bench pushing run and the model's sensitivity run), and the plan says which. A 20 MHz ripple run of the oscillator and buffer together is not made. A 12 ns output bias was tried and raised the step pushing to 0.065 ps/mV at ss and 0.114 ps/mV at ss and -40 C (buffer alone, schematic), so the 6 ns bias was kept
+     - pending ``review_Q4``
+   * - Q5
+     - The half-swing cases run at 6.2 to 6.6 GHz, but the least swing lies near 5.55 GHz and the search's first window near 6.07 GHz at ss, through ``cal_count`` in divide by two.
+     - serious
+     - none yet; it is listed
+     - pending ``review_Q5``
+   * - Q6
+     - The added runs (28 buffer amplitudes, 6 settled swings, a rest run and 6 divider cases a corner) push CI further over its 30-minute aim.
+     - serious
+     - the buffer's amplitudes were cut to eight a frequency over 30 ns at 25 steps a cycle, one deck a frequency; the README states the measured time and CPU time of the whole run
+     - README, the last whole run
+   * - Q7
+     - With ``vco_en`` high and the tank not yet running, every buffer stage rests at its trip point, so ``clk_out`` sits near mid-supply for about 0.1 us on every start, and for good if the oscillator fails.
+     - minor
+     - none; ``clk_out`` is not to be used before ``locked``
+     - pending ``review_Q7``
+   * - Q8
+     - The amplitude sweep names no limit, and the duty is not judged at the real swing.
+     - minor
+     - the sweep feeds the row ``buffer_drive_margin`` (at least two), now named in the plan; the output duty is judged at the lock point of every corner by the loop bench
+     - vco bench ``buffer_drive_margin``; loop bench ``out_duty_pct``
+   * - Q9
+     - The tank's wire and the varactors' feeds carry no resistance in the schematic or the allowance, and each ohm a side of tank wire costs about 0.35 mS at band 15.
+     - minor
+     - the plan says that they are outside the allowance; their resistance comes with the drawn bank
+     - pending ``review_Q9``
+
+The review found sound the allowance's arithmetic (0.5 + 0.055 ohm, 11.4 squares of Metal5 for 1 ohm, the loss ratio
+of 1.047), that 0.312 V is 93% of the current limit, that every bias loop of the buffer holds one inversion and one
+RC with no loop between stages or outputs, the rest polarities, that the enable touches neither the search nor
+the lock, and the search time and power budgets.
