@@ -105,7 +105,9 @@ def tank_and_fb_loads():
             "cload clk_out 0 50f", "cload_b clk_out_b 0 50f", "cwfb fb 0 4f"]
 
 
-def divider_deck(name, corner, frequency, amplitude, modulus, stop=STOP, saved=SAVED, nodeset=None):
+def divider_deck(name, corner, frequency, amplitude, modulus, stop=STOP, saved=SAVED, nodeset=None, start=None):
+    """The divider from the oscillator's source. nodeset guides the operating point, and start gives the initial
+    conditions of a transient that starts by uic instead of from an operating point."""
     vdd = corner.vdd
     lines = [f"divider {name}", *deck.includes(corner, ("divider.inc",)),
              f".include {ROOT / 'blocks' / 'out_buffer.sp'}", "",
@@ -119,12 +121,13 @@ def divider_deck(name, corner, frequency, amplitude, modulus, stop=STOP, saved=S
              f"cckw ckw 0 {CALIBRATION_CLOCK_LOAD}",
              "",
              "xdiv vdda vddd 0 outp outn s_sel div_rst fb ckw divider",
-             *(f".nodeset v({node})={value:.9g}" for node, value in (nodeset or {}).items())]
+             *(f".nodeset v({node})={value:.9g}" for node, value in (nodeset or {}).items()),
+             *(f".ic v({node})={value:.9g}" for node, value in (start or {}).items())]
     if stop is None:
         analysis = [".options method=trap", ".control", "set filetype=binary", "op", f"write {name}.raw all",
                     ".endc", ".end", ""]
     else:
-        analysis = deck.transient(name, stop, 1 / frequency / STEPS_PER_CYCLE, saved)
+        analysis = deck.transient(name, stop, 1 / frequency / STEPS_PER_CYCLE, saved, uic=start is not None)
     return "\n".join(lines + analysis)
 
 
@@ -199,7 +202,8 @@ def operating_point(folder, corner, modulus, nodeset=None):
     """Node voltages at t = 0 of every count deck of one modulus.
 
     Both sine sources start at their common mode, so the cases of one modulus share one operating point. It takes
-    gmin and source stepping, about 4 CPU-seconds at tt, so it is found once and handed to each case as a nodeset.
+    gmin and source stepping, about 4 CPU-seconds at tt, so it is found once, and each case starts from it by uic.
+    At ff with slow passives a count deck given it only as a nodeset found no operating point of its own.
     """
     name = f"op_{modulus}"
     vectors = ngspice.run(folder, name, divider_deck(name, corner, TOP, SMALL, modulus, stop=None, nodeset=nodeset))
@@ -207,10 +211,10 @@ def operating_point(folder, corner, modulus, nodeset=None):
     return {key[2:-1]: float(value[0]) for key, value in vectors.items() if key.startswith("v(") and "#" not in key}
 
 
-def count(folder, corner, case, saved=SAVED, nodeset=None):
+def count(folder, corner, case, saved=SAVED, start=None):
     name, frequency, amplitude, modulus = case
     vectors = ngspice.run(folder, name, divider_deck(name, corner, frequency, amplitude, modulus, saved=saved,
-                                                     nodeset=nodeset))
+                                                     start=start))
     t = vectors["time"]
     osc = waveform.crossings(t, vectors["v(outp)"] - vectors["v(outn)"], 0.0)
     fb = waveform.crossings(t, vectors["v(fb)"], corner.vdd / 2)
@@ -426,14 +430,14 @@ def main():
         counting = [pool.submit(window, folder, corner, case) for case in count_cases() if wanted(case[0])]
         # N = 32 starts from the point of N = 31, because alone it found none at ff with slow passives
         moduli = sorted({case[3] for case in chosen})
-        nodesets = {}
+        points = {}
         for modulus in moduli:
-            nodesets[modulus] = operating_point(folder, corner, modulus, nodesets.get(moduli[0]))
+            points[modulus] = operating_point(folder, corner, modulus, points.get(moduli[0]))
         chained = []
         if wanted(chain_case()[0]):
-            point = nodesets[moduli[0]] if moduli else operating_point(folder, corner, 31)
+            point = points[moduli[0]] if moduli else operating_point(folder, corner, 31)
             chained.append(pool.submit(chain, folder, corner, point))
-        runs = pool.map(lambda case: count(folder, corner, case, saved, nodesets[case[3]]), chosen)
+        runs = pool.map(lambda case: count(folder, corner, case, saved, points[case[3]]), chosen)
         results = dict(zip((case[0] for case in chosen), runs))
         calibrated, failures = collect(counting)
         whole, chain_failures = collect(chained)
