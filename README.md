@@ -41,11 +41,14 @@ in Icarus around the cycle-level plant.
 |---|---|---|---|---|---|
 | Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 90 / 75 MHz | 77 / 81 MHz | 92 / 96 MHz | vco, schematic |
 | Least overlap of adjacent bands | 20% of a step at least | 249% | 202% | 300% | vco, schematic |
-| Start-up ratio, core gm over tank loss, least of bands, vtune and modes | 2.5 at least (project) | 2.22 | 1.32 | 3.46 | vco, schematic |
-| Least / largest swing, peak differential | 1.0 V at least (project budget) | 0.64 / 0.84 V | 0.36 / 0.63 V | 0.83 / 0.98 V | vco, schematic |
+| Start-up ratio, core gm over tank loss with the bank allowance, least of bands, vtune and modes | 2.5 at least (project) | 2.09 | 1.26 | 3.23 | vco, schematic |
+| Least settled swing with the bank allowance / largest swing of the sweep, peak differential | 1.0 V at least (project budget) | 0.61 / 0.80 V | 0.31 / 0.58 V | 0.80 / 0.94 V | vco, schematic |
 | Fallback resistance at vbp / at the source's gate | 1 kohm at most at the gate (project) | 663 / 663 ohm | 714 / 714 ohm | 585 / 585 ohm | vco, schematic |
 | Buffer edges missed after 60 mV vdda steps of 100 ps | 0 (project) | 0 | 0 | 0 | vco, schematic |
-| Buffer delay pushing | 0.05 ps/mV (budget) | -0.107 ps/mV | -0.112 ps/mV | -0.082 ps/mV | vco, schematic |
+| Buffer delay pushing | 0.05 ps/mV (budget) | -0.090 ps/mV | -0.035 ps/mV | -0.074 ps/mV | vco, schematic |
+| Buffer's least input for one clk_out edge a cycle, 5.5 / 6.4 GHz, peak differential | | 0.059 / 0.058 V | 0.059 / 0.059 V | 0.059 / 0.058 V | vco, schematic |
+| Least settled swing over the buffer's least input | 2 at least (project) | 10.4 | 5.3 | 13.7 | vco, schematic |
+| clk_out and clk_out_b crossings with vco_en low, 10 to 30 ns | 0 (project) | 0 | 0 | 0 | vco, schematic |
 | Oscillator supply pushing | 40 MHz/V (budget) | -7.0 MHz/V | 6.8 MHz/V | -61.2 MHz/V | vco, schematic |
 | Phase margin, worst mode, N and band | 55 deg at least | 63.2 deg | 56.9 deg | 65.6 deg | model |
 | Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.69 / 0.65 ps | 0.74 / 0.70 ps | 0.57 / 0.60 ps | model |
@@ -56,11 +59,12 @@ in Icarus around the cycle-level plant.
 | Static phase error under mismatch at the top of the range, hardened, mean + 3 sigma of 20 samples | 20 ps at most | 64 ps (8.5 + 3 x 18.6 ps over 18 samples, samples 11 and 15 did not settle), missed | | | pump, schematic, 20 samples at tt |
 | Reference spur | -42 dBc at most (ss) | -63.2 dBc | -60.9 dBc | -62.8 dBc | pump, schematic gain |
 | Divider periods not counting N, every case (0.30 V and 1 V peak differential) | 0 | 0 | 0 | 0 | divider, schematic |
+| Divider periods not counting N from half the least settled swing (0.15 V peak differential), 6.2 to 6.6 GHz | 0 (project) | 0 | 10, missed at 6.6 GHz | 10, missed at 6.2 GHz | divider, schematic |
 | Rise of `fb` at the PFD, 20 to 80% |  | 25.4 ps | 35.3 ps | 18.9 ps | divider, schematic |
 | Count of `cal_count` alone over a 320 ns gate, clock for 6.4 / 7.0 GHz | 1024.5 / 1120.5 within half a count (project) | 1025 / 1121 | 1024 / 1120 | 1025 / 1121 | divider, schematic |
 | Count of the whole chain from the oscillator's source at 0.30 V peak differential, 10 ns gate, against 32.5 | within half a count (project) | 32 | 32 | 32 | divider, schematic |
 | Duty of `ckw` in the whole chain, high |  | 50% | 61% | 50% | divider, schematic |
-| Period of `wd` at 6.4 GHz | 64 clock cycles (20 ns) | 19.99 ns | 19.99 ns | 19.99 ns | divider, schematic |
+| Period of `wd` at 6.4 GHz, `cal_count` alone on a clean buffered clock | 64 clock cycles (20 ns) | 19.99 ns | 19.99 ns | 19.99 ns | divider, schematic |
 | Least phase margin of the pump's matching loop | 50 deg at least (project) | 67.4 deg | 71.6 deg | 68.2 deg | pump, schematic |
 | Preset voltage, hardened / fallback |  | 0.600 / 0.600 V | 0.554 / 0.550 V | 0.623 / 0.622 V | pump, schematic |
 | Preset above the tuning curve at -40 or 125 C, worst mode | 30 mV at most (project aim) | 72 mV, missed | 55 mV, missed | 104 mV, missed | `make temperature-drift` on commit cbfbbf1, schematic |
@@ -102,11 +106,21 @@ in band 15 at ss) and swing miss their project rows. Three attempts failed and a
 of ripple jitter at tt in the whole run of commit 480d58b, note vco-twelve-milliamp-source), a complementary pair
 (its source in triode at 1.14 V, note vco-complementary-pair) and a source current that follows the coil's metal
 (flat over the corners, note vco-temperature-source). The source's gate is now vbp itself, with the enable as a
-pull-up on vbp, so the fallback bypass alone drives it. A buffer with one inverter after the CML pre-amplifier cut
-the buffer's share of the ripple jitter by about two thirds, but in the whole run of commit 783daa0 the whole chain's
-count at ss read 36 against 32.5 with it on the tank, and its output fell short of the rails at ss, so it was taken
-out again (note out_buffer-pushing-variants). That count at ss also moves with small changes inside `cal_count`
-(listed as `calibration_chain_ss_margin`, note cal_count-wd-phase).
+pull-up on vbp, so the fallback bypass alone drives it. The vco bench's tank carries an allowance for the drawn
+bank's plate, feed and wiring resistance, which the capacitance-only extraction will not show: 0.5 ohm on every MIM
+of `vco_tune` and 1 ohm of wiring at bit 0's area, scaled with each capacitor's area (the plan's section on the
+resistance of the drawn bank). At ss in band 15 it raises the tank's loss by 4.8%, and the least swing, read after it
+has settled, is 0.31 V peak differential. The divider's half-swing cases run at half of that.
+
+The output buffer's stages after its CML pre-amplifier are AC-coupled inverters, each biased from its own output,
+so no loop passes more than one inversion. The buffer of commit bc8caa2 fed its first stage's bias back from
+`clk_out` through three inversions, which rang near 2 GHz with the oscillator stopped and locked to a third of a weak
+input (note out_buffer-ring-lock). While `vco_en` is low the buffer's reference and tail are cut and every stage's
+gates are pulled to a rail, so `clk_out` rests low and `clk_out_b` high. Driven alone from a source of the tank's
+impedance it gives one edge a cycle from 0.06 V peak differential at 5.5 and 6.4 GHz at every corner, but below
+about 0.2 V (5.5 GHz) or 0.4 V (6.4 GHz) at ss its output does not reach 20% and 80% of the supply (notes
+out_buffer-chain-gain and out_buffer-output-duty). The whole chain's count at ss moves with small changes inside
+`cal_count` (listed as `calibration_chain_ss_margin`, note cal_count-wd-phase).
 
 The closed loop (`loop`) searches the band and vtune on the oscillator with its loads alone and sets the whole
 transistor loop open within 0.1 MHz, measured after the start-up dip on vtune has relaxed. At tt every block then
