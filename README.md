@@ -167,10 +167,11 @@ vtune and the band). `make pfd-reset` runs the `pfd_reset` bench at tt, ss and f
 uses it, and its figures above come from those runs. `make crossings` runs the divider, vco, pump and pfd_reset benches at the four crossings of the
 specification's ranges (slow and cold, fast and hot at 1.14 V, and passives against transistors), the pump and
 pfd_reset benches at tt with vdda and vddd at opposite ends (1.14 and 1.26 V, both ways), and the model bench at slow
-and cold, outside CI. Its results are in `doc/crossings.md`. Its last whole run, on commit 2ec91b7, took 48.5 minutes
-and about 205 CPU-minutes; it found three misses: the output buffer's edges at ss with fast passives (mended by the
-buffer's 7 kohm split resistors), the whole chain's count at ss with fast passives, and the divider's operating point
-at ff with slow passives (both listed in `signoff/pending`).
+and cold, outside CI. Its results are in `doc/crossings.md`. Its last whole run, on commit 8bcd96c, took 51.5 minutes
+on a machine shared with other runs. The output buffer's rows and the ripple jitter at slow and cold hold at every
+crossing, and the divider finds its operating point at ff with slow passives again. Its misses are listed in
+`signoff/pending`: the divider's half-swing cases at three crossings, N = 31 at 6.6 GHz from 0.15 V a side at ss with
+fast passives, and the whole chain's count there.
 `make temperature-drift` compares the preset with the vtune that holds the 27 C frequency at -40, 27 and 125 C, at
 tt, ss and ff in both modes. `make temperature-crossing` searches the band at one temperature extreme and finds the
 lock vtune at the other (tt at 1.14 and 1.26 V; ss and ff were run with `--corners ss --vdd 1.14` and
