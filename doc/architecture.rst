@@ -473,7 +473,8 @@ never outnumber the cores. The loop bench's runs are served first, because its c
    * - divider
      - both N at 6.6, 6.4 and 6.2 GHz from 0.15 V a side (0.30 V peak differential) and from 0.075 V a side
        (0.15 V peak differential, half the oscillator's least settled swing of 0.312 V with the bank allowance at
-       ss, row ``divider_half_swing``), at 6.2 and 6.4 GHz from 0.5 V, and 7.2 GHz; ``cal_count`` alone from a buffered clock at the prescaler's rate for 6.4 and
+       ss, row ``divider_half_swing``), at 6.2 and 6.4 GHz from 0.5 V, and 7.2 GHz, each started by ``uic``
+       from its modulus's operating point; ``cal_count`` alone from a buffered clock at the prescaler's rate for 6.4 and
        7.0 GHz over a 320 ns gate; the whole chain (prescaler, counter and ``cal_count``) from 0.15 V a side over a
        10 ns gate, started by ``uic`` from the divider's own operating point
      - 3 min, and 5 to 7 CPU-minutes a long count

@@ -128,10 +128,10 @@ With 6 kohm clock bias:
 - The whole bench at tt, ss and ff: count_errors 0, cal_count_error 0, chain reads 33, 32 and 32 against 32.49,
   32.51 and 32.48. At ss 7.2 GHz counts 30 and 31 as before. prescaler_power_mw is 7.10 at tt, 5.37 at ss and 8.97
   at ff. At ff the operating point of N = 32 was found, which the unchanged block's count decks did not find with the
-  present output buffer.
+  output buffer of commit 43c1c0a.
 - At fast_slow_passives the operating point of N = 31 was not found in 15 minutes.
 
-The unchanged block does not find that point either with the present output buffer (see the note on the divider's
+The unchanged block does not find that point either with the output buffer of commit 43c1c0a, whose first stage's bias loop passed three inversions (see the note on the divider's
 operating point at ff with slow passives). The same deck without the buffer finds it in 6 s with the unchanged block,
 but with attempt 2 the transient operating point was still running after 5 minutes. With the preamplifier in place and
 the clock gates coupled from the tank as before, the point was found in 5 s. With the stages' sources grounded, the
@@ -144,7 +144,7 @@ think this is why the point is lost, and attempt 3 supports it.
 The second stage's sources were joined on a 28 um tail from the preamplifier's reference (about 1.05 mA at tt, with
 0.09 V on its drain), its gates were biased from `nb`, 0.1 V above the first stage's, and its loads went to 1.1 kohm
 to keep the gain of attempt 2. The tail cuts the common-mode gain. Without the buffer the operating point at
-fast_slow_passives was then found in 7 s, as with the unchanged block. With the buffer it was not found, as with
+fast_slow_passives was then found in 7 s, as with the unchanged block. With that buffer it was not found, as with
 every other version.
 
 - ss, ff, slow_cold and fast_hot_low, 0.075 V: every small case counted.
@@ -160,9 +160,11 @@ No attempt counts every small case at 0.075 V at every corner. The small cases c
 where no version of the block, the unchanged one included, finds its operating point while the output buffer rings, and
 attempt 3 also misses at slow_fast_passives. The prescaler is therefore left as it was.
 
-The unchanged block's whole bench at ff does not finish on this branch either. Since the output buffer got its enable,
+With the buffer of commit 43c1c0a the unchanged block's whole bench at ff did not finish either. Since the output buffer got its enable,
 the count decks of N = 32 find no operating point at ff (timestep too small, or still in the transient point after 25
-minutes), while its 6g4_32 deck with the buffer of the commit before counted exactly.
+minutes), while its 6g4_32 deck with the buffer of the commit before counted exactly. With the buffer whose stages are biased
+from their own outputs, and each count deck started by `uic` from its modulus's operating point, the whole bench at
+ff finishes and counts every case but the half-swing ones at 6.2 GHz.
 
 Attempt 2 is the best figure. It counts every small case at 0.075 V a side at every corner where its operating point
 was found, and keeps every figure of the whole bench at tt, ss and ff, with 7.10 mW of prescaler power at tt. Its input
