@@ -460,7 +460,7 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        from a source of the tank's impedance at 5.5 and 6.4 GHz over 14 amplitudes from 0.06 to 1.2 V peak
        differential, and the oscillator with ``vco_en`` low for 30 ns; ripple on vtune, well leakage, mode change,
        bias settling and the source gate's fallback resistance
-     - 10 min
+     - 13 to 15 CPU-minutes a corner in the whole run of commit 761faa5
    * - pump
      - PFD, pump and filter near lock with the tuning port as load, static error over the matched range in both
        modes, spur, current mismatch, preset, ``late``, the window comparators and the AC margin of the matching loop;

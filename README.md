@@ -32,15 +32,15 @@ watches the reference.
 
 Corners: tt is 1.2 V at 27 C, ss is 1.14 V at 125 C with slow passives, ff is 1.26 V at -40 C with fast passives.
 Every circuit figure comes from the schematic (no layout is drawn yet) in ngspice 45 with the IHP SG13G2 0.3.0 models,
-from the last whole sign-off run (`bash .ci/run` on a clean clone of commit 9941ae0), except the rows whose source
+from the last whole sign-off run (`bash .ci/run` on a clean clone of commit 761faa5), except the rows whose source
 names a make target, another run or the `pfd_reset` bench, which come from those. Model figures come from the
 z-domain model with its parameters measured by the model bench at the same corner, and logic figures from `pll_ctrl`
 in Icarus around the cycle-level plant.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Band margin, 6.2 / 6.4 GHz inside a band | 0 MHz at least | 90 / 75 MHz | 77 / 81 MHz | 92 / 96 MHz | vco, schematic |
-| Least overlap of adjacent bands | 20% of a step at least | 249% | 202% | 300% | vco, schematic |
+| Band margin, 6.2 / 6.4 GHz inside a band, with the bank allowance | 0 MHz at least | 86 / 86 MHz | 78 / 83 MHz | 86 / 96 MHz | vco, schematic |
+| Least overlap of adjacent bands | 20% of a step at least | 252% | 203% | 303% | vco, schematic |
 | Start-up ratio, core gm over tank loss with the bank allowance, least of bands, vtune and modes | 2.5 at least (project) | 2.09 | 1.26 | 3.23 | vco, schematic |
 | Least settled swing with the bank allowance / largest swing of the sweep, peak differential | 1.0 V at least (project budget) | 0.61 / 0.80 V | 0.31 / 0.58 V | 0.80 / 0.94 V | vco, schematic |
 | Fallback resistance at vbp / at the source's gate | 1 kohm at most at the gate (project) | 663 / 663 ohm | 714 / 714 ohm | 585 / 585 ohm | vco, schematic |
@@ -49,18 +49,18 @@ in Icarus around the cycle-level plant.
 | Buffer's least input for one clk_out edge a cycle, 5.5 / 6.4 GHz, peak differential | | 0.059 / 0.058 V | 0.059 / 0.059 V | 0.059 / 0.058 V | vco, schematic |
 | Least settled swing over the buffer's least input | 2 at least (project) | 10.4 | 5.3 | 13.7 | vco, schematic |
 | clk_out and clk_out_b crossings with vco_en low, 10 to 30 ns | 0 (project) | 0 | 0 | 0 | vco, schematic |
-| Oscillator supply pushing | 40 MHz/V (budget) | -7.0 MHz/V | 6.8 MHz/V | -61.2 MHz/V | vco, schematic |
-| Phase margin, worst mode, N and band | 55 deg at least | 63.2 deg | 56.9 deg | 65.6 deg | model |
+| Oscillator supply pushing | 40 MHz/V (budget) | -5.1 MHz/V | 6.4 MHz/V | -61.2 MHz/V | vco, schematic |
+| Phase margin, worst mode, N and band | 55 deg at least | 63.2 deg | 56.9 deg | 65.5 deg | model |
 | Random jitter, hardened / fallback (estimate) | 1.5 ps at most (tt) | 0.69 / 0.65 ps | 0.74 / 0.70 ps | 0.57 / 0.60 ps | model |
-| Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 2.10 ps | 2.50 ps | 2.38 ps | model |
+| Ripple jitter, 10 mV at 20 MHz, hardened | 3 ps at most | 2.02 ps | 2.04 ps | 2.34 ps | model |
 | Lock from reset / relock after a mode change | 8 / 2 us at most | 5.21 / 0.35 us | 5.25 / 0.35 us | 5.09 / 0.35 us | model and pll_ctrl |
 | Share of ckw edges counted by cal_count, given to the plant |  | 1.0005 | 0.9995 | 1.0005 | model, cal_count schematic |
 | Static phase error, worst over 0.25 V to vdd - 0.25 V | 20 ps at most | -7.4 ps | -9.5 ps | 13.8 ps | pump, schematic |
 | Static phase error under mismatch at the top of the range, hardened, mean + 3 sigma of 20 samples | 20 ps at most | 64 ps (8.5 + 3 x 18.6 ps over 18 samples, samples 11 and 15 did not settle), missed | | | pump, schematic, 20 samples at tt |
-| Reference spur | -42 dBc at most (ss) | -63.2 dBc | -60.9 dBc | -62.8 dBc | pump, schematic gain |
+| Reference spur | -42 dBc at most (ss) | -63.2 dBc | -60.9 dBc | -62.7 dBc | pump, schematic gain |
 | Divider periods not counting N, every case (0.30 V and 1 V peak differential) | 0 | 0 | 0 | 0 | divider, schematic |
 | Divider periods not counting N from half the least settled swing (0.15 V peak differential), 6.2 to 6.6 GHz | 0 (project) | 0 | 10, missed at 6.6 GHz | 10, missed at 6.2 GHz | divider, schematic |
-| Rise of `fb` at the PFD, 20 to 80% |  | 25.4 ps | 35.3 ps | 18.9 ps | divider, schematic |
+| Rise of `fb` at the PFD, 20 to 80% |  | 25.4 ps | 35.2 ps | 18.9 ps | divider, schematic |
 | Count of `cal_count` alone over a 320 ns gate, clock for 6.4 / 7.0 GHz | 1024.5 / 1120.5 within half a count (project) | 1025 / 1121 | 1024 / 1120 | 1025 / 1121 | divider, schematic |
 | Count of the whole chain from the oscillator's source at 0.30 V peak differential, 10 ns gate, against 32.5 | within half a count (project) | 32 | 32 | 32 | divider, schematic |
 | Duty of `ckw` in the whole chain, high |  | 50% | 61% | 50% | divider, schematic |
@@ -85,15 +85,15 @@ from sixteen cycles on transistors, eight of them after the step:
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Step left after 40 cycles, against the twin | 20% at most | 6.14% | 4.07% | 9.25% | loop, schematic |
-| Step corrected at the end of the transistor run | 10% at least (project) | 106.1% | 84.6% | 70.3% | loop, schematic |
+| Step left after 40 cycles, against the twin | 20% at most | 6.02% | 4.09% | 9.27% | loop, schematic |
+| Step corrected at the end of the transistor run | 10% at least (project) | 106.0% | 84.5% | 70.1% | loop, schematic |
 | Divider periods not counting N = 32 | 0 | 0 | 0 | 0 | loop, schematic |
-| Model against transistors on the same step | 20% of the step at most | 1.9% | 10.2% | 2.8% | loop |
-| Static error of the transistor twin | 20 ps at most (project) | -7.2 ps | -6.7 ps | 1.3 ps | loop, schematic |
-| Output duty cycle into 50 fF | 40 to 60% | 51.3% | 49.5% | 53.0% | loop, schematic |
-| Power in lock, hardened | 36 mW at most (tt) | 16.9 mW | 13.5 mW | 20.3 mW | loop, schematic |
-| Power in lock, fallback | 36 mW at most (tt) | 16.7 mW | not given | not given | loop, schematic |
-| Loop bench wall time |  | 1837 s | 1617 s | 1431 s | loop |
+| Model against transistors on the same step | 20% of the step at most | 1.9% | 10.1% | 2.8% | loop |
+| Static error of the transistor twin | 20 ps at most (project) | -6.7 ps | -6.7 ps | 1.1 ps | loop, schematic |
+| Output duty cycle into 50 fF | 40 to 60% | 50.8% | 50.4% | 51.2% | loop, schematic |
+| Power in lock, hardened | 36 mW at most (tt) | 16.5 mW | 13.1 mW | 20.0 mW | loop, schematic |
+| Power in lock, fallback | 36 mW at most (tt) | 16.3 mW | not given | not given | loop, schematic |
+| Loop bench wall time |  | 1811 s | 2518 s | 1147 s | loop |
 
 Before the taper the twin settled 31 to 52 ps early, because the PFD's flip-flop answered the slow edge of `fb` late
 (see the note on the loop's static offset). With the pump's earlier 6 pF dummy, the step at ss rang at the matching
@@ -155,11 +155,13 @@ every bench and corner at once, and each ngspice run takes one core from a pool 
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes longer than
 the 30 minutes that CI aims at, because the forty transistor cycles at tt are two whole-loop runs of about 40
 CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a clean clone of
-commit 9941ae0 (8 cores, empty HOME, nothing else running), passed in 2747 s (46 minutes) and took about 350
-CPU-minutes (the machine's busy time, read from `/proc/stat` from about two minutes after the start to the end). Its
-spec check ended OPEN after 2433 s (33 of 39 items passed, the other six on the pending list), and its four faults
-were caught in 284 s. Its last line was `SIGNOFF OPEN pll (not signed off)`. The loop bench took 1837 s of wall time
-at tt. The run before, of commit 92e0d6a, passed in 2546 s with the same items. The vco bench takes 10 to 12 CPU-minutes a corner and the model 8.
+commit 761faa5 (8 cores, empty HOME, nothing else running after its first few minutes), passed in 3267 s (54 minutes) and took about 400
+CPU-minutes (the machine's busy time, read from `/proc/stat` from the start to the end). Its spec check ended OPEN
+after 2884 s (35 of 42 items passed, the other seven on the pending list), and its four faults were caught in 359 s.
+Its last line was `SIGNOFF OPEN pll (not signed off)`. The loop bench took 1811 s of wall time at tt and 2518 s at
+ss, where its runs waited for cores. The run before, of commit 9941ae0, passed in 2747 s and about 350 CPU-minutes;
+the buffer's drive and rest cases, the settled swings and the divider's half-swing cases came in since. The vco
+bench takes 13 to 15 CPU-minutes a corner and the model 7 to 9.
 
 `make dev-loop` runs the settling pair, the PFD, pump, filter, comparators and `vco_tune` on transistors around a
 behavioural oscillator and divider (`CORNER`, `KVCO`, `VCENTRE` and `BAND` choose the corner, the fitted gain and
