@@ -190,6 +190,8 @@ def bank_allowance(text, cell=ALLOWED_CELL):
             inside, seen = True, True
         elif inside and lowered[:1] == [".ends"]:
             inside = False
+        elif inside and line.lstrip().startswith("*"):
+            pass
         elif inside and line.startswith("+"):
             raise NetlistError(f"{cell}: continuation lines are not read")
         elif inside and "cap_cmim" in lowered:

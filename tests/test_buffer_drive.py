@@ -107,6 +107,7 @@ BANK = """.subckt other a b
 xc a b cap_cmim w=10u l=10u
 .ends other
 .subckt vco_tune vdda vss outp outn
+* SWITCHED BANK, each cap_cmim behind its switch
 xc0p outp bp0 cap_cmim w=5.8u l=5.8u  $ weight 1
 xc3p outp bp3 cap_cmim w=16.4u l=16.4u
 xm0s bp0 band0 bn0 vss sg13_lv_nmos w=32u l=0.13u
@@ -121,6 +122,7 @@ def test_allowance_puts_plate_and_scaled_wiring_ahead_of_each_bank_capacitor():
     resistor = next(line for line in lines if line.startswith("rxc3p_allowance"))
     assert float(resistor.split()[-1]) == pytest.approx(0.5 + 5.8 ** 2 / 16.4 ** 2, rel=1e-3)
     assert "xc a b cap_cmim w=10u l=10u" in lines
+    assert "* SWITCHED BANK, each cap_cmim behind its switch" in lines
     assert "xm0s bp0 band0 bn0 vss sg13_lv_nmos w=32u l=0.13u" in lines
 
 
