@@ -4,7 +4,9 @@ LEAVES := vco_bias vco_core vco_tune coil prescaler counter cal_count pfd cp loo
 LEVELS := vco divider pll
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-.PHONY: check netlist test signoff loop dev-loop loop-forty temperature-drift temperature-crossing plot-loop crossings pfd-reset pending clean
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: check netlist layout layout-plot test signoff loop dev-loop loop-forty temperature-drift temperature-crossing plot-loop crossings pfd-reset pending clean
 
 # BUILD
 netlist: build/pll.spice
@@ -26,8 +28,17 @@ signoff:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
+# The bank's layout; the GDS is a build product and is not committed.
+layout: build/gds/vco_tune.gds
+
+build/gds/vco_tune.gds: layout/vco_tune.py
+	$(KLAYOUT_PYTHON) layout/vco_tune.py $@
+
+layout-plot: build/gds/vco_tune.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/plots/vco_tune_layout.png
+
 # The pending list is printed even when the sign-off fails, and the failure is kept.
-check: netlist test
+check: netlist layout test
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # DESIGN RUNS

@@ -52,12 +52,6 @@ xr9n ln vss vss rhigh w=0.5u l=1.8u b=0  $ about 5.4 kohm, gate RC near 3 ns
 xm16p vvar lp vvar well sg13_lv_pmos w=32u l=0.5u ng=16 ad=4.8p as=5.4p pd=36.8u ps=41.4u
 xm16n vvar ln vvar well sg13_lv_pmos w=32u l=0.5u ng=16 ad=4.8p as=5.4p pd=36.8u ps=41.4u
 
-* WELL TO SUBSTRATE
-* The kit models no plain n-well to substrate junction, so its capacitance is placed as a fixed value. One n-well of
-* 20 um by 12 um holds both varactors and their tap (240 um2, 64 um of edge). At the kit's figures for its deep n-well
-* junction (70 aF/um2 and 471 aF/um at zero bias, diode library) that is 47 fF at zero bias and 37 fF at 1 V reverse.
-cwell well vss 40f
-
 * VARACTOR DECOUPLING
 * The varactors pump charge at twice the oscillator frequency. Their node is fed from vtune through 0.82 kohm and held
 * by its own capacitor, so the pump sees about a thirtieth of the ripple. The pole sits near 210 MHz at tt.
@@ -67,7 +61,11 @@ xc7 vvar vss cap_cmim w=11.6u l=11.6u  $ 0.2 pF, adds to the loop filter's rippl
 * GATE BIAS
 xr10 vdda gbias vss rhigh w=0.5u l=10.1u b=0  $ 30 uA divider to 0.35 V, 75 ns with c6
 xr11 gbias vss vss rhigh w=0.5u l=4.2u b=0  $ 30 uA divider to 0.35 V, 75 ns with c6
-xc6 gbias vss cap_cmim w=82u l=82u  $ 10 pF, so vtune steps barely move gbias
+* 10 pF in four, so vtune steps barely move gbias. One MIM may hold at most 5625 um2.
+xc6a gbias vss cap_cmim w=41u l=41u
+xc6b gbias vss cap_cmim w=41u l=41u
+xc6c gbias vss cap_cmim w=41u l=41u
+xc6d gbias vss cap_cmim w=41u l=41u
 
 * MODE CONTROL
 xm5p hard_b hard vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
@@ -108,7 +106,5 @@ xm8n wfilt hard_ng well vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.
 xm8p wfilt hard_pg well vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ hardened well return
 xm9n vvar fall_ng well vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ fallback well tie
 xm9p vvar fall_pg well vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u  $ fallback well tie
-cw1 outp vss 15f  $ wire estimate
-cw2 outn vss 15f  $ wire estimate
 
 .ends vco_tune

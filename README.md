@@ -139,6 +139,21 @@ CI.
 
 ![Phase error of the closed loop at tt through the 250 ps reference step](doc/plots/loop_step_tt.png)
 
+## Drawn bank
+
+`vco_tune` (the switched bank with its switches and bias drivers, the varactors with their coupling capacitors and
+gate bias, the well network and the mode switches) is drawn by `layout/vco_tune.py` with the kit's device cells and
+klayout.db (`make layout` writes `build/gds/vco_tune.gds`, which is not committed). `signoff/bank.toml` signs it off
+alone: the kit's DRC, LVS against `blocks/vco_tune.sp`, capacitance extraction and the `bank` bench, which drives the
+extracted block differentially at 6.3 GHz with vtune at mid-supply and reads the capacitance of all 16 band codes in
+both modes. The run of `signoff run signoff/bank.toml` on the commit that brought the layout in (extracted layout) gave
+zero DRC errors, an LVS match, the bank_step row met at tt, ss and ff, and an area of 28990 um2 (114 x 254 um, most of
+it the 10 pF gate-bias capacitor). The closed loop and the oscillator benches of `signoff/pll.toml` still simulate the
+schematic of `vco_tune`, so the band rows and reference_spur are not yet judged on the extracted bank (listed as
+`bank_layout`).
+
+![vco_tune layout](doc/plots/vco_tune_layout.png)
+
 ## Running
 
 The main job is the closed loop on transistors at the typical corner:
@@ -182,7 +197,7 @@ from the last `make loop`.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and Verilator, Python 3 with
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, the klayout Python module under `$PYTHON_EXE`, Icarus Verilog and Verilator, Python 3 with
 numpy, scipy, control, cocotb, pytest and matplotlib, and `signoff`, the sign-off tool of this design flow, on the
 path. `.ci/run` installs the Python and Debian packages and checks that the others are there. The last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -196,6 +211,7 @@ is on the pending list.
 | `rtl/` | `pll_ctrl` in SystemVerilog |
 | `benches/` | command benches `loop`, `vco`, `pump` (also `pfd_reset`), `divider`, `model` and `logic`, the netlist check, the crossings, temperature-drift and plot scripts |
 | `dayguard/` | measurement code (zero crossings, phase error, counts, duty, power), the loop model, the controller's plant, the raw-file reader, deck helpers |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the bank's layout script and its plot script |
+| `signoff/` | the sign-off configurations (`pll.toml`, `bank.toml`), the locked limits and the pending list |
 | `doc/` | architecture, design review, crossings, notes on design failures, plots |
 | `tests/` | unit tests, the controller's cocotb cases, planted faults in `tests/faults/`, and test inputs in `tests/cases/` |
