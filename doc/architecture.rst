@@ -53,8 +53,9 @@ by the well junction comes from that network and never from the loop filter. In 
 the bias mirror's filter resistor and tie the n-well to ``vvar``. The two well paths switch break before make: each
 turns on only after the other's NMOS gate has fallen, sensed through a slow inverter, so the well network and the
 varactor node are never joined. The network's resistor would otherwise load vtune, and each microampere on vtune costs
-12.5 ps of static phase error. The kit has no plain n-well to substrate junction model, so the well's 40 fF is placed
-as a capacitor, from the well's area and edge at the kit's deep n-well figures.
+12.5 ps of static phase error. The kit has no plain n-well to substrate junction model and its extraction carries none,
+so the well's junction (about 49 fF at zero bias for the drawn well, from its area and edge at the kit's deep n-well
+figures) is in no netlist yet; it is listed as ``well_junction`` for the strike bench.
 
 Both modes tune with the same sign. More vtune gives more capacitance and a lower frequency, so K_vco is negative and
 the pump sinks current from vtune while ``up`` (reference leading) is high. The well bias shifts the varactor threshold
@@ -93,6 +94,33 @@ the varactors' own feeds are outside it, and at band 15 each ohm a side of tank 
 and the output buffer are sized against the least settled swing with the allowance: the divider's half-swing cases
 and the buffer's drive margin (row ``buffer_drive_margin``, the least settled swing over the buffer's least input for
 one clean edge a cycle, at least two) are rows of the sign-off.
+
+Drawing of the bank
+-------------------
+
+``vco_tune`` is drawn by ``layout/vco_tune.py`` in one cell of 114 by 254 um (28990 um2, LVS area of the run of
+``signoff run signoff/bank.toml`` on the commit that brought the layout in). From the bottom we place the gate-bias
+capacitor (c6 as four 41 um MIMs, since one MIM may hold at most 5625 um2), the mode logic and well network under the
+reservoir capacitor c5, the varactors, the fixed capacitor and the four bank bits, with bit 3 nearest the varactors.
+The tank's axis is the cell's vertical centre line. Each bit's two capacitors, bias resistors and buses mirror about
+it, and the bit's switch sits on the axis as one column of units (1, 1, 2 and 4 units of 32, 64, 64 and 64 um) whose
+drains leave on the left to bp and sources on the right to bn on paired Metal2 and Metal3 strips. The capacitor feeds
+are Metal5 straps whose width follows the plate's side. outp and outn run up both sides on TopMetal1, which is also the
+capacitors' top plate.
+
+The hardening shapes the placement of three nodes:
+
+- The four varactors share one n-well (the net ``well``) on the axis, tied at its centre and both ends, and a p+ ring
+  on vss closes around it and the gate resistors, so charge from a strike outside is collected before it reaches the
+  well.
+- The gate nets (gp, gn, lp, ln) touch no diffusion and stay inside that ring up to their Metal5 feed.
+- The well network's resistors and transmission gates sit inside their own p+ ring under c5, whose bottom plate (vss)
+  screens them from above. ``well`` takes only the shared middle drain of xm9 and the single drain of xm8, and rises
+  about 2 um to the varactors' well tie.
+
+The extraction carries capacitance only and no n-well junction, so the schematic holds neither wire estimates nor the
+former fixed well capacitor. The closed-loop benches still run the schematic until the extracted bank is placed in
+the loop's configuration.
 
 Blocks and ports
 ----------------
