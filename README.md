@@ -169,12 +169,7 @@ The tests, the sign-off run of every configuration in `signoff/` and the pending
 every bench and corner at once, and each ngspice run takes one core from a pool that all benches share (a lock file a
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes longer than
 the 30 minutes that CI aims at, because the forty transistor cycles at tt are two whole-loop runs of about 40
-CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a clean clone of
-commit 761faa5 (8 cores, empty HOME, nothing else running after its first few minutes), passed in 3267 s (54 minutes) and took about 400
-CPU-minutes (the machine's busy time, read from `/proc/stat` from the start to the end). Its spec check ended OPEN
-after 2884 s (35 of 42 items passed, the other seven on the pending list), and its four faults were caught in 359 s.
-Its last line was `SIGNOFF OPEN pll (not signed off)`. The loop bench took 1811 s of wall time at tt and 2518 s at
-ss, where its runs waited for cores. The run before, of commit 9941ae0, passed in 2747 s and about 350 CPU-minutes;
+CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a clean clone of commit 7ae8e93 (8 cores, empty HOME), passed in 3469 s (58 minutes) and took about 440 CPU-minutes (the machine's busy time, read from `/proc/stat` from the start to the end). `signoff/bank.toml` ended `SIGNOFF PASS bank` with its fault caught, and the pll configuration's spec check ended OPEN after 3021 s (35 of 42 items passed, the other seven on the pending list), with its four faults caught in 363 s and the last line `SIGNOFF OPEN pll (not signed off)`. The run of commit 761faa5 before it passed in 3267 s and about 400 CPU-minutes. The run before, of commit 9941ae0, passed in 2747 s and about 350 CPU-minutes;
 the buffer's drive and rest cases, the settled swings and the divider's half-swing cases came in since. The vco
 bench takes 13 to 15 CPU-minutes a corner and the model 7 to 9.
 
