@@ -20,10 +20,10 @@ def copies(vdd):
     for mode, (hard, filt) in deck.MODES.items():
         for code in CODES:
             tag = f"{mode[0]}{code}"
-            bands = " ".join(f"{((code >> bit) & 1) * vdd}" for bit in range(4))
+            levels = deck.band_levels(code)
             lines += [
                 f"xdut_{tag} vdda 0 p_{tag} n_{tag} vtune b0_{tag} b1_{tag} b2_{tag} b3_{tag} h_{tag} f_{tag} vco_tune",
-                *(f"vb{bit}_{tag} b{bit}_{tag} 0 {((code >> bit) & 1) * vdd}" for bit in range(4)),
+                *(f"vb{bit}_{tag} b{bit}_{tag} 0 {levels[f'band{bit}'] * vdd}" for bit in range(4)),
                 f"vh_{tag} h_{tag} 0 {hard * vdd}",
                 f"vf_{tag} f_{tag} 0 {filt * vdd}",
                 f"vp_{tag} p_{tag} 0 dc {TANK_COMMON} ac 0.5",
