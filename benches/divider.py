@@ -44,6 +44,8 @@ READ_AFTER = 20e-9          # the controller reads two of its 10 ns cycles after
 CHAIN_READ = 2e-9           # the whole chain's read window, kept short for its run time
 TAIL = 0.5e-9               # run past the read window, which starts from the gate edge's midpoint
 COUNT_STEPS_PER_CYCLE = 10  # logic levels only, the count needs no frequency precision
+REPEAT_WINDOW = 40e-9
+REPEAT_GAP = 30e-9          # the controller's read and its next cycle before another window on the same code
 CLOCK_EDGE = 30e-12
 CLOCK_OHMS = 50
 
@@ -131,9 +133,13 @@ def divider_deck(name, corner, frequency, amplitude, modulus, stop=STOP, saved=S
     return "\n".join(lines + analysis)
 
 
-def gate_source(vdd, window, at=GATE_AT):
-    """cal_gate through 1 kohm, opened at at for the window."""
-    points = [(0.0, 0.0), (at, 0.0), (at + GATE_EDGE, vdd), (at + window, vdd), (at + window + GATE_EDGE, 0.0)]
+def gate_source(vdd, window, at=GATE_AT, gaps=()):
+    """cal_gate through 1 kohm, opened at at for the window, and again for the window after each gap."""
+    points = [(0.0, 0.0)]
+    for gap in (0.0, *gaps):
+        at += gap
+        points += [(at, 0.0), (at + GATE_EDGE, vdd), (at + window, vdd), (at + window + GATE_EDGE, 0.0)]
+        at += window
     return ["* CAL_GATE THROUGH 1 KOHM", f"vcal_gate cal_gate_drive 0 {deck.pwl(points)}",
             "rcal_gate cal_gate_drive cal_gate 1k", ""]
 
@@ -150,29 +156,49 @@ def analog_start(point):
     return {node: value for node, value in point.items() if node.startswith(analog)}
 
 
+def chain_lines(title, corner, frequency, amplitude, div_rst, gate, start):
+    """Prescaler, counter and cal_count from the oscillator's source with their loads, started with uic from the nodes
+    in start and every other node at 0 V."""
+    vdd = corner.vdd
+    return [title, *deck.includes(corner, ("divider.inc",)),
+            f".include {ROOT / 'blocks' / 'out_buffer.sp'}", "",
+            *deck.supplies(vdd, ()), f"vsupb vbuf 0 {vdd}",
+            *div_rst, *gate,
+            *oscillator_source(frequency, amplitude),
+            # fb is held by div_rst, so its flop would only add devices
+            "* LOADS AS IN THE PLL: WIRE, OUTPUT BUFFER INTO 50 FF, WIRE ON FB AND CKW",
+            *tank_and_fb_loads(),
+            "cwckw ckw 0 5f",
+            *count_loads(),
+            "xdiv vdda vddd 0 outp outn s_sel div_rst fb ckw divider",
+            f"xcal vddd 0 ckw div_rst cal_gate wd {COUNT_PORTS} cal_count",
+            *(f".ic v({node})={value:.9g}" for node, value in start.items())]
+
+
 def chain_deck(name, corner, frequency, amplitude, saved, start):
-    """Prescaler, counter and cal_count from the oscillator's source, div_rst high from RELEASE, gate open for
-    SHORT_WINDOW, started with uic from the nodes in start and every other node at 0 V."""
+    """The chain with div_rst high from RELEASE and the gate open for SHORT_WINDOW."""
     vdd = corner.vdd
     stop = CHAIN_GATE_AT + SHORT_WINDOW + SETTLED_AFTER + CHAIN_READ + TAIL
-    lines = [f"calibration chain {name}", *deck.includes(corner, ("divider.inc",)),
-             f".include {ROOT / 'blocks' / 'out_buffer.sp'}", "",
-             *deck.supplies(vdd, ()), f"vsupb vbuf 0 {vdd}",
-             *deck.controls({"s_sel": 1}, vdd, {"div_rst": (RELEASE, 0, 1)}),
-             *gate_source(vdd, SHORT_WINDOW, CHAIN_GATE_AT),
-             *oscillator_source(frequency, amplitude),
-             # fb is held by div_rst, so its flop would only add devices
-             "* LOADS AS IN THE PLL: WIRE, OUTPUT BUFFER INTO 50 FF, WIRE ON FB AND CKW",
-             *tank_and_fb_loads(),
-             "cwckw ckw 0 5f",
-             *count_loads(),
-             "xdiv vdda vddd 0 outp outn s_sel div_rst fb ckw divider",
-             f"xcal vddd 0 ckw div_rst cal_gate wd {COUNT_PORTS} cal_count",
-             *(f".ic v({node})={value:.9g}" for node, value in start.items()),
-             # No operating point: with cal_count beside the divider Newton did not converge at tt or ff. Every state
-             # that the read depends on is forced while div_rst is low and again by the gate's own clear, so where the
-             # logic powers up does not matter.
-             *deck.transient(name, stop, 1 / frequency / COUNT_STEPS_PER_CYCLE, saved, uic=True)]
+    lines = chain_lines(f"calibration chain {name}", corner, frequency, amplitude,
+                        deck.controls({"s_sel": 1}, vdd, {"div_rst": (RELEASE, 0, 1)}),
+                        gate_source(vdd, SHORT_WINDOW, CHAIN_GATE_AT), start)
+    # No operating point: with cal_count beside the divider Newton did not converge at tt or ff. Every state that the
+    # read depends on is forced while div_rst is low and again by the gate's own clear, so where the logic powers up
+    # does not matter.
+    lines += deck.transient(name, stop, 1 / frequency / COUNT_STEPS_PER_CYCLE, saved, uic=True)
+    return "\n".join(lines), stop
+
+
+def repeat_deck(name, corner, frequency, amplitude, saved, start):
+    """The chain with div_rst high from the start and two gates of REPEAT_WINDOW, REPEAT_GAP apart, as the search
+    opens them on one code. Nothing clears the count before the first gate, so it starts from where the logic
+    powers up."""
+    vdd = corner.vdd
+    stop = CHAIN_GATE_AT + 2 * REPEAT_WINDOW + REPEAT_GAP + SETTLED_AFTER + CHAIN_READ + TAIL
+    lines = chain_lines(f"calibration repeat {name}", corner, frequency, amplitude,
+                        deck.controls({"s_sel": 1, "div_rst": 1}, vdd),
+                        gate_source(vdd, REPEAT_WINDOW, CHAIN_GATE_AT, (REPEAT_GAP,)), start)
+    lines += deck.transient(name, stop, 1 / frequency / COUNT_STEPS_PER_CYCLE, saved, uic=True)
     return "\n".join(lines), stop
 
 
@@ -236,14 +262,22 @@ def count(folder, corner, case, saved=SAVED, start=None):
 
 # CALIBRATION MEASUREMENTS
 
-def gate_edges(t, v, vdd, after=0.0):
-    """Rise and fall of the one gate pulse at vdd/2, from after on."""
+def gate_pulses(t, v, vdd, after=0.0):
+    """Rise and fall of each gate pulse at vdd/2, from after on."""
     rise = waveform.crossings(t, v, vdd / 2, "rise")
     fall = waveform.crossings(t, v, vdd / 2, "fall")
     rise, fall = rise[rise > after], fall[fall > after]
-    if rise.size != 1 or fall.size != 1 or fall[0] <= rise[0]:
-        raise waveform.WaveformError(f"{rise.size} rising and {fall.size} falling gate edges, one pulse wanted")
-    return float(rise[0]), float(fall[0])
+    if rise.size != fall.size or np.any(fall <= rise):
+        raise waveform.WaveformError(f"{rise.size} rising and {fall.size} falling gate edges, whole pulses wanted")
+    return [(float(opened), float(closed)) for opened, closed in zip(rise, fall)]
+
+
+def gate_edges(t, v, vdd, after=0.0):
+    """Rise and fall of the one gate pulse at vdd/2, from after on."""
+    pulses = gate_pulses(t, v, vdd, after)
+    if len(pulses) != 1:
+        raise waveform.WaveformError(f"{len(pulses)} gate pulses, one wanted")
+    return pulses[0]
 
 
 def expected_count(clock_edges, opened, closed, prescale=1):
@@ -385,6 +419,38 @@ def chain(folder, corner, point, case=None, saved=COUNT_SAVED):
                 wd_half_cycles=wd_half, wd_failure=wd_failure)
 
 
+def edges_between(edges, opened, closed):
+    return int(np.count_nonzero((edges >= opened) & (edges <= closed)))
+
+
+def repeat_case():
+    """Name, input frequency and amplitude of the two windows on one code."""
+    return ("repeat_6g4", offset_frequency(6.4e9, REPEAT_WINDOW), SMALL)
+
+
+def repeat(folder, corner, point, saved=COUNT_SAVED):
+    name, frequency, amplitude = repeat_case()
+    text, stop = repeat_deck(name, corner, frequency, amplitude, saved, analog_start(point))
+    started = time.time()
+    vectors = ngspice.run(folder, name, text)
+    wall = time.time() - started
+    t = vectors["time"]
+    vdd = corner.vdd
+    ckw = vectors["v(ckw)"]
+    steady_clock(t, ckw, vdd / 2, CHAIN_GATE_AT - 1e-9, CHAIN_GATE_AT, 2 / frequency)
+    edges = waveform.crossings(t, ckw, vdd / 2, "rise")
+    bits = [vectors[f"v(cnt{bit})"] for bit in range(BITS)]
+    # the uic start kicks cal_gate through the synchroniser's gate capacitance at t = 0
+    pulses = gate_pulses(t, vectors["v(cal_gate)"], vdd, 1e-9)
+    if len(pulses) != 2:
+        raise waveform.WaveformError(f"{name}: {len(pulses)} gate pulses, two wanted")
+    windows = []
+    for opened, closed in pulses:
+        read = decode_count(t, bits, vdd, closed + SETTLED_AFTER, closed + SETTLED_AFTER + CHAIN_READ)
+        windows.append((read, edges_between(edges, opened, closed)))
+    return dict(name=name, windows=windows, wall=wall)
+
+
 def window(folder, corner, case, saved=COUNT_SAVED):
     name, frequency = case
     clock = frequency / 2
@@ -433,14 +499,18 @@ def main():
         points = {}
         for modulus in moduli:
             points[modulus] = operating_point(folder, corner, modulus, points.get(moduli[0]))
-        chained = []
-        if wanted(chain_case()[0]):
+        chained, repeated = [], []
+        if wanted(chain_case()[0]) or wanted(repeat_case()[0]):
             point = points[moduli[0]] if moduli else operating_point(folder, corner, 31)
+        if wanted(repeat_case()[0]):
+            repeated.append(pool.submit(repeat, folder, corner, point))
+        if wanted(chain_case()[0]):
             chained.append(pool.submit(chain, folder, corner, point))
         runs = pool.map(lambda case: count(folder, corner, case, saved, points[case[3]]), chosen)
         results = dict(zip((case[0] for case in chosen), runs))
         calibrated, failures = collect(counting)
         whole, chain_failures = collect(chained)
+        repeats, repeat_failures = collect(repeated)
     figures = {"count_errors": sum(result["errors"] for name, result in results.items() if counted(name, process)),
                "half_swing_errors": sum(result["errors"] for name, result in results.items() if half_swing(name))}
     for name, result in results.items():
@@ -475,10 +545,17 @@ def main():
             else:
                 figures["chain_wd_half_cycles"] = run["wd_half_cycles"]
         figures[f"cal_wall_s_{run['name']}"] = run["wall"]
+    for run in repeats:
+        for order, (read, edges) in zip(("first", "second"), run["windows"]):
+            figures[f"repeat_read_{order}"] = read
+            figures[f"repeat_ckw_edges_{order}"] = edges
+        read, edges = run["windows"][1]
+        figures["repeat_count_offset"] = read - edges
+        figures[f"cal_wall_s_{run['name']}"] = run["wall"]
     figures["divider_wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for failure in failures + chain_failures:
+    for failure in failures + chain_failures + repeat_failures:
         print(f"not measured, {failure}", file=sys.stderr)
 
 

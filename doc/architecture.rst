@@ -155,7 +155,7 @@ Each leaf block is one SPICE subcircuit in its own file under ``blocks/``. The u
      - CML-to-CMOS, 4-bit program and 2-bit swallow TSPC counters, ``mc`` registered one prescaler cycle ahead, ``fb`` through a taper so that its edge at the PFD is as fast as the reference's; ``ckw``, a NAND of ``ck`` and ``rst`` with 2 um devices, clocks the calibration count while ``rst`` holds the counters and stands high in lock
    * - cal_count
      - vddd vss ckw rst cal_gate wd cnt0..cnt10
-     - ``cal_gate`` synchronised by three static flops on ``ckw``, a clock gated by a NAND of the clock phase, the synchronised gate and ``rst``, an 11-bit ripple count whose first stage is a TSPC toggle and the others static toggle flops, cleared while ``rst`` is low and for one cycle as the gate rises, and ``wd`` from six toggle stages on ``ckw``, the first a TSPC toggle
+     - ``cal_gate`` synchronised by three static flops on ``ckw``, a clock gated by a NAND of the clock phase, the synchronised gate and ``rst``, an 11-bit ripple count whose first stage is a TSPC toggle and the others static toggle flops, cleared while ``rst`` is low and for one cycle as the gate rises, each toggle's master fed through a NOR with the clear so that every stage clears at once, and ``wd`` from six toggle stages on ``ckw``, the first a TSPC toggle
    * - pfd
      - vddd vss ref fb up upb dn dnb late reset_b
      - kit flip-flops with a 150 ps reset delay; ``late`` for an ``up`` or ``dn`` pulse over 1 ns, stretched to three reference cycles; ``reset_b``, a buffered copy of the flops' reset (low for about 420 ps, 500 ps after the later input edge), for the feedback watchdog
@@ -180,8 +180,9 @@ and its wires. In lock ``ckw`` stands high and ``rst`` is low, so every clock in
 is cleared, and the closed-loop bench runs ``pll_core`` with the count's input inverter as the load on ``ckw``. The
 divider bench measures the count alone from a buffered clock over the controller's 320 ns gate at 6.4 and 7.0 GHz at
 every corner, and the model bench runs the same window at its own corner and gives the plant the share of ``ckw``
-edges counted. Fed from the counter's own ``ckw`` at ss, whose low phase is 133 ps of its 308 ps, the count's TSPC
-toggle misses edges, so the whole chain from the oscillator's source is not yet in the sign-off.
+edges counted. The whole chain from the oscillator's source is measured over one 10 ns gate after ``div_rst`` has
+cleared the count, and over two 40 ns gates 30 ns apart with ``div_rst`` high from the start, as the search opens
+them on one code. The second window must read within one count of the ``ckw`` edges inside its gate.
 
 Loop
 ----
@@ -229,9 +230,10 @@ a frequency step. Each decision therefore measures its code in windows back to b
 one count, and the later of the two decides. One count is the quantisation of a steady oscillator at any phase of the
 gate.
 
-``cal_count`` takes ``cal_gate`` through three ``ckw`` flops. The count is cleared on the first ``ckw`` edge after the
-gate rises and counts while the third flop is high, so both ends of a window come three ``ckw`` cycles late (about 1 ns)
-and the count holds until the next window's gate is taken. The controller's bench models the count so in its plant.
+``cal_count`` takes ``cal_gate`` through three ``ckw`` flops. The count is cleared for one ``ckw`` cycle from the
+first ``ckw`` edge after the gate rises and counts while the third flop is high, so both ends of a window come three
+``ckw`` cycles late (about 1 ns) and the count holds until the next window's gate is taken. Each toggle's master is fed
+through a NOR with the clear, so every stage clears within that cycle, whatever count the last window left. The controller's bench models the count so in its plant.
 Between windows on one code the gate stays low for three controller cycles. The count is whole long before the read at
 the end of the second cycle, and the gate rises one cycle after the read. That cycle is kept, because without it the
 edge that samples ``cnt`` would also raise the gate, and the count's clear would follow that edge by one ``ckw`` flop
@@ -504,7 +506,8 @@ never outnumber the cores. The loop bench's runs are served first, because its c
        ss, row ``divider_half_swing``), at 6.2 and 6.4 GHz from 0.5 V, and 7.2 GHz, each started by ``uic``
        from its modulus's operating point; ``cal_count`` alone from a buffered clock at the prescaler's rate for 6.4 and
        7.0 GHz over a 320 ns gate; the whole chain (prescaler, counter and ``cal_count``) from 0.15 V a side over a
-       10 ns gate, started by ``uic`` from the divider's own operating point
+       10 ns gate, and over two 40 ns gates 30 ns apart with ``div_rst`` high throughout, each started by ``uic``
+       from the divider's own operating point
      - 3 min, and 5 to 7 CPU-minutes a long count
    * - model
      - block measurements, ``.noise``, impulse sensitivity, ``cal_count``'s share of edges counted, then the model and

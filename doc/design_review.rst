@@ -694,6 +694,11 @@ review of its own (the next table). The IDs of this table are its own, apart fro
      - serious
      - the source's gate is vbp itself and the enable is a 16 um PMOS pull-up on vbp, so the bypass alone drives the gate in fallback mode: 663, 714 and 585 ohm at tt, ss and ff and 590 to 815 ohm at the four crossings
      - vco bench ``tail_gate_source_ohm`` (row ``tail_gate_source_fallback``)
+   * - M6
+     - At ss a second 40 ns window on one code read 385 for 129 ``ckw`` edges, because each toggle's clear fought its transmission gates.
+     - serious
+     - each master fed through a NOR with the clear
+     - row ``calibration_repeat``
 
 Review of the 12 mA oscillator, the CML buffer and the placed count
 -------------------------------------------------------------------

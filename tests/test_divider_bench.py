@@ -129,6 +129,34 @@ def test_window_deck_holds_div_rst_and_opens_the_gate_once(tmp_path, monkeypatch
     assert stop > divider.GATE_AT + divider.GATE_EDGE + divider.WINDOW + divider.READ_AFTER
 
 
+def test_repeat_deck_holds_div_rst_high_and_opens_two_gates_a_gap_apart(tmp_path, monkeypatch):
+    corner = corner_in(tmp_path, monkeypatch)
+    point = {"xdiv.xprescaler.nb": 0.84, "outp": 0.45}
+    name, frequency, amplitude = divider.repeat_case()
+    text, stop = divider.repeat_deck(name, corner, frequency, amplitude, "v(wd)", divider.analog_start(point))
+    # no clear from div_rst before the first gate
+    assert "vdiv_rst div_rst_drive 0 1.2" in text and "vs_sel s_sel_drive 0 1.2" in text
+    gate = next(line for line in text.splitlines() if line.startswith("vcal_gate "))
+    first = divider.CHAIN_GATE_AT
+    second = first + divider.REPEAT_WINDOW + divider.REPEAT_GAP
+    for opened in (first, second):
+        assert f"{opened:.6e} 0 {opened + divider.GATE_EDGE:.6e} 1.2" in gate
+    assert gate.count(" 1.2 ") == 4
+    assert ".ic v(xdiv.xprescaler.nb)=0.84" in text and text.split("\ntran ")[1].split("\n")[0].endswith(" uic")
+    assert stop > second + divider.REPEAT_WINDOW + divider.SETTLED_AFTER + divider.CHAIN_READ
+
+
+def test_gate_pulses_are_read_whole_and_edges_counted_inside():
+    t = np.linspace(0, 100e-9, 100001)
+    gate = np.where(((t > 10e-9) & (t < 50e-9)) | ((t > 80e-9) & (t < 90e-9)), 1.2, 0.0)
+    pulses = divider.gate_pulses(t, gate, 1.2, 1e-9)
+    assert [(round(a * 1e9), round(b * 1e9)) for a, b in pulses] == [(10, 50), (80, 90)]
+    with pytest.raises(WaveformError):
+        divider.gate_pulses(t, gate, 1.2, 30e-9)
+    edges = np.arange(0, 100e-9, 1e-9) + 0.5e-9
+    assert divider.edges_between(edges, *pulses[0]) == 40 and divider.edges_between(edges, *pulses[1]) == 10
+
+
 def test_input_lies_half_a_count_above_a_whole_count():
     name, frequency, amplitude = divider.chain_case()
     assert divider.SHORT_WINDOW * frequency / 2 == pytest.approx(32.5)

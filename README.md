@@ -63,6 +63,7 @@ in Icarus around the cycle-level plant.
 | Rise of `fb` at the PFD, 20 to 80% |  | 25.4 ps | 35.2 ps | 18.9 ps | divider, schematic |
 | Count of `cal_count` alone over a 320 ns gate, clock for 6.4 / 7.0 GHz | 1024.5 / 1120.5 within half a count (project) | 1025 / 1121 | 1024 / 1120 | 1025 / 1121 | divider, schematic |
 | Count of the whole chain from the oscillator's source at 0.30 V peak differential, 10 ns gate, against 32.5 | within half a count (project) | 32 | 32 | 32 | divider, schematic |
+| Count of the whole chain's second 40 ns gate, 30 ns after the first with `div_rst` high from the start, against the `ckw` edges inside it | within one count (project) | 129 / 128 | 129 / 129 | 129 / 128 | divider, schematic |
 | Duty of `ckw` in the whole chain, high |  | 50% | 61% | 50% | divider, schematic |
 | Period of `wd` at 6.4 GHz, `cal_count` alone on a clean buffered clock | 64 clock cycles (20 ns) | 19.99 ns | 19.99 ns | 19.99 ns | divider, schematic |
 | Least phase margin of the pump's matching loop | 50 deg at least (project) | 67.4 deg | 71.6 deg | 68.2 deg | pump, schematic |
