@@ -286,8 +286,9 @@ the 0.05 V mode shift, and that must stay inside the pump's matched range. We th
 to 0.25 V to vdd - 0.25 V (0.64 V wide at 1.14 V) and hold K_vco at 250 MHz/V or more at the two targets. At
 250 MHz/V the error is 0.222 V with the 28 mV tracking error, against 0.268 V available when the preset sits at
 mid-range (half the 0.64 V range less half the 103 mV travel). ``make temperature-crossing`` keeps the code found at one
-temperature extreme and finds the lock vtune at the other, in both modes and at both targets, and its 32 cases left
-at least 0.18 V of room (doc/temperature.md).
+temperature extreme and finds the lock vtune at the other, in both modes and at both targets, and on the schematic
+bank its 32 cases left at least 0.18 V of room (doc/temperature.md). On the extracted bank a band found for 6.4 GHz
+in fallback mode at ss locks below the matched range at -40 C.
 
 Lock detector. ``locked`` rises after 64 consecutive reference cycles without ``late`` and with equal feedback and
 reference counts, and only while vtune lies inside its tuning range, as sensed by two comparators (``vtune_low`` below

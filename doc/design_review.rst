@@ -825,7 +825,7 @@ findings and our answers:
    * - Q4
      - The plan's buffer pushing came from a 0.6 V drive that the oscillator can't give at ss, and is read from vdda steps, while the output inverter's bias loop (about 6 ns) tracks part of a 20 MHz ripple.
      - serious
-     - the sign-off's figures come from the oscillator's own swing (vco bench pushing run and the model's sensitivity run), and the plan says which. A 20 MHz ripple run of the oscillator and buffer together is not made. A 12 ns output bias was tried and raised the step pushing to 0.065 ps/mV at ss and 0.114 ps/mV at ss and -40 C (buffer alone, schematic), so the 6 ns bias was kept
+     - the sign-off's figures come from the oscillator's own swing (vco bench pushing run and the model's sensitivity run), and the plan says which. A 20 MHz ripple run of the oscillator and buffer together misses the row at ss and -40 C at both targets. A 12 ns output bias was tried and raised the step pushing to 0.065 ps/mV at ss and 0.114 ps/mV at ss and -40 C (buffer alone, schematic), so the 6 ns bias was kept
      - pending ``review_Q4``
    * - Q5
      - The half-swing cases run at 6.2 to 6.6 GHz, but the least swing lies near 5.55 GHz and the search's first window near 6.07 GHz at ss, through ``cal_count`` in divide by two.

@@ -31,7 +31,7 @@ watches the reference.
 ## Results
 
 Corners: tt is 1.2 V at 27 C, ss is 1.14 V at 125 C with slow passives, ff is 1.26 V at -40 C with fast passives.
-Every circuit figure comes from the schematic (no layout is drawn yet) in ngspice 45 with the IHP SG13G2 0.3.0 models,
+Every circuit figure comes from the schematic in ngspice 45 with the IHP SG13G2 0.3.0 models,
 from the last whole sign-off run (`bash .ci/run` on a clean clone of commit 761faa5), except the rows whose source
 names a make target, another run or the `pfd_reset` bench, which come from those. Model figures come from the
 z-domain model with its parameters measured by the model bench at the same corner, and logic figures from `pll_ctrl`
@@ -69,7 +69,7 @@ in Icarus around the cycle-level plant.
 | Least phase margin of the pump's matching loop | 50 deg at least (project) | 67.4 deg | 71.6 deg | 68.2 deg | pump, schematic |
 | Preset voltage, hardened / fallback |  | 0.600 / 0.600 V | 0.554 / 0.550 V | 0.623 / 0.622 V | pump, schematic |
 | Preset above the tuning curve at -40 or 125 C, worst mode | 30 mV at most (project aim) | 72 mV, missed | 55 mV, missed | 104 mV, missed | `make temperature-drift` on commit cbfbbf1, schematic |
-| Least room of the lock vtune in the matched range, band searched at the other temperature extreme | 0 V at least | 0.22 V | 0.15 V | 0.23 V | `make temperature-crossing` on commit cbfbbf1, schematic |
+| Least room of the lock vtune in the matched range, band searched at the other temperature extreme | 0 V at least | 0.22 V | 0.15 V | 0.23 V | `make temperature-crossing` on commit cbfbbf1, schematic bank (on the extracted bank a band found for 6.4 GHz in fallback mode at ss locks below the matched range at -40 C) |
 | Narrowest reset pulse at the watchdog's flops, against the kit's minimum | 144 / 221 / 96 ps | 434.7 ps | 611.5 ps | 315.6 ps | pfd_reset, schematic |
 | Controller bench: failures / cases / unknown outputs after reset | 0 / 6 at least / 0 | 0 / 57 / 0 | | | logic, RTL |
 
@@ -151,7 +151,8 @@ both modes. The run of `signoff run signoff/bank.toml` on the commit that brough
 zero DRC errors, an LVS match, the bank_step row met at tt, ss and ff, and an area of 28990 um2 (114 x 254 um, most of
 it the 10 pF gate-bias capacitor). The closed loop and the oscillator benches of `signoff/pll.toml` still simulate the
 schematic of `vco_tune`, so the band rows and reference_spur are not yet judged on the extracted bank (listed as
-`bank_layout`).
+`bank_layout`). On the extracted bank, 6.4 GHz lies above the top band in fallback mode at ss and -40 C, so band_6g4
+fails there.
 
 ![vco_tune layout](doc/plots/vco_tune_layout.png)
 
@@ -181,10 +182,11 @@ uses it, and its figures above come from those runs. `make crossings` runs the d
 specification's ranges (slow and cold, fast and hot at 1.14 V, and passives against transistors), the pump and
 pfd_reset benches at tt with vdda and vddd at opposite ends (1.14 and 1.26 V, both ways), and the model bench at slow
 and cold, outside CI. Its results are in `doc/crossings.md`. Its last whole run, on commit 8bcd96c, took 51.5 minutes
-on a machine shared with other runs. The output buffer's rows and the ripple jitter at slow and cold hold at every
-crossing, and the divider finds its operating point at ff with slow passives again. Its misses are listed in
-`signoff/pending`: the divider's half-swing cases at three crossings, N = 31 at 6.6 GHz from 0.15 V a side at ss with
-fast passives, and the whole chain's count there.
+on a machine shared with other runs. The output buffer's rows hold at every crossing. The ripple jitter at slow and
+cold holds in the model, from the buffer's pushing fitted to supply steps, but a 20 MHz ripple run of the oscillator
+and buffer together misses the row there. The divider finds its operating point at ff with slow passives again. Its
+misses are listed in `signoff/pending`: the divider's half-swing cases at three crossings, N = 31 at 6.6 GHz from
+0.15 V a side at ss with fast passives, and the whole chain's count there.
 `make temperature-drift` compares the preset with the vtune that holds the 27 C frequency at -40, 27 and 125 C, at
 tt, ss and ff in both modes. `make temperature-crossing` searches the band at one temperature extreme and finds the
 lock vtune at the other (tt at 1.14 and 1.26 V; ss and ff were run with `--corners ss --vdd 1.14` and

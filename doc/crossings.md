@@ -113,7 +113,7 @@ stages biased from their own outputs.
 
 The ripple row was missed at this crossing with the two-inverter buffer, because its delay moved 0.17 to 0.19 ps/mV
 when cold and slow, so the buffer alone gave 3.4 to 3.7 ps for 10 mV at 20 MHz. With every stage biased from its own
-output the model's fit gives 0.137 ps/mV there, and the ripple jitter is 2.64 ps, inside the row. The same rerun at `slow_fast_passives`, which the model had not visited, gave a phase
+output the model's fit gives 0.137 ps/mV there, and the ripple jitter is 2.64 ps, inside the row. A 20 MHz ripple run of the oscillator, bank and buffer together, with the pump and filter on vtune, misses the row at both targets, mostly from the buffer's own delay pushing. The same rerun at `slow_fast_passives`, which the model had not visited, gave a phase
 margin of 63.1 degrees, 2.20 / 2.26 ps of ripple jitter and 4.98 us of lock. The phase margin of 59.8 degrees is taken at -508 MHz/V, the local slope in band 3 at
 0.68 V. The vco bench's K_vco in the oscillator table is the chord over the half of the range that holds the target,
 in the band that holds it farthest from its ends, so at 6.4 GHz it reads -266 MHz/V over the lower half of band 4.
