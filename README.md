@@ -63,7 +63,7 @@ in Icarus around the cycle-level plant.
 | Rise of `fb` at the PFD, 20 to 80% |  | 25.4 ps | 35.2 ps | 18.9 ps | divider, schematic |
 | Count of `cal_count` alone over a 320 ns gate, clock for 6.4 / 7.0 GHz | 1024.5 / 1120.5 within half a count (project) | 1025 / 1121 | 1024 / 1120 | 1025 / 1121 | divider, schematic |
 | Count of the whole chain from the oscillator's source at 0.30 V peak differential, 10 ns gate, against 32.5 | within half a count (project) | 32 | 32 | 32 | divider, schematic |
-| Count of the whole chain's second 40 ns gate, 30 ns after the first with `div_rst` high from the start, against the `ckw` edges inside it | within one count (project) | 129 / 128 | 129 / 129 | 129 / 128 | divider, schematic |
+| Count of the whole chain's second 40 ns gate, 30 ns after the first with `div_rst` high from the start, against the `ckw` edges inside it | within one count (project) | 129 / 128 | 129 / 129 | 129 / 128 | divider, schematic, `bash .ci/run` on commit 017791c |
 | Duty of `ckw` in the whole chain, high |  | 50% | 61% | 50% | divider, schematic |
 | Period of `wd` at 6.4 GHz, `cal_count` alone on a clean buffered clock | 64 clock cycles (20 ns) | 19.99 ns | 19.99 ns | 19.99 ns | divider, schematic |
 | Least phase margin of the pump's matching loop | 50 deg at least (project) | 67.4 deg | 71.6 deg | 68.2 deg | pump, schematic |
@@ -171,9 +171,13 @@ The tests, the sign-off run of every configuration in `signoff/` and the pending
 every bench and corner at once, and each ngspice run takes one core from a pool that all benches share (a lock file a
 core under `/tmp/dayguard-cores`), with the loop bench's runs served first. A whole sign-off run takes longer than
 the 30 minutes that CI aims at, because the forty transistor cycles at tt are two whole-loop runs of about 40
-CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a clean clone of commit 7ae8e93 (8 cores, empty HOME), passed in 3469 s (58 minutes) and took about 440 CPU-minutes (the machine's busy time, read from `/proc/stat` from the start to the end). `signoff/bank.toml` ended `SIGNOFF PASS bank` with its fault caught, and the pll configuration's spec check ended OPEN after 3021 s (35 of 42 items passed, the other seven on the pending list), with its four faults caught in 363 s and the last line `SIGNOFF OPEN pll (not signed off)`. The run of commit 761faa5 before it passed in 3267 s and about 400 CPU-minutes. The run before, of commit 9941ae0, passed in 2747 s and about 350 CPU-minutes;
-the buffer's drive and rest cases, the settled swings and the divider's half-swing cases came in since. The vco
-bench takes 13 to 15 CPU-minutes a corner and the model 7 to 9.
+CPU-minutes each, after a search and open-loop preset of about 10 minutes. The last whole run, `bash .ci/run` on a
+clean clone of commit 017791c (8 cores, empty HOME), passed in 4062 s (68 minutes) and took about 513 CPU-minutes
+(the machine's busy time, read from `/proc/stat` from the start to the end). `signoff/bank.toml` ended
+`SIGNOFF PASS bank` with its fault caught, and the pll configuration's spec check ended OPEN after 3465 s (36 of 43
+items passed, the other seven on the pending list), with its four faults caught in 520 s and the last line
+`SIGNOFF OPEN pll (not signed off)`. The run of commit 7ae8e93 before it passed in 3469 s and about 440 CPU-minutes,
+without the divider's two-window case. The vco bench takes 13 to 15 CPU-minutes a corner and the model 7 to 9.
 
 `make dev-loop` runs the settling pair, the PFD, pump, filter, comparators and `vco_tune` on transistors around a
 behavioural oscillator and divider (`CORNER`, `KVCO`, `VCENTRE` and `BAND` choose the corner, the fitted gain and
