@@ -233,7 +233,8 @@ gate.
 ``cal_count`` takes ``cal_gate`` through three ``ckw`` flops. The count is cleared for one ``ckw`` cycle from the
 first ``ckw`` edge after the gate rises and counts while the third flop is high, so both ends of a window come three
 ``ckw`` cycles late (about 1 ns) and the count holds until the next window's gate is taken. Each toggle's master is fed
-through a NOR with the clear, so every stage clears within that cycle, whatever count the last window left. The controller's bench models the count so in its plant.
+through a NOR with the clear, so every stage clears within that cycle, whatever count the last window left. The
+controller's bench models the count so in its plant.
 Between windows on one code the gate stays low for three controller cycles. The count is whole long before the read at
 the end of the second cycle, and the gate rises one cycle after the read. That cycle is kept, because without it the
 edge that samples ``cnt`` would also raise the gate, and the count's clear would follow that edge by one ``ckw`` flop

@@ -1,11 +1,12 @@
 # Second window on one code keeps bits of the first
 
-Seen in a run of the whole chain (prescaler, counter and `cal_count` from the oscillator's source, schematic) with
-`div_rst` high throughout and two gates 30 ns apart, as the search opens them on one code, started by `uic`. At ss,
-6.306 GHz and 0.357 V peak differential, two 320 ns gates read 1017 and then 2035 for 1009 `ckw` edges each, and two
+Seen in the scratch runs that reported the fault: the whole chain (prescaler, counter and `cal_count` from the
+oscillator's source, schematic) with `div_rst` high throughout and two gates 30 ns apart, as the search opens them on
+one code, started by `uic`, with 100 ohm a side and 4 fF wires. At ss, 6.306 GHz and 0.357 V peak differential, two 320 ns gates read 1017 and then 2035 for 1009 `ckw` edges each, and two
 40 ns gates read 134 and then 390 for 127 and 126 edges. Right after the second gate's clear the count stood at 1026
 and 264. tt, ss at -40 C and ff read within one count. The divider bench's case `repeat_6g4` (6.4 GHz, 0.30 V peak
-differential, two 40 ns gates) read 385 for 129 edges in its second window at ss and 129 for 128 at tt.
+differential, two 40 ns gates, schematic) read 385 for 129 edges in its second window at ss and 129 for 128 at tt, run alone by
+`benches/divider.py --case repeat_6g4` with each corner's model header, before the fix.
 
 ## Cause
 
@@ -29,5 +30,6 @@ the block (the synchroniser flop, the count toggle and the watchdog toggle) beca
 With the fix the same runs, in scratch copies of the bench's repeat deck with 100 ohm a side and 4 fF wires, read
 1009 and 1009 for 1009 and 1008 edges (ss, two 320 ns gates), 126 and 126 for 127 (ss at -40 C, 6.312 GHz, 0.806 V),
 128 and 128 for 128 (tt, 6.4 GHz, 0.66 V) and 131 and 131 for 132 (ff, 6.566 GHz, 0.848 V), the last three over two
-40 ns gates. The bench's `repeat_6g4` reads its second window at 129 for 128 edges at tt, 129 for 129 at ss and 129
-for 128 at ff (row `calibration_repeat`).
+40 ns gates. The bench's `repeat_6g4` (schematic) reads its second window at 129 for 128 edges at tt, 129 for 129 at ss and 129
+for 128 at ff (row `calibration_repeat`), in `signoff sim` on commit de22886 and again in `bash .ci/run` on commit
+017791c.
